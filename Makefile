@@ -1,0 +1,40 @@
+# wurtap build
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS := receiver mirror_stage interpolator detector divider output_buffer
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+PYTHON ?= python3
+
+.PHONY: all netlist test unit loop-tt line-tt characterize clean
+all: netlist
+
+netlist: $(NETLISTS)
+
+# xschem exits 1 with no netlist when HOME has no .xschem folder
+build/xschem/%.spice: cells/%.sch
+	@mkdir -p build/xschem $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/xschem $<
+	@test -s $@
+
+include rtl.mk
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+# the project's tests, then every check of the sign-off
+test: netlist unit logic-test logic-reset
+	signoff run signoff/wurtap.toml
+
+# the closed loop at typical, 300 and 400 MHz
+loop-tt: netlist
+	signoff sim signoff/wurtap.toml loop --corner tt
+
+line-tt: netlist
+	signoff sim signoff/wurtap.toml line --corner tt
+
+# transistor characterization sweep over eight codes around lock, tt, 300 MHz (outside CI)
+characterize: netlist
+	signoff sim signoff/wurtap.toml characterize --corner tt
+
+clean:
+	rm -rf build

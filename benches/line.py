@@ -1,0 +1,178 @@
+#!/usr/bin/env python3
+"""Line bench: one segment driven and loaded as in the loop, ramped over every code."""
+import argparse
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure import code, edges  # noqa: E402
+
+PERIOD = 2.0e-9
+CHANGE_AFTER_EDGE = 150e-12
+EDGE = 50e-12
+BUS_EDGE = 60e-12
+QUARTER_400 = 625e-12
+QUARTER_300 = 833.3e-12
+BUS = ([f"sel_a{k}" for k in range(9)] + [f"sel_b{k}" for k in range(9)] + [f"blend{k}" for k in range(16)])
+
+
+def schedule(codes):
+    """Bus states in time order: (time of change, state, code it belongs to).
+
+    Neighbouring codes change as the logic changes them, a coarse crossing in two steps. Any
+    other jump changes the whole bus at once.
+    """
+    codes = list(codes)
+    plan, t = [(0.0, code.decode(codes[0]), codes[0])], 4 * PERIOD + CHANGE_AFTER_EDGE
+    for old, new in zip(codes, codes[1:]):
+        states = code.steps(old, new) if abs(new - old) == 1 else [code.decode(new)]
+        for state in states:
+            plan.append((t, state, new))
+            t += PERIOD
+        t += PERIOD
+    return plan, t + 2 * PERIOD
+
+
+def pwl(points):
+    text, line = [], ""
+    for t, v in points:
+        line += f" {t:.6e} {v:.4g}"
+        if len(line) > 200:
+            text.append(line)
+            line = ""
+    text.append(line)
+    return "\n+".join(text)
+
+
+def bus_sources(plan, vdd):
+    levels = {name: [] for name in BUS}
+    for t, state, _ in plan:
+        for name, level in zip(BUS, code.bits(state)):
+            points = levels[name]
+            value = vdd * level
+            if not points:
+                points.append((0.0, value))
+            elif points[-1][1] != value:
+                points.append((t, points[-1][1]))
+                points.append((t + BUS_EDGE, value))
+    lines = []
+    for name, points in levels.items():
+        # the logic's output driver: a hd buffer is about 1 kohm
+        lines.append(f"V{name} d_{name} 0 PWL({pwl(points)})")
+        lines.append(f"R{name} d_{name} {name} 1k")
+    return "\n".join(lines)
+
+
+def deck(header, includes, plan, stop, vdd, out):
+    bus = " ".join(BUS)
+    clock = f"PULSE(0 {vdd} {PERIOD - EDGE} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})"
+    return f"""* wurtap line bench
+.include {header}
+{chr(10).join(f'.include {path}' for path in includes)}
+.option method=trap bypass=1
+Vdd vdd 0 {vdd}
+Vsrc src 0 {clock}
+Rsrc src src_r 200
+Xpre1 src_r pre1 vdd 0 output_stage
+Xpre2 pre1 pre2 vdd 0 output_stage
+Xdrive pre2 in vdd 0 output_stage
+Xdut in vdd out {bus} vdd 0 segment
+Xload out vdd load vdd 0 input_stage
+Xnext load vdd next vdd 0 input_stage
+{bus_sources(plan, vdd)}
+.control
+set num_threads=1
+tran 10p {stop:.6e}
+wrdata {out.name} v(in) v(out)
+.endc
+.end
+"""
+
+
+def measure(wave, plan, stop, vdd):
+    times, (vin, vout) = edges.read_columns(wave, 2)
+    level = vdd / 2
+    # the segment inverts: a rising input leaves as a falling output
+    rises_in, rises_out = edges.crossings(times, vin, level, True), edges.crossings(times, vout, level, False)
+    falls_in, falls_out = edges.crossings(times, vin, level, False), edges.crossings(times, vout, level, True)
+    if abs(len(rises_out) - len(rises_in)) > 1 or abs(len(falls_out) - len(falls_in)) > 1:
+        raise edges.WaveformError(f"edges lost or added: {len(rises_in)}/{len(rises_out)} rising, "
+                                  f"{len(falls_in)}/{len(falls_out)} falling")
+    # edges still in flight at the end of the run have no exit yet
+    rises_in, falls_in = rises_in[:len(rises_out)], falls_in[:len(falls_out)]
+    ends = [t for t, _, _ in plan[1:]] + [stop]
+    table = {}
+    for index, (start, state, n) in enumerate(plan):
+        if index + 1 < len(plan) and plan[index + 1][2] == n:
+            continue
+        rise = edges.delay_of(rises_in, rises_out, start, ends[index])
+        fall = edges.delay_of(falls_in, falls_out, start, ends[index])
+        if rise is None or fall is None:
+            raise edges.WaveformError(f"code {n} has no clean edge")
+        table[n] = (rise, fall)
+    return table
+
+
+def run(folder, header, includes, plan, stop, vdd, name="line"):
+    """Simulate a plan and return its step table {code: (rise, fall)} in seconds."""
+    wave = folder / f"{name}.data"
+    deck_text = deck(header, includes, plan, stop, vdd, wave)
+    (folder / f"{name}.sp").write_text(deck_text)
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or not wave.exists():
+        sys.exit(f"{name}: ngspice failed, see {folder / (name + '.log')}")
+    return measure(wave, plan, stop, vdd)
+
+
+def figures(table):
+    codes = sorted(table)
+    rise = [table[n][0] for n in codes]
+    fall = [table[n][1] for n in codes]
+    reversed_steps = sum(1 for k in range(1, len(codes)) if rise[k] <= rise[k - 1] or fall[k] <= fall[k - 1])
+    low = max(rise[0], fall[0])
+    high = min(rise[-1], fall[-1])
+    coarse = (high - low) / ((codes[-1] - codes[0]) / code.SLICES)
+    return {
+        "low_spare_steps": (QUARTER_400 - low) / coarse,
+        "high_spare_steps": (high - QUARTER_300) / coarse,
+        "reversed_steps": reversed_steps,
+        "min_delay_ps": low * 1e12,
+        "max_delay_ps": high * 1e12,
+        "coarse_step_ps": coarse * 1e12,
+        "fine_step_max_ps": max(max(rise[k] - rise[k - 1], fall[k] - fall[k - 1]) for k in range(1, len(codes))) * 1e12,
+        "edge_skew_max_ps": max(abs(r - f) for r, f in zip(rise, fall)) * 1e12,
+    }
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
+    parser.add_argument("--include", nargs="*", default=None)
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "1.8")))
+    parser.add_argument("--first", type=int, default=0)
+    parser.add_argument("--last", type=int, default=code.CODES - 1)
+    args = parser.parse_args()
+    if not args.header:
+        sys.exit("line: no model header (SIGNOFF_HEADER or --header)")
+    includes = args.include
+    if includes is None:
+        includes = [os.environ["SIGNOFF_NETLIST"], str(ROOT / "spice" / "segment.spice")]
+    folder = Path(args.dir)
+    plan, stop = schedule(range(args.first, args.last + 1))
+    table = run(folder, args.header, includes, plan, stop, args.vdd)
+    with open(folder / "steps.csv", "w") as stream:
+        stream.write("code,rise_ps,fall_ps\n")
+        for n in sorted(table):
+            stream.write(f"{n},{table[n][0] * 1e12:.3f},{table[n][1] * 1e12:.3f}\n")
+    for name, value in figures(table).items():
+        print(f"{name} = {value:.4g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,149 @@
+Design review
+=============
+
+The plan was reviewed twice before design work, each time from the requirements and the plan
+alone, by working concrete failing cases through it. The table keeps each fault that held, its
+severity, the fix, and the test or run that covers it. A test marked "not yet" is listed in
+signoff/pending until it exists.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 16 6
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Exists
+   * - R1
+     - With fb duty 48.9 % the T/2 crossing falls on a coarse code at tt, 300 MHz. Single samples
+       read high, low, high, the search stops there, and tracking walks to n = 0 with no error.
+     - serious
+     - Each coarse step is judged by the majority of its three settled samples, and the search
+       stops only at a step judged low after one judged high.
+     - Logic bench cases half_period_coarse, half_period_below and half_period_above, each at 48 %
+       and 52 % duty
+     - yes
+   * - R2
+     - A RANGE lower bound above the lock code starts the search past T, so the loop locks at 2T at
+       ss, 400 MHz.
+     - serious
+     - The search always starts at n = 0. RANGE only bounds where the high-then-low pair may lie.
+     - Logic bench case range_above_lock
+     - yes
+   * - R3
+     - After the postamble the floating pads let the receiver toggle on noise, and each toggle
+       reaches the capture flops.
+     - serious
+     - The slave's input stage is a NAND2 gated by the read enable, the same stage heads every
+       segment, and the receiver rests low on floating pads (built-in offset and a squelch on
+       in_t).
+     - Pad release bench at each corner
+     - not yet
+   * - R4
+     - A one-segment table cannot meet the 20 % model agreement, since context offsets are about
+       3 ps.
+     - serious
+     - The model takes the step table of a segment in loop context and the offsets of all five
+       segments.
+     - loop bench, row model_agreement
+     - not yet
+   * - R5
+     - The closed loop on about 2,500 transistors could take 45 to 90 minutes a point.
+     - serious
+     - Seven updates from three codes off lock with the filter counter preset. One point is timed
+       before the loop is closed.
+     - Timed loop run at tt, 300 MHz (README)
+     - yes
+   * - R6
+     - Ten reference cycles hold no update of the filter.
+     - serious
+     - A transistor run of the two-run form lasts at least 64 reference cycles with the counter
+       preset.
+     - loop bench
+     - yes
+   * - R7
+     - ref drives the latch clock and fb one gate, so the master locks 38 ps long at ss.
+     - serious
+     - Both detector inputs pass identical buffers into identical loads, with a dummy of the latch
+       clock load on fb.
+     - Detector bench from the receiver outputs
+     - not yet
+   * - R8
+     - A coarse boundary moves a weighted line and the blend in one bus update, adding 7 to 14 ps
+       of dither jitter at ss.
+     - moderate
+     - A coarse change takes two logic cycles, and a line moves only while it carries no weight.
+     - Logic bench case bus_order and the bus checker on every case; line bench ramp with an edge
+       in flight at every code change
+     - yes
+   * - R9
+     - A NAND pair per coarse step gives a fine step too coarse for the dither budget.
+     - moderate
+     - The coarse step is u, half a mirror stage, with line B one u behind line A.
+     - Stage scan at ss and ff (doc/failures.rst); line bench rows range_low and range_high
+     - yes
+   * - R10
+     - The override enable crosses by a synchroniser and its code by a handshake, so for one cycle
+       all segments take the old code.
+     - moderate
+     - The override enable travels in the same handshake word as its code.
+     - Logic bench case with back-to-back override writes
+     - not yet
+   * - R11
+     - With no strobe clock the logic has no clock, so calibration stalls with no flag.
+     - moderate
+     - A monitor in the pclk domain clears lock and sets a no-clock error, and a timeout flags a
+       lock not reached in 8 us.
+     - Logic bench case with the strobe clock stopped
+     - not yet
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 16 6
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Exists
+   * - S1
+     - Software overrides the code near 2T at ss, 400 MHz, then clears the override. Tracking resumes
+       there, reversals begin at 2T, and the lock flag rises with the slave at half a period.
+     - serious
+     - Filter and lock detection are held during override and characterization, and leaving either
+       clears the lock flag and restarts the search from n = 0.
+     - Logic bench cases override_release, characterize_master and characterize_slave
+     - yes
+   * - S2
+     - Data is captured on both strobe edges, but only the rising edge of fb is aligned. A falling
+       edge 35 ps slower is never seen.
+     - serious
+     - Every bench measures both edges and reports the worse. The segment inverts, so the master
+       locks to the mean of rise and fall, and each slave edge carries half the skew.
+     - line bench (edge_skew_max_ps), loop bench (qce_ps is the worse of qce_rise_ps and
+       qce_fall_ps); match bench
+     - line and loop yes, match not yet
+   * - S3
+     - Characterization sweeps the master alone, so a slave 40 ps slow gives the same results as a
+       good part.
+     - serious
+     - With char_slave set the master holds its code, the slave bus takes the swept code, and
+       detector_select_slave asks for the slave in segment 4's place. The matched selector in
+       front of the detector is not built yet.
+     - Logic bench case characterize_slave; the analog selector has no test yet
+     - logic yes, analog not yet
+   * - S4
+     - Line B offset by one NAND has the opposite polarity to line A, so the two cannot be blended.
+     - serious
+     - The offset is two inverters of about u/2 each.
+     - line bench (offset measured against the following step at tt, ss and ff)
+     - yes

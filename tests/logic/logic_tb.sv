@@ -1,0 +1,663 @@
+`timescale 1ps/1fs
+// Self-checking bench of wurtap_logic around a behavioural line and detector
+module logic_tb;
+  import logic_tb_pkg::*;
+
+  // Strobe clock, line and detector of the running case
+  real period_ps  = 3333.333;
+  real duty       = 0.5;
+  real window_ps  = 12.0;
+  real shift_ps   = 0.0;
+  real segment_delay [0:255];
+
+  localparam real DIVIDER_DELAY_PS = 150.0;
+  localparam real CASE_LIMIT_PS    = 200.0e6;
+
+  // Per-segment line settings (ps): a typical-like and a slow-like table
+  localparam real TT_D0 = 400.0, TT_STEP = 4.25;
+  localparam real SS_D0 = 470.0, SS_STEP = 7.0;
+  localparam real CODE_ERROR_PS = 1.0;
+
+  // Inputs of the logic
+  logic       rst_n = 1'b0;
+  logic       enable = 1'b0, freeze = 1'b0, restart = 1'b0, characterize = 1'b0;
+  logic [3:0] range_low = 4'd0, range_high = 4'd15;
+  logic       override_enable = 1'b0;
+  logic [7:0] override_code = 8'd0;
+  logic [7:0] char_first = 8'd0, char_last = 8'd255, char_samples = 8'd15;
+  logic       char_slave = 1'b0;
+  logic       early = 1'b0;
+
+  // Outputs of the logic
+  logic        line_enable, detector_select_slave, locked, lost, range_error, char_done;
+  logic [8:0]  sel_a, sel_b, slave_sel_a, slave_sel_b;
+  logic [15:0] blend, slave_blend;
+  logic [7:0]  code, char_lock_code, char_width, char_transitions;
+  logic [2:0]  state;
+
+  // Clocks
+  logic strobe = 1'b0;
+  logic clk = 1'b0;
+  int unsigned strobe_count = 0;
+
+  always begin
+    #(period_ps / 2.0) strobe = ~strobe;
+  end
+
+  always @(posedge strobe) begin
+    strobe_count++;
+    if (strobe_count % 2 == 0) clk <= #(DIVIDER_DELAY_PS) ~clk;
+  end
+
+  wurtap_logic dut (.*);
+
+  bus_monitor #(.NAME("master")) u_master_monitor (
+    .clk(clk), .rst_n(rst_n), .sel_a(sel_a), .sel_b(sel_b), .blend(blend));
+  bus_monitor #(.NAME("slave")) u_slave_monitor (
+    .clk(clk), .rst_n(rst_n), .sel_a(slave_sel_a), .sel_b(slave_sel_b), .blend(slave_blend));
+
+  // Reproducible random numbers (xorshift32)
+  int unsigned random_state = 32'h1234_5678;
+
+  function automatic real uniform();
+    random_state ^= random_state << 13;
+    random_state ^= random_state >> 17;
+    random_state ^= random_state << 5;
+    return real'(random_state) / 4294967296.0;
+  endfunction
+
+  // Line table d(n) = d0 + n * step + a few-ps error that is fixed per code
+  function automatic real code_error(input int n);
+    return CODE_ERROR_PS * $sin(2.7 * n + 0.3);
+  endfunction
+
+  task automatic build_line(input real d0, input real step);
+    for (int n = 0; n < 256; n++) segment_delay[n] = d0 + n * step + code_error(n);
+  endtask
+
+  function automatic real delay_of(input int n);
+    if (n < 0) return 0.0;
+    if (n > 255) n = 255;
+    return segment_delay[n] + shift_ps;
+  endfunction
+
+  // Master delay seen by the detector; in a slave sweep the slave stands in segment 4's place
+  function automatic real detector_delay();
+    int master_code, slave_code;
+    master_code = bus_code(sel_a, sel_b, blend);
+    slave_code  = bus_code(slave_sel_a, slave_sel_b, slave_blend);
+    if (detector_select_slave === 1'b1) return 3.0 * delay_of(master_code) + delay_of(slave_code);
+    return 4.0 * delay_of(master_code);
+  endfunction
+
+  // fb edges launched by recent reference edges
+  localparam int LAUNCHES = 8;
+  real rise_time [0:LAUNCHES-1];
+  real fall_time [0:LAUNCHES-1];
+  int  launch_index = 0;
+
+  initial begin
+    for (int i = 0; i < LAUNCHES; i++) begin
+      rise_time[i] = -1.0e9;
+      fall_time[i] = -1.0e9;
+    end
+  end
+
+  // Probability that the detector reads fb high at time t. Inside the window
+  // around an fb edge the probability ramps linearly across the window.
+  function automatic real high_probability(input real t);
+    real level, delta;
+    level = 0.0;
+    for (int i = 0; i < LAUNCHES; i++) begin
+      if (rise_time[i] <= t && t < fall_time[i]) level = 1.0;
+    end
+    for (int i = 0; i < LAUNCHES; i++) begin
+      delta = t - rise_time[i];
+      if (delta > -window_ps / 2.0 && delta < window_ps / 2.0) return 0.5 + delta / window_ps;
+      delta = t - fall_time[i];
+      if (delta > -window_ps / 2.0 && delta < window_ps / 2.0) return 0.5 - delta / window_ps;
+    end
+    return level;
+  endfunction
+
+  // Same probability for a code held long enough that every launch saw it
+  function automatic real static_probability(input real tau);
+    real level, delta, rise, fall;
+    level = 0.0;
+    for (int k = 1; k <= LAUNCHES; k++) begin
+      rise = -k * period_ps + tau;
+      fall = rise + duty * period_ps;
+      if (rise <= 0.0 && 0.0 < fall) level = 1.0;
+    end
+    for (int k = 1; k <= LAUNCHES; k++) begin
+      rise = -k * period_ps + tau;
+      fall = rise + duty * period_ps;
+      delta = -rise;
+      if (delta > -window_ps / 2.0 && delta < window_ps / 2.0) return 0.5 + delta / window_ps;
+      delta = -fall;
+      if (delta > -window_ps / 2.0 && delta < window_ps / 2.0) return 0.5 - delta / window_ps;
+    end
+    return level;
+  endfunction
+
+  // Detector: sample fb on the rising reference edge, retime on the falling one
+  logic detector_latch = 1'b0;
+
+  always @(posedge strobe) begin
+    real p;
+    p = high_probability($realtime);
+    detector_latch = (uniform() < p);
+    if (line_enable === 1'b1) begin
+      rise_time[launch_index] = $realtime + detector_delay();
+      fall_time[launch_index] = rise_time[launch_index] + duty * period_ps;
+      launch_index = (launch_index + 1) % LAUNCHES;
+    end
+  end
+
+  always @(negedge strobe) early <= detector_latch;
+
+  // Code where the master delay crosses one period (interpolated)
+  function automatic real crossing_code(input real target_ps);
+    real previous, now;
+    previous = 4.0 * delay_of(0);
+    if (previous >= target_ps) return 0.0;
+    for (int n = 1; n < 256; n++) begin
+      now = 4.0 * delay_of(n);
+      if (now >= target_ps) return (n - 1) + (target_ps - previous) / (now - previous);
+      previous = now;
+    end
+    return 999.0;
+  endfunction
+
+  // Case bookkeeping
+  string case_name;
+  bit    case_failed = 0;
+  string failure = "";
+  string detail = "";
+
+  task automatic fail(input string message);
+    if (!case_failed) failure = message;
+    case_failed = 1;
+    $display("  check failed at %0t ps: %s", $time, message);
+  endtask
+
+  // Continuous checks, armed per case
+  bit   forbid_lock = 0;
+  int   forbid_lock_above = 999;
+  int   slave_mismatches = 0;
+  int   select_errors = 0;
+  int   code_min_seen = 999, code_max_seen = -1;
+
+  always @(negedge clk) begin
+    if (rst_n === 1'b1) begin
+      if (forbid_lock && locked === 1'b1) fail("lock flag set where no lock is allowed");
+      if (locked === 1'b1 && code > forbid_lock_above) fail($sformatf("lock flag set at code %0d", code));
+      if ((state == 3'd2 || state == 3'd3) &&
+          (slave_sel_a !== sel_a || slave_sel_b !== sel_b || slave_blend !== blend))
+        slave_mismatches++;
+      if (detector_select_slave === 1'b1 && state !== 3'd6) select_errors++;
+      if (int'(code) < code_min_seen) code_min_seen = int'(code);
+      if (int'(code) > code_max_seen) code_max_seen = int'(code);
+    end
+  end
+
+  task automatic clear_code_range();
+    @(negedge clk);
+    code_min_seen = 999;
+    code_max_seen = -1;
+  endtask
+
+  task automatic wait_ns(input real ns);
+    #(ns * 1000.0);
+  endtask
+
+  task automatic wait_clocks(input int count);
+    repeat (count) @(negedge clk);
+  endtask
+
+  real release_time = 0.0;
+
+  // Reset with every input at its bring-up value, then enable
+  task automatic start_from_reset();
+    rst_n = 1'b0;
+    wait_clocks(5);
+    @(negedge clk);
+    rst_n = 1'b1;
+    release_time = $realtime;
+    wait_clocks(3);
+    enable = 1'b1;
+  endtask
+
+  // Wait for the lock flag, returning the time from reset release in ns
+  task automatic wait_lock(input real limit_ns, output bit ok, output real lock_ns);
+    real start;
+    start = $realtime;
+    ok = 0;
+    lock_ns = -1.0;
+    while (($realtime - start) < limit_ns * 1000.0) begin
+      @(negedge clk);
+      if (locked === 1'b1) begin
+        ok = 1;
+        lock_ns = ($realtime - release_time) / 1000.0;
+        return;
+      end
+    end
+  endtask
+
+  // Hold in lock and check the codes reached against the crossing
+  task automatic check_hold(input real hold_ns, input real tolerance_codes);
+    real crossing;
+    crossing = crossing_code(period_ps);
+    clear_code_range();
+    wait_ns(hold_ns);
+    if (locked !== 1'b1) fail("lock flag dropped while holding");
+    if (code_min_seen < crossing - tolerance_codes || code_max_seen > crossing + tolerance_codes)
+      fail($sformatf("codes %0d to %0d against crossing %.1f", code_min_seen, code_max_seen, crossing));
+    if (4.0 * delay_of(code) > 1.5 * period_ps || 4.0 * delay_of(code) < 0.75 * period_ps)
+      fail($sformatf("master delay %.0f ps against period %.0f ps", 4.0 * delay_of(code), period_ps));
+  endtask
+
+  // Lock from reset at the current line and check it
+  task automatic lock_and_check(input real limit_ns);
+    bit ok;
+    real lock_ns;
+    start_from_reset();
+    wait_lock(limit_ns, ok, lock_ns);
+    if (!ok) begin
+      fail("no lock");
+      return;
+    end
+    detail = $sformatf("lock_ns=%.0f", lock_ns);
+    if (lost !== 1'b0) fail("lost set during acquisition");
+    if (lock_ns > 4000.0) fail("lock took longer than 4 us");
+    check_hold(2000.0, 2.0);
+    detail = $sformatf("%s code=%0d crossing=%.1f", detail, code, crossing_code(period_ps));
+  endtask
+
+  // After a mode exit or loss: the search restarts from n = 0, then locks
+  task automatic check_restart_and_lock(input real limit_ns);
+    bit ok, reached_zero;
+    real start;
+    start = $realtime;
+    reached_zero = 0;
+    ok = 0;
+    while (($realtime - start) < limit_ns * 1000.0) begin
+      @(negedge clk);
+      if (code == 8'd0 && state == 3'd1) reached_zero = 1;
+      if (reached_zero && locked === 1'b1) begin
+        ok = 1;
+        break;
+      end
+    end
+    if (!reached_zero) fail("search did not restart from n = 0");
+    if (!ok) begin
+      fail("no lock after restart");
+      return;
+    end
+    check_hold(1500.0, 2.0);
+  endtask
+
+  task automatic set_line(input real period, input real duty_cycle, input real d0, input real step);
+    period_ps = period;
+    duty = duty_cycle;
+    build_line(d0, step);
+  endtask
+
+  // Offset d0 so that the master delay at code n equals target_ps exactly
+  function automatic real d0_for(input int n, input real step, input real target_ps);
+    return target_ps / 4.0 - n * step - code_error(n);
+  endfunction
+
+  // Expected characterization results from the static detector probability
+  task automatic check_characterization(input bit slave_sweep, input int held_code);
+    real probability [0:255];
+    int  first, last, samples, high_last, low_first, lock_low, lock_high, width_low, width_high;
+    real tau, chance_floor;
+    first = char_first;
+    last = char_last;
+    samples = char_samples;
+    chance_floor = 1.0e-6;
+    for (int n = first; n <= last; n++) begin
+      tau = slave_sweep ? 3.0 * delay_of(held_code) + delay_of(n) : 4.0 * delay_of(n);
+      probability[n] = static_probability(tau);
+    end
+
+    // Last certain all-high code before the first certain all-low one
+    low_first = -1;
+    high_last = -1;
+    for (int n = first; n <= last; n++) begin
+      if (probability[n] == 1.0) high_last = n;
+      if (probability[n] == 0.0 && high_last >= 0) begin
+        low_first = n;
+        break;
+      end
+    end
+    if (low_first < 0) begin
+      fail("bench line has no transition inside the sweep");
+      return;
+    end
+
+    // Mixed codes may come out all high or all low by chance
+    lock_low = high_last + 1;
+    lock_high = low_first;
+    width_high = low_first - high_last + 1;
+    width_low = width_high;
+    for (int a = high_last; a < low_first; a++) begin
+      for (int b = a + 1; b <= low_first; b++) begin
+        bit a_possible, b_possible;
+        a_possible = (a == high_last) || ((probability[a] ** samples) > chance_floor);
+        b_possible = (b == low_first) || (((1.0 - probability[b]) ** samples) > chance_floor);
+        if (a_possible && b_possible && (b - a + 1) < width_low) width_low = b - a + 1;
+      end
+    end
+
+    detail = $sformatf("%s lock_code=%0d width=%0d transitions=%0d expected %0d..%0d, %0d..%0d, 1",
+                       detail, char_lock_code, char_width, char_transitions,
+                       lock_low, lock_high, width_low, width_high);
+    if (char_lock_code < lock_low || char_lock_code > lock_high) fail("char_lock_code");
+    if (char_width < width_low || char_width > width_high) fail("char_width");
+    if (char_transitions != 1) fail("char_transitions");
+  endtask
+
+  //--------------------------------------------------------------------------
+  // Cases
+  //--------------------------------------------------------------------------
+
+  task automatic case_lock(input real period);
+    set_line(period, 0.5, TT_D0, TT_STEP);
+    lock_and_check(6000.0);
+  endtask
+
+  // T/2 crossing at a coarse code (c = 3), started well below it
+  task automatic case_half_period_coarse(input real duty_cycle);
+    set_line(3333.333, duty_cycle, 0.0, TT_STEP);
+    build_line(d0_for(48, TT_STEP, 3333.333 * (1.0 - duty_cycle)), TT_STEP);
+    lock_and_check(6000.0);
+    if (range_error === 1'b1) fail("range error");
+  endtask
+
+  // T/2 crossing at c = 0, the start just below or just above it
+  task automatic case_half_period_start(input real duty_cycle, input real start_offset_ps);
+    set_line(2500.0, duty_cycle, 0.0, SS_STEP);
+    build_line(d0_for(0, SS_STEP, 2500.0 * (1.0 - duty_cycle) + start_offset_ps), SS_STEP);
+    lock_and_check(6000.0);
+    if (range_error === 1'b1) fail("range error");
+  endtask
+
+  task automatic case_range_above_lock();
+    set_line(2500.0, 0.5, SS_D0, SS_STEP);
+    range_low = 4'd3;
+    forbid_lock = 1;
+    start_from_reset();
+    wait_ns(4000.0);
+    if (range_error !== 1'b1) fail("no range error");
+    if (code_max_seen >= 16 * 4) fail($sformatf("search went on to code %0d", code_max_seen));
+    if (state !== 3'd4 || code !== 8'd0) fail("loop not parked at n = 0");
+    detail = $sformatf("crossings T %.1f 2T %.1f, highest code %0d",
+                       crossing_code(2500.0), crossing_code(5000.0), code_max_seen);
+    wait_ns(2000.0);
+    if (range_error !== 1'b1 || state !== 3'd4) fail("range error not held");
+  endtask
+
+  task automatic case_short_line();
+    set_line(3333.333, 0.5, 200.0, 1.5);
+    forbid_lock = 1;
+    start_from_reset();
+    wait_ns(6000.0);
+    if (range_error !== 1'b1) fail("no range error");
+    if (state !== 3'd4 || code !== 8'd0) fail("loop not parked at n = 0");
+    detail = $sformatf("longest master delay %.0f ps", 4.0 * delay_of(255));
+  endtask
+
+  task automatic case_override_release();
+    int target;
+    set_line(2500.0, 0.5, SS_D0, SS_STEP);
+    lock_and_check(6000.0);
+    target = $rtoi(crossing_code(5000.0) + 0.5);
+    @(negedge clk);
+    override_code = target[7:0];
+    override_enable = 1'b1;
+    wait_ns(2000.0);
+    if (code !== target[7:0]) fail("code does not follow the override");
+    if (bus_code(sel_a, sel_b, blend) != target || bus_code(slave_sel_a, slave_sel_b, slave_blend) != target)
+      fail("bus does not carry the override code");
+    @(negedge clk);
+    override_enable = 1'b0;
+    wait_clocks(2);
+    forbid_lock_above = $rtoi(crossing_code(2500.0)) + 16;
+    check_restart_and_lock(6000.0);
+    detail = $sformatf("%s override=%0d relock code=%0d", detail, target, code);
+  endtask
+
+  task automatic case_characterize(input bit slave_sweep);
+    int held_code, center;
+    bit ok;
+    real start;
+    set_line(3333.333, 0.5, 0.0, TT_STEP);
+    build_line(d0_for(100, TT_STEP, 3333.333), TT_STEP);
+    lock_and_check(6000.0);
+    held_code = code;
+    center = slave_sweep ? held_code : 100;
+    @(negedge clk);
+    char_first = center - 20;
+    char_last = center + 20;
+    char_samples = slave_sweep ? 8'd63 : 8'd31;
+    char_slave = slave_sweep;
+    characterize = 1'b1;
+    start = $realtime;
+    ok = 0;
+    wait_clocks(2);
+    while (($realtime - start) < 60.0e6) begin
+      @(negedge clk);
+      if (slave_sweep) begin
+        if (detector_select_slave !== 1'b1) fail("detector_select_slave low in a slave sweep");
+        if (bus_code(sel_a, sel_b, blend) != held_code) fail("master bus moved in a slave sweep");
+      end else begin
+        if (detector_select_slave !== 1'b0) fail("detector_select_slave high in a master sweep");
+        if (slave_sel_a !== sel_a || slave_sel_b !== sel_b || slave_blend !== blend)
+          fail("slave bus differs in a master sweep");
+      end
+      if (char_done === 1'b1) begin
+        ok = 1;
+        break;
+      end
+    end
+    if (!ok) begin
+      fail("char_done never rose");
+      return;
+    end
+    check_characterization(slave_sweep, held_code);
+    @(negedge clk);
+    characterize = 1'b0;
+    wait_clocks(2);
+    if (detector_select_slave !== 1'b0) fail("detector_select_slave high after the sweep");
+    check_restart_and_lock(8000.0);
+  endtask
+
+  // Every coarse crossing both ways: lock dither across a boundary, fine
+  // sweeps of both buses up and down, and override jumps
+  task automatic case_bus_order();
+    bit ok;
+    int dither_up, dither_down;
+    set_line(3333.333, 0.5, 0.0, TT_STEP);
+    build_line(d0_for(112, TT_STEP, 3333.333 + 3.0), TT_STEP);
+    lock_and_check(6000.0);
+    dither_up = u_master_monitor.moves_up;
+    dither_down = u_master_monitor.moves_down;
+    wait_ns(4000.0);
+    dither_up = u_master_monitor.moves_up - dither_up;
+    dither_down = u_master_monitor.moves_down - dither_down;
+    if (dither_up == 0 || dither_down == 0) fail("lock did not dither across the coarse boundary");
+
+    char_samples = 8'd1;
+    for (int pass = 0; pass < 4; pass++) begin
+      real start;
+      @(negedge clk);
+      char_slave = (pass >= 2);
+      char_first = pass[0] ? 8'd255 : 8'd0;
+      char_last  = pass[0] ? 8'd0 : 8'd255;
+      characterize = 1'b1;
+      wait_clocks(2);
+      start = $realtime;
+      ok = 0;
+      while (($realtime - start) < 40.0e6) begin
+        @(negedge clk);
+        if (char_done === 1'b1) begin
+          ok = 1;
+          break;
+        end
+      end
+      if (!ok) fail("sweep did not finish");
+      @(negedge clk);
+      characterize = 1'b0;
+      wait_clocks(40);
+    end
+
+    for (int jump = 0; jump < 4; jump++) begin
+      @(negedge clk);
+      override_code = (jump % 2 == 0) ? 8'd255 : 8'd3;
+      override_enable = 1'b1;
+      wait_clocks(40);
+      if (bus_code(sel_a, sel_b, blend) != override_code) fail("override walk did not finish");
+    end
+    @(negedge clk);
+    override_enable = 1'b0;
+    check_restart_and_lock(8000.0);
+
+    detail = $sformatf("%s dither moves %0d/%0d, master moves %0d/%0d, slave moves %0d/%0d", detail,
+                       dither_up, dither_down, u_master_monitor.moves_up, u_master_monitor.moves_down,
+                       u_slave_monitor.moves_up, u_slave_monitor.moves_down);
+    if (u_master_monitor.moves_up < 45 || u_master_monitor.moves_down < 45)
+      fail("too few master coarse crossings seen");
+    if (u_slave_monitor.moves_up < 45 || u_slave_monitor.moves_down < 45)
+      fail("too few slave coarse crossings seen");
+  endtask
+
+  task automatic case_loss_of_lock();
+    bit lost_seen, ok;
+    real start, lock_ns;
+    set_line(3333.333, 0.5, TT_D0, TT_STEP);
+    lock_and_check(6000.0);
+    if (lost !== 1'b0) fail("lost set before the step");
+    @(negedge clk);
+    shift_ps = 10.0 * TT_STEP;
+    start = $realtime;
+    lost_seen = 0;
+    while (($realtime - start) < 1.0e6) begin
+      @(negedge clk);
+      if (lost === 1'b1) begin
+        lost_seen = 1;
+        break;
+      end
+    end
+    if (!lost_seen) fail("lost did not rise within 1 us of the step");
+    if (locked !== 1'b0) fail("lock flag still set with lost");
+    detail = $sformatf("%s lost after %.0f ns", detail, ($realtime - start) / 1000.0);
+    check_restart_and_lock(6000.0);
+    detail = $sformatf("%s relock code=%0d crossing=%.1f", detail, code, crossing_code(period_ps));
+  endtask
+
+  task automatic case_freeze();
+    logic [7:0]  held_code;
+    logic [15:0] held_blend;
+    logic [8:0]  held_sel_a, held_sel_b;
+    set_line(3333.333, 0.5, TT_D0, TT_STEP);
+    lock_and_check(6000.0);
+    @(negedge clk);
+    freeze = 1'b1;
+    wait_clocks(2);
+    held_code = code;
+    held_sel_a = sel_a;
+    held_sel_b = sel_b;
+    held_blend = blend;
+    shift_ps = 10.0 * TT_STEP;
+    repeat (150) begin
+      @(negedge clk);
+      if (code !== held_code || sel_a !== held_sel_a || sel_b !== held_sel_b || blend !== held_blend)
+        fail("code moved while frozen");
+      if (locked !== 1'b1 || lost !== 1'b0 || state !== 3'd3) fail("flags or state changed while frozen");
+    end
+    restart = 1'b1;
+    wait_clocks(3);
+    restart = 1'b0;
+    wait_clocks(20);
+    if (code !== held_code || state !== 3'd3) fail("restart acted while frozen");
+    @(negedge clk);
+    freeze = 1'b0;
+    check_restart_and_lock(8000.0);
+    detail = $sformatf("%s held code=%0d relock code=%0d crossing=%.1f", detail, held_code, code,
+                       crossing_code(period_ps));
+  endtask
+
+  //--------------------------------------------------------------------------
+
+  string case_names [$] = '{
+    "lock_300mhz", "lock_400mhz",
+    "half_period_coarse_duty48", "half_period_coarse_duty52",
+    "half_period_below_duty48", "half_period_below_duty52",
+    "half_period_above_duty48", "half_period_above_duty52",
+    "range_above_lock", "short_line", "override_release",
+    "characterize_master", "characterize_slave", "bus_order",
+    "loss_of_lock", "freeze"
+  };
+
+  initial begin
+    if ($test$plusargs("list")) begin
+      foreach (case_names[i]) $display("%s", case_names[i]);
+      $finish;
+    end
+    if (!$value$plusargs("case=%s", case_name)) begin
+      $display("no case given, use +case=NAME or +list");
+      $finish;
+    end
+    for (int i = 0; i < case_name.len(); i++) random_state = random_state * 31 + case_name[i];
+    build_line(TT_D0, TT_STEP);
+
+    if (case_name == "lock_300mhz") case_lock(3333.333);
+    else if (case_name == "lock_400mhz") case_lock(2500.0);
+    else if (case_name == "half_period_coarse_duty48") case_half_period_coarse(0.48);
+    else if (case_name == "half_period_coarse_duty52") case_half_period_coarse(0.52);
+    else if (case_name == "half_period_below_duty48") case_half_period_start(0.48, -2.0);
+    else if (case_name == "half_period_below_duty52") case_half_period_start(0.52, -2.0);
+    else if (case_name == "half_period_above_duty48") case_half_period_start(0.48, 2.0);
+    else if (case_name == "half_period_above_duty52") case_half_period_start(0.52, 2.0);
+    else if (case_name == "range_above_lock") case_range_above_lock();
+    else if (case_name == "short_line") case_short_line();
+    else if (case_name == "override_release") case_override_release();
+    else if (case_name == "characterize_master") case_characterize(1'b0);
+    else if (case_name == "characterize_slave") case_characterize(1'b1);
+    else if (case_name == "bus_order") case_bus_order();
+    else if (case_name == "loss_of_lock") case_loss_of_lock();
+    else if (case_name == "freeze") case_freeze();
+    else begin
+      $display("unknown case %s", case_name);
+      $finish;
+    end
+
+    if (u_master_monitor.violations != 0 || u_slave_monitor.violations != 0)
+      fail($sformatf("bus order violations, master %0d slave %0d",
+                     u_master_monitor.violations, u_slave_monitor.violations));
+    if (slave_mismatches != 0) fail($sformatf("slave bus differs from master on %0d clocks", slave_mismatches));
+    if (select_errors != 0) fail("detector_select_slave high outside characterization");
+
+    if (case_failed) $display("CASE %s FAIL %s; %s", case_name, failure, detail);
+    else $display("CASE %s PASS %s", case_name, detail);
+    $finish;
+  end
+
+  // Run limit by simulated time
+  initial if ($test$plusargs("trace")) begin
+    forever begin
+      @(negedge clk);
+      $display("%0t state %0d code %0d locked %b lost %b freeze %b early %b bus %0d", $time, state, code,
+               locked, lost, freeze, early, bus_code(sel_a, sel_b, blend));
+    end
+  end
+
+  initial begin
+    #(CASE_LIMIT_PS);
+    $display("CASE %s FAIL run limit reached; %s", case_name, detail);
+    $finish;
+  end
+
+endmodule

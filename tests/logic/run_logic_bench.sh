@@ -1,0 +1,30 @@
+#!/bin/sh
+# Logic bench figures: failed cases and unknown outputs after reset
+cd "$(dirname "$0")/../.." || exit 2
+log_dir=build/logic
+mkdir -p "$log_dir" || exit 2
+
+make --no-print-directory -f rtl.mk logic-test > "$log_dir/logic_test.log" 2>&1
+cat "$log_dir/logic_test.log"
+summary=$(grep -E '^[0-9]+ passed, [0-9]+ failed$' "$log_dir/logic_test.log" | tail -n 1)
+
+make --no-print-directory -f rtl.mk logic-reset > "$log_dir/logic_reset.log" 2>&1
+reset_status=$?
+grep -v "^unknown_outputs = " "$log_dir/logic_reset.log"
+unknown=$(sed -n 's/^unknown_outputs = \([0-9][0-9]*\)$/\1/p' "$log_dir/logic_reset.log" | tail -n 1)
+
+# A bench that did not run gives no figure and fails
+status=0
+if [ -n "$summary" ]; then
+  echo "failed_cases = $(echo "$summary" | sed 's/.*passed, \([0-9]*\) failed/\1/')"
+else
+  echo "logic bench did not run"
+  status=1
+fi
+if [ "$reset_status" -eq 0 ] && [ -n "$unknown" ]; then
+  echo "unknown_outputs = $unknown"
+else
+  echo "reset test did not run"
+  status=1
+fi
+exit $status
