@@ -4,6 +4,8 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := receiver mirror_stage interpolator detector divider output_buffer
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON ?= python3
+# A transistor run of the whole loop holds about 3.5 GB, so six at once fill 24 GB.
+JOBS ?= $(shell $(PYTHON) -c "import os; print(max(1, min(os.cpu_count(), 6)))")
 
 .PHONY: all netlist test unit loop-tt line-tt characterize clean
 all: netlist
@@ -23,7 +25,7 @@ unit:
 
 # the project's tests, then every check of the sign-off
 test: netlist unit logic-test logic-reset
-	signoff run signoff/wurtap.toml
+	signoff run -j $(JOBS) signoff/wurtap.toml
 
 # the closed loop at typical, 300 and 400 MHz
 loop-tt: netlist
@@ -32,9 +34,9 @@ loop-tt: netlist
 line-tt: netlist
 	signoff sim signoff/wurtap.toml line --corner tt
 
-# transistor characterization sweep over eight codes around lock, tt, 300 MHz (outside CI)
+# transistor characterization sweep over eight codes around lock, tt, 400 MHz (outside CI)
 characterize: netlist
-	signoff sim signoff/wurtap.toml characterize --corner tt
+	WURTAP_LOOP=characterize signoff sim signoff/wurtap.toml loop --corner tt --at fclk=400e6
 
 clean:
 	rm -rf build

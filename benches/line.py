@@ -86,6 +86,7 @@ Xnext load vdd next vdd 0 input_stage
 {bus_sources(plan, vdd)}
 .control
 set num_threads=1
+save v(in) v(out)
 tran 10p {stop:.6e}
 wrdata {out.name} v(in) v(out)
 .endc

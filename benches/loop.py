@@ -16,6 +16,10 @@ import line  # noqa: E402
 from measure import code, edges, loop_figures  # noqa: E402
 
 START_OFFSET = 3
+# characterization sweep, run outside CI: eight codes around lock, three samples each
+SWEEP_BELOW = 4
+SWEEP_CODES = 8
+SWEEP_SAMPLES = 3
 SETTLING_UPDATES = 10
 TRANSISTOR_CYCLES = 72
 CYCLES_PER_UPDATE = 16
@@ -74,12 +78,13 @@ def delay_table(coarse, fine):
     return table
 
 
-def compile_logic(folder, top, start):
+def compile_logic(folder, top, start, **parameters):
     vvp = folder / f"{top}.vvp"
+    settings = [f"-P{top}.{name}={value}" for name, value in parameters.items()]
     sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
     wrappers = sorted(str(path) for path in (ROOT / "benches" / "verilog").glob("*.sv"))
     done = subprocess.run(["iverilog", "-g2012", "-s", top, f"-P{top}.PRESET_CODE={start}",
-                           f"-P{top}.PRESET_PHASE=0", "-o", str(vvp), *wrappers, *sources],
+                           f"-P{top}.PRESET_PHASE=0", *settings, "-o", str(vvp), *wrappers, *sources],
                           capture_output=True, text=True)
     if done.returncode != 0:
         sys.exit(f"loop: iverilog failed: {done.stderr.strip()[:400]}")
@@ -113,28 +118,37 @@ def logic_lines(vdd, top, inputs, outputs, analog):
 .model dac dac_bridge(out_low=0 out_high={vdd} t_rise={BRIDGE_EDGE} t_fall={BRIDGE_EDGE})"""
 
 
-def transistor_deck(header, includes, vdd, vddq, period, stop, wave):
-    top_nodes = " ".join(["ck_t ck_c dqs_t dqs_c line_enable vdd clk early dqs_delayed"] + BUS + SLAVE_BUS + ["vdd 0"])
-    probes = " ".join(f"v({node})" for node in ("xdut.ck", "xdut.fb", "xdut.dqs", "xdut.slave_out", "clk", "locked",
-                                                  "lost", *[f"code{k}" for k in range(8)])) + " i(vdd)"
-    return f"""* wurtap closed loop on transistors
+def head(title, header, includes, vdd, vddq, period, options="bypass=1"):
+    return f"""* {title}
 .include {header}
 {chr(10).join(f'.include {path}' for path in includes)}
-.option method=trap bypass=1 klu
+.option method=trap {options}
 Vdd vdd 0 {vdd}
-{pads(vddq, period)}
-{wrap('Xdut ' + top_nodes + ' wurtap_top')}
-Cload dqs_delayed 0 100f
+{pads(vddq, period)}"""
 
-* logic, co-simulated
-{logic_lines(vdd, "cosim_logic", ["early", "rst", "clk"], list(reversed(OUT_BITS)), OUT_BITS)}
-.control
+
+def control(stop, wave, probes):
+    return f""".control
 set num_threads=1
+save {probes.replace("i(vdd)", "vdd#branch")}
 tran 10p {stop:.6e}
 wrdata {wave.name} {probes}
 .endc
 .end
 """
+
+
+def transistor_deck(header, includes, vdd, vddq, period, stop, wave):
+    top_nodes = " ".join(["ck_t ck_c dqs_t dqs_c line_enable vdd clk early dqs_delayed"] + BUS + SLAVE_BUS + ["vdd 0"])
+    probes = " ".join(f"v({node})" for node in ("xdut.ck", "xdut.fb", "xdut.dqs", "xdut.slave_out", "clk", "locked",
+                                                  "lost", *[f"code{k}" for k in range(8)])) + " i(vdd)"
+    return f"""{head("wurtap closed loop on transistors", header, includes, vdd, vddq, period, "bypass=1 klu")}
+{wrap('Xdut ' + top_nodes + ' wurtap_top')}
+Cload dqs_delayed 0 100f
+
+* logic, co-simulated
+{logic_lines(vdd, "cosim_logic", ["early", "rst", "clk"], list(reversed(OUT_BITS)), OUT_BITS)}
+{control(stop, wave, probes)}"""
 
 
 def settling_deck(header, includes, vdd, vddq, period, stop, wave):
@@ -143,12 +157,7 @@ def settling_deck(header, includes, vdd, vddq, period, stop, wave):
     order = list(reversed(OUT_BITS)) + ["fb_digital", "slave_digital"]
     probes = " ".join(f"v({node})" for node in ("ck", "fb", "dqs", "slave_out", "clk", "locked", "lost",
                                                   *[f"code{k}" for k in range(8)])) + " i(vdd)"
-    return f"""* wurtap settling run: behavioural segments fitted to the line bench
-.include {header}
-{chr(10).join(f'.include {path}' for path in includes)}
-.option method=trap bypass=1
-Vdd vdd 0 {vdd}
-{pads(vddq, period)}
+    return f"""{head("wurtap settling run: behavioural segments fitted to the line bench", header, includes, vdd, vddq, period)}
 Xrx_ck ck_t ck_c ck vdd 0 receiver
 Xrx_dqs dqs_t dqs_c dqs vdd 0 receiver
 * loads of the first master segment and of the slave, which are behavioural here
@@ -167,13 +176,7 @@ Xslave_load slave_out vdd slave_n vdd 0 input_stage
 .model segment_out dac_bridge(out_low=0 out_high={vdd} t_rise={SEGMENT_EDGE} t_fall={SEGMENT_EDGE})
 Afb [d_fb_digital] [fb] segment_out
 Aslave [d_slave_digital] [slave_out] segment_out
-.control
-set num_threads=1
-tran 10p {stop:.6e}
-wrdata {wave.name} {probes}
-.endc
-.end
-"""
+{control(stop, wave, probes)}"""
 
 
 def simulate(folder, name, text):
@@ -185,6 +188,30 @@ def simulate(folder, name, text):
     if done.returncode != 0 or not (folder / f"{name}.data").exists() or "FATAL" in done.stdout:
         sys.exit(f"loop: the {name} run failed, see {folder / (name + '.log')}")
     return cpu
+
+
+def characterize(folder, args, includes, period, lock):
+    """The logic's characterization sweep on the transistor loop, opened at the code input."""
+    first = lock - SWEEP_BELOW
+    last = first + SWEEP_CODES - 1
+    compile_logic(folder, "cosim_logic", -1, CHARACTERIZE=1, CHAR_FIRST=first, CHAR_LAST=last,
+                  CHAR_SAMPLES=SWEEP_SAMPLES)
+    # walk to the first code, one bus move a logic clock, then each code's dropped sample and its samples
+    walk = 2 * (first // code.SLICES) + code.SLICES
+    clocks = walk + SWEEP_CODES * (SWEEP_SAMPLES + 2) + 8
+    stop = RESET_RELEASE + (CYCLES_BEFORE_PRESET + 4 * clocks) * period
+    wave = folder / "characterize.data"
+    cpu = simulate(folder, "characterize",
+                   transistor_deck(args.header, includes, args.vdd, args.vddq, period, stop, wave))
+    print(f"characterize_cpu_min = {cpu / 60:.3g}")
+    result = [line for line in (folder / "characterize.log").read_text().splitlines() if line.startswith("char_result")]
+    if not result:
+        sys.exit("loop: the characterization sweep did not finish in the run")
+    print(f"sweep_first = {first}")
+    print(f"sweep_last = {last}")
+    for word in result[-1].split()[1:]:
+        name, value = word.split("=")
+        print(f"char_{name} = {value}")
 
 
 def main():
@@ -208,6 +235,10 @@ def main():
     lock, coarse, fine = find_lock(folder, args.header, includes, args.vdd, period)
     start = lock - START_OFFSET
     print(f"lock_code_line = {lock}")
+    if os.environ.get("WURTAP_LOOP") == "characterize":
+        characterize(folder, args, includes + [str(spice / "master_line.spice"), str(spice / "wurtap_top.spice")],
+                     period, lock)
+        return
     print(f"start_code = {start}")
 
     # settling run: behavioural segments from the measured table

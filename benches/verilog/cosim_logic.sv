@@ -2,7 +2,11 @@
 // d_cosim wrapper of wurtap_logic, registers at their bring-up values
 module cosim_logic #(
   parameter int PRESET_CODE  = -1,  // tracking code deposited after reset, -1 for a normal start
-  parameter int PRESET_PHASE = 0    // clocks since the last update, see the deposit below
+  parameter int PRESET_PHASE = 0,   // clocks since the last update, see the deposit below
+  parameter int CHARACTERIZE = 0,   // 1 sweeps CHAR_FIRST to CHAR_LAST once enabled
+  parameter int CHAR_FIRST   = 0,
+  parameter int CHAR_LAST    = 255,
+  parameter int CHAR_SAMPLES = 15
 ) (
   input  logic [2:0]  in_vec,
   output logic [16:0] out_vec_high,    // out_vec[80:64]
@@ -60,14 +64,14 @@ module cosim_logic #(
     .enable                (enable),
     .freeze                (1'b0),
     .restart               (1'b0),
-    .characterize          (1'b0),
+    .characterize          (CHARACTERIZE != 0),
     .range_low             (4'd0),
     .range_high            (4'd15),
     .override_enable       (1'b0),
     .override_code         (8'd0),
-    .char_first            (8'd0),
-    .char_last             (8'd255),
-    .char_samples          (8'd15),
+    .char_first            (8'(CHAR_FIRST)),
+    .char_last             (8'(CHAR_LAST)),
+    .char_samples          (8'(CHAR_SAMPLES)),
     .char_slave            (1'b0),
     .line_enable           (line_enable),
     .sel_a                 (sel_a),
@@ -87,6 +91,10 @@ module cosim_logic #(
     .char_width            (char_width),
     .char_transitions      (char_transitions)
   );
+
+  // the sweep's results reach the bench through the simulator's log
+  always @(posedge char_done)
+    $display("char_result lock_code=%0d width=%0d transitions=%0d", char_lock_code, char_width, char_transitions);
 
   assign out_vec = {range_error, lost, locked, code, detector_select_slave,
                     slave_blend, slave_sel_b, slave_sel_a, blend, sel_b, sel_a, line_enable};
