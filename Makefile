@@ -4,8 +4,9 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := receiver mirror_stage interpolator detector divider output_buffer
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON ?= python3
-# A transistor run of the whole loop holds about 3.5 GB, so six at once fill 24 GB.
-JOBS ?= $(shell $(PYTHON) -c "import os; print(max(1, min(os.cpu_count(), 6)))")
+# A transistor run of the whole loop holds up to 3 GB and a line run 0.4 GB, so the nine
+# corner runs of those benches fit together in 24 GB. More than that would not.
+JOBS ?= 9
 
 .PHONY: all netlist test unit loop-tt line-tt characterize clean
 all: netlist

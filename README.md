@@ -17,14 +17,22 @@ Each segment is an input NAND2 with enable, two NAND mirror lines A and B of nin
 
 ## Results
 
-Every figure is from a schematic simulation in ngspice 45 of the xschem leaf cells and the SPICE levels above them, unless the row says otherwise. The runs are the benches of `signoff/wurtap.toml`; "CI run" means `signoff run signoff/wurtap.toml` on the commit that holds this README.
+Every figure below is from a schematic simulation in ngspice 45 of the xschem leaf cells and the SPICE levels above them. The runs are the benches of `signoff/wurtap.toml` in the CI run of `signoff run` on this commit (tt 1.8 V 25 C, ss 1.71 V 105 C, ff 1.89 V -40 C).
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
-| Coarse steps spare below 625 ps | 2.1 | 0.85 | 4.0 | at least 1 | line bench (ss and ff: codes 0 to 33) |
-| Lock flag set and held, 300 and 400 MHz | see below | not closed yet | not closed yet | 1 | loop bench, two-run form |
+| Minimum segment delay (ps) | 459 | 606 | 365 | | line bench |
+| Mean coarse step (ps) | 79 | 103 | 59 | at least 45 at ff | line bench |
+| Coarse steps spare below 625 ps | 2.1 | 0.18 | 4.4 | at least 1 | line bench |
+| Coarse steps spare above 833.3 ps | 11.2 | 13.7 | 8.0 | at least 1 | line bench |
+| Fine codes whose step does not lengthen the delay | 0 | 0 | 0 | 0 | line bench |
+| Largest fine step (ps) | 7.9 | 9.4 | 6.2 | | line bench |
+| Largest rise-fall difference (ps) | 16 | 43 | 28 | | line bench |
+LOOP_ROWS
 
-The table is completed from the CI run below.
+The slow corner misses its low-end range row: the segment's fixed path is too slow there, and the fix is the next step of the design (doc/failures.rst). Both edges are measured everywhere, and the quarter-cycle error is the worse of the two.
+
+![Step table at tt](doc/step_table_tt.png)
 
 ## Closing the loop in simulation
 
