@@ -112,3 +112,14 @@ intermediate sizings come from those runs. The stage scan used the corner's supp
 
 Fix: corner figures are taken only from runs through signoff, which sets the supply with the
 models. The final figures in the entries above come from those runs.
+
+Detector offset under mismatch
+------------------------------
+The detector compares fb with ref sent through identical buffers, so its systematic offset at the
+lock edge is below 0.02 ps at every corner. Ten mismatch samples at tt put the flip between -7.0
+and +5.1 ps, about 4 ps standard deviation. At the slave that is a quarter, 3 ps at 3 sigma,
+against the 1.5 ps planned for the detector. Most of the spread comes from the input buffers and
+data chains: making them four times wider halved it on the same seeds, and a wider latch did not
+help.
+
+Not fixed yet. The next round widens the chains and weighs the power it costs.
