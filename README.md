@@ -28,18 +28,18 @@ Every figure below is from a schematic simulation in ngspice 45 of the xschem le
 | Fine codes whose step does not lengthen the delay | 0 | 0 | 0 | 0 | line bench |
 | Largest fine step (ps) | 7.9 | 9.4 | 6.2 | | line bench |
 | Largest rise-fall difference (ps) | 16 | 43 | 28 | | line bench |
-| Lock flag set and held, 300 MHz | 1 | 1 | not measured | 1 | loop bench, two-run form |
-| Lock flag set and held, 400 MHz | 1 | not measured | not measured | 1 | loop bench, two-run form |
-| Quarter-cycle error, worse edge (ps), 300 MHz | +10.9 | +24.6 | not measured | -25 to 25 | loop bench, two-run form |
-| Quarter-cycle error, worse edge (ps), 400 MHz | +11.9 | not measured | not measured | -25 to 25 | loop bench, two-run form |
-| Quarter-cycle error, rising / falling edge (ps), 300 MHz | -2.9 / +10.9 | +24.6 / -12.6 | not measured |  | loop bench, two-run form |
-| Quarter-cycle error, rising / falling edge (ps), 400 MHz | +11.9 / -2.4 | not measured | not measured |  | loop bench, two-run form |
-| Master delay less one period (ps), 300 MHz | +4.7 | +12.3 | not measured |  | loop bench, two-run form |
-| Master delay less one period (ps), 400 MHz | +7.6 | not measured | not measured |  | loop bench, two-run form |
-| Supply power of the analog blocks (mW), 300 MHz | 2.47 | 2.13 | not measured | at most 8 at 400 MHz, tt | loop bench, two-run form |
-| Supply power of the analog blocks (mW), 400 MHz | 3.02 | not measured | not measured | at most 8 at 400 MHz, tt | loop bench, two-run form |
-| CPU of the transistor run (min), 300 MHz | 39 | 39 | not measured |  | loop bench, two-run form |
-| CPU of the transistor run (min), 400 MHz | 32 | not measured | not measured |  | loop bench, two-run form |
+| Lock flag set and held, 300 MHz | 1 | 1 | 1 | 1 | loop bench, two-run form |
+| Lock flag set and held, 400 MHz | 1 | 1 | 1 | 1 | loop bench, two-run form |
+| Quarter-cycle error, worse edge (ps), 300 MHz | +10.9 | +24.6 | +14.1 | -25 to 25 | loop bench, two-run form |
+| Quarter-cycle error, worse edge (ps), 400 MHz | +11.9 | +13.9 | +17.2 | -25 to 25 | loop bench, two-run form |
+| Quarter-cycle error, rising / falling edge (ps), 300 MHz | -2.9 / +10.9 | +24.6 / -12.6 | -12.2 / +14.1 |  | loop bench, two-run form |
+| Quarter-cycle error, rising / falling edge (ps), 400 MHz | +11.9 / -2.4 | +13.9 / -11.6 | -9.6 / +17.2 |  | loop bench, two-run form |
+| Master delay less one period (ps), 300 MHz | +4.7 | +12.3 | -5.8 |  | loop bench, two-run form |
+| Master delay less one period (ps), 400 MHz | +7.6 | -7.6 | +5.0 |  | loop bench, two-run form |
+| Supply power of the analog blocks (mW), 300 MHz | 2.47 | 2.13 | 2.95 | at most 8 at 400 MHz, tt | loop bench, two-run form |
+| Supply power of the analog blocks (mW), 400 MHz | 3.02 | 2.62 | 3.54 | at most 8 at 400 MHz, tt | loop bench, two-run form |
+| CPU of the transistor run (min), 300 MHz | 39 | 39 | 44 |  | loop bench, two-run form |
+| CPU of the transistor run (min), 400 MHz | 32 | 30 | 36 |  | loop bench, two-run form |
 
 The slow corner misses its low-end range row: the segment's fixed path is too slow there, and the fix is the next step of the design (doc/failures.rst). Both edges are measured everywhere, and the quarter-cycle error is the worse of the two.
 
@@ -70,10 +70,14 @@ On a fresh machine with the tools below:
 
 | Command | What it does |
 |---|---|
-| `make loop-tt` | the closed loop at tt, 300 and 400 MHz, printing the lock flag and the quarter-cycle error |
+| `make loop-tt` | the closed loop at tt, 300 and 400 MHz, printing the lock flag and the quarter-cycle error (about 55 minutes) |
 | `make test` | the project's tests, then `signoff run`, whole, on `signoff/wurtap.toml` |
 
-`make characterize` runs the logic's characterization sweep over eight codes around lock on the transistor loop at tt, 400 MHz. It is too long for CI and is run by hand.
+`make characterize` runs the logic's characterization sweep over eight codes around lock on the transistor loop at tt, 400 MHz, three samples a code, with the loop opened at the code input. It is too long for CI and is run by hand. Its first run was started alongside the CI run of this commit and had not finished after 76 minutes of CPU time, so no result is recorded yet. It stands in `signoff/pending`.
+
+## CI
+
+`.ci/run` installs make and pytest, builds the netlists from the schematics, and runs `make test`. On a clean clone of this commit, with an empty HOME, it exited 0 with SIGNOFF OPEN after 99 minutes on eight cores. That run took at most six benches at once while a characterization sweep and other simulations shared the machine. The test target now runs the nine corner runs of the line and loop benches together, which fits in 24 GB. A machine with two cores would need several hours.
 
 ## Tools
 
