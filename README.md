@@ -17,7 +17,7 @@ Each segment is an input NAND2 with enable, two NAND mirror lines A and B of nin
 
 ## Results
 
-Every figure below is from a schematic simulation in ngspice 45 of the xschem leaf cells and the SPICE levels above them. The runs are the benches of `signoff/wurtap.toml` in the CI run of `signoff run` on this commit (tt 1.8 V 25 C, ss 1.71 V 105 C, ff 1.89 V -40 C).
+Every figure below is from a schematic simulation in ngspice 45 of the xschem leaf cells and the SPICE levels above them. The runs are the benches of `signoff/wurtap.toml` in the CI run described below (tt 1.8 V 25 C, ss 1.71 V 105 C, ff 1.89 V -40 C).
 
 | Figure | tt | ss | ff | Limit | Run |
 |---|---|---|---|---|---|
@@ -77,7 +77,7 @@ On a fresh machine with the tools below:
 
 ## CI
 
-`.ci/run` installs make and pytest, builds the netlists from the schematics, and runs `make test`. On a clean clone of this commit, with an empty HOME, it exited 0 with SIGNOFF OPEN after 99 minutes on eight cores. That run took at most six benches at once while a characterization sweep and other simulations shared the machine. The test target now runs the nine corner runs of the line and loop benches together, which fits in 24 GB. A machine with two cores would need several hours.
+`.ci/run` installs make and pytest, builds the netlists from the schematics, and runs `make test`. On a clean clone with an empty HOME, it exited 0 with SIGNOFF OPEN after 99 minutes on eight cores. That clone had the circuits, benches and logic of this commit, but its test target took at most six benches at once, and a characterization sweep and other simulations shared the machine. The test target now runs the nine corner runs of the line and loop benches together, which fits in 24 GB. A machine with two cores would need several hours.
 
 ## Tools
 
