@@ -2,7 +2,6 @@
 from . import edges
 
 COLUMNS = ["ck", "fb", "dqs", "slave_out", "clk", "locked", "lost"] + [f"code{k}" for k in range(8)] + ["supply"]
-HELD_UPDATES = 2
 
 
 def master_delay(rise, fall):
@@ -90,13 +89,6 @@ def lock_flag(times, signal, vdd):
     rises = edges.crossings(times, wave, level, True)
     falls = edges.crossings(times, wave, level, False)
     return int(bool(rises) and wave[-1] > level and not [t for t in falls if t > rises[0]])
-
-
-def first_reversal(change_times, codes):
-    for k in range(2, len(codes)):
-        if (codes[k] - codes[k - 1]) * (codes[k - 1] - codes[k - 2]) < 0:
-            return change_times[k]
-    return None
 
 
 def toward(start_code, lock_code, codes, count=3):
