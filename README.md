@@ -73,7 +73,7 @@ On a fresh machine with the tools below:
 | `make loop-tt` | the closed loop at tt, 300 and 400 MHz, printing the lock flag and the quarter-cycle error (about 55 minutes) |
 | `make test` | the project's tests, then `signoff run`, whole, on `signoff/wurtap.toml` |
 
-`make characterize` runs the logic's characterization sweep over eight codes around lock on the transistor loop at tt, 400 MHz, three samples a code, with the loop opened at the code input. It is too long for CI and is run by hand. Its first run was started alongside the CI run of this commit and had not finished after 76 minutes of CPU time, so no result is recorded yet. It stands in `signoff/pending`.
+`make characterize` runs the logic's characterization sweep over eight codes around lock on the transistor loop at tt, 400 MHz, three samples a code, with the loop opened at the code input. It is too long for CI and is run by hand. Its first run shared the machine with a CI run and was stopped by the bench's 110-minute limit after about 91 minutes of CPU time, before the sweep ended, so no result is recorded yet. It stands in `signoff/pending`. On a quiet machine the sweep needs about 70 minutes of CPU time.
 
 ## CI
 
