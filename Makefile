@@ -4,11 +4,12 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := receiver mirror_stage interpolator detector divider output_buffer
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON ?= python3
-# A transistor run of the whole loop holds up to 3 GB and a line run 0.4 GB, so the nine
-# corner runs of those benches fit together in 24 GB. More than that would not.
-JOBS ?= 9
+# One sign-off job a core, and no more than one for each 2.5 GB of memory, since a transistor run of
+# the whole loop holds 2.5 GB
+JOBS ?= $(shell $(PYTHON) -c "import os; memory = os.sysconf('SC_PAGE_SIZE') * os.sysconf('SC_PHYS_PAGES') / 2**30; print(max(1, min(os.cpu_count(), int(memory // 2.5))))")
+CORNERS := tt ss ff
 
-.PHONY: all netlist test unit loop-tt line-tt characterize clean
+.PHONY: all netlist test unit model-tt model-cases loop-tt line-tt characterize reference-load clean
 all: netlist
 
 netlist: $(NETLISTS)
@@ -22,11 +23,27 @@ build/xschem/%.spice: cells/%.sch
 include rtl.mk
 
 unit:
-	$(PYTHON) -m pytest -q tests
+	$(PYTHON) -m pytest -q tests --ignore=tests/cocotb
 
 # the project's tests, then every check of the sign-off
 test: netlist unit logic-test logic-reset
 	signoff run -j $(JOBS) signoff/wurtap.toml
+
+# blocks measured on transistors at tt, then lock from reset in the model
+model-tt: netlist
+	signoff sim signoff/wurtap.toml model --corner tt
+
+# the model's parameter files of the logic bench, one per corner, from model bench runs that
+# measure both lock points
+model-cases: netlist
+	@mkdir -p tests/cases
+	WURTAP_MODEL=both signoff sim -j 3 --out build/model_cases --corner tt,ss,ff --at fclk=300e6 \
+	  signoff/wurtap.toml model
+	for corner in $(CORNERS); do \
+	  params=$$(find build/model_cases -path "*$$corner*" -name params.json | head -n 1); \
+	  test -s "$$params" || { echo "no params.json from the model bench at $$corner"; exit 1; }; \
+	  cp "$$params" tests/cases/model_$$corner.json; \
+	done
 
 # the closed loop at typical, 300 and 400 MHz
 loop-tt: netlist
@@ -38,6 +55,13 @@ line-tt: netlist
 # transistor characterization sweep over eight codes around lock, tt, 400 MHz (outside CI)
 characterize: netlist
 	WURTAP_LOOP=characterize signoff sim signoff/wurtap.toml loop --corner tt --at fclk=400e6
+
+# the loop bench at tt, 400 MHz on a copy with 20 fF on the detector's reference input (outside CI)
+reference-load:
+	rm -rf build/reference_load && mkdir -p build/reference_load
+	git ls-files | rsync -a --files-from=- . build/reference_load/
+	cd build/reference_load && patch -p1 < tests/faults/reference_load.patch && $(MAKE) netlist && \
+	  signoff sim signoff/wurtap.toml loop --corner tt --at fclk=400e6
 
 clean:
 	rm -rf build

@@ -2,6 +2,7 @@
 """Line bench: one segment driven and loaded as in the loop, ramped over every code."""
 import argparse
 import os
+import resource
 import subprocess
 import sys
 from pathlib import Path
@@ -118,12 +119,19 @@ def measure(wave, plan, stop, vdd):
     return table
 
 
-def run(folder, header, includes, plan, stop, vdd, name="line"):
-    """Simulate a plan and return its step table {code: (rise, fall)} in seconds."""
+def run(folder, header, includes, plan, stop, vdd, name="line", cpu=None):
+    """Simulate a plan and return its step table {code: (rise, fall)} in seconds.
+
+    cpu, where given, is an object whose run method starts the simulator and books its CPU time.
+    """
     wave = folder / f"{name}.data"
     deck_text = deck(header, includes, plan, stop, vdd, wave)
     (folder / f"{name}.sp").write_text(deck_text)
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    command = ["ngspice", "-b", f"{name}.sp"]
+    if cpu is None:
+        done = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+    else:
+        done = cpu.run(name, command, cwd=folder)
     (folder / f"{name}.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or not wave.exists():
         sys.exit(f"{name}: ngspice failed, see {folder / (name + '.log')}")
@@ -173,6 +181,8 @@ def main():
             stream.write(f"{n},{table[n][0] * 1e12:.3f},{table[n][1] * 1e12:.3f}\n")
     for name, value in figures(table).items():
         print(f"{name} = {value:.4g}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_min = {(used.ru_utime + used.ru_stime) / 60:.3g}")
 
 
 if __name__ == "__main__":

@@ -1,43 +1,90 @@
 #!/usr/bin/env python3
-"""Loop bench: the closed loop on transistors, started three fine codes from lock."""
+"""Model and loop benches: blocks measured in loop context, the z-domain model with the RTL, then
+the closed loop on transistors from three codes below the model's dither pair."""
 import argparse
+import json
 import os
 import resource
 import subprocess
 import sys
+import tempfile
 import textwrap
+import threading
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
+import detector  # noqa: E402
 import line  # noqa: E402
 from measure import code, edges, loop_figures  # noqa: E402
 
-START_OFFSET = 3
+FREQUENCIES = (300e6, 400e6)
+START_BELOW = 3
+# model run from the start: far enough to reverse and raise the lock flag
+START_CLOCKS = 48
+# without a lock flag, the dither is read over the last twenty updates
+NO_LOCK_CLOCKS = 80
+# transistor run: it stops one logic clock after its first reversal, and at the latest one update
+# after the model's reversal, so a pair one code above the model's can still show, with a margin
+# for the divider's start phase
+MARGIN_CLOCKS = 2.5
+# five-segment deck: edges entering in the second and third period are measured
+CONTEXT_PERIODS = 5
 # characterization sweep, run outside CI: eight codes around lock, three samples each
 SWEEP_BELOW = 4
 SWEEP_CODES = 8
 SWEEP_SAMPLES = 3
-SETTLING_UPDATES = 10
-TRANSISTOR_CYCLES = 72
-CYCLES_PER_UPDATE = 16
 PAD_EDGE = 75e-12
 PAD_R = 40
 PAD_C = 0.5e-12
 BRIDGE_EDGE = 50e-12
-SEGMENT_EDGE = 20e-12
-# adc bridge, d_cosim and half the dac edge, added to fb by the behavioural segments
-BRIDGE_LATENCY = 1e-12 + 1e-12 + SEGMENT_EDGE / 2
 RESET_RELEASE = 3e-9
-# the wrapper enables the logic four clocks after reset and deposits the preset then
-CYCLES_BEFORE_PRESET = 6 * 4
 BUS = line.BUS
 SLAVE_BUS = ["slave_" + name for name in BUS]
 # out_vec of cosim_logic, bit 0 first
 OUT_BITS = (["line_enable"] + BUS + SLAVE_BUS + ["detector_select_slave"]
-            + [f"code{k}" for k in range(8)] + ["locked", "lost", "range_error"])
+            + [f"code{k}" for k in range(8)] + ["locked", "lost", "range_error", "window_full"])
+SEGMENT_NODES = ["xdut.ck", "xdut.xmaster.s1", "xdut.xmaster.s2", "xdut.xmaster.s3", "xdut.fb"]
+SEGMENTS = ["segment1", "segment2", "segment3", "segment4"]
+CONTEXT_NODES = ["xdut.dqs", "xdut.slave_out", "xdut.ref_n", "xdut.fb_n"]
+
+
+class Cpu:
+    """CPU seconds of each child process by name, from its own resource usage.
+
+    Children run from several threads at once, so each one's usage is taken from os.wait4 rather
+    than from differences of the process-wide total.
+    """
+
+    def __init__(self):
+        self.seconds = {}
+        self.lock = threading.Lock()
+
+    def run(self, name, command, cwd=None):
+        with tempfile.TemporaryFile("w+") as out, tempfile.TemporaryFile("w+") as err:
+            child = subprocess.Popen(command, cwd=cwd, stdout=out, stderr=err, text=True)
+            _, status, usage = os.wait4(child.pid, 0)
+            child.returncode = os.waitstatus_to_exitcode(status)
+            out.seek(0)
+            err.seek(0)
+            done = subprocess.CompletedProcess(command, child.returncode, out.read(), err.read())
+        with self.lock:
+            self.seconds[name] = self.seconds.get(name, 0.0) + usage.ru_utime + usage.ru_stime
+        return done
+
+    def minutes(self, *names):
+        return sum(self.seconds.get(name, 0.0) for name in names) / 60
+
+    @staticmethod
+    def total():
+        """CPU minutes of every child that has ended, its own children included."""
+        used = resource.getrusage(resource.RUSAGE_CHILDREN)
+        return (used.ru_utime + used.ru_stime) / 60
+
+
+CPU = Cpu()
 
 
 def wrap(text):
@@ -45,51 +92,55 @@ def wrap(text):
     return "\n".join([parts[0]] + ["+ " + part for part in parts[1:]])
 
 
-def find_lock(folder, header, includes, vdd, period):
-    """Lock code of the master from one segment in loop context: the last code below T."""
-    coarse = [code.SLICES * c for c in range(code.CODES // code.SLICES)]
-    plan, stop = line.schedule(coarse)
-    table = line.run(folder, header, includes, plan, stop, vdd, name="coarse")
-    master = {n: loop_figures.master_delay(*table[n]) for n in table}
-    upper = next((n for n in coarse if master[n] >= period), None)
+def simulate(folder, name, text):
+    (folder / f"{name}.sp").write_text(text)
+    done = CPU.run(name, ["ngspice", "-b", f"{name}.sp"], cwd=folder)
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or not (folder / f"{name}.data").exists() or "FATAL" in done.stdout:
+        sys.exit(f"loop: the {name} run failed, see {folder / (name + '.log')}")
+
+
+# Step table in loop context
+
+def upper_coarse(table, period):
+    """First coarse code whose master delay reaches one period."""
+    coarse = sorted(n for n in table if n % code.SLICES == 0)
+    upper = next((n for n in coarse if loop_figures.master_delay(*table[n]) >= period), None)
     if upper is None or upper == 0:
-        sys.exit(f"loop: the line does not cross one period of {period * 1e12:.1f} ps")
-    plan, stop = line.schedule(range(upper - code.SLICES, upper + 1))
-    fine = line.run(folder, header, includes, plan, stop, vdd, name="fine")
-    below = [n for n in fine if loop_figures.master_delay(*fine[n]) < period]
-    return max(below), table, fine
+        sys.exit(f"loop: the line does not cross one period of {period * 1e12:.1f} ps within its range")
+    return upper
 
 
-def delay_table(coarse, fine):
-    """Mean segment delay at every code: measured near lock, interpolated elsewhere."""
-    known = {n: (rise + fall) / 2 for n, (rise, fall) in {**coarse, **fine}.items()}
-    codes = sorted(known)
-    table = []
-    for n in range(code.CODES):
-        if n in known:
-            table.append(known[n])
-            continue
-        low = max((c for c in codes if c < n), default=codes[0])
-        high = min((c for c in codes if c > n), default=codes[-1])
-        if low == high:
-            table.append(known[low])
-        else:
-            table.append(known[low] + (known[high] - known[low]) * (n - low) / (high - low))
-    return table
+def coarse_table(folder, header, includes, vdd):
+    """Segment delay {code: (rise, fall)} at every coarse code and at code 255."""
+    coarse = [code.SLICES * c for c in range(code.CODES // code.SLICES)] + [code.CODES - 1]
+    plan, stop = line.schedule(coarse)
+    return line.run(folder, header, includes, plan, stop, vdd, name="coarse", cpu=CPU)
 
 
-def compile_logic(folder, top, start, **parameters):
-    vvp = folder / f"{top}.vvp"
-    settings = [f"-P{top}.{name}={value}" for name, value in parameters.items()]
-    sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
-    wrappers = sorted(str(path) for path in (ROOT / "benches" / "verilog").glob("*.sv"))
-    done = subprocess.run(["iverilog", "-g2012", "-s", top, f"-P{top}.PRESET_CODE={start}",
-                           f"-P{top}.PRESET_PHASE=0", *settings, "-o", str(vvp), *wrappers, *sources],
-                          capture_output=True, text=True)
-    if done.returncode != 0:
-        sys.exit(f"loop: iverilog failed: {done.stderr.strip()[:400]}")
-    return vvp
+def fine_codes(coarse, periods):
+    """Fine codes of each lock point: the search stops one coarse code above the crossing and steps
+    back, so they run from the coarse code below the crossing to two above the next."""
+    fine = []
+    for period in periods:
+        upper = upper_coarse(coarse, period)
+        fine += [n for n in range(upper - code.SLICES, min(upper + 3, code.CODES)) if n not in fine]
+    return fine
 
+
+def estimated_lock(coarse, period):
+    """Code where the master delay reaches one period, by linear interpolation between coarse codes."""
+    upper = upper_coarse(coarse, period)
+    low, high = (loop_figures.master_delay(*coarse[n]) for n in (upper - code.SLICES, upper))
+    return upper - code.SLICES + min(code.SLICES, int((period - low) / (high - low) * code.SLICES))
+
+
+def lock_code(table, period):
+    """Measured code whose master delay lies nearest one period."""
+    return min(table, key=lambda n: abs(loop_figures.master_delay(*table[n]) - period))
+
+
+# Segments in loop context
 
 def pads(vddq, period):
     """Differential clock and strobe pads: full vddq swing, 40 ohm and 0.5 pF per pin."""
@@ -105,6 +156,195 @@ def pads(vddq, period):
     return "\n".join(lines)
 
 
+def head(title, header, includes, vdd, vddq, period, options="bypass=1"):
+    return f"""* {title}
+.include {header}
+{chr(10).join(f'.include {path}' for path in includes)}
+.option method=trap {options}
+Vdd vdd 0 {vdd}
+{pads(vddq, period)}"""
+
+
+def control(stop, wave, probes, until="", extra=""):
+    """Transient to stop, or until the condition of a stop when line holds.
+
+    A stop when line only sees saved vectors, so the one it watches goes in extra.
+    """
+    return f""".control
+set num_threads=1
+save {probes.replace("i(vdd)", "vdd#branch")} {extra}
+{f"stop when {until}" if until else ""}
+tran 10p {stop:.6e}
+wrdata {wave.name} {probes}
+.endc
+.end
+"""
+
+
+def context_deck(header, includes, vdd, vddq, period, n, wave):
+    """The analog top level with every segment held at code n and both lines enabled."""
+    levels = ["vdd" if bit else "0" for bit in code.bits(code.decode(n))]
+    nodes = " ".join(["ck_t ck_c dqs_t dqs_c vdd vdd clk early dqs_delayed"] + levels + levels + ["vdd 0"])
+    probes = " ".join(f"v({node})" for node in SEGMENT_NODES + CONTEXT_NODES)
+    return f"""{head(f"wurtap segments in loop context at code {n}", header, includes, vdd, vddq, period, "bypass=1 klu")}
+{wrap('Xdut ' + nodes + ' wurtap_top')}
+Cload dqs_delayed 0 100f
+{control(CONTEXT_PERIODS * period, wave, probes)}"""
+
+
+def context(folder, header, includes, vdd, vddq, period, n, name):
+    """Delays (rise, fall) of the four master segments and the slave at code n, and fb's low share.
+
+    Segment 4 also carries the difference between the input stages in front of the detector, fb's
+    against the reference's, since the detector compares the edges behind them.
+    """
+    wave = folder / f"{name}.data"
+    simulate(folder, name, context_deck(header, includes, vdd, vddq, period, n, wave))
+    names = SEGMENT_NODES + CONTEXT_NODES
+    times, signal = loop_figures.read(wave, vdd, names)
+    start, stop = 1.5 * period, (CONTEXT_PERIODS - 1.5) * period
+
+    def delay(entry, exit_node):
+        return loop_figures.segment_delays(times, signal[entry], signal[exit_node], vdd, start, stop)
+
+    result = {segment: delay(entry, exit_node)
+              for segment, entry, exit_node in zip(SEGMENTS, SEGMENT_NODES, SEGMENT_NODES[1:])}
+    result["slave"] = delay("xdut.dqs", "xdut.slave_out")
+    reference, feedback = delay("xdut.ck", "xdut.ref_n"), delay("xdut.fb", "xdut.fb_n")
+    # a rising input of segment 4 leaves fb falling, which enters fb's input stage as a falling edge
+    rise, fall = result["segment4"]
+    result["segment4"] = (rise + feedback[1] - reference[1], fall + feedback[0] - reference[0])
+    duty = loop_figures.duty_low(times, signal["xdut.fb"], vdd, start, times[-1])
+    return result, duty
+
+
+# Model
+
+def in_parallel(jobs):
+    """Run (name, function) pairs in threads and return {name: result}; any failure stops the bench."""
+    results, failures = {}, []
+
+    def guarded(name, function):
+        try:
+            results[name] = function()
+        except SystemExit as stop:
+            failures.append(str(stop))
+        except Exception as error:
+            failures.append(f"{name}: {type(error).__name__}: {error}")
+
+    threads = [threading.Thread(target=guarded, args=job) for job in jobs]
+    for thread in threads:
+        thread.start()
+    for thread in threads:
+        thread.join()
+    if failures:
+        sys.exit("; ".join(failures))
+    return results
+
+
+def parameters(folder, args, includes, periods):
+    """Measure the blocks at this corner and write the model's parameter file.
+
+    The detector sweep runs beside the step table. Once the coarse codes are known, the fine codes
+    and the five-segment decks at each lock point run side by side.
+    """
+    top = includes + [str(ROOT / "spice" / "master_line.spice"), str(ROOT / "spice" / "wurtap_top.spice")]
+
+    def segments():
+        coarse = coarse_table(folder, args.header, includes, args.vdd)
+        jobs = [("fine", lambda: line.run(folder, args.header, includes, *line.schedule(fine_codes(coarse, periods)),
+                                          args.vdd, name="fine", cpu=CPU))]
+        locks = {f"{1 / period / 1e6:.0f}e6": estimated_lock(coarse, period) for period in periods}
+        for period, (key, n) in zip(periods, locks.items()):
+            jobs.append((key, lambda period=period, key=key, n=n: context(
+                folder, args.header, top, args.vdd, args.vddq, period, n, f"context_{key}")))
+        found = in_parallel(jobs)
+        table = {**coarse, **found.pop("fine")}
+        return table, locks, found
+
+    found = in_parallel([("segments", segments),
+                         ("detector", lambda: detector.sweep(folder, args.header, args.cells, args.vdd, args.vddq))])
+    table, locks, contexts = found["segments"]
+    sensed = found["detector"]
+    with open(folder / "steps.csv", "w") as stream:
+        stream.write("code,rise_ps,fall_ps\n")
+        for n in sorted(table):
+            stream.write(f"{n},{table[n][0] * 1e12:.3f},{table[n][1] * 1e12:.3f}\n")
+    offsets, duty = {}, {}
+    for key, (delays, duty[key]) in contexts.items():
+        n = locks[key]
+        offsets[key] = {segment: [round((delays[segment][edge] - table[n][edge]) * 1e12, 3) for edge in (0, 1)]
+                        for segment in delays}
+    result = {
+        "corner": os.environ.get("SIGNOFF_CORNER", "unnamed"),
+        "vdd": args.vdd,
+        "run": (f"make model-cases, {args.bench} bench at {os.environ.get('SIGNOFF_CORNER', 'no named corner')} "
+                f"with both lock points" if len(periods) > 1 else
+                f"{args.bench} bench at {os.environ.get('SIGNOFF_CORNER', 'no named corner')}, "
+                f"{args.fclk / 1e6:.0f} MHz"),
+        # the detector fires on the falling strobe clock edge: fb's falling edge is the one compared
+        "compared_edge": "fall",
+        "segment_ps": [[n, round(table[n][0] * 1e12, 3), round(table[n][1] * 1e12, 3)] for n in sorted(table)],
+        "lock_code": locks,
+        "offset_ps": offsets,
+        "detector": {name: round(sensed[name], 3)
+                     for name in ("offset_ps", "window_ps", "offset_fall_ps", "window_fall_ps")},
+        # share of the period for which early reads high once fb's compared edge has passed
+        "fb_duty": {key: round(value, 4) for key, value in duty.items()},
+    }
+    path = folder / "params.json"
+    path.write_text(json.dumps(result, indent=1) + "\n")
+    return path, result
+
+
+def model(folder, params, fclk, name, start=None, clocks=None, seed=1):
+    """The model with the RTL, from reset or from a preset code, as model.run writes it."""
+    out = folder / f"{name}.json"
+    command = [sys.executable, "-m", "model.run", "--params", str(params), "--fclk", f"{fclk:.6g}",
+               "--build", str(folder / f"build_{name}"), "--json", str(out), "--seed", str(seed)]
+    if start is not None:
+        command += ["--start", str(start)]
+    if clocks is not None:
+        command += ["--cycles", str(clocks)]
+    done = CPU.run(name, command, cwd=ROOT)
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or not out.exists():
+        sys.exit(f"loop: the model run {name} failed, see {folder / (name + '.log')}")
+    return json.loads(out.read_text())
+
+
+def model_trajectory(run, start):
+    """(clock index, code) of the preset and of every change of the master code after it."""
+    clocks = run["records"]
+    moves = [(0, clocks[0]["code"])]
+    for index, (before, after) in enumerate(zip(clocks, clocks[1:]), 1):
+        if after["code"] != before["code"]:
+            moves.append((index, after["code"]))
+    codes = [c for _, c in moves]
+    if start not in codes:
+        sys.exit(f"loop: the model never took the preset code {start}: {codes}")
+    return moves[codes.index(start):]
+
+
+def held_lock(run):
+    flags = [entry["locked"] for entry in run["records"]]
+    return int(1 in flags and all(flags[flags.index(1):]))
+
+
+# Closed loop on transistors
+
+def compile_logic(folder, top, start, **parameters):
+    vvp = folder / f"{top}.vvp"
+    settings = [f"-P{top}.{name}={value}" for name, value in parameters.items()]
+    sources = sorted(str(path) for path in (ROOT / "rtl").glob("*.sv"))
+    wrappers = sorted(str(path) for path in (ROOT / "benches" / "verilog").glob("*.sv"))
+    done = CPU.run("iverilog", ["iverilog", "-g2012", "-s", top, f"-P{top}.PRESET_CODE={start}", *settings,
+                                "-o", str(vvp), *wrappers, *sources])
+    if done.returncode != 0:
+        sys.exit(f"loop: iverilog failed: {done.stderr.strip()[:400]}")
+    return vvp
+
+
 def logic_lines(vdd, top, inputs, outputs, analog):
     """Bridges and the d_cosim instance. inputs and outputs are listed most significant bit first."""
     digital_in = ["d_" + name for name in inputs]
@@ -118,27 +358,7 @@ def logic_lines(vdd, top, inputs, outputs, analog):
 .model dac dac_bridge(out_low=0 out_high={vdd} t_rise={BRIDGE_EDGE} t_fall={BRIDGE_EDGE})"""
 
 
-def head(title, header, includes, vdd, vddq, period, options="bypass=1"):
-    return f"""* {title}
-.include {header}
-{chr(10).join(f'.include {path}' for path in includes)}
-.option method=trap {options}
-Vdd vdd 0 {vdd}
-{pads(vddq, period)}"""
-
-
-def control(stop, wave, probes):
-    return f""".control
-set num_threads=1
-save {probes.replace("i(vdd)", "vdd#branch")}
-tran 10p {stop:.6e}
-wrdata {wave.name} {probes}
-.endc
-.end
-"""
-
-
-def transistor_deck(header, includes, vdd, vddq, period, stop, wave):
+def transistor_deck(header, includes, vdd, vddq, period, stop, wave, until=""):
     top_nodes = " ".join(["ck_t ck_c dqs_t dqs_c line_enable vdd clk early dqs_delayed"] + BUS + SLAVE_BUS + ["vdd 0"])
     probes = " ".join(f"v({node})" for node in ("xdut.ck", "xdut.fb", "xdut.dqs", "xdut.slave_out", "clk", "locked",
                                                   "lost", *[f"code{k}" for k in range(8)])) + " i(vdd)"
@@ -148,46 +368,7 @@ Cload dqs_delayed 0 100f
 
 * logic, co-simulated
 {logic_lines(vdd, "cosim_logic", ["early", "rst", "clk"], list(reversed(OUT_BITS)), OUT_BITS)}
-{control(stop, wave, probes)}"""
-
-
-def settling_deck(header, includes, vdd, vddq, period, stop, wave):
-    """Receivers, reference stage, detector and divider on transistors, segments behavioural."""
-    # cosim_loop appends fb and slave_out below the logic's bits
-    order = list(reversed(OUT_BITS)) + ["fb_digital", "slave_digital"]
-    probes = " ".join(f"v({node})" for node in ("ck", "fb", "dqs", "slave_out", "clk", "locked", "lost",
-                                                  *[f"code{k}" for k in range(8)])) + " i(vdd)"
-    return f"""{head("wurtap settling run: behavioural segments fitted to the line bench", header, includes, vdd, vddq, period)}
-Xrx_ck ck_t ck_c ck vdd 0 receiver
-Xrx_dqs dqs_t dqs_c dqs vdd 0 receiver
-* loads of the first master segment and of the slave, which are behavioural here
-Xseg1_input ck vdd seg1_n vdd 0 input_stage
-Xslave_input dqs vdd slave_input_n vdd 0 input_stage
-Xref ck vdd ref_n vdd 0 input_stage
-Xfb_load fb vdd fb_n vdd 0 input_stage
-Xdetector ref_n fb_n early vdd 0 detector
-Xdivider ck clk vdd 0 divider
-Xdqs_ref dqs vdd dqs_ref_n vdd 0 input_stage
-Xdqs_div dqs dqs_div vdd 0 divider
-Xslave_load slave_out vdd slave_n vdd 0 input_stage
-
-* logic and segments, co-simulated
-{logic_lines(vdd, "cosim_loop", ["dqs", "ck", "early", "rst", "clk"], order, OUT_BITS)}
-.model segment_out dac_bridge(out_low=0 out_high={vdd} t_rise={SEGMENT_EDGE} t_fall={SEGMENT_EDGE})
-Afb [d_fb_digital] [fb] segment_out
-Aslave [d_slave_digital] [slave_out] segment_out
-{control(stop, wave, probes)}"""
-
-
-def simulate(folder, name, text):
-    (folder / f"{name}.sp").write_text(text)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or not (folder / f"{name}.data").exists() or "FATAL" in done.stdout:
-        sys.exit(f"loop: the {name} run failed, see {folder / (name + '.log')}")
-    return cpu
+{control(stop, wave, probes, until, extra="v(window_full)" if until else "")}"""
 
 
 def characterize(folder, args, includes, period, lock):
@@ -199,11 +380,10 @@ def characterize(folder, args, includes, period, lock):
     # walk to the first code, one bus move a logic clock, then each code's dropped sample and its samples
     walk = 2 * (first // code.SLICES) + code.SLICES
     clocks = walk + SWEEP_CODES * (SWEEP_SAMPLES + 2) + 8
-    stop = RESET_RELEASE + (CYCLES_BEFORE_PRESET + 4 * clocks) * period
+    stop = RESET_RELEASE + 4 * clocks * period
     wave = folder / "characterize.data"
-    cpu = simulate(folder, "characterize",
-                   transistor_deck(args.header, includes, args.vdd, args.vddq, period, stop, wave))
-    print(f"characterize_cpu_min = {cpu / 60:.3g}")
+    simulate(folder, "characterize", transistor_deck(args.header, includes, args.vdd, args.vddq, period, stop, wave))
+    print(f"characterize_cpu_min = {CPU.minutes('characterize'):.3g}")
     result = [line for line in (folder / "characterize.log").read_text().splitlines() if line.startswith("char_result")]
     if not result:
         sys.exit("loop: the characterization sweep did not finish in the run")
@@ -214,76 +394,144 @@ def characterize(folder, args, includes, period, lock):
         print(f"char_{name} = {value}")
 
 
+def closed_loop(folder, args, includes, params, result, period):
+    """Model from reset and from three codes below its dither pair, then the same start on transistors."""
+    settled = model(folder, params, args.fclk, "model_reset")
+    flags = [entry["locked"] for entry in settled["records"]]
+    if 1 not in flags:
+        sys.exit("loop: the model never raised the lock flag from reset")
+    pair = loop_figures.dither_pair([entry["code"] for entry in settled["records"][flags.index(1):]])
+    start = pair[0] - START_BELOW
+    print(f"model pair: {pair[0]} {pair[1]}")
+    print(f"start_code = {start}")
+
+    # settling run: the model from the same preset as the transistors
+    settling = model(folder, params, args.fclk, "model_start", start=start, clocks=START_CLOCKS)
+    moves = model_trajectory(settling, start)
+    model_codes = [c for _, c in moves]
+    reversal = loop_figures.first_reversal(model_codes)
+    if reversal is None:
+        sys.exit(f"loop: the model did not reverse within {START_CLOCKS} logic clocks: {model_codes}")
+    settling_locked = held_lock(settling)
+    print(f"settling codes: {' '.join(str(c) for c in model_codes)}")
+    print(f"settling_locked = {settling_locked}")
+    reversal_clock = moves[reversal[0]][0]
+
+    # transistor run until the model's reversal, and a margin
+    compile_logic(folder, "cosim_logic", start)
+    top = includes + [str(ROOT / "spice" / "master_line.spice"), str(ROOT / "spice" / "wurtap_top.spice")]
+    clocks = reversal_clock + 1 + 4 + MARGIN_CLOCKS
+    stop = RESET_RELEASE + 4 * clocks * period
+    wave = folder / "transistor.data"
+    simulate(folder, "transistor", transistor_deck(args.header, top, args.vdd, args.vddq, period, stop, wave,
+                                                   until=f"v(window_full) > {args.vdd / 2}"))
+    print(f"transistor_cpu_min = {CPU.minutes('transistor'):.3g}")
+    times, signal = loop_figures.read(wave, args.vdd, loop_figures.COLUMNS)
+    change_times, codes = loop_figures.trajectory(times, signal, args.vdd, period, start)
+    print(f"transistor codes: {' '.join(str(c) for c in codes)}")
+    right_sign = loop_figures.toward(start, pair[0], codes)
+    print(f"first_updates_toward_lock = {right_sign}")
+    found = loop_figures.first_reversal(codes)
+    if found is None:
+        print("transistor_reversal = 0")
+        measured_pair = tuple(sorted(codes[-2:])) if len(codes) > 1 else (codes[0], codes[0] + 1)
+    else:
+        measured_pair = found[1]
+        print(f"transistor pair: {measured_pair[0]} {measured_pair[1]}")
+
+    # slave delay at each code the transistors held
+    windows = loop_figures.code_windows(change_times, codes, period, times[-1])
+    slave = loop_figures.delays_by_code(times, signal["dqs"], signal["slave_out"], args.vdd, windows)
+    qce_rise, qce_fall = loop_figures.quarter_cycle_error(slave, measured_pair, period)
+    print(f"qce_rise_ps = {qce_rise * 1e12:.4g}")
+    print(f"qce_fall_ps = {qce_fall * 1e12:.4g}")
+    print(f"qce_ps = {loop_figures.worse(qce_rise, qce_fall) * 1e12:.4g}")
+    window = (change_times[1], times[-1] - period)
+    print(f"master_error_ps = {loop_figures.master_error(times, signal, args.vdd, period, window) * 1e12:.4g}")
+    power = loop_figures.average_power(times, signal["supply"], args.vdd, *window)
+    print(f"power_mw = {power * 1e3:.4g}")
+
+    # model against transistors over the first three updates
+    if len(codes) < 4:
+        sys.exit("loop: fewer than three updates in the transistor run")
+    quarter = period / 4
+    initial = loop_figures.mean([slave[start][0], slave[start][1]]) - quarter
+    from_model, from_transistors = [], []
+    for k in range(1, 4):
+        entry = settling["records"][min(moves[k][0] + 2, len(settling["records"]) - 1)]
+        from_model.append((entry["slave_rise_ps"] * 1e-12, entry["slave_fall_ps"] * 1e-12))
+        from_transistors.append(slave[codes[k]])
+    print(f"initial_error_ps = {initial * 1e12:.4g}")
+    for k, (m, t) in enumerate(zip(from_model, from_transistors), 1):
+        print(f"update {k} slave delay (ps): model {m[0] * 1e12:.1f}/{m[1] * 1e12:.1f}, "
+              f"transistors {t[0] * 1e12:.1f}/{t[1] * 1e12:.1f}")
+    print(f"model_error_pct = {loop_figures.model_error_pct(from_model, from_transistors, initial):.4g}")
+    # the model's CPU for the transistor run's span of logic clocks
+    span = CPU.minutes("model_start") * (times[-1] - RESET_RELEASE) / (4 * period) / len(settling["records"])
+    print(f"model_speedup = {CPU.minutes('transistor') / span:.4g}")
+
+    within = abs(measured_pair[0] - pair[0]) <= 1
+    print(f"locked = {int(settling_locked and right_sign and found is not None and within)}")
+
+
 def main():
     parser = argparse.ArgumentParser()
+    parser.add_argument("bench", choices=["model", "loop"])
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--cells", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "1.8")))
     parser.add_argument("--vddq", type=float, default=float(os.environ.get("SIGNOFF_VDDQ", "1.1")))
     parser.add_argument("--fclk", type=float, default=float(os.environ.get("SIGNOFF_FCLK", "300e6")))
-    parser.add_argument("--cycles", type=int, default=TRANSISTOR_CYCLES)
     args = parser.parse_args()
     if not args.header or not args.cells:
         sys.exit("loop: no model header or cell netlist")
     folder = Path(args.dir)
     period = 1 / args.fclk
-    spice = ROOT / "spice"
-    includes = [args.cells, str(spice / "segment.spice")]
+    includes = [args.cells, str(ROOT / "spice" / "segment.spice")]
 
-    # lock code of this corner, from one segment in loop context
-    lock, coarse, fine = find_lock(folder, args.header, includes, args.vdd, period)
-    start = lock - START_OFFSET
-    print(f"lock_code_line = {lock}")
     if os.environ.get("WURTAP_LOOP") == "characterize":
-        characterize(folder, args, includes + [str(spice / "master_line.spice"), str(spice / "wurtap_top.spice")],
-                     period, lock)
+        coarse = coarse_table(folder, args.header, includes, args.vdd)
+        table = line.run(folder, args.header, includes, *line.schedule(fine_codes(coarse, [period])), args.vdd,
+                         name="fine", cpu=CPU)
+        top = includes + [str(ROOT / "spice" / "master_line.spice"), str(ROOT / "spice" / "wurtap_top.spice")]
+        characterize(folder, args, top, period, lock_code(table, period))
         return
-    print(f"start_code = {start}")
 
-    # settling run: behavioural segments from the measured table
-    table = delay_table(coarse, fine)
-    with open(folder / "segment_delay.mem", "w") as stream:
-        for delay in table:
-            stream.write(f"{max(0, round((delay - BRIDGE_LATENCY / 4) * 1e15)):x}\n")
-    compile_logic(folder, "cosim_loop", start)
-    stop = RESET_RELEASE + (CYCLES_BEFORE_PRESET + SETTLING_UPDATES * CYCLES_PER_UPDATE + 2) * period
-    wave = folder / "settling.data"
-    cpu = simulate(folder, "settling", settling_deck(args.header, includes, args.vdd, args.vddq, period, stop, wave))
-    times, signal = loop_figures.read(wave, args.vdd, loop_figures.COLUMNS)
-    change_times, codes = loop_figures.trajectory(times, signal, args.vdd, period, start)
-    settling_locked = loop_figures.lock_flag(times, signal, args.vdd)
-    print(f"settling_cpu_min = {cpu / 60:.3g}")
-    print(f"settling_locked = {settling_locked}")
-    print(f"settling_codes = {' '.join(str(c) for c in codes)}")
-    print(f"settling_updates = {len(codes) - 1}")
+    # blocks in loop context at this frequency's lock point, or at both for the logic bench's files
+    both = os.environ.get("WURTAP_MODEL") == "both"
+    periods = [1 / f for f in FREQUENCIES] if both else [period]
+    params, result = parameters(folder, args, includes, periods)
+    key = f"{args.fclk / 1e6:.0f}e6"
+    print(f"context_code = {result['lock_code'][key]}")
+    print(f"fb_duty = {result['fb_duty'][key]:.4g}")
+    for segment, (rise, fall) in result["offset_ps"][key].items():
+        print(f"offset of {segment} (ps): {rise:.3g} {fall:.3g}")
+    print(f"measure_cpu_min = {CPU.total():.3g}")
 
-    # transistor run from the same start
-    compile_logic(folder, "cosim_logic", start)
-    includes += [str(spice / "master_line.spice"), str(spice / "wurtap_top.spice")]
-    stop = RESET_RELEASE + (CYCLES_BEFORE_PRESET + args.cycles) * period
-    wave = folder / "transistor.data"
-    cpu = simulate(folder, "transistor", transistor_deck(args.header, includes, args.vdd, args.vddq, period, stop, wave))
-    print(f"transistor_cpu_min = {cpu / 60:.3g}")
-    times, signal = loop_figures.read(wave, args.vdd, loop_figures.COLUMNS)
-    change_times, codes = loop_figures.trajectory(times, signal, args.vdd, period, start)
-    right_sign = loop_figures.toward(start, lock, codes)
-    print(f"transistor_codes = {' '.join(str(c) for c in codes)}")
-    print(f"transistor_updates = {len(codes) - 1}")
-    print(f"first_updates_toward_lock = {right_sign}")
-    if len(codes) < 4:
-        sys.exit("loop: fewer than three updates in the transistor run")
-
-    # quarter-cycle error and power at the codes reached after three updates
-    window = (change_times[3] + period, times[-1] - period)
-    qce_rise, qce_fall = loop_figures.slave_error(times, signal, args.vdd, period, window)
-    print(f"qce_rise_ps = {qce_rise * 1e12:.4g}")
-    print(f"qce_fall_ps = {qce_fall * 1e12:.4g}")
-    print(f"qce_ps = {loop_figures.worse(qce_rise, qce_fall) * 1e12:.4g}")
-    print(f"master_error_ps = {loop_figures.master_error(times, signal, args.vdd, period, window) * 1e12:.4g}")
-    power = loop_figures.average_power(times, signal["supply"], args.vdd, *window)
-    print(f"power_mw = {power * 1e3:.4g}")
-    print(f"locked = {int(settling_locked and right_sign)}")
+    if args.bench == "model":
+        run = model(folder, params, args.fclk, "model_reset")
+        summary, records = run["summary"], run["records"]
+        if summary["lock_time_us"] is None:
+            # no lock flag in the whole run: the run's length stands as a lower bound of the lock time,
+            # and the dither is taken over the last updates
+            print("model_lock_flag = 0")
+            print(f"lock_time_us = {records[-1]['t_ns'] / 1000:.4g}")
+            held = records[-NO_LOCK_CLOCKS:]
+        else:
+            print("model_lock_flag = 1")
+            print(f"lock_time_us = {summary['lock_time_us']:.4g}")
+            held = records[next(k for k, entry in enumerate(records) if entry["locked"]):]
+        codes = [entry["code"] for entry in held]
+        print(f"dither codes: {' '.join(str(c) for c in sorted(set(codes)))}")
+        spread = [max(values) - min(values) for values in
+                  ([entry["slave_rise_ps"] for entry in held], [entry["slave_fall_ps"] for entry in held])]
+        print(f"dither_pp_ps = {max(spread):.4g}")
+        if summary["qce_rise_ps"] is not None:
+            print(f"model_qce_ps = {loop_figures.worse(summary['qce_rise_ps'], summary['qce_fall_ps']):.4g}")
+    else:
+        closed_loop(folder, args, includes, params, result, period)
+    print(f"cpu_min = {CPU.total():.3g}")
 
 
 if __name__ == "__main__":

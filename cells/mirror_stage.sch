@@ -4,8 +4,10 @@ K {}
 V {}
 S {}
 E {}
-T {mirror stage: forward, turnaround and return NAND2, one stage adds 2u} -200 -420 0 0 0.3 0.3 {}
-T {sel is a thermometer: high at the turnaround stage and beyond, so stages past it park with ret high} -200 -390 0 0 0.2 0.2 {}
+T {mirror stage: forward, turnaround and return NAND2, one stage adds 2u} -200 -460 0 0 0.3 0.3 {}
+T {sel is a thermometer: high at the turnaround stage and beyond, so stages past it park with ret high} -200 -420 0 0 0.2 0.2 {}
+T {every NAND is a plain pfet at 0.15 um over lvt nfets: one device pair throughout, so rise and fall drift alike from ss to ff} -200 -390 0 0 0.2 0.2 {}
+T {pfet widths of all the segment's gates were set together for equal rising and falling segment delay, not gate by gate} -200 -360 0 0 0.2 0.2 {}
 C {ipin.sym} -400 -300 0 0 {name=p1 lab=in}
 C {opin.sym} -400 -260 0 0 {name=p2 lab=fwd}
 C {ipin.sym} -400 -220 0 0 {name=p3 lab=ret_in}
@@ -25,81 +27,98 @@ C {lab_pin.sym} -180 -120 0 0 {name=l5 lab=sel}
 C {lab_pin.sym} -140 -150 0 0 {name=l6 lab=sel_n}
 C {lab_pin.sym} -140 -120 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} -140 -90 0 0 {name=l8 lab=vss}
-T {minimum, only ever static} -100 -170 0 0 0.2 0.2 {}
+T {minimum, only ever static} -60 -210 0 0 0.2 0.2 {}
 
-T {forward NAND: in and sel_n} 100 -300 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 -220 0 0 {name=MFP1 L=0.2 W=1.3 nf=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 80 -220 0 0 {name=l10 lab=in}
-C {lab_pin.sym} 120 -250 0 0 {name=l11 lab=vdd}
-C {lab_pin.sym} 120 -220 0 0 {name=l12 lab=vdd}
-C {lab_pin.sym} 120 -190 0 0 {name=l13 lab=fwd}
-C {sky130_fd_pr/pfet_01v8.sym} 220 -220 0 0 {name=MFP2 L=0.2 W=1.3 nf=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 200 -220 0 0 {name=l14 lab=sel_n}
-C {lab_pin.sym} 240 -250 0 0 {name=l15 lab=vdd}
-C {lab_pin.sym} 240 -220 0 0 {name=l16 lab=vdd}
-C {lab_pin.sym} 240 -190 0 0 {name=l17 lab=fwd}
-C {sky130_fd_pr/nfet_01v8.sym} 100 -120 0 0 {name=MFN1 L=0.2 W=0.84 nf=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 80 -120 0 0 {name=l18 lab=in}
-C {lab_pin.sym} 120 -150 0 0 {name=l19 lab=fwd}
-C {lab_pin.sym} 120 -120 0 0 {name=l20 lab=vss}
-C {lab_pin.sym} 120 -90 0 0 {name=l21 lab=fwd_mid}
-C {sky130_fd_pr/nfet_01v8.sym} 100 -20 0 0 {name=MFN2 L=0.2 W=0.84 nf=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 80 -20 0 0 {name=l22 lab=sel_n}
-C {lab_pin.sym} 120 -50 0 0 {name=l23 lab=fwd_mid}
-C {lab_pin.sym} 120 -20 0 0 {name=l24 lab=vss}
-C {lab_pin.sym} 120 10 0 0 {name=l25 lab=vss}
-T {L 0.2 and plain Vt set u: at least 45 ps at ff, and less flicker noise and mismatch than minimum length} 280 -230 0 0 0.2 0.2 {}
-T {pfet 1.3 against two 0.84 nfets in series gives equal rise and fall at every corner, so the step does not alternate} 280 -130 0 0 0.2 0.2 {}
+T {forward NAND: in and sel_n} 100 -340 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 -260 0 0 {name=MFP1 L=0.15 W=1.25 nf=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 80 -260 0 0 {name=l9 lab=in}
+C {lab_pin.sym} 120 -290 0 0 {name=l10 lab=vdd}
+C {lab_pin.sym} 120 -260 0 0 {name=l11 lab=vdd}
+C {lab_pin.sym} 120 -230 0 0 {name=l12 lab=fwd}
+C {sky130_fd_pr/pfet_01v8.sym} 220 -260 0 0 {name=MFP2 L=0.15 W=1.25 nf=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 200 -260 0 0 {name=l13 lab=sel_n}
+C {lab_pin.sym} 240 -290 0 0 {name=l14 lab=vdd}
+C {lab_pin.sym} 240 -260 0 0 {name=l15 lab=vdd}
+C {lab_pin.sym} 240 -230 0 0 {name=l16 lab=fwd}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 -160 0 0 {name=MFN1 L=0.15 W=0.6 nf=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 80 -160 0 0 {name=l17 lab=in}
+C {lab_pin.sym} 120 -190 0 0 {name=l18 lab=fwd}
+C {lab_pin.sym} 120 -160 0 0 {name=l19 lab=vss}
+C {lab_pin.sym} 120 -130 0 0 {name=l20 lab=fwd_mid}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 -60 0 0 {name=MFN2 L=0.15 W=0.6 nf=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 80 -60 0 0 {name=l21 lab=sel_n}
+C {lab_pin.sym} 120 -90 0 0 {name=l22 lab=fwd_mid}
+C {lab_pin.sym} 120 -60 0 0 {name=l23 lab=vss}
+C {lab_pin.sym} 120 -30 0 0 {name=l24 lab=vss}
+T {1.25 / 0.6 um: small, so it loads the previous stage and the input stage lightly} 400 -250 0 0 0.2 0.2 {}
+T {with the ret_in load it sets u} 400 -210 0 0 0.2 0.2 {}
 
-T {turnaround NAND: in and sel, fast} 100 100 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 180 0 0 {name=MTP1 L=0.15 W=1.0 nf=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 80 180 0 0 {name=l30 lab=in}
-C {lab_pin.sym} 120 150 0 0 {name=l31 lab=vdd}
-C {lab_pin.sym} 120 180 0 0 {name=l32 lab=vdd}
-C {lab_pin.sym} 120 210 0 0 {name=l33 lab=turn}
-C {sky130_fd_pr/pfet_01v8.sym} 220 180 0 0 {name=MTP2 L=0.15 W=1.0 nf=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 200 180 0 0 {name=l34 lab=sel}
-C {lab_pin.sym} 240 150 0 0 {name=l35 lab=vdd}
-C {lab_pin.sym} 240 180 0 0 {name=l36 lab=vdd}
-C {lab_pin.sym} 240 210 0 0 {name=l37 lab=turn}
-C {sky130_fd_pr/nfet_01v8.sym} 100 280 0 0 {name=MTN1 L=0.15 W=0.84 nf=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 80 280 0 0 {name=l38 lab=in}
-C {lab_pin.sym} 120 250 0 0 {name=l39 lab=turn}
-C {lab_pin.sym} 120 280 0 0 {name=l40 lab=vss}
-C {lab_pin.sym} 120 310 0 0 {name=l41 lab=turn_mid}
-C {sky130_fd_pr/nfet_01v8.sym} 100 380 0 0 {name=MTN2 L=0.15 W=0.84 nf=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 80 380 0 0 {name=l42 lab=sel}
-C {lab_pin.sym} 120 350 0 0 {name=l43 lab=turn_mid}
-C {lab_pin.sym} 120 380 0 0 {name=l44 lab=vss}
-C {lab_pin.sym} 120 410 0 0 {name=l45 lab=vss}
-T {minimum length: the turnaround is passed once on every path, so its speed only shortens the minimum delay} 280 170 0 0 0.2 0.2 {}
+T {turnaround NAND: in and sel} 100 60 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 100 140 0 0 {name=MTP1 L=0.15 W=2.0 nf=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 80 140 0 0 {name=l25 lab=in}
+C {lab_pin.sym} 120 110 0 0 {name=l26 lab=vdd}
+C {lab_pin.sym} 120 140 0 0 {name=l27 lab=vdd}
+C {lab_pin.sym} 120 170 0 0 {name=l28 lab=turn}
+C {sky130_fd_pr/pfet_01v8.sym} 220 140 0 0 {name=MTP2 L=0.15 W=2.0 nf=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 200 140 0 0 {name=l29 lab=sel}
+C {lab_pin.sym} 240 110 0 0 {name=l30 lab=vdd}
+C {lab_pin.sym} 240 140 0 0 {name=l31 lab=vdd}
+C {lab_pin.sym} 240 170 0 0 {name=l32 lab=turn}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 240 0 0 {name=MTN1 L=0.15 W=1.0 nf=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 80 240 0 0 {name=l33 lab=in}
+C {lab_pin.sym} 120 210 0 0 {name=l34 lab=turn}
+C {lab_pin.sym} 120 240 0 0 {name=l35 lab=vss}
+C {lab_pin.sym} 120 270 0 0 {name=l36 lab=turn_mid}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 340 0 0 {name=MTN2 L=0.15 W=1.0 nf=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 80 340 0 0 {name=l37 lab=sel}
+C {lab_pin.sym} 120 310 0 0 {name=l38 lab=turn_mid}
+C {lab_pin.sym} 120 340 0 0 {name=l39 lab=vss}
+C {lab_pin.sym} 120 370 0 0 {name=l40 lab=vss}
+T {2.0 / 1.0 um drives the return NAND's bottom input} 400 150 0 0 0.2 0.2 {}
+T {on the minimum-delay path at stage 0, so sized up against the forward NAND} 400 190 0 0 0.2 0.2 {}
 
-T {return NAND: ret_in and turn, sized as the forward NAND} 500 -300 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 500 -220 0 0 {name=MRP1 L=0.2 W=1.3 nf=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 480 -220 0 0 {name=l50 lab=ret_in}
-C {lab_pin.sym} 520 -250 0 0 {name=l51 lab=vdd}
-C {lab_pin.sym} 520 -220 0 0 {name=l52 lab=vdd}
-C {lab_pin.sym} 520 -190 0 0 {name=l53 lab=ret}
-C {sky130_fd_pr/pfet_01v8.sym} 620 -220 0 0 {name=MRP2 L=0.2 W=1.3 nf=1 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 600 -220 0 0 {name=l54 lab=turn}
-C {lab_pin.sym} 640 -250 0 0 {name=l55 lab=vdd}
-C {lab_pin.sym} 640 -220 0 0 {name=l56 lab=vdd}
-C {lab_pin.sym} 640 -190 0 0 {name=l57 lab=ret}
-C {sky130_fd_pr/nfet_01v8.sym} 500 -120 0 0 {name=MRN1 L=0.2 W=0.84 nf=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 480 -120 0 0 {name=l58 lab=ret_in}
-C {lab_pin.sym} 520 -150 0 0 {name=l59 lab=ret}
-C {lab_pin.sym} 520 -120 0 0 {name=l60 lab=vss}
-C {lab_pin.sym} 520 -90 0 0 {name=l61 lab=ret_mid}
-C {sky130_fd_pr/nfet_01v8.sym} 500 -20 0 0 {name=MRN2 L=0.2 W=0.84 nf=1 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 480 -20 0 0 {name=l62 lab=turn}
-C {lab_pin.sym} 520 -50 0 0 {name=l63 lab=ret_mid}
-C {lab_pin.sym} 520 -20 0 0 {name=l64 lab=vss}
-C {lab_pin.sym} 520 10 0 0 {name=l65 lab=vss}
+T {return NAND: ret_in and turn} 700 -340 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -260 0 0 {name=MRP1 L=0.15 W=4.55 nf=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 680 -260 0 0 {name=l41 lab=ret_in}
+C {lab_pin.sym} 720 -290 0 0 {name=l42 lab=vdd}
+C {lab_pin.sym} 720 -260 0 0 {name=l43 lab=vdd}
+C {lab_pin.sym} 720 -230 0 0 {name=l44 lab=ret}
+C {sky130_fd_pr/pfet_01v8.sym} 820 -260 0 0 {name=MRP2 L=0.15 W=4.55 nf=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 800 -260 0 0 {name=l45 lab=turn}
+C {lab_pin.sym} 840 -290 0 0 {name=l46 lab=vdd}
+C {lab_pin.sym} 840 -260 0 0 {name=l47 lab=vdd}
+C {lab_pin.sym} 840 -230 0 0 {name=l48 lab=ret}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 -160 0 0 {name=MRN1 L=0.15 W=2.0 nf=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 680 -160 0 0 {name=l49 lab=ret_in}
+C {lab_pin.sym} 720 -190 0 0 {name=l50 lab=ret}
+C {lab_pin.sym} 720 -160 0 0 {name=l51 lab=vss}
+C {lab_pin.sym} 720 -130 0 0 {name=l52 lab=ret_mid}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 -60 0 0 {name=MRN2 L=0.15 W=2.0 nf=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 680 -60 0 0 {name=l53 lab=turn}
+C {lab_pin.sym} 720 -90 0 0 {name=l54 lab=ret_mid}
+C {lab_pin.sym} 720 -60 0 0 {name=l55 lab=vss}
+C {lab_pin.sym} 720 -30 0 0 {name=l56 lab=vss}
+T {4.55 / 2.0 um: at stage 0 it drives the 16 slices of its line in the interpolator directly} 1000 -250 0 0 0.2 0.2 {}
 
-T {estimated wire loads, 5 um stage pitch} 500 100 0 0 0.25 0.25 {}
-C {capa.sym} 500 200 0 0 {name=CWF m=1 value=1f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 500 170 0 0 {name=l70 lab=fwd}
-C {lab_pin.sym} 500 230 0 0 {name=l71 lab=vss}
-C {capa.sym} 620 200 0 0 {name=CWR m=1 value=1f footprint=1206 device="wire estimate"}
-C {lab_pin.sym} 620 170 0 0 {name=l72 lab=ret}
-C {lab_pin.sym} 620 230 0 0 {name=l73 lab=vss}
+T {load on ret_in} 700 60 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 140 0 0 {name=MDP L=0.15 W=3.6 nf=1 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 680 140 0 0 {name=l57 lab=ret_in}
+C {lab_pin.sym} 720 110 0 0 {name=l58 lab=vdd}
+C {lab_pin.sym} 720 140 0 0 {name=l59 lab=vdd}
+C {lab_pin.sym} 720 170 0 0 {name=l60 lab=ret_load}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 240 0 0 {name=MDN L=0.15 W=1.8 nf=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 680 240 0 0 {name=l61 lab=ret_in}
+C {lab_pin.sym} 720 210 0 0 {name=l62 lab=ret_load}
+C {lab_pin.sym} 720 240 0 0 {name=l63 lab=vss}
+C {lab_pin.sym} 720 270 0 0 {name=l64 lab=vss}
+T {3.6 / 1.8 um of gate on the return chain slows each return NAND and sets u (47 ps at ff)} 800 150 0 0 0.2 0.2 {}
+T {it hangs on ret_in, so stage 0's return output, which sets the minimum delay, does not carry it} 800 190 0 0 0.2 0.2 {}
+T {ret_load drives nothing} 800 230 0 0 0.2 0.2 {}
+
+T {estimated wire loads, 5 um stage pitch} 1500 -340 0 0 0.25 0.25 {}
+C {capa.sym} 1500 -240 0 0 {name=CWF m=1 value=1f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 1500 -270 0 0 {name=l65 lab=fwd}
+C {lab_pin.sym} 1500 -210 0 0 {name=l66 lab=vss}
+C {capa.sym} 1620 -240 0 0 {name=CWR m=1 value=1f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 1620 -270 0 0 {name=l67 lab=ret}
+C {lab_pin.sym} 1620 -210 0 0 {name=l68 lab=vss}

@@ -147,3 +147,105 @@ Second review
      - The offset is two inverters of about u/2 each.
      - line bench (offset measured against the following step at tt, ss and ff)
      - yes
+
+Review of the first closed loop
+-------------------------------
+
+The first loop that locked at typical was read against the specification with its netlists, logic,
+benches and waveforms. Each finding below was worked through with a failing case before it was
+fixed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 16 6
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Exists
+   * - L1
+     - Rising and falling segment delay differ by up to 43 ps at ss, so each slave edge starts
+       20 ps off and the rising edge's quarter-cycle error is +24.6 ps at ss, 300 MHz. The skew
+       swings with a period of two mirror stages.
+     - serious
+     - The NAND pairs and the fixed path are balanced at ss and ff as well as tt (doc/failures.rst
+       has each attempt).
+     - line bench edge_skew_max_ps at every corner (stretch row edge_skew); loop bench qce on both
+       edges
+     - yes
+   * - L2
+     - The loop bench took its error at codes chosen from the line bench, one below the pair the
+       loop dithers on, and its behavioural settling run added the bridge's time-step error to fb.
+     - serious
+     - The settling run is the z-domain model with the RTL, which takes edge times from the
+       measured tables and no bridge. The transistor run starts three codes below the lower code
+       of the model's dither pair and runs until the model reverses. The quarter-cycle error is
+       the mean of the slave delay at the transistors' own pair, on both edges, and locked is 0
+       without a reversal on transistors or with the two pairs more than one code apart.
+     - loop bench; a deliberate 20 fF load on the reference side of the detector
+       (tests/faults/reference_load.patch, make reference-load at tt, 400 MHz, outside CI). With it
+       the transistors stepped from 79 to 85 with no reversal against the model's pair 82/83, so
+       locked = 0
+     - yes
+   * - L3
+     - Six updates one way restarted the search and walked the live slave to code 0 for about
+       1.5 us after a 32 mV droop.
+     - serious
+     - Six updates one way clear the lock flag and set lost, and tracking goes on. Only a range end
+       or the restart bit restarts the search, and the slave holds its last tracked code while a
+       search runs.
+     - Icarus cases loss_of_lock, range_end_high, range_end_low, slave_held_search; cocotb cases
+       loss_of_lock_drift, loss_of_lock_supply_step, slave_held_in_search, range_end_restart
+     - yes
+   * - L4
+     - Under freeze no samples were taken, so lost never rose however far the delay moved.
+     - moderate
+     - Freeze holds the code and blocks restarts, while samples, the run count and loss detection
+       go on.
+     - Icarus case freeze; cocotb case freeze
+     - yes
+   * - L5
+     - CI took 60 to 99 minutes, a third of each transistor run waiting for the preset.
+     - serious
+     - The line is enabled at reset release and the preset lands on the third logic clock, with the
+       first update on the seventh. Each run stops once its window is full, and every bench prints
+       its CPU minutes.
+     - Icarus case preset_start; CPU table and CI time in the README
+     - yes
+   * - L6
+     - The minimum segment delay at ss was 606 ps, 0.18 coarse steps below 625 ps.
+     - serious
+     - The fixed path was shortened (doc/failures.rst).
+     - line bench range_low at every corner
+     - yes
+   * - L7
+     - The detector's retiming flop and the divider fire on the same strobe clock edge, so early
+       reaches the logic 89 to 133 ps before clk.
+     - moderate
+     - early is to be retimed on the falling reference edge, and the flow will constrain it from
+       the measured skew.
+     - detector bench prints early_clk_skew_ps; flow slack
+     - not yet (skew printed, retiming not built)
+   * - L8
+     - Override and characterization kept the lock flag, so STATUS read locked with the slave at a
+       forced code.
+     - moderate
+     - Entering override or characterization clears the lock flag.
+     - Icarus and cocotb cases override_clears_lock, characterize_clears_lock; the planted logic
+       fault lock_survives_override
+     - yes
+   * - L9
+     - The functions that make the gating figures had no tests.
+     - moderate
+     - Each has short tests with a known answer, unequal values in both orders and garbled input.
+     - tests/test_measure.py
+     - yes
+   * - L10
+     - The input stage, line B's offset and the output stage are written inside the segment's SPICE,
+       outside the leaf cells.
+     - moderate
+     - They are to become xschem leaf cells with written reasons.
+     - line bench at every corner
+     - not yet

@@ -22,9 +22,11 @@ both make the same output transition. With minimum 0.42 um devices the steps alt
 149 ps and 116 ps at tt. Near the 0.42 um nfet width the model also jumps: widening the nfet to
 0.46 um moved the two steps by 30 and 50 ps.
 
-Fix: forward and return NANDs use 0.84 um nfets and 1.3 um pfets at L = 0.2 um. The alternation
+Fix: forward and return NANDs used 0.84 um nfets and 1.3 um pfets at L = 0.2 um. The alternation
 dropped to about 3 ps at tt, 10 ps at ss and 2 ps at ff (stage scan, step pairs 148/151,
-202/192 and 111/113 ps). Every nfet in the segment is now 0.64 um or wider.
+202/192 and 111/113 ps). The NANDs have since been resized for the minimum delay and the
+rise-fall balance (entries below), and every nfet that switches on the delay path is 0.6 um or
+wider.
 
 Fine steps rippling in the line bench
 -------------------------------------
@@ -44,29 +46,102 @@ between rising and falling edges at ss and 24 ps at ff, with opposite signs. The
 overdrive at -40 C far more than the lvt nfet does. Using plain devices on both sides alone left
 46 ps at ff.
 
-Fix: plain-Vt devices on both sides in every gate, each sized for equal edges at tt, and an
-inverting segment. The master then alternates edge polarity from segment to segment and locks to
-the mean of the rising and falling delay, so the slave's rising and falling edges each carry only
-half the skew, in opposite directions. The largest skew over the 256 codes is 16 ps at tt, 43 ps
-at ss and 28 ps at ff (line bench in CI), so the balance still needs work at the corners.
+The first fix was plain-Vt devices on both sides in every gate, each sized for equal edges at tt,
+and an inverting segment. The master then alternates edge polarity from segment to segment and
+locks to the mean of the rising and falling delay, so the slave's rising and falling edges each
+carry only half the skew, in opposite directions. The largest skew over the 256 codes was still
+16 ps at tt, 43 ps at ss and 28 ps at ff (line bench in CI).
+
+The cause is the pfet, not the flavour of the nfet. In a scratch deck, the saturation current of
+a plain pfet at L = 0.15 um grows only by a factor of 1.28 from ss to ff, against 2.0 for plain
+and lvt nfets alike, so every gate's rise-fall difference moves the same way from ss to ff, by a
+share of its delay. Gates alternate in output direction along the path, so these drifts cancel
+when every gate uses the same device pair. The present segment does that (see "Skew swinging
+with stage parity").
 
 Line B offset made of one NAND
 ------------------------------
 A one-NAND offset gives line B the opposite polarity to line A, so at every blend both interpolator
 inputs would move in opposite directions and the summing node would stall near mid-rail.
 
-Fix: the offset is two inverters, about u/2 each, so both lines keep one polarity. With
-L = 0.18 um the offset is 75 ps at tt against a mean coarse step of 73 ps.
+Fix: the offset is two inverters, about u/2 each, so both lines keep one polarity. With the
+present sizes it is 61 ps at tt against a mean coarse step of 61 ps, 80 against 81 ps at ss and
+49 against 47 ps at ff (line bench, signoff sim at each corner).
 
 Minimum delay at the slow corner over budget
 --------------------------------------------
-The first complete segment has a minimum delay of 606 ps at ss (1.71 V, 105 C) against the 470 ps
-planned, which leaves 0.18 mean coarse steps of 103 ps below 625 ps instead of one. At tt it is
-459 ps (2.1 steps spare) and at ff 365 ps (4.4 steps). The largest shares at ss are the turnaround
-and return NANDs, the interpolator's summing node and the line buffers.
+The first complete segment had a minimum delay of 606 ps at ss (1.71 V, 105 C) against the 470 ps
+planned, which left 0.18 mean coarse steps of 103 ps below 625 ps instead of one. A scratch deck
+of the segment at code 0 put the largest shares at ss in the return NAND of stage 0 (122 to
+139 ps into the line buffer), the line buffer (121 to 137 ps into the 16 slices), the summing node
+(100 to 123 ps) and the two-inverter output stage (about 100 ps).
 
-Not fixed yet. The next sizing moves the return NAND of stage 0 off the interpolator's load with a
-two-stage line buffer and a one-inverter output stage, which keeps the inversion count.
+The planned fix, a two-stage line buffer with a one-inverter output stage, was tried first. In
+the same scratch deck at ss it gave 533 and 591 ps for a rising and a falling input, against 623
+and 587 ps for the unchanged segment. The mean fell by only about 40 ps, since the extra buffer
+stage kept seven gates on the path.
+
+Fix: the interpolator lost its line buffers, so the return NAND of stage 0 drives its line's 16
+slices directly, and the output stage is one inverter. That leaves five gates on the path instead
+of seven and keeps the segment inverting. Every gate got lvt nfets, which carry about 15 % more
+current than plain ones at ss, and the return NAND grew to 4.55 / 2.0 um to drive the slices.
+Every return NAND is the same cell, so the return chain alone would then have made u too short
+(44 ps at ff). A gate load of 3.6 / 1.8 um on each stage's ret_in slows the chain back to 47 ps
+at ff, and stage 0's return output, which sets the minimum delay, does not carry it.
+
+The minimum delay is now 418 ps at ss, 316 ps at tt and 247 ps at ff, with mean coarse steps of
+81, 61 and 47 ps, so 2.5 coarse steps are spare below 625 ps at ss and 3.4 above 833.3 ps at ff
+(line bench, signoff sim at each corner). A scratch deck puts the supply power of one segment
+at the 400 MHz lock code, tt, at 0.58 mW against 0.44 mW before. Part of the rise comes from the
+higher lock code (81 against 34), at which more mirror stages switch.
+
+Skew swinging with stage parity
+-------------------------------
+The rise-fall difference of the first segment was a constant part plus a swing repeating every
+two mirror stages (ss: +27, +26, +42, +37, +22, +17, +42 ps at c = 0 to 6). To find its source,
+a scratch deck drove and loaded that segment as the line bench does, at static codes 16c, and
+took the 50 % crossing of every node, which gives each gate's rise and fall delay in context at
+every corner.
+
+Moving the turnaround from stage k to k+1 adds the forward NAND of stage k and the return NAND of
+stage k+1, which make the same transition, and flips the turnaround NAND and the return NAND
+driven through its bottom input at the turnaround. With r - f the rise less the fall delay of a
+gate, the skew then changes by the forward NAND's r - f less the top-driven return NAND's, plus
+twice the bottom-driven return NAND's less twice the turnaround NAND's, with a sign that alternates
+stage by stage. The table gives r - f in ps and the change of the skew from c = 2 to c = 4.
+
+======  =======  ==========  =============  ==========  =========  ========
+Corner  Forward  Turnaround  Return bottom  Return top  Predicted  Measured
+======  =======  ==========  =============  ==========  =========  ========
+ss      +18.8    +9.0        +12.3          +9.5        -15.9      -19.0
+tt      +25.0    +14.0       +20.8          +15.0       -23.6      -25.9
+ff      +24.4    +19.3       +20.8          +15.5       -11.9      -14.2
+======  =======  ==========  =============  ==========  =========  ========
+
+The forward NAND made the swing. It drives two NAND inputs, the next forward and turnaround
+NANDs, where a return NAND drives one, so with the same 1.3 um pfet its rise lagged its fall
+about twice as much, and the two other terms cancelled only part of it.
+
+We then made three attempts, all on the faster segment of the entry above and judged in the
+scratch deck at codes 0 to 80 before any line bench run.
+
+1. Every gate a plain 0.15 um pfet over lvt nfets, balanced at tt, with 0.42 um nfets in the
+   slices and the forward NAND. The skew at c = 0 and 2 was -15 and -21 ps at ss, -3 and +1 ps
+   at tt, and +1 ps at ff. The 0.42 um nfets change far more over the corners than wider ones,
+   and the summing node's r - f moved by 40 ps from ss to ff.
+2. pfet_01v8_lvt at 0.35 um, whose current follows the nfets over the corners. In the slices it
+   cost 40 to 95 ps of minimum delay at ss. As the enable pfet alone, its channel capacitance
+   loaded the summing node and left -41 ps at ss. In the forward NAND it tracked by itself, but
+   the stage then mixed two kinds of drift, and the skew at c = 2 became +49, +25 and +7 ps at
+   ss, tt and ff.
+3. One device pair in every gate on the path, a plain 0.15 um pfet over lvt nfets of 0.6 um or
+   wider. Each gate's drift from ss to ff is then a similar share of its delay and cancels
+   against its neighbours', and in the swing the forward NAND's drift balances twice the
+   turnaround NAND's. Seven pfet widths were set from their finite-difference effect on the skew
+   at six codes and three corners. This design is kept.
+
+The line bench (signoff sim at each corner) gives the present segment a largest rise-fall
+difference of 5.6 ps at ss, 3.2 ps at tt and 2.9 ps at ff over the 256 codes, against 16 ps.
 
 Closed loop on transistors too slow for one run
 -----------------------------------------------
@@ -123,3 +198,48 @@ data chains: making them four times wider halved it on the same seeds, and a wid
 help.
 
 Not fixed yet. The next round widens the chains and weighs the power it costs.
+
+Preset lost in the Icarus link
+------------------------------
+The first transistor run of the new loop bench stepped up from its start code at every update and
+never reversed, because fb never toggled. The preset wrapper wrote its deposit 1 fs after the
+logic clock edge that also raised line_enable, and ngspice's Icarus link passed the deposit's bus
+change but lost the line enable's change made at the edge itself. The line stayed off, fb rested
+low, and every sample read early. The same logic in Icarus alone raised line_enable as it should.
+
+Fix: the preset is written on the falling clock edge after reset release, half a logic clock after
+the line enable rises. The first update still lands on the seventh rising edge, and the logic
+bench case preset_start checks each edge.
+
+Segments in loop context cost a loop cycle each
+-----------------------------------------------
+The five-segment deck that gives the model its offsets holds the whole analog top level, so with
+static codes it still costs about 40 CPU seconds a reference cycle without KLU. At seven periods
+and both lock points it doubled the model bench.
+
+Fix: the deck runs five periods with KLU and measures the second and third, and each bench measures
+only its own lock point. The detector sweep runs beside the step table, and the fine codes beside
+the five-segment deck, so the measuring part of a bench takes about six minutes of wall time.
+
+Transistor run past its reversal
+--------------------------------
+The loop bench's transistor run is meant to stop one logic clock after the code first turns
+back, on a stop when line that watches the wrapper's window_full output. In the first CI run of
+the new bench every point ran on to its upper bound, one update past the model's reversal,
+because ngspice evaluates a stop when condition only on saved vectors, and the deck saved only the
+vectors it writes. The figures were unaffected, but each transistor run took about 15 % longer.
+
+Fix: the deck saves window_full as well. A logic-only deck with the same control lines stops at
+the expected clock edge.
+
+Feedback input stage driven weaker than the reference's
+--------------------------------------------------------
+With the one-inverter output stage, fb's input stage in front of the detector is driven by a
+0.84 um nfet and a 1.82 um pfet, while the reference's input stage is driven by the receiver. The
+two detector inputs are aligned, so fb itself arrives 8 ps (tt, 400 MHz) to 28 ps (ss, 400 MHz)
+before the strobe clock edge, and each slave edge comes about a quarter of that early. The model
+takes the difference into segment 4's offset, so the model and the transistors agree on it, and
+the quarter-cycle error stays within 25 ps at every point run.
+
+Not fixed yet. A copy of the segment output stage in front of the reference's input stage would
+give both detector inputs the same drive.

@@ -2,10 +2,10 @@
 //
 // The loop sequencer drives the master code, and two code decoders turn the
 // master and slave codes into their select and blend buses. The slave bus
-// follows the master bus except in a characterization sweep of the slave,
-// when the master holds its code and the slave takes the swept one. Control
-// inputs are taken as synchronous to clk, since the register block will
-// synchronise them.
+// follows the master bus while the loop tracks, holds its last tracked code
+// while a search runs, and takes the swept code in a characterization sweep of
+// the slave. Control inputs are taken as synchronous to clk, since the register
+// block will synchronise them.
 module wurtap_logic (
   input  logic        clk,
   input  logic        rst_n,
@@ -119,8 +119,6 @@ module wurtap_logic (
     .busy   (master_busy)
   );
 
-  // After a slave sweep both buses walk back to n = 0 and match again before
-  // the search starts
   wurtap_code_decoder u_slave_decoder (
     .clk    (clk),
     .rst_n  (rst_sync_n),

@@ -1,12 +1,14 @@
 // Loop sequencer with the coarse search and the bang-bang filter.
 //
-// After enable the loop waits 16 clocks at n = 0, then steps the coarse code
-// up from c = 0 every four clocks and stops at the first step judged low
-// after one judged high, where the master delay crosses one period. It steps
-// back one coarse code and tracks by one fine code every four clocks, each
-// step or update judged by the majority of three samples after the first one
-// is dropped. Override and characterization take the code bus, and leaving
-// either restarts the search from n = 0.
+// After enable we wait 16 clocks at n = 0, search the coarse codes upward for
+// the step where the master delay crosses one period, step back one coarse
+// code and track by one fine code every four clocks on the majority of three
+// samples. Six updates one way clear the lock flag and set lost while tracking
+// goes on, and only a window end or the restart bit starts a new search,
+// during which the slave stays at its last tracked code. Freeze holds the
+// code and blocks restarts but keeps judging the samples. Entering override or
+// characterization clears the lock flag, and leaving either searches again
+// from n = 0.
 module wurtap_loop (
   input  logic       clk,
   input  logic       rst_n,
@@ -23,7 +25,7 @@ module wurtap_loop (
   input  logic       bus_busy,
   input  logic [7:0] sweep_target,
   output logic [7:0] master_target,  // next value of the code register
-  output logic [7:0] slave_target,
+  output logic [7:0] slave_target,   // next value of the slave code
   output logic [7:0] code,
   output logic       line_enable,
   output logic       detector_select_slave,
@@ -48,6 +50,7 @@ module wurtap_loop (
   logic       restart_previous;
   logic       slave_mode, slave_mode_next;
   logic [3:0] settle_count, settle_count_next;
+  logic [7:0] tracked_code;
 
   // Sample phase and majority
   logic [1:0] phase, phase_next;
@@ -69,6 +72,7 @@ module wurtap_loop (
   logic       reversal;
   logic [1:0] reversal_count;
   logic       track_start, track_update;
+  logic       at_window_end;
 
   assign reversal       = direction_valid && (majority_high != last_up);
   assign reversal_count = {1'b0, reversal} + {1'b0, reversal_history[0]} + {1'b0, reversal_history[1]};
@@ -76,14 +80,15 @@ module wurtap_loop (
                                                          : 3'd1;
 
   // Tracking window, from one coarse code below the lowest stop to the top of
-  // the highest. An update that would leave it counts as a loss of lock.
+  // the highest. An update that would leave it starts a new search.
   logic [7:0] window_low, window_high;
 
-  assign window_low  = (range_low == 4'd0) ? 8'd0 : {range_low - 4'd1, 4'd0};
-  assign window_high = {range_high, 4'hF};
+  assign window_low    = (range_low == 4'd0) ? 8'd0 : {range_low - 4'd1, 4'd0};
+  assign window_high   = {range_high, 4'hF};
+  assign at_window_end = majority_high ? (code >= window_high) : (code <= window_low);
 
   // Restart acts on its rising edge, so a bit left set does nothing more.
-  // Freeze blocks it.
+  // Freeze blocks it, and an edge seen under freeze is dropped.
   logic restart_edge;
 
   assign restart_edge = restart && !restart_previous;
@@ -110,11 +115,13 @@ module wurtap_loop (
       range_error_next = 1'b0;
 
     end else if (override_enable) begin
-      state_next = STATE_OVERRIDE;
-      code_next  = override_code;
+      state_next  = STATE_OVERRIDE;
+      code_next   = override_code;
+      locked_next = 1'b0;
 
     end else if (characterize) begin
-      state_next = STATE_CHARACTERIZE;
+      state_next  = STATE_CHARACTERIZE;
+      locked_next = 1'b0;
       if (state != STATE_CHARACTERIZE) begin
         slave_mode_next = char_slave;
       end else if (!slave_mode) begin
@@ -150,12 +157,10 @@ module wurtap_loop (
           end
         end
 
-        // Search steps and tracking updates
+        // Search steps and tracking updates. Under freeze the samples and the
+        // judgements go on, but the code, the search and restarts stand still.
         STATE_SEARCH, STATE_TRACK: begin
-          if (freeze) begin
-            phase_next      = 2'd0;
-            high_count_next = 2'd0;
-          end else if (phase == 2'd0) begin
+          if (phase == 2'd0) begin
             phase_next = 2'd1;
           end else if (phase == 2'd1) begin
             phase_next      = 2'd2;
@@ -169,46 +174,47 @@ module wurtap_loop (
 
             // Coarse search
             if (state == STATE_SEARCH) begin
-              step_high_next = majority_high;
-              if (!majority_high && step_high) begin
-                if (coarse >= range_low && coarse <= range_high) begin
-                  state_next  = STATE_TRACK;
-                  code_next   = code - 8'd16;
-                  track_start = 1'b1;
-                end else begin
+              if (!freeze) begin
+                step_high_next = majority_high;
+                if (!majority_high && step_high) begin
+                  if (coarse >= range_low && coarse <= range_high) begin
+                    state_next  = STATE_TRACK;
+                    code_next   = code - 8'd16;
+                    track_start = 1'b1;
+                  end else begin
+                    state_next       = STATE_RANGE_ERROR;
+                    code_next        = 8'd0;
+                    range_error_next = 1'b1;
+                  end
+                end else if (coarse >= range_high) begin
                   state_next       = STATE_RANGE_ERROR;
                   code_next        = 8'd0;
                   range_error_next = 1'b1;
+                end else begin
+                  code_next = code + 8'd16;
                 end
-              end else if (coarse >= range_high) begin
-                state_next       = STATE_RANGE_ERROR;
-                code_next        = 8'd0;
-                range_error_next = 1'b1;
-              end else begin
-                code_next = code + 8'd16;
               end
+
+            // Window end, search again
+            end else if (at_window_end && !freeze) begin
+              state_next        = STATE_SETTLE;
+              code_next         = 8'd0;
+              locked_next       = 1'b0;
+              lost_next         = 1'b1;
+              settle_count_next = 4'd0;
 
             // Fine tracking, one code per update
             end else begin
-              if (majority_high ? (code >= window_high) : (code <= window_low)) begin
-                state_next        = STATE_SETTLE;
-                code_next         = 8'd0;
-                locked_next       = 1'b0;
-                lost_next         = 1'b1;
-                settle_count_next = 4'd0;
-              end else begin
-                code_next    = majority_high ? code + 8'd1 : code - 8'd1;
-                track_update = 1'b1;
-                if (reversal_count >= 2'd2) begin
-                  locked_next = 1'b1;
-                end
-                if (locked && run_next >= 3'd6) begin
-                  state_next        = STATE_SETTLE;
-                  code_next         = 8'd0;
-                  locked_next       = 1'b0;
-                  lost_next         = 1'b1;
-                  settle_count_next = 4'd0;
-                end
+              track_update = 1'b1;
+              if (!freeze) begin
+                code_next = majority_high ? code + 8'd1 : code - 8'd1;
+              end
+              if (reversal_count >= 2'd2) begin
+                locked_next = 1'b1;
+              end
+              if (locked && run_next >= 3'd6) begin
+                locked_next = 1'b0;
+                lost_next   = 1'b1;
               end
             end
           end
@@ -224,9 +230,26 @@ module wurtap_loop (
     end
   end
 
+  // Slave code. While a search runs the slave stays at the last tracked
+  // code, since reads go on through it, and it joins the master again once
+  // tracking resumes.
+  logic searching, searching_next;
+
+  assign searching      = (state == STATE_SETTLE || state == STATE_SEARCH || state == STATE_RANGE_ERROR);
+  assign searching_next = (state_next == STATE_SETTLE || state_next == STATE_SEARCH
+                           || state_next == STATE_RANGE_ERROR);
+
+  always_comb begin
+    if (state == STATE_CHARACTERIZE && state_next == STATE_CHARACTERIZE) begin
+      slave_target = sweep_target;
+    end else if (searching_next || (searching && state_next == STATE_CHARACTERIZE)) begin
+      slave_target = tracked_code;
+    end else begin
+      slave_target = code_next;
+    end
+  end
+
   assign master_target = code_next;
-  assign slave_target  = (state == STATE_CHARACTERIZE && state_next == STATE_CHARACTERIZE)
-                         ? sweep_target : code_next;
   assign sweep_active  = (state == STATE_CHARACTERIZE);
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -241,6 +264,7 @@ module wurtap_loop (
       restart_previous      <= 1'b0;
       slave_mode            <= 1'b0;
       settle_count          <= 4'd0;
+      tracked_code          <= 8'd0;
       phase                 <= 2'd0;
       high_count            <= 2'd0;
       step_high             <= 1'b0;
@@ -262,6 +286,9 @@ module wurtap_loop (
       phase                 <= phase_next;
       high_count            <= high_count_next;
       step_high             <= step_high_next;
+
+      if (!enable)                        tracked_code <= 8'd0;
+      else if (state_next == STATE_TRACK) tracked_code <= code_next;
 
       if (track_start) begin
         direction_valid  <= 1'b0;

@@ -165,3 +165,174 @@ def test_codes_on_the_bus():
     bits = [[0.0, 1.8, 1.8], [0.0, 0.0, 1.8]] + [[0.0, 0.0, 0.0]] * 6
     assert loop_figures.codes_at(times, bits, [0.5, 1.5, 2.5], 0.9) == [0, 1, 3]
     assert loop_figures.updates([(0, 0), (1, 0), (2, 5), (3, 4)]) == [(2, 5), (3, 4)]
+
+
+# gating figures of the loop bench
+
+def square(edges_at, first_level, stop, vdd=1.8, edge=10e-12):
+    """Piecewise-linear wave toggling at each time in edges_at, starting at first_level (0 or 1)."""
+    times, values, level = [0.0], [first_level * vdd], first_level
+    for t in edges_at:
+        times += [t - edge / 2, t + edge / 2]
+        values += [level * vdd, (1 - level) * vdd]
+        level = 1 - level
+    times.append(stop)
+    values.append(level * vdd)
+    return times, values
+
+
+def resample(wave, times):
+    """Values of a piecewise-linear wave at the given times."""
+    out, k = [], 0
+    for t in times:
+        while k + 1 < len(wave[0]) - 1 and wave[0][k + 1] <= t:
+            k += 1
+        t0, t1, v0, v1 = wave[0][k], wave[0][k + 1], wave[1][k], wave[1][k + 1]
+        out.append(v0 if t1 == t0 else v0 + (v1 - v0) * min(max((t - t0) / (t1 - t0), 0.0), 1.0))
+    return out
+
+
+def inverting_segment(period, rise_delay, fall_delay, cycles=6):
+    """An input clock and an inverting segment's output, each edge delayed by its own amount."""
+    rises = [period * (k + 0.25) for k in range(cycles)]
+    falls = [period * (k + 0.75) for k in range(cycles)]
+    stop = period * (cycles + 1)
+    entry = square(sorted(rises + falls), 0, stop)
+    # a rising input leaves as a falling output
+    exits = sorted([t + rise_delay for t in rises] + [t + fall_delay for t in falls])
+    exit_wave = square(exits, 1, stop)
+    times = sorted(set(entry[0] + exit_wave[0]))
+    return times, resample(entry, times), resample(exit_wave, times)
+
+
+def test_segment_delays_keep_rise_and_fall_apart():
+    times, entry, exit_wave = inverting_segment(2e-9, 300e-12, 340e-12)
+    rise, fall = loop_figures.segment_delays(times, entry, exit_wave, 1.8, 1e-9, 9e-9)
+    assert rise == pytest.approx(300e-12, abs=0.1e-12)
+    assert fall == pytest.approx(340e-12, abs=0.1e-12)
+    times, entry, exit_wave = inverting_segment(2e-9, 340e-12, 300e-12)
+    assert loop_figures.segment_delays(times, entry, exit_wave, 1.8, 1e-9, 9e-9) == pytest.approx(
+        (340e-12, 300e-12), abs=0.1e-12)
+    with pytest.raises(edges.WaveformError):
+        loop_figures.segment_delays(times, entry, exit_wave, 1.8, 20e-9, 30e-9)
+
+
+def test_duty_low_known_answer():
+    period = 2e-9
+    falls = [period * k for k in range(1, 6)]
+    rises = [t + 0.6 * period for t in falls]
+    times, values = square(sorted(falls + rises), 1, 7 * period)
+    assert loop_figures.duty_low(times, values, 1.8, 0.5 * period, 6 * period) == pytest.approx(0.6, abs=1e-3)
+    with pytest.raises(edges.WaveformError):
+        loop_figures.duty_low(times, values, 1.8, 0.0, 1.5 * period)
+
+
+def test_master_error_on_the_compared_edge():
+    period = 2.5e-9
+    ck_edges = [period * (k + 0.5) for k in range(8)]
+    ck = square(ck_edges, 0, 9 * period)
+    # fb's falling edges come 6 ps late, its rising edges 20 ps early
+    fb_edges = [t + period + (6e-12 if k % 2 else -20e-12) for k, t in enumerate(ck_edges[:6])]
+    fb = square(fb_edges, 0, 9 * period)
+    times = sorted(set(ck[0] + fb[0]))
+    signal = {"ck": resample(ck, times), "fb": resample(fb, times)}
+    window = (period, 8 * period)
+    assert loop_figures.master_error(times, signal, 1.8, period, window) == pytest.approx(6e-12, abs=0.1e-12)
+    assert loop_figures.master_error(times, signal, 1.8, period, window, rising=True) == pytest.approx(
+        -20e-12, abs=0.1e-12)
+
+
+def test_worse_takes_the_larger_magnitude_in_either_order():
+    assert loop_figures.worse(3e-12, -11e-12) == -11e-12
+    assert loop_figures.worse(-11e-12, 3e-12) == -11e-12
+    assert loop_figures.worse(12e-12, 5e-12) == 12e-12
+    assert loop_figures.worse(5e-12, 12e-12) == 12e-12
+
+
+def test_quarter_cycle_error_weights_the_pair_equally():
+    period = 1 / 300e6
+    slave = {40: (840e-12, 820e-12), 41: (850e-12, 830e-12), 42: (900e-12, 900e-12)}
+    rise, fall = loop_figures.quarter_cycle_error(slave, (40, 41), period)
+    assert rise == pytest.approx(845e-12 - period / 4)
+    assert fall == pytest.approx(825e-12 - period / 4)
+    assert rise > 0 > fall
+    with pytest.raises(edges.WaveformError):
+        loop_figures.quarter_cycle_error(slave, (43, 44), period)
+
+
+def test_first_update_direction():
+    assert loop_figures.toward(10, 13, [10, 11, 12, 13]) == 1
+    assert loop_figures.toward(10, 13, [10, 11, 10, 11]) == 0
+    assert loop_figures.toward(13, 10, [13, 12, 11, 10]) == 1
+    assert loop_figures.toward(13, 10, [13, 14, 15, 16]) == 0
+    assert loop_figures.toward(10, 13, [10, 11]) == 0
+    with pytest.raises(ValueError):
+        loop_figures.toward(10, 10, [10, 11, 12, 13])
+
+
+def test_lock_flag_must_rise_and_hold():
+    times = [0.0, 1.0, 2.0, 3.0, 4.0]
+    assert loop_figures.lock_flag(times, {"locked": [0, 0, 1.8, 1.8, 1.8]}, 1.8) == 1
+    assert loop_figures.lock_flag(times, {"locked": [0, 1.8, 1.8, 0, 0]}, 1.8) == 0
+    assert loop_figures.lock_flag(times, {"locked": [0, 1.8, 0, 1.8, 1.8]}, 1.8) == 0
+    assert loop_figures.lock_flag(times, {"locked": [0, 0, 0, 0, 0]}, 1.8) == 0
+
+
+def test_trajectory_from_the_preset_on():
+    period = 1e-9
+    clock_edges = [4 * period * (k + 1) for k in range(10)]
+    clk = square(sorted(clock_edges + [t + 2 * period for t in clock_edges]), 0, 50 * period)
+    times = clk[0]
+    # the code register: 0 until the preset (5) after edge 2, then 6 after edge 5 and 7 after edge 8
+    value = [0 if t < clock_edges[1] else 5 if t < clock_edges[4] else 6 if t < clock_edges[7] else 7 for t in times]
+    signal = {"clk": clk[1]}
+    for k in range(8):
+        signal[f"code{k}"] = [1.8 * ((v >> k) & 1) for v in value]
+    changes, codes = loop_figures.trajectory(times, signal, 1.8, period, 5)
+    assert codes == [5, 6, 7]
+    assert changes == pytest.approx([clock_edges[2], clock_edges[5], clock_edges[8]], abs=1e-11)
+    with pytest.raises(edges.WaveformError):
+        loop_figures.trajectory(times, signal, 1.8, period, 9)
+
+
+def test_first_reversal_and_its_pair():
+    assert loop_figures.first_reversal([5, 6, 7, 8, 9, 8]) == (5, (8, 9))
+    assert loop_figures.first_reversal([9, 8, 7, 6, 7]) == (4, (6, 7))
+    assert loop_figures.first_reversal([5, 6, 7, 8]) is None
+    with pytest.raises(edges.WaveformError):
+        loop_figures.first_reversal([5, 6, 8, 7])
+
+
+def test_dither_pair_is_the_most_visited_neighbours():
+    assert loop_figures.dither_pair([40, 41, 40, 41, 42, 41]) == (40, 41)
+    assert loop_figures.dither_pair([41, 42, 41, 42, 40, 41]) == (41, 42)
+    assert loop_figures.dither_pair([41, 40, 41, 42]) == (40, 41)
+    with pytest.raises(edges.WaveformError):
+        loop_figures.dither_pair([40, 42, 40])
+
+
+def test_code_windows_skip_the_bus_moves():
+    period = 1e-9
+    windows = loop_figures.code_windows([10e-9, 26e-9, 42e-9], [5, 6, 7], period, 50e-9)
+    assert windows == [(5, 10e-9, pytest.approx(21e-9)), (6, 26e-9, pytest.approx(37e-9)),
+                       (7, 42e-9, pytest.approx(49e-9))]
+    with pytest.raises(ValueError):
+        loop_figures.code_windows([10e-9], [5, 6], period, 50e-9)
+
+
+def test_delays_by_code_known_answer():
+    times, entry, exit_wave = inverting_segment(2e-9, 300e-12, 340e-12, cycles=8)
+    result = loop_figures.delays_by_code(times, entry, exit_wave, 1.8, [(3, 0.0, 6e-9), (4, 8e-9, 14e-9)])
+    assert result[3] == pytest.approx((300e-12, 340e-12), abs=0.1e-12)
+    assert set(result) == {3, 4}
+
+
+def test_model_error_share_of_the_initial_error():
+    model = [(101e-12, 99e-12), (110e-12, 108e-12), (117e-12, 115e-12)]
+    transistors = [(100e-12, 100e-12), (110e-12, 110e-12), (118e-12, 116e-12)]
+    assert loop_figures.model_error_pct(model, transistors, -20e-12) == pytest.approx(10.0)
+    assert loop_figures.model_error_pct(transistors, model, 20e-12) == pytest.approx(10.0)
+    with pytest.raises(ValueError):
+        loop_figures.model_error_pct(model[:2], transistors, 20e-12)
+    with pytest.raises(ValueError):
+        loop_figures.model_error_pct(model, transistors, 0.0)

@@ -1,22 +1,21 @@
 `timescale 1ps/1fs
-// d_cosim wrapper of wurtap_logic, registers at their bring-up values
+// d_cosim wrapper of wurtap_preset, enabled from reset, registers at their bring-up values
 module cosim_logic #(
-  parameter int PRESET_CODE  = -1,  // tracking code deposited after reset, -1 for a normal start
-  parameter int PRESET_PHASE = 0,   // clocks since the last update, see the deposit below
-  parameter int CHARACTERIZE = 0,   // 1 sweeps CHAR_FIRST to CHAR_LAST once enabled
+  parameter int PRESET_CODE  = -1,  // tracking code preset at reset release, see wurtap_preset
+  parameter int CHARACTERIZE = 0,   // 1 sweeps CHAR_FIRST to CHAR_LAST from reset release
   parameter int CHAR_FIRST   = 0,
   parameter int CHAR_LAST    = 255,
   parameter int CHAR_SAMPLES = 15
 ) (
   input  logic [2:0]  in_vec,
-  output logic [16:0] out_vec_high,    // out_vec[80:64]
+  output logic [17:0] out_vec_high,    // out_vec[81:64]
   output logic [31:0] out_vec_middle,  // out_vec[63:32]
   output logic [31:0] out_vec_low      // out_vec[31:0]
 );
 
   // The SPICE instance lists the ports in order, each most significant bit
   // first, so the deck writes in_vec as [early rst_n clk] and out_vec from
-  // bit 80 down to bit 0, as it would for one 81-bit port. The output is cut
+  // bit 81 down to bit 0, as it would for one 82-bit port. The output is cut
   // into ports of 32 bits or less because the Icarus shim of d_cosim keeps
   // one 32-bit word per port, and a wider port hangs ngspice.
   //
@@ -37,8 +36,11 @@ module cosim_logic #(
   // | out_vec | 78    | locked                |
   // | out_vec | 79    | lost                  |
   // | out_vec | 80    | range_error           |
-
-  localparam int ENABLE_DELAY = 4;
+  // | out_vec | 81    | window_full           |
+  //
+  // window_full rises one clock after the code first turns back, where a
+  // transistor run from a preset has what it measures, so the deck stops
+  // there.
 
   logic clk, rst_n, early;
 
@@ -54,14 +56,19 @@ module cosim_logic #(
   logic        char_done;
   logic [7:0]  char_lock_code, char_width, char_transitions;
 
-  logic [80:0] out_vec;
-  logic        enable = 1'b0;
+  logic [81:0] out_vec;
 
-  wurtap_logic u_logic (
+  wurtap_preset #(
+    .PRESET_CODE  (PRESET_CODE),
+    .CHARACTERIZE (CHARACTERIZE),
+    .CHAR_FIRST   (CHAR_FIRST),
+    .CHAR_LAST    (CHAR_LAST),
+    .CHAR_SAMPLES (CHAR_SAMPLES)
+  ) u_preset (
     .clk                   (clk),
     .rst_n                 (rst_n),
     .early                 (early),
-    .enable                (enable),
+    .enable                (1'b1),
     .freeze                (1'b0),
     .restart               (1'b0),
     .characterize          (CHARACTERIZE != 0),
@@ -96,79 +103,21 @@ module cosim_logic #(
   always @(posedge char_done)
     $display("char_result lock_code=%0d width=%0d transitions=%0d", char_lock_code, char_width, char_transitions);
 
-  assign out_vec = {range_error, lost, locked, code, detector_select_slave,
+  // First reversal of the code, one code a step
+  logic [7:0] last_code = 8'd0;
+  logic       moved = 1'b0, moved_up = 1'b0, window_full = 1'b0;
+
+  always @(posedge clk) begin
+    if (code == last_code + 8'd1 || code + 8'd1 == last_code) begin
+      if (moved && (code > last_code) != moved_up) window_full <= 1'b1;
+      moved    <= 1'b1;
+      moved_up <= (code > last_code);
+    end
+    last_code <= code;
+  end
+
+  assign out_vec = {window_full, range_error, lost, locked, code, detector_select_slave,
                     slave_blend, slave_sel_b, slave_sel_a, blend, sel_b, sel_a, line_enable};
   assign {out_vec_high, out_vec_middle, out_vec_low} = out_vec;
-
-  // Enable a few clocks after reset release, past the reset synchroniser
-  int clocks_since_reset = 0;
-
-  always @(posedge clk or negedge rst_n) begin
-    if (rst_n !== 1'b1) clocks_since_reset <= 0;
-    else if (clocks_since_reset < ENABLE_DELAY) clocks_since_reset <= clocks_since_reset + 1;
-  end
-
-  always @(negedge clk or negedge rst_n) begin
-    if (rst_n !== 1'b1) begin
-      enable = 1'b0;
-    end else if (!enable && clocks_since_reset == ENABLE_DELAY) begin
-      enable = 1'b1;
-      if (PRESET_CODE >= 0) deposit_tracking();
-    end
-  end
-
-  // Tracking state deposit, mid-cycle so the next rising edge sees all of it.
-  // The loop is put in tracking at n = PRESET_CODE with the lock flag and the
-  // lock detection clear. PRESET_PHASE counts the clocks since the last update,
-  // so the first update lands on rising edge 4 - PRESET_PHASE after the deposit.
-  // Use 0 for a full first update, since the sample taken at edge 1 still
-  // comes from before the deposit, while the line was off.
-  //
-  // | PRESET_PHASE | First update | Samples in its majority             |
-  // |--------------|--------------|-------------------------------------|
-  // | 0            | edge 4       | edges 2 to 4                        |
-  // | 1            | edge 3       | edges 1 to 3                        |
-  // | 2            | edge 2       | edges 1 and 2, both high to step up |
-  // | 3            | edge 1       | edge 1 alone                        |
-  task automatic deposit_tracking();
-    logic [7:0] n;
-    logic [3:0] coarse;
-    logic [4:0] fine, slices_b;
-    logic [8:0] select_a, select_b;
-    logic [15:0] thermometer;
-    n = PRESET_CODE[7:0];
-    coarse = n[7:4];
-    fine = {1'b0, n[3:0]};
-    slices_b = coarse[0] ? 5'd16 - fine : fine;
-    select_a = 9'h1ff << (({1'b0, coarse} + 5'd1) >> 1);
-    select_b = 9'h1ff << (coarse >> 1);
-    for (int k = 0; k < 16; k++) thermometer[k] = (k < slices_b);
-
-    u_logic.u_loop.state            = 3'd3;
-    u_logic.u_loop.code             = n;
-    u_logic.u_loop.line_enable      = 1'b1;
-    u_logic.u_loop.phase            = PRESET_PHASE[1:0];
-    u_logic.u_loop.high_count       = (PRESET_PHASE == 3) ? 2'd1 : 2'd0;
-    u_logic.u_loop.locked           = 1'b0;
-    u_logic.u_loop.lost             = 1'b0;
-    u_logic.u_loop.range_error      = 1'b0;
-    u_logic.u_loop.direction_valid  = 1'b0;
-    u_logic.u_loop.reversal_history = 2'b00;
-    u_logic.u_loop.run_length       = 3'd0;
-
-    u_logic.u_master_decoder.coarse = coarse;
-    u_logic.u_master_decoder.fine   = fine;
-    u_logic.u_master_decoder.sel_a  = select_a;
-    u_logic.u_master_decoder.sel_b  = select_b;
-    u_logic.u_master_decoder.blend  = thermometer;
-    u_logic.u_master_decoder.busy   = 1'b0;
-
-    u_logic.u_slave_decoder.coarse  = coarse;
-    u_logic.u_slave_decoder.fine    = fine;
-    u_logic.u_slave_decoder.sel_a   = select_a;
-    u_logic.u_slave_decoder.sel_b   = select_b;
-    u_logic.u_slave_decoder.blend   = thermometer;
-    u_logic.u_slave_decoder.busy    = 1'b0;
-  endtask
 
 endmodule

@@ -10,6 +10,9 @@ module logic_tb;
   real shift_ps   = 0.0;
   real segment_delay [0:255];
 
+  localparam logic [2:0] STATE_IDLE = 3'd0, STATE_SETTLE = 3'd1, STATE_SEARCH = 3'd2, STATE_TRACK = 3'd3,
+                         STATE_RANGE_ERROR = 3'd4, STATE_CHARACTERIZE = 3'd6;
+
   localparam real DIVIDER_DELAY_PS = 150.0;
   localparam real CASE_LIMIT_PS    = 200.0e6;
 
@@ -55,6 +58,53 @@ module logic_tb;
     .clk(clk), .rst_n(rst_n), .sel_a(sel_a), .sel_b(sel_b), .blend(blend));
   bus_monitor #(.NAME("slave")) u_slave_monitor (
     .clk(clk), .rst_n(rst_n), .sel_a(slave_sel_a), .sel_b(slave_sel_b), .blend(slave_blend));
+
+  // Preset wrapper, on the same clock with early driven by the case. Its
+  // reset stays low except in the preset case.
+  localparam int PRESET_TEST_CODE = 100;
+
+  logic        preset_rst_n = 1'b0, preset_early = 1'b0;
+  logic        preset_line_enable, preset_detector_select_slave, preset_locked, preset_lost;
+  logic        preset_range_error, preset_char_done;
+  logic [8:0]  preset_sel_a, preset_sel_b, preset_slave_sel_a, preset_slave_sel_b;
+  logic [15:0] preset_blend, preset_slave_blend;
+  logic [7:0]  preset_code, preset_char_lock_code, preset_char_width, preset_char_transitions;
+  logic [2:0]  preset_state;
+
+  wurtap_preset #(.PRESET_CODE(PRESET_TEST_CODE)) u_preset (
+    .clk                   (clk),
+    .rst_n                 (preset_rst_n),
+    .early                 (preset_early),
+    .enable                (1'b1),
+    .freeze                (1'b0),
+    .restart               (1'b0),
+    .characterize          (1'b0),
+    .range_low             (4'd0),
+    .range_high            (4'd15),
+    .override_enable       (1'b0),
+    .override_code         (8'd0),
+    .char_first            (8'd0),
+    .char_last             (8'd255),
+    .char_samples          (8'd15),
+    .char_slave            (1'b0),
+    .line_enable           (preset_line_enable),
+    .sel_a                 (preset_sel_a),
+    .sel_b                 (preset_sel_b),
+    .blend                 (preset_blend),
+    .slave_sel_a           (preset_slave_sel_a),
+    .slave_sel_b           (preset_slave_sel_b),
+    .slave_blend           (preset_slave_blend),
+    .detector_select_slave (preset_detector_select_slave),
+    .code                  (preset_code),
+    .locked                (preset_locked),
+    .lost                  (preset_lost),
+    .range_error           (preset_range_error),
+    .state                 (preset_state),
+    .char_done             (preset_char_done),
+    .char_lock_code        (preset_char_lock_code),
+    .char_width            (preset_char_width),
+    .char_transitions      (preset_char_transitions)
+  );
 
   // Reproducible random numbers (xorshift32)
   int unsigned random_state = 32'h1234_5678;
@@ -184,7 +234,6 @@ module logic_tb;
   // Continuous checks, armed per case
   bit   forbid_lock = 0;
   int   forbid_lock_above = 999;
-  int   slave_mismatches = 0;
   int   select_errors = 0;
   int   code_min_seen = 999, code_max_seen = -1;
 
@@ -192,12 +241,93 @@ module logic_tb;
     if (rst_n === 1'b1) begin
       if (forbid_lock && locked === 1'b1) fail("lock flag set where no lock is allowed");
       if (locked === 1'b1 && code > forbid_lock_above) fail($sformatf("lock flag set at code %0d", code));
-      if ((state == 3'd2 || state == 3'd3) &&
-          (slave_sel_a !== sel_a || slave_sel_b !== sel_b || slave_blend !== blend))
-        slave_mismatches++;
-      if (detector_select_slave === 1'b1 && state !== 3'd6) select_errors++;
+      if (detector_select_slave === 1'b1 && state !== STATE_CHARACTERIZE) select_errors++;
       if (int'(code) < code_min_seen) code_min_seen = int'(code);
       if (int'(code) > code_max_seen) code_max_seen = int'(code);
+    end
+  end
+
+  // Slave bus against the loop state. While tracking, the slave joins the
+  // master within 40 clocks and then matches it on every clock. While a
+  // search runs (settle, search, range error) it holds the last tracked code
+  // (n = 0 before any tracking), or walks straight back to it after an
+  // override or a sweep.
+  localparam int SLAVE_CATCH_UP_CLOCKS = 40;
+  localparam int UNKNOWN_DISTANCE = 1000;
+
+  int         slave_hold = 0;
+  int         slave_errors = 0;
+  string      slave_error_first = "";
+  bit         slave_joined = 0;
+  int         track_clocks = 0, search_clocks = 0;
+  int         previous_distance = 0;
+  logic [2:0] previous_state = STATE_IDLE;
+
+  function automatic bit is_search_state(input logic [2:0] value);
+    return value == STATE_SETTLE || value == STATE_SEARCH || value == STATE_RANGE_ERROR;
+  endfunction
+
+  task automatic slave_error(input string message);
+    if (slave_errors == 0) slave_error_first = $sformatf("%s at %0t ps", message, $time);
+    slave_errors++;
+  endtask
+
+  always @(negedge clk) begin
+    if (rst_n !== 1'b1) begin
+      slave_hold = 0;
+      previous_state = STATE_IDLE;
+    end else begin
+      int slave_now, distance;
+      slave_now = bus_code(slave_sel_a, slave_sel_b, slave_blend);
+
+      if (state === STATE_IDLE) slave_hold = 0;
+
+      if (state === STATE_TRACK) begin
+        if (previous_state !== STATE_TRACK) begin
+          slave_joined = 0;
+          track_clocks = 0;
+        end
+        track_clocks++;
+        if (slave_sel_a === sel_a && slave_sel_b === sel_b && slave_blend === blend) slave_joined = 1;
+        else if (slave_joined) slave_error("slave left the master while tracking");
+        else if (track_clocks == SLAVE_CATCH_UP_CLOCKS) slave_error("slave did not join the master");
+        slave_hold = int'(code);
+        previous_distance = slave_joined ? 0 : UNKNOWN_DISTANCE;
+      end
+
+      if (is_search_state(state)) begin
+        if (!is_search_state(previous_state)) search_clocks = 0;
+        search_clocks++;
+        distance = (slave_now > slave_hold) ? slave_now - slave_hold : slave_hold - slave_now;
+        if (slave_now < 0) slave_error("malformed slave bus during a search");
+        else if (distance > previous_distance)
+          slave_error($sformatf("slave moved from the held code %0d to %0d during a search", slave_hold, slave_now));
+        else if (search_clocks == SLAVE_CATCH_UP_CLOCKS && distance != 0)
+          slave_error($sformatf("slave at %0d, not back at the held code %0d", slave_now, slave_hold));
+        previous_distance = distance;
+      end
+
+      // Override and sweeps may leave the slave anywhere
+      if (state !== STATE_TRACK && !is_search_state(state)) previous_distance = UNKNOWN_DISTANCE;
+      previous_state = state;
+    end
+  end
+
+  // Tracking judgements, read from the loop at the edge where each is made.
+  // judgement_run counts the judgements in one direction up to the latest.
+  int judgements = 0;
+  int judgement_run = 0;
+  bit judgement_up = 0;
+
+  always @(posedge clk) begin
+    if (rst_n !== 1'b1 || dut.u_loop.state !== STATE_TRACK) begin
+      judgement_run = 0;
+    end else if (enable === 1'b1 && override_enable === 1'b0 && characterize === 1'b0
+        && dut.u_loop.phase === 2'd3
+        && !(dut.u_loop.restart_edge === 1'b1 && freeze === 1'b0)) begin
+      judgement_run = (judgement_run > 0 && dut.u_loop.majority_high === judgement_up) ? judgement_run + 1 : 1;
+      judgement_up  = dut.u_loop.majority_high;
+      judgements++;
     end
   end
 
@@ -283,7 +413,7 @@ module logic_tb;
     ok = 0;
     while (($realtime - start) < limit_ns * 1000.0) begin
       @(negedge clk);
-      if (code == 8'd0 && state == 3'd1) reached_zero = 1;
+      if (code == 8'd0 && state == STATE_SETTLE) reached_zero = 1;
       if (reached_zero && locked === 1'b1) begin
         ok = 1;
         break;
@@ -392,11 +522,11 @@ module logic_tb;
     wait_ns(4000.0);
     if (range_error !== 1'b1) fail("no range error");
     if (code_max_seen >= 16 * 4) fail($sformatf("search went on to code %0d", code_max_seen));
-    if (state !== 3'd4 || code !== 8'd0) fail("loop not parked at n = 0");
+    if (state !== STATE_RANGE_ERROR || code !== 8'd0) fail("loop not parked at n = 0");
     detail = $sformatf("crossings T %.1f 2T %.1f, highest code %0d",
                        crossing_code(2500.0), crossing_code(5000.0), code_max_seen);
     wait_ns(2000.0);
-    if (range_error !== 1'b1 || state !== 3'd4) fail("range error not held");
+    if (range_error !== 1'b1 || state !== STATE_RANGE_ERROR) fail("range error not held");
   endtask
 
   task automatic case_short_line();
@@ -405,7 +535,7 @@ module logic_tb;
     start_from_reset();
     wait_ns(6000.0);
     if (range_error !== 1'b1) fail("no range error");
-    if (state !== 3'd4 || code !== 8'd0) fail("loop not parked at n = 0");
+    if (state !== STATE_RANGE_ERROR || code !== 8'd0) fail("loop not parked at n = 0");
     detail = $sformatf("longest master delay %.0f ps", 4.0 * delay_of(255));
   endtask
 
@@ -533,34 +663,114 @@ module logic_tb;
       fail("too few slave coarse crossings seen");
   endtask
 
-  task automatic case_loss_of_lock();
-    bit lost_seen, ok;
-    real start, lock_ns;
-    set_line(3333.333, 0.5, TT_D0, TT_STEP);
-    lock_and_check(6000.0);
-    if (lost !== 1'b0) fail("lost set before the step");
-    @(negedge clk);
-    shift_ps = 10.0 * TT_STEP;
+  // Follow tracking after a line step until the lock flag is back. The code
+  // must move by one on every update and never otherwise. The loop must stay
+  // in tracking, or with to_window_end, it may leave it on the update that
+  // finds the code at a window end, which moves nothing.
+  task automatic follow_tracking(input real limit_ns, input bit to_window_end, output bit lost_seen,
+                                 output int run_at_lost, output bit relocked);
+    int previous, moves, judgements_before, last_update;
+    real start;
+    previous = code;
+    moves = 0;
+    judgements_before = judgements;
+    lost_seen = (lost === 1'b1);
+    run_at_lost = 0;
+    relocked = 0;
+    last_update = 0;
     start = $realtime;
-    lost_seen = 0;
-    while (($realtime - start) < 1.0e6) begin
+    while (($realtime - start) < limit_ns * 1000.0) begin
       @(negedge clk);
-      if (lost === 1'b1) begin
+      if (state !== STATE_TRACK) begin
+        if (!to_window_end) fail($sformatf("tracking stopped at code %0d", code));
+        last_update = 1;
+        break;
+      end
+      if (code != previous) begin
+        moves++;
+        if (code > previous + 1 || code + 1 < previous)
+          fail($sformatf("code jumped from %0d to %0d", previous, code));
+        previous = code;
+      end
+      if (!lost_seen && lost === 1'b1) begin
         lost_seen = 1;
+        run_at_lost = judgement_run;
+        if (locked !== 1'b0) fail("lock flag still set with lost");
+      end
+      if (lost_seen && locked === 1'b1) begin
+        relocked = 1;
         break;
       end
     end
-    if (!lost_seen) fail("lost did not rise within 1 us of the step");
-    if (locked !== 1'b0) fail("lock flag still set with lost");
-    detail = $sformatf("%s lost after %.0f ns", detail, ($realtime - start) / 1000.0);
-    check_restart_and_lock(6000.0);
-    detail = $sformatf("%s relock code=%0d crossing=%.1f", detail, code, crossing_code(period_ps));
+    if (moves != judgements - judgements_before - last_update)
+      fail($sformatf("%0d code moves in %0d updates", moves, judgements - judgements_before - last_update));
   endtask
 
+  // Follow a search to its end. The master starts again from n = 0, and the
+  // slave stays at held_code on every clock. Returns once the loop tracks or
+  // parks in a range error.
+  task automatic follow_search(input int held_code, input real limit_ns, output bit tracking);
+    bit reached_zero;
+    int slave_now;
+    real start;
+    reached_zero = 0;
+    tracking = 0;
+    start = $realtime;
+    while (($realtime - start) < limit_ns * 1000.0) begin
+      @(negedge clk);
+      if (state === STATE_TRACK) begin
+        tracking = 1;
+        break;
+      end
+      if (code == 8'd0 && state === STATE_SETTLE) reached_zero = 1;
+      slave_now = bus_code(slave_sel_a, slave_sel_b, slave_blend);
+      if (slave_now != held_code)
+        fail($sformatf("slave at %0d during the search, last tracked code %0d", slave_now, held_code));
+      if (state === STATE_RANGE_ERROR) break;
+    end
+    if (!reached_zero) fail("search did not restart from n = 0");
+  endtask
+
+  // Nine-code step in lock: lost after six updates one way, tracking goes on
+  // to the new crossing, and only the restart bit clears lost
+  task automatic case_loss_of_lock();
+    bit lost_seen, relocked;
+    int run_at_lost, locked_code;
+    set_line(3333.333, 0.5, TT_D0, TT_STEP);
+    lock_and_check(6000.0);
+    if (lost !== 1'b0) fail("lost set before the step");
+    locked_code = code;
+
+    @(negedge clk);
+    shift_ps = 9.0 * TT_STEP;
+    follow_tracking(3000.0, 0, lost_seen, run_at_lost, relocked);
+    detail = $sformatf("%s lost after a run of %0d", detail, run_at_lost);
+    if (!lost_seen) fail("lost did not rise after the step");
+    else if (run_at_lost != 6) fail($sformatf("lost rose after a run of %0d updates", run_at_lost));
+    if (!relocked) begin
+      fail("no lock at the new crossing");
+      return;
+    end
+    check_hold(1500.0, 2.0);
+    if (lost !== 1'b1) fail("lost cleared without a restart");
+    detail = $sformatf("%s, codes %0d to %0d, crossing %.1f", detail, locked_code, code, crossing_code(period_ps));
+
+    @(negedge clk);
+    restart = 1'b1;
+    @(negedge clk);
+    restart = 1'b0;
+    if (lost !== 1'b0) fail("restart did not clear lost");
+    check_restart_and_lock(6000.0);
+  endtask
+
+  // Freeze in lock, then a nine-code step: the code holds, the judgements go
+  // on and raise lost, restart is blocked, and tracking resumes on release
   task automatic case_freeze();
     logic [7:0]  held_code;
     logic [15:0] held_blend;
     logic [8:0]  held_sel_a, held_sel_b;
+    int          judgements_before, run_at_lost, judged;
+    bit          lost_seen, relocked;
     set_line(3333.333, 0.5, TT_D0, TT_STEP);
     lock_and_check(6000.0);
     @(negedge clk);
@@ -570,23 +780,223 @@ module logic_tb;
     held_sel_a = sel_a;
     held_sel_b = sel_b;
     held_blend = blend;
-    shift_ps = 10.0 * TT_STEP;
+
+    shift_ps = 9.0 * TT_STEP;
+    judgements_before = judgements;
+    lost_seen = 0;
+    run_at_lost = 0;
     repeat (150) begin
       @(negedge clk);
       if (code !== held_code || sel_a !== held_sel_a || sel_b !== held_sel_b || blend !== held_blend)
         fail("code moved while frozen");
-      if (locked !== 1'b1 || lost !== 1'b0 || state !== 3'd3) fail("flags or state changed while frozen");
+      if (state !== STATE_TRACK) fail("loop left tracking while frozen");
+      if (!lost_seen && lost === 1'b1) begin
+        lost_seen = 1;
+        run_at_lost = judgement_run;
+        if (locked !== 1'b0) fail("lock flag still set with lost");
+      end
     end
+    judged = judgements - judgements_before;
+    detail = $sformatf("%s %0d judgements frozen, lost after a run of %0d", detail, judged, run_at_lost);
+    if (!lost_seen) fail("lost did not rise while frozen");
+    else if (run_at_lost != 6) fail($sformatf("lost rose after a run of %0d judgements", run_at_lost));
+    if (judged < 30) fail("judgements stopped while frozen");
+
     restart = 1'b1;
     wait_clocks(3);
     restart = 1'b0;
     wait_clocks(20);
-    if (code !== held_code || state !== 3'd3) fail("restart acted while frozen");
+    if (code !== held_code || state !== STATE_TRACK || lost !== 1'b1) fail("restart acted while frozen");
+
     @(negedge clk);
     freeze = 1'b0;
-    check_restart_and_lock(8000.0);
-    detail = $sformatf("%s held code=%0d relock code=%0d crossing=%.1f", detail, held_code, code,
+    follow_tracking(3000.0, 0, lost_seen, run_at_lost, relocked);
+    if (!relocked) begin
+      fail("no lock after the release");
+      return;
+    end
+    check_hold(1500.0, 2.0);
+    if (lost !== 1'b1) fail("lost cleared without a restart");
+    detail = $sformatf("%s, held code %0d, relock code %0d, crossing %.1f", detail, held_code, code,
                        crossing_code(period_ps));
+  endtask
+
+  // Crossing moved past the top of the window (RANGE high 7, codes up to
+  // 127): the loop tracks up to 127 and searches again with the slave held
+  // there. The line steps back during the search, so the search relocks.
+  task automatic case_range_end_high();
+    bit tracking, lost_seen, relocked;
+    int run_at_lost, last_tracked;
+    real lock_ns;
+    set_line(3333.333, 0.5, TT_D0, TT_STEP);
+    range_high = 4'd7;
+    lock_and_check(6000.0);
+
+    @(negedge clk);
+    shift_ps = -30.0 * TT_STEP;
+    follow_tracking(4000.0, 1, lost_seen, run_at_lost, relocked);
+    if (state !== STATE_SETTLE) begin
+      fail("no new search at the window end");
+      return;
+    end
+    last_tracked = bus_code(slave_sel_a, slave_sel_b, slave_blend);
+    if (last_tracked != 127) fail($sformatf("search started from code %0d, not at the window end", last_tracked));
+    if (locked !== 1'b0 || lost !== 1'b1) fail("flags at the window end");
+    detail = $sformatf("%s search again at %0d", detail, last_tracked);
+
+    shift_ps = 0.0;
+    follow_search(last_tracked, 6000.0, tracking);
+    if (!tracking) begin
+      fail("no tracking after the search");
+      return;
+    end
+    wait_lock(3000.0, tracking, lock_ns);
+    if (!tracking) begin
+      fail("no lock after the search");
+      return;
+    end
+    check_hold(1500.0, 2.0);
+    detail = $sformatf("%s, relock code %0d, crossing %.1f", detail, code, crossing_code(period_ps));
+  endtask
+
+  // Crossing moved below the bottom of the window (RANGE low 7, codes down
+  // to 96): the loop searches again from 96 with the slave held there, and
+  // the search ends in a range error since the crossing lies outside RANGE
+  task automatic case_range_end_low();
+    bit tracking, lost_seen, relocked;
+    int run_at_lost, last_tracked;
+    set_line(3333.333, 0.5, TT_D0, TT_STEP);
+    range_low = 4'd7;
+    lock_and_check(6000.0);
+
+    @(negedge clk);
+    shift_ps = 12.0 * TT_STEP;
+    follow_tracking(4000.0, 1, lost_seen, run_at_lost, relocked);
+    if (state !== STATE_SETTLE) begin
+      fail("no new search at the window end");
+      return;
+    end
+    last_tracked = bus_code(slave_sel_a, slave_sel_b, slave_blend);
+    if (last_tracked != 96) fail($sformatf("search started from code %0d, not at the window end", last_tracked));
+    if (locked !== 1'b0 || lost !== 1'b1) fail("flags at the window end");
+
+    forbid_lock = 1;
+    follow_search(last_tracked, 6000.0, tracking);
+    if (tracking || state !== STATE_RANGE_ERROR || range_error !== 1'b1) begin
+      fail("no range error after the search");
+      return;
+    end
+    repeat (50) begin
+      @(negedge clk);
+      if (bus_code(slave_sel_a, slave_sel_b, slave_blend) != last_tracked) fail("slave moved in the range error");
+    end
+    detail = $sformatf("%s search again at %0d, range error, crossing %.1f", detail, last_tracked,
+                       crossing_code(period_ps));
+  endtask
+
+  // Restart bit in lock: the search starts from n = 0, the slave holds the
+  // last tracked code until tracking resumes, then follows the master
+  task automatic case_slave_held_search();
+    bit tracking;
+    int held_code;
+    real lock_ns;
+    set_line(3333.333, 0.5, TT_D0, TT_STEP);
+    lock_and_check(6000.0);
+    @(negedge clk);
+    held_code = code;
+    restart = 1'b1;
+    @(negedge clk);
+    restart = 1'b0;
+    if (state !== STATE_SETTLE || locked !== 1'b0) fail("restart did not start a search");
+    follow_search(held_code, 6000.0, tracking);
+    if (!tracking) begin
+      fail("no tracking after the search");
+      return;
+    end
+    wait_lock(3000.0, tracking, lock_ns);
+    if (!tracking) begin
+      fail("no lock after the search");
+      return;
+    end
+    check_hold(1500.0, 2.0);
+    detail = $sformatf("%s held code %0d, relock code %0d", detail, held_code, code);
+  endtask
+
+  task automatic case_override_clears_lock();
+    set_line(3333.333, 0.5, TT_D0, TT_STEP);
+    lock_and_check(6000.0);
+    @(negedge clk);
+    override_code = code;
+    override_enable = 1'b1;
+    @(negedge clk);
+    if (locked !== 1'b0) fail("lock flag still set one clock into override");
+    repeat (40) begin
+      @(negedge clk);
+      if (locked !== 1'b0) fail("lock flag set in override");
+    end
+    @(negedge clk);
+    override_enable = 1'b0;
+    check_restart_and_lock(6000.0);
+  endtask
+
+  task automatic case_characterize_clears_lock();
+    bit ok;
+    set_line(3333.333, 0.5, TT_D0, TT_STEP);
+    lock_and_check(6000.0);
+    @(negedge clk);
+    char_first = code - 8'd2;
+    char_last = code + 8'd2;
+    char_samples = 8'd3;
+    characterize = 1'b1;
+    @(negedge clk);
+    if (locked !== 1'b0) fail("lock flag still set one clock into characterization");
+    ok = 0;
+    repeat (200) begin
+      @(negedge clk);
+      if (locked !== 1'b0) fail("lock flag set in characterization");
+      if (char_done === 1'b1) begin
+        ok = 1;
+        break;
+      end
+    end
+    if (!ok) fail("char_done never rose");
+    @(negedge clk);
+    characterize = 1'b0;
+    check_restart_and_lock(6000.0);
+  endtask
+
+  // Preset wrapper timing, counted in rising clk edges from rst_n. early is
+  // high for the captures on edges 3 and 4, low on 5 and 6 and high after,
+  // so the first update (edge 7, captures 4 to 6) goes down and the second
+  // (edge 11) up. Any other sample window or update edge gives other codes.
+  task automatic case_preset_start();
+    int master_now, slave_now, expected;
+    preset_early = 1'b1;
+    @(negedge clk);
+    preset_rst_n = 1'b1;
+    for (int edge_index = 1; edge_index <= 12; edge_index++) begin
+      // just past the falling edge, where the preset is written
+      @(negedge clk);
+      #1;
+      if (edge_index == 4) preset_early = 1'b0;
+      if (edge_index == 6) preset_early = 1'b1;
+      master_now = bus_code(preset_sel_a, preset_sel_b, preset_blend);
+      slave_now  = bus_code(preset_slave_sel_a, preset_slave_sel_b, preset_slave_blend);
+      if (edge_index < 3) begin
+        if (preset_state !== STATE_IDLE || preset_line_enable !== 1'b0 || preset_code !== 8'd0)
+          fail($sformatf("loop out of reset after edge %0d", edge_index));
+        continue;
+      end
+      expected = (edge_index < 7) ? PRESET_TEST_CODE : (edge_index < 11) ? PRESET_TEST_CODE - 1 : PRESET_TEST_CODE;
+      if (preset_code !== 8'(expected) || master_now != expected || slave_now != expected)
+        fail($sformatf("after edge %0d code %0d, buses %0d and %0d, expected %0d", edge_index, preset_code,
+                       master_now, slave_now, expected));
+      if (preset_state !== STATE_TRACK || preset_line_enable !== 1'b1)
+        fail($sformatf("not tracking with the line on after edge %0d", edge_index));
+      if (preset_locked !== 1'b0 || preset_lost !== 1'b0 || preset_range_error !== 1'b0)
+        fail($sformatf("flags set after edge %0d", edge_index));
+    end
+    detail = $sformatf("preset %0d, edges 1 to 12 checked", PRESET_TEST_CODE);
   endtask
 
   //--------------------------------------------------------------------------
@@ -598,7 +1008,8 @@ module logic_tb;
     "half_period_above_duty48", "half_period_above_duty52",
     "range_above_lock", "short_line", "override_release",
     "characterize_master", "characterize_slave", "bus_order",
-    "loss_of_lock", "freeze"
+    "loss_of_lock", "freeze", "range_end_high", "range_end_low", "slave_held_search",
+    "override_clears_lock", "characterize_clears_lock", "preset_start"
   };
 
   initial begin
@@ -629,6 +1040,12 @@ module logic_tb;
     else if (case_name == "bus_order") case_bus_order();
     else if (case_name == "loss_of_lock") case_loss_of_lock();
     else if (case_name == "freeze") case_freeze();
+    else if (case_name == "range_end_high") case_range_end_high();
+    else if (case_name == "range_end_low") case_range_end_low();
+    else if (case_name == "slave_held_search") case_slave_held_search();
+    else if (case_name == "override_clears_lock") case_override_clears_lock();
+    else if (case_name == "characterize_clears_lock") case_characterize_clears_lock();
+    else if (case_name == "preset_start") case_preset_start();
     else begin
       $display("unknown case %s", case_name);
       $finish;
@@ -637,7 +1054,7 @@ module logic_tb;
     if (u_master_monitor.violations != 0 || u_slave_monitor.violations != 0)
       fail($sformatf("bus order violations, master %0d slave %0d",
                      u_master_monitor.violations, u_slave_monitor.violations));
-    if (slave_mismatches != 0) fail($sformatf("slave bus differs from master on %0d clocks", slave_mismatches));
+    if (slave_errors != 0) fail($sformatf("%0d slave bus errors, first: %s", slave_errors, slave_error_first));
     if (select_errors != 0) fail("detector_select_slave high outside characterization");
 
     if (case_failed) $display("CASE %s FAIL %s; %s", case_name, failure, detail);

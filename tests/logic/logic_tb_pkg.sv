@@ -1,7 +1,6 @@
 // Bus decoding shared by the logic benches
 package logic_tb_pkg;
 
-  // Index of the single set bit, or -1
   // Turnaround stage of a thermometer select, or -1 when sel is not one
   function automatic int turnaround_index(input logic [8:0] sel);
     int index;

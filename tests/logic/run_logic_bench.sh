@@ -8,6 +8,11 @@ make --no-print-directory -f rtl.mk logic-test > "$log_dir/logic_test.log" 2>&1
 cat "$log_dir/logic_test.log"
 summary=$(grep -E '^[0-9]+ passed, [0-9]+ failed$' "$log_dir/logic_test.log" | tail -n 1)
 
+# cocotb bench of the logic against the model
+python3 tests/cocotb/run.py --build "$log_dir/cocotb" > "$log_dir/cocotb.log" 2>&1
+cat "$log_dir/cocotb.log"
+model_summary=$(grep -E '^[0-9]+ passed, [0-9]+ failed$' "$log_dir/cocotb.log" | tail -n 1)
+
 make --no-print-directory -f rtl.mk logic-reset > "$log_dir/logic_reset.log" 2>&1
 reset_status=$?
 grep -v "^unknown_outputs = " "$log_dir/logic_reset.log"
@@ -15,10 +20,11 @@ unknown=$(sed -n 's/^unknown_outputs = \([0-9][0-9]*\)$/\1/p' "$log_dir/logic_re
 
 # A bench that did not run gives no figure and fails
 status=0
-if [ -n "$summary" ]; then
-  echo "failed_cases = $(echo "$summary" | sed 's/.*passed, \([0-9]*\) failed/\1/')"
+failed() { echo "$1" | sed 's/.*passed, \([0-9]*\) failed/\1/'; }
+if [ -n "$summary" ] && [ -n "$model_summary" ]; then
+  echo "failed_cases = $(( $(failed "$summary") + $(failed "$model_summary") ))"
 else
-  echo "logic bench did not run"
+  echo "logic bench did not run whole"
   status=1
 fi
 if [ "$reset_status" -eq 0 ] && [ -n "$unknown" ]; then

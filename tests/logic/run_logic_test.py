@@ -70,9 +70,14 @@ def main():
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
         results = list(pool.map(lambda name: run_case(args.vvp, args.bench, name), names))
 
+    return summarize(names, [(verdict == "PASS", detail) for verdict, detail in results], misses)
+
+
+def summarize(names, results, misses, footer=None):
+    """Print each case and the count line; 1 when a case failed that is not a listed miss."""
     passed = failed = unlisted = 0
-    for name, (verdict, detail) in zip(names, results):
-        if verdict == "PASS":
+    for name, (ok, detail) in zip(names, results):
+        if ok:
             passed += 1
             print(f"PASS {name}  {detail}")
             continue
@@ -85,6 +90,8 @@ def main():
 
     for name in sorted(set(misses) - set(names)):
         print(f"note: listed miss {name} is not a case of this bench")
+    if footer:
+        print(footer)
     print(f"{passed} passed, {failed} failed")
     return 1 if unlisted else 0
 

@@ -1,0 +1,128 @@
+`timescale 1ps/1fs
+// wurtap_logic with an optional tracking-state preset at reset release
+module wurtap_preset #(
+  parameter int PRESET_CODE  = -1,  // tracking code preset at reset release, -1 for a normal start
+  // Sweep settings of cosim_logic. The sweep here is set by the char ports,
+  // and these are accepted so that both wrappers take the same -P options.
+  parameter int CHARACTERIZE = 0,
+  parameter int CHAR_FIRST   = 0,
+  parameter int CHAR_LAST    = 255,
+  parameter int CHAR_SAMPLES = 15
+) (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic        early,
+
+  // Control
+  input  logic        enable,
+  input  logic        freeze,
+  input  logic        restart,
+  input  logic        characterize,
+  input  logic [3:0]  range_low,
+  input  logic [3:0]  range_high,
+  input  logic        override_enable,
+  input  logic [7:0]  override_code,
+  input  logic [7:0]  char_first,
+  input  logic [7:0]  char_last,
+  input  logic [7:0]  char_samples,
+  input  logic        char_slave,
+
+  // Segments and detector
+  output logic        line_enable,
+  output logic [8:0]  sel_a,
+  output logic [8:0]  sel_b,
+  output logic [15:0] blend,
+  output logic [8:0]  slave_sel_a,
+  output logic [8:0]  slave_sel_b,
+  output logic [15:0] slave_blend,
+  output logic        detector_select_slave,
+
+  // Status
+  output logic [7:0]  code,
+  output logic        locked,
+  output logic        lost,
+  output logic        range_error,
+  output logic [2:0]  state,
+  output logic        char_done,
+  output logic [7:0]  char_lock_code,
+  output logic [7:0]  char_width,
+  output logic [7:0]  char_transitions
+);
+
+  wurtap_logic u_logic (.*);
+
+  // Tracking-state preset. Counting rising clk edges from rst_n, the loop
+  // leaves reset on edge 3, which also enables the line, and the preset is
+  // written on the falling edge after it. The early capture of edge 3 still
+  // saw the line off, so the phase drops it, the captures of edges 4 to 6 are
+  // judged, and the first update lands on edge 7. The preset waits for the
+  // falling edge because ngspice's Icarus link loses an output change made at
+  // a rising edge when a deposit follows it within the same picosecond.
+  int clocks_since_reset = 0;
+
+  always @(posedge clk or negedge rst_n) begin
+    if (rst_n !== 1'b1) clocks_since_reset <= 0;
+    else if (clocks_since_reset < 3) clocks_since_reset <= clocks_since_reset + 1;
+  end
+
+  initial if (PRESET_CODE > 255) $fatal(1, "wurtap_preset: PRESET_CODE %0d is not a code", PRESET_CODE);
+
+  if (PRESET_CODE >= 0) begin : g_preset
+    logic deposited = 1'b0;
+
+    always @(negedge clk) begin
+      if (rst_n === 1'b1 && clocks_since_reset == 3 && !deposited) begin
+        if (enable !== 1'b1) $fatal(1, "wurtap_preset: enable must be high from reset for a preset");
+        deposit_tracking();
+        deposited = 1'b1;
+      end
+    end
+  end
+
+  task automatic deposit_tracking();
+    logic [7:0] n;
+    logic [3:0] coarse;
+    logic [4:0] fine, slices_b;
+    logic [8:0] select_a, select_b;
+    logic [15:0] thermometer;
+    n = PRESET_CODE[7:0];
+    coarse = n[7:4];
+    fine = {1'b0, n[3:0]};
+    slices_b = coarse[0] ? 5'd16 - fine : fine;
+    select_a = 9'h1ff << ({1'b0, coarse[3:1]} + {3'd0, coarse[0]});
+    select_b = 9'h1ff << coarse[3:1];
+    for (int k = 0; k < 16; k++) thermometer[k] = (k < slices_b);
+
+    u_logic.u_loop.state                 = 3'd3;
+    u_logic.u_loop.code                  = n;
+    u_logic.u_loop.tracked_code          = n;
+    u_logic.u_loop.line_enable           = 1'b1;
+    u_logic.u_loop.detector_select_slave = 1'b0;
+    u_logic.u_loop.slave_mode            = 1'b0;
+    u_logic.u_loop.phase                 = 2'd0;
+    u_logic.u_loop.high_count            = 2'd0;
+    u_logic.u_loop.step_high             = 1'b0;
+    u_logic.u_loop.locked                = 1'b0;
+    u_logic.u_loop.lost                  = 1'b0;
+    u_logic.u_loop.range_error           = 1'b0;
+    u_logic.u_loop.last_up               = 1'b0;
+    u_logic.u_loop.direction_valid       = 1'b0;
+    u_logic.u_loop.reversal_history      = 2'b00;
+    u_logic.u_loop.run_length            = 3'd0;
+
+    u_logic.u_master_decoder.coarse = coarse;
+    u_logic.u_master_decoder.fine   = fine;
+    u_logic.u_master_decoder.sel_a  = select_a;
+    u_logic.u_master_decoder.sel_b  = select_b;
+    u_logic.u_master_decoder.blend  = thermometer;
+    u_logic.u_master_decoder.busy   = 1'b0;
+
+    u_logic.u_slave_decoder.coarse  = coarse;
+    u_logic.u_slave_decoder.fine    = fine;
+    u_logic.u_slave_decoder.sel_a   = select_a;
+    u_logic.u_slave_decoder.sel_b   = select_b;
+    u_logic.u_slave_decoder.blend   = thermometer;
+    u_logic.u_slave_decoder.busy    = 1'b0;
+  endtask
+
+endmodule

@@ -1,0 +1,1 @@
+"""Sampled z-domain model of the wurtap loop around the RTL."""

@@ -1,0 +1,483 @@
+"""Cases of the logic bench, each the RTL with its loops closed around the model."""
+import dataclasses
+import functools
+import json
+import os
+import zlib
+from pathlib import Path
+
+import cocotb
+
+from model import figures, parameters
+from model.harness import Harness, LogicError
+from model.loop import BusError, Loop, Profile
+
+ROOT = Path(__file__).resolve().parents[2]
+CORNERS = ("tt", "ss", "ff")
+
+# sequencer states of wurtap_loop
+SETTLE, SEARCH, TRACK = 1, 2, 3
+
+LOCK_LIMIT = 1200
+HOLD_CLOCKS = 80
+LOCK_TIME_LIMIT_US = 4.0
+QCE_LIMIT_PS = 25.0
+CODE_TOLERANCE = 2
+UPDATE_CLOCKS = 4
+HALF_PERIOD_STARTS = 6
+
+
+class Abort(Exception):
+    pass
+
+
+class Case:
+    def __init__(self, name):
+        self.name = name
+        self.failures = []
+        self.notes = []
+        self.seed = zlib.crc32(name.encode())
+
+    def check(self, condition, message):
+        if not condition:
+            self.failures.append(message)
+        return condition
+
+    def note(self, text):
+        self.notes.append(text)
+
+    def parameters(self, corner):
+        folder = Path(os.environ.get("WURTAP_MODEL_CASES", ROOT / "tests" / "cases"))
+        return parameters.load(folder / f"model_{corner}.json")
+
+    def loop(self, corner, fclk, **options):
+        return Loop(self.parameters(corner), fclk, seed=self.seed, **options)
+
+
+def lock_target(loop):
+    return loop.period_ps + loop.detector.offset_ps
+
+
+def crossing_of(loop, target_ps, factor=1.0, held_code=None):
+    crossing = loop.crossing(target_ps / factor, held_code=held_code)
+    if crossing is None:
+        raise Abort(f"the line never reaches {target_ps:.0f} ps")
+    return crossing
+
+
+async def acquire(harness, limit=LOCK_LIMIT):
+    record = await harness.run_until(lambda record: record["locked"], limit)
+    if record is None:
+        raise Abort(f"no lock flag within {limit} logic clocks")
+    return record
+
+
+async def hold(case, harness, crossing, clocks=HOLD_CLOCKS, after_loss=False):
+    """Stay in lock for a while, dithering next to the crossing. lost stays set after a loss."""
+    start = len(harness.records)
+    await harness.run(clocks)
+    records = harness.records[start:]
+    codes = sorted({record["code"] for record in records})
+    case.check(all(record["locked"] for record in records), "lock flag dropped while holding")
+    case.check(not any(record["range_error"] for record in records), "range error while holding")
+    case.check(after_loss or not any(record["lost"] for record in records), "lost set while holding")
+    case.check(codes[0] >= crossing - CODE_TOLERANCE and codes[-1] <= crossing + CODE_TOLERANCE,
+               f"codes {codes[0]}..{codes[-1]} against the crossing at {crossing:.1f}")
+    return records
+
+
+async def relock_from_zero(case, harness, crossing):
+    """After a mode exit the search must restart from n = 0 and lock at T again."""
+    restarted = False
+    for _ in range(LOCK_LIMIT):
+        record = await harness.clock()
+        if record["state"] == SETTLE and record["code"] == 0:
+            restarted = True
+        if record["locked"]:
+            break
+    else:
+        raise Abort("no lock flag after the exit")
+    case.check(restarted, "lock flag set without a search from n = 0")
+    await hold(case, harness, crossing)
+    return record
+
+
+def one_code_per_update(case, records):
+    """Register code moves by one at most per update, and the loop stays in tracking."""
+    changes = [index for index in range(1, len(records))
+               if records[index]["register_code"] != records[index - 1]["register_code"]]
+    steps = [abs(records[index]["register_code"] - records[index - 1]["register_code"]) for index in changes]
+    case.check(max(steps, default=0) <= 1, f"code jumped by {max(steps, default=0)}")
+    case.check(all(b - a >= UPDATE_CLOCKS for a, b in zip(changes, changes[1:])), "more than one code per update")
+    case.check(all(record["state"] == TRACK for record in records), "tracking left for a search")
+    case.check(all(record["slave_code"] == record["code"] for record in records), "slave left the master while tracking")
+
+
+# Lock
+
+async def case_lock(dut, case, corner, fclk):
+    loop = case.loop(corner, fclk)
+    harness = Harness(dut, loop)
+    await harness.start()
+    crossing = crossing_of(loop, lock_target(loop))
+    await acquire(harness)
+    case.check(not any(record["lost"] or record["range_error"] for record in harness.records),
+               "lost or range error during acquisition")
+    await hold(case, harness, crossing)
+
+    summary = figures.summary(harness.records, loop.period_ps)
+    lock_us, rise, fall = summary["lock_time_us"], summary["qce_rise_ps"], summary["qce_fall_ps"]
+    if fclk == 300e6:
+        case.check(lock_us <= LOCK_TIME_LIMIT_US, f"lock flag after {lock_us:.2f} us")
+    case.check(abs(rise) <= QCE_LIMIT_PS and abs(fall) <= QCE_LIMIT_PS, "quarter-cycle error beyond 25 ps")
+    case.note(f"lock {lock_us:.2f} us codes {summary['dither_codes']} crossing {crossing:.1f} "
+              f"qce {rise:+.1f}/{fall:+.1f} ps")
+
+
+# R1: the T/2 crossing at a coarse code
+
+async def case_half_period(dut, case, fclk, code, duty_error, start_side=0):
+    """start_side -1 or 1 puts the code a quarter window below or above the crossing, 0 on it.
+
+    The samples at that code are mixed, so each start from reset is a new draw of the search.
+    """
+    params = case.parameters("tt")
+    probe = Loop(params, fclk, duty_error=duty_error)
+    half = probe.period_ps * (1 - probe.duty) + probe.detector.offset_fall_ps
+    factor = (half + start_side * probe.detector.window_fall_ps / 4) / probe.master_delay(code)
+    loop = Loop(params, fclk, seed=case.seed, scale=Profile([(0.0, factor)]), duty_error=duty_error)
+    crossing = crossing_of(loop, lock_target(loop), factor)
+
+    harness = Harness(dut, loop)
+    await harness.start()
+    lock_us = []
+    for start in range(HALF_PERIOD_STARTS):
+        if start:
+            await harness.reset()
+        lock_us.append((await acquire(harness))["t_ns"] / 1000)
+        await hold(case, harness, crossing, HOLD_CLOCKS // 2)
+        case.check(not any(record["range_error"] or record["lost"] for record in harness.records),
+                   f"lost or range error after start {start + 1}")
+    case.note(f"duty {loop.duty:.2f} scale {factor:.3f} crossing {crossing:.1f} "
+              f"lock {' '.join(f'{t:.2f}' for t in lock_us)} us")
+
+
+# R2 and a line too short: no lock anywhere
+
+async def no_lock(case, harness, clocks):
+    records = [await harness.clock() for _ in range(clocks)]
+    case.check(not any(record["locked"] for record in records), "lock flag set")
+    tail = records[-100:]
+    case.check(all(record["range_error"] for record in tail), "no range error held")
+    case.check(all(record["register_code"] == 0 for record in tail), "loop not parked at n = 0")
+    return records
+
+
+async def case_range_above_lock(dut, case):
+    loop = case.loop("tt", 400e6)
+    crossing = crossing_of(loop, lock_target(loop))
+    double = crossing_of(loop, 2 * loop.period_ps + loop.detector.offset_ps)
+    stop = int(crossing) // 16 + 1
+    range_low = stop + 1
+    if range_low * 16 > double:
+        raise Abort(f"the 2T crossing at {double:.1f} lies below the range, so the case shows nothing")
+    harness = Harness(dut, loop)
+    await harness.start(range_low=range_low)
+    records = await no_lock(case, harness, 600)
+    highest = max(record["register_code"] for record in records)
+    case.check(highest <= 16 * stop, f"search went on to code {highest}")
+    case.note(f"RANGE low {range_low}, crossings T {crossing:.1f} 2T {double:.1f}, highest code {highest}")
+
+
+async def case_short_line(dut, case):
+    probe = case.loop("tt", 300e6)
+    factor = 0.9 * probe.period_ps / probe.master_delay(255)
+    loop = case.loop("tt", 300e6, scale=Profile([(0.0, factor)]))
+    harness = Harness(dut, loop)
+    await harness.start()
+    await no_lock(case, harness, 400)
+    case.note(f"longest master delay {loop.master_delay(255, factor=factor):.0f} ps against {loop.period_ps:.0f} ps")
+
+
+# S1: leaving override or characterization restarts the search
+
+async def case_override_release(dut, case):
+    loop = case.loop("tt", 400e6)
+    crossing = crossing_of(loop, lock_target(loop))
+    target = round(crossing_of(loop, 2 * loop.period_ps + loop.detector.offset_ps))
+    harness = Harness(dut, loop)
+    await harness.start()
+    await acquire(harness)
+    harness.set(override_code=target, override_enable=1)
+    record = await harness.run(60)
+    case.check(record["code"] == target and record["slave_code"] == target, "bus does not carry the override code")
+    harness.set(override_enable=0)
+    await relock_from_zero(case, harness, crossing)
+    case.note(f"override {target}, relock codes {sorted({r['code'] for r in harness.records[-HOLD_CLOCKS:]})}, "
+              f"crossing {crossing:.1f}")
+
+
+async def case_characterize_release(dut, case):
+    loop = case.loop("tt", 400e6)
+    crossing = crossing_of(loop, lock_target(loop))
+    last = round(crossing_of(loop, 2 * loop.period_ps + loop.detector.offset_ps))
+    harness = Harness(dut, loop)
+    await harness.start()
+    await acquire(harness)
+    harness.set(char_first=round(crossing), char_last=last, char_samples=1, char_slave=0, characterize=1)
+    done = await harness.run_until(lambda record: harness.read("char_done"), 8 * (last - round(crossing)) + 200)
+    if done is None:
+        raise Abort("the sweep did not finish")
+    harness.set(characterize=0)
+    await relock_from_zero(case, harness, crossing)
+    case.note(f"sweep ended at {done['code']}, relock codes "
+              f"{sorted({r['code'] for r in harness.records[-HOLD_CLOCKS:]})}, crossing {crossing:.1f}")
+
+
+# Characterization of the master and of the slave
+
+async def case_characterize(dut, case, slave, window_ps=None):
+    params = case.parameters("tt")
+    if window_ps is not None:
+        params = dataclasses.replace(params, detector=dataclasses.replace(
+            params.detector, window_ps=window_ps, window_fall_ps=window_ps))
+    loop = Loop(params, 400e6, seed=case.seed)
+    harness = Harness(dut, loop)
+    await harness.start()
+    await acquire(harness)
+    await harness.run(8)
+    held = harness.records[-1]["code"]
+    crossing = crossing_of(loop, lock_target(loop), held_code=held if slave else None)
+    first, last = max(0, round(crossing) - 20), min(255, round(crossing) + 20)
+    samples = 31
+    harness.set(char_first=first, char_last=last, char_samples=samples, char_slave=int(slave), characterize=1)
+    await harness.run(2)
+
+    start = len(harness.records)
+    done = await harness.run_until(lambda record: harness.read("char_done"), (last - first + 1) * (samples + 3) + 200)
+    if done is None:
+        raise Abort("the sweep did not finish")
+    sweep = harness.records[start:]
+    if slave:
+        case.check(all(record["select_slave"] for record in sweep), "detector_select_slave low in a slave sweep")
+        case.check(all(record["code"] == held for record in sweep), "master moved in a slave sweep")
+    else:
+        case.check(not any(record["select_slave"] for record in sweep), "detector_select_slave high in a master sweep")
+        case.check(all(record["slave_code"] == record["code"] for record in sweep), "slave differs in a master sweep")
+
+    codes = range(first, last + 1)
+    delays = [loop.master_delay(held, n) if slave else loop.master_delay(n) for n in codes]
+    expected = figures.sweep_expectation([loop.high_probability(tau) for tau in delays], first, samples)
+    if expected is None:
+        raise Abort("the model has no transition inside the sweep")
+    (lock_low, lock_high), (width_low, width_high) = expected
+    lock_code, width = harness.read("char_lock_code"), harness.read("char_width")
+    transitions = harness.read("char_transitions")
+    case.check(lock_low <= lock_code <= lock_high, "char_lock_code")
+    case.check(width_low <= width <= width_high, "char_width")
+    case.check(transitions == 1, "char_transitions")
+    case.note(f"lock_code {lock_code} width {width} transitions {transitions}, "
+              f"model {lock_low}..{lock_high} and {width_low}..{width_high}")
+
+
+# L3: loss of lock keeps tracking
+
+async def locked_at(dut, case, corner="tt", fclk=300e6):
+    profile = Profile()
+    loop = case.loop(corner, fclk, scale=profile)
+    harness = Harness(dut, loop)
+    await harness.start()
+    await acquire(harness)
+    await harness.run(20)
+    return loop, profile, harness
+
+
+async def track_shift(case, harness, profile, shift, span_clocks, clocks):
+    """Move the lock point down by shift codes over span_clocks and watch the loop follow."""
+    loop = harness.loop
+    crossing = crossing_of(loop, lock_target(loop))
+    factor = loop.master_delay(crossing) / loop.master_delay(crossing - shift)
+    now = harness.records[-1]["t_ns"]
+    span_ns = span_clocks * 4 * loop.period_ps / 1000
+    profile.points = [(now, 1.0), (now + span_ns, factor)]
+    start = len(harness.records)
+    await harness.run(clocks)
+    records = harness.records[start:]
+    new_crossing = crossing_of(loop, lock_target(loop), factor)
+    one_code_per_update(case, records)
+
+    lost = next((index for index, record in enumerate(records) if record["lost"]), None)
+    if case.check(lost is not None, "lost never rose"):
+        case.check(not records[lost]["locked"], "lock flag still set with lost")
+        relocked = next((record for record in records[lost:] if record["locked"]), None)
+        case.check(relocked is not None, "no lock flag after the shift")
+    tail = records[-HOLD_CLOCKS // 2:]
+    codes = sorted({record["code"] for record in tail})
+    case.check(codes[0] >= new_crossing - CODE_TOLERANCE and codes[-1] <= new_crossing + CODE_TOLERANCE,
+               f"codes {codes[0]}..{codes[-1]} against the new crossing at {new_crossing:.1f}")
+    case.check(min(record["code"] for record in records) >= new_crossing - CODE_TOLERANCE, "code went below the new lock")
+    return crossing, new_crossing, lost
+
+
+async def case_drift(dut, case):
+    loop, profile, harness = await locked_at(dut, case)
+    # 1.25 codes per update, faster than the loop can follow
+    crossing, new_crossing, lost = await track_shift(case, harness, profile, 20, 64, 64 + HOLD_CLOCKS + 40)
+    case.note(f"crossing {crossing:.1f} to {new_crossing:.1f}, lost after "
+              f"{'-' if lost is None else lost} clocks")
+
+
+async def case_supply_step(dut, case):
+    loop, profile, harness = await locked_at(dut, case)
+    crossing, new_crossing, lost = await track_shift(case, harness, profile, 9, 0, 12 * UPDATE_CLOCKS + HOLD_CLOCKS)
+    case.note(f"crossing {crossing:.1f} to {new_crossing:.1f}, lost after "
+              f"{'-' if lost is None else lost} clocks")
+
+
+async def case_slave_held(dut, case):
+    loop, profile, harness = await locked_at(dut, case)
+    held = harness.records[-1]["slave_code"]
+    crossing = crossing_of(loop, lock_target(loop))
+    harness.set(restart=1)
+    await harness.run(2)
+    harness.set(restart=0)
+    start = len(harness.records)
+    await acquire(harness)
+    records = harness.records[start:]
+    searching = [record for record in records if record["state"] in (SETTLE, SEARCH)]
+    case.check(any(record["code"] == 0 for record in searching), "restart did not search from n = 0")
+    moved = sorted({record["slave_code"] for record in searching if record["slave_code"] != held})
+    case.check(not moved, f"slave left {held} during the search: {moved[:6]}")
+    await hold(case, harness, crossing)
+    tail = harness.records[-HOLD_CLOCKS:]
+    case.check(all(record["slave_code"] == record["code"] for record in tail), "slave does not follow after the search")
+    case.note(f"slave held at {held} over {len(searching)} search clocks")
+
+
+async def case_range_end(dut, case):
+    """The lock point leaves RANGE downward: tracking follows to the window end, then searches."""
+    profile = Profile()
+    loop = case.loop("tt", 300e6, scale=profile)
+    crossing = crossing_of(loop, lock_target(loop))
+    range_low = int(crossing) // 16 - 1
+    window_low = 16 * (range_low - 1)
+    harness = Harness(dut, loop)
+    await harness.start(range_low=range_low)
+    await acquire(harness)
+    await harness.run(20)
+    factor = loop.master_delay(crossing) / loop.master_delay(window_low - 8)
+    now = harness.records[-1]["t_ns"]
+    profile.points = [(now, 1.0), (now, factor)]
+
+    start = len(harness.records)
+    walk_limit = (round(crossing) - window_low + 8) * UPDATE_CLOCKS
+    if await harness.run_until(lambda record: record["state"] != TRACK, walk_limit) is None:
+        raise Abort("tracking never left the window")
+    walk = harness.records[start:-1]
+    one_code_per_update(case, walk)
+    last_tracked = walk[-1]["code"]
+    case.check(last_tracked == window_low, f"search started at code {last_tracked}, the window ends at {window_low}")
+
+    start = len(harness.records) - 1
+    await harness.run(300)
+    after = harness.records[start:]
+    case.check(any(record["state"] == SETTLE and record["code"] == 0 for record in after), "no search from n = 0")
+    case.check(all(record["slave_code"] == last_tracked for record in after),
+               f"slave left {last_tracked} during the search")
+    case.check(not any(record["locked"] for record in after), "lock flag set outside RANGE")
+    case.check(after[-1]["range_error"] == 1, "no range error")
+    case.note(f"RANGE low {range_low}, walked {round(crossing)} to {last_tracked}, new crossing "
+              f"{crossing_of(loop, lock_target(loop), factor):.1f}")
+
+
+# L4: freeze holds the code, loss detection goes on
+
+async def case_freeze(dut, case):
+    loop, profile, harness = await locked_at(dut, case)
+    harness.set(freeze=1)
+    await harness.run(2)
+    held = harness.records[-1]["code"]
+    crossing = crossing_of(loop, lock_target(loop))
+    factor = loop.master_delay(crossing) / loop.master_delay(crossing - 10)
+    now = harness.records[-1]["t_ns"]
+    profile.points = [(now, 1.0), (now, factor)]
+    start = len(harness.records)
+    await harness.run(15 * UPDATE_CLOCKS)
+    harness.set(restart=1)
+    await harness.run(3)
+    harness.set(restart=0)
+    await harness.run(20)
+    frozen = harness.records[start:]
+    case.check(all(record["code"] == held and record["slave_code"] == held for record in frozen), "code moved while frozen")
+    case.check(all(record["state"] == TRACK for record in frozen), "the loop left tracking while frozen")
+    lost = next((index for index, record in enumerate(frozen) if record["lost"]), None)
+    if case.check(lost is not None, "lost never rose while frozen"):
+        case.check(not frozen[-1]["locked"], "lock flag still set with lost")
+
+    harness.set(freeze=0)
+    new_crossing = crossing_of(loop, lock_target(loop), factor)
+    start = len(harness.records)
+    await harness.run(16 * UPDATE_CLOCKS)
+    one_code_per_update(case, harness.records[start:])
+    case.check(any(record["locked"] for record in harness.records[start:]), "no lock flag after freeze")
+    await hold(case, harness, new_crossing, HOLD_CLOCKS // 2, after_loss=True)
+    case.note(f"held {held}, lost after {'-' if lost is None else lost} clocks, new crossing {new_crossing:.1f}")
+
+
+# L8: entering override or characterization clears the lock flag
+
+async def case_entry_clears_lock(dut, case, mode):
+    loop = case.loop("tt", 300e6)
+    harness = Harness(dut, loop)
+    await harness.start()
+    await acquire(harness)
+    await harness.run(8)
+    code = harness.records[-1]["register_code"]
+    if mode == "override":
+        harness.set(override_code=code, override_enable=1)
+    else:
+        harness.set(char_first=code, char_last=code, char_samples=15, char_slave=0, characterize=1)
+    records = [await harness.clock() for _ in range(20)]
+    case.check(not any(record["locked"] for record in records[1:]), "lock flag still set in " + mode)
+    case.note(f"lock flag {''.join(str(record['locked']) for record in records[:6])} after entry")
+
+
+CASES = {
+    **{f"lock_{corner}_{mhz}mhz": functools.partial(case_lock, corner=corner, fclk=mhz * 1e6)
+       for corner in CORNERS for mhz in (300, 400)},
+    **{f"half_period_c3_{mhz}mhz_duty{sign}2": functools.partial(case_half_period, fclk=mhz * 1e6, code=48,
+                                                                 duty_error=0.02 if sign == "+" else -0.02)
+       for mhz in (300, 400) for sign in "-+"},
+    **{f"half_period_c0_{where}_duty{sign}2": functools.partial(
+        case_half_period, fclk=400e6, code=0, duty_error=0.02 if sign == "+" else -0.02,
+        start_side=-1 if where == "below" else 1)
+       for where in ("below", "above") for sign in "-+"},
+    "range_above_lock": case_range_above_lock,
+    "short_line": case_short_line,
+    "override_release": case_override_release,
+    "characterize_release": case_characterize_release,
+    "characterize_master": functools.partial(case_characterize, slave=False),
+    "characterize_slave": functools.partial(case_characterize, slave=True),
+    "characterize_slave_wide_window": functools.partial(case_characterize, slave=True, window_ps=20.0),
+    "loss_of_lock_drift": case_drift,
+    "loss_of_lock_supply_step": case_supply_step,
+    "slave_held_in_search": case_slave_held,
+    "range_end_restart": case_range_end,
+    "freeze": case_freeze,
+    "override_clears_lock": functools.partial(case_entry_clears_lock, mode="override"),
+    "characterize_clears_lock": functools.partial(case_entry_clears_lock, mode="characterize"),
+}
+
+
+@cocotb.test()
+async def bench_case(dut):
+    name = os.environ["WURTAP_CASE"]
+    case = Case(name)
+    try:
+        await CASES[name](dut, case)
+    except Abort as error:
+        case.failures.append(str(error))
+    except (parameters.ParameterError, LogicError, BusError) as error:
+        case.failures.append(f"{type(error).__name__}: {error}")
+    verdict = {"name": name, "passed": not case.failures, "failures": case.failures, "notes": case.notes}
+    Path(os.environ["WURTAP_VERDICT"]).write_text(json.dumps(verdict))

@@ -13,75 +13,106 @@ wurtap is a digital master-slave DLL for the read path of a Wide I/O 2 DRAM PHY 
  dqs_t/dqs_c ─► receiver ──► segment 5 (slave, enable = read_enable) ──► input stage ─► output buffer ──► dqs_delayed
 ```
 
-Each segment is an input NAND2 with enable, two NAND mirror lines A and B of nine stages, line B one coarse step u behind line A, a 16-slice phase interpolator and a two-inverter output stage. The code n = 16c + f runs from 0 to 255. The segment inverts, so the master carries a rising and a falling edge through two segments each and locks to the mean of the two delays. Both detector inputs pass a copy of the segment input stage, so the loop sets four segments, input to output, to one period.
+Each segment is an input NAND2 with enable, two NAND mirror lines A and B of nine stages, line B two inverters (one coarse step u) behind line A, a 16-slice phase interpolator and a one-inverter output stage. The return NAND of each line's stage 0 drives its 16 slices directly, so the fixed path holds five gates. Every gate pairs a plain pfet at 0.15 um with lvt nfets, so rising and falling delay drift alike from ss to ff. The code n = 16c + f runs from 0 to 255. The segment inverts, so the master carries a rising and a falling edge through two segments each and locks to the mean of the two delays. Both detector inputs pass a copy of the segment input stage, so the loop sets four segments, input to output, to one period.
+
+The detector fires on the falling edge of the strobe clock, because both of its inputs pass an inverting input stage, so the loop compares the falling edge of fb with the falling clock edge. The logic searches the coarse code upward from n = 0, steps back one coarse code and tracks by one fine code every four logic clocks. The lock flag rises after two reversals within four updates. Six updates one way clear it and set lost, and tracking goes on from the code it has. During a search the slave holds its last tracked code.
 
 ## Results
 
-Every figure below is from a schematic simulation in ngspice 45 of the xschem leaf cells and the SPICE levels above them. The runs are the benches of `signoff/wurtap.toml` in the CI run described below (tt 1.8 V 25 C, ss 1.71 V 105 C, ff 1.89 V -40 C).
+Figures come from one CI run, `.ci/run` on a clean clone of commit eadfe02 with an empty HOME (see CI below). The last column names the bench and says whether the figure comes from the z-domain model or from a schematic simulation in ngspice 45 (the xschem leaf cells and the SPICE levels above them). Corners are tt (1.8 V, 25 C), ss (1.71 V, 105 C, high R and C) and ff (1.89 V, -40 C, low R and C). The detector window is the last step of the skew search, an upper bound, since no undecided sample was found.
 
-| Figure | tt | ss | ff | Limit | Run |
+| Figure | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
-| Minimum segment delay (ps) | 459 | 606 | 365 | | line bench |
-| Mean coarse step (ps) | 79 | 103 | 59 | at least 45 at ff | line bench |
-| Coarse steps spare below 625 ps | 2.1 | 0.18 | 4.4 | at least 1 | line bench |
-| Coarse steps spare above 833.3 ps | 11.2 | 13.7 | 8.0 | at least 1 | line bench |
-| Fine codes whose step does not lengthen the delay | 0 | 0 | 0 | 0 | line bench |
-| Largest fine step (ps) | 7.9 | 9.4 | 6.2 | | line bench |
-| Largest rise-fall difference (ps) | 16 | 43 | 28 | | line bench |
-| Lock flag set and held, 300 MHz | 1 | 1 | 1 | 1 | loop bench, two-run form |
-| Lock flag set and held, 400 MHz | 1 | 1 | 1 | 1 | loop bench, two-run form |
-| Quarter-cycle error, worse edge (ps), 300 MHz | +10.9 | +24.6 | +14.1 | -25 to 25 | loop bench, two-run form |
-| Quarter-cycle error, worse edge (ps), 400 MHz | +11.9 | +13.9 | +17.2 | -25 to 25 | loop bench, two-run form |
-| Quarter-cycle error, rising / falling edge (ps), 300 MHz | -2.9 / +10.9 | +24.6 / -12.6 | -12.2 / +14.1 |  | loop bench, two-run form |
-| Quarter-cycle error, rising / falling edge (ps), 400 MHz | +11.9 / -2.4 | +13.9 / -11.6 | -9.6 / +17.2 |  | loop bench, two-run form |
-| Master delay less one period (ps), 300 MHz | +4.7 | +12.3 | -5.8 |  | loop bench, two-run form |
-| Master delay less one period (ps), 400 MHz | +7.6 | -7.6 | +5.0 |  | loop bench, two-run form |
-| Supply power of the analog blocks (mW), 300 MHz | 2.47 | 2.13 | 2.95 | at most 8 at 400 MHz, tt | loop bench, two-run form |
-| Supply power of the analog blocks (mW), 400 MHz | 3.02 | 2.62 | 3.54 | at most 8 at 400 MHz, tt | loop bench, two-run form |
-| CPU of the transistor run (min), 300 MHz | 39 | 39 | 44 |  | loop bench, two-run form |
-| CPU of the transistor run (min), 400 MHz | 32 | 30 | 36 |  | loop bench, two-run form |
+| Minimum segment delay (ps) | 315.9 | 417.9 | 246.9 |  | line bench, schematic |
+| Mean coarse step (ps) | 60.69 | 81.31 | 46.67 |  | line bench, schematic |
+| Coarse steps spare below 625 ps | 5.094 | 2.548 | 8.102 | at least 1 | line bench, schematic |
+| Coarse steps spare above 833.3 ps | 7.412 | 10.83 | 3.373 | at least 1 | line bench, schematic |
+| Fine codes whose step does not lengthen the delay | 0 | 0 | 0 | 0 | line bench, schematic |
+| Largest fine step (ps) | 4.355 | 6.041 | 3.664 |  | line bench, schematic |
+| Largest rise-fall difference (ps) | 3.206 | 5.607 | 2.895 | at most 16 (stretch) | line bench, schematic |
+| Detector offset, lock edge (ps) | -0.6385 | -1.152 | -0.3568 | -2 to 2 (stretch) | detector bench, schematic |
+| Detector window, lock edge (ps) | 0.06302 | 0.06082 | 0.06734 | at most 1 (stretch) | detector bench, schematic |
+| Detector offset, T/2 crossing (ps) | -32.23 | -32.77 | -32.37 |  | detector bench, schematic |
+| early less clk (ps) | -122.1 | -167 | -99.68 |  | detector bench, schematic |
+| Lock time from reset, 300 MHz (us) | 1.26 | 1.527 | 1.473 | at most 4 | model bench, model |
+| Dither at the slave, peak to peak, 300 MHz (ps) | 4.2 | 4.983 | 3.466 | at most 25 at ss | model bench, model |
+| Model quarter-cycle error, worse edge, 300 MHz (ps) | -6.976 | -12.87 | -6.172 |  | model bench, model |
+| Lock, 300 MHz | 1 | 1 | 1 | 1 | loop bench, model and schematic |
+| Quarter-cycle error, worse edge, 300 MHz (ps) | -7.211 | -8.603 | -4.177 | -25 to 25 | loop bench, schematic |
+| Quarter-cycle error, rising edge, 300 MHz (ps) | -7.211 | -8.603 | -4.177 |  | loop bench, schematic |
+| Quarter-cycle error, falling edge, 300 MHz (ps) | -4.762 | -6.232 | -1.669 |  | loop bench, schematic |
+| Model against transistors, 300 MHz (% of initial error) | 2.083 | 5.953 | 8.138 | at most 20 | loop bench, model and schematic |
+| Master delay less one period, 300 MHz (ps) | -13.17 | -21.46 | -13.91 |  | loop bench, schematic |
+| Supply power of the analog blocks, 300 MHz (mW) | 3.375 | 2.539 | 4.434 | at most 8 at 400 MHz, tt | loop bench, schematic |
+| Lock, 400 MHz | 1 | 1 | not finished | 1 | loop bench, model and schematic |
+| Quarter-cycle error, worse edge, 400 MHz (ps) | -6.823 | -14.95 | not finished | -25 to 25 | loop bench, schematic |
+| Quarter-cycle error, rising edge, 400 MHz (ps) | -6.823 | -14.95 | not finished |  | loop bench, schematic |
+| Quarter-cycle error, falling edge, 400 MHz (ps) | -4.044 | -7.415 | not finished |  | loop bench, schematic |
+| Model against transistors, 400 MHz (% of initial error) | 8.307 | 0.5153 | not finished | at most 20 | loop bench, model and schematic |
+| Master delay less one period, 400 MHz (ps) | -8.428 | -27.69 | not finished |  | loop bench, schematic |
+| Supply power of the analog blocks, 400 MHz (mW) | 3.573 | 2.828 | not finished | at most 8 at 400 MHz, tt | loop bench, schematic |
 
-The slow corner misses its low-end range row: the segment's fixed path is too slow there, and the fix is the next step of the design (doc/failures.rst). Both edges are measured everywhere, and the quarter-cycle error is the worse of the two.
+"Lock" is 1 when the model raised and held the lock flag and the transistors' first three updates moved toward lock and reversed at a pair no more than one code from the model's. "Not finished" marks a loop point whose transistor run had not ended when these figures were copied; CI judges it all the same. The quarter-cycle error is the mean of the slave delay at the transistors' dither pair, less T/4. The master delay is short by 8 to 28 ps because segment 4's one-inverter output stage drives fb's input stage more weakly than the receiver drives the reference's, so the loop aligns the two detector inputs with fb early at the segment outputs. The model carries that difference in segment 4's offset.
 
-![Step table at tt](doc/step_table_tt.png)
+![Step tables at tt, ss and ff](doc/step_table.png)
 
 ![Lock transient at tt](doc/lock_transient_tt.png)
 
-Both plots are generated by `doc/plots.py` from the run folders of the line bench at tt and the loop bench at tt, 400 MHz. In the second, the transistor run follows the settling run update for update until it ends, and the dashed line marks the lock flag of the settling run.
+![Detector skew search at tt](doc/detector_sweep_tt.png)
 
-## Measurements behind the sizing
+The plots are generated by `doc/plots.py` from the run folders of the line, model, loop and detector benches in the CI run named above.
 
-Before the segment was drawn up, a scan of a nine-stage mirror line (scratch decks with the kit's devices, each corner at its own supply) chose the forward and return NANDs: 0.84 um nfets and 1.3 um pfets at L = 0.2 um give u = 75 ps at tt, 99 ps at ss and 56 ps at ff, against at least 45 ps at ff, and equal rise and fall steps within 10 ps. The minimum segment delay at ss came out at 606 ps in the line bench, against the 470 ps planned, which is why the slow corner misses its low-end range row.
+## How the loop is judged
 
-The CPU time of one closed-loop point was measured before the loop bench was written. A transistor run of the whole loop (five segments, both receivers, detector, divider, about 2,300 MOSFETs) at tt, 300 MHz, with the logic co-simulated through d_cosim, KLU and a 10 ps maximum step, reached 217 ns of the planned 463 ns (112 reference cycles after the preset) in 27.2 minutes of CPU. The whole run would take about 58 minutes, against the 30 minutes of one core that a point may take.
+A closed loop on transistors costs about 25 CPU seconds a reference cycle, so every loop point takes the specification's two-run form. The loop bench first measures the blocks in loop context at its corner: the step table of one segment driven and loaded as in the loop (every coarse code and the fine codes around the lock point), the delay of all five segments in the analog top level at the lock code, the detector's offset and window from a skew sweep, and fb's duty cycle. The z-domain model (`model/`) takes these, runs the RTL in cocotb and is the settling run: from reset it shows the pair of codes the loop dithers on, and from three codes below that pair it shows the lock flag.
 
-## Closing the loop in simulation
+The transistor run then starts from the same preset, three codes below the model's pair, with every analog block on transistors and the logic co-simulated through d_cosim. The preset is written on the falling edge after the third logic clock from reset release and the first update follows on the seventh rising edge, so the run holds five updates. It stops one logic clock after its own first reversal, and at the latest one update after the model's reversal, so that a pair one code above the model's can still show. `locked` is 1 when the model raised and held the lock flag, the transistors' first three updates all moved toward lock, and the transistors reversed at a pair no more than one code from the model's. The quarter-cycle error is the mean of the slave delay at the two codes of the transistors' own pair, each code weighted equally, for rising and falling strobe edges, and the worse edge is reported. `model_error_pct` is the largest difference over the first three updates between the model's slave delay and the transistors', either edge, in percent of the transistors' initial error (the mean of both edges at the start code, less T/4).
 
-The loop bench therefore takes the specification's two-run form at every point:
+## The model
 
-1. A settling run carries the loop from three fine codes below lock, with the filter's cycle counter preset, through the lock flag and ten updates. The segments are behavioural, with delays taken from a line bench ramp at the same corner, and the receivers, reference stage, detector and divider stay on transistors.
-2. A transistor run of 72 reference cycles from the same start, with the same preset, gives the first updates and their sign, the quarter-cycle error at the codes reached (both strobe edges, the worse reported) and the supply power.
+Per logic clock the model reads the code bus from the RTL, counting the decoder's intermediate state (c, 16) as 16c + 16, and sums the master delay of the compared edge from the step table and each segment's offset:
 
-`locked` is 1 when the settling run raises and holds the lock flag and the transistor run's first three updates all move toward lock.
+tau(n) = d_f(n) + o1f + d_r(n) + o2r + d_f(n) + o3f + d_r(n) + o4r
+
+where d_r and d_f are the segment delay for a rising and a falling input, linear between measured codes. Segment 4's offset also holds the difference between the input stages in front of the detector. The detector reads `early` with a probability that ramps across its window at its offset, at the lock edge (tau near T) and at the other crossing (tau near T(1 - D), D the share of the period for which fb reads early). The slave delay is d(n) plus the slave's own offset on each edge. The logic is always the RTL.
+
+The logic bench (`tests/cocotb/`) closes the RTL's loops around the same model with each corner's parameters. Those are files under `tests/cases/`, written by the model bench (`make model-cases`, which runs it at each corner with both lock points and copies its `params.json`).
+
+The logic bench holds 28 cases against the model and the 22 cases of the Icarus bench, which drives the logic with a delay line of its own. `logic.failed_cases` counts both. The model cases are lock at 300 and 400 MHz with each corner's parameters, the T/2 crossing at a coarse code with ±2 % duty error at both ends of the range (R1), a RANGE above the lock code (R2), a line too short to reach T, which must end in a range error with no lock flag, leaving override or characterization near 2T (S1), characterization of the master and of the slave against the model's lock code and transition width, loss of lock by drift and by a nine-code supply step with the slave held during the search (L3), freeze (L4), and the lock flag cleared on entering override or characterization (L8). The planted logic fault `tests/faults/lock_survives_override.patch` must make it fail.
 
 ## Commands
 
-On a fresh machine with the tools below:
-
 | Command | What it does |
 |---|---|
-| `make loop-tt` | the closed loop at tt, 300 and 400 MHz, printing the lock flag and the quarter-cycle error (about 55 minutes) |
+| `make model-tt` | the model bench at tt: blocks measured on transistors, then lock from reset in the model, printing lock time, the model's quarter-cycle error and the dither (about 6 minutes on eight cores, 9.5 CPU minutes) |
 | `make test` | the project's tests, then `signoff run`, whole, on `signoff/wurtap.toml` |
 
-`make characterize` runs the logic's characterization sweep over eight codes around lock on the transistor loop at tt, 400 MHz, three samples a code, with the loop opened at the code input. It is too long for CI and is run by hand. Its first run shared the machine with a CI run and was stopped by the bench's 110-minute limit after about 91 minutes of CPU time, before the sweep ended, so no result is recorded yet. It stands in `signoff/pending`. On a quiet machine the sweep needs about 70 minutes of CPU time.
+Longer runs are make targets run by hand and recorded here: `make loop-tt` (the loop bench at tt, both frequencies), `make model-cases` (the logic bench's parameter files), `make reference-load` (the loop bench at tt, 400 MHz on a copy with 20 fF added to the detector's reference input) and `make characterize` (the logic's characterization sweep on the transistor loop, eight codes around lock).
+
+## Simulation time
+
+Every bench prints `cpu_min`, the CPU minutes of its simulations and model runs. The figures below come from the CI run, in which the benches shared the machine's eight cores with each other and with one more loop bench run (`make reference-load`), so they are higher than on a quiet machine. A loop point's transistor run ran there to its upper bound, one update past the model's reversal, because its stop condition watched a vector that the deck did not save. The deck now saves it, so a transistor run stops one logic clock after its first reversal.
+
+| Bench run | tt | ss | ff |
+|---|---|---|---|
+| line | 25.3 | 24.9 | 25.6 |
+| detector | 2.843 | 2.745 | 2.905 |
+| model, 300 MHz | 9.47 | 8.73 | 10.1 |
+| model, 400 MHz | not run in CI | 8.38 | not run in CI |
+| loop, 300 MHz | 64 | 59.2 | 72.1 |
+| of which the transistor run, 300 MHz | 53.2 | 48.7 | 60.7 |
+| loop, 400 MHz | 54.9 | 47.8 | not finished |
+| of which the transistor run, 400 MHz | 44.8 | 37.8 | not finished |
+
+The model replaces a transistor run of the same span at about 2,000 to 2,700 times less CPU (`model_speedup`, loop bench).
 
 ## CI
 
-`.ci/run` installs make and pytest, builds the netlists from the schematics, and runs `make test`. On a clean clone with an empty HOME, it exited 0 with SIGNOFF OPEN after 99 minutes on eight cores. That clone had the circuits, benches and logic of this commit, but its test target took at most six benches at once, and a characterization sweep and other simulations shared the machine. The test target now runs the nine corner runs of the line and loop benches together, which fits in 24 GB. A machine with two cores would need several hours.
+`.ci/run` installs make and the Python packages of `requirements.txt`, builds the netlists from the schematics and runs `make test`, then prints `signoff/pending`. The test target runs one sign-off job for each core and no more than one for each 2.5 GB of memory, which a transistor run of the loop holds. The CI run behind the figures above (a clean clone of commit eadfe02 with an empty HOME, on eight cores shared with one `make reference-load` run) started the loop point ff at 400 MHz only after 36 minutes, when the line benches freed a core, and was still in that point's transistor run when these figures were copied, after 82 minutes. That is well over the 60 minutes aimed at. Since then each transistor run stops one logic clock after its first reversal, which saves about one update of the six it ran. A machine with two cores needs about four times as long.
 
 ## Tools
 
-The project needs ngspice 45 with d_cosim and Icarus Verilog 13, xschem 3.4 with the SKY130 kit under `$PDK_ROOT`, Python 3.11 with pytest and matplotlib, and `signoff`, the sign-off command installed on the machine. `signoff`'s last line is its verdict, and only SIGNOFF PASS is signed off. Until every row is met the run ends in SIGNOFF OPEN, with each open item listed in `signoff/pending`.
+The project needs ngspice 45 with d_cosim and Icarus Verilog 13, xschem 3.4 with the SKY130 kit under `$PDK_ROOT`, Python 3.11 with pytest, numpy, matplotlib and cocotb 2.1, and `signoff`, the sign-off command installed on the machine. `signoff`'s last line is its verdict, and only SIGNOFF PASS is signed off. Until every row is met the run ends in SIGNOFF OPEN, with each open item listed in `signoff/pending`.
 
 ## Layout of the repository
 
@@ -90,8 +121,9 @@ The project needs ngspice 45 with d_cosim and Icarus Verilog 13, xschem 3.4 with
 | `cells/` | xschem leaf cells: receiver, mirror_stage, interpolator, detector, divider, output_buffer |
 | `spice/` | SPICE levels above them: segment, master line, top |
 | `rtl/` | loop logic in SystemVerilog |
-| `benches/` | line and loop benches, and the d_cosim wrappers of the logic |
+| `benches/` | line, detector, model and loop benches, and the d_cosim wrappers of the logic |
 | `measure/` | measurement code used by the benches |
-| `tests/` | tests of the measurement code, and the logic's Icarus bench and reset test |
+| `model/` | the z-domain loop model and its cocotb harness |
+| `tests/` | tests of the measurement code and the model, the Icarus and cocotb logic benches, parameter files in `cases/`, planted faults in `faults/` |
 | `signoff/` | the sign-off configuration, the specification's locked limits and the pending list |
 | `doc/` | design review, design failures, and the plots with their generator `plots.py` |
