@@ -9,7 +9,7 @@ PYTHON ?= python3
 JOBS ?= $(shell $(PYTHON) -c "import os; memory = os.sysconf('SC_PAGE_SIZE') * os.sysconf('SC_PHYS_PAGES') / 2**30; print(max(1, min(os.cpu_count(), int(memory // 2.5))))")
 CORNERS := tt ss ff
 
-.PHONY: all netlist test unit model-tt model-cases loop-tt line-tt characterize reference-load clean
+.PHONY: all netlist test unit model-tt model-cases loop-tt line-tt characterize reference-load crossings clean
 all: netlist
 
 netlist: $(NETLISTS)
@@ -62,6 +62,14 @@ reference-load:
 	git ls-files | rsync -a --files-from=- . build/reference_load/
 	cd build/reference_load && patch -p1 < tests/faults/reference_load.patch && $(MAKE) netlist && \
 	  signoff sim signoff/wurtap.toml loop --corner tt --at fclk=400e6
+
+# each block's shortest benches once at the crossings of the specification's ranges: slow and cold,
+# fast and hot at low supply, and passives against transistors (outside CI)
+crossings: netlist
+	signoff sim -j 4 --out build/crossings/model --corner slow_cold,fast_hot_low,ss_low_rc,ff_high_rc \
+	  --at fclk=300e6,400e6 benches/crossings.toml model
+	signoff sim -j 4 --out build/crossings/blocks --corner slow_cold,fast_hot_low,ss_low_rc,ff_high_rc \
+	  benches/crossings.toml line detector
 
 clean:
 	rm -rf build

@@ -70,7 +70,7 @@ def deck(header, cells, vdd, vddq, delays, falling, wave):
 .include {header}
 .include {cells}
 .include {ROOT / "spice" / "segment.spice"}
-.option method=trap
+.option method=trap klu
 Vdd vdd 0 {vdd}
 
 * strobe clock pads, and the receiver with its loads in the loop
@@ -114,6 +114,10 @@ def simulate(folder, name, text):
     return times, dict(zip(NAMES, columns))
 
 
+def scan(centre):
+    return [centre + SCAN[0] + (SCAN[1] - SCAN[0]) * k / (SCAN_SAMPLES - 1) for k in range(SCAN_SAMPLES)]
+
+
 def early_clock_skew(times, waves, vdd):
     # the divider's first clk edge still carries its start-up state, so two cycles are left out
     half = vdd / 2
@@ -124,23 +128,43 @@ def early_clock_skew(times, waves, vdd):
 
 
 def search(folder, header, cells, vdd, vddq, falling, results):
-    """Samples around the flip of one fb edge, split finer run by run until RESOLUTION."""
+    """Samples around the flip of one fb edge, split finer run by run until RESOLUTION.
+
+    Where the first run does not bracket the flip, because fb's path and the reference's differ by
+    more than the scan at this corner, the search starts again with every fb pad delay moved by
+    that difference.
+    """
     edge = "fall" if falling else "rise"
-    delays = [SCAN[0] + (SCAN[1] - SCAN[0]) * k / (SCAN_SAMPLES - 1) for k in range(SCAN_SAMPLES)]
+    centre = 0.0
+    recentred = False
+    delays = scan(centre)
     found = []
-    for run in range(MAX_RUNS):
-        lead = [CLEAR * (-1) ** k for k in range(CLOCK_CYCLES if run == 0 and not falling else LEAD_CYCLES)]
-        name = f"{edge}{run}"
-        times, waves = simulate(folder, name, deck(header, cells, vdd, vddq, lead + delays + [CLEAR], falling,
-                                                   folder / f"{name}.data"))
-        found += detector.samples(times, waves, vdd, falling, delays, len(lead), PERIOD)
-        if run == 0 and not falling:
+    run = 0
+    while True:
+        if run == MAX_RUNS:
+            raise RuntimeError(f"the {edge} search did not reach {RESOLUTION * 1e12:.2g} ps in {MAX_RUNS} runs")
+        first = not found
+        lead = [centre + CLEAR * (-1) ** k for k in range(CLOCK_CYCLES if first and not falling else LEAD_CYCLES)]
+        name = f"{edge}{run}" if not recentred else f"{edge}_centred{run}"
+        times, waves = simulate(folder, name, deck(header, cells, vdd, vddq, lead + delays + [centre + CLEAR],
+                                                   falling, folder / f"{name}.data"))
+        new = detector.samples(times, waves, vdd, falling, delays, len(lead), PERIOD)
+        found += new
+        run += 1
+        try:
+            delays = detector.next_delays(found, falling, SAMPLES, RESOLUTION)
+        except ValueError:
+            if recentred:
+                raise
+            centre -= detector.path_difference(new)
+            print(f"{edge} search: no flip within the first scan, so it starts again with fb's pad delays "
+                  f"moved by {centre * 1e12:.1f} ps")
+            recentred, delays, found, run = True, scan(centre), [], 0
+            continue
+        if first and not falling:
             results["early_clk"] = early_clock_skew(times, waves, vdd)
-        delays = detector.next_delays(found, falling, SAMPLES, RESOLUTION)
         if not delays:
             break
-    else:
-        raise RuntimeError(f"the {edge} search did not reach {RESOLUTION * 1e12:.2g} ps in {MAX_RUNS} runs")
     with open(folder / f"samples_{edge}.csv", "w") as stream:
         stream.write("skew_ps,early,decision_ps\n")
         for sample in sorted(found, key=lambda s: s.skew):

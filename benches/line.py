@@ -74,7 +74,7 @@ def deck(header, includes, plan, stop, vdd, out):
     return f"""* wurtap line bench
 .include {header}
 {chr(10).join(f'.include {path}' for path in includes)}
-.option method=trap bypass=1
+.option method=trap bypass=1 klu
 Vdd vdd 0 {vdd}
 Vsrc src 0 {clock}
 Rsrc src src_r 200

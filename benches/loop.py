@@ -103,12 +103,36 @@ def simulate(folder, name, text):
 # Step table in loop context
 
 def upper_coarse(table, period):
-    """First coarse code whose master delay reaches one period."""
+    """First coarse code whose master delay reaches one period, 0 where code 0 is already past it,
+    and None where no code reaches it."""
     coarse = sorted(n for n in table if n % code.SLICES == 0)
-    upper = next((n for n in coarse if loop_figures.master_delay(*table[n]) >= period), None)
+    return next((n for n in coarse if loop_figures.master_delay(*table[n]) >= period), None)
+
+
+def fine_codes(coarse, periods):
+    """Fine codes of each lock point: the search stops one coarse code above the crossing and steps
+    back, so they run from the coarse code below the crossing to two above the next. A line that
+    misses the period gets the fine codes at the end of its range."""
+    fine = []
+    for period in periods:
+        upper = upper_coarse(coarse, period)
+        upper = max(code.CODES - 1 if upper is None else upper, code.SLICES)
+        fine += [n for n in range(upper - code.SLICES, min(upper + 3, code.CODES)) if n not in fine]
+    return fine
+
+
+def estimated_lock(coarse, period):
+    """Code where the master delay reaches one period, by linear interpolation between coarse codes.
+
+    A line that misses the period is measured at the end of its range, where the search ends.
+    """
+    upper = upper_coarse(coarse, period)
     if upper is None or upper == 0:
-        sys.exit(f"loop: the line does not cross one period of {period * 1e12:.1f} ps within its range")
-    return upper
+        end = code.CODES - 1 if upper is None else 0
+        print(f"no code reaches one period of {period * 1e12:.1f} ps, so the blocks are measured at code {end}")
+        return end
+    low, high = (loop_figures.master_delay(*coarse[n]) for n in (upper - code.SLICES, upper))
+    return upper - code.SLICES + min(code.SLICES, int((period - low) / (high - low) * code.SLICES))
 
 
 def coarse_table(folder, header, includes, vdd):
@@ -116,23 +140,6 @@ def coarse_table(folder, header, includes, vdd):
     coarse = [code.SLICES * c for c in range(code.CODES // code.SLICES)] + [code.CODES - 1]
     plan, stop = line.schedule(coarse)
     return line.run(folder, header, includes, plan, stop, vdd, name="coarse", cpu=CPU)
-
-
-def fine_codes(coarse, periods):
-    """Fine codes of each lock point: the search stops one coarse code above the crossing and steps
-    back, so they run from the coarse code below the crossing to two above the next."""
-    fine = []
-    for period in periods:
-        upper = upper_coarse(coarse, period)
-        fine += [n for n in range(upper - code.SLICES, min(upper + 3, code.CODES)) if n not in fine]
-    return fine
-
-
-def estimated_lock(coarse, period):
-    """Code where the master delay reaches one period, by linear interpolation between coarse codes."""
-    upper = upper_coarse(coarse, period)
-    low, high = (loop_figures.master_delay(*coarse[n]) for n in (upper - code.SLICES, upper))
-    return upper - code.SLICES + min(code.SLICES, int((period - low) / (high - low) * code.SLICES))
 
 
 def lock_code(table, period):
@@ -508,6 +515,9 @@ def main():
     for segment, (rise, fall) in result["offset_ps"][key].items():
         print(f"offset of {segment} (ps): {rise:.3g} {fall:.3g}")
     print(f"measure_cpu_min = {CPU.total():.3g}")
+    booked = {name: CPU.minutes(name) for name in sorted(CPU.seconds)}
+    print("measuring CPU (min): " + ", ".join(f"{name} {minutes:.2g}" for name, minutes in booked.items())
+          + f", detector sweep {CPU.total() - sum(booked.values()):.2g}")
 
     if args.bench == "model":
         run = model(folder, params, args.fclk, "model_reset")

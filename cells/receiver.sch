@@ -10,19 +10,22 @@ C {devices/opin.sym} -300 -500 0 0 {name=p3 lab=out}
 C {devices/iopin.sym} -300 -470 0 0 {name=p4 lab=vdd}
 C {devices/iopin.sym} -300 -440 0 0 {name=p5 lab=vss}
 T {Self-biased pair} 0 -560 0 0 0.3 0.3 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=Mtail_p L=0.15 W=16 nf=1 model=pfet_01v8 spiceprefix=X}
+T {Mtail_p is an lvt pfet. With in_t high, bias sits one lvt} 0 -530 0 0 0.2 0.2 {}
+T {threshold above ground, where a plain pfet tail is nearly} 0 -510 0 0 0.2 0.2 {}
+T {off at ss and -40 C and makes the rising edge 260 ps late.} 0 -490 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -400 0 0 {name=Mtail_p L=0.35 W=12 nf=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -430 0 1 {name=l6 lab=vdd}
 C {devices/lab_pin.sym} -20 -400 0 0 {name=l7 lab=bias}
 C {devices/lab_pin.sym} 20 -370 0 1 {name=l8 lab=ps}
 C {devices/lab_pin.sym} 20 -400 0 1 {name=l9 lab=vdd}
-T {twice the pair, feeds the rising edge} 90 -410 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -240 0 0 {name=Mpair_pt L=0.15 W=8 nf=1 model=pfet_01v8 spiceprefix=X}
+T {lvt, feeds the rising edge when cold} 90 -410 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -240 0 0 {name=Mpair_pt L=0.15 W=6 nf=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -270 0 1 {name=l10 lab=ps}
 C {devices/lab_pin.sym} -20 -240 0 0 {name=l11 lab=in_t}
 C {devices/lab_pin.sym} 20 -210 0 1 {name=l12 lab=bias}
 C {devices/lab_pin.sym} 20 -240 0 1 {name=l13 lab=vdd}
-T {twice the n pair for mobility} 90 -250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -240 0 0 {name=Mpair_pc L=0.15 W=6 nf=1 model=pfet_01v8 spiceprefix=X}
+T {1.5 times the n pair, holds in_t load} 90 -250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -240 0 0 {name=Mpair_pc L=0.15 W=4.5 nf=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -270 0 1 {name=l14 lab=ps}
 C {devices/lab_pin.sym} 380 -240 0 0 {name=l15 lab=in_c}
 C {devices/lab_pin.sym} 420 -210 0 1 {name=l16 lab=amp}
@@ -49,12 +52,12 @@ T {lvt, bias sits low with in_t high} 90 70 0 0 0.2 0.2 {}
 T {Built-in offset} 800 -560 0 0 0.3 0.3 {}
 T {The in_c half is skewed, wider n and narrower p, so the pair rests low on} 800 -530 0 0 0.2 0.2 {}
 T {equal inputs. The sink keeps the skew where one half of the pair is cut off.} 800 -510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 -400 0 0 {name=Moffset L=2 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -400 0 0 {name=Moffset L=1.2 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -430 0 1 {name=l30 lab=amp}
 C {devices/lab_pin.sym} 780 -400 0 0 {name=l31 lab=vdd}
 C {devices/lab_pin.sym} 820 -370 0 1 {name=l32 lab=vss}
 C {devices/lab_pin.sym} 820 -400 0 1 {name=l33 lab=vss}
-T {long, weak sink on amp} 890 -410 0 0 0.2 0.2 {}
+T {weak sink on amp, set against the lvt tail} 890 -410 0 0 0.2 0.2 {}
 T {Squelch on in_t} 800 -280 0 0 0.3 0.3 {}
 T {With both pads near 0 V the n pair is off and the p half pulls amp} 800 -240 0 0 0.2 0.2 {}
 T {up to the tail source, which no small offset can overcome.} 800 -220 0 0 0.2 0.2 {}

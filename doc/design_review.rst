@@ -209,9 +209,10 @@ fixed.
    * - L5
      - CI took 60 to 99 minutes, a third of each transistor run waiting for the preset.
      - serious
-     - The line is enabled at reset release and the preset lands on the third logic clock, with the
-       first update on the seventh. Each run stops once its window is full, and every bench prints
-       its CPU minutes.
+     - The preset lands on the falling edge after the first logic clock edge, with the reset
+       synchroniser released and the line enabled, and the first update follows on the fifth.
+       Each run stops one logic clock after its first reversal, the line and detector decks use
+       KLU, and every bench prints its CPU minutes.
      - Icarus case preset_start; CPU table and CI time in the README
      - yes
    * - L6

@@ -208,8 +208,8 @@ change but lost the line enable's change made at the edge itself. The line staye
 low, and every sample read early. The same logic in Icarus alone raised line_enable as it should.
 
 Fix: the preset is written on the falling clock edge after reset release, half a logic clock after
-the line enable rises. The first update still lands on the seventh rising edge, and the logic
-bench case preset_start checks each edge.
+the line enable rises. The logic bench case preset_start checks each edge. The preset has since
+moved to the falling edge after the first rising edge (see "CI over its hour" below).
 
 Segments in loop context cost a loop cycle each
 -----------------------------------------------
@@ -243,3 +243,42 @@ the quarter-cycle error stays within 25 ps at every point run.
 
 Not fixed yet. A copy of the segment output stage in front of the reference's input stage would
 give both detector inputs the same drive.
+
+Planted circuit faults that the model bench could not read
+-----------------------------------------------------------
+The circuit fault for a model row must leave a circuit whose step table can still be measured.
+Two slips tried first did not.
+
+Line A held at stage 0 (its stage-0 select tied high) puts line A's edge up to eight stages ahead
+of line B's at high codes. With the edges that far apart, the interpolator's output makes two
+transitions or none at a blended code, and the model bench stopped at ss on lost edges in its
+step table.
+
+The interpolator taking line A on both of its inputs lets a select change reach the output. The
+decoder moves a line's select only while that line carries no weight, but here line A always
+carries it, and the coarse table's jumps glitched the output (37 edges in, 38 out at ss).
+
+One interpolator slice at half width, a third candidate, changes one fine step by about half
+a step, at most 3 ps at ss, against 25 ps of dither_jitter and 5 ps of dither today, so it was not
+run.
+
+Fix: the planted fault ties stage 3's select high in both lines. Every code still gives clean
+edges, but the range ends at coarse code 7, below a quarter of the 300 MHz period at tt and ff. The
+model bench used to stop when no code reached one period. It now measures the blocks at the end of
+the range where the search ends, and the model shows the missing lock: no lock flag in 1,200 logic
+clocks, lock_time printed as 15.99 us at tt, 300 MHz.
+
+CI over its hour
+----------------
+The CI run of the first complete model and loop benches took over 82 minutes on eight cores,
+against 60. The six loop points need about 50 CPU minutes each, mostly the transistor run, and the
+line bench 25 per corner.
+
+Raising the largest time step did not help. On the coarse table at tt, a 25 ps cap moved delays by
+up to 12 ps and a 50 ps cap by up to 40 ps against 10 ps, while 10 ps stays within 2 ps of 5 ps.
+KLU did help: the same deck ran in 70 s against 107 s, with delays equal to 0.01 ps.
+
+Fix: the line decks and the detector decks use KLU, as the loop decks did already. The preset now
+lands on the falling edge after the first rising logic clock edge, with the reset synchroniser
+released, so the first update comes on edge 5 in place of edge 7 and each transistor run is two
+logic clocks shorter.

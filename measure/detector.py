@@ -110,6 +110,14 @@ def bounds(found, falling):
     return ordered[lower], ordered[upper]
 
 
+def path_difference(found):
+    """Mean skew less fb pad delay over the samples: how much later fb's path delivers its edge than
+    the reference's does."""
+    if not found:
+        raise ValueError("no samples to take the path difference from")
+    return sum(sample.skew - sample.delay for sample in found) / len(found)
+
+
 def offset_and_window(found, falling):
     """(offset, window) in seconds.
 

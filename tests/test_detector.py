@@ -224,3 +224,21 @@ def test_early_clock_skew_needs_a_pair():
         detector.early_clock_skew([10e-9], [], PERIOD)
     with pytest.raises(edges.WaveformError):
         detector.early_clock_skew([], [10e-9], PERIOD)
+
+
+def test_path_difference_has_its_sign_and_size():
+    later = [detector.Sample(delay, delay + 290e-12, False, 0.0) for delay in (-250e-12, 0.0, 250e-12)]
+    assert detector.path_difference(later) == pytest.approx(290e-12)
+    earlier = [detector.Sample(delay, delay - 50e-12, True, 0.0) for delay in (-100e-12, 100e-12)]
+    assert detector.path_difference(earlier) == pytest.approx(-50e-12)
+
+
+def test_path_difference_is_a_mean_in_either_order():
+    samples = [detector.Sample(0.0, 100e-12, False, 0.0), detector.Sample(0.0, 300e-12, False, 0.0)]
+    assert detector.path_difference(samples) == pytest.approx(200e-12)
+    assert detector.path_difference(samples[::-1]) == pytest.approx(200e-12)
+
+
+def test_path_difference_of_no_samples_fails():
+    with pytest.raises(ValueError):
+        detector.path_difference([])

@@ -51,18 +51,18 @@ module wurtap_preset #(
 
   wurtap_logic u_logic (.*);
 
-  // Tracking-state preset. Counting rising clk edges from rst_n, the loop
-  // leaves reset on edge 3, which also enables the line, and the preset is
-  // written on the falling edge after it. The early capture of edge 3 still
-  // saw the line off, so the phase drops it, the captures of edges 4 to 6 are
-  // judged, and the first update lands on edge 7. The preset waits for the
-  // falling edge because ngspice's Icarus link loses an output change made at
-  // a rising edge when a deposit follows it within the same picosecond.
+  // Tracking-state preset. Counting rising clk edges from rst_n, the preset
+  // is written on the falling edge after edge 1, with the reset synchroniser
+  // released, so the line is enabled half a clock before edge 2. The phase
+  // drops the capture of edge 1, judges the captures of edges 2 to 4, and the
+  // first update lands on edge 5. The preset waits for the falling edge
+  // because ngspice's Icarus link loses an output change made at a rising
+  // edge when a deposit follows it within the same picosecond.
   int clocks_since_reset = 0;
 
   always @(posedge clk or negedge rst_n) begin
     if (rst_n !== 1'b1) clocks_since_reset <= 0;
-    else if (clocks_since_reset < 3) clocks_since_reset <= clocks_since_reset + 1;
+    else if (clocks_since_reset < 1) clocks_since_reset <= clocks_since_reset + 1;
   end
 
   initial if (PRESET_CODE > 255) $fatal(1, "wurtap_preset: PRESET_CODE %0d is not a code", PRESET_CODE);
@@ -71,7 +71,7 @@ module wurtap_preset #(
     logic deposited = 1'b0;
 
     always @(negedge clk) begin
-      if (rst_n === 1'b1 && clocks_since_reset == 3 && !deposited) begin
+      if (rst_n === 1'b1 && clocks_since_reset == 1 && !deposited) begin
         if (enable !== 1'b1) $fatal(1, "wurtap_preset: enable must be high from reset for a preset");
         deposit_tracking();
         deposited = 1'b1;
@@ -92,6 +92,9 @@ module wurtap_preset #(
     select_a = 9'h1ff << ({1'b0, coarse[3:1]} + {3'd0, coarse[0]});
     select_b = 9'h1ff << coarse[3:1];
     for (int k = 0; k < 16; k++) thermometer[k] = (k < slices_b);
+
+    u_logic.u_reset_sync.release_stage   = 1'b1;
+    u_logic.u_reset_sync.rst_sync_n      = 1'b1;
 
     u_logic.u_loop.state                 = 3'd3;
     u_logic.u_loop.code                  = n;

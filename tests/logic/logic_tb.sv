@@ -965,29 +965,29 @@ module logic_tb;
     check_restart_and_lock(6000.0);
   endtask
 
-  // Preset wrapper timing, counted in rising clk edges from rst_n. early is
-  // high for the captures on edges 3 and 4, low on 5 and 6 and high after,
-  // so the first update (edge 7, captures 4 to 6) goes down and the second
-  // (edge 11) up. Any other sample window or update edge gives other codes.
+  // Preset wrapper timing, counted in rising clk edges from rst_n. The preset
+  // lands on the falling edge after edge 1. early is low for the capture on
+  // edge 1, then high, low, high, low on edges 2 to 5 and low after, so the
+  // first update (edge 5, captures 2 to 4) goes up and the second (edge 9,
+  // captures 6 to 8) down. A window one capture early or late gives a down
+  // step at edge 5.
   task automatic case_preset_start();
     int master_now, slave_now, expected;
-    preset_early = 1'b1;
+    preset_early = 1'b0;
     @(negedge clk);
     preset_rst_n = 1'b1;
+    @(posedge clk);
+    #1;
+    if (preset_state !== STATE_IDLE || preset_line_enable !== 1'b0 || preset_code !== 8'd0)
+      fail("loop out of reset at edge 1, before the preset");
     for (int edge_index = 1; edge_index <= 12; edge_index++) begin
       // just past the falling edge, where the preset is written
       @(negedge clk);
       #1;
-      if (edge_index == 4) preset_early = 1'b0;
-      if (edge_index == 6) preset_early = 1'b1;
+      preset_early = (edge_index == 1 || edge_index == 3);
       master_now = bus_code(preset_sel_a, preset_sel_b, preset_blend);
       slave_now  = bus_code(preset_slave_sel_a, preset_slave_sel_b, preset_slave_blend);
-      if (edge_index < 3) begin
-        if (preset_state !== STATE_IDLE || preset_line_enable !== 1'b0 || preset_code !== 8'd0)
-          fail($sformatf("loop out of reset after edge %0d", edge_index));
-        continue;
-      end
-      expected = (edge_index < 7) ? PRESET_TEST_CODE : (edge_index < 11) ? PRESET_TEST_CODE - 1 : PRESET_TEST_CODE;
+      expected = (edge_index < 5) ? PRESET_TEST_CODE : (edge_index < 9) ? PRESET_TEST_CODE + 1 : PRESET_TEST_CODE;
       if (preset_code !== 8'(expected) || master_now != expected || slave_now != expected)
         fail($sformatf("after edge %0d code %0d, buses %0d and %0d, expected %0d", edge_index, preset_code,
                        master_now, slave_now, expected));
