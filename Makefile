@@ -4,9 +4,11 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := receiver mirror_stage interpolator detector divider output_buffer
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON ?= python3
-# One sign-off job a core, and no more than one for each 2.5 GB of memory, since a transistor run of
-# the whole loop holds 2.5 GB
-JOBS ?= $(shell $(PYTHON) -c "import os; memory = os.sysconf('SC_PAGE_SIZE') * os.sysconf('SC_PHYS_PAGES') / 2**30; print(max(1, min(os.cpu_count(), int(memory // 2.5))))")
+# One sign-off job a core and one more, and no more than one for each 2.5 GB of memory, since a
+# transistor run of the whole loop holds 2.5 GB. signoff starts the three line benches ahead of the
+# sixth loop point, whose transistor run is the longest serial part of CI, so on eight cores the
+# ninth job lets every loop point start at once.
+JOBS ?= $(shell $(PYTHON) -c "import os; memory = os.sysconf('SC_PAGE_SIZE') * os.sysconf('SC_PHYS_PAGES') / 2**30; print(max(1, min(os.cpu_count() + 1, int(memory // 2.5))))")
 CORNERS := tt ss ff
 
 .PHONY: all netlist test unit model-tt model-cases loop-tt line-tt characterize reference-load crossings clean

@@ -127,8 +127,8 @@ def early_clock_skew(times, waves, vdd):
     return detector.early_clock_skew([t for t in changes if t > settled], [t for t in rises if t > settled], PERIOD)
 
 
-def search(folder, header, cells, vdd, vddq, falling, results):
-    """Samples around the flip of one fb edge, split finer run by run until RESOLUTION.
+def search(folder, header, cells, vdd, vddq, falling, results, resolution):
+    """Samples around the flip of one fb edge, split finer run by run until resolution.
 
     Where the first run does not bracket the flip, because fb's path and the reference's differ by
     more than the scan at this corner, the search starts again with every fb pad delay moved by
@@ -142,7 +142,7 @@ def search(folder, header, cells, vdd, vddq, falling, results):
     run = 0
     while True:
         if run == MAX_RUNS:
-            raise RuntimeError(f"the {edge} search did not reach {RESOLUTION * 1e12:.2g} ps in {MAX_RUNS} runs")
+            raise RuntimeError(f"the {edge} search did not reach {resolution * 1e12:.2g} ps in {MAX_RUNS} runs")
         first = not found
         lead = [centre + CLEAR * (-1) ** k for k in range(CLOCK_CYCLES if first and not falling else LEAD_CYCLES)]
         name = f"{edge}{run}" if not recentred else f"{edge}_centred{run}"
@@ -152,7 +152,7 @@ def search(folder, header, cells, vdd, vddq, falling, results):
         found += new
         run += 1
         try:
-            delays = detector.next_delays(found, falling, SAMPLES, RESOLUTION)
+            delays = detector.next_delays(found, falling, SAMPLES, resolution)
         except ValueError:
             if recentred:
                 raise
@@ -175,7 +175,7 @@ def search(folder, header, cells, vdd, vddq, falling, results):
                      "decision": max(s.decision_time for s in found)}
 
 
-def sweep(folder, header, cells, vdd, vddq):
+def sweep(folder, header, cells, vdd, vddq, resolution=RESOLUTION):
     """Offset and window at both fb edges and the early-to-clk skew, in ps, with the CPU minutes.
 
     Both edges are searched at once, one ngspice run each.
@@ -186,7 +186,7 @@ def sweep(folder, header, cells, vdd, vddq):
 
     def guarded(falling):
         try:
-            search(folder, header, cells, vdd, vddq, falling, results)
+            search(folder, header, cells, vdd, vddq, falling, results, resolution)
         except Exception as error:
             failures.append(f"{type(error).__name__}: {error}")
 

@@ -32,6 +32,9 @@ NO_LOCK_CLOCKS = 80
 MARGIN_CLOCKS = 2.5
 # five-segment deck: edges entering in the second and third period are measured
 CONTEXT_PERIODS = 5
+# The model needs the detector's offset to a small share of a fine step, so its search stops at
+# 1 ps, one run sooner than the detector bench's.
+DETECTOR_RESOLUTION = 1e-12
 # characterization sweep, run outside CI: eight codes around lock, three samples each
 SWEEP_BELOW = 4
 SWEEP_CODES = 8
@@ -270,7 +273,8 @@ def parameters(folder, args, includes, periods):
         return table, locks, found
 
     found = in_parallel([("segments", segments),
-                         ("detector", lambda: detector.sweep(folder, args.header, args.cells, args.vdd, args.vddq))])
+                         ("detector", lambda: detector.sweep(folder, args.header, args.cells, args.vdd, args.vddq,
+                                                             DETECTOR_RESOLUTION))])
     table, locks, contexts = found["segments"]
     sensed = found["detector"]
     with open(folder / "steps.csv", "w") as stream:

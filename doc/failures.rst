@@ -282,3 +282,36 @@ Fix: the line decks and the detector decks use KLU, as the loop decks did alread
 lands on the falling edge after the first rising logic clock edge, with the reset synchroniser
 released, so the first update comes on edge 5 in place of edge 7 and each transistor run is two
 logic clocks shorter.
+
+Receiver duty cycle at slow and cold
+------------------------------------
+The first runs at the crossings of the specification's ranges found the strobe receivers' output
+duty cycle at 42.4 % (300 MHz) and 39.7 % (400 MHz) at ss, 1.71 V and -40 C, where it stays
+between 49.8 and 50.4 % at tt, ss, ff and fast and hot at low supply. The rising output came 544 ps
+after the pad crossing and the falling one 281 ps after it. With in_t high, the self-bias holds the
+tail pfet's gate about one lvt threshold above ground, so a plain pfet tail, whose threshold is
+0.95 V at ss and -40 C, has little more than 0.1 V of overdrive. The tail then recharges the pair's
+source slowly, and the rising edge of amp ramps late. Swapping one device kind at a time showed
+that only the tail mattered: an lvt tail alone gave 50.3 %, while lvt pair pfets, lvt NAND nfets or
+a plain tail three or four times wider left the duty at 40.5 to 41 %.
+
+Fix: the tail is an lvt pfet (W = 12, L = 0.35 um, the kit's shortest lvt pfet). The p pair was
+narrowed (6 and 4.5 um) to keep the input capacitance, and the offset sink shortened (L = 1.2 um)
+to keep the built-in offset against the stronger tail. The duty now lies between 49.5 and 50.3 % at
+all five conditions and both frequencies, the tt delay grew by 5 ps (rise) and 9 ps (fall), and
+the receiver's current at tt, 400 MHz by 17 %. Those figures come from a receiver deck with the
+loop's pads and loads. A plain-device fix (wider, longer tails on both sides) reached only 49.0 %
+at slow and cold and added 20 ps of delay at tt.
+
+Detector search at slow and cold
+--------------------------------
+The detector bench stopped at slow and cold with samples that did not bracket the flip. Its first
+run spreads fb's pad delay over 250 ps either side of the reference's, and fb's path, with its own
+receiver and a segment output stage, delivered the rising edge 292 ps later than the reference's
+path did there, so every sample lay on one side.
+
+Fix: where the first run does not bracket the flip, the search starts again with every fb pad
+delay moved by the path difference that run measured. At slow and cold the search then found an
+offset of -0.53 ps and a window of 0.061 ps, as at the corners. The corners' searches bracket at the
+first run and are unchanged. The path difference itself came mostly from the receiver's duty
+cycle above.
