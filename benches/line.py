@@ -106,15 +106,14 @@ def measure(wave, plan, stop, vdd):
     if abs(len(rises_out) - len(rises_in)) > 1 or abs(len(falls_out) - len(falls_in)) > 1:
         raise edges.WaveformError(f"edges lost or added: {len(rises_in)}/{len(rises_out)} rising, "
                                   f"{len(falls_in)}/{len(falls_out)} falling")
-    # edges still in flight at the end of the run have no exit yet
-    rises_in, falls_in = rises_in[:len(rises_out)], falls_in[:len(falls_out)]
+    rises, falls = edges.pair(rises_in, rises_out), edges.pair(falls_in, falls_out)
     ends = [t for t, _, _ in plan[1:]] + [stop]
     table = {}
     for index, (start, state, n) in enumerate(plan):
         if index + 1 < len(plan) and plan[index + 1][2] == n:
             continue
-        rise = edges.delay_of(rises_in, rises_out, start, ends[index])
-        fall = edges.delay_of(falls_in, falls_out, start, ends[index])
+        rise = edges.delay_of(rises, start, ends[index])
+        fall = edges.delay_of(falls, start, ends[index])
         if rise is None or fall is None:
             raise edges.WaveformError(f"code {n} has no clean edge")
         table[n] = (rise, fall)

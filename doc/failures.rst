@@ -278,10 +278,27 @@ Raising the largest time step did not help. On the coarse table at tt, a 25 ps c
 up to 12 ps and a 50 ps cap by up to 40 ps against 10 ps, while 10 ps stays within 2 ps of 5 ps.
 KLU did help: the same deck ran in 70 s against 107 s, with delays equal to 0.01 ps.
 
+A CI run also showed that signoff started the three line benches before the sixth loop point, so
+with eight jobs that point's transistor run began only when a line bench ended, 22 minutes in, and
+set the length of the whole run.
+
 Fix: the line decks and the detector decks use KLU, as the loop decks did already. The preset now
 lands on the falling edge after the first rising logic clock edge, with the reset synchroniser
 released, so the first update comes on edge 5 in place of edge 7 and each transistor run is two
-logic clocks shorter.
+logic clocks shorter. The line bench period went from 2 ns to 1.75 ns, which the longest delay at
+ss still allows, for 15 % less CPU and delays within 0.15 ps of the old ones at tt. The model's own
+detector search stops at 1 ps, one run sooner than the detector bench's. The test target runs one
+sign-off job more than there are cores, so every loop point starts at once.
+
+Still over. Three rounds are recorded: the CI run of commit eadfe02 was cut off after 82 minutes,
+a run of commit 09ddadd was stopped at 25 minutes once the line benches were seen to hold back the
+sixth loop point, and the run of commit cb8706f took 81 minutes on a machine shared with the
+corner-crossing runs, 77 of them in the specification's rows. Its longest part is the transistor
+run at ff, 300 MHz, 62 CPU minutes against 41 at tt, which with the five-segment measurement
+before it and the planted faults after it sets the length of the run. The next steps are a preset
+on the first falling clock edge after reset release (one logic clock less in every transistor
+run) and strobe bursts in place of a free-running strobe, which leave the slave idle between the
+edges that are measured.
 
 Receiver duty cycle at slow and cold
 ------------------------------------
@@ -315,3 +332,18 @@ delay moved by the path difference that run measured. At slow and cold the searc
 offset of -0.53 ps and a window of 0.061 ps, as at the corners. The corners' searches bracket at the
 first run and are unchanged. The path difference itself came mostly from the receiver's duty
 cycle above.
+
+Planted fault refused at ff by the edge pairing
+-----------------------------------------------
+The first CI run with the planted line fault judged it not caught. The model bench failed at ff
+instead of reporting no lock, because its fine table there gave falling delays of -1177 ps. With
+the line cut at stage 3, the fine codes of a line that misses the period start at code 239, where
+the segment's output made one transition more than its input at the start of the run. The line
+bench paired input and output edges by their order, so every falling delay took the output edge
+of the cycle before.
+
+Fix: each input edge now takes the first output edge after it, output edges before the first input
+edge are passed over, and an output edge that comes after the next input edge, or a second one
+before it, fails the measurement as a lost or added edge. The corners' step tables of the same CI
+run measure the same to 0.001 ps with the new pairing, and the fault's fine table at ff gives
+delays of 529 to 576 ps.

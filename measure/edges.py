@@ -42,15 +42,35 @@ def read_columns(path, columns):
     return times, [[row[2 * k + 1] for row in rows] for k in range(columns)]
 
 
-def delay_of(entries, exits, entered_after, left_before):
-    """Delay of the last edge that entered after one time and left before another.
+def pair(entries, exits):
+    """(entry, exit) for each entering edge and the first exit after it.
 
-    entries and exits pair up by order, so both lists must hold the same number of edges.
+    Exits before the first entry, where a line settles from its starting state, pair with nothing,
+    and an entry with no exit after it ends the list, as an edge still in flight at the end. Each
+    exit must come before the next entry: a later one means an edge was lost, and a second exit
+    before it means an edge was added.
     """
-    if len(entries) != len(exits):
-        raise WaveformError(f"{len(entries)} edges went in and {len(exits)} came out")
+    pairs = []
+    index = 0
+    while index < len(exits) and entries and exits[index] <= entries[0]:
+        index += 1
+    for k, t in enumerate(entries):
+        if index == len(exits):
+            break
+        following = entries[k + 1] if k + 1 < len(entries) else None
+        if following is not None and exits[index] >= following:
+            raise WaveformError(f"the edge that entered at {t} left after the next one entered")
+        pairs.append((t, exits[index]))
+        index += 1
+        if following is not None and index < len(exits) and exits[index] < following:
+            raise WaveformError(f"two edges left after the one that entered at {t}")
+    return pairs
+
+
+def delay_of(pairs, entered_after, left_before):
+    """Delay of the last (entry, exit) pair that entered after one time and left before another."""
     chosen = None
-    for start, end in zip(entries, exits):
+    for start, end in pairs:
         if start > entered_after and end < left_before:
             chosen = end - start
     return chosen

@@ -57,12 +57,24 @@ def test_read_columns(tmp_path):
         edges.read_columns(tmp_path / "missing.data", 2)
 
 
-def test_delay_of_takes_the_last_clean_edge_and_refuses_lost_edges():
-    entries, exits = [1.0, 3.0, 5.0], [1.5, 3.7, 5.2]
-    assert edges.delay_of(entries, exits, 2.0, 6.0) == pytest.approx(0.2)
-    assert edges.delay_of(entries, exits, 2.0, 5.1) == pytest.approx(0.7)
+def test_delay_of_takes_the_last_clean_edge():
+    pairs = edges.pair([1.0, 3.0, 5.0], [1.5, 3.7, 5.2])
+    assert edges.delay_of(pairs, 2.0, 6.0) == pytest.approx(0.2)
+    assert edges.delay_of(pairs, 2.0, 5.1) == pytest.approx(0.7)
+    assert edges.delay_of(pairs, 5.5, 9.0) is None
+
+
+def test_pair_skips_a_settling_exit_and_an_edge_in_flight():
+    # an output edge before any input edge, and the last input edge still inside the line
+    assert edges.pair([1.0, 3.0, 5.0], [0.4, 1.5, 3.7]) == [(1.0, 1.5), (3.0, 3.7)]
+    assert edges.pair([1.0, 3.0], [1.5, 3.7]) == [(1.0, 1.5), (3.0, 3.7)]
+
+
+def test_pair_refuses_lost_and_added_edges():
     with pytest.raises(edges.WaveformError):
-        edges.delay_of(entries, exits[:2], 0.0, 9.0)
+        edges.pair([1.0, 3.0, 5.0], [1.5, 5.2])
+    with pytest.raises(edges.WaveformError):
+        edges.pair([1.0, 3.0, 5.0], [1.5, 1.8, 3.7, 5.2])
 
 
 # code bus

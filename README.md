@@ -19,40 +19,41 @@ The detector fires on the falling edge of the strobe clock, because both of its 
 
 ## Results
 
-Figures come from one CI run, `.ci/run` on a clean clone of commit eadfe02 with an empty HOME (see CI below). The last column names the bench and says whether the figure comes from the z-domain model or from a schematic simulation in ngspice 45 (the xschem leaf cells and the SPICE levels above them). Corners are tt (1.8 V, 25 C), ss (1.71 V, 105 C, high R and C) and ff (1.89 V, -40 C, low R and C). The detector window is the last step of the skew search, an upper bound, since no undecided sample was found.
+Figures come from one CI run, `.ci/run` on a clean clone of commit cb8706f with an empty HOME (see CI below). The last column names the bench and says whether the figure comes from the z-domain model or from a schematic simulation in ngspice 45 (the xschem leaf cells and the SPICE levels above them). Corners are tt (1.8 V, 25 C), ss (1.71 V, 105 C, high R and C) and ff (1.89 V, -40 C, low R and C). The detector window is the last step of the skew search, an upper bound, since no undecided sample was found.
 
 | Figure | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
-| Minimum segment delay (ps) | 315.9 | 417.9 | 246.9 |  | line bench, schematic |
-| Mean coarse step (ps) | 60.69 | 81.31 | 46.67 |  | line bench, schematic |
-| Coarse steps spare below 625 ps | 5.094 | 2.548 | 8.102 | at least 1 | line bench, schematic |
-| Coarse steps spare above 833.3 ps | 7.412 | 10.83 | 3.373 | at least 1 | line bench, schematic |
+| Minimum segment delay (ps) | 315.8 | 417.5 | 246.8 |  | line bench, schematic |
+| Maximum segment delay (ps) | 1283 | 1714 | 990.5 |  | line bench, schematic |
+| Mean coarse step (ps) | 60.66 | 81.33 | 46.66 |  | line bench, schematic |
+| Coarse steps spare below 625 ps | 5.096 | 2.551 | 8.104 | at least 1 | line bench, schematic |
+| Coarse steps spare above 833.3 ps | 7.408 | 10.83 | 3.37 | at least 1 | line bench, schematic |
 | Fine codes whose step does not lengthen the delay | 0 | 0 | 0 | 0 | line bench, schematic |
-| Largest fine step (ps) | 4.355 | 6.041 | 3.664 |  | line bench, schematic |
-| Largest rise-fall difference (ps) | 3.206 | 5.607 | 2.895 | at most 16 (stretch) | line bench, schematic |
-| Detector offset, lock edge (ps) | -0.6385 | -1.152 | -0.3568 | -2 to 2 (stretch) | detector bench, schematic |
-| Detector window, lock edge (ps) | 0.06302 | 0.06082 | 0.06734 | at most 1 (stretch) | detector bench, schematic |
-| Detector offset, T/2 crossing (ps) | -32.23 | -32.77 | -32.37 |  | detector bench, schematic |
-| early less clk (ps) | -122.1 | -167 | -99.68 |  | detector bench, schematic |
+| Largest fine step (ps) | 4.355 | 6.008 | 3.664 |  | line bench, schematic |
+| Largest rise-fall difference (ps) | 3.152 | 5.483 | 2.966 | at most 16 (stretch) | line bench, schematic |
+| Detector offset, lock edge (ps) | -0.5893 | -1.144 | -0.3826 | -2 to 2 (stretch) | detector bench, schematic |
+| Detector window, lock edge (ps) | 0.0594 | 0.06122 | 0.02841 | at most 1 (stretch) | detector bench, schematic |
+| Detector offset, T/2 crossing (ps) | -32.22 | -32.76 | -32.39 |  | detector bench, schematic |
+| early less clk (ps) | -122.1 | -167 | -99.7 |  | detector bench, schematic |
 | Lock time from reset, 300 MHz (us) | 1.26 | 1.527 | 1.473 | at most 4 | model bench, model |
-| Dither at the slave, peak to peak, 300 MHz (ps) | 4.2 | 4.983 | 3.466 | at most 25 at ss | model bench, model |
-| Model quarter-cycle error, worse edge, 300 MHz (ps) | -6.976 | -12.87 | -6.172 |  | model bench, model |
+| Dither at the slave, peak to peak, 300 MHz (ps) | 4.222 | 9.579 | 3.451 | at most 25 at ss | model bench, model |
+| Model quarter-cycle error, worse edge, 300 MHz (ps) | -6.902 | -12.4 | -5.922 |  | model bench, model |
 | Lock, 300 MHz | 1 | 1 | 1 | 1 | loop bench, model and schematic |
-| Quarter-cycle error, worse edge, 300 MHz (ps) | -7.211 | -8.603 | -4.177 | -25 to 25 | loop bench, schematic |
-| Quarter-cycle error, rising edge, 300 MHz (ps) | -7.211 | -8.603 | -4.177 |  | loop bench, schematic |
-| Quarter-cycle error, falling edge, 300 MHz (ps) | -4.762 | -6.232 | -1.669 |  | loop bench, schematic |
-| Model against transistors, 300 MHz (% of initial error) | 2.083 | 5.953 | 8.138 | at most 20 | loop bench, model and schematic |
-| Master delay less one period, 300 MHz (ps) | -13.17 | -21.46 | -13.91 |  | loop bench, schematic |
-| Supply power of the analog blocks, 300 MHz (mW) | 3.375 | 2.539 | 4.434 | at most 8 at 400 MHz, tt | loop bench, schematic |
-| Lock, 400 MHz | 1 | 1 | not finished | 1 | loop bench, model and schematic |
-| Quarter-cycle error, worse edge, 400 MHz (ps) | -6.823 | -14.95 | not finished | -25 to 25 | loop bench, schematic |
-| Quarter-cycle error, rising edge, 400 MHz (ps) | -6.823 | -14.95 | not finished |  | loop bench, schematic |
-| Quarter-cycle error, falling edge, 400 MHz (ps) | -4.044 | -7.415 | not finished |  | loop bench, schematic |
-| Model against transistors, 400 MHz (% of initial error) | 8.307 | 0.5153 | not finished | at most 20 | loop bench, model and schematic |
-| Master delay less one period, 400 MHz (ps) | -8.428 | -27.69 | not finished |  | loop bench, schematic |
-| Supply power of the analog blocks, 400 MHz (mW) | 3.573 | 2.828 | not finished | at most 8 at 400 MHz, tt | loop bench, schematic |
+| Quarter-cycle error, worse edge, 300 MHz (ps) | -7.289 | -8.573 | -4.079 | -25 to 25 | loop bench, schematic |
+| Quarter-cycle error, rising edge, 300 MHz (ps) | -7.289 | -8.573 | -4.079 |  | loop bench, schematic |
+| Quarter-cycle error, falling edge, 300 MHz (ps) | -4.808 | -6.266 | -1.663 |  | loop bench, schematic |
+| Model against transistors, 300 MHz (% of initial error) | 2.038 | 6.118 | 9.508 | at most 20 | loop bench, model and schematic |
+| Master delay less one period, 300 MHz (ps) | -17.04 | -23.41 | -15.13 |  | loop bench, schematic |
+| Supply power of the analog blocks, 300 MHz (mW) | 3.419 | 2.55 | 4.5 | at most 8 at 400 MHz, tt | loop bench, schematic |
+| Lock, 400 MHz | 1 | 1 | 1 | 1 | loop bench, model and schematic |
+| Quarter-cycle error, worse edge, 400 MHz (ps) | -6.803 | -14.85 | -8.352 | -25 to 25 | loop bench, schematic |
+| Quarter-cycle error, rising edge, 400 MHz (ps) | -6.803 | -14.85 | -8.352 |  | loop bench, schematic |
+| Quarter-cycle error, falling edge, 400 MHz (ps) | -3.961 | -7.4 | -2.252 |  | loop bench, schematic |
+| Model against transistors, 400 MHz (% of initial error) | 7.688 | 0.2069 | 8.263 | at most 20 | loop bench, model and schematic |
+| Master delay less one period, 400 MHz (ps) | -12.84 | -33.02 | -16.43 |  | loop bench, schematic |
+| Supply power of the analog blocks, 400 MHz (mW) | 3.605 | 2.854 | 4.71 | at most 8 at 400 MHz, tt | loop bench, schematic |
 
-"Lock" is 1 when the model raised and held the lock flag and the transistors' first three updates moved toward lock and reversed at a pair no more than one code from the model's. "Not finished" marks a loop point whose transistor run had not ended when these figures were copied; CI judges it all the same. The quarter-cycle error is the mean of the slave delay at the transistors' dither pair, less T/4. The master delay is short by 8 to 28 ps because segment 4's one-inverter output stage drives fb's input stage more weakly than the receiver drives the reference's, so the loop aligns the two detector inputs with fb early at the segment outputs. The model carries that difference in segment 4's offset.
+"Lock" is 1 when the model raised and held the lock flag and the transistors' first three updates moved toward lock and reversed at a pair no more than one code from the model's. At ss, 300 MHz the transistors reversed at 80/81, one code above the model's pair 79/80. The quarter-cycle error is the mean of the slave delay at the transistors' dither pair, less T/4. It misses the stretch goal of 12 ps only at ss, 400 MHz (-14.85 ps). The master delay is short by 13 to 33 ps because segment 4's one-inverter output stage drives fb's input stage more weakly than the receiver drives the reference's, so the loop aligns the two detector inputs with fb early at the segment outputs. The model carries that difference in segment 4's offset. The model bench takes the detector's offset and window from its own skew search, which stops at 1 ps, so its window is an upper bound of about 0.5 ps. At ss, 300 MHz that lets the model's dither reach a third code at times, which doubles the dither figure against a search to 0.1 ps (4.98 ps in the CI run of commit eadfe02, with the earlier receiver).
 
 ![Step tables at tt, ss and ff](doc/step_table.png)
 
@@ -61,6 +62,26 @@ Figures come from one CI run, `.ci/run` on a clean clone of commit eadfe02 with 
 ![Detector skew search at tt](doc/detector_sweep_tt.png)
 
 The plots are generated by `doc/plots.py` from the run folders of the line, model, loop and detector benches in the CI run named above.
+
+## Corner crossings
+
+Before the corners counted as closed, the model, line and detector benches ran once, outside CI (`make crossings`), at the crossings that the specification's ranges allow: slow and cold (ss, 1.71 V, -40 C, high R and C), fast and hot at low supply (ff, 1.71 V, 105 C, low R and C), and passives against transistors (ss devices with low R and C at 1.71 V and 105 C, ff devices with high R and C at 1.89 V and -40 C). The strobe pads run at vddq = 1.045 V where the supply is 1.71 V. Together the three benches hold every block. All figures come from schematic runs of commit cb8706f's circuits, the model figures from the model bench.
+
+| Figure | slow, cold | fast, hot, low supply | ss, low R and C | ff, high R and C | Limit |
+|---|---|---|---|---|---|
+| Coarse steps spare below 625 ps | 2.928 | 5.644 | 2.551 | 8.104 | at least 1 |
+| Coarse steps spare above 833.3 ps | 10.26 | 6.647 | 10.83 | 3.37 | at least 1 |
+| Fine codes whose step does not lengthen the delay | 0 | 0 | 0 | 0 | 0 |
+| Largest rise-fall difference (ps) | 12.23 | 7.825 | 5.483 | 2.966 | at most 16 (stretch) |
+| Detector offset, lock edge (ps) | -0.484 | -0.6288 | -1.144 | -0.3826 | -2 to 2 (stretch) |
+| Detector window, lock edge (ps) | 0.0686 | 0.06092 | 0.06122 | 0.02841 | at most 1 (stretch) |
+| Lock time from reset, 300 MHz (us) | 1.207 | 1.1 | 1.527 | 1.473 | at most 4 |
+| Dither at the slave, 300 MHz (ps) | 5.197 | 3.934 | 9.579 | 3.451 | at most 25 at ss |
+| Dither at the slave, 400 MHz (ps) | 5.104 | 3.944 | 5.345 | 2.909 | at most 25 at ss |
+| Model quarter-cycle error, worse edge, 300 MHz (ps) | -18.05 | -6.127 | -12.4 | -5.922 | |
+| Model quarter-cycle error, worse edge, 400 MHz (ps) | -18.72 | -7.893 | -14.78 | -7.596 | |
+
+The blocks hold no resistor or capacitor of the kit (the estimated wire loads are plain capacitors), so the two crossings of passives against transistors give the ss and ff figures. At slow and cold the first runs found the strobe receivers' duty cycle at 40 to 42 %, and the detector bench's first skew scan missed the flip. Both were mended, as Design failures tells under "Receiver duty cycle at slow and cold" and "Detector search at slow and cold". The model's quarter-cycle error at slow and cold, -18.7 ps, is the closest to the 25 ps limit, and the loop was not run on transistors there.
 
 ## How the loop is judged
 
@@ -93,24 +114,26 @@ Longer runs are make targets run by hand and recorded here: `make loop-tt` (the 
 
 ## Simulation time
 
-Every bench prints `cpu_min`, the CPU minutes of its simulations and model runs. The figures below come from the CI run, in which the benches shared the machine's eight cores with each other and with one more loop bench run (`make reference-load`), so they are higher than on a quiet machine. A loop point's transistor run ran there to its upper bound, one update past the model's reversal, because its stop condition watched a vector that the deck did not save. The deck now saves it, so a transistor run stops one logic clock after its first reversal.
+Every bench prints `cpu_min`, the CPU minutes of its simulations and model runs, and the loop and model benches also print the CPU of each part of their measurement. The figures below come from the CI run named above, in which the benches shared the machine's eight cores with each other and, for most of the run, with the corner-crossing runs of the section above, so they are higher than on a quiet machine.
 
 | Bench run | tt | ss | ff |
 |---|---|---|---|
-| line | 25.3 | 24.9 | 25.6 |
-| detector | 2.843 | 2.745 | 2.905 |
-| model, 300 MHz | 9.47 | 8.73 | 10.1 |
-| model, 400 MHz | not run in CI | 8.38 | not run in CI |
-| loop, 300 MHz | 64 | 59.2 | 72.1 |
-| of which the transistor run, 300 MHz | 53.2 | 48.7 | 60.7 |
-| loop, 400 MHz | 54.9 | 47.8 | not finished |
-| of which the transistor run, 400 MHz | 44.8 | 37.8 | not finished |
+| line | 16.3 | 16 | 16.9 |
+| detector | 2.192 | 2.874 | 3.432 |
+| model, 300 MHz | 6.46 | 6.99 | 7.5 |
+| model, 400 MHz | not run in CI | 6.34 | not run in CI |
+| loop, 300 MHz | 47.7 | 47.2 | 68.8 |
+| of which the transistor run, 300 MHz | 40.8 | 40.6 | 61.4 |
+| loop, 400 MHz | 37.8 | 33.7 | 44.3 |
+| of which the transistor run, 400 MHz | 31.3 | 27.2 | 37.3 |
 
-The model replaces a transistor run of the same span at about 2,000 to 2,700 times less CPU (`model_speedup`, loop bench).
+The measuring part of a loop or model bench run takes 6.3 to 7.5 CPU minutes: about 1 for the coarse table, 1.5 for the fine codes, 2 for the five-segment deck and 2 for the detector search. The model replaces a transistor run of the same span at about 2,000 to 3,400 times less CPU (`model_speedup`, loop bench). The transistor run at ff, 300 MHz is the longest. Its lock code, 200, turns both lines at stage 6, against stage 4 at tt and stages 2 and 3 at ss, so more gates switch in each cycle.
 
 ## CI
 
-`.ci/run` installs make and the Python packages of `requirements.txt`, builds the netlists from the schematics and runs `make test`, then prints `signoff/pending`. The test target runs one sign-off job for each core and no more than one for each 2.5 GB of memory, which a transistor run of the loop holds. The CI run behind the figures above (a clean clone of commit eadfe02 with an empty HOME, on eight cores shared with one `make reference-load` run) started the loop point ff at 400 MHz only after 36 minutes, when the line benches freed a core, and was still in that point's transistor run when these figures were copied, after 82 minutes. That is well over the 60 minutes aimed at. Since then each transistor run stops one logic clock after its first reversal, which saves about one update of the six it ran. A machine with two cores needs about four times as long.
+`.ci/run` installs make and the Python packages of `requirements.txt`, builds the netlists from the schematics and runs `make test`, then prints `signoff/pending`. The test target runs one sign-off job for each core and one more, and no more than one for each 2.5 GB of memory, which a transistor run of the loop holds. signoff starts the three line benches ahead of the sixth loop point, so on eight cores the ninth job lets all six loop points start at once.
+
+The CI run behind the figures above (a clean clone of commit cb8706f with an empty HOME, on eight cores shared with the corner-crossing runs) took 81 minutes, against the 60 aimed at, and failed on the planted line fault, whose model bench run at ff stopped on a pairing error in the step table measurement rather than reporting no lock (Design failures, "Planted fault refused at ff by the edge pairing"). The pairing is mended, and the step tables of that run measure the same with it. The transistor run at ff, 300 MHz alone ran for 68 minutes of wall time, and signoff checks the two planted faults after the specification's rows, which adds the model bench at three corners at the end. The CI time stays on the pending list until it is met. A machine with two cores needs about four times as long.
 
 ## Tools
 
