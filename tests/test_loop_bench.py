@@ -1,0 +1,61 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT))
+
+import loop  # noqa: E402
+
+PERIOD = 3.3333e-9
+
+
+def coarse_table(step, low=300e-12):
+    """Coarse codes 0, 16, ... 240 and 255 of a segment whose rise and fall delay grow by step a coarse code."""
+    table = {16 * c: (low + c * step, low + c * step) for c in range(16)}
+    table[255] = (low + 15.94 * step, low + 15.94 * step)
+    return table
+
+
+# lock point from the coarse table
+
+def test_crossing_and_lock_code_known_answer():
+    # master delay 4 (300 + 60 c) ps reaches 3333 ps at c = 8.89
+    table = coarse_table(60e-12)
+    assert loop.upper_coarse(table, PERIOD) == 144
+    assert loop.estimated_lock(table, PERIOD) == 128 + 14
+    assert loop.fine_codes(table, [PERIOD]) == list(range(128, 147))
+
+
+def test_a_shorter_period_moves_the_lock_code_down():
+    table = coarse_table(60e-12)
+    assert loop.estimated_lock(table, 2.5e-9) < loop.estimated_lock(table, PERIOD)
+
+
+def test_a_line_too_short_is_measured_at_its_longest_code():
+    table = coarse_table(20e-12)
+    assert loop.upper_coarse(table, PERIOD) is None
+    assert loop.estimated_lock(table, PERIOD) == 255
+    assert loop.fine_codes(table, [PERIOD]) == list(range(239, 256))
+
+
+def test_a_line_too_long_is_measured_at_code_0():
+    table = coarse_table(60e-12, low=900e-12)
+    assert loop.upper_coarse(table, PERIOD) == 0
+    assert loop.estimated_lock(table, PERIOD) == 0
+    assert loop.fine_codes(table, [PERIOD]) == list(range(0, 19))
+
+
+def test_fine_codes_of_two_lock_points_are_listed_once():
+    table = coarse_table(60e-12)
+    codes = loop.fine_codes(table, [PERIOD, 2.5e-9])
+    assert len(codes) == len(set(codes))
+    assert set(range(128, 147)) <= set(codes)
+
+
+def test_an_empty_table_has_no_crossing():
+    assert loop.upper_coarse({}, PERIOD) is None
+    with pytest.raises(KeyError):
+        loop.estimated_lock({16: (1e-9, 1e-9)}, PERIOD)
