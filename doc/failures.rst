@@ -290,15 +290,16 @@ ss still allows, for 15 % less CPU and delays within 0.15 ps of the old ones at 
 detector search stops at 1 ps, one run sooner than the detector bench's. The test target runs one
 sign-off job more than there are cores, so every loop point starts at once.
 
-Still over. Three rounds are recorded: the CI run of commit eadfe02 was cut off after 82 minutes,
+Still over. Four runs are recorded: the CI run of commit eadfe02 was cut off after 82 minutes,
 a run of commit 09ddadd was stopped at 25 minutes once the line benches were seen to hold back the
-sixth loop point, and the run of commit cb8706f took 81 minutes on a machine shared with the
-corner-crossing runs, 77 of them in the specification's rows. Its longest part is the transistor
-run at ff, 300 MHz, 62 CPU minutes against 41 at tt, which with the five-segment measurement
-before it and the planted faults after it sets the length of the run. The next steps are a preset
-on the first falling clock edge after reset release (one logic clock less in every transistor
-run) and strobe bursts in place of a free-running strobe, which leave the slave idle between the
-edges that are measured.
+sixth loop point, the run of commit cb8706f took 81 minutes on a machine shared with the corner-crossing
+runs, 77 of them in the specification's rows, and the run of commit 02e570f took 85 minutes, 81 of
+them in the rows and 4 in the planted faults. Its longest part is the transistor
+run at ff, 300 MHz, 61 to 65 CPU minutes against 41 to 45 at tt, which with the measurement
+before it and the planted faults after it sets the length of the run. The next step is a preset on
+the first falling clock edge after reset release, one logic clock less in every transistor run.
+Strobe bursts in place of a free-running strobe would help less than hoped: 30 ns of the ff,
+300 MHz deck took 417 s of CPU with the strobe pads held still against 465 s with them running.
 
 Receiver duty cycle at slow and cold
 ------------------------------------

@@ -19,7 +19,7 @@ The detector fires on the falling edge of the strobe clock, because both of its 
 
 ## Results
 
-Figures come from one CI run, `.ci/run` on a clean clone of commit cb8706f with an empty HOME (see CI below). The last column names the bench and says whether the figure comes from the z-domain model or from a schematic simulation in ngspice 45 (the xschem leaf cells and the SPICE levels above them). Corners are tt (1.8 V, 25 C), ss (1.71 V, 105 C, high R and C) and ff (1.89 V, -40 C, low R and C). The detector window is the last step of the skew search, an upper bound, since no undecided sample was found.
+Figures come from one CI run, `.ci/run` on a clean clone of commit 02e570f with an empty HOME (see CI below). The run of commit cb8706f before it, with the same circuits, gave the same figures. The last column names the bench and says whether the figure comes from the z-domain model or from a schematic simulation in ngspice 45 (the xschem leaf cells and the SPICE levels above them). Corners are tt (1.8 V, 25 C), ss (1.71 V, 105 C, high R and C) and ff (1.89 V, -40 C, low R and C). The detector window is the last step of the skew search, an upper bound, since no undecided sample was found.
 
 | Figure | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
@@ -107,33 +107,33 @@ The model bench has a planted circuit fault of its own, `tests/faults/line_cut_a
 
 | Command | What it does |
 |---|---|
-| `make model-tt` | the model bench at tt: blocks measured on transistors, then lock from reset in the model, printing lock time, the model's quarter-cycle error and the dither (about 6 minutes on eight cores, 9.5 CPU minutes) |
+| `make model-tt` | the model bench at tt: blocks measured on transistors, then lock from reset in the model, printing lock time, the model's quarter-cycle error and the dither (6.5 CPU minutes in the CI run named above, two or three simulations at a time, so well within 15 minutes on eight cores) |
 | `make test` | the project's tests, then `signoff run`, whole, on `signoff/wurtap.toml` |
 
 Longer runs are make targets run by hand and recorded here: `make loop-tt` (the loop bench at tt, both frequencies), `make crossings` (the model, line and detector benches at the crossings of the specification's ranges, below), `make model-cases` (the logic bench's parameter files), `make reference-load` (the loop bench at tt, 400 MHz on a copy with 20 fF added to the detector's reference input) and `make characterize` (the logic's characterization sweep on the transistor loop, eight codes around lock).
 
 ## Simulation time
 
-Every bench prints `cpu_min`, the CPU minutes of its simulations and model runs, and the loop and model benches also print the CPU of each part of their measurement. The figures below come from the CI run named above, in which the benches shared the machine's eight cores with each other and, for most of the run, with the corner-crossing runs of the section above, so they are higher than on a quiet machine.
+Every bench prints `cpu_min`, the CPU minutes of its simulations and model runs, and the loop and model benches also print the CPU of each part of their measurement. The figures below come from the CI run named above, in which the benches shared the machine's eight cores with each other and, for ten minutes, with two short runs of the ff deck, so they are higher than on a quiet machine.
 
 | Bench run | tt | ss | ff |
 |---|---|---|---|
-| line | 16.3 | 16 | 16.9 |
-| detector | 2.192 | 2.874 | 3.432 |
-| model, 300 MHz | 6.46 | 6.99 | 7.5 |
-| model, 400 MHz | not run in CI | 6.34 | not run in CI |
-| loop, 300 MHz | 47.7 | 47.2 | 68.8 |
-| of which the transistor run, 300 MHz | 40.8 | 40.6 | 61.4 |
-| loop, 400 MHz | 37.8 | 33.7 | 44.3 |
-| of which the transistor run, 400 MHz | 31.3 | 27.2 | 37.3 |
+| line | 19.9 | 19.4 | 20.2 |
+| detector | 3.213 | 3.039 | 3.267 |
+| model, 300 MHz | 7.63 | 7.8 | 8.7 |
+| model, 400 MHz | not run in CI | 7.16 | not run in CI |
+| loop, 300 MHz | 53.6 | 53.3 | 74.2 |
+| of which the transistor run, 300 MHz | 44.7 | 44.5 | 64.6 |
+| loop, 400 MHz | 42.1 | 37.8 | 49.8 |
+| of which the transistor run, 400 MHz | 33.6 | 29.6 | 40.8 |
 
-The measuring part of a loop or model bench run takes 6.3 to 7.5 CPU minutes: about 1 for the coarse table, 1.5 for the fine codes, 2 for the five-segment deck and 2 for the detector search. The model replaces a transistor run of the same span at about 2,000 to 3,400 times less CPU (`model_speedup`, loop bench). The transistor run at ff, 300 MHz is the longest. Its lock code, 200, turns both lines at stage 6, against stage 4 at tt and stages 2 and 3 at ss, so more gates switch in each cycle.
+The measuring part of a loop or model bench run takes 6.3 to 8.7 CPU minutes: about 1 for the coarse table, 1.5 for the fine codes, 2 for the five-segment deck and 2 for the detector search. The model replaces a transistor run of the same span at about 1,900 to 4,100 times less CPU (`model_speedup`, loop bench). The transistor run at ff, 300 MHz is the longest. Its lock code, 200, turns both lines at stage 6, against stage 4 at tt and stages 2 and 3 at ss, so more gates switch in each cycle.
 
 ## CI
 
 `.ci/run` installs make and the Python packages of `requirements.txt`, builds the netlists from the schematics and runs `make test`, then prints `signoff/pending`. The test target runs one sign-off job for each core and one more, and no more than one for each 2.5 GB of memory, which a transistor run of the loop holds. signoff starts the three line benches ahead of the sixth loop point, so on eight cores the ninth job lets all six loop points start at once.
 
-The CI run behind the figures above (a clean clone of commit cb8706f with an empty HOME, on eight cores shared with the corner-crossing runs) took 81 minutes, against the 60 aimed at, and failed on the planted line fault, whose model bench run at ff stopped on a pairing error in the step table measurement rather than reporting no lock (Design failures, "Planted fault refused at ff by the edge pairing"). The pairing is mended, and the step tables of that run measure the same with it. The transistor run at ff, 300 MHz alone ran for 68 minutes of wall time, and signoff checks the two planted faults after the specification's rows, which adds the model bench at three corners at the end. The CI time stays on the pending list until it is met. A machine with two cores needs about four times as long.
+The CI run behind the figures above (a clean clone of commit 02e570f with an empty HOME, on eight cores) took 85 minutes, against the 60 aimed at, and ended in SIGNOFF OPEN with both planted faults caught. The transistor run at ff, 300 MHz alone took 65 CPU minutes and about 70 minutes of wall time, and signoff checks the two planted faults after the specification's rows, which adds the model bench at three corners at the end. The run of commit cb8706f before it took 81 minutes and failed on the planted line fault, whose model bench run at ff stopped on a pairing error in the step table measurement rather than reporting no lock (Design failures, "Planted fault refused at ff by the edge pairing"). The CI time stays on the pending list until it is met. A machine with two cores needs about four times as long.
 
 ## Tools
 
