@@ -107,10 +107,10 @@ The model bench has a planted circuit fault of its own, `tests/faults/line_cut_a
 
 | Command | What it does |
 |---|---|
-| `make model-tt` | the model bench at tt: blocks measured on transistors, then lock from reset in the model, printing lock time, the model's quarter-cycle error and the dither (6.5 CPU minutes in the CI run named above, two or three simulations at a time, so well within 15 minutes on eight cores) |
+| `make model-tt` | the model bench at tt: blocks measured on transistors, then lock from reset in the model, printing lock time, the model's quarter-cycle error and the dither (7.6 CPU minutes in the CI run named above, two or three simulations at a time, so well within 15 minutes on eight cores) |
 | `make test` | the project's tests, then `signoff run`, whole, on `signoff/wurtap.toml` |
 
-Longer runs are make targets run by hand and recorded here: `make loop-tt` (the loop bench at tt, both frequencies), `make crossings` (the model, line and detector benches at the crossings of the specification's ranges, below), `make model-cases` (the logic bench's parameter files), `make reference-load` (the loop bench at tt, 400 MHz on a copy with 20 fF added to the detector's reference input) and `make characterize` (the logic's characterization sweep on the transistor loop, eight codes around lock).
+Longer runs are make targets run by hand and recorded here: `make loop-tt` (the loop bench at tt, both frequencies), `make crossings` (the model, line and detector benches at the crossings of the specification's ranges, above), `make model-cases` (the logic bench's parameter files), `make reference-load` (the loop bench at tt, 400 MHz on a copy with 20 fF added to the detector's reference input) and `make characterize` (the logic's characterization sweep on the transistor loop, eight codes around lock).
 
 ## Simulation time
 
