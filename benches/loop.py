@@ -139,10 +139,16 @@ def estimated_lock(coarse, period):
 
 
 def coarse_table(folder, header, includes, vdd):
-    """Segment delay {code: (rise, fall)} at every coarse code and at code 255."""
+    """Segment delay {code: (rise, fall)} at every coarse code and at code 255.
+
+    The five-segment deck waits for this table, so its two halves run side by side.
+    """
     coarse = [code.SLICES * c for c in range(code.CODES // code.SLICES)] + [code.CODES - 1]
-    plan, stop = line.schedule(coarse)
-    return line.run(folder, header, includes, plan, stop, vdd, name="coarse", cpu=CPU)
+    half = len(coarse) // 2
+    found = in_parallel([(name, lambda codes=codes, name=name: line.run(
+        folder, header, includes, *line.schedule(codes), vdd, name=name, cpu=CPU))
+        for name, codes in (("coarse_low", coarse[:half]), ("coarse_high", coarse[half:]))])
+    return {**found["coarse_low"], **found["coarse_high"]}
 
 
 def lock_code(table, period):
@@ -175,13 +181,22 @@ Vdd vdd 0 {vdd}
 {pads(vddq, period)}"""
 
 
-def control(stop, wave, probes, until="", extra=""):
+# ngspice lowers the truncation error tolerance trtol from 7 to 1 in any deck that holds an XSPICE
+# 'A' device, which cost the closed-loop deck 25 % more time points and 40 % more CPU than the same
+# circuit without the bridges. The co-simulated decks set it back, so that they integrate with the
+# tolerance of the decks that measure the blocks for the model.
+MIXED_TRTOL = 7
+
+
+def control(stop, wave, probes, until="", extra="", mixed=False):
     """Transient to stop, or until the condition of a stop when line holds.
 
-    A stop when line only sees saved vectors, so the one it watches goes in extra.
+    A stop when line only sees saved vectors, so the one it watches goes in extra. A mixed deck,
+    one with the logic's bridges, keeps the truncation error tolerance of the analog decks.
     """
     return f""".control
 set num_threads=1
+{f"set xtrtol={MIXED_TRTOL}" if mixed else ""}
 save {probes.replace("i(vdd)", "vdd#branch")} {extra}
 {f"stop when {until}" if until else ""}
 tran 10p {stop:.6e}
@@ -379,7 +394,7 @@ Cload dqs_delayed 0 100f
 
 * logic, co-simulated
 {logic_lines(vdd, "cosim_logic", ["early", "rst", "clk"], list(reversed(OUT_BITS)), OUT_BITS)}
-{control(stop, wave, probes, until, extra="v(window_full)" if until else "")}"""
+{control(stop, wave, probes, until, extra="v(window_full)" if until else "", mixed=True)}"""
 
 
 def characterize(folder, args, includes, period, lock):

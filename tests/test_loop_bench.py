@@ -59,3 +59,25 @@ def test_an_empty_table_has_no_crossing():
     assert loop.upper_coarse({}, PERIOD) is None
     with pytest.raises(KeyError):
         loop.estimated_lock({16: (1e-9, 1e-9)}, PERIOD)
+
+
+# truncation error tolerance of the decks
+
+def _control_lines(deck):
+    return deck[deck.index(".control"):].splitlines()
+
+
+def test_the_co_simulated_deck_keeps_the_analog_trtol():
+    # ngspice lowers trtol to 1 wherever an XSPICE 'A' device stands, unless xtrtol is set before the analysis
+    deck = loop.transistor_deck("header.spice", ["cells.spice"], 1.8, 1.1, PERIOD, 100e-9, Path("w.data"))
+    lines = _control_lines(deck)
+    assert "Alogic" in deck
+    tran = next(k for k, text in enumerate(lines) if text.startswith("tran "))
+    assert f"set xtrtol={loop.MIXED_TRTOL}" in lines[:tran]
+    assert loop.MIXED_TRTOL == 7
+
+
+def test_the_analog_decks_hold_no_bridge_and_set_no_xtrtol():
+    deck = loop.context_deck("header.spice", ["cells.spice"], 1.8, 1.1, PERIOD, 130, Path("w.data"))
+    assert not any(text.startswith("A") for text in deck.splitlines())
+    assert not any("xtrtol" in text for text in _control_lines(deck))
