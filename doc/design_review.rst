@@ -212,8 +212,10 @@ fixed.
      - The preset lands on the falling edge after the first logic clock edge, with the reset
        synchroniser released and the line enabled, and the first update follows on the fifth.
        Each run stops one logic clock after its first reversal, the line and detector decks use
-       KLU, and every bench prints its CPU minutes.
-     - Icarus case preset_start; CPU table and CI time in the README
+       KLU, the closed-loop deck keeps trtol at 7 under the logic's bridges, and every bench
+       prints its CPU minutes. CI took 54 minutes on eight cores.
+     - Icarus case preset_start; loop bench test of the deck's xtrtol; CPU table and CI time in
+       the README
      - yes
    * - L6
      - The minimum segment delay at ss was 606 ps, 0.18 coarse steps below 625 ps.

@@ -290,16 +290,37 @@ ss still allows, for 15 % less CPU and delays within 0.15 ps of the old ones at 
 detector search stops at 1 ps, one run sooner than the detector bench's. The test target runs one
 sign-off job more than there are cores, so every loop point starts at once.
 
-Still over. Four runs are recorded: the CI run of commit eadfe02 was cut off after 82 minutes,
+That was not enough. Four runs are recorded: the CI run of commit eadfe02 was cut off after 82 minutes,
 a run of commit 09ddadd was stopped at 25 minutes once the line benches were seen to hold back the
 sixth loop point, the run of commit cb8706f took 81 minutes on a machine shared with the corner-crossing
 runs, 77 of them in the specification's rows, and the run of commit 02e570f took 85 minutes, 81 of
 them in the rows and 4 in the planted faults. Its longest part is the transistor
 run at ff, 300 MHz, 61 to 65 CPU minutes against 41 to 45 at tt, which with the measurement
-before it and the planted faults after it sets the length of the run. The next step is a preset on
-the first falling clock edge after reset release, one logic clock less in every transistor run.
+before it and the planted faults after it sets the length of the run.
 Strobe bursts in place of a free-running strobe would help less than hoped: 30 ns of the ff,
 300 MHz deck took 417 s of CPU with the strobe pads held still against 465 s with them running.
+
+The cause was found by counting time points. 40 ns of the ff, 300 MHz closed-loop deck took 5,349
+time points and 418 s of CPU, where the same circuit with its codes tied and no logic took 4,396
+and 303 s, its steps held at the 10 ps cap. A single adc bridge on the reset line, driving
+nothing, was enough to make the steps shorter, and a deck without bridges but with trtol=1 did
+the same: ngspice lowers the truncation error tolerance trtol from 7 to 1 in any deck that holds
+an XSPICE 'A' device, unless xtrtol is set. So the transistor run integrated at a tighter
+tolerance than the decks that measure the blocks for the model. On the five-segment deck at ff,
+code 200, with the 10 ps cap, the segment delays come out 2.7 to 3.1 ps above those of a run with a
+2.5 ps cap and trtol 1 when trtol is 7, and 1.5 to 2.0 ps above them when trtol is 1. The
+difference is common to all five segments, so it moves neither the lock code nor the
+quarter-cycle error.
+
+Fix: the closed-loop deck sets xtrtol=7 (MIXED_TRTOL in benches/loop.py), so it integrates at the
+tolerance of the measuring decks. A run of the loop bench at ff, 300 MHz with that change, alone
+on the machine, took 32.2 CPU minutes for its transistor part, reversed at the model's own pair (198, 199) after five
+updates, and gave a model error of 2.6 % against 9.5 % before. The coarse table now runs as two
+decks side by side, since the five-segment deck waits for it.
+
+Met: the CI run of commit faeb93a on a clean clone, eight cores and an empty HOME took 54 minutes,
+49.5 in the specification's rows and 3.8 in the planted faults. Its longest bench was the loop at
+ff, 300 MHz, 45.4 CPU minutes of which 36.9 in the transistor run.
 
 Receiver duty cycle at slow and cold
 ------------------------------------

@@ -19,7 +19,7 @@ The detector fires on the falling edge of the strobe clock, because both of its 
 
 ## Results
 
-Figures come from one CI run, `.ci/run` on a clean clone of commit 02e570f with an empty HOME (see CI below). The run of commit cb8706f before it, with the same circuits, gave the same figures. The last column names the bench and says whether the figure comes from the z-domain model or from a schematic simulation in ngspice 45 (the xschem leaf cells and the SPICE levels above them). Corners are tt (1.8 V, 25 C), ss (1.71 V, 105 C, high R and C) and ff (1.89 V, -40 C, low R and C). The detector window is the last step of the skew search, an upper bound, since no undecided sample was found.
+Figures come from one CI run, `.ci/run` on a clean clone of commit faeb93a with an empty HOME (see CI below). The circuits are those of the runs of commits cb8706f and 02e570f before it; the line, detector and model figures are the same, and the loop figures moved by up to 4.3 ps because the closed-loop deck now integrates at the truncation error tolerance of the measuring decks (Design failures, "CI over its hour"). The last column names the bench and says whether the figure comes from the z-domain model or from a schematic simulation in ngspice 45 (the xschem leaf cells and the SPICE levels above them). Corners are tt (1.8 V, 25 C), ss (1.71 V, 105 C, high R and C) and ff (1.89 V, -40 C, low R and C). The detector window is the last step of the skew search, an upper bound, since no undecided sample was found.
 
 | Figure | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
@@ -39,21 +39,21 @@ Figures come from one CI run, `.ci/run` on a clean clone of commit 02e570f with 
 | Dither at the slave, peak to peak, 300 MHz (ps) | 4.222 | 9.579 | 3.451 | at most 25 at ss | model bench, model |
 | Model quarter-cycle error, worse edge, 300 MHz (ps) | -6.902 | -12.4 | -5.922 |  | model bench, model |
 | Lock, 300 MHz | 1 | 1 | 1 | 1 | loop bench, model and schematic |
-| Quarter-cycle error, worse edge, 300 MHz (ps) | -7.289 | -8.573 | -4.079 | -25 to 25 | loop bench, schematic |
-| Quarter-cycle error, rising edge, 300 MHz (ps) | -7.289 | -8.573 | -4.079 |  | loop bench, schematic |
-| Quarter-cycle error, falling edge, 300 MHz (ps) | -4.808 | -6.266 | -1.663 |  | loop bench, schematic |
-| Model against transistors, 300 MHz (% of initial error) | 2.038 | 6.118 | 9.508 | at most 20 | loop bench, model and schematic |
-| Master delay less one period, 300 MHz (ps) | -17.04 | -23.41 | -15.13 |  | loop bench, schematic |
-| Supply power of the analog blocks, 300 MHz (mW) | 3.419 | 2.55 | 4.5 | at most 8 at 400 MHz, tt | loop bench, schematic |
+| Quarter-cycle error, worse edge, 300 MHz (ps) | -6.787 | -12.84 | -6.307 | -25 to 25 | loop bench, schematic |
+| Quarter-cycle error, rising edge, 300 MHz (ps) | -6.787 | -12.84 | -6.307 |  | loop bench, schematic |
+| Quarter-cycle error, falling edge, 300 MHz (ps) | -4.304 | -10.61 | -3.423 |  | loop bench, schematic |
+| Model against transistors, 300 MHz (% of initial error) | 0.7868 | 6.276 | 2.639 | at most 20 | loop bench, model and schematic |
+| Master delay less one period, 300 MHz (ps) | -15.79 | -31.62 | -17.59 |  | loop bench, schematic |
+| Supply power of the analog blocks, 300 MHz (mW) | 3.421 | 2.52 | 4.505 | at most 8 at 400 MHz, tt | loop bench, schematic |
 | Lock, 400 MHz | 1 | 1 | 1 | 1 | loop bench, model and schematic |
-| Quarter-cycle error, worse edge, 400 MHz (ps) | -6.803 | -14.85 | -8.352 | -25 to 25 | loop bench, schematic |
-| Quarter-cycle error, rising edge, 400 MHz (ps) | -6.803 | -14.85 | -8.352 |  | loop bench, schematic |
-| Quarter-cycle error, falling edge, 400 MHz (ps) | -3.961 | -7.4 | -2.252 |  | loop bench, schematic |
-| Model against transistors, 400 MHz (% of initial error) | 7.688 | 0.2069 | 8.263 | at most 20 | loop bench, model and schematic |
-| Master delay less one period, 400 MHz (ps) | -12.84 | -33.02 | -16.43 |  | loop bench, schematic |
-| Supply power of the analog blocks, 400 MHz (mW) | 3.605 | 2.854 | 4.71 | at most 8 at 400 MHz, tt | loop bench, schematic |
+| Quarter-cycle error, worse edge, 400 MHz (ps) | -6.454 | -14.8 | -7.761 | -25 to 25 | loop bench, schematic |
+| Quarter-cycle error, rising edge, 400 MHz (ps) | -6.454 | -14.8 | -7.761 |  | loop bench, schematic |
+| Quarter-cycle error, falling edge, 400 MHz (ps) | -3.703 | -7.329 | -1.579 |  | loop bench, schematic |
+| Model against transistors, 400 MHz (% of initial error) | 9.556 | 0.1251 | 9.234 | at most 20 | loop bench, model and schematic |
+| Master delay less one period, 400 MHz (ps) | -11.82 | -32.69 | -13.76 |  | loop bench, schematic |
+| Supply power of the analog blocks, 400 MHz (mW) | 3.607 | 2.854 | 4.715 | at most 8 at 400 MHz, tt | loop bench, schematic |
 
-"Lock" is 1 when the model raised and held the lock flag and the transistors' first three updates moved toward lock and reversed at a pair no more than one code from the model's. At ss, 300 MHz the transistors reversed at 80/81, one code above the model's pair 79/80. The quarter-cycle error is the mean of the slave delay at the transistors' dither pair, less T/4. It misses the stretch goal of 12 ps only at ss, 400 MHz (-14.85 ps). The master delay is short by 13 to 33 ps because segment 4's one-inverter output stage drives fb's input stage more weakly than the receiver drives the reference's, so the loop aligns the two detector inputs with fb early at the segment outputs. The model carries that difference in segment 4's offset. The model bench takes the detector's offset and window from its own skew search, which stops at 1 ps, so its window is an upper bound of about 0.5 ps. At ss, 300 MHz that lets the model's dither reach a third code at times, which doubles the dither figure against a search to 0.1 ps (4.98 ps in the CI run of commit eadfe02, with the earlier receiver).
+"Lock" is 1 when the model raised and held the lock flag and the transistors' first three updates moved toward lock and reversed at a pair no more than one code from the model's. At every point the transistors reversed at the model's own pair. The quarter-cycle error is the mean of the slave delay at the transistors' dither pair, less T/4. It misses the stretch goal of 12 ps at ss, at both frequencies (-12.84 ps at 300 MHz, -14.8 ps at 400 MHz). The master delay is short by 13 to 33 ps because segment 4's one-inverter output stage drives fb's input stage more weakly than the receiver drives the reference's, so the loop aligns the two detector inputs with fb early at the segment outputs. The model carries that difference in segment 4's offset. The model bench takes the detector's offset and window from its own skew search, which stops at 1 ps, so its window is an upper bound of about 0.5 ps. At ss, 300 MHz that lets the model's dither reach a third code at times, which doubles the dither figure against a search to 0.1 ps (4.98 ps in the CI run of commit eadfe02, with the earlier receiver).
 
 ![Step tables at tt, ss and ff](doc/step_table.png)
 
@@ -85,7 +85,7 @@ The blocks hold no resistor or capacitor of the kit (the estimated wire loads ar
 
 ## How the loop is judged
 
-A closed loop on transistors costs 18 to 42 CPU seconds a reference cycle (ss at 400 MHz to ff at 300 MHz), so every loop point takes the specification's two-run form. The loop bench first measures the blocks in loop context at its corner: the step table of one segment driven and loaded as in the loop (every coarse code and the fine codes around the lock point), the delay of all five segments in the analog top level at the lock code, the detector's offset and window from a skew sweep, and fb's duty cycle. The z-domain model (`model/`) takes these, runs the RTL in cocotb and is the settling run: from reset it shows the pair of codes the loop dithers on, and from three codes below that pair it shows the lock flag.
+A closed loop on transistors costs 17 to 26 CPU seconds a reference cycle (CI run named above, ss at 400 MHz to ff at 300 MHz), so every loop point takes the specification's two-run form, whose transistor run took 86 reference cycles at every point of that run. The loop bench first measures the blocks in loop context at its corner: the step table of one segment driven and loaded as in the loop (every coarse code and the fine codes around the lock point), the delay of all five segments in the analog top level at the lock code, the detector's offset and window from a skew sweep, and fb's duty cycle. The z-domain model (`model/`) takes these, runs the RTL in cocotb and is the settling run: from reset it shows the pair of codes the loop dithers on, and from three codes below that pair it shows the lock flag.
 
 The transistor run then starts from the same preset, three codes below the model's pair, with every analog block on transistors and the logic co-simulated through d_cosim. The preset is written on the falling edge after the first rising logic clock edge from reset release, with the reset synchroniser released and the line enabled, and the first update follows on the fifth rising edge, so the run holds five updates. It stops one logic clock after its own first reversal, and at the latest one update after the model's reversal, so that a pair one code above the model's can still show. `locked` is 1 when the model raised and held the lock flag, the transistors' first three updates all moved toward lock, and the transistors reversed at a pair no more than one code from the model's. The quarter-cycle error is the mean of the slave delay at the two codes of the transistors' own pair, each code weighted equally, for rising and falling strobe edges, and the worse edge is reported. `model_error_pct` is the largest difference over the first three updates between the model's slave delay and the transistors', either edge, in percent of the transistors' initial error (the mean of both edges at the start code, less T/4).
 
@@ -107,33 +107,33 @@ The model bench has a planted circuit fault of its own, `tests/faults/line_cut_a
 
 | Command | What it does |
 |---|---|
-| `make model-tt` | the model bench at tt: blocks measured on transistors, then lock from reset in the model, printing lock time, the model's quarter-cycle error and the dither (7.6 CPU minutes in the CI run named above, two or three simulations at a time, so well within 15 minutes on eight cores) |
+| `make model-tt` | the model bench at tt: blocks measured on transistors, then lock from reset in the model, printing lock time, the model's quarter-cycle error and the dither (7.0 CPU minutes in the CI run named above, up to four simulations at a time, so well within 15 minutes on eight cores) |
 | `make test` | the project's tests, then `signoff run`, whole, on `signoff/wurtap.toml` |
 
 Longer runs are make targets run by hand and recorded here: `make loop-tt` (the loop bench at tt, both frequencies), `make crossings` (the model, line and detector benches at the crossings of the specification's ranges, above), `make model-cases` (the logic bench's parameter files), `make reference-load` (the loop bench at tt, 400 MHz on a copy with 20 fF added to the detector's reference input) and `make characterize` (the logic's characterization sweep on the transistor loop, eight codes around lock).
 
 ## Simulation time
 
-Every bench prints `cpu_min`, the CPU minutes of its simulations and model runs, and the loop and model benches also print the CPU of each part of their measurement. The figures below come from the CI run named above, in which the benches shared the machine's eight cores with each other and, for ten minutes, with two short runs of the ff deck, so they are higher than on a quiet machine.
+Every bench prints `cpu_min`, the CPU minutes of its simulations and model runs, and the loop and model benches also print the CPU of each part of their measurement. The figures below come from the CI run named above, in which the benches shared the machine's eight cores with each other, so they are higher than on a quiet machine: the transistor run at ff, 300 MHz took 32.2 CPU minutes alone on the machine and 36.9 in CI.
 
 | Bench run | tt | ss | ff |
 |---|---|---|---|
-| line | 19.9 | 19.4 | 20.2 |
-| detector | 3.213 | 3.039 | 3.267 |
-| model, 300 MHz | 7.63 | 7.8 | 8.7 |
-| model, 400 MHz | not run in CI | 7.16 | not run in CI |
-| loop, 300 MHz | 53.6 | 53.3 | 74.2 |
-| of which the transistor run, 300 MHz | 44.7 | 44.5 | 64.6 |
-| loop, 400 MHz | 42.1 | 37.8 | 49.8 |
-| of which the transistor run, 400 MHz | 33.6 | 29.6 | 40.8 |
+| line | 16.2 | 15.7 | 16.1 |
+| detector | 2.502 | 2.402 | 2.741 |
+| model, 300 MHz | 6.97 | 6.5 | 7.72 |
+| model, 400 MHz | not run in CI | 6.39 | not run in CI |
+| loop, 300 MHz | 40.6 | 39.2 | 45.4 |
+| of which the transistor run, 300 MHz | 33 | 31.8 | 36.9 |
+| loop, 400 MHz | 32.1 | 30.9 | 34.3 |
+| of which the transistor run, 400 MHz | 24.9 | 23.9 | 26.6 |
 
-The measuring part of a loop or model bench run takes 6.3 to 8.7 CPU minutes: about 1 for the coarse table, 1.5 for the fine codes, 2 for the five-segment deck and 2 for the detector search. The model replaces a transistor run of the same span at about 1,900 to 4,100 times less CPU (`model_speedup`, loop bench). The transistor run at ff, 300 MHz is the longest. Its lock code, 200, turns both lines at stage 6, against stage 4 at tt and stages 2 and 3 at ss, so more gates switch in each cycle.
+The measuring part of a loop or model bench run takes 6.4 to 8.4 CPU minutes: about 1.5 for the coarse table (two decks side by side), 1.5 for the fine codes, 2 for the five-segment deck and 2 for the detector search. The model replaces a transistor run of the same span at about 1,900 to 3,400 times less CPU (`model_speedup`, loop bench). Every closed-loop deck holds the logic's XSPICE bridges, for which ngspice lowers the truncation error tolerance trtol from 7 to 1 unless told otherwise; the deck sets it back to 7, the tolerance of every other deck, which saves a third of its CPU (Design failures, "CI over its hour"). The transistor run at ff, 300 MHz is the longest. Its lock code, 200, turns both lines at stage 6, against stage 4 at tt and stages 2 and 3 at ss, so more gates switch in each cycle.
 
 ## CI
 
 `.ci/run` installs make and the Python packages of `requirements.txt`, builds the netlists from the schematics and runs `make test`, then prints `signoff/pending`. The test target runs one sign-off job for each core and one more, and no more than one for each 2.5 GB of memory, which a transistor run of the loop holds. signoff starts the three line benches ahead of the sixth loop point, so on eight cores the ninth job lets all six loop points start at once.
 
-The CI run behind the figures above (a clean clone of commit 02e570f with an empty HOME, on eight cores) took 85 minutes, against the 60 aimed at, and ended in SIGNOFF OPEN with both planted faults caught. The transistor run at ff, 300 MHz alone took 65 CPU minutes and about 70 minutes of wall time, and signoff checks the two planted faults after the specification's rows, which adds the model bench at three corners at the end. The run of commit cb8706f before it took 81 minutes and failed on the planted line fault, whose model bench run at ff stopped on a pairing error in the step table measurement rather than reporting no lock (Design failures, "Planted fault refused at ff by the edge pairing"). The CI time stays on the pending list until it is met. A machine with two cores needs about four times as long.
+The CI run behind the figures above (a clean clone of commit faeb93a with an empty HOME, on eight cores) took 54 minutes, within the 60 aimed at, and ended in SIGNOFF OPEN with every row of the specification that is built met and both planted faults caught. The specification's rows took 49.5 minutes, the longest of them the loop bench at ff, 300 MHz (45.4 CPU minutes), and the two planted faults 3.8 minutes after them, since signoff checks the faults last. The runs before it took 81 and 85 minutes (commits cb8706f and 02e570f), when the closed-loop decks still integrated at ngspice's lowered tolerance for decks with bridges (Design failures, "CI over its hour"). A machine with two cores needs about four times as long.
 
 ## Tools
 
