@@ -75,3 +75,18 @@ crossings: netlist
 
 clean:
 	rm -rf build
+
+# the drawn interpolator, from its Magic script
+.PHONY: layout
+layout: build/layout/interpolator.gds build/lvs/interpolator.spice
+
+build/layout/interpolator.gds: layout/interpolator.tcl
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< || \
+	  { rm -f $@; exit 1; }
+	@test -s $@
+
+# LVS reference for the layout: the schematic without CWA, CWB and CWO, which only estimate the
+# wiring that the layout now draws
+build/lvs/interpolator.spice: build/xschem/interpolator.spice
+	@mkdir -p build/lvs
+	grep -v -E '^C(WA|WB|WO) ' $< > $@

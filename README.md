@@ -83,6 +83,16 @@ Before the corners counted as closed, the model, line and detector benches ran o
 
 The blocks hold no resistor or capacitor of the kit (the estimated wire loads are plain capacitors), so the two crossings of passives against transistors give the ss and ff figures. At slow and cold the first runs found the strobe receivers' duty cycle at 40 to 42 %, and the detector bench's first skew scan missed the flip. Both were mended, as Design failures tells under "Receiver duty cycle at slow and cold" and "Detector search at slow and cold". The model's quarter-cycle error at slow and cold, -18.7 ps, is the closest to the 25 ps limit, and the loop was not run on transistors there.
 
+## The drawn interpolator
+
+The 16-slice phase interpolator is drawn by a Magic script, `layout/interpolator.tcl`, which `make layout` runs to write the cell into `build/layout/`. Each device row is one diffusion strip across the sixteen slices, and every other slice is mirrored, so neighbours share their rail contacts and every slice sees the same wires. The summing node out runs as a bus between the a and b buses, so both inputs couple to it alike. Every row ends in a shorted dummy. The cell is 38.36 by 14.31 um.
+
+![The drawn interpolator](doc/interpolator_layout.png)
+
+`signoff run signoff/interpolator.toml --only drc,lvs,pex` passes DRC (Magic's full rules and the kit's KLayout deck, without antenna and density rules), LVS (160 devices, 21 ports) and the extraction, with capacitance only. The LVS reference is the schematic without its three wire estimates. The extracted wiring is much heavier than those estimates: 17.5 fF on a, 17.4 fF on b and 23.2 fF on out, against 3 fF each, about 5 fF of each being coupling between the input buses and out. Every figure above still comes from the schematic with the estimates. The segments do not use the drawn cell yet, and the bench for the configuration's row interpolator_dnl is not built, so both stand in `signoff/pending`.
+
+The plot is made by `doc/layout_plot.py` from the GDS.
+
 ## How the loop is judged
 
 A closed loop on transistors costs 17 to 26 CPU seconds a reference cycle (CI run named above, ss at 400 MHz to ff at 300 MHz), so every loop point takes the specification's two-run form, whose transistor run took 86 reference cycles at every point of that run. The loop bench first measures the blocks in loop context at its corner: the step table of one segment driven and loaded as in the loop (every coarse code and the fine codes around the lock point), the delay of all five segments in the analog top level at the lock code, the detector's offset and window from a skew sweep, and fb's duty cycle. The z-domain model (`model/`) takes these, runs the RTL in cocotb and is the settling run: from reset it shows the pair of codes the loop dithers on, and from three codes below that pair it shows the lock flag.
@@ -110,7 +120,7 @@ The model bench has a planted circuit fault of its own, `tests/faults/line_cut_a
 | `make model-tt` | the model bench at tt: blocks measured on transistors, then lock from reset in the model, printing lock time, the model's quarter-cycle error and the dither (7.0 CPU minutes in the CI run named above, up to four simulations at a time, so well within 15 minutes on eight cores) |
 | `make test` | the project's tests, then `signoff run`, whole, on `signoff/wurtap.toml` |
 
-Longer runs are make targets run by hand and recorded here: `make loop-tt` (the loop bench at tt, both frequencies), `make crossings` (the model, line and detector benches at the crossings of the specification's ranges, above), `make model-cases` (the logic bench's parameter files), `make reference-load` (the loop bench at tt, 400 MHz on a copy with 20 fF added to the detector's reference input) and `make characterize` (the logic's characterization sweep on the transistor loop, eight codes around lock).
+Longer runs are make targets run by hand and recorded here: `make loop-tt` (the loop bench at tt, both frequencies), `make crossings` (the model, line and detector benches at the crossings of the specification's ranges, above), `make model-cases` (the logic bench's parameter files), `make reference-load` (the loop bench at tt, 400 MHz on a copy with 20 fF added to the detector's reference input), `make layout` (the drawn interpolator and its LVS reference) and `make characterize` (the logic's characterization sweep on the transistor loop, eight codes around lock).
 
 ## Simulation time
 
@@ -137,7 +147,7 @@ The CI run behind the figures above (a clean clone of commit faeb93a with an emp
 
 ## Tools
 
-The project needs ngspice 45 with d_cosim and Icarus Verilog 13, xschem 3.4 with the SKY130 kit under `$PDK_ROOT`, Python 3.11 with pytest, numpy, matplotlib and cocotb 2.1, and `signoff`, the sign-off command installed on the machine. `signoff`'s last line is its verdict, and only SIGNOFF PASS is signed off. Until every row is met the run ends in SIGNOFF OPEN, with each open item listed in `signoff/pending`.
+The project needs ngspice 45 with d_cosim and Icarus Verilog 13, xschem 3.4 with the SKY130 kit under `$PDK_ROOT`, Python 3.11 with pytest, numpy, matplotlib, cocotb 2.1 and the klayout module (for the layout plot), Magic and netgen for the drawn interpolator, and `signoff`, the sign-off command installed on the machine. `signoff`'s last line is its verdict, and only SIGNOFF PASS is signed off. Until every row is met the run ends in SIGNOFF OPEN, with each open item listed in `signoff/pending`.
 
 ## Layout of the repository
 
@@ -145,10 +155,11 @@ The project needs ngspice 45 with d_cosim and Icarus Verilog 13, xschem 3.4 with
 |---|---|
 | `cells/` | xschem leaf cells: receiver, mirror_stage, interpolator, detector, divider, output_buffer |
 | `spice/` | SPICE levels above them: segment, master line, top |
+| `layout/` | the Magic script of the drawn interpolator |
 | `rtl/` | loop logic in SystemVerilog |
 | `benches/` | line, detector, model and loop benches, and the d_cosim wrappers of the logic |
 | `measure/` | measurement code used by the benches |
 | `model/` | the z-domain loop model and its cocotb harness |
 | `tests/` | tests of the measurement code and the model, the Icarus and cocotb logic benches, parameter files in `cases/`, planted faults in `faults/` |
-| `signoff/` | the sign-off configuration, the specification's locked limits and the pending list |
-| `doc/` | design review, design failures, and the plots with their generator `plots.py` |
+| `signoff/` | the sign-off configurations of the IP and of the drawn interpolator, the specification's locked limits and the pending list |
+| `doc/` | design review, design failures, and the plots with their generators `plots.py` and `layout_plot.py` |
