@@ -70,24 +70,23 @@ def bus_sources(plan, vdd):
     return "\n".join(lines)
 
 
-def deck(header, includes, plan, stop, vdd, out):
-    bus = " ".join(BUS)
-    clock = f"PULSE(0 {vdd} {PERIOD - EDGE} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})"
-    return f"""* wurtap line bench
-.include {header}
-{chr(10).join(f'.include {path}' for path in includes)}
-.option method=trap bypass=1 klu
-Vdd vdd 0 {vdd}
-Vsrc src 0 {clock}
+def driver(clock):
+    """Source and pre-drivers that give node in the edges a segment sees in the loop."""
+    return f"""Vsrc src 0 {clock}
 Rsrc src src_r 200
 Xpre1 src_r pre1 vdd 0 output_stage
 Xpre2 pre1 pre2 vdd 0 output_stage
-Xdrive pre2 in vdd 0 output_stage
-Xdut in vdd out {bus} vdd 0 segment
-Xload out vdd load vdd 0 input_stage
-Xnext load vdd next vdd 0 input_stage
-{bus_sources(plan, vdd)}
-.control
+Xdrive pre2 in vdd 0 output_stage"""
+
+
+# the next segment's input stage, itself loaded by one more
+LOAD = """Xload out vdd load vdd 0 input_stage
+Xnext load vdd next vdd 0 input_stage"""
+
+
+def control(stop, out):
+    """Transient of a deck from node in to node out, both written to out."""
+    return f""".control
 set num_threads=1
 save v(in) v(out)
 tran 10p {stop:.6e}
@@ -97,16 +96,25 @@ wrdata {out.name} v(in) v(out)
 """
 
 
+def deck(header, includes, plan, stop, vdd, out):
+    bus = " ".join(BUS)
+    clock = f"PULSE(0 {vdd} {PERIOD - EDGE} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})"
+    return f"""* wurtap line bench
+.include {header}
+{chr(10).join(f'.include {path}' for path in includes)}
+.option method=trap bypass=1 klu
+Vdd vdd 0 {vdd}
+{driver(clock)}
+Xdut in vdd out {bus} vdd 0 segment
+{LOAD}
+{bus_sources(plan, vdd)}
+{control(stop, out)}"""
+
+
 def measure(wave, plan, stop, vdd):
     times, (vin, vout) = edges.read_columns(wave, 2)
-    level = vdd / 2
     # the segment inverts: a rising input leaves as a falling output
-    rises_in, rises_out = edges.crossings(times, vin, level, True), edges.crossings(times, vout, level, False)
-    falls_in, falls_out = edges.crossings(times, vin, level, False), edges.crossings(times, vout, level, True)
-    if abs(len(rises_out) - len(rises_in)) > 1 or abs(len(falls_out) - len(falls_in)) > 1:
-        raise edges.WaveformError(f"edges lost or added: {len(rises_in)}/{len(rises_out)} rising, "
-                                  f"{len(falls_in)}/{len(falls_out)} falling")
-    rises, falls = edges.pair(rises_in, rises_out), edges.pair(falls_in, falls_out)
+    rises, falls = edges.inverting_pairs(times, vin, vout, vdd / 2)
     ends = [t for t, _, _ in plan[1:]] + [stop]
     table = {}
     for index, (start, state, n) in enumerate(plan):
@@ -159,6 +167,18 @@ def figures(table):
     }
 
 
+def report(folder, table, key, found):
+    """Write the delay table to steps.csv, keyed by key, and print the figures and the CPU minutes."""
+    with open(folder / "steps.csv", "w") as stream:
+        stream.write(f"{key},rise_ps,fall_ps\n")
+        for n in sorted(table):
+            stream.write(f"{n},{table[n][0] * 1e12:.3f},{table[n][1] * 1e12:.3f}\n")
+    for name, value in found.items():
+        print(f"{name} = {value:.4g}")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_min = {(used.ru_utime + used.ru_stime) / 60:.3g}")
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
@@ -176,14 +196,7 @@ def main():
     folder = Path(args.dir)
     plan, stop = schedule(range(args.first, args.last + 1))
     table = run(folder, args.header, includes, plan, stop, args.vdd)
-    with open(folder / "steps.csv", "w") as stream:
-        stream.write("code,rise_ps,fall_ps\n")
-        for n in sorted(table):
-            stream.write(f"{n},{table[n][0] * 1e12:.3f},{table[n][1] * 1e12:.3f}\n")
-    for name, value in figures(table).items():
-        print(f"{name} = {value:.4g}")
-    used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_min = {(used.ru_utime + used.ru_stime) / 60:.3g}")
+    report(folder, table, "code", figures(table))
 
 
 if __name__ == "__main__":

@@ -74,3 +74,16 @@ def delay_of(pairs, entered_after, left_before):
         if start > entered_after and end < left_before:
             chosen = end - start
     return chosen
+
+
+def inverting_pairs(times, vin, vout, level):
+    """Rising and falling input edges of an inverting path, each paired with the output edge it makes.
+
+    More than one edge lost or added on either side is a broken path, not a measurement.
+    """
+    rises_in, rises_out = crossings(times, vin, level, True), crossings(times, vout, level, False)
+    falls_in, falls_out = crossings(times, vin, level, False), crossings(times, vout, level, True)
+    if abs(len(rises_out) - len(rises_in)) > 1 or abs(len(falls_out) - len(falls_in)) > 1:
+        raise WaveformError(f"edges lost or added: {len(rises_in)}/{len(rises_out)} rising, "
+                            f"{len(falls_in)}/{len(falls_out)} falling")
+    return pair(rises_in, rises_out), pair(falls_in, falls_out)

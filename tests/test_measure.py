@@ -77,6 +77,31 @@ def test_pair_refuses_lost_and_added_edges():
         edges.pair([1.0, 3.0, 5.0], [1.5, 1.8, 3.7, 5.2])
 
 
+
+
+def sampled(edges_at, first_level, stop=10e-9, step=10e-12):
+    """square() on a common grid of times, 0 to 1 V."""
+    grid = [k * step for k in range(int(round(stop / step)) + 1)]
+    return grid, resample(square(edges_at, first_level, stop, vdd=1.0), grid)
+
+def test_inverting_pairs_known_answer():
+    # input rises at 1 ns and falls at 3 ns; the inverted output follows 0.4 ns and 0.7 ns later
+    times, vin = sampled([1e-9, 3e-9], 0)
+    _, vout = sampled([1.4e-9, 3.7e-9], 1)
+    rises, falls = edges.inverting_pairs(times, vin, vout, 0.5)
+    assert [b - a for a, b in rises] == pytest.approx([0.4e-9], abs=1e-12)
+    assert [b - a for a, b in falls] == pytest.approx([0.7e-9], abs=1e-12)
+
+
+def test_inverting_pairs_refuse_lost_and_added_edges():
+    times, vin = sampled([1e-9, 3e-9, 5e-9, 7e-9], 0)
+    _, quiet = sampled([], 1)
+    with pytest.raises(edges.WaveformError):
+        edges.inverting_pairs(times, vin, quiet, 0.5)
+    _, ringing = sampled([1.4e-9, 2.0e-9, 2.5e-9, 3.7e-9, 4.0e-9, 4.5e-9, 5.4e-9, 7.7e-9], 1)
+    with pytest.raises(edges.WaveformError):
+        edges.inverting_pairs(times, vin, ringing, 0.5)
+
 # code bus
 
 def test_decode_known_codes():
