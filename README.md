@@ -89,7 +89,19 @@ The 16-slice phase interpolator is drawn by a Magic script, `layout/interpolator
 
 ![The drawn interpolator](doc/interpolator_layout.png)
 
-`signoff run signoff/interpolator.toml --only drc,lvs,pex` passes DRC (Magic's full rules and the kit's KLayout deck, without antenna and density rules), LVS (160 devices, 21 ports) and the extraction, with capacitance only. The LVS reference is the schematic without its three wire estimates. The extracted wiring is much heavier than those estimates: 17.5 fF on a, 17.4 fF on b and 23.2 fF on out, against 3 fF each, about 5 fF of each being coupling between the input buses and out. Every figure above still comes from the schematic with the estimates. The segments do not use the drawn cell yet, and the bench for the configuration's row interpolator_dnl is not built, so both stand in `signoff/pending`.
+`signoff run signoff/interpolator.toml --only drc,lvs,pex` passes DRC (Magic's full rules and the kit's KLayout deck, without antenna and density rules), LVS (160 devices, 21 ports) and the extraction, with capacitance only. The LVS reference is the schematic without its three wire estimates. The extracted wiring is much heavier than those estimates: 17.5 fF on a, 17.4 fF on b and 23.2 fF on out, against 3 fF each, about 5 fF of each being coupling between the input buses and out. Every figure above still comes from the schematic with the estimates, since the segments do not use the drawn cell yet (`signoff/pending`).
+
+The configuration's bench `fine` drives the extracted interpolator as the segment does: a source with 50 ps edges and the line bench's pre-drivers, the input stage, and stage 0 of both mirror lines in turnaround, line B behind its offset, so a and b are one coarse step apart. The output stage and the next segment's input stage load it. The bench steps the blend bus from 0 to 16 slices on b and measures both input edges at each state. `signoff run signoff/interpolator.toml` on commit 67cd36f (a checkout with `make netlist layout`, not a clean clone, and outside CI, which does not run this configuration yet) ended in SIGNOFF PASS:
+
+| Figure (extracted layout) | tt | ss | ff | Limit |
+|---|---|---|---|---|
+| Largest fine-step error, worse edge (steps) | 0.176 | 0.155 | 0.223 | at most 0.5 |
+| Mean fine step (ps) | 3.71 | 4.84 | 2.97 | |
+| Span from a to b (ps) | 59.4 | 77.4 | 47.5 | |
+| Smallest fine step (ps) | 3.06 | 4.03 | 2.33 | |
+| CPU (min) | 0.50 | 0.51 | 0.46 | |
+
+The steps bow, longest in the middle of the blend range and shortest at its ends, and the rising input edge is the worse one at every corner.
 
 The plot is made by `doc/layout_plot.py` from the GDS.
 
@@ -120,7 +132,7 @@ The model bench has a planted circuit fault of its own, `tests/faults/line_cut_a
 | `make model-tt` | the model bench at tt: blocks measured on transistors, then lock from reset in the model, printing lock time, the model's quarter-cycle error and the dither (7.0 CPU minutes in the CI run named above, up to four simulations at a time, so well within 15 minutes on eight cores) |
 | `make test` | the project's tests, then `signoff run`, whole, on `signoff/wurtap.toml` |
 
-Longer runs are make targets run by hand and recorded here: `make loop-tt` (the loop bench at tt, both frequencies), `make crossings` (the model, line and detector benches at the crossings of the specification's ranges, above), `make model-cases` (the logic bench's parameter files), `make reference-load` (the loop bench at tt, 400 MHz on a copy with 20 fF added to the detector's reference input), `make layout` (the drawn interpolator and its LVS reference) and `make characterize` (the logic's characterization sweep on the transistor loop, eight codes around lock).
+Longer runs are make targets run by hand and recorded here: `make loop-tt` (the loop bench at tt, both frequencies), `make crossings` (the model, line and detector benches at the crossings of the specification's ranges, above), `make model-cases` (the logic bench's parameter files), `make reference-load` (the loop bench at tt, 400 MHz on a copy with 20 fF added to the detector's reference input), `make layout` (the drawn interpolator and its LVS reference, then `signoff run signoff/interpolator.toml`) and `make characterize` (the logic's characterization sweep on the transistor loop, eight codes around lock).
 
 ## Simulation time
 
