@@ -11,7 +11,7 @@ PYTHON ?= python3
 JOBS ?= $(shell $(PYTHON) -c "import os; memory = os.sysconf('SC_PAGE_SIZE') * os.sysconf('SC_PHYS_PAGES') / 2**30; print(max(1, min(os.cpu_count() + 1, int(memory // 2.5))))")
 CORNERS := tt ss ff
 
-.PHONY: all netlist test unit model-tt model-cases loop-tt line-tt characterize reference-load crossings clean
+.PHONY: all netlist layout test unit model-tt model-cases loop-tt line-tt characterize reference-load crossings clean
 all: netlist
 
 netlist: $(NETLISTS)
@@ -27,9 +27,11 @@ include rtl.mk
 unit:
 	$(PYTHON) -m pytest -q tests --ignore=tests/cocotb
 
-# the project's tests, then every check of the sign-off
-test: netlist unit logic-test logic-reset
-	signoff run -j $(JOBS) signoff/wurtap.toml
+# the project's tests, then every check of the sign-off, of the drawn interpolator and of the IP;
+# the IP runs even when the interpolator fails, and either failure fails the target
+test: netlist layout unit logic-test logic-reset
+	signoff run -j 3 signoff/interpolator.toml; interpolator=$$?; \
+	signoff run -j $(JOBS) signoff/wurtap.toml && exit $$interpolator
 
 # blocks measured on transistors at tt, then lock from reset in the model
 model-tt: netlist
@@ -77,7 +79,6 @@ clean:
 	rm -rf build
 
 # the drawn interpolator, from its Magic script
-.PHONY: layout
 layout: build/layout/interpolator.gds build/lvs/interpolator.spice
 
 build/layout/interpolator.gds: layout/interpolator.tcl

@@ -369,3 +369,16 @@ edge are passed over, and an output edge that comes after the next input edge, o
 before it, fails the measurement as a lost or added edge. The corners' step tables of the same CI
 run measure the same to 0.001 ps with the new pairing, and the fault's fine table at ff gives
 delays of 529 to 576 ps.
+
+Layout script painted over its last build
+-----------------------------------------
+The planted layout fault, which leaves slice 7's output strap off the summing bus, was not caught
+at first: LVS of the faulted copy matched. The script loaded the cell with `load interpolator
+-force`, which reads a .mag left in build/layout by an earlier build, and painted the new drawing
+on top of it, so geometry that a change takes away stayed in the cell. A build from an empty
+folder gave the faulted netlist, with one net more than the schematic.
+
+Fix: the script deletes build/layout/interpolator.mag before it loads the cell. With that, the
+fault is caught by LVS in the faulted copy, and the drawn cell, last built from an empty folder,
+is unchanged.
+

@@ -117,6 +117,9 @@ proc diffusion_contact {type x bottom top inset} {
 
 file mkdir build/layout
 cd build/layout
+
+# load would read a cell left by an earlier build and paint over it, so start from none
+file delete -force interpolator.mag
 load interpolator -force
 
 # rails and taps

@@ -91,7 +91,7 @@ The 16-slice phase interpolator is drawn by a Magic script, `layout/interpolator
 
 `signoff run signoff/interpolator.toml --only drc,lvs,pex` passes DRC (Magic's full rules and the kit's KLayout deck, without antenna and density rules), LVS (160 devices, 21 ports) and the extraction, with capacitance only. The LVS reference is the schematic without its three wire estimates. The extracted wiring is much heavier than those estimates: 17.5 fF on a, 17.4 fF on b and 23.2 fF on out, against 3 fF each, about 5 fF of each being coupling between the input buses and out. Every figure above still comes from the schematic with the estimates, since the segments do not use the drawn cell yet (`signoff/pending`).
 
-The configuration's bench `fine` drives the extracted interpolator as the segment does: a source with 50 ps edges and the line bench's pre-drivers, the input stage, and stage 0 of both mirror lines in turnaround, line B behind its offset, so a and b are one coarse step apart. The output stage and the next segment's input stage load it. The bench steps the blend bus from 0 to 16 slices on b and measures both input edges at each state. `signoff run signoff/interpolator.toml` on commit 67cd36f (a checkout with `make netlist layout`, not a clean clone, and outside CI, which does not run this configuration yet) ended in SIGNOFF PASS:
+The configuration's bench `fine` drives the extracted interpolator as the segment does: a source with 50 ps edges and the line bench's pre-drivers, the input stage, and stage 0 of both mirror lines in turnaround, line B behind its offset, so a and b are one coarse step apart. The output stage and the next segment's input stage load it. The bench steps the blend bus from 0 to 16 slices on b and measures both input edges at each state. `signoff run signoff/interpolator.toml` on commit 67cd36f (a checkout with `make netlist layout`, not a clean clone) ended in SIGNOFF PASS, and `make test` runs the same configuration ahead of the IP's:
 
 | Figure (extracted layout) | tt | ss | ff | Limit |
 |---|---|---|---|---|
@@ -102,6 +102,8 @@ The configuration's bench `fine` drives the extracted interpolator as the segmen
 | CPU (min) | 0.50 | 0.51 | 0.46 | |
 
 The steps bow, longest in the middle of the blend range and shortest at its ends, and the rising input edge is the worse one at every corner.
+
+A planted layout fault, `tests/faults/slice_off_summing_node.patch`, leaves slice 7's output off the summing bus in a copy of the script, and LVS must fail on it.
 
 The plot is made by `doc/layout_plot.py` from the GDS.
 
@@ -130,9 +132,9 @@ The model bench has a planted circuit fault of its own, `tests/faults/line_cut_a
 | Command | What it does |
 |---|---|
 | `make model-tt` | the model bench at tt: blocks measured on transistors, then lock from reset in the model, printing lock time, the model's quarter-cycle error and the dither (7.0 CPU minutes in the CI run named above, up to four simulations at a time, so well within 15 minutes on eight cores) |
-| `make test` | the project's tests, then `signoff run`, whole, on `signoff/wurtap.toml` |
+| `make test` | the project's tests, then `signoff run`, whole, on `signoff/interpolator.toml` (the drawn interpolator) and on `signoff/wurtap.toml` (the IP) |
 
-Longer runs are make targets run by hand and recorded here: `make loop-tt` (the loop bench at tt, both frequencies), `make crossings` (the model, line and detector benches at the crossings of the specification's ranges, above), `make model-cases` (the logic bench's parameter files), `make reference-load` (the loop bench at tt, 400 MHz on a copy with 20 fF added to the detector's reference input), `make layout` (the drawn interpolator and its LVS reference, then `signoff run signoff/interpolator.toml`) and `make characterize` (the logic's characterization sweep on the transistor loop, eight codes around lock).
+Longer runs are make targets run by hand and recorded here: `make loop-tt` (the loop bench at tt, both frequencies), `make crossings` (the model, line and detector benches at the crossings of the specification's ranges, above), `make model-cases` (the logic bench's parameter files), `make reference-load` (the loop bench at tt, 400 MHz on a copy with 20 fF added to the detector's reference input), `make layout` (the drawn interpolator and its LVS reference) and `make characterize` (the logic's characterization sweep on the transistor loop, eight codes around lock).
 
 ## Simulation time
 
@@ -153,7 +155,7 @@ The measuring part of a loop or model bench run takes 6.4 to 8.4 CPU minutes: ab
 
 ## CI
 
-`.ci/run` installs make and the Python packages of `requirements.txt`, builds the netlists from the schematics and runs `make test`, then prints `signoff/pending`. The test target runs one sign-off job for each core and one more, and no more than one for each 2.5 GB of memory, which a transistor run of the loop holds. signoff starts the three line benches ahead of the sixth loop point, so on eight cores the ninth job lets all six loop points start at once.
+`.ci/run` installs make and the Python packages of `requirements.txt`, builds the netlists from the schematics and runs `make test`, then prints `signoff/pending`. `make test` draws the interpolator and signs it off alone before the IP, which takes about a minute. The test target runs one sign-off job for each core and one more, and no more than one for each 2.5 GB of memory, which a transistor run of the loop holds. signoff starts the three line benches ahead of the sixth loop point, so on eight cores the ninth job lets all six loop points start at once.
 
 The CI run behind the figures above (a clean clone of commit faeb93a with an empty HOME, on eight cores) took 54 minutes, within the 60 aimed at, and ended in SIGNOFF OPEN with every row of the specification that is built met and both planted faults caught. The specification's rows took 49.5 minutes, the longest of them the loop bench at ff, 300 MHz (45.4 CPU minutes), and the two planted faults 3.8 minutes after them, since signoff checks the faults last. The runs before it took 81 and 85 minutes (commits cb8706f and 02e570f), when the closed-loop decks still integrated at ngspice's lowered tolerance for decks with bridges (Design failures, "CI over its hour"). A machine with two cores needs about four times as long.
 
