@@ -157,7 +157,7 @@ The measuring part of a loop or model bench run takes 6.4 to 8.4 CPU minutes: ab
 
 `.ci/run` installs make and the Python packages of `requirements.txt`, builds the netlists from the schematics and runs `make test`, then prints `signoff/pending`. `make test` draws the interpolator and signs it off alone before the IP, which takes about a minute. The test target runs one sign-off job for each core and one more, and no more than one for each 2.5 GB of memory, which a transistor run of the loop holds. signoff starts the three line benches ahead of the sixth loop point, so on eight cores the ninth job lets all six loop points start at once.
 
-The CI run behind the figures above (a clean clone of commit faeb93a with an empty HOME, on eight cores) took 54 minutes, within the 60 aimed at, and ended in SIGNOFF OPEN with every row of the specification that is built met and both planted faults caught. The specification's rows took 49.5 minutes, the longest of them the loop bench at ff, 300 MHz (45.4 CPU minutes), and the two planted faults 3.8 minutes after them, since signoff checks the faults last. The runs before it took 81 and 85 minutes (commits cb8706f and 02e570f), when the closed-loop decks still integrated at ngspice's lowered tolerance for decks with bridges (Design failures, "CI over its hour"). A machine with two cores needs about four times as long.
+The CI run behind the figures above (a clean clone of commit faeb93a with an empty HOME, on eight cores) took 54 minutes, within the 60 aimed at, and ended in SIGNOFF OPEN with every row of the specification that is built met and both planted faults caught. The specification's rows took 49.5 minutes, the longest of them the loop bench at ff, 300 MHz (45.4 CPU minutes), and the two planted faults 3.8 minutes after them, since signoff checks the faults last. A later CI run, of commit 720b73d, which also signs off the drawn interpolator (about one minute), took 60 minutes, on a machine that ran the transistor characterization sweep, one more simulation, beside it for the whole run. That leaves little margin, so the CI time needs watching as the drawn interpolator goes into the segments. Its rows took 53.9 minutes and its planted faults 4.7, every figure of the IP equal to the run above, and it ended in SIGNOFF PASS for the interpolator and SIGNOFF OPEN for the IP. The runs before commit faeb93a took 81 and 85 minutes (commits cb8706f and 02e570f), when the closed-loop decks still integrated at ngspice's lowered tolerance for decks with bridges (Design failures, "CI over its hour"). A machine with two cores needs about four times as long.
 
 ## Tools
 
