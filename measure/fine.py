@@ -1,7 +1,7 @@
 """Fine-step linearity of the interpolator from its delay at each blend state."""
 import math
 
-SLICES = 16
+from measure.code import SLICES
 
 
 def dnl(delays):
