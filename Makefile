@@ -56,9 +56,14 @@ loop-tt: netlist
 line-tt: netlist
 	signoff sim signoff/wurtap.toml line --corner tt
 
-# transistor characterization sweep over eight codes around lock, tt, 400 MHz (outside CI)
-characterize: netlist
-	WURTAP_LOOP=characterize signoff sim signoff/wurtap.toml loop --corner tt --at fclk=400e6
+# transistor characterization sweeps of the master and of the slave over eight codes around lock,
+# tt, 400 MHz (outside CI)
+characterize: netlist layout
+	WURTAP_LOOP=characterize WURTAP_SWEEP=master signoff sim --out build/characterize/master \
+	  signoff/wurtap.toml loop --corner tt --at fclk=400e6 & master=$$!; \
+	WURTAP_LOOP=characterize WURTAP_SWEEP=slave signoff sim --out build/characterize/slave \
+	  signoff/wurtap.toml loop --corner tt --at fclk=400e6; slave=$$?; \
+	wait $$master && exit $$slave
 
 # the loop bench at tt, 400 MHz on a copy with 20 fF on the detector's reference input (outside CI)
 reference-load:

@@ -397,15 +397,19 @@ Cload dqs_delayed 0 100f
 {control(stop, wave, probes, until, extra="v(window_full)" if until else "", mixed=True)}"""
 
 
-def characterize(folder, args, includes, period, lock):
-    """The logic's characterization sweep on the transistor loop, opened at the code input."""
+def characterize(folder, args, includes, period, lock, slave):
+    """The logic's characterization sweep on the transistor loop, opened at the code input.
+
+    Both buses start at the first code, so the run spends no clocks walking there. In a slave sweep
+    the master holds the lock code and the selector puts the slave in segment 4's place.
+    """
     first = lock - SWEEP_BELOW
     last = first + SWEEP_CODES - 1
-    compile_logic(folder, "cosim_logic", -1, CHARACTERIZE=1, CHAR_FIRST=first, CHAR_LAST=last,
-                  CHAR_SAMPLES=SWEEP_SAMPLES)
-    # walk to the first code, one bus move a logic clock, then each code's dropped sample and its samples
-    walk = 2 * (first // code.SLICES) + code.SLICES
-    clocks = walk + SWEEP_CODES * (SWEEP_SAMPLES + 2) + 8
+    compile_logic(folder, "cosim_logic", lock if slave else first, CHARACTERIZE=1, CHAR_FIRST=first,
+                  CHAR_LAST=last, CHAR_SAMPLES=SWEEP_SAMPLES, CHAR_SLAVE=int(slave))
+    # two clocks into the sweep, the first code's dropped sample and samples, then each further
+    # code's, and a margin for the divider's start phase
+    clocks = 2 + SWEEP_CODES * (SWEEP_SAMPLES + 1) + 4
     stop = RESET_RELEASE + 4 * clocks * period
     wave = folder / "characterize.data"
     simulate(folder, "characterize", transistor_deck(args.header, includes, args.vdd, args.vddq, period, stop, wave))
@@ -413,6 +417,8 @@ def characterize(folder, args, includes, period, lock):
     result = [line for line in (folder / "characterize.log").read_text().splitlines() if line.startswith("char_result")]
     if not result:
         sys.exit("loop: the characterization sweep did not finish in the run")
+    print(f"sweep_slave = {int(slave)}")
+    print(f"sweep_held = {lock if slave else first}")
     print(f"sweep_first = {first}")
     print(f"sweep_last = {last}")
     for word in result[-1].split()[1:]:
@@ -521,7 +527,7 @@ def main():
         table = line.run(folder, args.header, includes, *line.schedule(fine_codes(coarse, [period])), args.vdd,
                          name="fine", cpu=CPU)
         top = includes + [str(ROOT / "spice" / "master_line.spice"), str(ROOT / "spice" / "wurtap_top.spice")]
-        characterize(folder, args, top, period, lock_code(table, period))
+        characterize(folder, args, top, period, lock_code(table, period), os.environ.get("WURTAP_SWEEP") == "slave")
         return
 
     # blocks in loop context at this frequency's lock point, or at both for the logic bench's files

@@ -5,7 +5,8 @@ module cosim_logic #(
   parameter int CHARACTERIZE = 0,   // 1 sweeps CHAR_FIRST to CHAR_LAST from reset release
   parameter int CHAR_FIRST   = 0,
   parameter int CHAR_LAST    = 255,
-  parameter int CHAR_SAMPLES = 15
+  parameter int CHAR_SAMPLES = 15,
+  parameter int CHAR_SLAVE   = 0    // 1 sweeps the slave, the master held at PRESET_CODE
 ) (
   input  logic [2:0]  in_vec,
   output logic [17:0] out_vec_high,    // out_vec[81:64]
@@ -63,7 +64,8 @@ module cosim_logic #(
     .CHARACTERIZE (CHARACTERIZE),
     .CHAR_FIRST   (CHAR_FIRST),
     .CHAR_LAST    (CHAR_LAST),
-    .CHAR_SAMPLES (CHAR_SAMPLES)
+    .CHAR_SAMPLES (CHAR_SAMPLES),
+    .CHAR_SLAVE   (CHAR_SLAVE)
   ) u_preset (
     .clk                   (clk),
     .rst_n                 (rst_n),
@@ -79,7 +81,7 @@ module cosim_logic #(
     .char_first            (8'(CHAR_FIRST)),
     .char_last             (8'(CHAR_LAST)),
     .char_samples          (8'(CHAR_SAMPLES)),
-    .char_slave            (1'b0),
+    .char_slave            (CHAR_SLAVE != 0),
     .line_enable           (line_enable),
     .sel_a                 (sel_a),
     .sel_b                 (sel_b),

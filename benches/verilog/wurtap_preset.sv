@@ -7,7 +7,8 @@ module wurtap_preset #(
   parameter int CHARACTERIZE = 0,
   parameter int CHAR_FIRST   = 0,
   parameter int CHAR_LAST    = 255,
-  parameter int CHAR_SAMPLES = 15
+  parameter int CHAR_SAMPLES = 15,
+  parameter int CHAR_SLAVE   = 0
 ) (
   input  logic        clk,
   input  logic        rst_n,
@@ -73,25 +74,58 @@ module wurtap_preset #(
     always @(negedge clk) begin
       if (rst_n === 1'b1 && clocks_since_reset == 1 && !deposited) begin
         if (enable !== 1'b1) $fatal(1, "wurtap_preset: enable must be high from reset for a preset");
-        deposit_tracking();
+        if (CHARACTERIZE != 0) deposit_sweep();
+        else deposit_tracking();
         deposited = 1'b1;
       end
     end
   end
 
+  typedef struct packed {
+    logic [3:0]  coarse;
+    logic [4:0]  fine;
+    logic [8:0]  sel_a;
+    logic [8:0]  sel_b;
+    logic [15:0] blend;
+  } bus_t;
+
+  function automatic bus_t bus_at(input logic [7:0] n);
+    bus_t bus;
+    logic [4:0] slices_b;
+    logic [15:0] thermometer;
+    bus.coarse = n[7:4];
+    bus.fine   = {1'b0, n[3:0]};
+    slices_b   = bus.coarse[0] ? 5'd16 - bus.fine : bus.fine;
+    bus.sel_a  = 9'h1ff << ({1'b0, bus.coarse[3:1]} + {3'd0, bus.coarse[0]});
+    bus.sel_b  = 9'h1ff << bus.coarse[3:1];
+    for (int k = 0; k < 16; k++) thermometer[k] = (k < slices_b);
+    bus.blend  = thermometer;
+    return bus;
+  endfunction
+
+  task automatic place_master(input logic [7:0] n);
+    bus_t bus = bus_at(n);
+    u_logic.u_master_decoder.coarse = bus.coarse;
+    u_logic.u_master_decoder.fine   = bus.fine;
+    u_logic.u_master_decoder.sel_a  = bus.sel_a;
+    u_logic.u_master_decoder.sel_b  = bus.sel_b;
+    u_logic.u_master_decoder.blend  = bus.blend;
+    u_logic.u_master_decoder.busy   = 1'b0;
+  endtask
+
+  task automatic place_slave(input logic [7:0] n);
+    bus_t bus = bus_at(n);
+    u_logic.u_slave_decoder.coarse = bus.coarse;
+    u_logic.u_slave_decoder.fine   = bus.fine;
+    u_logic.u_slave_decoder.sel_a  = bus.sel_a;
+    u_logic.u_slave_decoder.sel_b  = bus.sel_b;
+    u_logic.u_slave_decoder.blend  = bus.blend;
+    u_logic.u_slave_decoder.busy   = 1'b0;
+  endtask
+
   task automatic deposit_tracking();
     logic [7:0] n;
-    logic [3:0] coarse;
-    logic [4:0] fine, slices_b;
-    logic [8:0] select_a, select_b;
-    logic [15:0] thermometer;
     n = PRESET_CODE[7:0];
-    coarse = n[7:4];
-    fine = {1'b0, n[3:0]};
-    slices_b = coarse[0] ? 5'd16 - fine : fine;
-    select_a = 9'h1ff << ({1'b0, coarse[3:1]} + {3'd0, coarse[0]});
-    select_b = 9'h1ff << coarse[3:1];
-    for (int k = 0; k < 16; k++) thermometer[k] = (k < slices_b);
 
     u_logic.u_reset_sync.release_stage   = 1'b1;
     u_logic.u_reset_sync.rst_sync_n      = 1'b1;
@@ -113,19 +147,31 @@ module wurtap_preset #(
     u_logic.u_loop.reversal_history      = 2'b00;
     u_logic.u_loop.run_length            = 3'd0;
 
-    u_logic.u_master_decoder.coarse = coarse;
-    u_logic.u_master_decoder.fine   = fine;
-    u_logic.u_master_decoder.sel_a  = select_a;
-    u_logic.u_master_decoder.sel_b  = select_b;
-    u_logic.u_master_decoder.blend  = thermometer;
-    u_logic.u_master_decoder.busy   = 1'b0;
+    place_master(n);
+    place_slave(n);
+  endtask
 
-    u_logic.u_slave_decoder.coarse  = coarse;
-    u_logic.u_slave_decoder.fine    = fine;
-    u_logic.u_slave_decoder.sel_a   = select_a;
-    u_logic.u_slave_decoder.sel_b   = select_b;
-    u_logic.u_slave_decoder.blend   = thermometer;
-    u_logic.u_slave_decoder.busy    = 1'b0;
+  // A sweep starts with both buses placed at the first code, or in a slave
+  // sweep with the master held at PRESET_CODE, so the run spends no clocks
+  // walking the bus up from 0.
+  task automatic deposit_sweep();
+    logic [7:0] first, held;
+    first = CHAR_FIRST[7:0];
+    held  = (CHAR_SLAVE != 0) ? PRESET_CODE[7:0] : first;
+
+    u_logic.u_reset_sync.release_stage   = 1'b1;
+    u_logic.u_reset_sync.rst_sync_n      = 1'b1;
+
+    u_logic.u_loop.state                 = 3'd6;
+    u_logic.u_loop.code                  = held;
+    u_logic.u_loop.tracked_code          = held;
+    u_logic.u_loop.line_enable           = 1'b1;
+    u_logic.u_loop.slave_mode            = (CHAR_SLAVE != 0);
+    u_logic.u_loop.detector_select_slave = (CHAR_SLAVE != 0);
+    u_logic.u_loop.locked                = 1'b0;
+
+    place_master(held);
+    place_slave(first);
   endtask
 
 endmodule
