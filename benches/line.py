@@ -13,8 +13,9 @@ sys.path.insert(0, str(ROOT))
 from measure import code, edges  # noqa: E402
 
 # A code holds two periods. The rising edge that enters one period less 150 ps after the change
-# must leave before the next change, so the longest delay (1.71 ns at ss) sets the period.
-PERIOD = 1.75e-9
+# must leave before the next change, so the longest delay (1.76 ns at ss with the drawn
+# interpolator) sets the period.
+PERIOD = 1.9e-9
 CHANGE_AFTER_EDGE = 150e-12
 EDGE = 50e-12
 BUS_EDGE = 60e-12
