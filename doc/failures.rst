@@ -382,3 +382,13 @@ Fix: the script deletes build/layout/interpolator.mag before it loads the cell. 
 fault is caught by LVS in the faulted copy, and the drawn cell, last built from an empty folder,
 is unchanged.
 
+
+Line bench period too short with the drawn interpolator
+--------------------------------------------------------
+The first line bench run with the extracted interpolator in the segment stopped at ss with a lost
+edge: an edge that entered at 911 ns left after the next one had entered. The layout's wiring on a,
+b and out (17 to 23 fF against the schematic's 3 fF estimates) added 53 ps to every segment delay at
+ss, and the longest delay grew to 1754 ps, just past the bench's 1.75 ns period.
+
+Fix: the line bench period is 1.9 ns. The run at ss then gave a longest delay of 1754 ps and a
+shortest of 471 ps (417.5 ps with the estimates), 1.92 coarse steps spare below 625 ps.

@@ -1,0 +1,113 @@
+import math
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure import noise  # noqa: E402
+
+BOLTZMANN = 1.380649e-23
+
+
+def flat(value, start=0.0, stop=100e-12, points=5):
+    step = (stop - start) / (points - 1)
+    return [(start + k * step, value) for k in range(points)]
+
+
+def test_white_noise_constant_sensitivity():
+    # 4kT/R one-sided from 1 kohm at 300 K, 1 ps/fC for 100 ps: two-sided 2kT/R times h^2 times T
+    density = 4 * BOLTZMANN * 300 / 1e3
+    variance = noise.node_variance(flat(density), [(50e-12, 1e-12 / 1e-15)])
+    assert variance == pytest.approx(2 * BOLTZMANN * 300 / 1e3 * 1e6 * 100e-12, rel=1e-9)
+    assert math.sqrt(variance) == pytest.approx(28.78e-15, rel=1e-3)
+
+
+def test_one_sided_density_is_halved():
+    # the same figure from the one-sided density taken as two-sided would be twice as large
+    variance = noise.node_variance(flat(2.0), [(0.0, 1.0)])
+    assert variance == pytest.approx(100e-12)
+
+
+def test_linear_density_and_sensitivity():
+    # S = t and h = t over [0, 1]: integral of t^3 / 2 is 1/8
+    variance = noise.node_variance([(0.0, 0.0), (1.0, 1.0)], [(0.0, 0.0), (1.0, 1.0)])
+    assert variance == pytest.approx(1 / 8)
+
+
+def test_sensitivity_held_outside_its_samples():
+    variance = noise.node_variance(flat(2.0, points=3), [(40e-12, 3.0), (60e-12, 3.0)])
+    assert variance == pytest.approx(9 * 100e-12)
+
+
+def test_nodes_add():
+    table = {"a": flat(2.0), "b": flat(8.0)}
+    variances = noise.edge_variances(table, {"a": [(0.0, 1.0)], "b": [(0.0, 0.5)]})
+    assert variances["a"] == pytest.approx(100e-12)
+    assert variances["b"] == pytest.approx(100e-12)
+    blocks = noise.by_block(variances, {"a": "lines", "b": "lines"})
+    assert blocks == {"lines": pytest.approx(200e-12)}
+
+
+def test_shares():
+    assert noise.shares({"lines": 3.0, "receiver": 1.0}) == {"lines": 75.0, "receiver": 25.0}
+
+
+@pytest.mark.parametrize("rise, fall, expected", [(1.2, 0.7, ("rise", 1.2)), (0.7, 1.2, ("fall", 1.2))])
+def test_worse_edge_either_order(rise, fall, expected):
+    assert noise.worse_edge(rise, fall) == expected
+
+
+def test_worse_edge_refuses_nan():
+    with pytest.raises(noise.NoiseError):
+        noise.worse_edge(float("nan"), 1.0)
+
+
+def test_node_without_sensitivity_fails():
+    with pytest.raises(noise.NoiseError, match="b"):
+        noise.edge_variances({"a": flat(1.0), "b": flat(1.0)}, {"a": [(0.0, 1.0)]})
+
+
+def test_sensitivity_without_noise_fails():
+    with pytest.raises(noise.NoiseError):
+        noise.edge_variances({"a": flat(1.0)}, {"a": [(0.0, 1.0)], "b": [(0.0, 1.0)]})
+
+
+@pytest.mark.parametrize("table", [[], [(0.0, 1.0)], [(0.0, 1.0), (1e-12, float("nan"))],
+                                   [(0.0, 1.0), (0.0, 1.0)], [(0.0, -1.0), (1e-12, 1.0)]])
+def test_garbled_noise_table_fails(table):
+    with pytest.raises(noise.NoiseError):
+        noise.node_variance(table, [(0.0, 1.0)])
+
+
+@pytest.mark.parametrize("sensitivity", [[], [(0.0, float("inf"))], [(1.0, 1.0), (0.5, 1.0)]])
+def test_garbled_sensitivity_fails(sensitivity):
+    with pytest.raises(noise.NoiseError):
+        noise.node_variance(flat(1.0), sensitivity)
+
+
+def test_no_nodes_fails():
+    with pytest.raises(noise.NoiseError):
+        noise.edge_variances({}, {})
+
+
+# the bench's reading of ngspice's output
+
+sys.path.insert(0, str(ROOT / "benches"))
+import noise as bench  # noqa: E402
+
+
+def test_bench_reads_noise_points():
+    text = "noise_point 0\nonoise_spectrum = 2e-12\nnoise_point 1\nonoise_spectrum = 3e-12\nnoise_done\n"
+    assert bench.read_noise(text, 2) == pytest.approx([4e-24, 9e-24])
+
+
+@pytest.mark.parametrize("text", ["noise_point 0\nonoise_spectrum = 2e-12\nnoise_done\n",
+                                  "noise_point 0\nonoise_spectrum = 2e-12\nnoise_point 1\nonoise_spectrum = 3e-12\n",
+                                  "noise_point 0\nonoise_spectrum = nonsense\nnoise_point 1\n"
+                                  "onoise_spectrum = 3e-12\nnoise_done\n", ""])
+def test_bench_refuses_missing_or_garbled_noise(text):
+    with pytest.raises(noise.NoiseError):
+        bench.read_noise(text, 2)
