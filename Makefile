@@ -1,7 +1,7 @@
 # wurtap build
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS := receiver mirror_stage interpolator detector divider output_buffer
+CELLS := receiver mirror_stage interpolator detector divider output_buffer input_stage line_offset output_stage
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON ?= python3
 # One sign-off job a core and one more, and no more than one for each 2.5 GB of memory, since a

@@ -69,7 +69,6 @@ def deck(header, cells, vdd, vddq, delays, falling, wave):
     return f"""* wurtap detector bench
 .include {header}
 .include {cells}
-.include {ROOT / "spice" / "segment.spice"}
 .option method=trap klu
 Vdd vdd 0 {vdd}
 

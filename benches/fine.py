@@ -114,7 +114,8 @@ def main():
     args = parser.parse_args()
     if not args.header or not args.netlist:
         sys.exit("fine: no model header or interpolator netlist (SIGNOFF_HEADER, SIGNOFF_NETLIST or options)")
-    includes = [args.netlist, ROOT / "spice" / "segment.spice", ROOT / "build" / "xschem" / "mirror_stage.spice"]
+    cells = ["mirror_stage", "input_stage", "line_offset", "output_stage"]
+    includes = [args.netlist] + [ROOT / "build" / "xschem" / f"{cell}.spice" for cell in cells]
     folder = Path(args.dir)
     starts, stop = changes()
 

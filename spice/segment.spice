@@ -1,35 +1,4 @@
-* wurtap delay segment and its small gates
-
-* Every gate pairs a plain pfet at 0.15 um with lvt nfets, as the leaf cells do. The lvt nfets
-* give the minimum-delay path its speed, and with one device pair throughout, rise and fall drift
-* apart alike in every gate between ss and ff, so the drift cancels along the path.
-
-.subckt input_stage in enable out vdd vss
-* enable is the strobe gate in the slave and tied high in the master
-* pfet width set with the rest of the segment for equal rising and falling segment delay
-XP1 out in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.9 nf=1 ad=0.841 as=0.841 pd=6.38 ps=6.38 nrd=0.1 nrs=0.1
-XP2 out enable vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.9 nf=1 ad=0.841 as=0.841 pd=6.38 ps=6.38 nrd=0.1 nrs=0.1
-XN1 out in mid vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.19333 nrs=0.19333
-XN2 mid enable vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 nrd=0.19333 nrs=0.19333
-.ends input_stage
-
-.subckt line_offset in out vdd vss
-* two inverters, one coarse step u together: an even count keeps line B's polarity equal to line A's
-* small first inverter, so the input stage sees little of line B
-XP1 mid in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.6 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78 nrd=0.18125 nrs=0.18125
-XN1 mid in vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.6 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 nrd=0.48333 nrs=0.48333
-* second inverter drives stage 0 of line B
-XP2 out mid vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=2.6 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78 nrd=0.11154 nrs=0.11154
-XN2 out mid vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.0 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29
-.ends line_offset
-
-.subckt output_stage in out vdd vss
-* One inverter: the interpolator has no line buffers, so a single inversion here keeps the
-* segment inverting. Its pfet is narrower than equal edges at tt would ask, which trims the
-* rise-fall difference the rest of the path leaves.
-XP1 out in vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1.82 nf=1 ad=0.5278 as=0.5278 pd=4.22 ps=4.22 nrd=0.15934 nrs=0.15934
-XN1 out in vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.34524 nrs=0.34524
-.ends output_stage
+* wurtap delay segment
 
 * One segment: input stage, mirror lines A and B, interpolator, output stage. It inverts, so
 * the master alternates edge polarity and locks to the mean of rise and fall delay.

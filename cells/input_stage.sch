@@ -1,0 +1,38 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {devices/ipin.sym} -400 -300 0 0 {name=p1 lab=in}
+C {devices/ipin.sym} -400 -270 0 0 {name=p2 lab=enable}
+C {devices/opin.sym} -300 -300 0 0 {name=p3 lab=out}
+C {devices/iopin.sym} -300 -270 0 0 {name=p4 lab=vdd}
+C {devices/iopin.sym} -300 -240 0 0 {name=p5 lab=vss}
+T {Input NAND2: in and enable} 0 -400 0 0 0.3 0.3 {}
+T {enable is the strobe gate in the slave and tied high in the master} 0 -370 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -240 0 0 {name=MP1 L=0.15 W=2.9 nf=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 -270 0 1 {name=l1 lab=vdd}
+C {devices/lab_pin.sym} -20 -240 0 0 {name=l2 lab=in}
+C {devices/lab_pin.sym} 20 -210 0 1 {name=l3 lab=out}
+C {devices/lab_pin.sym} 20 -240 0 1 {name=l4 lab=vdd}
+T {width set with the rest of the segment} 90 -250 0 0 0.2 0.2 {}
+T {for equal rising and falling segment delay} 90 -230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -240 0 0 {name=MP2 L=0.15 W=2.9 nf=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 -270 0 1 {name=l5 lab=vdd}
+C {devices/lab_pin.sym} 380 -240 0 0 {name=l6 lab=enable}
+C {devices/lab_pin.sym} 420 -210 0 1 {name=l7 lab=out}
+C {devices/lab_pin.sym} 420 -240 0 1 {name=l8 lab=vdd}
+T {equal to MP1} 490 -250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -80 0 0 {name=MN1 L=0.15 W=1.5 nf=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 -110 0 1 {name=l9 lab=out}
+C {devices/lab_pin.sym} -20 -80 0 0 {name=l10 lab=in}
+C {devices/lab_pin.sym} 20 -50 0 1 {name=l11 lab=mid}
+C {devices/lab_pin.sym} 20 -80 0 1 {name=l12 lab=vss}
+T {lvt for the fixed path's speed} 90 -90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 80 0 0 {name=MN2 L=0.15 W=1.5 nf=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 50 0 1 {name=l13 lab=mid}
+C {devices/lab_pin.sym} -20 80 0 0 {name=l14 lab=enable}
+C {devices/lab_pin.sym} 20 110 0 1 {name=l15 lab=vss}
+C {devices/lab_pin.sym} 20 80 0 1 {name=l16 lab=vss}
+T {equal to MN1} 90 70 0 0 0.2 0.2 {}
