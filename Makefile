@@ -11,7 +11,7 @@ PYTHON ?= python3
 JOBS ?= $(shell $(PYTHON) -c "import os; memory = os.sysconf('SC_PAGE_SIZE') * os.sysconf('SC_PHYS_PAGES') / 2**30; print(max(1, min(os.cpu_count() + 1, int(memory // 2.5))))")
 CORNERS := tt ss ff
 
-.PHONY: all netlist layout test unit model-tt model-cases loop-tt line-tt characterize reference-load crossings clean
+.PHONY: all netlist layout test unit model-tt model-cases loop-tt line-tt characterize reference-load crossings selector clean
 all: netlist
 
 netlist: $(NETLISTS)
@@ -59,6 +59,11 @@ line-tt: netlist
 # transistor characterization sweep over eight codes around lock, tt, 400 MHz (outside CI)
 characterize: netlist
 	WURTAP_LOOP=characterize signoff sim signoff/wurtap.toml loop --corner tt --at fclk=400e6
+
+# the slave in segment 4's place in front of the detector, its flip code against the prediction from
+# the master's delays, tt, 400 MHz (outside CI)
+selector: netlist layout
+	signoff sim --out build/selector benches/selector.toml selector --corner tt
 
 # the loop bench at tt, 400 MHz on a copy with 20 fF on the detector's reference input (outside CI)
 reference-load:

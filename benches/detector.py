@@ -75,18 +75,20 @@ Vdd vdd 0 {vdd}
 * strobe clock pads, and the receiver with its loads in the loop
 {pads("ck", [0.0] * len(delays), False, vddq)}
 Xrx_ck ck_t ck_c ck vdd 0 receiver
-Xseg1_input ck vdd seg1_n vdd 0 input_stage
-Xref ck vdd ref_n vdd 0 input_stage
+Xseg1_input ck vdd 0 0 seg1_n vdd 0 input_stage
+Xref ck vdd 0 0 ref_n vdd 0 input_stage
 Xdivider ck clk vdd 0 divider
 Cck ck 0 6f
 
-* fb: segment 4's output stage, its wire and its load, fed from a receiver of its own. The output
-* stage is one inverter, so fb's pads run inverted.
+* fb: segment 4's output stage, its wire and its loads, fed from a receiver of its own. The output
+* stage is one inverter, so fb's pads run inverted. fb's input stage has its second leg off, and fb
+* drives a dummy second leg as every segment output does.
 {pads("fb", delays, not falling, vddq)}
 Xrx_fb fb_t fb_c fb_drive vdd 0 receiver
 Xoutput fb_drive fb vdd 0 output_stage
 Cfb fb 0 5f
-Xfb_load fb vdd fb_n vdd 0 input_stage
+Xfb_load fb vdd 0 0 fb_n vdd 0 input_stage
+Xfb_alt 0 0 fb 0 fb_alt vdd 0 input_stage
 
 * clk and early drive the logic through bridges in the loop bench, so they carry no load here
 Xdetector ref_n fb_n early vdd 0 detector

@@ -57,7 +57,7 @@ Vdd vdd 0 {vdd}
 
 * front of one segment: input stage, stage 0 of both lines in turnaround
 * ret_in is tied high, as the parked stage 1 holds it in the segment
-Xinput in vdd start vdd 0 input_stage
+Xinput in vdd 0 0 start vdd 0 input_stage
 Xoffset start start_b vdd 0 line_offset
 XA0 start fa0 vdd a vdd vdd 0 mirror_stage
 XB0 start_b fb0 vdd b vdd vdd 0 mirror_stage

@@ -13,8 +13,9 @@ sys.path.insert(0, str(ROOT))
 from measure import code, edges  # noqa: E402
 
 # A code holds two periods. The rising edge that enters one period less 150 ps after the change
-# must leave before the next change, so the longest delay (1.71 ns at ss) sets the period.
-PERIOD = 1.75e-9
+# must leave before the next change, and every edge before the next one enters, so the longest
+# delay (about 1.8 ns at ss with the extracted interpolator) sets the period.
+PERIOD = 2e-9
 CHANGE_AFTER_EDGE = 150e-12
 EDGE = 50e-12
 BUS_EDGE = 60e-12
@@ -71,17 +72,20 @@ def bus_sources(plan, vdd):
 
 
 def driver(clock):
-    """Source and pre-drivers that give node in the edges a segment sees in the loop."""
+    """Source and pre-drivers that give node in the edges a segment sees in the loop, where the
+    previous segment's output also drives a second leg that is off."""
     return f"""Vsrc src 0 {clock}
 Rsrc src src_r 200
 Xpre1 src_r pre1 vdd 0 output_stage
 Xpre2 pre1 pre2 vdd 0 output_stage
-Xdrive pre2 in vdd 0 output_stage"""
+Xdrive pre2 in vdd 0 output_stage
+Xdrive_alt 0 0 in 0 drive_alt vdd 0 input_stage"""
 
 
-# the next segment's input stage, itself loaded by one more
-LOAD = """Xload out vdd load vdd 0 input_stage
-Xnext load vdd next vdd 0 input_stage"""
+# the next segment's input stage, itself loaded by one more, and a second leg that is off
+LOAD = """Xload out vdd 0 0 load vdd 0 input_stage
+Xload_alt 0 0 out 0 load_alt vdd 0 input_stage
+Xnext load vdd 0 0 next vdd 0 input_stage"""
 
 
 def control(stop, out):
@@ -105,7 +109,7 @@ def deck(header, includes, plan, stop, vdd, out):
 .option method=trap bypass=1 klu
 Vdd vdd 0 {vdd}
 {driver(clock)}
-Xdut in vdd out {bus} vdd 0 segment
+Xdut in vdd 0 0 out {bus} vdd 0 segment
 {LOAD}
 {bus_sources(plan, vdd)}
 {control(stop, out)}"""

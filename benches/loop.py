@@ -209,7 +209,7 @@ wrdata {wave.name} {probes}
 def context_deck(header, includes, vdd, vddq, period, n, wave):
     """The analog top level with every segment held at code n and both lines enabled."""
     levels = ["vdd" if bit else "0" for bit in code.bits(code.decode(n))]
-    nodes = " ".join(["ck_t ck_c dqs_t dqs_c vdd vdd clk early dqs_delayed"] + levels + levels + ["vdd 0"])
+    nodes = " ".join(["ck_t ck_c dqs_t dqs_c vdd vdd clk early dqs_delayed"] + levels + levels + ["0 vdd 0"])
     probes = " ".join(f"v({node})" for node in SEGMENT_NODES + CONTEXT_NODES)
     return f"""{head(f"wurtap segments in loop context at code {n}", header, includes, vdd, vddq, period, "bypass=1 klu")}
 {wrap('Xdut ' + nodes + ' wurtap_top')}
@@ -385,7 +385,8 @@ def logic_lines(vdd, top, inputs, outputs, analog):
 
 
 def transistor_deck(header, includes, vdd, vddq, period, stop, wave, until=""):
-    top_nodes = " ".join(["ck_t ck_c dqs_t dqs_c line_enable vdd clk early dqs_delayed"] + BUS + SLAVE_BUS + ["vdd 0"])
+    top_nodes = " ".join(["ck_t ck_c dqs_t dqs_c line_enable vdd clk early dqs_delayed"] + BUS + SLAVE_BUS
+                         + ["detector_select_slave vdd 0"])
     probes = " ".join(f"v({node})" for node in ("xdut.ck", "xdut.fb", "xdut.dqs", "xdut.slave_out", "clk", "locked",
                                                   "lost", *[f"code{k}" for k in range(8)])) + " i(vdd)"
     return f"""{head("wurtap closed loop on transistors", header, includes, vdd, vddq, period, "bypass=1 klu")}

@@ -1,13 +1,15 @@
 * wurtap delay segment
 
 * One segment: input stage, mirror lines A and B, interpolator, output stage. It inverts, so
-* the master alternates edge polarity and locks to the mean of rise and fall delay.
-.subckt segment in enable out
+* the master alternates edge polarity and locks to the mean of rise and fall delay. The input
+* stage's second leg (alt, alt_enable) is used only by the slave, which takes segment 3's output
+* there during a characterization sweep.
+.subckt segment in enable alt alt_enable out
 + sel_a0 sel_a1 sel_a2 sel_a3 sel_a4 sel_a5 sel_a6 sel_a7 sel_a8
 + sel_b0 sel_b1 sel_b2 sel_b3 sel_b4 sel_b5 sel_b6 sel_b7 sel_b8
 + blend0 blend1 blend2 blend3 blend4 blend5 blend6 blend7 blend8 blend9 blend10 blend11 blend12 blend13 blend14 blend15
 + vdd vss
-Xinput in enable start vdd vss input_stage
+Xinput in enable alt alt_enable start vdd vss input_stage
 Xoffset start start_b vdd vss line_offset
 
 * line A

@@ -8,37 +8,43 @@
 + slave_sel_b2 slave_sel_b3 slave_sel_b4 slave_sel_b5 slave_sel_b6 slave_sel_b7 slave_sel_b8
 + slave_blend0 slave_blend1 slave_blend2 slave_blend3 slave_blend4 slave_blend5 slave_blend6
 + slave_blend7 slave_blend8 slave_blend9 slave_blend10 slave_blend11 slave_blend12 slave_blend13
-+ slave_blend14 slave_blend15 vdd vss
++ slave_blend14 slave_blend15 detector_select_slave vdd vss
+
+* select inverse; the select is a static level from the logic, so any inverter will do
+Xselect detector_select_slave select_n vdd vss output_stage
 
 * receivers
 Xrx_ck ck_t ck_c ck vdd vss receiver
 Xrx_dqs dqs_t dqs_c dqs vdd vss receiver
 
 * master line and its reference
-Xmaster ck line_enable fb sel_a0 sel_a1 sel_a2 sel_a3 sel_a4 sel_a5 sel_a6 sel_a7 sel_a8 sel_b0
+Xmaster ck line_enable fb s3 sel_a0 sel_a1 sel_a2 sel_a3 sel_a4 sel_a5 sel_a6 sel_a7 sel_a8 sel_b0
 + sel_b1 sel_b2 sel_b3 sel_b4 sel_b5 sel_b6 sel_b7 sel_b8 blend0 blend1 blend2 blend3 blend4 blend5
 + blend6 blend7 blend8 blend9 blend10 blend11 blend12 blend13 blend14 blend15 vdd vss master_line
-Xref ck vdd ref_n vdd vss input_stage
-Xfb_load fb vdd fb_n vdd vss input_stage
 
 * Both detector inputs come through a copy of the segment input stage, so the loop sets the four
-* segments, input to output, to one period.
+* segments, input to output, to one period. With detector_select_slave high, fb's copy takes the
+* slave's output on its second leg instead, and the slave stands in segment 4's place.
+Xref ck vdd vss vss ref_n vdd vss input_stage
+Xfb_load fb select_n slave_out detector_select_slave fb_n vdd vss input_stage
+Xfb_alt vss vss fb vss fb_alt vdd vss input_stage
 Xdetector ref_n fb_n early vdd vss detector
 Xdivider ck clk vdd vss divider
 
-* slave: its input stage is the strobe gate, its load the same input stage as in the master
-Xslave dqs read_enable slave_out slave_sel_a0 slave_sel_a1 slave_sel_a2 slave_sel_a3 slave_sel_a4
-+ slave_sel_a5 slave_sel_a6 slave_sel_a7 slave_sel_a8 slave_sel_b0 slave_sel_b1 slave_sel_b2
+* slave: its input stage is the strobe gate and, in a sweep, takes segment 3's output on its second
+* leg; its loads are the input stage behind it and fb's second leg
+Xslave dqs read_enable s3 detector_select_slave slave_out slave_sel_a0 slave_sel_a1 slave_sel_a2
++ slave_sel_a3 slave_sel_a4 slave_sel_a5 slave_sel_a6 slave_sel_a7 slave_sel_a8 slave_sel_b0 slave_sel_b1 slave_sel_b2
 + slave_sel_b3 slave_sel_b4 slave_sel_b5 slave_sel_b6 slave_sel_b7 slave_sel_b8 slave_blend0
 + slave_blend1 slave_blend2 slave_blend3 slave_blend4 slave_blend5 slave_blend6 slave_blend7
 + slave_blend8 slave_blend9 slave_blend10 slave_blend11 slave_blend12 slave_blend13 slave_blend14
 + slave_blend15 vdd vss segment
-Xslave_load slave_out vdd slave_n vdd vss input_stage
+Xslave_load slave_out vdd vss vss slave_n vdd vss input_stage
 Xout slave_n dqs_delayed vdd vss output_buffer
 
 * The strobe receiver carries the same loads as the clock receiver, so both segment inputs
 * see the same edge.
-Xdqs_ref dqs vdd dqs_ref_n vdd vss input_stage
+Xdqs_ref dqs vdd vss vss dqs_ref_n vdd vss input_stage
 Xdqs_div dqs dqs_div vdd vss divider
 
 * estimated wire loads: receiver outputs to their three loads, 40 um each
