@@ -1,7 +1,7 @@
 # wurtap build
 PDK_ROOT ?= /opt/pdk
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS := receiver mirror_stage interpolator detector divider output_buffer
+CELLS := receiver mirror_stage interpolator detector divider output_buffer input_stage line_offset output_stage
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON ?= python3
 # One sign-off job a core and one more, and no more than one for each 2.5 GB of memory, since a
@@ -11,7 +11,7 @@ PYTHON ?= python3
 JOBS ?= $(shell $(PYTHON) -c "import os; memory = os.sysconf('SC_PAGE_SIZE') * os.sysconf('SC_PHYS_PAGES') / 2**30; print(max(1, min(os.cpu_count() + 1, int(memory // 2.5))))")
 CORNERS := tt ss ff
 
-.PHONY: all netlist layout test unit model-tt model-cases loop-tt line-tt characterize reference-load crossings clean
+.PHONY: all netlist layout test unit model-tt model-cases loop-tt line-tt characterize reference-load crossings selector clean
 all: netlist
 
 netlist: $(NETLISTS)
@@ -64,6 +64,11 @@ characterize: netlist layout
 	WURTAP_LOOP=characterize WURTAP_SWEEP=slave signoff sim --out build/characterize/slave \
 	  signoff/wurtap.toml loop --corner tt --at fclk=400e6; slave=$$?; \
 	wait $$master && exit $$slave
+
+# the slave in segment 4's place in front of the detector, its flip code against the prediction from
+# the master's delays, tt, 400 MHz (outside CI)
+selector: netlist layout
+	signoff sim --out build/selector benches/selector.toml selector --corner tt
 
 # the loop bench at tt, 400 MHz on a copy with 20 fF on the detector's reference input (outside CI)
 reference-load:
