@@ -47,11 +47,12 @@ NOISE_FREQUENCY = 1e9
 def path(bus, divider=True):
     """The slave path of the top level, strobe pins to dqs_delayed, with its loads."""
     return f"""Xrx_dqs dqs_t dqs_c dqs vdd 0 receiver
-Xdqs_ref dqs vdd dqs_ref_n vdd 0 input_stage
+Xdqs_ref dqs vdd 0 0 dqs_ref_n vdd 0 input_stage
 {"Xdqs_div dqs dqs_div vdd 0 divider" if divider else ""}
 Cdqs dqs 0 6f
-{loop.wrap('Xslave dqs vdd slave_out ' + bus + ' vdd 0 segment')}
-Xslave_load slave_out vdd slave_n vdd 0 input_stage
+{loop.wrap('Xslave dqs vdd 0 0 slave_out ' + bus + ' vdd 0 segment')}
+Xslave_load slave_out vdd 0 0 slave_n vdd 0 input_stage
+Xfb_leg 0 vdd slave_out 0 fb_leg vdd 0 input_stage
 Xout slave_n dqs_delayed vdd 0 output_buffer
 Cload dqs_delayed 0 100f"""
 

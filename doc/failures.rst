@@ -382,7 +382,6 @@ Fix: the script deletes build/layout/interpolator.mag before it loads the cell. 
 fault is caught by LVS in the faulted copy, and the drawn cell, last built from an empty folder,
 is unchanged.
 
-
 Line bench period too short with the drawn interpolator
 --------------------------------------------------------
 The first line bench run with the extracted interpolator in the segment stopped at ss with a lost
@@ -390,5 +389,22 @@ edge: an edge that entered at 911 ns left after the next one had entered. The la
 b and out (17 to 23 fF against the schematic's 3 fF estimates) added 53 ps to every segment delay at
 ss, and the longest delay grew to 1754 ps, just past the bench's 1.75 ns period.
 
-Fix: the line bench period is 1.9 ns. The run at ss then gave a longest delay of 1754 ps and a
-shortest of 471 ps (417.5 ps with the estimates), 1.92 coarse steps spare below 625 ps.
+Fix: the line bench period is 2 ns, which also leaves room for the slower input stage of the
+selector (below). The run at ss with the drawn interpolator then gave a longest delay of 1754 ps and
+a shortest of 471 ps (417.5 ps with the estimates), 1.92 coarse steps spare below 625 ps.
+
+AOI22 input stage moved by the idle leg
+---------------------------------------
+The slave characterization needs a second input on the segment's input stage, so that the slave
+can take segment 3's output, and the same on fb's copy in front of the detector. The first form
+tried was an AOI22 with the second leg's enable low. The level on that leg's data input still moved
+the stage's rising output by 15 ps at tt into 10 fF, because the leg's pfet pair sits in the series
+stack of the pull-up. In normal operation that input toggles (segment 3's output at the slave, the
+slave's output at fb's copy), so the slave and the detector's fb input would have carried an
+error that the master segments do not.
+
+Fix: the input stage is two clocked inverters sharing the output, each leg's enable devices next to
+the output, so an idle leg is cut off from it; its data input then moves the delay by 0.005 ps. Two
+small pfets in a mirrored pair hold the output high with both legs off, as the NAND2 did. The
+stage is slower than the NAND2, and the shortest segment delay at ss rose from 471 to 519 ps, 1.31
+coarse steps spare below 625 ps.

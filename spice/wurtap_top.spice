@@ -13,6 +13,11 @@
 * select inverse; the select is a static level from the logic, so any inverter will do
 Xselect detector_select_slave select_n vdd vss output_stage
 
+* The select overrides the read enable, so the slave's two input legs never drive at once, even
+* when a PHY leaves read_enable high through a sweep.
+Xread_gate read_enable select_n vss vss read_enable_n vdd vss input_stage
+Xread_enable read_enable_n slave_enable vdd vss output_stage
+
 * receivers
 Xrx_ck ck_t ck_c ck vdd vss receiver
 Xrx_dqs dqs_t dqs_c dqs vdd vss receiver
@@ -33,7 +38,7 @@ Xdivider ck clk vdd vss divider
 
 * slave: its input stage is the strobe gate and, in a sweep, takes segment 3's output on its second
 * leg; its loads are the input stage behind it and fb's second leg
-Xslave dqs read_enable s3 detector_select_slave slave_out slave_sel_a0 slave_sel_a1 slave_sel_a2
+Xslave dqs slave_enable s3 detector_select_slave slave_out slave_sel_a0 slave_sel_a1 slave_sel_a2
 + slave_sel_a3 slave_sel_a4 slave_sel_a5 slave_sel_a6 slave_sel_a7 slave_sel_a8 slave_sel_b0 slave_sel_b1 slave_sel_b2
 + slave_sel_b3 slave_sel_b4 slave_sel_b5 slave_sel_b6 slave_sel_b7 slave_sel_b8 slave_blend0
 + slave_blend1 slave_blend2 slave_blend3 slave_blend4 slave_blend5 slave_blend6 slave_blend7
