@@ -130,17 +130,20 @@ Second review
      - Every bench measures both edges and reports the worse. The segment inverts, so the master
        locks to the mean of rise and fall, and each slave edge carries half the skew.
      - line bench (edge_skew_max_ps), loop bench (qce_ps is the worse of qce_rise_ps and
-       qce_fall_ps); match bench
-     - line and loop yes, match not yet
+       qce_fall_ps); match bench (slave_error_ps is the worse edge)
+     - yes
    * - S3
      - Characterization sweeps the master alone, so a slave 40 ps slow gives the same results as a
        good part.
      - serious
      - With char_slave set the master holds its code, the slave bus takes the swept code, and
-       detector_select_slave asks for the slave in segment 4's place. The matched selector in
-       front of the detector is not built yet.
-     - Logic bench case characterize_slave; the analog selector has no test yet
-     - logic yes, analog not yet
+       detector_select_slave puts the slave in segment 4's place: the slave's input stage takes
+       segment 3's output on a second leg, and fb's copy in front of the detector takes the
+       slave's output. Every input stage is the same two-leg cell and every segment output drives
+       one second leg, so the selector adds the same delay everywhere in normal operation.
+     - Logic bench case characterize_slave; make selector (flip at the predicted code, tt,
+       400 MHz); make characterize (slave sweep on transistors)
+     - yes
    * - S4
      - Line B offset by one NAND has the opposite polarity to line A, so the two cannot be blended.
      - serious
@@ -249,6 +252,6 @@ fixed.
      - The input stage, line B's offset and the output stage are written inside the segment's SPICE,
        outside the leaf cells.
      - moderate
-     - They are to become xschem leaf cells with written reasons.
+     - They are xschem leaf cells with written reasons, and segment.spice holds only instances.
      - line bench at every corner
-     - not yet
+     - yes

@@ -13,47 +13,56 @@ wurtap is a digital master-slave DLL for the read path of a Wide I/O 2 DRAM PHY 
  dqs_t/dqs_c ─► receiver ──► segment 5 (slave, enable = read_enable) ──► input stage ─► output buffer ──► dqs_delayed
 ```
 
-Each segment is an input NAND2 with enable, two NAND mirror lines A and B of nine stages, line B two inverters (one coarse step u) behind line A, a 16-slice phase interpolator and a one-inverter output stage. The return NAND of each line's stage 0 drives its 16 slices directly, so the fixed path holds five gates. Every gate pairs a plain pfet at 0.15 um with lvt nfets, so rising and falling delay drift alike from ss to ff. The code n = 16c + f runs from 0 to 255. The segment inverts, so the master carries a rising and a falling edge through two segments each and locks to the mean of the two delays. Both detector inputs pass a copy of the segment input stage, so the loop sets four segments, input to output, to one period.
+Each segment is an input stage, two NAND mirror lines A and B of nine stages, line B two inverters (one coarse step u) behind line A, a 16-slice phase interpolator and a one-inverter output stage. The input stage is two clocked inverters on one output. Its first leg takes the segment's input and enable, and its second leg is idle except in the slave, which takes segment 3's output there during a characterization sweep (see "Slave characterization"). The return NAND of each line's stage 0 drives its 16 slices directly, so the fixed path holds five gates. Every gate pairs a plain pfet at 0.15 um with lvt nfets, so rising and falling delay drift alike from ss to ff. The interpolator is the drawn cell, simulated from its extraction. The code n = 16c + f runs from 0 to 255. The segment inverts, so the master carries a rising and a falling edge through two segments each and locks to the mean of the two delays. Both detector inputs pass a copy of the segment input stage, so the loop sets four segments, input to output, to one period.
 
 The detector fires on the falling edge of the strobe clock, because both of its inputs pass an inverting input stage, so the loop compares the falling edge of fb with the falling clock edge. The logic searches the coarse code upward from n = 0, steps back one coarse code and tracks by one fine code every four logic clocks. The lock flag rises after two reversals within four updates. Six updates one way clear it and set lost, and tracking goes on from the code it has. During a search the slave holds its last tracked code.
 
 ## Results
 
-Figures come from one CI run, `.ci/run` on a clean clone of commit faeb93a with an empty HOME (see CI below). The circuits are those of the runs of commits cb8706f and 02e570f before it; the line, detector and model figures are the same, and the loop figures moved by up to 4.3 ps because the closed-loop deck now integrates at the truncation error tolerance of the measuring decks (Design failures, "CI over its hour"). The last column names the bench and says whether the figure comes from the z-domain model or from a schematic simulation in ngspice 45 (the xschem leaf cells and the SPICE levels above them). Corners are tt (1.8 V, 25 C), ss (1.71 V, 105 C, high R and C) and ff (1.89 V, -40 C, low R and C). The detector window is the last step of the skew search, an upper bound, since no undecided sample was found.
+Figures come from one CI run, `.ci/run` on a clean clone of commit 3d4ba3d with an empty HOME (see CI below). Every bench simulates the drawn interpolator from its extraction, in all five segments, and the input stages are the two-leg cells of the slave-detector selector. The last column names the bench and says whether the figure comes from the z-domain model or from a simulation in ngspice 45 of the xschem leaf cells and the SPICE levels above them, with the interpolator's extracted netlist (signoff calls these runs schematic, since the other cells have no layout). Corners are tt (1.8 V, 25 C), ss (1.71 V, 105 C, high R and C) and ff (1.89 V, -40 C, low R and C). The detector window is the last step of the skew search, an upper bound, since no undecided sample was found.
 
 | Figure | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
-| Minimum segment delay (ps) | 315.8 | 417.5 | 246.8 |  | line bench, schematic |
-| Maximum segment delay (ps) | 1283 | 1714 | 990.5 |  | line bench, schematic |
-| Mean coarse step (ps) | 60.66 | 81.33 | 46.66 |  | line bench, schematic |
-| Coarse steps spare below 625 ps | 5.096 | 2.551 | 8.104 | at least 1 | line bench, schematic |
-| Coarse steps spare above 833.3 ps | 7.408 | 10.83 | 3.37 | at least 1 | line bench, schematic |
+| Minimum segment delay (ps) | 392.9 | 519.2 | 299.3 |  | line bench, schematic |
+| Maximum segment delay (ps) | 1350 | 1808 | 1041 |  | line bench, schematic |
+| Mean coarse step (ps) | 60.08 | 80.87 | 46.52 |  | line bench, schematic |
+| Coarse steps spare below 625 ps | 3.863 | 1.308 | 7.002 | at least 1 | line bench, schematic |
+| Coarse steps spare above 833.3 ps | 8.608 | 12.05 | 4.457 | at least 1 | line bench, schematic |
 | Fine codes whose step does not lengthen the delay | 0 | 0 | 0 | 0 | line bench, schematic |
-| Largest fine step (ps) | 4.355 | 6.008 | 3.664 |  | line bench, schematic |
-| Largest rise-fall difference (ps) | 3.152 | 5.483 | 2.966 | at most 16 (stretch) | line bench, schematic |
-| Detector offset, lock edge (ps) | -0.5893 | -1.144 | -0.3826 | -2 to 2 (stretch) | detector bench, schematic |
-| Detector window, lock edge (ps) | 0.0594 | 0.06122 | 0.02841 | at most 1 (stretch) | detector bench, schematic |
-| Detector offset, T/2 crossing (ps) | -32.22 | -32.76 | -32.39 |  | detector bench, schematic |
-| early less clk (ps) | -122.1 | -167 | -99.7 |  | detector bench, schematic |
-| Lock time from reset, 300 MHz (us) | 1.26 | 1.527 | 1.473 | at most 4 | model bench, model |
-| Dither at the slave, peak to peak, 300 MHz (ps) | 4.222 | 9.579 | 3.451 | at most 25 at ss | model bench, model |
-| Model quarter-cycle error, worse edge, 300 MHz (ps) | -6.902 | -12.4 | -5.922 |  | model bench, model |
+| Largest fine step (ps) | 6.173 | 7.904 | 4.858 |  | line bench, schematic |
+| Largest rise-fall difference (ps) | 8.747 | 12.15 | 4.271 | at most 16 (stretch) | line bench, schematic |
+| Detector offset, lock edge (ps) | -0.07706 | -0.1639 | -0.004176 | -2 to 2 (stretch) | detector bench, schematic |
+| Detector window, lock edge (ps) | 0.06239 | 0.06543 | 0.05954 | at most 1 (stretch) | detector bench, schematic |
+| Detector offset, T/2 crossing (ps) | -23.17 | -21.96 | -25.49 |  | detector bench, schematic |
+| early less clk (ps) | -90.05 | -118.5 | -77.53 |  | detector bench, schematic |
+| Lock time from reset, 300 MHz (us) | 1.1 | 1.367 | 1.367 | at most 4 | model bench, model |
+| Dither at the slave, peak to peak, 300 MHz (ps) | 3.889 | 4.789 | 2.876 | at most 25 at ss | model bench, model |
+| Model quarter-cycle error, worse edge, 300 MHz (ps) | -1.935 | -2.997 | -3.371 |  | model bench, model |
 | Lock, 300 MHz | 1 | 1 | 1 | 1 | loop bench, model and schematic |
-| Quarter-cycle error, worse edge, 300 MHz (ps) | -6.787 | -12.84 | -6.307 | -25 to 25 | loop bench, schematic |
-| Quarter-cycle error, rising edge, 300 MHz (ps) | -6.787 | -12.84 | -6.307 |  | loop bench, schematic |
-| Quarter-cycle error, falling edge, 300 MHz (ps) | -4.304 | -10.61 | -3.423 |  | loop bench, schematic |
-| Model against transistors, 300 MHz (% of initial error) | 0.7868 | 6.276 | 2.639 | at most 20 | loop bench, model and schematic |
-| Master delay less one period, 300 MHz (ps) | -15.79 | -31.62 | -17.59 |  | loop bench, schematic |
-| Supply power of the analog blocks, 300 MHz (mW) | 3.421 | 2.52 | 4.505 | at most 8 at 400 MHz, tt | loop bench, schematic |
+| Quarter-cycle error, worse edge, 300 MHz (ps) | -1.78 | -2.956 | -3.566 | -25 to 25 | loop bench, schematic |
+| Quarter-cycle error, rising edge, 300 MHz (ps) | -1.78 | -2.956 | -1.396 |  | loop bench, schematic |
+| Quarter-cycle error, falling edge, 300 MHz (ps) | 0.3873 | 0.5078 | -3.566 |  | loop bench, schematic |
+| Model against transistors, 300 MHz (% of initial error) | 1.753 | 0.6327 | 2.371 | at most 20 | loop bench, model and schematic |
+| Master delay less one period, 300 MHz (ps) | -11.23 | -14.83 | -16.73 |  | loop bench, schematic |
+| Supply power of the analog blocks, 300 MHz (mW) | 3.764 | 2.801 | 4.872 | at most 8 at 400 MHz, tt | loop bench, schematic |
 | Lock, 400 MHz | 1 | 1 | 1 | 1 | loop bench, model and schematic |
-| Quarter-cycle error, worse edge, 400 MHz (ps) | -6.454 | -14.8 | -7.761 | -25 to 25 | loop bench, schematic |
-| Quarter-cycle error, rising edge, 400 MHz (ps) | -6.454 | -14.8 | -7.761 |  | loop bench, schematic |
-| Quarter-cycle error, falling edge, 400 MHz (ps) | -3.703 | -7.329 | -1.579 |  | loop bench, schematic |
-| Model against transistors, 400 MHz (% of initial error) | 9.556 | 0.1251 | 9.234 | at most 20 | loop bench, model and schematic |
-| Master delay less one period, 400 MHz (ps) | -11.82 | -32.69 | -13.76 |  | loop bench, schematic |
-| Supply power of the analog blocks, 400 MHz (mW) | 3.607 | 2.854 | 4.715 | at most 8 at 400 MHz, tt | loop bench, schematic |
+| Quarter-cycle error, worse edge, 400 MHz (ps) | -3.614 | -5.143 | -2.643 | -25 to 25 | loop bench, schematic |
+| Quarter-cycle error, rising edge, 400 MHz (ps) | -3.614 | -5.143 | -0.8297 |  | loop bench, schematic |
+| Quarter-cycle error, falling edge, 400 MHz (ps) | 2.355 | -2.802 | -2.643 |  | loop bench, schematic |
+| Model against transistors, 400 MHz (% of initial error) | 1.042 | 0.5315 | 1.903 | at most 20 | loop bench, model and schematic |
+| Master delay less one period, 400 MHz (ps) | -10.7 | -27.8 | -13.76 |  | loop bench, schematic |
+| Supply power of the analog blocks, 400 MHz (mW) | 4.014 | 3.277 | 5.146 | at most 8 at 400 MHz, tt | loop bench, schematic |
 
-"Lock" is 1 when the model raised and held the lock flag and the transistors' first three updates moved toward lock and reversed at a pair no more than one code from the model's. At every point the transistors reversed at the model's own pair. The quarter-cycle error is the mean of the slave delay at the transistors' dither pair, less T/4. It misses the stretch goal of 12 ps at ss, at both frequencies (-12.84 ps at 300 MHz, -14.8 ps at 400 MHz). The master delay is short by 13 to 33 ps because segment 4's one-inverter output stage drives fb's input stage more weakly than the receiver drives the reference's, so the loop aligns the two detector inputs with fb early at the segment outputs. The model carries that difference in segment 4's offset. The model bench takes the detector's offset and window from its own skew search, which stops at 1 ps, so its window is an upper bound of about 0.5 ps. At ss, 300 MHz that lets the model's dither reach a third code at times, which doubles the dither figure against a search to 0.1 ps (4.98 ps in the CI run of commit eadfe02, with the earlier receiver).
+"Lock" is 1 when the model raised and held the lock flag and the transistors' first three updates moved toward lock and reversed at a pair no more than one code from the model's. At every point the transistors reversed at the model's own pair. The quarter-cycle error is the mean of the slave delay at the transistors' dither pair, each code weighted equally, less T/4. Its worst, -5.14 ps at ss, 400 MHz, also meets the stretch goal of 12 ps at every point, which the circuits before the drawn interpolator and the selector missed at ss (-14.8 ps at 400 MHz in the CI run of commit faeb93a). The master delay is short by 11 to 28 ps because segment 4's output stage drives fb's input stage more weakly than the receiver drives the reference's, so the loop aligns the two detector inputs with fb early at the segment outputs. The model carries that difference in segment 4's offset.
+
+| Figure | Value | Limit | Bench |
+|---|---|---|---|
+| Slave less master mean, worst of 30 mismatch samples, tt, 300 MHz (ps) | -12.38 (sample 16) | -25 to 25 | match bench, schematic |
+| Slave less master mean over the 30 samples (ps) | -12.38 to +5.47 | | match bench, schematic |
+| Random jitter of the slave path, ss, 300 MHz (ps rms, estimate) | 0.327 | at most 2 (1 stretch) | noise bench, schematic |
+| Random jitter of the slave path, ss, 400 MHz (ps rms, estimate) | 0.265 | at most 2 (1 stretch) | noise bench, schematic |
+
+The match bench and the noise bench are described below, under "Mismatch" and "Random jitter".
 
 ![Step tables at tt, ss and ff](doc/step_table.png)
 
@@ -65,7 +74,7 @@ The plots are generated by `doc/plots.py` from the run folders of the line, mode
 
 ## Corner crossings
 
-Before the corners counted as closed, the model, line and detector benches ran once, outside CI (`make crossings`), at the crossings that the specification's ranges allow: slow and cold (ss, 1.71 V, -40 C, high R and C), fast and hot at low supply (ff, 1.71 V, 105 C, low R and C), and passives against transistors (ss devices with low R and C at 1.71 V and 105 C, ff devices with high R and C at 1.89 V and -40 C). The strobe pads run at vddq = 1.045 V where the supply is 1.71 V. Together the three benches hold every block. All figures come from schematic runs of commit cb8706f's circuits, the model figures from the model bench.
+Before the corners counted as closed, the model, line and detector benches ran once, outside CI (`make crossings`), at the crossings that the specification's ranges allow: slow and cold (ss, 1.71 V, -40 C, high R and C), fast and hot at low supply (ff, 1.71 V, 105 C, low R and C), and passives against transistors (ss devices with low R and C at 1.71 V and 105 C, ff devices with high R and C at 1.89 V and -40 C). The strobe pads run at vddq = 1.045 V where the supply is 1.71 V. Together the three benches hold every block. All figures come from schematic runs of commit cb8706f's circuits, the model figures from the model bench. Those circuits predate the drawn interpolator and the selector, and the crossings have not been run again on the present ones.
 
 | Figure | slow, cold | fast, hot, low supply | ss, low R and C | ff, high R and C | Limit |
 |---|---|---|---|---|---|
@@ -89,17 +98,29 @@ The 16-slice phase interpolator is drawn by a Magic script, `layout/interpolator
 
 ![The drawn interpolator](doc/interpolator_layout.png)
 
-`signoff run signoff/interpolator.toml --only drc,lvs,pex` passes DRC (Magic's full rules and the kit's KLayout deck, without antenna and density rules), LVS (160 devices, 21 ports) and the extraction, with capacitance only. The LVS reference is the schematic without its three wire estimates. The extracted wiring is much heavier than those estimates: 17.5 fF on a, 17.4 fF on b and 23.2 fF on out, against 3 fF each, about 5 fF of each being coupling between the input buses and out. Every figure above still comes from the schematic with the estimates, since the segments do not use the drawn cell yet (`signoff/pending`).
+`signoff run signoff/interpolator.toml` passes DRC (Magic's full rules and the kit's KLayout deck, without antenna and density rules), LVS (160 devices, 21 ports) and the extraction, with capacitance only. The LVS reference is the schematic without its three wire estimates. The extracted wiring is much heavier than those estimates: 17.5 fF on a, 17.4 fF on b and 23.2 fF on out, against 3 fF each, about 5 fF of each being coupling between the input buses and out.
 
-The configuration's bench `fine` drives the extracted interpolator as the segment does: a source with 50 ps edges and the line bench's pre-drivers, the input stage, and stage 0 of both mirror lines in turnaround, line B behind its offset, so a and b are one coarse step apart. The output stage and the next segment's input stage load it. The bench steps the blend bus from 0 to 16 slices on b and measures both input edges at each state. `signoff run signoff/interpolator.toml` on commit 67cd36f (a checkout with `make netlist layout`, not a clean clone) ended in SIGNOFF PASS, and `make test` runs the same configuration ahead of the IP's:
+`signoff/wurtap.toml` lists the layout too, so every bench of the IP simulates the extracted cell in all five segments, and the estimates are gone from the IP's netlists. The heavier wiring slowed the fixed path, and the selector's two-leg input stage ("Slave characterization" below) slowed it again. The line bench moved as follows (the first column from the CI run of faeb93a, the middle one from line bench runs of commit ae01494 at tt and ff and of commit 8101d13, whose only change is the bench's longer period, at ss, the last from the CI run of 3d4ba3d):
+
+| Line bench figure | estimates, NAND2 input | drawn interpolator | drawn interpolator and selector |
+|---|---|---|---|
+| Minimum segment delay, tt / ss / ff (ps) | 315.8 / 417.5 / 246.8 | 356.2 / 470.7 / 276.6 | 392.9 / 519.2 / 299.3 |
+| Coarse steps spare below 625 ps, ss | 2.55 | 1.92 | 1.31 |
+| Coarse steps spare above 833.3 ps, ff | 3.37 | 3.96 | 4.46 |
+| Largest fine step, tt / ss / ff (ps) | 4.36 / 6.01 / 3.66 | 6.10 / 7.90 / 4.81 | 6.17 / 7.90 / 4.86 |
+| Largest rise-fall difference, tt / ss / ff (ps) | 3.15 / 5.48 / 2.97 | 9.28 / 11.95 / 8.21 | 8.75 / 12.15 / 4.27 |
+
+The spare range below 625 ps at ss is now the thinnest row margin, at 1.31 coarse steps against 1. The rise-fall difference rose with the heavier summing node. The output stage, resized with the selector for equal rise and fall, brought ff back to 4.3 ps, and tt and ss stay at 8.7 and 12.2 ps, within the stretch limit of 16 ps. The loop's rows improved rather than moved against their limits: the worst quarter-cycle error went from -14.8 ps to -5.14 ps (ss, 400 MHz) and the model agreement from 9.6 % to 2.4 % at worst, the power at tt, 400 MHz rose from 3.6 to 4.0 mW, and the lock time at 300 MHz went from 1.26 to 1.53 us to 1.10 to 1.37 us. The first line bench run with the drawn interpolator stopped at ss because the longest delay outgrew the bench's period (Design failures, "Line bench period too short with the drawn interpolator").
+
+The configuration's bench `fine` drives the extracted interpolator as the segment does: a source with 50 ps edges and the line bench's pre-drivers, the input stage, and stage 0 of both mirror lines in turnaround, line B behind its offset, so a and b are one coarse step apart. The output stage and the next segment's input stage load it. The bench steps the blend bus from 0 to 16 slices on b and measures both input edges at each state. `make test` signs off this configuration ahead of the IP's. In the CI run of 3d4ba3d it ended in SIGNOFF PASS with these figures:
 
 | Figure (extracted layout) | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Largest fine-step error, worse edge (steps) | 0.176 | 0.155 | 0.223 | at most 0.5 |
-| Mean fine step (ps) | 3.71 | 4.84 | 2.97 | |
-| Span from a to b (ps) | 59.4 | 77.4 | 47.5 | |
-| Smallest fine step (ps) | 3.06 | 4.03 | 2.33 | |
-| CPU (min) | 0.50 | 0.51 | 0.46 | |
+| Largest fine-step error, worse edge (steps) | 0.171 | 0.153 | 0.218 | at most 0.5 |
+| Mean fine step (ps) | 3.64 | 4.75 | 2.92 | |
+| Span from a to b (ps) | 58.3 | 76.0 | 46.7 | |
+| Smallest fine step (ps) | 3.06 | 4.02 | 2.35 | |
+| CPU (min) | 0.74 | 0.71 | 0.71 | |
 
 The steps bow, longest in the middle of the blend range and shortest at its ends, and the rising input edge is the worse one at every corner.
 
@@ -127,37 +148,60 @@ The logic bench holds 28 cases against the model and the 22 cases of the Icarus 
 
 The model bench has a planted circuit fault of its own, `tests/faults/line_cut_at_stage3.patch`, which ties the select of stage 3 of both mirror lines high. Every code still gives clean edges, but the line ends at coarse code 7, below a quarter of the 300 MHz period at tt and ff, so the model never raises the lock flag and the row lock_time must fail. A line that misses the period is measured at the end of its range, where the logic's search ends, so the model bench reports the missing lock rather than stopping.
 
+## Slave characterization
+
+In a characterization sweep of the slave the logic raises `detector_select_slave`. The slave's input stage then takes segment 3's output on its second leg, and fb's copy of the input stage in front of the detector takes the slave's output on its own second leg, so the slave stands in segment 4's place and the detector flips at the code where three master segments and the slave together make one period. The select also overrides the read enable at the slave, so its two legs never drive at once.
+
+In normal operation the selector must not move the slave against the master, nor one detector input against the other. Every input stage in the top level is the same two-leg cell, each leg's enable devices next to the output, so an idle leg's input moves the delay by 0.005 ps. Every segment output drives one second leg: segment 3 the slave's, the slave fb's copy, and segments 1, 2 and 4 a dummy each.
+
+`make selector` (outside CI) holds all five segments at one code at tt, 400 MHz with the select high and reads `early` at the detector's sampling edges for eight codes around the predicted flip. The prediction comes from the same top level with the select low: the delays of segments 1 to 3 and of the slave at one code, each measured in place, moved along the step table, plus the difference between the detector's two input stages. In its run (on the circuits of commit 60d3e12, which differ from the ones above only by the read-enable override at the slave), `early` read high at codes 58 to 61 and low at 62 to 65, three samples each, so the detector flipped at code 62, the code predicted (crossing at 61.11). The run took 24.8 CPU minutes.
+
+## Mismatch
+
+The match bench holds the analog top level with every segment at the model's 300 MHz lock code at tt (`tests/cases/model_tt.json`) and measures each segment's delay, input to output, on the first rising and falling input edges after 1.5 periods. `slave_error_ps` is the slave's delay less the mean of the four master segments on the same input edge, the edge of larger error. signoff runs it once for each of 30 mismatch samples with fixed seeds, drawn by the kit's own mismatch parameters (`MC_MM_SWITCH`), and every sample must lie within 25 ps either way. In the CI run named above the worst sample gave -12.38 ps (sample 16, falling edge). Over the 30 samples the rising-edge error had a mean of -0.02 ps and a sigma of 3.49 ps, and the falling-edge error a mean of -3.44 ps and a sigma of 3.71 ps, so the falling edge carries a systematic 3.4 ps on top of the mismatch. Each sample took 1.3 to 1.9 CPU minutes.
+
+The planted fault `tests/faults/slave_select_reversed.patch` wires the slave's line A select bus most significant bit first, the order in which xschem lists a bus on a symbol. Line A of the slave then turns at stage 0 at every code, and slave_match must fail. In the CI run it gave -46.8 to -63.0 ps over the 30 samples.
+
+## Random jitter
+
+The noise bench estimates the random jitter that the slave path adds, from the strobe pads through the receiver, the slave segment at its lock code, the input stage behind it and the output buffer into 100 fF, with the loads of the top level. The estimate combines two simulations for each switching node of the path. `.noise` at the node's bias points gives the white noise current that the devices inject into it, with every switching node held at its voltage from a transient at 10, 50 and 90 % of the node's edge. Charge kicks of 0.5 fC, one on each of about fifty strobe edges of one transient, give how far the output edge moves per coulomb injected at the node's mid-swing crossing. The variance of the output edge is the sum over nodes of the two-sided noise density times the squared sensitivity, integrated over the node's edge. Flicker noise is left out, since its corner lies at 3 to 10 MHz and it moves the delay over many strobe edges, like drift. The sensitivity is taken as flat across each node's edge, which reads about 20 % high against kicks at three points of the edge (0.33 against 0.27 ps at ss, 300 MHz, in a one-off run on the circuits before the selector). Every figure is an estimate.
+
 ## Commands
 
 | Command | What it does |
 |---|---|
-| `make model-tt` | the model bench at tt: blocks measured on transistors, then lock from reset in the model, printing lock time, the model's quarter-cycle error and the dither (7.0 CPU minutes in the CI run named above, up to four simulations at a time, so well within 15 minutes on eight cores) |
+| `make model-tt` | the model bench at tt: blocks measured on transistors, then lock from reset in the model, printing lock time, the model's quarter-cycle error and the dither (10.6 CPU minutes in the CI run named above, up to four simulations at a time, so within 15 minutes on eight cores) |
 | `make test` | the project's tests, then `signoff run`, whole, on `signoff/interpolator.toml` (the drawn interpolator) and on `signoff/wurtap.toml` (the IP) |
 
-Longer runs are make targets run by hand and recorded here: `make loop-tt` (the loop bench at tt, both frequencies), `make crossings` (the model, line and detector benches at the crossings of the specification's ranges, above), `make model-cases` (the logic bench's parameter files), `make reference-load` (the loop bench at tt, 400 MHz on a copy with 20 fF added to the detector's reference input), `make layout` (the drawn interpolator and its LVS reference) and `make characterize` (the logic's characterization sweep on the transistor loop, eight codes around lock).
+Longer runs are make targets run by hand and recorded here: `make loop-tt` (the loop bench at tt, both frequencies), `make crossings` (the model, line and detector benches at the crossings of the specification's ranges, above), `make model-cases` (the logic bench's parameter files), `make reference-load` (the loop bench at tt, 400 MHz on a copy with 20 fF added to the detector's reference input), `make layout` (the drawn interpolator and its LVS reference), `make selector` (the slave in segment 4's place, above) and `make characterize` (the logic's characterization sweeps of the master and of the slave on the transistor loop, eight codes around lock, below).
 
 ## Simulation time
 
-Every bench prints `cpu_min`, the CPU minutes of its simulations and model runs, and the loop and model benches also print the CPU of each part of their measurement. The figures below come from the CI run named above, in which the benches shared the machine's eight cores with each other, so they are higher than on a quiet machine: the transistor run at ff, 300 MHz took 32.2 CPU minutes alone on the machine and 36.9 in CI.
+Every bench prints `cpu_min`, the CPU minutes of its simulations and model runs, and the loop and model benches also print the CPU of each part of their measurement. The figures below come from the CI run named above, in which the benches shared the machine's eight cores with each other, so they are higher than on a quiet machine.
 
 | Bench run | tt | ss | ff |
 |---|---|---|---|
-| line | 16.2 | 15.7 | 16.1 |
-| detector | 2.502 | 2.402 | 2.741 |
-| model, 300 MHz | 6.97 | 6.5 | 7.72 |
-| model, 400 MHz | not run in CI | 6.39 | not run in CI |
-| loop, 300 MHz | 40.6 | 39.2 | 45.4 |
-| of which the transistor run, 300 MHz | 33 | 31.8 | 36.9 |
-| loop, 400 MHz | 32.1 | 30.9 | 34.3 |
-| of which the transistor run, 400 MHz | 24.9 | 23.9 | 26.6 |
+| line | 24 | 23.6 | 24.3 |
+| detector | 4.272 | 4.21 | 4.362 |
+| model, 300 MHz | 10.6 | 9.06 | 11.5 |
+| model, 400 MHz | not run in CI | 8.67 | not run in CI |
+| loop, 300 MHz | 49.9 | 48.2 | 54.3 |
+| of which the transistor run, 300 MHz | 39.2 | 37.8 | 43 |
+| loop, 400 MHz | 39.9 | 38.6 | 42.2 |
+| of which the transistor run, 400 MHz | 29.8 | 28.7 | 31.4 |
+| match, each of 30 samples (tt, 300 MHz only) | 1.3 to 1.9, 47.4 in all | | |
+| noise, 300 MHz | | 3.74 | |
+| noise, 400 MHz | | 2.57 | |
 
-The measuring part of a loop or model bench run takes 6.4 to 8.4 CPU minutes: about 1.5 for the coarse table (two decks side by side), 1.5 for the fine codes, 2 for the five-segment deck and 2 for the detector search. The model replaces a transistor run of the same span at about 1,900 to 3,400 times less CPU (`model_speedup`, loop bench). Every closed-loop deck holds the logic's XSPICE bridges, for which ngspice lowers the truncation error tolerance trtol from 7 to 1 unless told otherwise; the deck sets it back to 7, the tolerance of every other deck, which saves a third of its CPU (Design failures, "CI over its hour"). The transistor run at ff, 300 MHz is the longest. Its lock code, 200, turns both lines at stage 6, against stage 4 at tt and stages 2 and 3 at ss, so more gates switch in each cycle.
+The measuring part of a loop or model bench run takes 8.7 to 11.5 CPU minutes: the coarse table (two decks side by side), the fine codes, the five-segment deck and the detector search. It rose from 6.4 to 8.4 with the drawn interpolator, the two-leg input stages and the line bench's longer period. The model replaces a transistor run of the same span at about 2,300 to 3,700 times less CPU (`model_speedup`, loop bench). Every closed-loop deck holds the logic's XSPICE bridges, for which ngspice lowers the truncation error tolerance trtol from 7 to 1 unless told otherwise; the deck sets it back to 7, the tolerance of every other deck, which saves a third of its CPU (Design failures, "CI over its hour"). The transistor run at ff, 300 MHz is the longest. Its lock code, 182, turns the lines at stages 5 and 6, against 3 and 4 at tt (116) and 1 and 2 at ss (61), so more gates switch in each cycle.
 
 ## CI
 
 `.ci/run` installs make and the Python packages of `requirements.txt`, builds the netlists from the schematics and runs `make test`, then prints `signoff/pending`. `make test` draws the interpolator and signs it off alone before the IP, which takes about a minute. The test target runs one sign-off job for each core and one more, and no more than one for each 2.5 GB of memory, which a transistor run of the loop holds. signoff starts the three line benches ahead of the sixth loop point, so on eight cores the ninth job lets all six loop points start at once.
 
-The CI run behind the figures above (a clean clone of commit faeb93a with an empty HOME, on eight cores) took 54 minutes, within the 60 aimed at, and ended in SIGNOFF OPEN with every row of the specification that is built met and both planted faults caught. The specification's rows took 49.5 minutes, the longest of them the loop bench at ff, 300 MHz (45.4 CPU minutes), and the two planted faults 3.8 minutes after them, since signoff checks the faults last. A later CI run, of commit 720b73d, which also signs off the drawn interpolator (about one minute), took 60 minutes, on a machine that ran the transistor characterization sweep, one more simulation, beside it for the whole run. That leaves little margin, so the CI time needs watching as the drawn interpolator goes into the segments. Its rows took 53.9 minutes and its planted faults 4.7, every figure of the IP equal to the run above, and it ended in SIGNOFF PASS for the interpolator and SIGNOFF OPEN for the IP. The runs before commit faeb93a took 81 and 85 minutes (commits cb8706f and 02e570f), when the closed-loop decks still integrated at ngspice's lowered tolerance for decks with bridges (Design failures, "CI over its hour"). A machine with two cores needs about four times as long.
+The CI run behind the figures above (a clean clone of commit 3d4ba3d with an empty HOME, on eight cores) exited 0 after 83 minutes, over the 60 aimed at, with SIGNOFF PASS for the interpolator and SIGNOFF OPEN for the IP, every built row of the specification met and all three planted faults caught. The machine ran nothing else for its first 76 minutes; the two characterization sweeps (two more simulations) ran beside the last 7, while the fault checks held three simulations. The specification's rows took 63 minutes and the planted faults 18. The rows cost about 450 CPU minutes: 273 in the loop bench (209 of them in its six transistor runs), 72 in the line bench, 40 in the model bench, 47 in the 30 samples of the match bench, 13 in the detector bench and 6 in the noise bench. The fault checks run the match bench's 30 samples again on the faulted copy, three at a time, which took 15 of their 18 minutes. The CI time stays open in `signoff/pending` until it is back under 60 minutes.
+
+Earlier runs: commit faeb93a took 54 minutes (rows 49.5, faults 3.8) with the schematic's wire estimates in the segments, before the match and noise benches, and commit 720b73d took 60 minutes with the drawn interpolator signed off on its own, on a machine that ran one more simulation beside it. The runs before commit faeb93a took 81 and 85 minutes (commits cb8706f and 02e570f), when the closed-loop decks still integrated at ngspice's lowered tolerance for decks with bridges (Design failures, "CI over its hour"). A machine with two cores needs about four times as long.
 
 ## Tools
 
@@ -167,13 +211,13 @@ The project needs ngspice 45 with d_cosim and Icarus Verilog 13, xschem 3.4 with
 
 | Folder | Contents |
 |---|---|
-| `cells/` | xschem leaf cells: receiver, mirror_stage, interpolator, detector, divider, output_buffer |
-| `spice/` | SPICE levels above them: segment, master line, top |
+| `cells/` | xschem leaf cells: receiver, input_stage, mirror_stage, line_offset, interpolator, output_stage, detector, divider, output_buffer |
+| `spice/` | SPICE levels above them, instances only: segment, master line, top (the top also holds the selector's inverter and read-enable gate) |
 | `layout/` | the Magic script of the drawn interpolator |
 | `rtl/` | loop logic in SystemVerilog |
-| `benches/` | line, detector, model and loop benches, and the d_cosim wrappers of the logic |
+| `benches/` | line, detector, model, loop, match, noise and selector benches, the interpolator's fine-step bench, and the d_cosim wrappers of the logic |
 | `measure/` | measurement code used by the benches |
 | `model/` | the z-domain loop model and its cocotb harness |
 | `tests/` | tests of the measurement code and the model, the Icarus and cocotb logic benches, parameter files in `cases/`, planted faults in `faults/` |
 | `signoff/` | the sign-off configurations of the IP and of the drawn interpolator, the specification's locked limits and the pending list |
-| `doc/` | design review, design failures, and the plots with their generators `plots.py` and `layout_plot.py` |
+| `doc/` | design review, design failures, and the plots with their generators `plots.py`, `jitter_plot.py` and `layout_plot.py` |
