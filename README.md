@@ -166,6 +166,21 @@ The planted fault `tests/faults/slave_select_reversed.patch` wires the slave's l
 
 The noise bench estimates the random jitter that the slave path adds, from the strobe pads through the receiver, the slave segment at its lock code, the input stage behind it and the output buffer into 100 fF, with the loads of the top level. The estimate combines two simulations for each switching node of the path. `.noise` at the node's bias points gives the white noise current that the devices inject into it, with every switching node held at its voltage from a transient at 10, 50 and 90 % of the node's edge. Charge kicks of 0.5 fC, one on each of about fifty strobe edges of one transient, give how far the output edge moves per coulomb injected at the node's mid-swing crossing. The variance of the output edge is the sum over nodes of the two-sided noise density times the squared sensitivity, integrated over the node's edge. Flicker noise is left out, since its corner lies at 3 to 10 MHz and it moves the delay over many strobe edges, like drift. The sensitivity is taken as flat across each node's edge, which reads about 20 % high against kicks at three points of the edge (0.33 against 0.27 ps at ss, 300 MHz, in a one-off run on the circuits before the selector). Every figure is an estimate.
 
+| Corner, MHz (code) | rj, worse edge (ps rms) | receiver | input stage | lines | interpolator | output stage | output buffer | kick linearity (%) | CPU (min) |
+|---|---|---|---|---|---|---|---|---|---|
+| ss, 300 (61) | 0.327 | 27.5 | 12.3 | 44.9 | 1.7 | 1.9 | 11.7 | 4.1 | 3.74 |
+| ss, 400 (21) | 0.265 | 38.1 | 17.8 | 20.8 | 3.5 | 5.9 | 13.9 | 1.6 | 2.57 |
+| tt, 300 (116) | 0.245 | 28.0 | 9.6 | 44.5 | 1.6 | 1.9 | 14.4 | 3.5 | 4.35 |
+| tt, 400 (61) | 0.235 | 32.7 | 9.7 | 37.9 | 1.3 | 3.4 | 14.9 | 13.8 | 2.89 |
+| ff, 300 (182) | 0.270 | 31.2 | 4.1 | 44.9 | 0.0 | 2.2 | 17.7 | 16.0 | 7.84 |
+| ff, 400 (111) | 0.281 | 31.8 | 5.2 | 45.3 | 0.1 | 2.1 | 15.4 | 18.5 | 5.81 |
+
+The block columns are shares of the variance in percent, and the falling strobe edge is the worse one at every point. The ss rows come from the CI run named above, and the tt and ff rows from `signoff sim` of the noise bench on commit faad5d7, whose circuits are those of that run. Kick linearity is how far a doubled kick departs from twice the shift, at three nodes; at tt, 400 MHz and at ff it reaches 14 to 19 %, so those rows are rougher than the ss rows that the row judges. The random jitter rows hold with a wide margin, which is why the cheaper single kick per node was kept.
+
+![Random jitter of the slave path by block at ss](doc/jitter_by_source.png)
+
+The plot is made by `doc/jitter_plot.py` from the ss run folders of the CI run named above.
+
 ## Commands
 
 | Command | What it does |
