@@ -59,11 +59,18 @@ line-tt: netlist
 # transistor characterization sweeps of the master and of the slave over eight codes around lock,
 # tt, 400 MHz (outside CI)
 characterize: netlist layout
-	WURTAP_LOOP=characterize WURTAP_SWEEP=master signoff sim --out build/characterize/master \
-	  signoff/wurtap.toml loop --corner tt --at fclk=400e6 & master=$$!; \
+	rm -rf build/characterize
+	-WURTAP_LOOP=characterize WURTAP_SWEEP=master signoff sim --out build/characterize/master \
+	  signoff/wurtap.toml loop --corner tt --at fclk=400e6 & \
 	WURTAP_LOOP=characterize WURTAP_SWEEP=slave signoff sim --out build/characterize/slave \
-	  signoff/wurtap.toml loop --corner tt --at fclk=400e6; slave=$$?; \
-	wait $$master && exit $$slave
+	  signoff/wurtap.toml loop --corner tt --at fclk=400e6; wait
+	@# signoff sim exits 1 here, since the sweep prints none of the loop's rows; each sweep must have
+	@# finished and found its transition
+	@for sweep in master slave; do \
+	  log=$$(find build/characterize/$$sweep -name command.log | head -n 1); \
+	  grep -E '^(sweep_|char_|characterize_cpu)' "$$log" || { echo "no $$sweep sweep result"; exit 1; }; \
+	  grep -q '^char_transitions = [1-9]' "$$log" || { echo "the $$sweep sweep found no transition"; exit 1; }; \
+	done
 
 # the slave in segment 4's place in front of the detector, its flip code against the prediction from
 # the master's delays, tt, 400 MHz (outside CI)

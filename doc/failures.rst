@@ -408,3 +408,18 @@ the output, so an idle leg is cut off from it; its data input then moves the del
 small pfets in a mirrored pair hold the output high with both legs off, as the NAND2 did. The
 stage is slower than the NAND2, and the shortest segment delay at ss rose from 471 to 519 ps, 1.31
 coarse steps spare below 625 ps.
+
+Slave characterization sweep below its range
+--------------------------------------------
+The first transistor sweep of the slave (`make characterize`, tt, 400 MHz) found no transition over
+codes 58 to 65, with the master held at code 62, the lock code estimated from the step table. The
+master's own sweep over the same codes flipped at 62, where the path from the clock to fb measured
+2502 to 2510 ps, against 2487 to 2495 ps at code 61. With the master held at 62, segments 1 to 3
+are each a little long, and since only the slave moves in a slave sweep, the whole path moves by
+one segment's fine step (about 3.7 ps) a code instead of four. The path through the slave measured
+2496.5 ps at code 58, already at the detector's flip, so the slave's transition lies at code 58 or
+below, outside the sweep.
+
+Not yet fixed. A slave sweep must reach about four codes further down than the master's, because
+a master held up to one code past its flip (up to 15 ps at tt) moves the slave's flip by up to
+four codes. The sweep of the slave is to start eight codes below the held code.

@@ -156,6 +156,15 @@ In normal operation the selector must not move the slave against the master, nor
 
 `make selector` (outside CI) holds all five segments at one code at tt, 400 MHz with the select high and reads `early` at the detector's sampling edges for eight codes around the predicted flip. The prediction comes from the same top level with the select low: the delays of segments 1 to 3 and of the slave at one code, each measured in place, moved along the step table, plus the difference between the detector's two input stages. In its run (on the circuits of commit 60d3e12, which differ from the ones above only by the read-enable override at the slave), `early` read high at codes 58 to 61 and low at 62 to 65, three samples each, so the detector flipped at code 62, the code predicted (crossing at 61.11). The run took 24.8 CPU minutes.
 
+`make characterize` runs the logic's characterization sweep on the transistor loop at tt, 400 MHz, once for the master and once for the slave, each over eight codes from four below the lock code that the step table gives, three samples a code. The sweep starts with the code buses already placed at its first code, so the run holds 38 logic clocks. Its run on the circuits of commit 3d4ba3d, those of the CI run named above:
+
+| Sweep | Codes | Master held at | Lock code found | Width (codes) | Transitions | CPU (min) |
+|---|---|---|---|---|---|---|
+| master | 58 to 65 | swept | 62 | 2 | 1 | 49.7 |
+| slave | 58 to 65 | 62 | none | | 0 | 50.0 |
+
+The master's sweep flipped at 62, where the loop itself dithers at tt, 400 MHz (61 and 62 in the model). The slave's sweep found no transition: with the master held one code past its own flip, the slave's flip lies at code 58 or below, outside the sweep (Design failures, "Slave characterization sweep below its range"). The slave sweep stays open in `signoff/pending`.
+
 ## Mismatch
 
 The match bench holds the analog top level with every segment at the model's 300 MHz lock code at tt (`tests/cases/model_tt.json`) and measures each segment's delay, input to output, on the first rising and falling input edges after 1.5 periods. `slave_error_ps` is the slave's delay less the mean of the four master segments on the same input edge, the edge of larger error. signoff runs it once for each of 30 mismatch samples with fixed seeds, drawn by the kit's own mismatch parameters (`MC_MM_SWITCH`), and every sample must lie within 25 ps either way. In the CI run named above the worst sample gave -12.38 ps (sample 16, falling edge). Over the 30 samples the rising-edge error had a mean of -0.02 ps and a sigma of 3.49 ps, and the falling-edge error a mean of -3.44 ps and a sigma of 3.71 ps, so the falling edge carries a systematic 3.4 ps on top of the mismatch. Each sample took 1.3 to 1.9 CPU minutes.
