@@ -417,8 +417,10 @@ master's own sweep over the same codes flipped at 62, where the path from the cl
 2502 to 2510 ps, against 2487 to 2495 ps at code 61. With the master held at 62, segments 1 to 3
 are each a little long, and since only the slave moves in a slave sweep, the whole path moves by
 one segment's fine step (about 3.7 ps) a code instead of four. The path through the slave measured
-2496.5 ps at code 58, already at the detector's flip, so the slave's transition lies at code 58 or
-below, outside the sweep.
+2496.5 ps at code 58, already at the detector's flip. A one-off run of the selector bench's deck
+with the master at 62 and the slave held at codes 53 to 58 read early high up to code 57 and low at
+58, three samples each, so the slave flips at 58, the sweep's first code, and the sweep had no high
+code before it to make a transition.
 
 Not yet fixed. A slave sweep must reach about four codes further down than the master's, because
 a master held up to one code past its flip (up to 15 ps at tt) moves the slave's flip by up to

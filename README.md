@@ -163,7 +163,7 @@ In normal operation the selector must not move the slave against the master, nor
 | master | 58 to 65 | swept | 62 | 2 | 1 | 49.7 |
 | slave | 58 to 65 | 62 | none | | 0 | 50.0 |
 
-The master's sweep flipped at 62, where the loop itself dithers at tt, 400 MHz (61 and 62 in the model). The slave's sweep found no transition: with the master held one code past its own flip, the slave's flip lies at code 58 or below, outside the sweep (Design failures, "Slave characterization sweep below its range"). The slave sweep stays open in `signoff/pending`.
+The master's sweep flipped at 62, where the loop itself dithers at tt, 400 MHz (61 and 62 in the model). The slave's sweep found no transition: with the master held one code past its own flip, the slave flips four codes lower, at 58, the sweep's first code (a one-off static run with the master at 62 read early high with the slave at 57 and low at 58), so the sweep saw no high code before it (Design failures, "Slave characterization sweep below its range"). The slave sweep stays open in `signoff/pending`.
 
 ## Mismatch
 
