@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Noise bench: random jitter of the slave path, from .noise at frozen bias points and kicked edges."""
 import argparse
-import json
 import math
 import os
 import sys
@@ -12,7 +11,9 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import loop  # noqa: E402
+from match import lock_code  # noqa: E402
 from measure import code, edges, noise  # noqa: E402
+from measure.detector import value_at  # noqa: E402
 
 BLOCKS = ["receiver", "input stage", "lines", "interpolator", "output stage", "output buffer"]
 # The receiver's bias settles over the first few periods and the delay still drifts by about
@@ -152,14 +153,6 @@ def waveforms(wave, probes):
     return times, dict(zip(probes, values))
 
 
-def value_at(times, values, t):
-    for k in range(1, len(times)):
-        if times[k] >= t:
-            t0, t1 = times[k - 1], times[k]
-            return values[k - 1] + (values[k] - values[k - 1]) * (t - t0) / (t1 - t0)
-    raise edges.WaveformError(f"no sample at {t}")
-
-
 def node_edge(times, values, start, stop, node):
     """Times at which a node has covered each share of LEVELS of its swing after start.
 
@@ -273,11 +266,6 @@ def report(folder, results, floor, linearity):
     runs = ("reference", "kicks", "bias")
     print("noise: CPU (min) " + ", ".join(f"{name} {loop.CPU.minutes(name):.2g}" for name in runs))
     print(f"cpu_min = {loop.CPU.total():.3g}")
-
-
-def lock_code(corner, fclk):
-    with open(ROOT / "tests" / "cases" / f"model_{corner}.json") as stream:
-        return int(json.load(stream)["lock_code"][f"{fclk / 1e6:.0f}e6"])
 
 
 def kick_plan(block_of, crossings, period):

@@ -2,6 +2,7 @@
 import math
 
 from . import edges, loop_figures
+from .loop_figures import worse  # noqa: F401  the error of larger magnitude, sign kept, rise on a tie
 
 MASTER = ("segment1", "segment2", "segment3", "segment4")
 SEGMENTS = MASTER + ("slave",)
@@ -51,11 +52,6 @@ def slave_errors(delays):
     delays = checked(delays)
     return tuple(delays["slave"][edge] - sum(delays[name][edge] for name in MASTER) / len(MASTER)
                  for edge in range(len(EDGES)))
-
-
-def worse(rise, fall):
-    """The error of larger magnitude, sign kept; the rising edge wins a tie."""
-    return rise if abs(rise) >= abs(fall) else fall
 
 
 def segment_means(delays):
