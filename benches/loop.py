@@ -35,8 +35,10 @@ CONTEXT_PERIODS = 5
 # The model needs the detector's offset to a small share of a fine step, so its search stops at
 # 1 ps, one run sooner than the detector bench's.
 DETECTOR_RESOLUTION = 1e-12
-# characterization sweep, run outside CI: eight codes around lock, three samples each
-SWEEP_BELOW = 4
+# characterization sweep, run outside CI: eight codes around lock, three samples each. The master
+# is held at the step table's lock code during a slave sweep, up to one code past its own flip, and
+# that moves the slave's flip down by up to four codes, so the slave's sweep starts lower.
+SWEEP_BELOW = {"master": 4, "slave": 8}
 SWEEP_CODES = 8
 SWEEP_SAMPLES = 3
 PAD_EDGE = 75e-12
@@ -404,7 +406,7 @@ def characterize(folder, args, includes, period, lock, slave):
     Both buses start at the first code, so the run spends no clocks walking there. In a slave sweep
     the master holds the lock code and the selector puts the slave in segment 4's place.
     """
-    first = lock - SWEEP_BELOW
+    first = lock - SWEEP_BELOW["slave" if slave else "master"]
     last = first + SWEEP_CODES - 1
     compile_logic(folder, "cosim_logic", lock if slave else first, CHARACTERIZE=1, CHAR_FIRST=first,
                   CHAR_LAST=last, CHAR_SAMPLES=SWEEP_SAMPLES, CHAR_SLAVE=int(slave))
