@@ -220,10 +220,11 @@ Cload dqs_delayed 0 100f
 
 
 def context(folder, header, includes, vdd, vddq, period, n, name):
-    """Delays (rise, fall) of the four master segments and the slave at code n, and fb's low share.
+    """Delays (rise, fall) of the four master segments and the slave at code n, fb's low share, and
+    fb's input stage in front of the detector less the reference's, for a rising and a falling fb.
 
-    Segment 4 also carries the difference between the input stages in front of the detector, fb's
-    against the reference's, since the detector compares the edges behind them.
+    Segment 4 also carries that input-stage difference, since the detector compares the edges
+    behind the two input stages.
     """
     wave = folder / f"{name}.data"
     simulate(folder, name, context_deck(header, includes, vdd, vddq, period, n, wave))
@@ -238,11 +239,12 @@ def context(folder, header, includes, vdd, vddq, period, n, name):
               for segment, entry, exit_node in zip(SEGMENTS, SEGMENT_NODES, SEGMENT_NODES[1:])}
     result["slave"] = delay("xdut.dqs", "xdut.slave_out")
     reference, feedback = delay("xdut.ck", "xdut.ref_n"), delay("xdut.fb", "xdut.fb_n")
+    stages = (feedback[0] - reference[0], feedback[1] - reference[1])
     # a rising input of segment 4 leaves fb falling, which enters fb's input stage as a falling edge
     rise, fall = result["segment4"]
-    result["segment4"] = (rise + feedback[1] - reference[1], fall + feedback[0] - reference[0])
+    result["segment4"] = (rise + stages[1], fall + stages[0])
     duty = loop_figures.duty_low(times, signal["xdut.fb"], vdd, start, times[-1])
-    return result, duty
+    return result, duty, stages
 
 
 # Model
@@ -298,8 +300,8 @@ def parameters(folder, args, includes, periods):
         stream.write("code,rise_ps,fall_ps\n")
         for n in sorted(table):
             stream.write(f"{n},{table[n][0] * 1e12:.3f},{table[n][1] * 1e12:.3f}\n")
-    offsets, duty = {}, {}
-    for key, (delays, duty[key]) in contexts.items():
+    offsets, duty, stages = {}, {}, {}
+    for key, (delays, duty[key], stages[key]) in contexts.items():
         n = locks[key]
         offsets[key] = {segment: [round((delays[segment][edge] - table[n][edge]) * 1e12, 3) for edge in (0, 1)]
                         for segment in delays}
@@ -319,6 +321,8 @@ def parameters(folder, args, includes, periods):
                      for name in ("offset_ps", "window_ps", "offset_fall_ps", "window_fall_ps")},
         # share of the period for which early reads high once fb's compared edge has passed
         "fb_duty": {key: round(value, 4) for key, value in duty.items()},
+        # printed only: fb's input stage less the reference's, fb rising and falling, already in segment 4
+        "input_stage_difference_ps": {key: [round(edge * 1e12, 3) for edge in pair] for key, pair in stages.items()},
     }
     path = folder / "params.json"
     path.write_text(json.dumps(result, indent=1) + "\n")
@@ -481,8 +485,10 @@ def closed_loop(folder, args, includes, params, result, period):
     print(f"qce_rise_ps = {qce_rise * 1e12:.4g}")
     print(f"qce_fall_ps = {qce_fall * 1e12:.4g}")
     print(f"qce_ps = {loop_figures.worse(qce_rise, qce_fall) * 1e12:.4g}")
+    master = loop_figures.master_error(loop_figures.master_errors(times, signal, args.vdd, period), windows,
+                                       measured_pair)
+    print(f"master_error_ps = {master * 1e12:.4g}")
     window = (change_times[1], times[-1] - period)
-    print(f"master_error_ps = {loop_figures.master_error(times, signal, args.vdd, period, window) * 1e12:.4g}")
     power = loop_figures.average_power(times, signal["supply"], args.vdd, *window)
     print(f"power_mw = {power * 1e3:.4g}")
 
@@ -542,6 +548,8 @@ def main():
     print(f"fb_duty = {result['fb_duty'][key]:.4g}")
     for segment, (rise, fall) in result["offset_ps"][key].items():
         print(f"offset of {segment} (ps): {rise:.3g} {fall:.3g}")
+    # the detector compares falling edges
+    print(f"input_stage_difference_ps = {result['input_stage_difference_ps'][key][1]:.4g}")
     print(f"measure_cpu_min = {CPU.total():.3g}")
     booked = {name: CPU.minutes(name) for name in sorted(CPU.seconds)}
     print("measuring CPU (min): " + ", ".join(f"{name} {minutes:.2g}" for name, minutes in booked.items())

@@ -194,18 +194,32 @@ def duty_low(times, wave, vdd, start, stop):
     return low / (falls[-1] - falls[0])
 
 
-def master_error(times, signal, vdd, period, window, rising=False):
-    """Master delay less one period, from each compared fb edge to the strobe clock edge a period before."""
+def master_errors(times, signal, vdd, period, rising=False):
+    """(origin, error) of each compared fb edge: the strobe clock edge a period before it, and the
+    master delay less one period."""
     level = vdd / 2
     ck = edges.crossings(times, signal["ck"], level, rising)
     if not ck:
         raise edges.WaveformError("no strobe clock edge")
-    errors = []
+    found = []
     for t in edges.crossings(times, signal["fb"], level, rising):
-        if window[0] < t < window[1]:
-            origin = min(ck, key=lambda c: abs(t - period - c))
-            errors.append(t - origin - period)
-    return mean(errors)
+        origin = min(ck, key=lambda c: abs(t - period - c))
+        # an fb edge with no clock edge near a period before it is the line settling from reset
+        if abs(t - period - origin) < period / 2:
+            found.append((origin, t - origin - period))
+    return found
+
+
+def master_error(errors, windows, pair):
+    """Master error at the dither pair: the mean over each code's windows, the two codes weighted
+    equally, as for the quarter-cycle error."""
+    by_code = {}
+    for n, start, stop in windows:
+        by_code.setdefault(n, []).extend(error for origin, error in errors if start <= origin <= stop)
+    missing = [n for n in pair if not by_code.get(n)]
+    if missing:
+        raise edges.WaveformError(f"no master edge measured at code {missing[0]}")
+    return mean([mean(by_code[n]) for n in pair])
 
 
 def model_error_pct(model, transistor, initial_error):

@@ -264,19 +264,43 @@ def test_duty_low_known_answer():
         loop_figures.duty_low(times, values, 1.8, 0.0, 1.5 * period)
 
 
-def test_master_error_on_the_compared_edge():
-    period = 2.5e-9
-    ck_edges = [period * (k + 0.5) for k in range(8)]
-    ck = square(ck_edges, 0, 9 * period)
-    # fb's falling edges come 6 ps late, its rising edges 20 ps early
-    fb_edges = [t + period + (6e-12 if k % 2 else -20e-12) for k, t in enumerate(ck_edges[:6])]
-    fb = square(fb_edges, 0, 9 * period)
+def master_path(period, errors):
+    """Strobe clock and fb waves: each fb edge comes one period and its own error after its clock edge."""
+    ck_edges = [period * (k + 0.5) for k in range(len(errors) + 2)]
+    fb_edges = [t + period + error for t, error in zip(ck_edges, errors)]
+    ck = square(ck_edges, 0, (len(errors) + 3) * period)
+    fb = square(fb_edges, 0, (len(errors) + 3) * period)
     times = sorted(set(ck[0] + fb[0]))
-    signal = {"ck": resample(ck, times), "fb": resample(fb, times)}
-    window = (period, 8 * period)
-    assert loop_figures.master_error(times, signal, 1.8, period, window) == pytest.approx(6e-12, abs=0.1e-12)
-    assert loop_figures.master_error(times, signal, 1.8, period, window, rising=True) == pytest.approx(
-        -20e-12, abs=0.1e-12)
+    return times, {"ck": resample(ck, times), "fb": resample(fb, times)}
+
+
+def test_master_errors_on_the_compared_edge():
+    period = 2.5e-9
+    # fb's falling edges come 6 ps late, its rising edges 20 ps early
+    times, signal = master_path(period, [-20e-12 if k % 2 == 0 else 6e-12 for k in range(6)])
+    falling = loop_figures.master_errors(times, signal, 1.8, period)
+    rising = loop_figures.master_errors(times, signal, 1.8, period, rising=True)
+    assert [error for _, error in falling] == pytest.approx([6e-12] * 3, abs=0.1e-12)
+    assert [error for _, error in rising] == pytest.approx([-20e-12] * 3, abs=0.1e-12)
+    assert [origin for origin, _ in falling] == pytest.approx([period * (k + 1.5) for k in (0, 2, 4)], abs=1e-13)
+    with pytest.raises(edges.WaveformError):
+        loop_figures.master_errors(times, {"ck": [0.0] * len(times), "fb": signal["fb"]}, 1.8, period)
+
+
+def test_master_error_at_the_pair_not_over_the_approach():
+    period = 1e-9
+    # three codes of approach 60, 40 and 20 ps short, then the pair at -4 and +2 ps, visited
+    # unequally often, so the pair mean (-1 ps) differs from the run mean and the edge mean
+    errors = [(k * period, e) for k, e in enumerate([-60e-12, -40e-12, -20e-12, -4e-12, 2e-12, 2e-12, 2e-12, -4e-12])]
+    windows = [(38, 0.0, 0.5 * period), (39, 0.9 * period, 1.5 * period), (40, 1.9 * period, 2.5 * period),
+               (41, 2.9 * period, 3.5 * period), (42, 3.9 * period, 6.5 * period), (41, 6.9 * period, 7.5 * period)]
+    assert loop_figures.master_error(errors, windows, (41, 42)) == pytest.approx(-1e-12)
+    assert loop_figures.master_error(errors, windows, (42, 41)) == pytest.approx(-1e-12)
+    assert loop_figures.master_error(errors, windows, (40, 41)) == pytest.approx(-12e-12)
+    with pytest.raises(edges.WaveformError):
+        loop_figures.master_error(errors, windows, (42, 43))
+    with pytest.raises(edges.WaveformError):
+        loop_figures.master_error([], windows, (41, 42))
 
 
 def test_worse_takes_the_larger_magnitude_in_either_order():
