@@ -58,9 +58,10 @@ module wurtap_logic (
     .rst_sync_n (rst_sync_n)
   );
 
-  // Sample early in one flop and use only the flop. The detector retimes early
-  // on the falling strobe edge, half a strobe period before clk rises, so no
-  // logic may sit in front of this flop.
+  // Sample early in one flop and use only the flop. The detector's retiming flop
+  // and the divider fire on the same strobe clock edge, so early settles only
+  // 77 to 118 ps before clk rises (detector bench, early less clk), and no logic
+  // may sit in front of this flop.
   always_ff @(posedge clk or negedge rst_sync_n) begin
     if (!rst_sync_n) early_sample <= 1'b0;
     else             early_sample <= early;
