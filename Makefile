@@ -11,10 +11,17 @@ PYTHON ?= python3
 JOBS ?= $(shell $(PYTHON) -c "import os; memory = os.sysconf('SC_PAGE_SIZE') * os.sysconf('SC_PHYS_PAGES') / 2**30; print(max(1, min(os.cpu_count() + 1, int(memory // 2.5))))")
 CORNERS := tt ss ff
 
-.PHONY: all netlist layout test unit model-tt model-cases loop-tt line-tt characterize reference-load crossings selector clean
+.PHONY: all netlist layout packages test unit model-tt model-cases loop-tt line-tt characterize reference-load crossings selector clean
 all: netlist
 
 netlist: $(NETLISTS)
+
+# the Python packages that the benches, the model and the tests import
+packages: build/packages.stamp
+
+build/packages.stamp: requirements.txt
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	@mkdir -p build && touch $@
 
 # xschem exits 1 with no netlist when HOME has no .xschem folder
 build/xschem/%.spice: cells/%.sch
@@ -24,22 +31,22 @@ build/xschem/%.spice: cells/%.sch
 
 include rtl.mk
 
-unit:
+unit: packages
 	$(PYTHON) -m pytest -q tests --ignore=tests/cocotb
 
 # the project's tests, then every check of the sign-off, of the drawn interpolator and of the IP;
 # the IP runs even when the interpolator fails, and either failure fails the target
-test: netlist layout unit logic-test logic-reset
+test: netlist layout packages unit logic-test logic-reset
 	signoff run -j 3 signoff/interpolator.toml; interpolator=$$?; \
 	signoff run -j $(JOBS) signoff/wurtap.toml && exit $$interpolator
 
 # blocks measured on transistors at tt, then lock from reset in the model
-model-tt: netlist
+model-tt: netlist layout packages
 	signoff sim signoff/wurtap.toml model --corner tt
 
 # the model's parameter files of the logic bench, one per corner, from model bench runs that
 # measure both lock points
-model-cases: netlist
+model-cases: netlist layout packages
 	@mkdir -p tests/cases
 	WURTAP_MODEL=both signoff sim -j 3 --out build/model_cases --corner tt,ss,ff --at fclk=300e6 \
 	  signoff/wurtap.toml model
@@ -50,15 +57,15 @@ model-cases: netlist
 	done
 
 # the closed loop at typical, 300 and 400 MHz
-loop-tt: netlist
+loop-tt: netlist layout packages
 	signoff sim signoff/wurtap.toml loop --corner tt
 
-line-tt: netlist
+line-tt: netlist layout packages
 	signoff sim signoff/wurtap.toml line --corner tt
 
 # transistor characterization sweeps of the master and of the slave over eight codes around lock,
 # tt, 400 MHz (outside CI)
-characterize: netlist layout
+characterize: netlist layout packages
 	rm -rf build/characterize
 	-WURTAP_LOOP=characterize WURTAP_SWEEP=master signoff sim --out build/characterize/master \
 	  signoff/wurtap.toml loop --corner tt --at fclk=400e6 & \
@@ -74,7 +81,7 @@ characterize: netlist layout
 
 # the slave in segment 4's place in front of the detector, its flip code against the prediction from
 # the master's delays, tt, 400 MHz (outside CI)
-selector: netlist layout
+selector: netlist layout packages
 	signoff sim --out build/selector benches/selector.toml selector --corner tt
 
 # the loop bench at tt, 400 MHz on a copy with 20 fF on the detector's reference input (outside CI)
@@ -85,12 +92,10 @@ reference-load:
 	  signoff sim signoff/wurtap.toml loop --corner tt --at fclk=400e6
 
 # each block's shortest benches once at the crossings of the specification's ranges: slow and cold,
-# fast and hot at low supply, and passives against transistors (outside CI)
-crossings: netlist
-	signoff sim -j 4 --out build/crossings/model --corner slow_cold,fast_hot_low,ss_low_rc,ff_high_rc \
-	  --at fclk=300e6,400e6 benches/crossings.toml model
-	signoff sim -j 4 --out build/crossings/blocks --corner slow_cold,fast_hot_low,ss_low_rc,ff_high_rc \
-	  benches/crossings.toml line detector
+# fast and hot at low supply, and passives against transistors (outside CI); a missed row fails
+# unless signoff/pending lists it
+crossings: netlist layout packages
+	signoff run -j $(JOBS) --only spec benches/crossings.toml
 
 clean:
 	rm -rf build
