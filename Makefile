@@ -11,7 +11,7 @@ PYTHON ?= python3
 JOBS ?= $(shell $(PYTHON) -c "import os; memory = os.sysconf('SC_PAGE_SIZE') * os.sysconf('SC_PHYS_PAGES') / 2**30; print(max(1, min(os.cpu_count() + 1, int(memory // 2.5))))")
 CORNERS := tt ss ff
 
-.PHONY: all netlist layout packages test unit model-tt model-cases loop-tt line-tt characterize reference-load crossings selector clean
+.PHONY: all netlist layout packages test unit model-tt model-cases loop-tt line-tt characterize reference-load crossings loop-slow-cold selector clean
 all: netlist
 
 netlist: $(NETLISTS)
@@ -96,6 +96,10 @@ reference-load:
 # unless signoff/pending lists it
 crossings: netlist layout packages
 	signoff run -j $(JOBS) --only spec benches/crossings.toml
+
+# the closed loop on transistors at slow and cold, 400 MHz (outside CI)
+loop-slow-cold: netlist layout packages
+	signoff sim --out build/loop_slow_cold --corner slow_cold --at fclk=400e6 benches/crossings.toml loop
 
 clean:
 	rm -rf build
