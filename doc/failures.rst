@@ -422,6 +422,8 @@ with the master at 62 and the slave held at codes 53 to 58 read early high up to
 58, three samples each, so the slave flips at 58, the sweep's first code, and the sweep had no high
 code before it to make a transition.
 
-Not yet fixed. A slave sweep must reach about four codes further down than the master's, because
-a master held up to one code past its flip (up to 15 ps at tt) moves the slave's flip by up to
-four codes. The sweep of the slave is to start eight codes below the held code.
+Fix: a slave sweep must reach about four codes further down than the master's, because a master
+held up to one code past its flip (up to 15 ps at tt) moves the slave's flip by up to four codes,
+so the slave's sweep starts eight codes below the held code. On the same circuits it swept codes
+54 to 61 and found the flip at 58, width 2, one transition. `make characterize` fails when a sweep
+finds no transition.

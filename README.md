@@ -156,14 +156,14 @@ In normal operation the selector must not move the slave against the master, nor
 
 `make selector` (outside CI) holds all five segments at one code at tt, 400 MHz with the select high and reads `early` at the detector's sampling edges for eight codes around the predicted flip. The prediction comes from the same top level with the select low: the delays of segments 1 to 3 and of the slave at one code, each measured in place, moved along the step table, plus the difference between the detector's two input stages. In its run (on the circuits of commit 60d3e12, which differ from the ones above only by the read-enable override at the slave), `early` read high at codes 58 to 61 and low at 62 to 65, three samples each, so the detector flipped at code 62, the code predicted (crossing at 61.11). The run took 24.8 CPU minutes.
 
-`make characterize` runs the logic's characterization sweep on the transistor loop at tt, 400 MHz, once for the master and once for the slave, each over eight codes from four below the lock code that the step table gives, three samples a code. The sweep starts with the code buses already placed at its first code, so the run holds 38 logic clocks. Its run on the circuits of commit 3d4ba3d, those of the CI run named above:
+`make characterize` runs the logic's characterization sweep on the transistor loop at tt, 400 MHz, once for the master and once for the slave, three samples a code. The master's sweep covers eight codes from four below the lock code that the step table gives. The slave's covers eight codes from eight below it, since the master is held at that code, which can lie up to one code past the master's own flip, and each code of the held master moves the slave's flip by about four. The sweep starts with the code buses already placed at its first code, so the run holds 38 logic clocks. Both sweeps ran on the circuits of commit 3d4ba3d, those of the CI run named above. The master's sweep is from `make characterize` on that commit, and the slave's from the target's slave command alone on commit c7fe8ff, whose circuits are the same:
 
 | Sweep | Codes | Master held at | Lock code found | Width (codes) | Transitions | CPU (min) |
 |---|---|---|---|---|---|---|
 | master | 58 to 65 | swept | 62 | 2 | 1 | 49.7 |
-| slave | 58 to 65 | 62 | none | | 0 | 50.0 |
+| slave | 54 to 61 | 62 | 58 | 2 | 1 | 23.4 |
 
-The master's sweep flipped at 62, where the loop itself dithers at tt, 400 MHz (61 and 62 in the model). The slave's sweep found no transition: with the master held one code past its own flip, the slave flips four codes lower, at 58, the sweep's first code (a one-off static run with the master at 62 read early high with the slave at 57 and low at 58), so the sweep saw no high code before it (Design failures, "Slave characterization sweep below its range"). The slave sweep stays open in `signoff/pending`.
+The master's sweep flipped at 62, where the loop itself dithers at tt, 400 MHz (61 and 62 in the model). The slave's flipped at 58, the code at which a one-off static run with the master at 62 had read early high at 57 and low at 58. The first slave sweep, over the master's codes 58 to 65, had found no transition, because its first code was already past the flip (Design failures, "Slave characterization sweep below its range"). The master's sweep ran beside the CI run and the slave's beside three to five other simulations, which is most of the difference in their CPU.
 
 ## Mismatch
 
