@@ -11,7 +11,7 @@ PYTHON ?= python3
 JOBS ?= $(shell $(PYTHON) -c "import os; memory = os.sysconf('SC_PAGE_SIZE') * os.sysconf('SC_PHYS_PAGES') / 2**30; print(max(1, min(os.cpu_count() + 1, int(memory // 2.5))))")
 CORNERS := tt ss ff
 
-.PHONY: all netlist layout test unit model-tt model-cases loop-tt line-tt characterize reference-load crossings selector clean
+.PHONY: all netlist layout test unit model-tt model-cases loop-tt line-tt characterize reference-load crossings selector gate-skew clean
 all: netlist
 
 netlist: $(NETLISTS)
@@ -91,6 +91,11 @@ crossings: netlist
 	  --at fclk=300e6,400e6 benches/crossings.toml model
 	signoff sim -j 4 --out build/crossings/blocks --corner slow_cold,fast_hot_low,ss_low_rc,ff_high_rc \
 	  benches/crossings.toml line detector
+
+# rise and fall delay of every gate on a segment's path, at codes 0, 12 and 28, at the three corners
+# and at slow and cold and fast and hot at low supply (outside CI)
+gate-skew: netlist layout
+	signoff sim -j 5 --out build/gates --corner tt,ss,ff,slow_cold,fast_hot_low benches/gates.toml gates
 
 clean:
 	rm -rf build
