@@ -425,3 +425,50 @@ code before it to make a transition.
 Not yet fixed. A slave sweep must reach about four codes further down than the master's, because
 a master held up to one code past its flip (up to 15 ps at tt) moves the slave's flip by up to
 four codes. The sweep of the slave is to start eight codes below the held code.
+
+Rise and fall apart at slow and cold
+------------------------------------
+At slow and cold (ss, 1.71 V, -40 C, high R and C) a segment's rising input leaves 35 to 43 ps
+sooner than its falling input at every code (531.8 against 569.1 ps at code 12, analog top level
+at 400 MHz), while the line bench gives at most 12 ps at ss, tt and ff.
+
+The gate bench drives and loads one segment as the line bench does, holds the code and takes the
+50 % crossing of every node on the path, so each gate's delay is measured in place for the edge
+that enters the segment rising and for the one that enters it falling. The table gives the
+difference, rise less fall, in ps at code 0 for line A's gates, with its change from the hot corner
+to the cold one. Line B's gates, and the same gates at codes 12 and 28, move within 5 ps of these
+amounts, and the segment at code 28 by -28.7 and -9.8 ps.
+
+===============  =====  ==========  ======  =====  =====================  ======
+Gate             ss     slow, cold  change  ff     fast, hot, low supply  change
+===============  =====  ==========  ======  =====  =====================  ======
+Input stage      -22.6  -55.5       -32.9   -27.3  -15.6                  -11.7
+Turnaround NAND  -6.6   +9.5        +16.1   +9.1   -1.7                   +10.8
+Return NAND      +2.2   -43.9       -46.1   -20.4  +4.1                   -24.5
+Interpolator     +9.6   +53.9       +44.3   +35.4  +13.3                  +22.1
+Output stage     +12.7  -2.6        -15.3   +0.5   +10.8                  -10.2
+Segment          -4.7   -38.6       -33.9   -2.6   +10.9                  -13.4
+===============  =====  ==========  ======  =====  =====================  ======
+
+Every gate's difference moves from hot to cold, and since the gates alternate in output
+direction, most of the moves cancel in pairs: the turnaround NAND against the output stage, and
+the return NAND against the interpolator. The input stage's move has no partner, and the segment
+moves by about as much. The cause is the pairing of plain pfets with lvt nfets. From ss at 105 C to
+ss at -40 C, the gates' lvt nfet edges get 14 to 25 % faster, while their plain pfet edges get 1 to
+9 % slower, and 23 % slower in the interpolator's series stack, because the plain pfet's threshold
+rises with cooling and eats most of its gain in mobility. A rising input crosses the input stage,
+the return NAND and the output stage on their nfets and the other two gates on their pfets, which
+at ss gives 312 ps of nfet-limited and 202 ps of pfet-limited delay. A falling input has 199 and
+320 ps. At the three corners the sizes balance the two edges, but cooling takes 69 ps off the rising
+input's nfet part and only 31 ps off the falling input's, and adds 29 and 25 ps to their pfet parts.
+The input stage's series pfets are not the larger part of its own move. Its pull-up slows by 9 %, as
+the return NAND's single pfet does, and 23 of its 33 ps come from its lvt nfets speeding up.
+
+The figures come from `make gate-skew` on commit f24bc17, a schematic simulation with the extracted
+interpolator.
+
+Not yet fixed. The fixed path is to carry the same share of plain pfet and of lvt nfet delay on both
+edges. That means no series plain pfet stack where a single device or an lvt pair serves, the
+input stage's pull-up first, and like gates in pairs, one on each edge, so that their differences
+cancel at every corner rather than only at the corners where they were sized. The interpolator's
+slices keep their drawn stacks, and the return NAND is its partner.
