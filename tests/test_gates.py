@@ -1,3 +1,4 @@
+import importlib.util
 import math
 import sys
 from pathlib import Path
@@ -91,3 +92,12 @@ def test_a_missing_or_garbled_node_fails():
     waves["mid"][200] = math.nan
     with pytest.raises(edges.WaveformError):
         gates.gate_delays(times, waves, "in", CHAIN, 0.5)
+
+
+def test_the_bench_paths_agree_at_every_code():
+    spec = importlib.util.spec_from_file_location("gate_bench", ROOT / "benches" / "gates.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    for n in range(256):
+        sense = gates.polarities("in", bench.path(n))
+        assert sense["out"] is False and sense["xdut.start"] is False and sense["xdut.sum"] is True
