@@ -11,7 +11,7 @@ PYTHON ?= python3
 JOBS ?= $(shell $(PYTHON) -c "import os; memory = os.sysconf('SC_PAGE_SIZE') * os.sysconf('SC_PHYS_PAGES') / 2**30; print(max(1, min(os.cpu_count() + 1, int(memory // 2.5))))")
 CORNERS := tt ss ff
 
-.PHONY: all netlist layout packages test unit model-tt model-cases loop-tt line-tt characterize reference-load crossings loop-slow-cold selector clean
+.PHONY: all netlist layout packages test unit model-tt model-cases loop-tt line-tt characterize reference-load crossings loop-slow-cold selector gate-skew clean
 all: netlist
 
 netlist: $(NETLISTS)
@@ -100,6 +100,11 @@ crossings: netlist layout packages
 # the closed loop on transistors at slow and cold, 400 MHz (outside CI)
 loop-slow-cold: netlist layout packages
 	signoff sim --out build/loop_slow_cold --corner slow_cold --at fclk=400e6 benches/crossings.toml loop
+
+# rise and fall delay of every gate on a segment's path, at codes 0, 12 and 28, at the three corners
+# and at slow and cold and fast and hot at low supply (outside CI)
+gate-skew: netlist layout packages
+	signoff sim -j 5 --out build/gates --corner tt,ss,ff,slow_cold,fast_hot_low benches/gates.toml gates
 
 clean:
 	rm -rf build
