@@ -43,13 +43,13 @@ C {devices/lab_pin.sym} 820 -250 0 1 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 820 -280 0 1 {name=l16 lab=vss}
 T {minimum} 890 -290 0 0 0.2 0.2 {}
 T {first leg} 0 -170 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=MP1 L=0.15 W=5.0 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 -100 0 0 {name=MP1 L=0.35 W=6.0 nf=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -130 0 1 {name=l17 lab=vdd}
 C {devices/lab_pin.sym} -20 -100 0 0 {name=l18 lab=in}
 C {devices/lab_pin.sym} 20 -70 0 1 {name=l19 lab=x1}
 C {devices/lab_pin.sym} 20 -100 0 1 {name=l20 lab=vdd}
-T {set with the rest of the segment for equal rising and falling segment delay} 90 -110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 20 0 0 {name=MP2 L=0.15 W=6.0 nf=1 model=pfet_01v8 spiceprefix=X}
+T {lvt pair at 0.35 um, whose current follows the lvt nfets from hot to cold, where a plain stack loses it} 90 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 20 0 0 {name=MP2 L=0.35 W=7.0 nf=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 -10 0 1 {name=l21 lab=x1}
 C {devices/lab_pin.sym} -20 20 0 0 {name=l22 lab=enable_n}
 C {devices/lab_pin.sym} 20 50 0 1 {name=l23 lab=out}
@@ -68,13 +68,13 @@ C {devices/lab_pin.sym} 20 290 0 1 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 20 260 0 1 {name=l32 lab=vss}
 T {lvt for the fixed path's speed} 90 250 0 0 0.2 0.2 {}
 T {second leg} 800 -170 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -100 0 0 {name=MP3 L=0.15 W=5.0 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 -100 0 0 {name=MP3 L=0.35 W=6.0 nf=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 820 -130 0 1 {name=l33 lab=vdd}
 C {devices/lab_pin.sym} 780 -100 0 0 {name=l34 lab=alt}
 C {devices/lab_pin.sym} 820 -70 0 1 {name=l35 lab=x2}
 C {devices/lab_pin.sym} 820 -100 0 1 {name=l36 lab=vdd}
 T {equal to MP1, so a selected leg has the first leg's delay} 890 -110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 20 0 0 {name=MP4 L=0.15 W=6.0 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 800 20 0 0 {name=MP4 L=0.35 W=7.0 nf=1 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 820 -10 0 1 {name=l37 lab=x2}
 C {devices/lab_pin.sym} 780 20 0 0 {name=l38 lab=alt_enable_n}
 C {devices/lab_pin.sym} 820 50 0 1 {name=l39 lab=out}
