@@ -54,51 +54,51 @@ T {1.25 / 0.6 um: small, so it loads the previous stage and the input stage ligh
 T {with the ret_in load it sets u} 400 -210 0 0 0.2 0.2 {}
 
 T {turnaround NAND: in and sel} 100 60 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 100 140 0 0 {name=MTP1 L=0.15 W=2.0 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 100 140 0 0 {name=MTP1 L=0.15 W=1.94 nf=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 80 140 0 0 {name=l25 lab=in}
 C {lab_pin.sym} 120 110 0 0 {name=l26 lab=vdd}
 C {lab_pin.sym} 120 140 0 0 {name=l27 lab=vdd}
 C {lab_pin.sym} 120 170 0 0 {name=l28 lab=turn}
-C {sky130_fd_pr/pfet_01v8.sym} 220 140 0 0 {name=MTP2 L=0.15 W=2.0 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 220 140 0 0 {name=MTP2 L=0.15 W=1.94 nf=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 200 140 0 0 {name=l29 lab=sel}
 C {lab_pin.sym} 240 110 0 0 {name=l30 lab=vdd}
 C {lab_pin.sym} 240 140 0 0 {name=l31 lab=vdd}
 C {lab_pin.sym} 240 170 0 0 {name=l32 lab=turn}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 240 0 0 {name=MTN1 L=0.15 W=1.0 nf=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 80 240 0 0 {name=l33 lab=in}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 240 0 0 {name=MTN1 L=0.15 W=0.86 nf=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 80 240 0 0 {name=l33 lab=sel}
 C {lab_pin.sym} 120 210 0 0 {name=l34 lab=turn}
 C {lab_pin.sym} 120 240 0 0 {name=l35 lab=vss}
 C {lab_pin.sym} 120 270 0 0 {name=l36 lab=turn_mid}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 340 0 0 {name=MTN2 L=0.15 W=1.0 nf=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 80 340 0 0 {name=l37 lab=sel}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 340 0 0 {name=MTN2 L=0.15 W=0.86 nf=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 80 340 0 0 {name=l37 lab=in}
 C {lab_pin.sym} 120 310 0 0 {name=l38 lab=turn_mid}
 C {lab_pin.sym} 120 340 0 0 {name=l39 lab=vss}
 C {lab_pin.sym} 120 370 0 0 {name=l40 lab=vss}
-T {2.0 / 1.0 um drives the return NAND's bottom input} 400 150 0 0 0.2 0.2 {}
-T {on the minimum-delay path at stage 0, so sized up against the forward NAND} 400 190 0 0 0.2 0.2 {}
+T {in switches the bottom nfet, as turn does in the return NAND, so the pair drifts alike} 400 150 0 0 0.2 0.2 {}
+T {sized with the return NAND for equal effort} 400 190 0 0 0.2 0.2 {}
 
 T {return NAND: ret_in and turn} 700 -340 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 -260 0 0 {name=MRP1 L=0.15 W=4.55 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -260 0 0 {name=MRP1 L=0.15 W=7.87 nf=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 680 -260 0 0 {name=l41 lab=ret_in}
 C {lab_pin.sym} 720 -290 0 0 {name=l42 lab=vdd}
 C {lab_pin.sym} 720 -260 0 0 {name=l43 lab=vdd}
 C {lab_pin.sym} 720 -230 0 0 {name=l44 lab=ret}
-C {sky130_fd_pr/pfet_01v8.sym} 820 -260 0 0 {name=MRP2 L=0.15 W=4.55 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 820 -260 0 0 {name=MRP2 L=0.15 W=7.87 nf=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 800 -260 0 0 {name=l45 lab=turn}
 C {lab_pin.sym} 840 -290 0 0 {name=l46 lab=vdd}
 C {lab_pin.sym} 840 -260 0 0 {name=l47 lab=vdd}
 C {lab_pin.sym} 840 -230 0 0 {name=l48 lab=ret}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 -160 0 0 {name=MRN1 L=0.15 W=2.0 nf=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 -160 0 0 {name=MRN1 L=0.15 W=2.96 nf=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 680 -160 0 0 {name=l49 lab=ret_in}
 C {lab_pin.sym} 720 -190 0 0 {name=l50 lab=ret}
 C {lab_pin.sym} 720 -160 0 0 {name=l51 lab=vss}
 C {lab_pin.sym} 720 -130 0 0 {name=l52 lab=ret_mid}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 -60 0 0 {name=MRN2 L=0.15 W=2.0 nf=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 -60 0 0 {name=MRN2 L=0.15 W=2.96 nf=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 680 -60 0 0 {name=l53 lab=turn}
 C {lab_pin.sym} 720 -90 0 0 {name=l54 lab=ret_mid}
 C {lab_pin.sym} 720 -60 0 0 {name=l55 lab=vss}
 C {lab_pin.sym} 720 -30 0 0 {name=l56 lab=vss}
-T {4.55 / 2.0 um: at stage 0 it drives the 16 slices of its line in the interpolator directly} 1000 -250 0 0 0.2 0.2 {}
+T {7.87 / 2.96 um: at stage 0 it drives the 16 slices of its line in the interpolator directly} 1000 -250 0 0 0.2 0.2 {}
 
 T {load on ret_in} 700 60 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 140 0 0 {name=MDP L=0.15 W=3.6 nf=1 model=pfet_01v8 spiceprefix=X}
