@@ -472,3 +472,50 @@ edges. That means no series plain pfet stack where a single device or an lvt pai
 input stage's pull-up first, and like gates in pairs, one on each edge, so that their differences
 cancel at every corner rather than only at the corners where they were sized. The interpolator's
 slices keep their drawn stacks, and the return NAND is its partner.
+
+Two redesigns were tried, judged first with the gate bench at codes 0, 12 and 28 at the five
+corners.
+
+1. An lvt pfet pair (6.0 and 7.0 um at L = 0.35 um) in both legs of the input stage, with the
+   output stage widened to 13.8 / 3.2 um. The input stage's difference then moves by 2 ps from ss
+   to slow and cold, against 33 ps, and the segment's by 3 to 8 ps. But the segment's minimum delay at
+   ss grew to 556 ps, because the long lvt gates load the output stage before them, and its
+   difference leans to +12 to +22 ps at ff and fast and hot, where the lvt pfet gains more from the
+   fast process than the nfets do. Rejected on delay.
+2. The turnaround NAND takes its input on the bottom nfet, as the return NAND takes turn, so the
+   two NANDs that carry an edge switch alike and drift alike. The NANDs, the input stage and the
+   output stage were then resized together from their finite-difference effect on the segment's
+   difference at codes 0 and 28 at the five corners, with plain pfets throughout.
+
+=================  ===========  =============
+Device (W in um)   Before       Attempt 2
+=================  ===========  =============
+Input stage pfets  5.0 and 6.0  6.75 and 7.88
+Input stage nfets  1.8 and 2.0  2.02 and 2.24
+Turnaround NAND    2.0 / 1.0    1.94 / 0.86
+Return NAND        4.55 / 2.0   7.87 / 2.96
+Output stage       6.0 / 1.6    11.25 / 4.32
+=================  ===========  =============
+
+The line bench over the 256 codes gives the largest rise-fall difference in ps below, with the
+present segment for comparison.
+
+========================  =======  =========
+Corner                    Present  Attempt 2
+========================  =======  =========
+tt                        8.7      11.1
+ss                        12.2     13.3
+ff                        4.3      16.1
+Slow and cold             42.4     13.8
+Fast and hot, low supply  15.0     17.0
+========================  =======  =========
+
+Attempt 2 is monotonic at every corner, its minimum delay at ss fell from 519 to 490 ps and its
+coarse step from 80.9 to 78.4 ps, so 1.72 coarse steps are spare below 625 ps. It is a balance of
+sizes more than a cancellation by construction. Each gate still differs by up to 65 ps at slow and
+cold, and the input stage and the interpolator, a like pair, leave 7 to 21 ps that the output stage
+and the NANDs take back. It has not been run in the loop, detector or match benches.
+
+The figures come from `make gate-skew` on commits 2ae6270 (attempt 1) and c31779f (attempt 2), and
+from line bench runs of both segments at the same five corners, all schematic simulations with the
+extracted interpolator.
