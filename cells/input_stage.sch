@@ -43,50 +43,50 @@ C {devices/lab_pin.sym} 820 -250 0 1 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 820 -280 0 1 {name=l16 lab=vss}
 T {minimum} 890 -290 0 0 0.2 0.2 {}
 T {first leg} 0 -170 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=MP1 L=0.15 W=6.75 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 -100 0 0 {name=MP1 L=0.15 W=5.91 nf=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -130 0 1 {name=l17 lab=vdd}
 C {devices/lab_pin.sym} -20 -100 0 0 {name=l18 lab=in}
 C {devices/lab_pin.sym} 20 -70 0 1 {name=l19 lab=x1}
 C {devices/lab_pin.sym} 20 -100 0 1 {name=l20 lab=vdd}
-T {set with the rest of the segment for equal rising and falling segment delay} 90 -110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 0 20 0 0 {name=MP2 L=0.15 W=7.88 nf=1 model=pfet_01v8 spiceprefix=X}
+T {5.91 um, narrower with the output stage's pfet: the ff to ss spread of rise less fall tracks plain pfet width} 90 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 20 0 0 {name=MP2 L=0.15 W=6.9 nf=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -10 0 1 {name=l21 lab=x1}
 C {devices/lab_pin.sym} -20 20 0 0 {name=l22 lab=enable_n}
 C {devices/lab_pin.sym} 20 50 0 1 {name=l23 lab=out}
 C {devices/lab_pin.sym} 20 20 0 1 {name=l24 lab=vdd}
 T {at out, wider than MP1 to keep the stack fast} 90 10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 140 0 0 {name=MN2 L=0.15 W=2.24 nf=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 140 0 0 {name=MN2 L=0.15 W=2.1 nf=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 110 0 1 {name=l25 lab=out}
 C {devices/lab_pin.sym} -20 140 0 0 {name=l26 lab=enable}
 C {devices/lab_pin.sym} 20 170 0 1 {name=l27 lab=y1}
 C {devices/lab_pin.sym} 20 140 0 1 {name=l28 lab=vss}
 T {at out, as MP2} 90 130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 260 0 0 {name=MN1 L=0.15 W=2.02 nf=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 260 0 0 {name=MN1 L=0.15 W=1.89 nf=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 230 0 1 {name=l29 lab=y1}
 C {devices/lab_pin.sym} -20 260 0 0 {name=l30 lab=in}
 C {devices/lab_pin.sym} 20 290 0 1 {name=l31 lab=vss}
 C {devices/lab_pin.sym} 20 260 0 1 {name=l32 lab=vss}
-T {lvt for the fixed path's speed} 90 250 0 0 0.2 0.2 {}
+T {lvt for the fixed path's speed, 1.89 um from the five-corner fit} 90 250 0 0 0.2 0.2 {}
 T {second leg} 800 -170 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 -100 0 0 {name=MP3 L=0.15 W=6.75 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 -100 0 0 {name=MP3 L=0.15 W=5.91 nf=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -130 0 1 {name=l33 lab=vdd}
 C {devices/lab_pin.sym} 780 -100 0 0 {name=l34 lab=alt}
 C {devices/lab_pin.sym} 820 -70 0 1 {name=l35 lab=x2}
 C {devices/lab_pin.sym} 820 -100 0 1 {name=l36 lab=vdd}
 T {equal to MP1, so a selected leg has the first leg's delay} 890 -110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 20 0 0 {name=MP4 L=0.15 W=7.88 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 20 0 0 {name=MP4 L=0.15 W=6.9 nf=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -10 0 1 {name=l37 lab=x2}
 C {devices/lab_pin.sym} 780 20 0 0 {name=l38 lab=alt_enable_n}
 C {devices/lab_pin.sym} 820 50 0 1 {name=l39 lab=out}
 C {devices/lab_pin.sym} 820 20 0 1 {name=l40 lab=vdd}
 T {equal to MP2} 890 10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 140 0 0 {name=MN4 L=0.15 W=2.24 nf=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 140 0 0 {name=MN4 L=0.15 W=2.1 nf=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 820 110 0 1 {name=l41 lab=out}
 C {devices/lab_pin.sym} 780 140 0 0 {name=l42 lab=alt_enable}
 C {devices/lab_pin.sym} 820 170 0 1 {name=l43 lab=y2}
 C {devices/lab_pin.sym} 820 140 0 1 {name=l44 lab=vss}
 T {equal to MN2} 890 130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 260 0 0 {name=MN3 L=0.15 W=2.02 nf=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 260 0 0 {name=MN3 L=0.15 W=1.89 nf=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 820 230 0 1 {name=l45 lab=y2}
 C {devices/lab_pin.sym} 780 260 0 0 {name=l46 lab=alt}
 C {devices/lab_pin.sym} 820 290 0 1 {name=l47 lab=vss}
