@@ -519,3 +519,49 @@ and the NANDs take back. It has not been run in the loop, detector or match benc
 The figures come from `make gate-skew` on commits 2ae6270 (attempt 1) and c31779f (attempt 2), and
 from line bench runs of both segments at the same five corners, all schematic simulations with the
 extracted interpolator.
+
+A third attempt kept attempt 2's circuit and moved width from the plain pfets to the lvt nfets.
+Attempt 2 still sat about 18 ps higher at ff and at fast and hot than at ss and at slow and cold,
+and at ss its difference swung from -10 to +7 ps with the turning stage's parity. The gate bench
+was run at codes 0, 16, 32 and 48, which turn line A at stages 0 and 1, with each width in turn
+10 % wider. Widening a single lvt nfet moves the segment's difference 1.7 to 2.4 times as much at
+ss as at ff, while widening a single plain pfet moves it only 1.3 to 1.6 times as much, so we can
+trade pfet width for nfet width to lower the ff to ss spread at an unchanged tt difference. The
+forward NAND only shows up when line A turns at an odd stage. A 10 % wider forward NAND nfet moves
+the difference there by +5 to +12 ps and leaves stage 0 within 0.3 ps, so the forward NAND's ratio
+sets the swing. All ten widths were fitted together, from the finite differences, for the smallest
+largest difference at the four codes and five corners.
+
+=================  =============  =============
+Device (W in um)   Attempt 2      Attempt 3
+=================  =============  =============
+Input stage pfets  6.75 and 7.88  5.91 and 6.9
+Input stage nfets  2.02 and 2.24  1.89 and 2.1
+Forward NAND       1.25 / 0.6     1.13 / 0.77
+Turnaround NAND    1.94 / 0.86    1.99 / 1.02
+Return NAND        7.87 / 2.96    7.27 / 2.83
+Output stage       11.25 / 4.32   8.73 / 5.11
+=================  =============  =============
+
+The line bench over the 256 codes gives the largest rise-fall difference, and the range of rise
+less fall, in ps.
+
+========================  =========  =========  ===============
+Corner                    Attempt 2  Attempt 3  Attempt 3 range
+========================  =========  =========  ===============
+tt                        11.1       7.3        -0.3 to +7.3
+ss                        13.3       10.7       -10.7 to +6.1
+ff                        16.1       12.0       +4.8 to +12.0
+Slow and cold             13.8       14.6       -14.6 to -7.0
+Fast and hot, low supply  17.0       11.7       +6.2 to +11.7
+========================  =========  =========  ===============
+
+Attempt 3 is monotonic at every corner. Its minimum delay at ss fell to 478.5 ps and its coarse
+step to 75.6 ps, which leaves 1.94 coarse steps spare below 625 ps, and 3.49 steps are spare at
+the top at ff. The ff to ss spread of the corner means fell from about 24 to 21 ps and the swing
+at ss from 17 to 13 ps, but slow and cold now sets the worst case, and the whole range is still
+centred 1.3 ps below zero. Like attempt 2, it is a fit of sizes, not a cancellation by
+construction, and it has not been run in the loop, detector or match benches.
+
+The figures come from the line bench (benches/line.py through `signoff sim` at the five corners of
+benches/gates.toml) on commit 72f3b40, a schematic simulation with the extracted interpolator.
