@@ -530,7 +530,9 @@ trade pfet width for nfet width to lower the ff to ss spread at an unchanged tt 
 forward NAND only shows up when line A turns at an odd stage. A 10 % wider forward NAND nfet moves
 the difference there by +5 to +12 ps and leaves stage 0 within 0.3 ps, so the forward NAND's ratio
 sets the swing. All ten widths were fitted together, from the finite differences, for the smallest
-largest difference at the four codes and five corners.
+largest difference at the four codes and five corners. The fit left the line bench's range at
+-14.6 to +12.0 ps, so the output stage's pfet was then widened from 8.73 to 9.22 um, which moves
+every corner up by 1.2 to 1.7 ps and centres the range.
 
 =================  =============  =============
 Device (W in um)   Attempt 2      Attempt 3
@@ -540,7 +542,7 @@ Input stage nfets  2.02 and 2.24  1.89 and 2.1
 Forward NAND       1.25 / 0.6     1.13 / 0.77
 Turnaround NAND    1.94 / 0.86    1.99 / 1.02
 Return NAND        7.87 / 2.96    7.27 / 2.83
-Output stage       11.25 / 4.32   8.73 / 5.11
+Output stage       11.25 / 4.32   9.22 / 5.11
 =================  =============  =============
 
 The line bench over the 256 codes gives the largest rise-fall difference, and the range of rise
@@ -549,19 +551,19 @@ less fall, in ps.
 ========================  =========  =========  ===============
 Corner                    Attempt 2  Attempt 3  Attempt 3 range
 ========================  =========  =========  ===============
-tt                        11.1       7.3        -0.3 to +7.3
-ss                        13.3       10.7       -10.7 to +6.1
-ff                        16.1       12.0       +4.8 to +12.0
-Slow and cold             13.8       14.6       -14.6 to -7.0
-Fast and hot, low supply  17.0       11.7       +6.2 to +11.7
+tt                        11.1       8.7        +0.9 to +8.7
+ss                        13.3       9.1        -9.1 to +7.8
+ff                        16.1       13.2       +5.9 to +13.2
+Slow and cold             13.8       12.9       -12.9 to -5.3
+Fast and hot, low supply  17.0       13.2       +7.7 to +13.2
 ========================  =========  =========  ===============
 
-Attempt 3 is monotonic at every corner. Its minimum delay at ss fell to 478.5 ps and its coarse
-step to 75.6 ps, which leaves 1.94 coarse steps spare below 625 ps, and 3.49 steps are spare at
-the top at ff. The ff to ss spread of the corner means fell from about 24 to 21 ps and the swing
-at ss from 17 to 13 ps, but slow and cold now sets the worst case, and the whole range is still
-centred 1.3 ps below zero. Like attempt 2, it is a fit of sizes, not a cancellation by
-construction, and it has not been run in the loop, detector or match benches.
+Attempt 3 is monotonic at every corner. Its minimum delay at ss fell to 477.3 ps and its coarse
+step to 75.7 ps, which leaves 1.95 coarse steps spare below 625 ps, and 3.48 steps are spare at
+the top at ff. The spread of the corner means from slow and cold to fast and hot fell from about 24
+to 21 ps, and the swing of the coarse code means at ss from 17 to 13 ps. Like attempt 2, it is a
+fit of sizes rather than a cancellation by construction, and it has not been run in the loop,
+detector or match benches.
 
 The figures come from the line bench (benches/line.py through `signoff sim` at the five corners of
-benches/gates.toml) on commit 72f3b40, a schematic simulation with the extracted interpolator.
+benches/gates.toml) on commit 194e699, a schematic simulation with the extracted interpolator.
