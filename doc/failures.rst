@@ -474,3 +474,98 @@ edges. That means no series plain pfet stack where a single device or an lvt pai
 input stage's pull-up first, and like gates in pairs, one on each edge, so that their differences
 cancel at every corner rather than only at the corners where they were sized. The interpolator's
 slices keep their drawn stacks, and the return NAND is its partner.
+
+Two redesigns were tried, judged first with the gate bench at codes 0, 12 and 28 at the five
+corners.
+
+1. An lvt pfet pair (6.0 and 7.0 um at L = 0.35 um) in both legs of the input stage, with the
+   output stage widened to 13.8 / 3.2 um. The input stage's difference then moves by 2 ps from ss
+   to slow and cold, against 33 ps, and the segment's by 3 to 8 ps. But the segment's minimum delay at
+   ss grew to 556 ps, because the long lvt gates load the output stage before them, and its
+   difference leans to +12 to +22 ps at ff and fast and hot, where the lvt pfet gains more from the
+   fast process than the nfets do. Rejected on delay.
+2. The turnaround NAND takes its input on the bottom nfet, as the return NAND takes turn, so the
+   two NANDs that carry an edge switch alike and drift alike. The NANDs, the input stage and the
+   output stage were then resized together from their finite-difference effect on the segment's
+   difference at codes 0 and 28 at the five corners, with plain pfets throughout.
+
+=================  ===========  =============
+Device (W in um)   Before       Attempt 2
+=================  ===========  =============
+Input stage pfets  5.0 and 6.0  6.75 and 7.88
+Input stage nfets  1.8 and 2.0  2.02 and 2.24
+Turnaround NAND    2.0 / 1.0    1.94 / 0.86
+Return NAND        4.55 / 2.0   7.87 / 2.96
+Output stage       6.0 / 1.6    11.25 / 4.32
+=================  ===========  =============
+
+The line bench over the 256 codes gives the largest rise-fall difference in ps below, with the
+present segment for comparison.
+
+========================  =======  =========
+Corner                    Present  Attempt 2
+========================  =======  =========
+tt                        8.7      11.1
+ss                        12.2     13.3
+ff                        4.3      16.1
+Slow and cold             42.4     13.8
+Fast and hot, low supply  15.0     17.0
+========================  =======  =========
+
+Attempt 2 is monotonic at every corner, its minimum delay at ss fell from 519 to 490 ps and its
+coarse step from 80.9 to 78.4 ps, so 1.72 coarse steps are spare below 625 ps. It is a balance of
+sizes more than a cancellation by construction. Each gate still differs by up to 65 ps at slow and
+cold, and the input stage and the interpolator, a like pair, leave 7 to 21 ps that the output stage
+and the NANDs take back. It has not been run in the loop, detector or match benches.
+
+The figures come from `make gate-skew` on commits 2ae6270 (attempt 1) and c31779f (attempt 2), and
+from line bench runs of both segments at the same five corners, all schematic simulations with the
+extracted interpolator.
+
+A third attempt kept attempt 2's circuit and moved width from the plain pfets to the lvt nfets.
+Attempt 2 still sat about 18 ps higher at ff and at fast and hot than at ss and at slow and cold,
+and at ss its difference swung from -10 to +7 ps with the turning stage's parity. The gate bench
+was run at codes 0, 16, 32 and 48, which turn line A at stages 0 and 1, with each width in turn
+10 % wider. Widening a single lvt nfet moves the segment's difference 1.7 to 2.4 times as much at
+ss as at ff, while widening a single plain pfet moves it only 1.3 to 1.6 times as much, so we can
+trade pfet width for nfet width to lower the ff to ss spread at an unchanged tt difference. The
+forward NAND only shows up when line A turns at an odd stage. A 10 % wider forward NAND nfet moves
+the difference there by +5 to +12 ps and leaves stage 0 within 0.3 ps, so the forward NAND's ratio
+sets the swing. All ten widths were fitted together, from the finite differences, for the smallest
+largest difference at the four codes and five corners. The fit left the line bench's range at
+-14.6 to +12.0 ps, so the output stage's pfet was then widened from 8.73 to 9.22 um, which moves
+every corner up by 1.2 to 1.7 ps and centres the range.
+
+=================  =============  =============
+Device (W in um)   Attempt 2      Attempt 3
+=================  =============  =============
+Input stage pfets  6.75 and 7.88  5.91 and 6.9
+Input stage nfets  2.02 and 2.24  1.89 and 2.1
+Forward NAND       1.25 / 0.6     1.13 / 0.77
+Turnaround NAND    1.94 / 0.86    1.99 / 1.02
+Return NAND        7.87 / 2.96    7.27 / 2.83
+Output stage       11.25 / 4.32   9.22 / 5.11
+=================  =============  =============
+
+The line bench over the 256 codes gives the largest rise-fall difference, and the range of rise
+less fall, in ps.
+
+========================  =========  =========  ===============
+Corner                    Attempt 2  Attempt 3  Attempt 3 range
+========================  =========  =========  ===============
+tt                        11.1       8.7        +0.9 to +8.7
+ss                        13.3       9.1        -9.1 to +7.8
+ff                        16.1       13.2       +5.9 to +13.2
+Slow and cold             13.8       12.9       -12.9 to -5.3
+Fast and hot, low supply  17.0       13.2       +7.7 to +13.2
+========================  =========  =========  ===============
+
+Attempt 3 is monotonic at every corner. Its minimum delay at ss fell to 477.3 ps and its coarse
+step to 75.7 ps, which leaves 1.95 coarse steps spare below 625 ps, and 3.48 steps are spare at
+the top at ff. The spread of the corner means from slow and cold to fast and hot fell from about 24
+to 21 ps, and the swing of the coarse code means at ss from 17 to 13 ps. Like attempt 2, it is a
+fit of sizes rather than a cancellation by construction, and it has not been run in the loop,
+detector or match benches.
+
+The figures come from the line bench (benches/line.py through `signoff sim` at the five corners of
+benches/gates.toml) on commit 194e699, a schematic simulation with the extracted interpolator.
