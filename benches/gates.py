@@ -1,7 +1,6 @@
 #!/usr/bin/env python3
 """Gate bench: rise and fall delay of each gate on a segment's path, in line bench context."""
 import argparse
-import os
 import resource
 import subprocess
 import sys
@@ -105,18 +104,8 @@ def run(folder, header, includes, n, vdd):
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
-    parser.add_argument("--include", nargs="*", default=None)
-    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
-    parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "1.8")))
     parser.add_argument("--codes", type=int, nargs="*", default=list(CODES))
-    args = parser.parse_args()
-    if not args.header:
-        sys.exit("gates: no model header (SIGNOFF_HEADER or --header)")
-    includes = args.include
-    if includes is None:
-        includes = [os.environ["SIGNOFF_NETLIST"], str(ROOT / "spice" / "segment.spice")]
-    folder = Path(args.dir)
+    args, includes, folder = line.segment_arguments("gates", parser)
 
     tables = {n: run(folder, args.header, includes, n, args.vdd) for n in args.codes}
 

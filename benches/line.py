@@ -183,21 +183,26 @@ def report(folder, table, key, found):
     print(f"cpu_min = {(used.ru_utime + used.ru_stime) / 60:.3g}")
 
 
-def main():
-    parser = argparse.ArgumentParser()
+def segment_arguments(name, parser):
+    """Parse a one-segment bench's command line: (arguments, included netlists, run folder)."""
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--include", nargs="*", default=None)
     parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR", "."))
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "1.8")))
-    parser.add_argument("--first", type=int, default=0)
-    parser.add_argument("--last", type=int, default=code.CODES - 1)
     args = parser.parse_args()
     if not args.header:
-        sys.exit("line: no model header (SIGNOFF_HEADER or --header)")
+        sys.exit(f"{name}: no model header (SIGNOFF_HEADER or --header)")
     includes = args.include
     if includes is None:
         includes = [os.environ["SIGNOFF_NETLIST"], str(ROOT / "spice" / "segment.spice")]
-    folder = Path(args.dir)
+    return args, includes, Path(args.dir)
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--first", type=int, default=0)
+    parser.add_argument("--last", type=int, default=code.CODES - 1)
+    args, includes, folder = segment_arguments("line", parser)
     plan, stop = schedule(range(args.first, args.last + 1))
     table = run(folder, args.header, includes, plan, stop, args.vdd)
     report(folder, table, "code", figures(table))
