@@ -255,3 +255,64 @@ fixed.
      - They are xschem leaf cells with written reasons, and segment.spice holds only instances.
      - line bench at every corner
      - yes
+
+Review of the drawn interpolator, the mismatch and noise benches and the selector
+---------------------------------------------------------------------------------
+
+The design with the drawn interpolator in all five segments, the two-leg input stages and the
+slave selector was read against the specification with its netlists, benches and CI figures, and
+with one run of the analog top level at slow and cold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 16 6
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Exists
+   * - M1
+     - At slow and cold a segment's rising input leaves 35 to 43 ps sooner than its falling input
+       at every code, so the slave's edges sit about -22 and +15 ps from a quarter period. The
+       sizes balanced the two edges at ss and ff only, and the crossings still simulated the
+       schematic interpolator with its wire estimates.
+     - serious
+     - M1_FIX
+     - gate bench at five corners (make gate-skew); line bench edge_skew at tt, ss and ff; crossings
+       configuration rows edge_skew and model_qce at the four crossings; loop bench at slow and
+       cold, 400 MHz (make loop-slow-cold)
+     - M1_EXISTS
+   * - M2
+     - CI cannot finish on two cores: the rows cost about 450 CPU minutes and the planted faults
+       about 45 more, and eight cores took 83 minutes against the 60 aimed at.
+     - serious
+     - Cut the CPU where work repeats, print the cores, wall time and CPU, and stop at once on a
+       machine that cannot finish.
+     - .ci/run's printed time and CPU; the README's CPU table
+     - not yet (ci_time in signoff/pending)
+   * - M3
+     - The printed master delay less one period averaged the transistor run from its first update,
+       three quarters of it below the pair, and the README blamed fb's input stage drive for it.
+     - moderate
+     - The master error is taken over the pair's code windows, each code weighted equally, and the
+       input-stage difference is printed on its own line.
+     - tests/test_measure.py (an approach whose mean differs from the pair's); loop bench
+       master_error_ps and input_stage_difference_ps
+     - yes
+
+Lesser points of the same review, each with its state:
+
+- The noise bench leaves flicker noise out on the grounds of its corner frequency. The estimate
+  that an edge samples flicker noise over its own width, with the corner measured from the .noise
+  run, is not yet printed.
+- The logic's comment on early's sampling flop claimed half a period of margin. It now gives the
+  77 to 118 ps that the detector bench measures. The retiming itself (L7) is not yet built.
+- The slave's systematic falling-edge error grows from -3.4 ps at tt to about -5 ps at ss, because
+  the slave, like segment 1, is driven by a receiver. The match bench runs at tt only, as its row
+  asks, and the README does not yet give the ss and ff figures from the loop bench.
+- The first edge of a strobe burst is 2 to 3.4 ps slower than the steady edges at tt. No bench
+  prints it yet; the pad-release bench is to.
+- A slave sweep with the master held at one code places the slave only to within about four
+  codes. The slave's sweep now starts eight codes below the held code (`make characterize`).
