@@ -279,11 +279,15 @@ with one run of the analog top level at slow and cold.
        sizes balanced the two edges at ss and ff only, and the crossings still simulated the
        schematic interpolator with its wire estimates.
      - serious
-     - M1_FIX
+     - The turnaround NAND switches its input on the bottom nfet, as the return NAND does, and the
+       widths of the input stage, the three NANDs and the output stage were fitted together at
+       five corners, trading plain pfet width for lvt nfet width to narrow the spread between
+       process corners. The input stage keeps its series plain pfets, since an lvt pair made the
+       segment 39 ps slower at ss. The crossings configuration simulates the drawn interpolator.
      - gate bench at five corners (make gate-skew); line bench edge_skew at tt, ss and ff; crossings
        configuration rows edge_skew and model_qce at the four crossings; loop bench at slow and
        cold, 400 MHz (make loop-slow-cold)
-     - M1_EXISTS
+     - yes
    * - M2
      - CI cannot finish on two cores: the rows cost about 450 CPU minutes and the planted faults
        about 45 more, and eight cores took 83 minutes against the 60 aimed at.
