@@ -176,13 +176,20 @@ def node_edge(times, values, start, stop, node):
     return found
 
 
-def output_times(times, out, starts, vdd):
-    """Output edge that follows each strobe edge start, and its direction."""
+def output_times(times, out, starts, vdd, earliest):
+    """Output edge that follows each strobe edge start by more than earliest, and its direction.
+
+    The path holds the slave's quarter period, so with earliest at T/4 an edge's own output is
+    never skipped, and the output of the edge half a period before it has passed while the path's
+    latency stays under 3T/4. The first edge after the start itself is not enough: at ss, 400 MHz
+    the latency from the pins to dqs_delayed is 1253 ps, just over T/2.
+    """
     rising = edges.crossings(times, out, vdd / 2, True)
     falling = edges.crossings(times, out, vdd / 2, False)
     found = []
     for start in starts:
-        after = [(t, True) for t in rising if t > start] + [(t, False) for t in falling if t > start]
+        after = [(t, True) for t in rising if t > start + earliest] + [(t, False) for t in falling
+                                                                       if t > start + earliest]
         if not after:
             raise edges.WaveformError(f"no output edge after the strobe edge at {start:.4g} s")
         found.append(min(after))
@@ -311,7 +318,7 @@ def sensitivities(wave, period, periods, kicked, vdd):
     """
     starts = strobe_edges(period, periods)
     times, (out,) = edges.read_columns(wave, 1)
-    found = output_times(times, out, [t for pair in starts for t in pair], vdd)
+    found = output_times(times, out, [t for pair in starts for t in pair], vdd, period / 4)
     first, last = WARMUP_PERIODS + REFERENCE_PERIODS, periods - REFERENCE_PERIODS
     sensitivity, spread, linearity = {}, 0.0, 0.0
     for polarity, column in (("rise", 0), ("fall", 1)):

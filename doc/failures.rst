@@ -232,17 +232,21 @@ vectors it writes. The figures were unaffected, but each transistor run took abo
 Fix: the deck saves window_full as well. A logic-only deck with the same control lines stops at
 the expected clock edge.
 
-Feedback input stage driven weaker than the reference's
---------------------------------------------------------
-With the one-inverter output stage, fb's input stage in front of the detector is driven by a
-0.84 um nfet and a 1.82 um pfet, while the reference's input stage is driven by the receiver. The
-two detector inputs are aligned, so fb itself arrives 8 ps (tt, 400 MHz) to 28 ps (ss, 400 MHz)
-before the strobe clock edge, and each slave edge comes about a quarter of that early. The model
-takes the difference into segment 4's offset, so the model and the transistors agree on it, and
-the quarter-cycle error stays within 25 ps at every point run.
+Master delay read over the approach, not at the pair
+-----------------------------------------------------
+The loop bench printed the master delay less one period as -11 to -28 ps and put it down to fb's
+input stage in front of the detector, driven by segment 4's output stage, being slower than the
+reference's, driven by the receiver. Both readings were wrong. The figure averaged every fb edge
+from the transistor run's first update on, and the run spends about three quarters of that span
+one to three codes below the pair it dithers on, where the master is short by one to three of its
+codes (four fine steps each). At the pair itself the master error was -8 to +3 ps, and the two
+input stages differed by only 3 to 6 ps.
 
-Not fixed yet. A copy of the segment output stage in front of the reference's input stage would
-give both detector inputs the same drive.
+Fix: the loop bench takes the master error over the pair's code windows, each code weighted
+equally, as it does the quarter-cycle error, and prints the difference between fb's input stage
+and the reference's on its own line (input_stage_difference_ps). A unit test holds an approach
+whose mean differs from the pair's. Within the pair the master error can still sit anywhere within
+about half a master code of the detector's flip, since the loop dithers across it.
 
 Planted circuit faults that the model bench could not read
 -----------------------------------------------------------
@@ -571,3 +575,18 @@ because the lvt pair that would replace them is too slow at ss (attempt 1).
 
 The figures come from the line bench (benches/line.py through `signoff sim` at the five corners of
 benches/gates.toml) on commit 194e699, a schematic simulation with the extracted interpolator.
+
+Noise bench paired the strobe edges with the wrong output edges
+---------------------------------------------------------------
+The first CI run with the resized segment stopped the noise bench at ss, 400 MHz with "fall strobe
+edges leave dqs_delayed in both directions", so random_jitter had no figure there. The bench took
+the first dqs_delayed edge after each strobe edge as that edge's own output. The latency from the
+strobe pins to dqs_delayed (receiver, slave at a quarter period, input stage, output buffer into
+100 fF) had grown to 1253 ps, 3 ps over half a period, because the larger input stage loads the
+receiver and the slave. The output of each rising strobe edge then came just after the next
+falling edge began, and the kicks moved it to either side.
+
+Fix: a strobe edge's own output is the first dqs_delayed edge more than a quarter period after
+it. The path holds the slave's quarter period, so no own edge comes sooner, and the edge before it
+has passed as long as the latency stays under three quarters of a period. A unit test holds a
+latency just over half a period.

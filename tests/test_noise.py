@@ -6,8 +6,10 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
-from measure import noise  # noqa: E402
+import noise as noise_bench  # noqa: E402
+from measure import edges, noise  # noqa: E402
 
 BOLTZMANN = 1.380649e-23
 
@@ -111,3 +113,37 @@ def test_bench_reads_noise_points():
 def test_bench_refuses_missing_or_garbled_noise(text):
     with pytest.raises(noise.NoiseError):
         bench.read_noise(text, 2)
+
+
+def strobe_path(period, latency, count=6, vdd=1.8):
+    """Strobe edge starts and an output that follows each of them, same direction, latency later."""
+    starts = [(period * (k + 0.5), period * (k + 1)) for k in range(count)]
+    flat_starts = [t for pair in starts for t in pair]
+    times, values, level = [0.0], [0.0], 0
+    for t in flat_starts:
+        edge = t + latency
+        times += [edge - 5e-12, edge + 5e-12]
+        values += [level * vdd, (1 - level) * vdd]
+        level = 1 - level
+    times.append(period * (count + 2))
+    values.append(level * vdd)
+    return times, values, flat_starts
+
+
+@pytest.mark.parametrize("share", [0.3, 0.5012, 0.7])
+def test_output_edge_paired_with_its_own_strobe_edge(share):
+    period = 2.5e-9
+    times, values, starts = strobe_path(period, share * period)
+    found = noise_bench.output_times(times, values, starts, 1.8, period / 4)
+    assert [t - start for (t, _), start in zip(found, starts)] == pytest.approx([share * period] * len(starts),
+                                                                                 abs=1e-13)
+    assert [direction for _, direction in found] == [True, False] * (len(starts) // 2)
+
+
+def test_output_pairing_with_no_output_fails():
+    period = 2.5e-9
+    times, values, starts = strobe_path(period, 0.4 * period)
+    with pytest.raises(edges.WaveformError):
+        noise_bench.output_times(times, values, starts + [times[-1]], 1.8, period / 4)
+    with pytest.raises(edges.WaveformError):
+        noise_bench.output_times(times[:1], values[:1], starts, 1.8, period / 4)

@@ -166,7 +166,7 @@ The plot is made by `doc/layout_plot.py` from the GDS.
 
 A closed loop on transistors costs 17 to 26 CPU seconds a reference cycle (CI run named above, ss at 400 MHz to ff at 300 MHz), so every loop point takes the specification's two-run form, whose transistor run took 86 reference cycles at every point of that run. The loop bench first measures the blocks in loop context at its corner: the step table of one segment driven and loaded as in the loop (every coarse code and the fine codes around the lock point), the delay of all five segments in the analog top level at the lock code, the detector's offset and window from a skew sweep, and fb's duty cycle. The z-domain model (`model/`) takes these, runs the RTL in cocotb and is the settling run: from reset it shows the pair of codes the loop dithers on, and from three codes below that pair it shows the lock flag.
 
-The transistor run then starts from the same preset, three codes below the model's pair, with every analog block on transistors and the logic co-simulated through d_cosim. The preset is written on the falling edge after the first rising logic clock edge from reset release, with the reset synchroniser released and the line enabled, and the first update follows on the fifth rising edge, so the run holds five updates. It stops one logic clock after its own first reversal, and at the latest one update after the model's reversal, so that a pair one code above the model's can still show. `locked` is 1 when the model raised and held the lock flag, the transistors' first three updates all moved toward lock, and the transistors reversed at a pair no more than one code from the model's. The quarter-cycle error is the mean of the slave delay at the two codes of the transistors' own pair, each code weighted equally, for rising and falling strobe edges, and the worse edge is reported. `model_error_pct` is the largest difference over the first three updates between the model's slave delay and the transistors', either edge, in percent of the transistors' initial error (the mean of both edges at the start code, less T/4).
+The transistor run then starts from the same preset, three codes below the model's pair, with every analog block on transistors and the logic co-simulated through d_cosim. The preset is written on the falling edge after the first rising logic clock edge from reset release, with the reset synchroniser released and the line enabled, and the first update follows on the fifth rising edge, so the run holds five updates. It stops one logic clock after its own first reversal, and at the latest one update after the model's reversal, so that a pair one code above the model's can still show. `locked` is 1 when the model raised and held the lock flag, the transistors' first three updates all moved toward lock, and the transistors reversed at a pair no more than one code from the model's. The quarter-cycle error is the mean of the slave delay at the two codes of the transistors' own pair, each code weighted equally, for rising and falling strobe edges, and the worse edge is reported. The master error, the delay from a strobe clock edge to fb's compared edge less one period, is taken the same way over the pair's windows, and the bench prints the difference between fb's input stage and the reference's (`input_stage_difference_ps`) on its own line. `model_error_pct` is the largest difference over the first three updates between the model's slave delay and the transistors', either edge, in percent of the transistors' initial error (the mean of both edges at the start code, less T/4).
 
 ## The model
 
