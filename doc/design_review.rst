@@ -312,10 +312,11 @@ Lesser points of the same review, each with its state:
   that an edge samples flicker noise over its own width, with the corner measured from the .noise
   run, is not yet printed.
 - The logic's comment on early's sampling flop claimed half a period of margin. It now gives the
-  77 to 118 ps that the detector bench measures. The retiming itself (L7) is not yet built.
-- The slave's systematic falling-edge error grows from -3.4 ps at tt to about -5 ps at ss, because
-  the slave, like segment 1, is driven by a receiver. The match bench runs at tt only, as its row
-  asks, and the README does not yet give the ss and ff figures from the loop bench.
+  75 to 114 ps that the detector bench measures. The retiming itself (L7) is not yet built.
+- On the circuits before the resized segment the slave's systematic falling-edge error grew from
+  -3.4 ps at tt to about -5 ps at ss, because the slave, like segment 1, is driven by a receiver.
+  The README now says that the match bench runs at tt only, as its row asks, but does not yet give
+  the ss and ff figures from the loop bench's five-segment deck.
 - The first edge of a strobe burst is 2 to 3.4 ps slower than the steady edges at tt. No bench
   prints it yet; the pad-release bench is to.
 - A slave sweep with the master held at one code places the slave only to within about four

@@ -590,3 +590,14 @@ Fix: a strobe edge's own output is the first dqs_delayed edge more than a quarte
 it. The path holds the slave's quarter period, so no own edge comes sooner, and the edge before it
 has passed as long as the latency stays under three quarters of a period. A unit test holds a
 latency just over half a period.
+
+Noise kicks far from linear at ff
+---------------------------------
+On the resized segment the noise bench's check of kick linearity, how far a doubled kick moves the
+output from twice the shift of a single one at three nodes, gave 7 and 12 % at ss but 81 and 381 %
+at ff (300 and 400 MHz, `signoff sim` on commit d5c6ef4). Before the resize it gave 16 to 19 % at
+ff. A kick that far from linear gives no usable sensitivity, so the ff estimates (0.33 and 0.26 ps)
+are not to be trusted. The row judges ss only, where the check holds.
+
+Not yet fixed, and the cause is not yet found. The kicks are placed at each node's mid-swing
+crossing from a reference transient, and at ff the faster edges leave little room around it.

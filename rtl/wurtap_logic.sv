@@ -60,7 +60,7 @@ module wurtap_logic (
 
   // Sample early in one flop and use only the flop. The detector's retiming flop
   // and the divider fire on the same strobe clock edge, so early settles only
-  // 77 to 118 ps before clk rises (detector bench, early less clk), and no logic
+  // 75 to 114 ps before clk rises (detector bench, early less clk), and no logic
   // may sit in front of this flop.
   always_ff @(posedge clk or negedge rst_sync_n) begin
     if (!rst_sync_n) early_sample <= 1'b0;

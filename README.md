@@ -19,48 +19,49 @@ The detector fires on the falling edge of the strobe clock, because both of its 
 
 ## Results
 
-Figures come from one CI run, `.ci/run` on a clean clone of commit 3d4ba3d with an empty HOME (see CI below). Every bench simulates the drawn interpolator from its extraction, in all five segments, and the input stages are the two-leg cells of the slave-detector selector. The last column names the bench and says whether the figure comes from the z-domain model or from a simulation in ngspice 45 of the xschem leaf cells and the SPICE levels above them, with the interpolator's extracted netlist (signoff calls these runs schematic, since the other cells have no layout). Corners are tt (1.8 V, 25 C), ss (1.71 V, 105 C, high R and C) and ff (1.89 V, -40 C, low R and C). The detector window is the last step of the skew search, an upper bound, since no undecided sample was found.
+Figures come from one CI run, `.ci/run` on a clean clone of commit d5c6ef4 with an empty HOME (see CI below). Every bench simulates the drawn interpolator from its extraction, in all five segments, and the segment is the one resized for equal rise and fall at five corners (see "Rise and fall"). The last column names the bench and says whether the figure comes from the z-domain model or from a simulation in ngspice 45 of the xschem leaf cells and the SPICE levels above them, with the interpolator's extracted netlist (signoff calls these runs schematic, since the other cells have no layout). Corners are tt (1.8 V, 25 C), ss (1.71 V, 105 C, high R and C) and ff (1.89 V, -40 C, low R and C). The detector window is the last step of the skew search, an upper bound, since no undecided sample was found.
 
 | Figure | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
-| Minimum segment delay (ps) | 392.9 | 519.2 | 299.3 |  | line bench, schematic |
-| Maximum segment delay (ps) | 1350 | 1808 | 1041 |  | line bench, schematic |
-| Mean coarse step (ps) | 60.08 | 80.87 | 46.52 |  | line bench, schematic |
-| Coarse steps spare below 625 ps | 3.863 | 1.308 | 7.002 | at least 1 | line bench, schematic |
-| Coarse steps spare above 833.3 ps | 8.608 | 12.05 | 4.457 | at least 1 | line bench, schematic |
+| Minimum segment delay (ps) | 361.2 | 477.3 | 281 |  | line bench, schematic |
+| Maximum segment delay (ps) | 1273 | 1683 | 987.3 |  | line bench, schematic |
+| Mean coarse step (ps) | 57.18 | 75.67 | 44.31 |  | line bench, schematic |
+| Coarse steps spare below 625 ps | 4.613 | 1.952 | 7.762 | at least 1 | line bench, schematic |
+| Coarse steps spare above 833.3 ps | 7.681 | 11.23 | 3.475 | at least 1 | line bench, schematic |
 | Fine codes whose step does not lengthen the delay | 0 | 0 | 0 | 0 | line bench, schematic |
-| Largest fine step (ps) | 6.173 | 7.904 | 4.858 |  | line bench, schematic |
-| Largest rise-fall difference (ps) | 8.747 | 12.15 | 4.271 | at most 16 (stretch) | line bench, schematic |
-| Detector offset, lock edge (ps) | -0.07706 | -0.1639 | -0.004176 | -2 to 2 (stretch) | detector bench, schematic |
-| Detector window, lock edge (ps) | 0.06239 | 0.06543 | 0.05954 | at most 1 (stretch) | detector bench, schematic |
-| Detector offset, T/2 crossing (ps) | -23.17 | -21.96 | -25.49 |  | detector bench, schematic |
-| early less clk (ps) | -90.05 | -118.5 | -77.53 |  | detector bench, schematic |
-| Lock time from reset, 300 MHz (us) | 1.1 | 1.367 | 1.367 | at most 4 | model bench, model |
-| Dither at the slave, peak to peak, 300 MHz (ps) | 3.889 | 4.789 | 2.876 | at most 25 at ss | model bench, model |
-| Model quarter-cycle error, worse edge, 300 MHz (ps) | -1.935 | -2.997 | -3.371 |  | model bench, model |
+| Largest fine step (ps) | 7.282 | 9.133 | 5.662 |  | line bench, schematic |
+| Largest rise-fall difference (ps) | 8.653 | 9.081 | 13.18 | at most 16 (stretch) | line bench, schematic |
+| Detector offset, lock edge (ps) | 0.08233 | 0.1471 | 0.0528 | -2 to 2 (stretch) | detector bench, schematic |
+| Detector window, lock edge (ps) | 0.04652 | 0.05904 | 0.07097 | at most 1 (stretch) | detector bench, schematic |
+| Detector offset, T/2 crossing (ps) | -25.86 | -25.82 | -27.42 |  | detector bench, schematic |
+| early less clk (ps) | -87.13 | -114.2 | -75.49 |  | detector bench, schematic |
+| Lock time from reset, 300 MHz (us) | 1.1 | 1.26 | 1.42 | at most 4 | model bench, model |
+| Dither at the slave, peak to peak, 300 MHz (ps) | 4.013 | 4.935 | 3.308 | at most 25 at ss | model bench, model |
+| Model quarter-cycle error, worse edge, 300 MHz (ps) | 3.241 | 8.35 | 8.018 |  | model bench, model |
+| fb's input stage less the reference's, 300 MHz (ps) | -4.127 | -4.148 | -3.431 |  | model bench, schematic |
 | Lock, 300 MHz | 1 | 1 | 1 | 1 | loop bench, model and schematic |
-| Quarter-cycle error, worse edge, 300 MHz (ps) | -1.78 | -2.956 | -3.566 | -25 to 25 | loop bench, schematic |
-| Quarter-cycle error, rising edge, 300 MHz (ps) | -1.78 | -2.956 | -1.396 |  | loop bench, schematic |
-| Quarter-cycle error, falling edge, 300 MHz (ps) | 0.3873 | 0.5078 | -3.566 |  | loop bench, schematic |
-| Model against transistors, 300 MHz (% of initial error) | 1.753 | 0.6327 | 2.371 | at most 20 | loop bench, model and schematic |
-| Master delay less one period, 300 MHz (ps) | -11.23 | -14.83 | -16.73 |  | loop bench, schematic |
-| Supply power of the analog blocks, 300 MHz (mW) | 3.764 | 2.801 | 4.872 | at most 8 at 400 MHz, tt | loop bench, schematic |
+| Quarter-cycle error, worse edge, 300 MHz (ps) | 3.348 | 8.328 | 7.968 | -25 to 25 | loop bench, schematic |
+| Quarter-cycle error, rising edge, 300 MHz (ps) | 3.348 | 1.771 | 7.968 |  | loop bench, schematic |
+| Quarter-cycle error, falling edge, 300 MHz (ps) | 3.238 | 8.328 | -0.7393 |  | loop bench, schematic |
+| Model against transistors, 300 MHz (% of initial error) | 1.21 | 0.8587 | 2.52 | at most 20 | loop bench, model and schematic |
+| Master error at the dither pair, 300 MHz (ps) | 6.034 | 12.61 | 8.935 |  | loop bench, schematic |
+| Supply power of the analog blocks, 300 MHz (mW) | 4.519 | 3.349 | 5.882 | at most 8 at 400 MHz, tt | loop bench, schematic |
 | Lock, 400 MHz | 1 | 1 | 1 | 1 | loop bench, model and schematic |
-| Quarter-cycle error, worse edge, 400 MHz (ps) | -3.614 | -5.143 | -2.643 | -25 to 25 | loop bench, schematic |
-| Quarter-cycle error, rising edge, 400 MHz (ps) | -3.614 | -5.143 | -0.8297 |  | loop bench, schematic |
-| Quarter-cycle error, falling edge, 400 MHz (ps) | 2.355 | -2.802 | -2.643 |  | loop bench, schematic |
-| Model against transistors, 400 MHz (% of initial error) | 1.042 | 0.5315 | 1.903 | at most 20 | loop bench, model and schematic |
-| Master delay less one period, 400 MHz (ps) | -10.7 | -27.8 | -13.76 |  | loop bench, schematic |
-| Supply power of the analog blocks, 400 MHz (mW) | 4.014 | 3.277 | 5.146 | at most 8 at 400 MHz, tt | loop bench, schematic |
+| Quarter-cycle error, worse edge, 400 MHz (ps) | 5.091 | 5.933 | 4.562 | -25 to 25 | loop bench, schematic |
+| Quarter-cycle error, rising edge, 400 MHz (ps) | 5.091 | 5.933 | 4.562 |  | loop bench, schematic |
+| Quarter-cycle error, falling edge, 400 MHz (ps) | 3.564 | 3.117 | -1.678 |  | loop bench, schematic |
+| Model against transistors, 400 MHz (% of initial error) | 1.054 | 1.866 | 2.384 | at most 20 | loop bench, model and schematic |
+| Master error at the dither pair, 400 MHz (ps) | 10.27 | 10.81 | -0.05414 |  | loop bench, schematic |
+| Supply power of the analog blocks, 400 MHz (mW) | 4.802 | 3.634 | 6.173 | at most 8 at 400 MHz, tt | loop bench, schematic |
 
-"Lock" is 1 when the model raised and held the lock flag and the transistors' first three updates moved toward lock and reversed at a pair no more than one code from the model's. At every point the transistors reversed at the model's own pair. The quarter-cycle error is the mean of the slave delay at the transistors' dither pair, each code weighted equally, less T/4. Its worst, -5.14 ps at ss, 400 MHz, also meets the stretch goal of 12 ps at every point, which the circuits before the drawn interpolator and the selector missed at ss (-14.8 ps at 400 MHz in the CI run of commit faeb93a). The master delay is short by 11 to 28 ps because segment 4's output stage drives fb's input stage more weakly than the receiver drives the reference's, so the loop aligns the two detector inputs with fb early at the segment outputs. The model carries that difference in segment 4's offset.
+"Lock" is 1 when the model raised and held the lock flag and the transistors' first three updates moved toward lock and reversed at a pair no more than one code from the model's. At every point the transistors reversed at the model's own pair. The quarter-cycle error is the mean of the slave delay at the transistors' dither pair, each code weighted equally, less T/4. Its worst, +8.33 ps at ss, 300 MHz, meets the stretch goal of 12 ps at every point. Against the circuits before the resized segment (CI run of commit 3d4ba3d) the errors moved from between -5.1 and +2.4 ps to between -1.7 and +8.3 ps: the larger output stage now drives segments 2 to 4 harder than the receiver drives the slave, so the slave runs a few picoseconds long against the master's mean. The master error is taken at the dither pair in the same way, and lies between -0.05 and +12.6 ps. The detector flips where fb is 3.4 to 4.2 ps late, because fb's input stage in front of the detector is that much faster than the reference's (the model carries it in segment 4's offset). Since the loop dithers across the flip, the pair's mean can sit up to half a master code from it, about 7 to 10 ps, where a master code is one fine step in each of the four segments.
 
 | Figure | Value | Limit | Bench |
 |---|---|---|---|
-| Slave less master mean, worst of 30 mismatch samples, tt, 300 MHz (ps) | -12.38 (sample 16) | -25 to 25 | match bench, schematic |
-| Slave less master mean over the 30 samples (ps) | -12.38 to +5.47 | | match bench, schematic |
-| Random jitter of the slave path, ss, 300 MHz (ps rms, estimate) | 0.327 | at most 2 (1 stretch) | noise bench, schematic |
-| Random jitter of the slave path, ss, 400 MHz (ps rms, estimate) | 0.265 | at most 2 (1 stretch) | noise bench, schematic |
+| Slave less master mean, worst of 30 mismatch samples, tt, 300 MHz (ps) | +10.62 (sample 17) | -25 to 25 | match bench, schematic |
+| Slave less master mean over the 30 samples (ps) | -6.44 to +10.62 | | match bench, schematic |
+| Random jitter of the slave path, ss, 300 MHz (ps rms, estimate) | 0.301 | at most 2 (1 stretch) | noise bench, schematic |
+| Random jitter of the slave path, ss, 400 MHz (ps rms, estimate) | 0.296 | at most 2 (1 stretch) | noise bench, schematic |
 
 The match bench and the noise bench are described below, under "Mismatch" and "Random jitter".
 
@@ -134,29 +135,29 @@ The 16-slice phase interpolator is drawn by a Magic script, `layout/interpolator
 
 `signoff run signoff/interpolator.toml` passes DRC (Magic's full rules and the kit's KLayout deck, without antenna and density rules), LVS (160 devices, 21 ports) and the extraction, with capacitance only. The LVS reference is the schematic without its three wire estimates. The extracted wiring is much heavier than those estimates: 17.5 fF on a, 17.4 fF on b and 23.2 fF on out, against 3 fF each, about 5 fF of each being coupling between the input buses and out.
 
-`signoff/wurtap.toml` lists the layout too, so every bench of the IP simulates the extracted cell in all five segments, and the estimates are gone from the IP's netlists. The heavier wiring slowed the fixed path, and the selector's two-leg input stage ("Slave characterization" below) slowed it again. The line bench moved as follows (the first column from the CI run of faeb93a, the middle one from line bench runs of commit ae01494 at tt and ff and of commit 8101d13, whose only change is the bench's longer period, at ss, the last from the CI run of 3d4ba3d):
+`signoff/wurtap.toml` lists the layout too, so every bench of the IP simulates the extracted cell in all five segments, and the estimates are gone from the IP's netlists. The heavier wiring slowed the fixed path, and the selector's two-leg input stage ("Slave characterization" below) slowed it again, before the segment was resized for equal rise and fall at five corners ("Rise and fall"). The line bench moved as follows (the first column from the CI run of faeb93a, the second from line bench runs of commit ae01494 at tt and ff and of commit 8101d13, whose only change is the bench's longer period, at ss, the third from the CI run of 3d4ba3d, the last from the CI run named above):
 
-| Line bench figure | estimates, NAND2 input | drawn interpolator | drawn interpolator and selector |
-|---|---|---|---|
-| Minimum segment delay, tt / ss / ff (ps) | 315.8 / 417.5 / 246.8 | 356.2 / 470.7 / 276.6 | 392.9 / 519.2 / 299.3 |
-| Coarse steps spare below 625 ps, ss | 2.55 | 1.92 | 1.31 |
-| Coarse steps spare above 833.3 ps, ff | 3.37 | 3.96 | 4.46 |
-| Largest fine step, tt / ss / ff (ps) | 4.36 / 6.01 / 3.66 | 6.10 / 7.90 / 4.81 | 6.17 / 7.90 / 4.86 |
-| Largest rise-fall difference, tt / ss / ff (ps) | 3.15 / 5.48 / 2.97 | 9.28 / 11.95 / 8.21 | 8.75 / 12.15 / 4.27 |
+| Line bench figure | estimates, NAND2 input | drawn interpolator | drawn interpolator and selector | resized segment |
+|---|---|---|---|---|
+| Minimum segment delay, tt / ss / ff (ps) | 315.8 / 417.5 / 246.8 | 356.2 / 470.7 / 276.6 | 392.9 / 519.2 / 299.3 | 361.2 / 477.3 / 281.0 |
+| Coarse steps spare below 625 ps, ss | 2.55 | 1.92 | 1.31 | 1.95 |
+| Coarse steps spare above 833.3 ps, ff | 3.37 | 3.96 | 4.46 | 3.48 |
+| Largest fine step, tt / ss / ff (ps) | 4.36 / 6.01 / 3.66 | 6.10 / 7.90 / 4.81 | 6.17 / 7.90 / 4.86 | 7.28 / 9.13 / 5.66 |
+| Largest rise-fall difference, tt / ss / ff (ps) | 3.15 / 5.48 / 2.97 | 9.28 / 11.95 / 8.21 | 8.75 / 12.15 / 4.27 | 8.65 / 9.08 / 13.18 |
 
-The spare range below 625 ps at ss is now the thinnest row margin, at 1.31 coarse steps against 1. The rise-fall difference rose with the heavier summing node. The output stage, resized with the selector for equal rise and fall, brought ff back to 4.3 ps, and tt and ss stay at 8.7 and 12.2 ps, within the stretch limit of 16 ps. The loop's rows improved rather than moved against their limits: the worst quarter-cycle error went from -14.8 ps to -5.14 ps (ss, 400 MHz) and the model agreement from 9.6 % to 2.4 % at worst, the power at tt, 400 MHz rose from 3.6 to 4.0 mW, and the lock time at 300 MHz went from 1.26 to 1.53 us to 1.10 to 1.37 us. The first line bench run with the drawn interpolator stopped at ss because the longest delay outgrew the bench's period (Design failures, "Line bench period too short with the drawn interpolator").
+With the selector the spare range below 625 ps at ss had fallen to 1.31 coarse steps. The resized segment's shorter fixed path brought it back to 1.95, and the spare range above 833.3 ps at ff, now 3.48 steps, is the thinner of the two. The rise-fall difference rose with the heavier summing node. The output stage, resized with the selector, brought ff back to 4.3 ps with tt and ss at 8.7 and 12.2 ps, but slow and cold sat at 42.4 ps until the resized segment, which holds 13.2 ps at every corner and crossing. With the drawn interpolator the loop's rows improved rather than moved against their limits: the worst quarter-cycle error went from -14.8 ps to -5.14 ps (ss, 400 MHz) and the model agreement from 9.6 % to 2.4 % at worst, the power at tt, 400 MHz rose from 3.6 to 4.0 mW, and the lock time at 300 MHz went from 1.26 to 1.53 us to 1.10 to 1.37 us. The first line bench run with the drawn interpolator stopped at ss because the longest delay outgrew the bench's period (Design failures, "Line bench period too short with the drawn interpolator").
 
-The configuration's bench `fine` drives the extracted interpolator as the segment does: a source with 50 ps edges and the line bench's pre-drivers, the input stage, and stage 0 of both mirror lines in turnaround, line B behind its offset, so a and b are one coarse step apart. The output stage and the next segment's input stage load it. The bench steps the blend bus from 0 to 16 slices on b and measures both input edges at each state. `make test` signs off this configuration ahead of the IP's. In the CI run of 3d4ba3d it ended in SIGNOFF PASS with these figures:
+The configuration's bench `fine` drives the extracted interpolator as the segment does: a source with 50 ps edges and the line bench's pre-drivers, the input stage, and stage 0 of both mirror lines in turnaround, line B behind its offset, so a and b are one coarse step apart. The output stage and the next segment's input stage load it. The bench steps the blend bus from 0 to 16 slices on b and measures both input edges at each state. `make test` signs off this configuration ahead of the IP's. In the CI run named above it ended in SIGNOFF PASS with these figures:
 
 | Figure (extracted layout) | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Largest fine-step error, worse edge (steps) | 0.171 | 0.153 | 0.218 | at most 0.5 |
-| Mean fine step (ps) | 3.64 | 4.75 | 2.92 | |
-| Span from a to b (ps) | 58.3 | 76.0 | 46.7 | |
-| Smallest fine step (ps) | 3.06 | 4.02 | 2.35 | |
-| CPU (min) | 0.74 | 0.71 | 0.71 | |
+| Largest fine-step error, worse edge (steps) | 0.154 | 0.193 | 0.173 | at most 0.5 |
+| Mean fine step (ps) | 3.73 | 4.86 | 2.99 | |
+| Span from a to b (ps) | 59.7 | 77.8 | 47.8 | |
+| Smallest fine step (ps) | 3.12 | 3.93 | 2.43 | |
+| CPU (min) | 0.25 | 0.23 | 0.25 | |
 
-The steps bow, longest in the middle of the blend range and shortest at its ends, and the rising input edge is the worse one at every corner.
+The steps are longest in the first half of the blend range and shortest at its b end. The falling input edge is the worse one at tt and ss, the rising one at ff.
 
 A planted layout fault, `tests/faults/slice_off_summing_node.patch`, leaves slice 7's output off the summing bus in a copy of the script, and LVS must fail on it.
 
@@ -190,7 +191,7 @@ In normal operation the selector must not move the slave against the master, nor
 
 `make selector` (outside CI) holds all five segments at one code at tt, 400 MHz with the select high and reads `early` at the detector's sampling edges for eight codes around the predicted flip. The prediction comes from the same top level with the select low: the delays of segments 1 to 3 and of the slave at one code, each measured in place, moved along the step table, plus the difference between the detector's two input stages. In its run (on the circuits of commit 60d3e12, which differ from the ones above only by the read-enable override at the slave), `early` read high at codes 58 to 61 and low at 62 to 65, three samples each, so the detector flipped at code 62, the code predicted (crossing at 61.11). The run took 24.8 CPU minutes.
 
-`make characterize` runs the logic's characterization sweep on the transistor loop at tt, 400 MHz, once for the master and once for the slave, three samples a code. The master's sweep covers eight codes from four below the lock code that the step table gives. The slave's covers eight codes from eight below it, since the master is held at that code, which can lie up to one code past the master's own flip, and each code of the held master moves the slave's flip by about four. The sweep starts with the code buses already placed at its first code, so the run holds 38 logic clocks. Both sweeps ran on the circuits of commit 3d4ba3d, those of the CI run named above. The master's sweep is from `make characterize` on that commit, and the slave's from the target's slave command alone on commit c7fe8ff, whose circuits are the same:
+`make characterize` runs the logic's characterization sweep on the transistor loop at tt, 400 MHz, once for the master and once for the slave, three samples a code. The master's sweep covers eight codes from four below the lock code that the step table gives. The slave's covers eight codes from eight below it, since the master is held at that code, which can lie up to one code past the master's own flip, and each code of the held master moves the slave's flip by about four. The sweep starts with the code buses already placed at its first code, so the run holds 38 logic clocks. Both sweeps ran on the circuits of commit 3d4ba3d, before the segment was resized for rise and fall, and have not been run on the present circuits. The master's sweep is from `make characterize` on that commit, and the slave's from the target's slave command alone on commit c7fe8ff, whose circuits are the same:
 
 | Sweep | Codes | Master held at | Lock code found | Width (codes) | Transitions | CPU (min) |
 |---|---|---|---|---|---|---|
@@ -201,9 +202,9 @@ The master's sweep flipped at 62, where the loop itself dithers at tt, 400 MHz (
 
 ## Mismatch
 
-The match bench holds the analog top level with every segment at the model's 300 MHz lock code at tt (`tests/cases/model_tt.json`) and measures each segment's delay, input to output, on the first rising and falling input edges after 1.5 periods. `slave_error_ps` is the slave's delay less the mean of the four master segments on the same input edge, the edge of larger error. signoff runs it once for each of 30 mismatch samples with fixed seeds, drawn by the kit's own mismatch parameters (`MC_MM_SWITCH`), and every sample must lie within 25 ps either way. In the CI run named above the worst sample gave -12.38 ps (sample 16, falling edge). Over the 30 samples the rising-edge error had a mean of -0.02 ps and a sigma of 3.49 ps, and the falling-edge error a mean of -3.44 ps and a sigma of 3.71 ps, so the falling edge carries a systematic 3.4 ps on top of the mismatch. Each sample took 1.3 to 1.9 CPU minutes.
+The match bench holds the analog top level with every segment at the model's 300 MHz lock code at tt (`tests/cases/model_tt.json`) and measures each segment's delay, input to output, on the first rising and falling input edges after 1.5 periods. `slave_error_ps` is the slave's delay less the mean of the four master segments on the same input edge, the edge of larger error. signoff runs it once for each of 30 mismatch samples with fixed seeds, drawn by the kit's own mismatch parameters (`MC_MM_SWITCH`), and every sample must lie within 25 ps either way. In the CI run named above the worst sample gave +10.62 ps (sample 17, falling edge). Over the 30 samples the rising-edge error had a mean of +1.17 ps and a sigma of 3.53 ps, and the falling-edge error a mean of +2.23 ps and a sigma of 3.70 ps. Before the segment was resized the falling edge carried a systematic -3.4 ps (CI run of 3d4ba3d). The bench runs at tt only, as its row asks. Each sample took 0.70 to 1.02 CPU minutes, 25.6 in all.
 
-The planted fault `tests/faults/slave_select_reversed.patch` wires the slave's line A select bus most significant bit first, the order in which xschem lists a bus on a symbol. Line A of the slave then turns at stage 0 at every code, and slave_match must fail. In the CI run it gave -46.8 to -63.0 ps over the 30 samples.
+The planted fault `tests/faults/slave_select_reversed.patch` wires the slave's line A select bus most significant bit first, the order in which xschem lists a bus on a symbol. Line A of the slave then turns at stage 0 at every code, and slave_match must fail. In the CI run named above it gave -440.3 to -451.2 ps over the 30 samples at the lock code 131, against -46.8 to -63.0 ps at the code 116 of the circuits before the resized segment (CI run of 3d4ba3d).
 
 ## Random jitter
 
@@ -211,14 +212,14 @@ The noise bench estimates the random jitter that the slave path adds, from the s
 
 | Corner, MHz (code) | rj, worse edge (ps rms) | receiver | input stage | lines | interpolator | output stage | output buffer | kick linearity (%) | CPU (min) |
 |---|---|---|---|---|---|---|---|---|---|
-| ss, 300 (61) | 0.327 | 27.5 | 12.3 | 44.9 | 1.7 | 1.9 | 11.7 | 4.1 | 3.74 |
-| ss, 400 (21) | 0.265 | 38.1 | 17.8 | 20.8 | 3.5 | 5.9 | 13.9 | 1.6 | 2.57 |
-| tt, 300 (116) | 0.245 | 28.0 | 9.6 | 44.5 | 1.6 | 1.9 | 14.4 | 3.5 | 4.35 |
-| tt, 400 (61) | 0.235 | 32.7 | 9.7 | 37.9 | 1.3 | 3.4 | 14.9 | 13.8 | 2.89 |
-| ff, 300 (182) | 0.270 | 31.2 | 4.1 | 44.9 | 0.0 | 2.2 | 17.7 | 16.0 | 7.84 |
-| ff, 400 (111) | 0.281 | 31.8 | 5.2 | 45.3 | 0.1 | 2.1 | 15.4 | 18.5 | 5.81 |
+| ss, 300 (74) | 0.301 | 32.3 | 12.6 | 37.7 | 2.4 | 1.5 | 13.7 | 7.0 | 1.49 |
+| ss, 400 (31) | 0.296 | 35.6 | 13.7 | 35.7 | 1.8 | 2.2 | 11.1 | 12.1 | 1.08 |
+| tt, 300 (131) | 0.246 | 28.1 | 8.4 | 46.3 | 0.7 | 2.2 | 14.4 | 13.6 | 1.59 |
+| tt, 400 (73) | 0.212 | 34.5 | 11.6 | 33.5 | 0.5 | 2.2 | 17.6 | 22.9 | 1.11 |
+| ff, 300 (197) | 0.330 | 27.9 | 3.7 | 55.6 | 0.0 | 1.7 | 11.1 | 381 | 2.72 |
+| ff, 400 (124) | 0.264 | 29.8 | 3.2 | 47.8 | 0.2 | 1.5 | 17.6 | 81.4 | 2.09 |
 
-The block columns are shares of the variance in percent, and the falling strobe edge is the worse one at every point. The ss rows come from the CI run named above, and the tt and ff rows from `signoff sim` of the noise bench on commit faad5d7, whose circuits are those of that run. Kick linearity is how far a doubled kick departs from twice the shift, at three nodes; at tt, 400 MHz and at ff it reaches 14 to 19 %, so those rows are rougher than the ss rows that the row judges. The random jitter rows hold with a wide margin, which is why the cheaper single kick per node was kept.
+The block columns are shares of the variance in percent, and the falling strobe edge is the worse one at every point. The ss rows come from the CI run named above, and the tt and ff rows from `signoff sim` of the noise bench on commit d5c6ef4, the same tree. Kick linearity is how far a doubled kick departs from twice the shift, at three nodes. At ss it is 7 and 12 %, but at ff it reaches 81 and 381 %, so the ff rows are not a usable estimate until the kicks there are sized again, and the tt rows (14 and 23 %) are rough. The row judges ss only, where the estimate holds with a wide margin against 2 ps.
 
 ![Random jitter of the slave path by block at ss](doc/jitter_by_source.png)
 
@@ -235,31 +236,33 @@ Longer runs are make targets run by hand and recorded here: `make loop-tt` (the 
 
 ## Simulation time
 
-Every bench prints `cpu_min`, the CPU minutes of its simulations and model runs, and the loop and model benches also print the CPU of each part of their measurement. The figures below come from the CI run named above, in which the benches shared the machine's eight cores with each other, so they are higher than on a quiet machine.
+Every bench prints `cpu_min`, the CPU minutes of its simulations and model runs, and the loop and model benches also print the CPU of each part of their measurement. The figures below come from the CI run named above, in which the benches shared the machine's eight cores with each other.
 
 | Bench run | tt | ss | ff |
 |---|---|---|---|
-| line | 24 | 23.6 | 24.3 |
-| detector | 4.272 | 4.21 | 4.362 |
-| model, 300 MHz | 10.6 | 9.06 | 11.5 |
-| model, 400 MHz | not run in CI | 8.67 | not run in CI |
-| loop, 300 MHz | 49.9 | 48.2 | 54.3 |
-| of which the transistor run, 300 MHz | 39.2 | 37.8 | 43 |
-| loop, 400 MHz | 39.9 | 38.6 | 42.2 |
-| of which the transistor run, 400 MHz | 29.8 | 28.7 | 31.4 |
-| match, each of 30 samples (tt, 300 MHz only) | 1.3 to 1.9, 47.4 in all | | |
-| noise, 300 MHz | | 3.74 | |
-| noise, 400 MHz | | 2.57 | |
+| line | 7.84 | 7.54 | 8.19 |
+| detector | 1.42 | 1.32 | 1.47 |
+| model, 300 MHz | 4.16 | 4.08 | 4.36 |
+| model, 400 MHz | not run in CI | 3.84 | not run in CI |
+| loop, 300 MHz | 24.2 | 23.6 | 26.1 |
+| of which the transistor run, 300 MHz | 19.6 | 19.3 | 21.2 |
+| loop, 400 MHz | 19.1 | 18.6 | 21.0 |
+| of which the transistor run, 400 MHz | 14.9 | 14.4 | 16.4 |
+| match, each of 30 samples (tt, 300 MHz only) | 0.70 to 1.02, 25.6 in all | | |
+| noise, 300 MHz | | 1.49 | |
+| noise, 400 MHz | | 1.08 | |
 
-The measuring part of a loop or model bench run takes 8.7 to 11.5 CPU minutes: the coarse table (two decks side by side), the fine codes, the five-segment deck and the detector search. It rose from 6.4 to 8.4 with the drawn interpolator, the two-leg input stages and the line bench's longer period. The model replaces a transistor run of the same span at about 2,300 to 3,700 times less CPU (`model_speedup`, loop bench). Every closed-loop deck holds the logic's XSPICE bridges, for which ngspice lowers the truncation error tolerance trtol from 7 to 1 unless told otherwise; the deck sets it back to 7, the tolerance of every other deck, which saves a third of its CPU (Design failures, "CI over its hour"). The transistor run at ff, 300 MHz is the longest. Its lock code, 182, turns the lines at stages 5 and 6, against 3 and 4 at tt (116) and 1 and 2 at ss (61), so more gates switch in each cycle.
+The measuring part of a loop or model bench run takes 3.8 to 4.9 CPU minutes: the coarse table (two decks side by side), the fine codes, the five-segment deck and the detector search. The model replaces a transistor run of the same span at about 1,400 to 2,500 times less CPU (`model_speedup`, loop bench). Every closed-loop deck holds the logic's XSPICE bridges, for which ngspice lowers the truncation error tolerance trtol from 7 to 1 unless told otherwise; the deck sets it back to 7, the tolerance of every other deck, which saves a third of its CPU (Design failures, "CI over its hour"). The transistor run at ff, 300 MHz is the longest. Its lock code, 197 (coarse code 12), turns the lines two mirror stages further out than at tt (131, coarse code 8) and four further than at ss (74, coarse code 4), so more gates switch in each cycle.
+
+Most of the CPU figures are a third to a half of those of the CI run of 3d4ba3d, 83 minutes, whose circuits differ from these only by the resized segment. Most of that difference lies in the machine, not the circuits: a quiet run of the loop bench at tt, 400 MHz on the circuits of 3d4ba3d took 15.9 CPU minutes here (13.0 in the transistor run) against 39.9 (29.8) in that CI run, with the same quarter-cycle errors to the last digit.
 
 ## CI
 
-`.ci/run` installs make and the Python packages of `requirements.txt`, builds the netlists from the schematics and runs `make test`, then prints `signoff/pending`. `make test` draws the interpolator and signs it off alone before the IP, which takes about a minute. The test target runs one sign-off job for each core and one more, and no more than one for each 2.5 GB of memory, which a transistor run of the loop holds. signoff starts the three line benches ahead of the sixth loop point, so on eight cores the ninth job lets all six loop points start at once.
+`.ci/run` installs make, builds the netlists from the schematics and runs `make test`, which installs the Python packages of `requirements.txt`, then prints `signoff/pending`. `make test` draws the interpolator and signs it off alone before the IP, which takes about a minute. The test target runs one sign-off job for each core and one more, and no more than one for each 2.5 GB of memory, which a transistor run of the loop holds. signoff starts the three line benches ahead of the sixth loop point, so on eight cores the ninth job lets all six loop points start at once.
 
-The CI run behind the figures above (a clean clone of commit 3d4ba3d with an empty HOME, on eight cores) exited 0 after 83 minutes, over the 60 aimed at, with SIGNOFF PASS for the interpolator and SIGNOFF OPEN for the IP, every built row of the specification met and all three planted faults caught. The machine ran nothing else for its first 76 minutes; the two characterization sweeps (two more simulations) ran beside the last 7, while the fault checks held three simulations. The specification's rows took 63 minutes and the planted faults 18. The rows cost about 450 CPU minutes: 273 in the loop bench (209 of them in its six transistor runs), 72 in the line bench, 40 in the model bench, 47 in the 30 samples of the match bench, 13 in the detector bench and 6 in the noise bench. The fault checks run the match bench's 30 samples again on the faulted copy, three at a time, which took 15 of their 18 minutes. The CI time stays open in `signoff/pending` until it is back under 60 minutes.
+The CI run behind the figures above (a clean clone of commit d5c6ef4 with an empty HOME, on eight cores, with nothing else running) exited 0 after 39 minutes, with SIGNOFF PASS for the interpolator and SIGNOFF OPEN for the IP, every built row of the specification met and all three planted faults caught. The specification's rows took 29 minutes and the planted faults 9. The rows cost about 205 CPU minutes: 133 in the loop bench (101 of them in its six transistor runs), 24 in the line bench, 16 in the model bench, 26 in the 30 samples of the match bench, 4 in the detector bench and 3 in the noise bench, besides the logic bench, which prints no CPU figure. The planted faults cost 35 more, 24 of them in the match bench's 30 samples on the faulted copy. A machine with two cores would need about 120 minutes for that work, so the CI time stays open in `signoff/pending` with the rest of its item: `.ci/run` does not yet print its cores and CPU, nor stop at once on a machine that cannot finish.
 
-Earlier runs: commit faeb93a took 54 minutes (rows 49.5, faults 3.8) with the schematic's wire estimates in the segments, before the match and noise benches, and commit 720b73d took 60 minutes with the drawn interpolator signed off on its own, on a machine that ran one more simulation beside it. The runs before commit faeb93a took 81 and 85 minutes (commits cb8706f and 02e570f), when the closed-loop decks still integrated at ngspice's lowered tolerance for decks with bridges (Design failures, "CI over its hour"). A machine with two cores needs about four times as long.
+Earlier runs: commit 3d4ba3d took 83 minutes (rows 63, faults 18) on a machine whose benches ran two to three times slower per run, as above. Commit faeb93a took 54 minutes (rows 49.5, faults 3.8) with the schematic's wire estimates in the segments, before the match and noise benches, and commit 720b73d took 60 minutes with the drawn interpolator signed off on its own, on a machine that ran one more simulation beside it. The runs before commit faeb93a took 81 and 85 minutes (commits cb8706f and 02e570f), when the closed-loop decks still integrated at ngspice's lowered tolerance for decks with bridges (Design failures, "CI over its hour").
 
 ## Tools
 
