@@ -276,7 +276,7 @@ The project needs ngspice 45 with d_cosim and Icarus Verilog 13, xschem 3.4 with
 | `spice/` | SPICE levels above them, instances only: segment, master line, top (the top also holds the selector's inverter and read-enable gate) |
 | `layout/` | the Magic script of the drawn interpolator |
 | `rtl/` | loop logic in SystemVerilog |
-| `benches/` | line, detector, model, loop, match, noise and selector benches, the interpolator's fine-step bench, and the d_cosim wrappers of the logic |
+| `benches/` | line, detector, model, loop, match, noise, selector and gate benches, the interpolator's fine-step bench, the crossings configuration, and the d_cosim wrappers of the logic |
 | `measure/` | measurement code used by the benches |
 | `model/` | the z-domain loop model and its cocotb harness |
 | `tests/` | tests of the measurement code and the model, the Icarus and cocotb logic benches, parameter files in `cases/`, planted faults in `faults/` |
