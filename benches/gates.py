@@ -56,41 +56,15 @@ def nodes(gate_list):
     return found
 
 
-def control(probes, stop, out):
-    vectors = " ".join(f"v({node})" for node in probes)
-    return f""".control
-set num_threads=1
-save {vectors}
-tran 10p {stop:.6e} 0 10p
-wrdata {out.name} {vectors}
-.endc
-.end
-"""
-
-
-def deck(header, includes, n, probes, stop, vdd, out):
-    bus = " ".join(line.BUS)
-    clock = f"PULSE(0 {vdd} {line.PERIOD - line.EDGE} {line.EDGE} {line.EDGE} {line.PERIOD / 2 - line.EDGE} {line.PERIOD})"
-    held = [(0.0, code.decode(n), n)]
-    return f"""* wurtap gate bench, code {n}
-.include {header}
-{chr(10).join(f'.include {path}' for path in includes)}
-.option method=trap bypass=1 klu
-Vdd vdd 0 {vdd}
-{line.driver(clock)}
-Xdut in vdd 0 0 out {bus} vdd 0 segment
-{line.LOAD}
-{line.bus_sources(held, vdd)}
-{control(probes, stop, out)}"""
-
-
 def run(folder, header, includes, n, vdd):
     """Simulate code n held and return {gate: (rise, fall)} in seconds."""
     name = f"gates_{n}"
     gate_list = path(n)
     probes = nodes(gate_list)
     wave = folder / f"{name}.data"
-    (folder / f"{name}.sp").write_text(deck(header, includes, n, probes, PERIODS * line.PERIOD, vdd, wave))
+    held = [(0.0, code.decode(n), n)]
+    (folder / f"{name}.sp").write_text(line.deck(header, includes, held, PERIODS * line.PERIOD, vdd, wave, probes,
+                                                title=f"wurtap gate bench, code {n}"))
     done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
     (folder / f"{name}.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or not wave.exists():

@@ -88,22 +88,23 @@ Xload_alt 0 0 out 0 load_alt vdd 0 input_stage
 Xnext load vdd 0 0 next vdd 0 input_stage"""
 
 
-def control(stop, out):
-    """Transient of a deck from node in to node out, both written to out."""
+def control(stop, out, probes=("in", "out")):
+    """Transient of a deck, the probed nodes (node in and node out unless told) written to out."""
+    vectors = " ".join(f"v({node})" for node in probes)
     return f""".control
 set num_threads=1
-save v(in) v(out)
+save {vectors}
 tran 10p {stop:.6e}
-wrdata {out.name} v(in) v(out)
+wrdata {out.name} {vectors}
 .endc
 .end
 """
 
 
-def deck(header, includes, plan, stop, vdd, out):
+def deck(header, includes, plan, stop, vdd, out, probes=("in", "out"), title="wurtap line bench"):
     bus = " ".join(BUS)
     clock = f"PULSE(0 {vdd} {PERIOD - EDGE} {EDGE} {EDGE} {PERIOD / 2 - EDGE} {PERIOD})"
-    return f"""* wurtap line bench
+    return f"""* {title}
 .include {header}
 {chr(10).join(f'.include {path}' for path in includes)}
 .option method=trap bypass=1 klu
@@ -112,7 +113,7 @@ Vdd vdd 0 {vdd}
 Xdut in vdd 0 0 out {bus} vdd 0 segment
 {LOAD}
 {bus_sources(plan, vdd)}
-{control(stop, out)}"""
+{control(stop, out, probes)}"""
 
 
 def measure(wave, plan, stop, vdd):

@@ -188,8 +188,8 @@ def output_times(times, out, starts, vdd, earliest):
     falling = edges.crossings(times, out, vdd / 2, False)
     found = []
     for start in starts:
-        after = [(t, True) for t in rising if t > start + earliest] + [(t, False) for t in falling
-                                                                       if t > start + earliest]
+        begin = start + earliest
+        after = [(t, True) for t in rising if t > begin] + [(t, False) for t in falling if t > begin]
         if not after:
             raise edges.WaveformError(f"no output edge after the strobe edge at {start:.4g} s")
         found.append(min(after))
