@@ -260,7 +260,7 @@ Most of the CPU figures are a third to a half of those of the CI run of 3d4ba3d,
 
 `.ci/run` installs make, builds the netlists from the schematics and runs `make test`, which installs the Python packages of `requirements.txt`, then prints `signoff/pending`. `make test` draws the interpolator and signs it off alone before the IP, which takes about a minute. The test target runs one sign-off job for each core and one more, and no more than one for each 2.5 GB of memory, which a transistor run of the loop holds. signoff starts the three line benches ahead of the sixth loop point, so on eight cores the ninth job lets all six loop points start at once.
 
-The CI run behind the figures above (a clean clone of commit d5c6ef4 with an empty HOME, on eight cores, with nothing else running) exited 0 after 39 minutes, with SIGNOFF PASS for the interpolator and SIGNOFF OPEN for the IP, every built row of the specification met and all three planted faults caught. The specification's rows took 29 minutes and the planted faults 9. The rows cost about 205 CPU minutes: 133 in the loop bench (101 of them in its six transistor runs), 24 in the line bench, 16 in the model bench, 26 in the 30 samples of the match bench, 4 in the detector bench and 3 in the noise bench, besides the logic bench, which prints no CPU figure. The planted faults cost 35 more, 24 of them in the match bench's 30 samples on the faulted copy. A machine with two cores would need about 120 minutes for that work, so the CI time stays open in `signoff/pending` with the rest of its item: `.ci/run` does not yet print its cores and CPU, nor stop at once on a machine that cannot finish.
+The CI run behind the figures above (a clean clone of commit d5c6ef4 with an empty HOME, on eight cores, with nothing else running) exited 0 after 39 minutes, with SIGNOFF PASS for the interpolator and SIGNOFF OPEN for the IP, every built row of the specification met and all three planted faults caught. The specification's rows took 29 minutes and the planted faults 9. The rows cost about 205 CPU minutes: 133 in the loop bench (101 of them in its six transistor runs), 24 in the line bench, 16 in the model bench, 26 in the 30 samples of the match bench, 4 in the detector bench and 3 in the noise bench, besides the logic bench, which prints no CPU figure. The planted faults cost 35 more, 24 of them in the match bench's 30 samples on the faulted copy. A second run, on a clean clone of commit 7062093, whose only bench changes leave the line bench's decks byte for byte the same and the noise bench's pairing unchanged, gave every figure of both sign-offs to the last digit and took 40 minutes. A machine with two cores would need about 120 minutes for that work, so the CI time stays open in `signoff/pending` with the rest of its item: `.ci/run` does not yet print its cores and CPU, nor stop at once on a machine that cannot finish.
 
 Earlier runs: commit 3d4ba3d took 83 minutes (rows 63, faults 18) on a machine whose benches ran two to three times slower per run, as above. Commit faeb93a took 54 minutes (rows 49.5, faults 3.8) with the schematic's wire estimates in the segments, before the match and noise benches, and commit 720b73d took 60 minutes with the drawn interpolator signed off on its own, on a machine that ran one more simulation beside it. The runs before commit faeb93a took 81 and 85 minutes (commits cb8706f and 02e570f), when the closed-loop decks still integrated at ngspice's lowered tolerance for decks with bridges (Design failures, "CI over its hour").
 
