@@ -10,8 +10,9 @@ PYTHON ?= python3
 # ninth job lets every loop point start at once.
 JOBS ?= $(shell $(PYTHON) -c "import os; memory = os.sysconf('SC_PAGE_SIZE') * os.sysconf('SC_PHYS_PAGES') / 2**30; print(max(1, min(os.cpu_count() + 1, int(memory // 2.5))))")
 CORNERS := tt ss ff
+comma := ,
 
-.PHONY: all netlist layout packages test unit model-tt model-cases loop-tt line-tt characterize reference-load crossings loop-slow-cold selector gate-skew clean
+.PHONY: all netlist layout packages test unit model-tt model-cases loop-tt line-tt characterize reference-load crossings loop-slow-cold selector gate-skew loop-long clean
 all: netlist
 
 netlist: $(NETLISTS)
@@ -100,6 +101,11 @@ crossings: netlist layout packages
 # the closed loop on transistors at slow and cold, 400 MHz (outside CI)
 loop-slow-cold: netlist layout packages
 	signoff sim --out build/loop_slow_cold --corner slow_cold --at fclk=400e6 benches/crossings.toml loop
+
+# the closed loop on transistors for sixteen updates, at each corner and both frequencies (outside CI)
+loop-long: netlist layout packages
+	WURTAP_LOOP=long signoff sim -j $(JOBS) --out build/loop_long --corner $(subst $(eval) ,$(comma),$(CORNERS)) \
+	  signoff/wurtap.toml loop
 
 # rise and fall delay of every gate on a segment's path, at codes 0, 12 and 28, at the three corners
 # and at slow and cold and fast and hot at low supply (outside CI)

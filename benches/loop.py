@@ -30,6 +30,10 @@ NO_LOCK_CLOCKS = 80
 # after the model's reversal, so a pair one code above the model's can still show, with a margin
 # for the divider's start phase
 MARGIN_CLOCKS = 2.5
+# long transistor run (make loop-long, outside CI): sixteen updates after the preset, whose first
+# update lands on the fifth logic clock, and one clock more to read the last code
+LONG_UPDATES = 16
+LONG_CLOCKS = 5 + 4 * LONG_UPDATES + 1
 # five-segment deck: edges entering in the second and third period are measured
 CONTEXT_PERIODS = 5
 # The model needs the detector's offset to a small share of a fine step, so its search stops at
@@ -433,8 +437,11 @@ def characterize(folder, args, includes, period, lock, slave):
         print(f"char_{name} = {value}")
 
 
-def closed_loop(folder, args, includes, params, result, period):
-    """Model from reset and from three codes below its dither pair, then the same start on transistors."""
+def closed_loop(folder, args, includes, params, result, period, long=False):
+    """Model from reset and from three codes below its dither pair, then the same start on transistors.
+
+    A long run goes on for sixteen updates, so the lock flag can rise on transistors too.
+    """
     settled = model(folder, params, args.fclk, "model_reset")
     flags = [entry["locked"] for entry in settled["records"]]
     if 1 not in flags:
@@ -445,7 +452,8 @@ def closed_loop(folder, args, includes, params, result, period):
     print(f"start_code = {start}")
 
     # settling run: the model from the same preset as the transistors
-    settling = model(folder, params, args.fclk, "model_start", start=start, clocks=START_CLOCKS)
+    settling = model(folder, params, args.fclk, "model_start", start=start,
+                     clocks=LONG_CLOCKS if long else START_CLOCKS)
     moves = model_trajectory(settling, start)
     model_codes = [c for _, c in moves]
     reversal = loop_figures.first_reversal(model_codes)
@@ -459,11 +467,12 @@ def closed_loop(folder, args, includes, params, result, period):
     # transistor run until the model's reversal, and a margin
     compile_logic(folder, "cosim_logic", start)
     top = includes + [str(ROOT / "spice" / "master_line.spice"), str(ROOT / "spice" / "wurtap_top.spice")]
-    clocks = reversal_clock + 1 + 4 + MARGIN_CLOCKS
+    clocks = LONG_CLOCKS if long else reversal_clock + 1 + 4 + MARGIN_CLOCKS
     stop = RESET_RELEASE + 4 * clocks * period
     wave = folder / "transistor.data"
+    until = "" if long else f"v(window_full) > {args.vdd / 2}"
     simulate(folder, "transistor", transistor_deck(args.header, top, args.vdd, args.vddq, period, stop, wave,
-                                                   until=f"v(window_full) > {args.vdd / 2}"))
+                                                   until=until))
     print(f"transistor_cpu_min = {CPU.minutes('transistor'):.3g}")
     times, signal = loop_figures.read(wave, args.vdd, loop_figures.COLUMNS)
     change_times, codes = loop_figures.trajectory(times, signal, args.vdd, period, start)
@@ -476,7 +485,16 @@ def closed_loop(folder, args, includes, params, result, period):
         measured_pair = tuple(sorted(codes[-2:])) if len(codes) > 1 else (codes[0], codes[0] + 1)
     else:
         measured_pair = found[1]
+        if long:
+            # the pair held most often after the first reversal, not the first one met
+            measured_pair = loop_figures.dither_pair(codes[found[0] - 1:])
         print(f"transistor pair: {measured_pair[0]} {measured_pair[1]}")
+    if long:
+        flag = loop_figures.lock_flag(times, signal, args.vdd)
+        lost = int(max(signal["lost"]) > args.vdd / 2)
+        print(f"transistor_lock_flag = {flag}")
+        print(f"transistor_lost = {lost}")
+        print(f"updates_on_transistors = {len(codes) - 1}")
 
     # slave delay at each code the transistors held
     windows = loop_figures.code_windows(change_times, codes, period, times[-1])
@@ -512,7 +530,10 @@ def closed_loop(folder, args, includes, params, result, period):
     print(f"model_speedup = {CPU.minutes('transistor') / span:.4g}")
 
     within = abs(measured_pair[0] - pair[0]) <= 1
-    print(f"locked = {int(settling_locked and right_sign and found is not None and within)}")
+    held = settling_locked and right_sign and found is not None and within
+    if long:
+        held = held and flag and not lost
+    print(f"locked = {int(held)}")
 
 
 def main():
@@ -576,7 +597,7 @@ def main():
         if summary["qce_rise_ps"] is not None:
             print(f"model_qce_ps = {loop_figures.worse(summary['qce_rise_ps'], summary['qce_fall_ps']):.4g}")
     else:
-        closed_loop(folder, args, includes, params, result, period)
+        closed_loop(folder, args, includes, params, result, period, long=os.environ.get("WURTAP_LOOP") == "long")
     print(f"cpu_min = {CPU.total():.3g}")
 
 
