@@ -39,11 +39,12 @@ def runner():
     return get_runner("icarus")
 
 
-def build(folder, preset_code):
-    """Compile the RTL and the preset wrapper into folder."""
+def build(folder, preset_code=None, toplevel=TOPLEVEL):
+    """Compile the RTL and the preset wrapper into folder, with toplevel as the top."""
     log = folder / "build.log"
+    parameters = {} if preset_code is None else {"PRESET_CODE": preset_code}
     try:
-        runner().build(sources=sources(), hdl_toplevel=TOPLEVEL, parameters={"PRESET_CODE": preset_code},
+        runner().build(sources=sources(), hdl_toplevel=toplevel, parameters=parameters,
                         build_dir=folder, always=True, timescale=("1ps", "1fs"), log_file=log)
     except (RuntimeError, OSError) as error:
         raise RunError(f"the Icarus build failed ({error}), see {log}") from None
@@ -64,7 +65,7 @@ def results(path):
     return tests, failures
 
 
-def simulate(build_folder, folder, module, environment):
+def simulate(build_folder, folder, module, environment, toplevel=TOPLEVEL):
     """Run one cocotb test module on a finished build, in folder."""
     # the runner hands its own sys.path to the simulator's Python
     if str(ROOT) not in sys.path:
@@ -77,7 +78,7 @@ def simulate(build_folder, folder, module, environment):
     results_file.unlink(missing_ok=True)
     log = folder / "simulation.log"
     try:
-        runner().test(test_module=module, hdl_toplevel=TOPLEVEL, hdl_toplevel_lang="verilog", build_dir=build_folder,
+        runner().test(test_module=module, hdl_toplevel=toplevel, hdl_toplevel_lang="verilog", build_dir=build_folder,
                       test_dir=folder, results_xml=str(results_file), extra_env=environment, log_file=log)
     except (RuntimeError, OSError) as error:
         raise RunError(f"the simulation failed ({error}), see {log}") from None

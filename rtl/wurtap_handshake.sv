@@ -1,0 +1,79 @@
+// Request and acknowledge crossing of one word.
+//
+// The source copies its word into a held register and toggles request. The
+// destination loads the held word two flops after it sees the toggle and sends
+// the toggle back as acknowledge, and the source starts the next transfer as
+// soon as that returns. The destination therefore follows the source within one
+// round trip and picks the word up again after a reset of either side. busy is
+// high from a write until a transfer that started after it has been acknowledged.
+module wurtap_handshake #(
+  parameter int               WIDTH       = 8,
+  parameter logic [WIDTH-1:0] RESET_VALUE = '0
+) (
+  input  logic             source_clk,
+  input  logic             source_rst_n,
+  input  logic [WIDTH-1:0] source_word,
+  input  logic             source_write,
+  output logic             source_busy,
+
+  input  logic             destination_clk,
+  input  logic             destination_rst_n,
+  output logic [WIDTH-1:0] destination_word,
+  output logic             destination_valid
+);
+
+  logic [WIDTH-1:0] held_word;
+  logic             request, acknowledge;
+
+  // Source
+  logic acknowledge_meta, acknowledge_sync;
+  logic written, carried, launch;
+
+  assign launch      = (acknowledge_sync == request);
+  assign source_busy = written || carried;
+
+  always_ff @(posedge source_clk or negedge source_rst_n) begin
+    if (!source_rst_n) begin
+      held_word        <= RESET_VALUE;
+      request          <= 1'b0;
+      acknowledge_meta <= 1'b0;
+      acknowledge_sync <= 1'b0;
+      written          <= 1'b0;
+      carried          <= 1'b0;
+    end else begin
+      acknowledge_meta <= acknowledge;
+      acknowledge_sync <= acknowledge_meta;
+
+      // A write on a launch edge is not in this transfer, so it stays marked
+      written <= source_write || (written && !launch);
+      if (launch) begin
+        held_word <= source_word;
+        request   <= !request;
+        carried   <= written;
+      end
+    end
+  end
+
+  // Destination. held_word is steady whenever request_sync differs from
+  // acknowledge, so the load needs no synchroniser of its own.
+  logic request_meta, request_sync;
+
+  always_ff @(posedge destination_clk or negedge destination_rst_n) begin
+    if (!destination_rst_n) begin
+      request_meta      <= 1'b0;
+      request_sync      <= 1'b0;
+      acknowledge       <= 1'b0;
+      destination_word  <= RESET_VALUE;
+      destination_valid <= 1'b0;
+    end else begin
+      request_meta <= request;
+      request_sync <= request_meta;
+      acknowledge  <= request_sync;
+      if (request_sync != acknowledge) begin
+        destination_word  <= held_word;
+        destination_valid <= 1'b1;
+      end
+    end
+  end
+
+endmodule
