@@ -162,7 +162,8 @@ class TopHarness:
         self.start_clock()
         # pclk starts a third of its period late, so its edges do not sit on clk's
         cocotb.start_soon(self.start_pclk())
-        await self.reset(**controls)
+        self.controls = {**BRING_UP, **controls}
+        await self.reset()
 
     async def start_pclk(self):
         await Timer(self.pclk_period_fs // 3, unit="fs")
@@ -179,8 +180,8 @@ class TopHarness:
         self.clock_driver.stop()
         self.dut.clk.value = 0
 
-    async def reset(self, **controls):
-        """Reset both domains with the clocks running and write the bring-up registers again.
+    async def reset(self):
+        """Reset both domains with the clocks running and write the controls again, as they stood.
 
         The records start over at the release of rst_n.
         """
@@ -200,7 +201,6 @@ class TopHarness:
         self.clocks = 0
         self.error = None
         self.stepper = cocotb.start_soon(self.step_forever())
-        self.controls = {**BRING_UP, **controls}
         await self.bring_up()
 
     async def bring_up(self):

@@ -1,22 +1,26 @@
-"""Cases of the logic bench, each the RTL with its loops closed around the model."""
+"""Cases of the logic bench, each wurtap_top with its loops closed around the model and every control
+written through the register port."""
 import dataclasses
 import functools
+import itertools
 import json
 import os
 import zlib
 from pathlib import Path
 
 import cocotb
+from cocotb.simtime import get_sim_time
 
 from model import figures, parameters
-from model.harness import Harness, LogicError
+from model.harness import LogicError
 from model.loop import BusError, Loop, Profile
+from model.registers import MAP, RegisterError, TopHarness
 
 ROOT = Path(__file__).resolve().parents[2]
 CORNERS = ("tt", "ss", "ff")
 
-# sequencer states of wurtap_loop
-SETTLE, SEARCH, TRACK = 1, 2, 3
+SETTLE, SEARCH, TRACK = MAP.STATE_SETTLE, MAP.STATE_SEARCH, MAP.STATE_TRACK
+OVERRIDE, CHARACTERIZE = MAP.STATE_OVERRIDE, MAP.STATE_CHARACTERIZE
 
 LOCK_LIMIT = 1200
 HOLD_CLOCKS = 80
@@ -25,6 +29,8 @@ QCE_LIMIT_PS = 25.0
 CODE_TOLERANCE = 2
 UPDATE_CLOCKS = 4
 HALF_PERIOD_STARTS = 6
+# logic clocks for a control write to reach the loop, with pclk down to half of clk
+CROSSING_CLOCKS = 6
 
 
 class Abort(Exception):
@@ -113,20 +119,45 @@ def one_code_per_update(case, records):
     case.check(all(record["slave_code"] == record["code"] for record in records), "slave left the master while tracking")
 
 
+def lock_time_us(harness, record):
+    """Lock flag time from the write that set CTRL.enable."""
+    return (record["t_ns"] - harness.enable_ns) / 1000
+
+
+async def sweep(harness, limit):
+    """Wait for the loop to enter characterization, then poll CHAR_RESULT until DONE.
+
+    Returns the result and the record of that clock, or None after limit logic clocks.
+    """
+    if await harness.run_until(lambda record: record["state"] == CHARACTERIZE, 4 * CROSSING_CLOCKS) is None:
+        raise Abort("the loop never entered characterization")
+    start = harness.clocks
+    while harness.clocks - start < limit:
+        result = await harness.char_result()
+        if result["done"]:
+            return result, harness.records[-1]
+    return None
+
+
 # Lock
 
 async def case_lock(dut, case, corner, fclk):
     loop = case.loop(corner, fclk)
-    harness = Harness(dut, loop)
+    harness = TopHarness(dut, loop)
     await harness.start()
     crossing = crossing_of(loop, lock_target(loop))
     await acquire(harness)
     case.check(not any(record["lost"] or record["range_error"] for record in harness.records),
                "lost or range error during acquisition")
-    await hold(case, harness, crossing)
+    records = await hold(case, harness, crossing)
+    status = await harness.status()
+    code = await harness.port.read(MAP.CODE_ADDR)
+    case.check(status["locked"] and status["state"] == TRACK and not status["lost"], f"STATUS reads {status}")
+    case.check(code in {record["register_code"] for record in records}, f"CODE reads {code}")
 
     summary = figures.summary(harness.records, loop.period_ps)
-    lock_us, rise, fall = summary["lock_time_us"], summary["qce_rise_ps"], summary["qce_fall_ps"]
+    lock_us = summary["lock_time_us"] - harness.enable_ns / 1000
+    rise, fall = summary["qce_rise_ps"], summary["qce_fall_ps"]
     if fclk == 300e6:
         case.check(lock_us <= LOCK_TIME_LIMIT_US, f"lock flag after {lock_us:.2f} us")
     case.check(abs(rise) <= QCE_LIMIT_PS and abs(fall) <= QCE_LIMIT_PS, "quarter-cycle error beyond 25 ps")
@@ -148,13 +179,13 @@ async def case_half_period(dut, case, fclk, code, duty_error, start_side=0):
     loop = Loop(params, fclk, seed=case.seed, scale=Profile([(0.0, factor)]), duty_error=duty_error)
     crossing = crossing_of(loop, lock_target(loop), factor)
 
-    harness = Harness(dut, loop)
+    harness = TopHarness(dut, loop)
     await harness.start()
     lock_us = []
     for start in range(HALF_PERIOD_STARTS):
         if start:
             await harness.reset()
-        lock_us.append((await acquire(harness))["t_ns"] / 1000)
+        lock_us.append(lock_time_us(harness, await acquire(harness)))
         await hold(case, harness, crossing, HOLD_CLOCKS // 2)
         case.check(not any(record["range_error"] or record["lost"] for record in harness.records),
                    f"lost or range error after start {start + 1}")
@@ -181,7 +212,7 @@ async def case_range_above_lock(dut, case):
     range_low = stop + 1
     if range_low * 16 > double:
         raise Abort(f"the 2T crossing at {double:.1f} lies below the range, so the case shows nothing")
-    harness = Harness(dut, loop)
+    harness = TopHarness(dut, loop)
     await harness.start(range_low=range_low)
     records = await no_lock(case, harness, 600)
     highest = max(record["register_code"] for record in records)
@@ -193,9 +224,11 @@ async def case_short_line(dut, case):
     probe = case.loop("tt", 300e6)
     factor = 0.9 * probe.period_ps / probe.master_delay(255)
     loop = case.loop("tt", 300e6, scale=Profile([(0.0, factor)]))
-    harness = Harness(dut, loop)
+    harness = TopHarness(dut, loop)
     await harness.start()
     await no_lock(case, harness, 400)
+    status = await harness.status()
+    case.check(status["range_error"] and not status["locked"], f"STATUS reads {status}")
     case.note(f"longest master delay {loop.master_delay(255, factor=factor):.0f} ps against {loop.period_ps:.0f} ps")
 
 
@@ -205,13 +238,13 @@ async def case_override_release(dut, case):
     loop = case.loop("tt", 400e6)
     crossing = crossing_of(loop, lock_target(loop))
     target = round(crossing_of(loop, 2 * loop.period_ps + loop.detector.offset_ps))
-    harness = Harness(dut, loop)
+    harness = TopHarness(dut, loop)
     await harness.start()
     await acquire(harness)
-    harness.set(override_code=target, override_enable=1)
+    await harness.control(override_code=target, override_enable=1)
     record = await harness.run(60)
     case.check(record["code"] == target and record["slave_code"] == target, "bus does not carry the override code")
-    harness.set(override_enable=0)
+    await harness.control(override_enable=0)
     await relock_from_zero(case, harness, crossing)
     case.note(f"override {target}, relock codes {sorted({r['code'] for r in harness.records[-HOLD_CLOCKS:]})}, "
               f"crossing {crossing:.1f}")
@@ -221,14 +254,15 @@ async def case_characterize_release(dut, case):
     loop = case.loop("tt", 400e6)
     crossing = crossing_of(loop, lock_target(loop))
     last = round(crossing_of(loop, 2 * loop.period_ps + loop.detector.offset_ps))
-    harness = Harness(dut, loop)
+    harness = TopHarness(dut, loop)
     await harness.start()
     await acquire(harness)
-    harness.set(char_first=round(crossing), char_last=last, char_samples=1, char_slave=0, characterize=1)
-    done = await harness.run_until(lambda record: harness.read("char_done"), 8 * (last - round(crossing)) + 200)
-    if done is None:
+    await harness.control(char_first=round(crossing), char_last=last, char_samples=1, char_slave=0, characterize=1)
+    finished = await sweep(harness, 8 * (last - round(crossing)) + 200)
+    if finished is None:
         raise Abort("the sweep did not finish")
-    harness.set(characterize=0)
+    result, done = finished
+    await harness.control(characterize=0)
     await relock_from_zero(case, harness, crossing)
     case.note(f"sweep ended at {done['code']}, relock codes "
               f"{sorted({r['code'] for r in harness.records[-HOLD_CLOCKS:]})}, crossing {crossing:.1f}")
@@ -242,7 +276,7 @@ async def case_characterize(dut, case, slave, window_ps=None):
         params = dataclasses.replace(params, detector=dataclasses.replace(
             params.detector, window_ps=window_ps, window_fall_ps=window_ps))
     loop = Loop(params, 400e6, seed=case.seed)
-    harness = Harness(dut, loop)
+    harness = TopHarness(dut, loop)
     await harness.start()
     await acquire(harness)
     await harness.run(8)
@@ -250,20 +284,25 @@ async def case_characterize(dut, case, slave, window_ps=None):
     crossing = crossing_of(loop, lock_target(loop), held_code=held if slave else None)
     first, last = max(0, round(crossing) - 20), min(255, round(crossing) + 20)
     samples = 31
-    harness.set(char_first=first, char_last=last, char_samples=samples, char_slave=int(slave), characterize=1)
-    await harness.run(2)
+    await harness.control(char_first=first, char_last=last, char_samples=samples, char_slave=int(slave),
+                          characterize=1)
 
-    start = len(harness.records)
-    done = await harness.run_until(lambda record: harness.read("char_done"), (last - first + 1) * (samples + 3) + 200)
-    if done is None:
+    finished = await sweep(harness, (last - first + 1) * (samples + 3) + 200)
+    if finished is None:
         raise Abort("the sweep did not finish")
-    sweep = harness.records[start:]
+    result = finished[0]
+    # from two clocks after entry, as the bus takes them to reach the sweep's first setting
+    entry = next(index for index, record in enumerate(harness.records) if record["state"] == CHARACTERIZE)
+    held = harness.records[entry]["code"]
+    sweep_records = harness.records[entry + 2:]
     if slave:
-        case.check(all(record["select_slave"] for record in sweep), "detector_select_slave low in a slave sweep")
-        case.check(all(record["code"] == held for record in sweep), "master moved in a slave sweep")
+        case.check(all(record["select_slave"] for record in sweep_records), "detector_select_slave low in a slave sweep")
+        case.check(all(record["code"] == held for record in sweep_records), "master moved in a slave sweep")
     else:
-        case.check(not any(record["select_slave"] for record in sweep), "detector_select_slave high in a master sweep")
-        case.check(all(record["slave_code"] == record["code"] for record in sweep), "slave differs in a master sweep")
+        case.check(not any(record["select_slave"] for record in sweep_records),
+                   "detector_select_slave high in a master sweep")
+        case.check(all(record["slave_code"] == record["code"] for record in sweep_records),
+                   "slave differs in a master sweep")
 
     codes = range(first, last + 1)
     delays = [loop.master_delay(held, n) if slave else loop.master_delay(n) for n in codes]
@@ -271,8 +310,7 @@ async def case_characterize(dut, case, slave, window_ps=None):
     if expected is None:
         raise Abort("the model has no transition inside the sweep")
     (lock_low, lock_high), (width_low, width_high) = expected
-    lock_code, width = harness.read("char_lock_code"), harness.read("char_width")
-    transitions = harness.read("char_transitions")
+    lock_code, width, transitions = result["lock_code"], result["width"], result["transitions"]
     case.check(lock_low <= lock_code <= lock_high, "char_lock_code")
     case.check(width_low <= width <= width_high, "char_width")
     case.check(transitions == 1, "char_transitions")
@@ -285,7 +323,7 @@ async def case_characterize(dut, case, slave, window_ps=None):
 async def locked_at(dut, case, corner="tt", fclk=300e6):
     profile = Profile()
     loop = case.loop(corner, fclk, scale=profile)
-    harness = Harness(dut, loop)
+    harness = TopHarness(dut, loop)
     await harness.start()
     await acquire(harness)
     await harness.run(20)
@@ -336,14 +374,15 @@ async def case_supply_step(dut, case):
 
 async def case_slave_held(dut, case):
     loop, profile, harness = await locked_at(dut, case)
-    held = harness.records[-1]["slave_code"]
     crossing = crossing_of(loop, lock_target(loop))
-    harness.set(restart=1)
-    await harness.run(2)
-    harness.set(restart=0)
     start = len(harness.records)
+    await harness.control(restart=True)
+    if await harness.run_until(lambda record: record["state"] != TRACK, 4 * CROSSING_CLOCKS) is None:
+        raise Abort("the restart never left tracking")
     await acquire(harness)
     records = harness.records[start:]
+    first = next(index for index, record in enumerate(records) if record["state"] != TRACK)
+    held = harness.records[start + first - 1]["slave_code"]
     searching = [record for record in records if record["state"] in (SETTLE, SEARCH)]
     case.check(any(record["code"] == 0 for record in searching), "restart did not search from n = 0")
     moved = sorted({record["slave_code"] for record in searching if record["slave_code"] != held})
@@ -361,7 +400,7 @@ async def case_range_end(dut, case):
     crossing = crossing_of(loop, lock_target(loop))
     range_low = int(crossing) // 16 - 1
     window_low = 16 * (range_low - 1)
-    harness = Harness(dut, loop)
+    harness = TopHarness(dut, loop)
     await harness.start(range_low=range_low)
     await acquire(harness)
     await harness.run(20)
@@ -394,8 +433,8 @@ async def case_range_end(dut, case):
 
 async def case_freeze(dut, case):
     loop, profile, harness = await locked_at(dut, case)
-    harness.set(freeze=1)
-    await harness.run(2)
+    await harness.control(freeze=1)
+    await harness.run(CROSSING_CLOCKS)
     held = harness.records[-1]["code"]
     crossing = crossing_of(loop, lock_target(loop))
     factor = loop.master_delay(crossing) / loop.master_delay(crossing - 10)
@@ -403,10 +442,8 @@ async def case_freeze(dut, case):
     profile.points = [(now, 1.0), (now, factor)]
     start = len(harness.records)
     await harness.run(15 * UPDATE_CLOCKS)
-    harness.set(restart=1)
-    await harness.run(3)
-    harness.set(restart=0)
-    await harness.run(20)
+    await harness.control(restart=True)
+    await harness.run(3 + 20)
     frozen = harness.records[start:]
     case.check(all(record["code"] == held and record["slave_code"] == held for record in frozen), "code moved while frozen")
     case.check(all(record["state"] == TRACK for record in frozen), "the loop left tracking while frozen")
@@ -414,7 +451,7 @@ async def case_freeze(dut, case):
     if case.check(lost is not None, "lost never rose while frozen"):
         case.check(not frozen[-1]["locked"], "lock flag still set with lost")
 
-    harness.set(freeze=0)
+    await harness.control(freeze=0)
     new_crossing = crossing_of(loop, lock_target(loop), factor)
     start = len(harness.records)
     await harness.run(16 * UPDATE_CLOCKS)
@@ -428,18 +465,213 @@ async def case_freeze(dut, case):
 
 async def case_entry_clears_lock(dut, case, mode):
     loop = case.loop("tt", 300e6)
-    harness = Harness(dut, loop)
+    harness = TopHarness(dut, loop)
     await harness.start()
     await acquire(harness)
     await harness.run(8)
     code = harness.records[-1]["register_code"]
+    start = len(harness.records)
     if mode == "override":
-        harness.set(override_code=code, override_enable=1)
+        await harness.control(override_code=code, override_enable=1)
     else:
-        harness.set(char_first=code, char_last=code, char_samples=15, char_slave=0, characterize=1)
-    records = [await harness.clock() for _ in range(20)]
-    case.check(not any(record["locked"] for record in records[1:]), "lock flag still set in " + mode)
-    case.note(f"lock flag {''.join(str(record['locked']) for record in records[:6])} after entry")
+        await harness.control(char_first=code, char_last=code, char_samples=15, char_slave=0, characterize=1)
+    await harness.run(20)
+    records = harness.records[start:]
+    entry = next((index for index, record in enumerate(records) if record["state"] in (OVERRIDE, CHARACTERIZE)), None)
+    if entry is None:
+        raise Abort(f"the loop never entered {mode}")
+    case.check(not any(record["locked"] for record in records[entry:]), "lock flag still set in " + mode)
+    status = await harness.status()
+    case.check(not status["locked"], f"STATUS.LOCKED reads 1 in {mode}")
+    flags = "".join(str(record["locked"]) for record in records[max(0, entry - 1):entry + 5])
+    case.note(f"lock flag {flags} from the clock before entry, STATUS.LOCKED {status['locked']}")
+
+
+# Register block: reset values, read-back, unmapped addresses
+
+async def case_register_access(dut, case):
+    loop = case.loop("tt", 400e6)
+    harness = TopHarness(dut, loop)
+    await harness.start(enable=0)
+    port = harness.port
+    expected = {MAP.CTRL_ADDR: 0, MAP.RANGE_ADDR: 0xF00, MAP.OVERRIDE_ADDR: 0, MAP.CODE_ADDR: 0,
+                MAP.CHAR_CONFIG_ADDR: 0x0FFF00, MAP.CHAR_RESULT_ADDR: 0}
+    await harness.run(2 * CROSSING_CLOCKS)
+    for address, value in expected.items():
+        read = await port.read(address)
+        case.check(read == value, f"{address:#04x} reads {read:#x} after reset, not {value:#x}")
+    status = await port.read(MAP.STATUS_ADDR)
+    case.check(status == MAP.STATE_IDLE << MAP.STATUS_STATE_SHIFT, f"STATUS reads {status:#x} after reset")
+
+    # read-back of the writable fields, restart reading 0
+    writes = {MAP.CTRL_ADDR: (0x1F, 0x1B), MAP.RANGE_ADDR: (0xFFFF_F5A3, 0x5_03), MAP.OVERRIDE_ADDR: (0xFFFF_FE81, 0x081),
+              MAP.CHAR_CONFIG_ADDR: (0xFF07_3412, 0x07_3412)}
+    for address, (value, back) in writes.items():
+        await port.write(address, value)
+        read = await port.read(address)
+        case.check(read == back, f"{address:#04x} reads {read:#x} after writing {value:#x}, not {back:#x}")
+    await port.write(MAP.CTRL_ADDR, 0)
+    await port.write(MAP.OVERRIDE_ADDR, 0)
+
+    # read-only registers ignore writes
+    for address in (MAP.CODE_ADDR, MAP.CHAR_RESULT_ADDR):
+        await port.write(address, 0xFFFF_FFFF)
+        read = await port.read(address)
+        case.check(read == 0, f"{address:#04x} took a write ({read:#x})")
+
+    # every other address answers pslverr, for reads and writes
+    errors = 0
+    for address in (0x1C, 0x20, 0x40, 0x80, 0xFC, 0x01, 0x02, 0x0D):
+        for value in (None, 0x1234):
+            try:
+                await port.transfer(address, value)
+            except RegisterError:
+                errors += 1
+    case.check(errors == 16, f"{errors} of 16 unmapped transfers answered pslverr")
+    read = await port.read(MAP.RANGE_ADDR)
+    case.check(read == 0x503, f"RANGE reads {read:#x} after the unmapped writes")
+    case.note(f"reset values and read-back as mapped, {errors} pslverr")
+
+
+# R10: the override enable never applies with a stale code
+
+async def case_override_back_to_back(dut, case, pclk_ratio):
+    """OVERRIDE written twice back to back, then released, with pclk at pclk_ratio times clk."""
+    loop = case.loop("tt", 400e6)
+    harness = TopHarness(dut, loop, pclk_ns=4 * loop.period_ps / 1000 / pclk_ratio)
+    await harness.start()
+    await acquire(harness)
+    await harness.run(HOLD_CLOCKS // 2)
+    crossing = crossing_of(loop, lock_target(loop))
+    tracked = {record["code"] for record in harness.records[-HOLD_CLOCKS // 2:]}
+
+    # both codes in the coarse code of the dither, so the bus reaches each in one move
+    coarse = min(tracked) // 16
+    first, second = [16 * coarse + fine for fine in (3, 12, 5, 10) if 16 * coarse + fine not in tracked][:2]
+    allowed = tracked | {first, second}
+
+    # Back to back, where the second write overtakes the first in the crossing,
+    # then spaced, so that the loop takes both codes in turn
+    start = len(harness.records)
+    port = harness.port
+    await port.write(MAP.OVERRIDE_ADDR, first | 1 << MAP.OVERRIDE_ENABLE_BIT)
+    await port.write(MAP.OVERRIDE_ADDR, second | 1 << MAP.OVERRIDE_ENABLE_BIT)
+    busy = (await harness.status())["busy"]
+    await harness.wait_not_busy()
+    await harness.run(CROSSING_CLOCKS)
+    case.check(busy == 1, "STATUS.BUSY low right after the writes")
+    for code in (first, second):
+        await port.write(MAP.OVERRIDE_ADDR, code | 1 << MAP.OVERRIDE_ENABLE_BIT)
+        await harness.wait_not_busy()
+        await harness.run(CROSSING_CLOCKS)
+    held = harness.records[-1]
+    case.check(held["code"] == second and held["slave_code"] == second and held["state"] == OVERRIDE,
+               f"bus at {held['code']}/{held['slave_code']} in state {held['state']} after the writes")
+
+    await port.write(MAP.OVERRIDE_ADDR, second)
+    release = len(harness.records)
+    await relock_from_zero(case, harness, crossing)
+    records = harness.records[start:]
+    overriding = [record for record in records if record["state"] == OVERRIDE]
+    before = harness.records[start:start + next(
+        index for index, record in enumerate(records) if record["state"] == OVERRIDE)]
+    until_release = harness.records[start:release] + list(
+        itertools.takewhile(lambda record: record["state"] == OVERRIDE, harness.records[release:]))
+    # the slave holds the tracked code through the search and follows the master from tracking on
+    until_tracking = harness.records[start:release] + list(
+        itertools.takewhile(lambda record: record["state"] != TRACK, harness.records[release:]))
+
+    # the codes the loop applies and the bus states the segments see
+    case.check(all(record["register_code"] in (first, second) for record in overriding),
+               f"override state with codes {sorted({r['register_code'] for r in overriding} - {first, second})}")
+    case.check(all(record["register_code"] in tracked for record in before), "code left the dither before override")
+    stray = sorted({record["code"] for record in until_release} - allowed)
+    case.check(not stray, f"master bus at {stray} during the override writes")
+    stray = sorted({record["slave_code"] for record in until_tracking} - allowed)
+    case.check(not stray, f"slave bus at {stray} from the writes to the end of the search")
+    status = await harness.status()
+    case.check(not status["no_clock"] and not status["timeout"], f"STATUS reads {status}")
+    seen = [code for code, _ in itertools.groupby(record["register_code"] for record in overriding)]
+    case.note(f"pclk {pclk_ratio:g} x clk, dither {sorted(tracked)}, override {first} then {second}, "
+              f"codes applied {seen}, {len(overriding)} clocks in override")
+
+
+# R11: strobe clock stopped, NO_CLOCK, TIMEOUT and their clear
+
+NO_CLOCK_WAIT = 4 * 32
+TIMEOUT_CYCLES = 800
+
+
+async def wait_for_flag(harness, name, limit):
+    """Poll STATUS until name reads 1, at most limit pclk cycles. Returns the STATUS or None."""
+    start = get_sim_time("fs")
+    while get_sim_time("fs") - start < limit * harness.pclk_period_fs:
+        status = await harness.status()
+        if status[name]:
+            return status
+    return None
+
+
+async def case_clock_stopped(dut, case, after_lock):
+    loop = case.loop("tt", 300e6)
+    harness = TopHarness(dut, loop)
+    await harness.start()
+    if after_lock:
+        await acquire(harness)
+        await harness.run(20)
+    else:
+        await harness.run(40)
+    running = await harness.status()
+    case.check(not running["no_clock"] and not running["timeout"], f"STATUS reads {running} with the clock running")
+
+    await harness.stop_clock()
+    stopped_at = get_sim_time("fs")
+    status = await wait_for_flag(harness, "no_clock", NO_CLOCK_WAIT)
+    if status is None:
+        raise Abort(f"no NO_CLOCK within {NO_CLOCK_WAIT} pclk cycles of the stop")
+    detected_ns = (get_sim_time("fs") - stopped_at) / 1e6
+    synchronised = harness.read("status_locked")
+    case.check(not status["locked"], f"STATUS.LOCKED reads 1 with the clock stopped")
+    case.check(synchronised == after_lock, f"synchronised lock flag {synchronised}")
+
+    # TIMEOUT 8 us after enable without lock, never after lock
+    timeout = await wait_for_flag(harness, "timeout", TIMEOUT_CYCLES + 100)
+    status = await harness.status()
+    if after_lock:
+        case.check(timeout is None, "TIMEOUT set after lock")
+    else:
+        case.check(timeout is not None, "no TIMEOUT")
+        case.check(status["no_clock"] and not status["locked"], f"STATUS reads {status} at the timeout")
+
+        # a clear while the clock is missing comes back at once, TIMEOUT stays clear until enable rises again
+        await harness.port.write(MAP.STATUS_ADDR, 1 << MAP.STATUS_NO_CLOCK_BIT | 1 << MAP.STATUS_TIMEOUT_BIT)
+        status = await harness.status()
+        case.check(status["no_clock"] and not status["timeout"], f"STATUS reads {status} after the clear")
+        await harness.pclk_cycles(TIMEOUT_CYCLES + 100)
+        case.check(not (await harness.status())["timeout"], "TIMEOUT set again without a new enable")
+        await harness.port.write(MAP.CTRL_ADDR, 0)
+        await harness.port.write(MAP.CTRL_ADDR, 1 << MAP.CTRL_ENABLE_BIT)
+        case.check(await wait_for_flag(harness, "timeout", TIMEOUT_CYCLES + 100) is not None,
+                   "no TIMEOUT after enable rose again")
+
+    # clock back, the loop goes on; LOCKED stays 0 until NO_CLOCK is cleared
+    harness.start_clock()
+    if after_lock:
+        await harness.run(40)
+    else:
+        await acquire(harness)
+        await harness.run(20)
+    case.check(harness.records[-1]["locked"], "no lock flag with the clock back")
+    status = await harness.status()
+    case.check(status["no_clock"] and not status["locked"], f"STATUS reads {status} with the clock back")
+    await harness.port.write(MAP.STATUS_ADDR, 0)
+    case.check((await harness.status())["no_clock"], "a write of 0 cleared NO_CLOCK")
+    await harness.port.write(MAP.STATUS_ADDR, 1 << MAP.STATUS_NO_CLOCK_BIT | 1 << MAP.STATUS_TIMEOUT_BIT)
+    status = await harness.status()
+    case.check(status["locked"] and not status["no_clock"] and not status["timeout"],
+               f"STATUS reads {status} after the clear")
+    case.note(f"NO_CLOCK {detected_ns:.0f} ns after the stop, "
+              f"TIMEOUT {'none' if after_lock else 'set'}, STATUS after the clear {status}")
 
 
 CASES = {
@@ -466,6 +698,11 @@ CASES = {
     "freeze": case_freeze,
     "override_clears_lock": functools.partial(case_entry_clears_lock, mode="override"),
     "characterize_clears_lock": functools.partial(case_entry_clears_lock, mode="characterize"),
+    "register_access": case_register_access,
+    "override_back_to_back_pclk_fast": functools.partial(case_override_back_to_back, pclk_ratio=4.0),
+    "override_back_to_back_pclk_slow": functools.partial(case_override_back_to_back, pclk_ratio=0.5),
+    "clock_stopped_before_lock": functools.partial(case_clock_stopped, after_lock=False),
+    "clock_stopped_after_lock": functools.partial(case_clock_stopped, after_lock=True),
 }
 
 
@@ -477,7 +714,7 @@ async def bench_case(dut):
         await CASES[name](dut, case)
     except Abort as error:
         case.failures.append(str(error))
-    except (parameters.ParameterError, LogicError, BusError) as error:
+    except (parameters.ParameterError, LogicError, BusError, RegisterError) as error:
         case.failures.append(f"{type(error).__name__}: {error}")
     verdict = {"name": name, "passed": not case.failures, "failures": case.failures, "notes": case.notes}
     Path(os.environ["WURTAP_VERDICT"]).write_text(json.dumps(verdict))

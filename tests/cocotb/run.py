@@ -14,6 +14,8 @@ sys.path.insert(0, str(ROOT))
 
 from model.run import RunError, build, cpu_seconds, simulate  # noqa: E402
 
+TOPLEVEL = "wurtap_top"
+
 sys.path.insert(0, str(ROOT / "tests" / "logic"))
 from run_logic_test import known_misses, summarize  # noqa: E402
 
@@ -30,7 +32,8 @@ def run_case(build_folder, folder, name):
     verdict_file = folder / "verdict.json"
     verdict_file.unlink(missing_ok=True)
     try:
-        simulate(build_folder, folder, "cases", {"WURTAP_CASE": name, "WURTAP_VERDICT": str(verdict_file)})
+        simulate(build_folder, folder, "cases", {"WURTAP_CASE": name, "WURTAP_VERDICT": str(verdict_file)},
+                 toplevel=TOPLEVEL)
     except (RunError, OSError) as error:
         return False, str(error)
     try:
@@ -67,7 +70,7 @@ def main():
         folder = args.build.resolve()
         build_folder = folder / "build"
         build_folder.mkdir(parents=True, exist_ok=True)
-        build(build_folder, -1)
+        build(build_folder, toplevel=TOPLEVEL)
     except (RunError, OSError, ImportError) as error:
         print(f"cannot run the cocotb logic bench: {error}")
         return 1
