@@ -147,6 +147,7 @@ class TopHarness:
         self.records = []
         self.clocks = 0
         self.enable_ns = None
+        self.enable_fs = None
         self.error = None
         self.clock_driver = None
         self.stepper = None
@@ -211,6 +212,7 @@ class TopHarness:
         await self.wait_not_busy()
         await self.port.write(MAP.CTRL_ADDR, words[MAP.CTRL_ADDR])
         self.enable_ns = self.clocks * 4 * self.loop.period_ps / 1000 if self.controls["enable"] else None
+        self.enable_fs = get_sim_time("fs")
 
     # Registers
 

@@ -536,7 +536,8 @@ async def case_register_access(dut, case):
 # R10: the override enable never applies with a stale code
 
 async def case_override_back_to_back(dut, case, pclk_ratio):
-    """OVERRIDE written twice back to back, then released, with pclk at pclk_ratio times clk."""
+    """Two override codes written back to back and then one after the other, then the release,
+    with pclk at pclk_ratio times clk."""
     loop = case.loop("tt", 400e6)
     harness = TopHarness(dut, loop, pclk_ns=4 * loop.period_ps / 1000 / pclk_ratio)
     await harness.start()
@@ -598,8 +599,11 @@ async def case_override_back_to_back(dut, case, pclk_ratio):
 
 # R11: strobe clock stopped, NO_CLOCK, TIMEOUT and their clear
 
-NO_CLOCK_WAIT = 4 * 32
+NO_CLOCK_CYCLES = 32
+NO_CLOCK_WAIT = 4 * NO_CLOCK_CYCLES
 TIMEOUT_CYCLES = 800
+# flag delay beyond its count, in pclk cycles: the heartbeat's last toggle, synchronisers, STATUS polls
+FLAG_SLACK_CYCLES = 16
 
 
 async def wait_for_flag(harness, name, limit):
@@ -630,17 +634,23 @@ async def case_clock_stopped(dut, case, after_lock):
     if status is None:
         raise Abort(f"no NO_CLOCK within {NO_CLOCK_WAIT} pclk cycles of the stop")
     detected_ns = (get_sim_time("fs") - stopped_at) / 1e6
+    pclk_ns = harness.pclk_period_fs / 1e6
+    case.check(abs(detected_ns / pclk_ns - NO_CLOCK_CYCLES) <= FLAG_SLACK_CYCLES,
+               f"NO_CLOCK {detected_ns:.0f} ns after the stop, {NO_CLOCK_CYCLES} pclk cycles expected")
     synchronised = harness.read("status_locked")
-    case.check(not status["locked"], f"STATUS.LOCKED reads 1 with the clock stopped")
+    case.check(not status["locked"], "STATUS.LOCKED reads 1 with the clock stopped")
     case.check(synchronised == after_lock, f"synchronised lock flag {synchronised}")
 
     # TIMEOUT 8 us after enable without lock, never after lock
     timeout = await wait_for_flag(harness, "timeout", TIMEOUT_CYCLES + 100)
+    timeout_us = (get_sim_time("fs") - harness.enable_fs) / 1e9
     status = await harness.status()
     if after_lock:
         case.check(timeout is None, "TIMEOUT set after lock")
     else:
         case.check(timeout is not None, "no TIMEOUT")
+        case.check(abs(timeout_us * 1000 / pclk_ns - TIMEOUT_CYCLES) <= FLAG_SLACK_CYCLES,
+                   f"TIMEOUT {timeout_us:.2f} us after enable, {TIMEOUT_CYCLES} pclk cycles expected")
         case.check(status["no_clock"] and not status["locked"], f"STATUS reads {status} at the timeout")
 
         # a clear while the clock is missing comes back at once, TIMEOUT stays clear until enable rises again
@@ -671,7 +681,9 @@ async def case_clock_stopped(dut, case, after_lock):
     case.check(status["locked"] and not status["no_clock"] and not status["timeout"],
                f"STATUS reads {status} after the clear")
     case.note(f"NO_CLOCK {detected_ns:.0f} ns after the stop, "
-              f"TIMEOUT {'none' if after_lock else 'set'}, STATUS after the clear {status}")
+              f"{'no TIMEOUT' if after_lock else f'TIMEOUT {timeout_us:.2f} us after enable'}, "
+              f"STATUS after the clear LOCKED {status['locked']} NO_CLOCK {status['no_clock']} "
+              f"TIMEOUT {status['timeout']}")
 
 
 CASES = {
