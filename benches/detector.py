@@ -29,14 +29,14 @@ SAMPLES = 8
 RESOLUTION = 0.1e-12
 MAX_RUNS = 8
 LEAD_CYCLES = 2
-# The first lock-edge run toggles early on six strobe cycles in a row, so at least four of its
-# changes come after the divider has settled, and one of those falls on the strobe edge that
-# raises clk, whatever state the divider starts in.
+# The first lock-edge run toggles early on six strobe cycles in a row, so whatever state the
+# divider starts in, one clk edge after it has settled has a change of early half a strobe period
+# on either side.
 CLOCK_CYCLES = 6
 # Steps of at most 5 ps put the flip within 0.05 ps of runs at 1 ps, for a fifth of the CPU.
 TIME_STEP = 5e-12
-PROBES = ["ref_n", "fb_n", "xdetector.q", "xdetector.lp", "xdetector.ln", "early", "clk"]
-NAMES = ["ref", "fb", "q", "lp", "ln", "early", "clk"]
+PROBES = ["ref_n", "fb_n", "xdetector.q", "xdetector.lp", "xdetector.ln", "early", "clk", "xdetector.fck"]
+NAMES = ["ref", "fb", "q", "lp", "ln", "early", "clk", "fck"]
 
 
 def pad_wave(delays, inverted, swing):
@@ -119,13 +119,24 @@ def scan(centre):
     return [centre + SCAN[0] + (SCAN[1] - SCAN[0]) * k / (SCAN_SAMPLES - 1) for k in range(SCAN_SAMPLES)]
 
 
+def changes(times, values, vdd):
+    return sorted(edges.crossings(times, values, vdd / 2, True) + edges.crossings(times, values, vdd / 2, False))
+
+
 def early_clock_skew(times, waves, vdd):
     # the divider's first clk edge still carries its start-up state, so two cycles are left out
-    half = vdd / 2
     settled = 2 * PERIOD
-    changes = edges.crossings(times, waves["early"], half, True) + edges.crossings(times, waves["early"], half, False)
-    rises = edges.crossings(times, waves["clk"], half, True)
-    return detector.early_clock_skew([t for t in changes if t > settled], [t for t in rises if t > settled], PERIOD)
+    rises = edges.crossings(times, waves["clk"], vdd / 2, True)
+    return detector.early_clock_skew([t for t in changes(times, waves["early"], vdd) if t > settled],
+                                     [t for t in rises if t > settled], PERIOD)
+
+
+def retiming_hold(times, waves, vdd):
+    # q may settle from the operating point before the flop's first clock edge
+    closing = edges.crossings(times, waves["fck"], vdd / 2, True)
+    if not closing:
+        raise edges.WaveformError("the retiming flop's clock never rose")
+    return detector.hold_margin([t for t in changes(times, waves["q"], vdd) if t > closing[0]], closing)
 
 
 def search(folder, header, cells, vdd, vddq, falling, results, resolution):
@@ -147,9 +158,12 @@ def search(folder, header, cells, vdd, vddq, falling, results, resolution):
         first = not found
         lead = [centre + CLEAR * (-1) ** k for k in range(CLOCK_CYCLES if first and not falling else LEAD_CYCLES)]
         name = f"{edge}{run}" if not recentred else f"{edge}_centred{run}"
-        times, waves = simulate(folder, name, deck(header, cells, vdd, vddq, lead + delays + [centre + CLEAR],
-                                                   falling, folder / f"{name}.data"))
+        # Two plain cycles close the run, since early shows a decision only after the next rising ref edge.
+        tail = [centre + CLEAR, centre - CLEAR]
+        times, waves = simulate(folder, name, deck(header, cells, vdd, vddq, lead + delays + tail, falling,
+                                                   folder / f"{name}.data"))
         new = detector.samples(times, waves, vdd, falling, delays, len(lead), PERIOD)
+        results["hold"].append(retiming_hold(times, waves, vdd))
         found += new
         run += 1
         try:
@@ -177,13 +191,14 @@ def search(folder, header, cells, vdd, vddq, falling, results, resolution):
 
 
 def sweep(folder, header, cells, vdd, vddq, resolution=RESOLUTION):
-    """Offset and window at both fb edges and the early-to-clk skew, in ps, with the CPU minutes.
+    """Offset and window at both fb edges, early against clk and the retiming flop's hold margin, in
+    ps, with the CPU minutes.
 
     Both edges are searched at once, one ngspice run each.
     """
     folder = Path(folder)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    results, failures = {}, []
+    results, failures = {"hold": []}, []
 
     def guarded(falling):
         try:
@@ -201,12 +216,15 @@ def sweep(folder, header, cells, vdd, vddq, resolution=RESOLUTION):
         raise RuntimeError("; ".join(failures))
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     rise, fall = results["rise"], results["fall"]
+    ahead, behind = results["early_clk"]
     return {
         "offset_ps": rise["offset"] * 1e12,
         "window_ps": rise["window"] * 1e12,
         "offset_fall_ps": fall["offset"] * 1e12,
         "window_fall_ps": fall["window"] * 1e12,
-        "early_clk_skew_ps": results["early_clk"] * 1e12,
+        "early_clk_skew_ps": ahead * 1e12,
+        "early_clk_skew_after_ps": behind * 1e12,
+        "retiming_hold_ps": min(results["hold"]) * 1e12,
         "decision_max_ps": max(rise["decision"], fall["decision"]) * 1e12,
         "undecided_samples": rise["undecided"] + fall["undecided"],
         "cpu_min": cpu / 60,
@@ -229,8 +247,8 @@ def main():
         sys.exit(f"detector: {error}")
     # The window is the skew span between the closest samples either side of the flip that the
     # latch decided cleanly. A sample is undecided when q, the retiming flop's input, is not within
-    # 10 % of a rail at the falling ref edge. With no undecided sample the window is the search's
-    # last step, an upper bound.
+    # 10 % of a rail at the falling ref edge, half a period before the flop takes it. With no
+    # undecided sample the window is the search's last step, an upper bound.
     print("The window is the skew span between the closest cleanly decided samples either side of the flip. "
           "A sample is undecided when the latch output is not within 10 % of a rail at the falling ref edge.")
     for name, value in figures.items():

@@ -377,8 +377,10 @@ C {devices/lab_pin.sym} 5820 1350 0 1 {name=l261 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 5780 1380 0 0 {name=l262 sig_type=std_logic lab=qb}
 C {devices/lab_pin.sym} 5820 1410 0 1 {name=l263 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 5820 1380 0 1 {name=l264 sig_type=std_logic lab=vss}
-T {retiming flop, falling ref edge} 6640 -240 0 0 0.3 0.3 {}
-T {Static master-slave flop. early changes half a period after the decision.} 6640 -277 0 0 0.2 0.2 {}
+T {retiming flop, rising ref edge} 6640 -240 0 0 0.3 0.3 {}
+T {Static master-slave flop on the ref edge that fires the latch (the strobe clock's falling edge), so early
+changes half a period away from the divider's edge. It takes the last decision while the latch makes the next,
+and the latch's delay beyond the flop clock inverters is the hold margin.} 6640 -321 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 6700 -180 0 0 {name=Mpfck L=0.15 W=0.84 nf=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 6720 -210 0 1 {name=l265 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 6680 -180 0 0 {name=l266 sig_type=std_logic lab=clk}
@@ -405,15 +407,15 @@ C {devices/lab_pin.sym} 6720 270 0 1 {name=l281 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 6680 300 0 0 {name=l282 sig_type=std_logic lab=q}
 C {devices/lab_pin.sym} 6720 330 0 1 {name=l283 sig_type=std_logic lab=m_ps}
 C {devices/lab_pin.sym} 6720 300 0 1 {name=l284 sig_type=std_logic lab=vdd}
-T {master, open while ref is high, minimum} 6830 285 0 0 0.2 0.2 {}
+T {master, open while ref is low, minimum} 6830 285 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 6700 420 0 0 {name=Mpm_c L=0.15 W=0.84 nf=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 6720 390 0 1 {name=l285 sig_type=std_logic lab=m_ps}
-C {devices/lab_pin.sym} 6680 420 0 0 {name=l286 sig_type=std_logic lab=fck_b}
+C {devices/lab_pin.sym} 6680 420 0 0 {name=l286 sig_type=std_logic lab=fck}
 C {devices/lab_pin.sym} 6720 450 0 1 {name=l287 sig_type=std_logic lab=m1}
 C {devices/lab_pin.sym} 6720 420 0 1 {name=l288 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 6700 540 0 0 {name=Mnm_c L=0.15 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 6720 510 0 1 {name=l289 sig_type=std_logic lab=m1}
-C {devices/lab_pin.sym} 6680 540 0 0 {name=l290 sig_type=std_logic lab=fck}
+C {devices/lab_pin.sym} 6680 540 0 0 {name=l290 sig_type=std_logic lab=fck_b}
 C {devices/lab_pin.sym} 6720 570 0 1 {name=l291 sig_type=std_logic lab=m_ns}
 C {devices/lab_pin.sym} 6720 540 0 1 {name=l292 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 6700 660 0 0 {name=Mnm_a L=0.15 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
@@ -439,12 +441,12 @@ C {devices/lab_pin.sym} 6720 1020 0 1 {name=l308 sig_type=std_logic lab=vdd}
 T {master keeper} 6830 1005 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 6700 1140 0 0 {name=Mpmk_c L=0.15 W=0.84 nf=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 6720 1110 0 1 {name=l309 sig_type=std_logic lab=mk_ps}
-C {devices/lab_pin.sym} 6680 1140 0 0 {name=l310 sig_type=std_logic lab=fck}
+C {devices/lab_pin.sym} 6680 1140 0 0 {name=l310 sig_type=std_logic lab=fck_b}
 C {devices/lab_pin.sym} 6720 1170 0 1 {name=l311 sig_type=std_logic lab=m1}
 C {devices/lab_pin.sym} 6720 1140 0 1 {name=l312 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 6700 1260 0 0 {name=Mnmk_c L=0.15 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 6720 1230 0 1 {name=l313 sig_type=std_logic lab=m1}
-C {devices/lab_pin.sym} 6680 1260 0 0 {name=l314 sig_type=std_logic lab=fck_b}
+C {devices/lab_pin.sym} 6680 1260 0 0 {name=l314 sig_type=std_logic lab=fck}
 C {devices/lab_pin.sym} 6720 1290 0 1 {name=l315 sig_type=std_logic lab=mk_ns}
 C {devices/lab_pin.sym} 6720 1260 0 1 {name=l316 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 6700 1380 0 0 {name=Mnmk_a L=0.15 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
@@ -457,15 +459,15 @@ C {devices/lab_pin.sym} 6720 1470 0 1 {name=l321 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 6680 1500 0 0 {name=l322 sig_type=std_logic lab=m2}
 C {devices/lab_pin.sym} 6720 1530 0 1 {name=l323 sig_type=std_logic lab=s_ps}
 C {devices/lab_pin.sym} 6720 1500 0 1 {name=l324 sig_type=std_logic lab=vdd}
-T {slave, open while ref is low} 6830 1485 0 0 0.2 0.2 {}
+T {slave, open while ref is high} 6830 1485 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 6700 1620 0 0 {name=Mps_c L=0.15 W=0.84 nf=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 6720 1590 0 1 {name=l325 sig_type=std_logic lab=s_ps}
-C {devices/lab_pin.sym} 6680 1620 0 0 {name=l326 sig_type=std_logic lab=fck}
+C {devices/lab_pin.sym} 6680 1620 0 0 {name=l326 sig_type=std_logic lab=fck_b}
 C {devices/lab_pin.sym} 6720 1650 0 1 {name=l327 sig_type=std_logic lab=s1}
 C {devices/lab_pin.sym} 6720 1620 0 1 {name=l328 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 6700 1740 0 0 {name=Mns_c L=0.15 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 6720 1710 0 1 {name=l329 sig_type=std_logic lab=s1}
-C {devices/lab_pin.sym} 6680 1740 0 0 {name=l330 sig_type=std_logic lab=fck_b}
+C {devices/lab_pin.sym} 6680 1740 0 0 {name=l330 sig_type=std_logic lab=fck}
 C {devices/lab_pin.sym} 6720 1770 0 1 {name=l331 sig_type=std_logic lab=s_ns}
 C {devices/lab_pin.sym} 6720 1740 0 1 {name=l332 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 6700 1860 0 0 {name=Mns_a L=0.15 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
@@ -491,12 +493,12 @@ C {devices/lab_pin.sym} 6720 2220 0 1 {name=l348 sig_type=std_logic lab=vdd}
 T {slave keeper} 6830 2205 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 6700 2340 0 0 {name=Mpsk_c L=0.15 W=0.84 nf=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 6720 2310 0 1 {name=l349 sig_type=std_logic lab=sk_ps}
-C {devices/lab_pin.sym} 6680 2340 0 0 {name=l350 sig_type=std_logic lab=fck_b}
+C {devices/lab_pin.sym} 6680 2340 0 0 {name=l350 sig_type=std_logic lab=fck}
 C {devices/lab_pin.sym} 6720 2370 0 1 {name=l351 sig_type=std_logic lab=s1}
 C {devices/lab_pin.sym} 6720 2340 0 1 {name=l352 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 6700 2460 0 0 {name=Mnsk_c L=0.15 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 6720 2430 0 1 {name=l353 sig_type=std_logic lab=s1}
-C {devices/lab_pin.sym} 6680 2460 0 0 {name=l354 sig_type=std_logic lab=fck}
+C {devices/lab_pin.sym} 6680 2460 0 0 {name=l354 sig_type=std_logic lab=fck_b}
 C {devices/lab_pin.sym} 6720 2490 0 1 {name=l355 sig_type=std_logic lab=sk_ns}
 C {devices/lab_pin.sym} 6720 2460 0 1 {name=l356 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 6700 2580 0 0 {name=Mnsk_a L=0.15 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}

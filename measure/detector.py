@@ -47,7 +47,8 @@ def samples(times, waves, vdd, falling, delays, first, period):
     waves holds ref and fb at the detector's inputs, the latch outputs lp and ln, the latch
     output q that the retiming flop takes, and early. The skew is the fb crossing less the ref
     crossing, both at vdd / 2. A sample's early is None where q is not within RAIL_SHARE of a
-    rail at the falling ref edge.
+    rail at the falling ref edge. The flop takes q on the next rising ref edge, so early is read
+    at the falling ref edge after that.
     """
     half = vdd / 2
     ref_rises = edges.crossings(times, waves["ref"], half, True)
@@ -68,7 +69,10 @@ def samples(times, waves, vdd, falling, delays, first, period):
         if len(retime) != 1:
             raise edges.WaveformError(f"{len(retime)} falling ref edges after the ref edge at {sampled}")
         latched = level(value_at(times, waves["q"], retime[0]), vdd)
-        out = level(value_at(times, waves["early"], following), vdd)
+        shown = [t for t in ref_falls if following < t < following + period]
+        if len(shown) != 1:
+            raise edges.WaveformError(f"{len(shown)} falling ref edges after the ref edge at {following}")
+        out = level(value_at(times, waves["early"], shown[0]), vdd)
         if latched is not None and out != latched:
             raise edges.WaveformError(f"early does not follow the latch after the ref edge at {sampled}")
         found.append(Sample(delay, skew, latched, decision_time(times, waves, vdd, sampled, following)))
@@ -149,13 +153,30 @@ def next_delays(found, falling, count, resolution):
 
 
 def early_clock_skew(early_changes, clock_rises, period):
-    """Change of early less the rising logic clock edge next to it, the pair closest in time.
+    """(before, after): the changes of early closest to a rising logic clock edge on either side.
 
-    Only pairs within half a strobe period count, so each change is taken against the clock
-    edge of its own strobe edge.
+    before is the latest change within a period ahead of a clock edge, less that edge, so it is
+    negative, and after is the earliest change within a period from a clock edge, less that edge.
+    Each is the worst over the clock edges that have such a change.
     """
-    pairs = [t - nearest(clock_rises, t) for t in early_changes] if clock_rises else []
-    close = [skew for skew in pairs if abs(skew) < period / 2]
-    if not close:
-        raise edges.WaveformError("early never changed within half a period of a rising clk edge")
-    return min(close, key=abs)
+    before, after = [], []
+    for clock in clock_rises:
+        ahead = [t - clock for t in early_changes if -period < t - clock < 0]
+        behind = [t - clock for t in early_changes if 0 <= t - clock < period]
+        if ahead:
+            before.append(max(ahead))
+        if behind:
+            after.append(min(behind))
+    if not before or not after:
+        raise edges.WaveformError("no rising clk edge with a change of early within a period on either side")
+    return max(before), min(after)
+
+
+def hold_margin(data_changes, clock_rises):
+    """Least time from the flop clock edge that closes the master to the next change of its input.
+
+    Each change pairs with the nearest clock edge, so a change that beats its edge is negative.
+    """
+    if not data_changes:
+        raise edges.WaveformError("the flop input never changed")
+    return min(t - nearest(clock_rises, t) for t in data_changes)

@@ -39,7 +39,7 @@ def bench_waves(skews, falling=False, q_levels=None, early_levels=None, cycles=N
 
     The edges start EDGE / 2 ahead of their crossing, so a crossing lies exactly at its time.
     """
-    cycles = cycles or len(skews) + 1
+    cycles = cycles or len(skews) + 2
     times = [k * STEP for k in range(int(cycles * PERIOD / STEP) + 1)]
     ref_rise = [(k + 0.75) * PERIOD - EDGE / 2 for k in range(cycles)]
     ref_fall = [(k + 0.25) * PERIOD - EDGE / 2 for k in range(cycles)]
@@ -51,14 +51,14 @@ def bench_waves(skews, falling=False, q_levels=None, early_levels=None, cycles=N
         fb = square(times, fb_near, fb_far, start_high=True)
     q_levels = q_levels or [VDD] * len(skews)
     early_levels = early_levels or q_levels
-    # q settles 300 ps after each ref rise, early follows the falling ref edge
+    # q settles 300 ps after each ref rise, and early takes it on the next one
     q = square(times, [], [])
     early = square(times, [], [])
     for k, (q_level, early_level) in enumerate(zip(q_levels, early_levels)):
         for index, t in enumerate(times):
             if t >= ref_rise[k] + 300e-12:
                 q[index] = q_level
-            if t >= ref_rise[k] + PERIOD / 2 + 150e-12:
+            if t >= ref_rise[k] + PERIOD + 150e-12:
                 early[index] = early_level
     lp = square(times, [t + 400e-12 for t in ref_fall], [t + 200e-12 for t in ref_rise], start_high=True)
     ln = [VDD] * len(times)
@@ -113,6 +113,18 @@ def test_early_that_does_not_follow_the_latch_fails():
     times, waves = bench_waves([1e-12], q_levels=[VDD], early_levels=[0.5 * VDD])
     with pytest.raises(edges.WaveformError):
         detector.samples(times, waves, VDD, False, [0.0], 0, PERIOD)
+
+
+def test_early_is_read_after_the_next_rising_ref_edge():
+    times, waves = bench_waves([-20e-12, 20e-12], q_levels=[VDD, 0.0])
+    found = detector.samples(times, waves, VDD, False, [0.0, 1.0], 0, PERIOD)
+    assert [s.early for s in found] == [True, False]
+
+
+def test_a_run_that_ends_before_early_shows_the_last_decision_fails():
+    times, waves = bench_waves([-20e-12, 20e-12], q_levels=[VDD, 0.0], cycles=3)
+    with pytest.raises(edges.WaveformError):
+        detector.samples(times, waves, VDD, False, [0.0, 1.0], 0, PERIOD)
 
 
 def test_missing_or_garbled_waveforms_fail():
@@ -207,23 +219,58 @@ def test_search_ends_at_the_resolution():
 # early against the logic clock
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_early_clock_skew_takes_the_closest_change_in_either_order(order):
+def test_early_clock_skew_takes_the_closest_change_each_side_in_either_order(order):
     clock = [10e-9, 20e-9]
-    changes = [10e-9 - 180e-12, 20e-9 - 113e-12, 12.5e-9][::order]
-    assert detector.early_clock_skew(changes, clock, PERIOD) == pytest.approx(-113e-12)
+    changes = [10e-9 - 1340e-12, 10e-9 + 1160e-12, 20e-9 - 1290e-12, 20e-9 + 1210e-12][::order]
+    before, after = detector.early_clock_skew(changes, clock, PERIOD)
+    assert before == pytest.approx(-1290e-12)
+    assert after == pytest.approx(1160e-12)
 
 
-def test_early_after_the_clock_is_positive():
-    assert detector.early_clock_skew([10.2e-9], [10e-9], PERIOD) == pytest.approx(200e-12)
+def test_early_clock_skew_keeps_the_nearer_change_before_an_edge():
+    # early changing on the divider's own edge, just ahead of clk, as before the retiming moved
+    changes = [10e-9 - 87e-12, 10e-9 - 87e-12 + PERIOD, 10e-9 - 87e-12 - PERIOD]
+    before, after = detector.early_clock_skew(changes, [10e-9], PERIOD)
+    assert before == pytest.approx(-87e-12)
+    assert after == pytest.approx(PERIOD - 87e-12)
 
 
-def test_early_clock_skew_needs_a_pair():
+def test_early_clock_skew_counts_a_change_on_the_edge_as_after():
+    before, after = detector.early_clock_skew([10e-9, 10e-9 - 1e-9], [10e-9], PERIOD)
+    assert (before, after) == (pytest.approx(-1e-9), 0.0)
+
+
+def test_early_clock_skew_needs_a_change_on_either_side():
     with pytest.raises(edges.WaveformError):
-        detector.early_clock_skew([12.5e-9], [10e-9], PERIOD)
+        detector.early_clock_skew([10e-9 + 1.2e-9], [10e-9], PERIOD)
+    with pytest.raises(edges.WaveformError):
+        detector.early_clock_skew([10e-9 - 1.2e-9], [10e-9], PERIOD)
+    with pytest.raises(edges.WaveformError):
+        detector.early_clock_skew([10e-9 - 3e-9, 10e-9 + 3e-9], [10e-9], PERIOD)
     with pytest.raises(edges.WaveformError):
         detector.early_clock_skew([10e-9], [], PERIOD)
     with pytest.raises(edges.WaveformError):
         detector.early_clock_skew([], [10e-9], PERIOD)
+
+
+# retiming hold margin
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_hold_margin_is_the_least_in_either_order(order):
+    clock = [1e-9, 3.5e-9, 6e-9]
+    changes = [1e-9 + 180e-12, 3.5e-9 + 95e-12, 6e-9 + 400e-12][::order]
+    assert detector.hold_margin(changes, clock) == pytest.approx(95e-12)
+
+
+def test_a_change_before_its_clock_edge_is_negative():
+    assert detector.hold_margin([3.5e-9 - 20e-12, 1e-9 + 150e-12], [1e-9, 3.5e-9]) == pytest.approx(-20e-12)
+
+
+def test_hold_margin_needs_a_change_and_a_clock():
+    with pytest.raises(edges.WaveformError):
+        detector.hold_margin([], [1e-9])
+    with pytest.raises(edges.WaveformError):
+        detector.hold_margin([1e-9], [])
 
 
 def test_path_difference_has_its_sign_and_size():
