@@ -228,7 +228,7 @@ def test_early_clock_skew_takes_the_closest_change_each_side_in_either_order(ord
 
 
 def test_early_clock_skew_keeps_the_nearer_change_before_an_edge():
-    # early changing on the divider's own edge, just ahead of clk, as before the retiming moved
+    # early changing on the divider's own edge, just ahead of clk
     changes = [10e-9 - 87e-12, 10e-9 - 87e-12 + PERIOD, 10e-9 - 87e-12 - PERIOD]
     before, after = detector.early_clock_skew(changes, [10e-9], PERIOD)
     assert before == pytest.approx(-87e-12)
