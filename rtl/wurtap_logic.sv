@@ -58,10 +58,10 @@ module wurtap_logic (
     .rst_sync_n (rst_sync_n)
   );
 
-  // Sample early in one flop and use only the flop. The detector's retiming flop
-  // and the divider fire on the same strobe clock edge, so early settles only
-  // 75 to 114 ps before clk rises (detector bench, early less clk), and no logic
-  // may sit in front of this flop.
+  // Sample early in one flop and use only the flop. The detector retimes early
+  // on the strobe clock's falling edge and the divider runs on its rising edge,
+  // so early changes about half a strobe period from clk on either side (1.34 ns
+  // before and 1.09 ns after at 400 MHz, detector bench).
   always_ff @(posedge clk or negedge rst_sync_n) begin
     if (!rst_sync_n) early_sample <= 1'b0;
     else             early_sample <= early;
