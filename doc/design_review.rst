@@ -92,15 +92,16 @@ First review
        all segments take the old code.
      - moderate
      - The override enable travels in the same handshake word as its code.
-     - Logic bench case with back-to-back override writes
-     - not yet
+     - Logic bench cases override_back_to_back_pclk_fast and override_back_to_back_pclk_slow
+       (pclk four times and half the logic clock), through the APB register port
+     - yes
    * - R11
      - With no strobe clock the logic has no clock, so calibration stalls with no flag.
      - moderate
      - A monitor in the pclk domain clears lock and sets a no-clock error, and a timeout flags a
        lock not reached in 8 us.
-     - Logic bench case with the strobe clock stopped
-     - not yet
+     - Logic bench cases clock_stopped_before_lock and clock_stopped_after_lock
+     - yes
 
 Second review
 -------------
@@ -230,10 +231,11 @@ fixed.
      - The detector's retiming flop and the divider fire on the same strobe clock edge, so early
        reaches the logic 89 to 133 ps before clk.
      - moderate
-     - early is to be retimed on the falling reference edge, and the flow will constrain it from
-       the measured skew.
-     - detector bench prints early_clk_skew_ps; flow slack
-     - not yet (skew printed, retiming not built)
+     - The retiming flop takes the rising edge of ref, the strobe clock's falling edge, so early
+       changes about half a strobe period from clk on either side. The flow constrains early
+       from the measured skew.
+     - detector bench early_clk_skew_ps, early_clk_skew_after_ps and retiming_hold_ps; flow slack
+     - yes
    * - L8
      - Override and characterization kept the lock flag, so STATUS read locked with the slave at a
        forced code.
@@ -311,8 +313,9 @@ Lesser points of the same review, each with its state:
 - The noise bench leaves flicker noise out on the grounds of its corner frequency. The estimate
   that an edge samples flicker noise over its own width, with the corner measured from the .noise
   run, is not yet printed.
-- The logic's comment on early's sampling flop claimed half a period of margin. It now gives the
-  75 to 114 ps that the detector bench measures. The retiming itself (L7) is not yet built.
+- The logic's comment on early's sampling flop claimed half a period of margin while the retiming
+  flop still shared the divider's edge. With the retiming moved (L7) the claim holds, and the
+  comment gives the detector bench's figures (1.34 ns before and 1.09 ns after clk at 400 MHz).
 - On the circuits before the resized segment the slave's systematic falling-edge error grew from
   -3.4 ps at tt to about -5 ps at ss, because the slave, like segment 1, is driven by a receiver.
   The README now says that the match bench runs at tt only, as its row asks, but does not yet give

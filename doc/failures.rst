@@ -601,3 +601,22 @@ are not to be trusted. The row judges ss only, where the check holds.
 
 Not yet fixed, and the cause is not yet found. The kicks are placed at each node's mid-swing
 crossing from a reference transient, and at ff the faster edges leave little room around it.
+
+Retiming flop on the divider's edge
+-----------------------------------
+Both detector inputs pass an inverting input stage, so the detector's ref rises on the strobe
+clock's falling edge, where the latch fires. The retiming flop was meant to take the falling edge
+of the reference, but it took the falling edge of ref, which is the strobe clock's rising edge, the
+edge that also clocks the divider. Its path is shorter than the divider's, so early changed 87, 114
+and 75 ps before clk rose at tt, ss and ff (CI run of d5c6ef4), where the logic expected half a
+period. Behind the logic's clock tree the sampling flop could then see early change after its
+clock.
+
+Fix: the flop's master now opens while ref is low and its slave while ref is high, so it takes the
+SR latch output on the rising ref edge. It takes the previous decision while the latch makes the
+next, and the latch's delay beyond the flop's clock inverters is its hold margin: 87 ps at ff and
+120 to 172 ps at tt, ss, slow and cold, and fast and hot at low supply. No device or size changed
+and the clock loads on both sides are as before, so offset and window are unchanged at all five
+corners. At 400 MHz early now changes 1344 to 1402 ps before clk rises and 1085 to 1146 ps after it
+(detector bench on commit c9b8001). Each decision reaches the logic one strobe period later, still
+within the four strobe periods between logic clocks.
