@@ -11,7 +11,7 @@ PYTHON ?= python3
 JOBS ?= $(shell $(PYTHON) -c "import os; memory = os.sysconf('SC_PAGE_SIZE') * os.sysconf('SC_PHYS_PAGES') / 2**30; print(max(1, min(os.cpu_count() + 1, int(memory // 2.5))))")
 CORNERS := tt ss ff
 
-.PHONY: all netlist layout packages test unit model-tt model-cases loop-tt line-tt characterize reference-load crossings loop-slow-cold selector gate-skew clean
+.PHONY: all netlist layout packages test unit model-tt model-cases loop-tt line-tt characterize reference-load crossings loop-slow-cold selector gate-skew mismatch-case montecarlo clean
 all: netlist
 
 netlist: $(NETLISTS)
@@ -105,6 +105,19 @@ loop-slow-cold: netlist layout packages
 # and at slow and cold and fast and hot at low supply (outside CI)
 gate-skew: netlist layout packages
 	signoff sim -j 5 --out build/gates --corner tt,ss,ff,slow_cold,fast_hot_low benches/gates.toml gates
+
+# the mismatch file of the Monte Carlo, from the 30 samples of the match bench at tt (outside CI)
+mismatch-case: netlist layout packages
+	signoff sim -j 2 --out build/match --corner tt signoff/wurtap.toml match
+	$(PYTHON) -m model.mismatch build/match --samples 30 --out tests/cases/mismatch_tt.json \
+	  --note "make mismatch-case, match bench at tt, 30 samples, commit $$(git rev-parse --short HEAD)"
+
+# 1,000 samples of segment mismatch on the model with the RTL, lock time and quarter-cycle error at
+# tt, 300 and 400 MHz, and their histograms (outside CI)
+montecarlo: packages
+	$(PYTHON) -m model.montecarlo --params tests/cases/model_tt.json --mismatch tests/cases/mismatch_tt.json \
+	  --samples 1000 --seed 1 --build build/montecarlo --json build/montecarlo/montecarlo.json
+	$(PYTHON) doc/montecarlo_plot.py build/montecarlo/montecarlo.json --out doc/montecarlo.png
 
 clean:
 	rm -rf build
