@@ -11,7 +11,7 @@ PYTHON ?= python3
 JOBS ?= $(shell $(PYTHON) -c "import os; memory = os.sysconf('SC_PAGE_SIZE') * os.sysconf('SC_PHYS_PAGES') / 2**30; print(max(1, min(os.cpu_count() + 1, int(memory // 2.5))))")
 CORNERS := tt ss ff
 
-.PHONY: all netlist layout packages test unit model-tt model-cases loop-tt line-tt characterize reference-load crossings loop-slow-cold selector gate-skew clean
+.PHONY: all netlist layout packages bringup test unit model-tt model-cases loop-tt line-tt characterize reference-load crossings loop-slow-cold selector gate-skew clean
 all: netlist
 
 netlist: $(NETLISTS)
@@ -30,6 +30,17 @@ build/xschem/%.spice: cells/%.sch
 	@test -s $@
 
 include rtl.mk
+
+# bring-up library, C built as C++ with C linkage
+BRINGUP_CXX := g++
+BRINGUP_FLAGS := -std=c++17 -O2 -Wall -Wextra -Werror -fPIC -shared
+BRINGUP_LIBRARY := build/sw/libwurtap_bringup.so
+
+bringup: $(BRINGUP_LIBRARY)
+
+$(BRINGUP_LIBRARY): sw/wurtap_bringup.c sw/wurtap_bringup.h sw/wurtap_regs.h
+	@mkdir -p $(@D)
+	$(BRINGUP_CXX) $(BRINGUP_FLAGS) -x c++ -o $@ sw/wurtap_bringup.c
 
 unit: packages
 	$(PYTHON) -m pytest -q tests --ignore=tests/cocotb
