@@ -82,7 +82,13 @@ def localparams(path):
 def compare(macros, params):
     """Differences between the header's macros and the localparams, as readable lines."""
     expected = {name[len(PREFIX):]: value for name, value in macros.items() if name.startswith(PREFIX)}
-    groups = {name.split("_")[0] for name in expected}
+    registers = tuple(name[:-len("ADDR")] for name in expected if name.endswith("_ADDR"))
+
+    # a reset value or a width of the block's own is not part of the map
+    def in_map(name):
+        return (name.endswith("_ADDR") or name.startswith("STATE_")
+                or (name.startswith(registers) and name.endswith(("_BIT", "_SHIFT", "_WIDTH"))))
+
     problems = []
     for name, value in sorted(expected.items()):
         if name not in params:
@@ -90,7 +96,7 @@ def compare(macros, params):
         elif params[name] != value:
             problems.append(f"{name} is {params[name]} in the RTL and {value} in the header")
     for name in sorted(set(params) - set(expected)):
-        if name.split("_")[0] in groups:
+        if in_map(name):
             problems.append(f"localparam {name} is not in the header")
     return problems
 
@@ -129,6 +135,8 @@ def test_compare_finds_value_missing_and_extra():
     assert problems == [
         "CTRL_ENABLE_BIT is 1 in the RTL and 0 in the header",
         "WURTAP_STATUS_ADDR has no localparam STATUS_ADDR",
+        "localparam SCRATCH_ADDR is not in the header",
+        "localparam STATE_LOCKED is not in the header",
         "localparam STATUS_BUSY_BIT is not in the header",
     ]
 
