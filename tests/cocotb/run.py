@@ -13,6 +13,7 @@ ROOT = HERE.parents[1]
 sys.path.insert(0, str(ROOT))
 
 from model.run import RunError, build, cpu_seconds, simulate  # noqa: E402
+from sw.bringup import BringupError, build as build_bringup  # noqa: E402
 
 TOPLEVEL = "wurtap_top"
 
@@ -20,19 +21,20 @@ sys.path.insert(0, str(ROOT / "tests" / "logic"))
 from run_logic_test import known_misses, summarize  # noqa: E402
 
 
-def case_names():
-    # cases.py imports cocotb, which is fine outside a simulator
+def case_modules():
+    """{case name: test module}. The modules import cocotb, which is fine outside a simulator."""
     sys.path.insert(0, str(HERE))
+    import bringup
     import cases
-    return list(cases.CASES)
+    return {**{name: "cases" for name in cases.CASES}, **{name: "bringup" for name in bringup.CASES}}
 
 
-def run_case(build_folder, folder, name):
+def run_case(build_folder, folder, name, module):
     """(passed, detail). A crash or a missing verdict is a failure."""
     verdict_file = folder / "verdict.json"
     verdict_file.unlink(missing_ok=True)
     try:
-        simulate(build_folder, folder, "cases", {"WURTAP_CASE": name, "WURTAP_VERDICT": str(verdict_file)},
+        simulate(build_folder, folder, module, {"WURTAP_CASE": name, "WURTAP_VERDICT": str(verdict_file)},
                  toplevel=TOPLEVEL)
     except (RunError, OSError) as error:
         return False, str(error)
@@ -57,7 +59,8 @@ def main():
 
     try:
         misses = known_misses(args.misses)
-        names = case_names()
+        modules = case_modules()
+        names = list(modules)
         unknown = sorted(set(args.case or []) - set(names))
         if unknown:
             raise RunError(f"no case {', '.join(unknown)}")
@@ -71,14 +74,18 @@ def main():
         build_folder = folder / "build"
         build_folder.mkdir(parents=True, exist_ok=True)
         build(build_folder, toplevel=TOPLEVEL)
-    except (RunError, OSError, ImportError) as error:
+        # the bring-up cases load the library with ctypes, so a missing compiler stops the bench here
+        library = build_bringup()
+    except (RunError, BringupError, OSError, ImportError) as error:
         print(f"cannot run the cocotb logic bench: {error}")
         return 1
 
     # every case reads the parameter files itself, so a missing one fails its cases
     os.environ["WURTAP_MODEL_CASES"] = str(args.params_dir.resolve())
+    os.environ["WURTAP_BRINGUP_LIBRARY"] = str(library)
     with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
-        results = list(pool.map(lambda name: run_case(build_folder, folder / "cases" / name, name), names))
+        results = list(pool.map(lambda name: run_case(build_folder, folder / "cases" / name, name, modules[name]),
+                                 names))
 
     return summarize(names, results, misses, footer=f"bench CPU {cpu_seconds():.0f} s")
 
