@@ -254,10 +254,10 @@ wurtap_result wurtap_characterize(const struct wurtap_port *port, const struct w
     }
     stale = FIELD(char_result, WURTAP_CHAR_RESULT_DONE_BIT, 1) != 0;
 
-    /* char_slave goes in one write ahead of characterize. The loop takes it when
-     * the sweep starts, and the two bits cross by separate synchronisers, so one
-     * write could start a slave sweep as a master sweep. The wait for the
-     * CHAR_CONFIG handshake outlasts the char_slave crossing. */
+    /* char_slave goes in one write ahead of characterize, since the loop takes it
+     * when the sweep starts and we do not want the sweep's kind to rest on the
+     * relative delay of two synchronisers. The wait for the CHAR_CONFIG handshake
+     * outlasts the char_slave crossing. */
     if (result == WURTAP_OK) {
         result = write_register(port, WURTAP_CTRL_ADDR, control);
     }

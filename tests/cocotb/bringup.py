@@ -143,7 +143,7 @@ async def case_bringup(dut, case, corner, fclk):
               f"{device.accesses} register accesses")
 
 
-# Slave sweep, with char_slave ahead of characterize
+# Slave sweep after a master sweep, whose DONE still reads 1 when the slave sweep is started
 
 async def case_bringup_slave(dut, case):
     loop = case.loop("tt", 400e6)
@@ -152,6 +152,13 @@ async def case_bringup_slave(dut, case):
     result = await device.call("lock", LOCK_READS)
     if not case.check(result == "ok", f"lock returned {result}"):
         raise Abort("no lock")
+    await harness.run(HOLD_CLOCKS)
+    result, code, state = await device.call("read_code")
+    master = await device.call("characterize", code - 8, code + 8, 15, 0, SWEEP_READS)
+    case.check(master[0] == "ok", f"master sweep returned {master[0]}")
+    case.check((await harness.char_result())["done"], "DONE clear after the master sweep")
+    result = await device.call("lock", LOCK_READS)
+    case.check(result == "ok", f"lock after the master sweep returned {result}")
     await harness.run(HOLD_CLOCKS)
     result, code, state = await device.call("read_code")
     case.check(result == "ok" and state == TRACK, f"read_code returned {result}, state {state}")
@@ -179,7 +186,7 @@ async def case_bringup_slave(dut, case):
     case.check(lock_low <= lock_code <= lock_high, f"sweep lock code {lock_code}, model {lock_low}..{lock_high}")
     case.check(transitions == 1, f"{transitions} transitions")
     case.check(abs(lock_code - code) <= SLAVE_CODE_TOLERANCE, f"slave lock code {lock_code} against CODE {code}")
-    case.note(f"master held at {held}, slave crossing {crossing:.1f}, sweep {first}..{last} lock code {lock_code} "
+    case.note(f"master sweep lock code {master[1]}, master held at {held}, slave crossing {crossing:.1f}, sweep {first}..{last} lock code {lock_code} "
               f"width {width} transitions {transitions}")
 
 
