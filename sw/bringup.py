@@ -32,11 +32,11 @@ class BusFault(Exception):
     """Raised by a register function for a failed transfer, which the library sees as a bus error."""
 
 
-def build():
-    """Make the library. A missing compiler or a failed build raises."""
+def build(always=False):
+    """Make the library, every time with always. A missing compiler or a failed build raises."""
+    command = ["make", "--no-print-directory", "-C", str(ROOT), "bringup"] + (["-B"] if always else [])
     try:
-        result = subprocess.run(["make", "--no-print-directory", "-C", str(ROOT), "bringup"],
-                                capture_output=True, text=True)
+        result = subprocess.run(command, capture_output=True, text=True)
     except OSError as error:
         raise BringupError(f"cannot run make: {error}") from None
     if result.returncode != 0:

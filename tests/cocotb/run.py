@@ -74,8 +74,8 @@ def main():
         build_folder = folder / "build"
         build_folder.mkdir(parents=True, exist_ok=True)
         build(build_folder, toplevel=TOPLEVEL)
-        # the bring-up cases load the library with ctypes, so a missing compiler stops the bench here
-        library = build_bringup()
+        # built every time, so that a missing compiler stops the bench even over an old library
+        library = build_bringup(always=True)
     except (RunError, BringupError, OSError, ImportError) as error:
         print(f"cannot run the cocotb logic bench: {error}")
         return 1
