@@ -72,7 +72,7 @@ static wurtap_result write_checked(const struct wurtap_port *port, uint32_t addr
     return result;
 }
 
-/* Every write crossing to the loop has landed */
+/* Wait out the crossings */
 static wurtap_result wait_not_busy(const struct wurtap_port *port, struct budget *budget)
 {
     uint32_t status = 0;

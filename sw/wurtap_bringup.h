@@ -1,4 +1,4 @@
-/* wurtap bring-up: reset, range, lock, code readback and characterization */
+/* wurtap bring-up calls */
 #ifndef WURTAP_BRINGUP_H
 #define WURTAP_BRINGUP_H
 

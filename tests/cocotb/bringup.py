@@ -24,6 +24,7 @@ SWEEP_SAMPLES = 31
 HOLD_CLOCKS = 40
 # logic clocks between a change of the loop and its reading in STATUS or CODE
 READ_LAG_CLOCKS = 8
+# the slave's own offsets move its crossing a few codes from the master's lock code
 SLAVE_CODE_TOLERANCE = 4
 
 
@@ -116,6 +117,16 @@ async def case_bringup(dut, case, corner, fclk):
     case.check(dither[0] >= crossing - CODE_TOLERANCE and dither[-1] <= crossing + CODE_TOLERANCE,
                f"dither codes {dither} against the crossing at {crossing:.1f}")
 
+    # under freeze the bus stands still, so CODE must equal it exactly
+    await harness.control(freeze=1)
+    await harness.run(2 * READ_LAG_CLOCKS)
+    start = len(harness.records)
+    result, frozen, state = await device.call("read_code")
+    await harness.run(2)
+    bus = {record["code"] for record in harness.records[start - READ_LAG_CLOCKS:]}
+    case.check(result == "ok" and bus == {frozen}, f"frozen CODE {frozen} against bus codes {sorted(bus)}")
+    await harness.control(freeze=0)
+
     # master sweep around the lock code
     first, last = max(0, code - SWEEP_HALF_SPAN), min(255, code + SWEEP_HALF_SPAN)
     start = len(harness.records)
@@ -138,8 +149,8 @@ async def case_bringup(dut, case, corner, fclk):
     # the sweep closed, lock again
     result = await device.call("lock", LOCK_READS)
     case.check(result == "ok", f"lock after the sweep returned {result}")
-    case.note(f"lock in {lock_clocks} clocks, CODE {code} dither {dither} crossing {crossing:.1f}, sweep "
-              f"{first}..{last} lock code {lock_code} width {width} transitions {transitions}, "
+    case.note(f"lock in {lock_clocks} clocks, CODE {code} dither {dither} crossing {crossing:.1f}, "
+              f"frozen {frozen}, sweep {first}..{last} lock code {lock_code} width {width} transitions {transitions}, "
               f"{device.accesses} register accesses")
 
 
@@ -154,7 +165,8 @@ async def case_bringup_slave(dut, case):
         raise Abort("no lock")
     await harness.run(HOLD_CLOCKS)
     result, code, state = await device.call("read_code")
-    master = await device.call("characterize", code - 8, code + 8, 15, 0, SWEEP_READS)
+    case.check(result == "ok" and state == TRACK, f"read_code returned {result}, state {state}")
+    master = await device.call("characterize", max(0, code - 8), min(255, code + 8), 15, 0, SWEEP_READS)
     case.check(master[0] == "ok", f"master sweep returned {master[0]}")
     case.check((await harness.char_result())["done"], "DONE clear after the master sweep")
     result = await device.call("lock", LOCK_READS)
@@ -186,8 +198,8 @@ async def case_bringup_slave(dut, case):
     case.check(lock_low <= lock_code <= lock_high, f"sweep lock code {lock_code}, model {lock_low}..{lock_high}")
     case.check(transitions == 1, f"{transitions} transitions")
     case.check(abs(lock_code - code) <= SLAVE_CODE_TOLERANCE, f"slave lock code {lock_code} against CODE {code}")
-    case.note(f"master sweep lock code {master[1]}, master held at {held}, slave crossing {crossing:.1f}, sweep {first}..{last} lock code {lock_code} "
-              f"width {width} transitions {transitions}")
+    case.note(f"master sweep lock code {master[1]}, master held at {held}, slave crossing {crossing:.1f}, "
+              f"sweep {first}..{last} lock code {lock_code} width {width} transitions {transitions}")
 
 
 # A line too short to reach one period
