@@ -103,14 +103,20 @@ wurtap_result wurtap_reset(const struct wurtap_port *port, uint32_t max_reads)
     }
     budget.left = max_reads;
 
-    /* Enable low first, which also disarms the timeout */
-    result = write_register(port, WURTAP_CTRL_ADDR, 0u);
+    /* The errors are cleared before enable falls, since the clock monitor only
+     * watches an enabled loop. A strobe clock that is still missing then sets
+     * NO_CLOCK again at once and we report it. TIMEOUT is cleared once more
+     * after enable falls, in case it expired in between. */
+    result = write_register(port, WURTAP_STATUS_ADDR,
+                            BIT(WURTAP_STATUS_NO_CLOCK_BIT) | BIT(WURTAP_STATUS_TIMEOUT_BIT));
+    if (result == WURTAP_OK) {
+        result = write_register(port, WURTAP_CTRL_ADDR, 0u);
+    }
     if (result == WURTAP_OK) {
         result = write_register(port, WURTAP_OVERRIDE_ADDR, 0u);
     }
     if (result == WURTAP_OK) {
-        result = write_register(port, WURTAP_STATUS_ADDR,
-                                BIT(WURTAP_STATUS_NO_CLOCK_BIT) | BIT(WURTAP_STATUS_TIMEOUT_BIT));
+        result = write_register(port, WURTAP_STATUS_ADDR, BIT(WURTAP_STATUS_TIMEOUT_BIT));
     }
 
     /* Idle with every flag clear */

@@ -67,7 +67,7 @@ def test_result_names(library):
 def test_reset_clears_and_waits_for_idle(library):
     device = Device(status=[TRACK | LOCKED, BUSY, IDLE | RANGE_ERROR, IDLE])
     assert library.reset(device.registers, 10) == "ok"
-    assert device.writes() == [(CTRL, 0), (OVERRIDE, 0), (STATUS, NO_CLOCK | TIMEOUT)]
+    assert device.writes() == [(STATUS, NO_CLOCK | TIMEOUT), (CTRL, 0), (OVERRIDE, 0), (STATUS, TIMEOUT)]
     assert device.reads(STATUS) == 4
 
 

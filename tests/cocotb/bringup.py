@@ -221,11 +221,37 @@ async def case_bringup_short_line(dut, case):
               f"{loop.master_delay(255, factor=factor):.0f} ps against {loop.period_ps:.0f} ps")
 
 
+# Strobe clock stopped in the search, then back
+
+async def case_bringup_no_clock(dut, case):
+    loop = case.loop("tt", 300e6)
+    crossing = crossing_of(loop, lock_target(loop))
+    harness, device = await started(dut, loop)
+    await reset(case, harness, device)
+    result = await device.call("lock", 8)
+    case.check(result == "poll_limit", f"lock with 8 reads returned {result}")
+
+    await harness.stop_clock()
+    state = harness.records[-1]["state"]
+    outcomes = [await device.call("lock", LOCK_READS), await device.call("reset", SHORT_READS)]
+    case.check(outcomes == ["no_clock", "no_clock"], f"lock and reset returned {outcomes} with the clock stopped")
+
+    harness.start_clock()
+    await harness.run(HOLD_CLOCKS)
+    await reset(case, harness, device)
+    result = await device.call("lock", LOCK_READS)
+    case.check(result == "ok", f"lock with the clock back returned {result}")
+    result, code, _ = await device.call("read_code")
+    case.check(abs(code - crossing) <= CODE_TOLERANCE, f"CODE {code} against the crossing at {crossing:.1f}")
+    case.note(f"clock stopped in state {state}, then {outcomes}, CODE {code} with the clock back")
+
+
 CASES = {
     **{f"bringup_{corner}_{mhz}mhz": functools.partial(case_bringup, corner=corner, fclk=mhz * 1e6)
        for corner in CORNERS for mhz in (300, 400)},
     "bringup_slave_sweep": case_bringup_slave,
     "bringup_short_line": case_bringup_short_line,
+    "bringup_no_clock": case_bringup_no_clock,
 }
 
 
