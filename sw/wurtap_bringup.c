@@ -281,7 +281,10 @@ wurtap_result wurtap_characterize(const struct wurtap_port *port, const struct w
     if (result == WURTAP_OK) {
         result = wait_done(port, &budget, 1u, &char_result);
     }
+
+    /* An unfinished sweep is closed too, so the loop is not left open */
     if (result != WURTAP_OK) {
+        (void)write_register(port, WURTAP_CTRL_ADDR, BIT(WURTAP_CTRL_ENABLE_BIT));
         return result;
     }
 

@@ -52,7 +52,9 @@ const char *wurtap_result_name(int result);
 /* Every wait below reads a register at most max_reads times. Lock expects a
  * reset first, since a range error or a lock flag left from an earlier run
  * would answer at once. A slave sweep holds the master at its code of the
- * moment, so it follows a lock. */
+ * moment, so it follows a lock. After an earlier sweep, characterization
+ * waits to see DONE low before it waits for DONE, so a sweep must last
+ * longer than two register reads. */
 wurtap_result wurtap_reset(const struct wurtap_port *port, uint32_t max_reads);
 wurtap_result wurtap_set_range(const struct wurtap_port *port, uint32_t low, uint32_t high, uint32_t max_reads);
 wurtap_result wurtap_lock(const struct wurtap_port *port, uint32_t max_reads);

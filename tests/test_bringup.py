@@ -170,7 +170,9 @@ def test_characterize_transition_count(library, transitions, expected):
 def test_characterize_errors(library):
     assert library.characterize(Device().registers, 0, 256, 15, 0, 50)[0] == "argument"
     assert library.characterize(Device().registers, 0, 10, 15, 2, 50)[0] == "argument"
-    assert library.characterize(Device(char_result=[0]).registers, 0, 10, 15, 0, 40)[0] == "poll_limit"
+    device = Device(char_result=[0])
+    assert library.characterize(device.registers, 0, 10, 15, 0, 40)[0] == "poll_limit"
+    assert device.writes(CTRL) == [ENABLE, ENABLE | CHARACTERIZE, ENABLE]
     assert library.characterize(Device(status=[NO_CLOCK]).registers, 0, 10, 15, 0, 40)[0] == "no_clock"
 
 
