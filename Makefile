@@ -12,7 +12,7 @@ JOBS ?= $(shell $(PYTHON) -c "import os; memory = os.sysconf('SC_PAGE_SIZE') * o
 CORNERS := tt ss ff
 comma := ,
 
-.PHONY: all netlist layout packages test unit model-tt model-cases loop-tt line-tt characterize reference-load crossings loop-slow-cold selector gate-skew loop-long mismatch-case montecarlo clean
+.PHONY: all netlist layout packages bringup test unit model-tt model-cases loop-tt line-tt characterize reference-load crossings loop-slow-cold selector gate-skew loop-long mismatch-case montecarlo clean
 all: netlist
 
 netlist: $(NETLISTS)
@@ -31,6 +31,17 @@ build/xschem/%.spice: cells/%.sch
 	@test -s $@
 
 include rtl.mk
+
+# bring-up library, C built as C++ with C linkage
+BRINGUP_CXX := g++
+BRINGUP_FLAGS := -std=c++17 -O2 -Wall -Wextra -Werror -fPIC -shared
+BRINGUP_LIBRARY := build/sw/libwurtap_bringup.so
+
+bringup: $(BRINGUP_LIBRARY)
+
+$(BRINGUP_LIBRARY): sw/wurtap_bringup.c sw/wurtap_bringup.h sw/wurtap_regs.h
+	@mkdir -p $(@D)
+	$(BRINGUP_CXX) $(BRINGUP_FLAGS) -x c++ -o $@ sw/wurtap_bringup.c
 
 unit: packages
 	$(PYTHON) -m pytest -q tests --ignore=tests/cocotb
