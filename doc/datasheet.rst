@@ -1,0 +1,414 @@
+wurtap datasheet
+================
+
+wurtap is a master-slave delay-locked loop for the read path of a Wide I/O 2 DRAM PHY at 600 to
+800 MT/s, on SKY130 at 1.8 V. A master line of four equal segments locks to one period of the 300
+to 400 MHz strobe clock, and a fifth segment, the slave, runs on the same code and delays each read
+strobe by a quarter period (625 ps at 400 MHz, 833.3 ps at 300 MHz). There is no trim, so every
+error given here is untrimmed.
+
+Each segment is an input stage, two NAND mirror lines of nine stages, a 16-slice phase interpolator
+and an output stage. The lines give 16 coarse codes and the interpolator 16 fine steps in each, so
+the code n = 16c + f runs from 0 to 255. A sense-amplifier phase detector compares the master line's
+output with the strobe clock, and the logic, clocked at a quarter of the strobe clock, searches the
+coarse code upward from n = 0, steps back one coarse code and then tracks by one fine code every
+four logic clocks. A coarse change moves only the line that carries no interpolator weight, so the
+delay stays continuous across coarse boundaries and a code change cannot glitch the strobe.
+
+The IP is delivered as the analog macro (xschem leaf cells with SPICE levels above them, the
+interpolator drawn in Magic), the logic in synthesisable SystemVerilog with its APB register block,
+and C bring-up code.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Core supply vdd
+     - 1.71
+     - 1.8
+     - 1.89
+     - V
+   * - Junction temperature
+     - -40
+     - 25
+     - 105
+     - C
+   * - Strobe clock ck_t/ck_c and read strobe dqs_t/dqs_c
+     - 300
+     -
+     - 400
+     - MHz
+   * - Strobe I/O supply vddq (sets the pad swing; the receivers take a common mode of vddq/2)
+     - 1.045
+     - 1.1
+     - 1.155
+     - V
+   * - Pad source impedance and pad plus microbump capacitance
+     -
+     - 40, 0.5
+     -
+     - ohm, pF
+   * - Logic clock clk (strobe clock divided by four, made inside the macro)
+     - 75
+     -
+     - 100
+     - MHz
+   * - Register port clock pclk, asynchronous to clk (the clock monitor's and timeout's
+       parameters assume 100 MHz)
+     -
+     - 100
+     -
+     - MHz
+   * - Load on dqs_delayed (eight capture flops and 300 um of wire)
+     -
+     - 100
+     -
+     - fF
+
+The corners used throughout are tt (1.8 V, 25 C), ss (1.71 V, 105 C, high R and C) and ff (1.89 V,
+-40 C, low R and C). Outside CI the blocks are also run at slow and cold (ss, 1.71 V, -40 C) and at
+fast and hot at low supply (ff, 1.71 V, 105 C).
+
+Pins
+----
+
+Analog macro (``spice/wurtap_top.spice``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - ck_t, ck_c
+     - in
+     - Strobe clock pads, differential
+   * - dqs_t, dqs_c
+     - in
+     - Read strobe pads, differential
+   * - read_enable
+     - in
+     - Strobe gate of the slave. Change it only while the strobe is low in the preamble or after
+       the postamble
+   * - line_enable
+     - in
+     - Enable of master segment 1, from the logic
+   * - sel_a[8:0], sel_b[8:0], blend[15:0]
+     - in
+     - Master code bus, from the logic
+   * - slave_sel_a[8:0], slave_sel_b[8:0], slave_blend[15:0]
+     - in
+     - Slave code bus, from the logic
+   * - detector_select_slave
+     - in
+     - Puts the slave in segment 4's place during a characterization sweep of the slave
+   * - clk
+     - out
+     - Logic clock, the strobe clock divided by four
+   * - early
+     - out
+     - Detector decision, high while the master delay is short of one period
+   * - dqs_delayed
+     - out
+     - Read strobe delayed by a quarter period, to the capture flops
+   * - vdd, vss
+     - supply
+     - 1.8 V core supply and ground
+
+Logic (``rtl/wurtap_top.sv``): clk, rst_n (loop domain reset, active low), pclk, presetn, the APB
+slave signals psel, penable, pwrite, paddr[7:0], pwdata[31:0], prdata[31:0], pready and pslverr,
+early from the macro, and the macro's line_enable, code buses and detector_select_slave. pready is
+always high, and an address outside the map or not word-aligned answers pslverr.
+
+Registers
+---------
+
+The register map is ``sw/wurtap_regs.h``, which the RTL's register block matches name for name
+(a test compares the two).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Offset
+     - Register
+     - Bits
+     - Field
+     - Access
+     - Reset
+     - Description
+   * - 0x00
+     - CTRL
+     - 0
+     - ENABLE
+     - RW
+     - 0
+     - Runs the loop. Each rising edge starts the lock timeout
+   * -
+     -
+     - 1
+     - FREEZE
+     - RW
+     - 0
+     - Holds the code and blocks restarts. Samples and loss detection go on
+   * -
+     -
+     - 2
+     - RESTART
+     - W
+     - 0
+     - Writing 1 restarts the search once. Reads 0
+   * -
+     -
+     - 3
+     - CHARACTERIZE
+     - RW
+     - 0
+     - Opens the loop and runs the sweep set in CHAR_CONFIG
+   * -
+     -
+     - 4
+     - CHAR_SLAVE
+     - RW
+     - 0
+     - Sweeps the slave against segment 3 instead of the master. Taken when CHARACTERIZE rises
+   * - 0x04
+     - RANGE
+     - 3:0
+     - LOW
+     - RW
+     - 0
+     - Lowest coarse code where the search may stop
+   * -
+     -
+     - 11:8
+     - HIGH
+     - RW
+     - 15
+     - Highest coarse code where the search may stop
+   * - 0x08
+     - OVERRIDE
+     - 7:0
+     - CODE
+     - RW
+     - 0
+     - Code n for all five segments
+   * -
+     -
+     - 8
+     - ENABLE
+     - RW
+     - 0
+     - Applies CODE. The enable crosses to the loop in the same word as its code
+   * - 0x0C
+     - STATUS
+     - 0
+     - LOCKED
+     - R
+     - 0
+     - Lock flag. Reads 0 while NO_CLOCK is set
+   * -
+     -
+     - 1
+     - LOST
+     - R
+     - 0
+     - Six updates one way since lock
+   * -
+     -
+     - 2
+     - RANGE_ERROR
+     - R
+     - 0
+     - No lock point within RANGE
+   * -
+     -
+     - 3
+     - NO_CLOCK
+     - R/W1C
+     - 0
+     - No logic clock for 32 pclk cycles while ENABLE is set. Holds until written with 1, and
+       sets again at once while the clock is still missing
+   * -
+     -
+     - 4
+     - TIMEOUT
+     - R/W1C
+     - 0
+     - No lock within 800 pclk cycles (8 us at 100 MHz) of ENABLE rising. Holds until written
+       with 1 and re-arms on the next rising ENABLE
+   * -
+     -
+     - 5
+     - BUSY
+     - R
+     - 0
+     - A RANGE, OVERRIDE or CHAR_CONFIG write, or a restart, has not yet reached the loop
+   * -
+     -
+     - 10:8
+     - STATE
+     - R
+     - 0
+     - Sequencer state: 0 idle, 1 settle, 2 search, 3 track, 4 range error, 5 override,
+       6 characterize
+   * - 0x10
+     - CODE
+     - 7:0
+     - CODE
+     - R
+     - 0
+     - Code in use by the master
+   * - 0x14
+     - CHAR_CONFIG
+     - 7:0
+     - FIRST
+     - RW
+     - 0
+     - First code of the sweep
+   * -
+     -
+     - 15:8
+     - LAST
+     - RW
+     - 255
+     - Last code of the sweep
+   * -
+     -
+     - 23:16
+     - SAMPLES
+     - RW
+     - 15
+     - Samples of early at each code (0 is taken as 1)
+   * - 0x18
+     - CHAR_RESULT
+     - 7:0
+     - LOCK_CODE
+     - R
+     - 0
+     - First code judged low after one judged high
+   * -
+     -
+     - 15:8
+     - WIDTH
+     - R
+     - 0
+     - Width of that transition in codes
+   * -
+     -
+     - 23:16
+     - TRANSITIONS
+     - R
+     - 0
+     - Number of high-to-low transitions in the sweep
+   * -
+     -
+     - 31
+     - DONE
+     - R
+     - 0
+     - Sweep finished, read in the same snapshot as the results
+
+Write RANGE, OVERRIDE and CHAR_CONFIG first, wait for BUSY low, then write CTRL. Control bits cross
+to the loop through two-flop synchronisers (CHARACTERIZE through three, so it never arrives ahead
+of CHAR_SLAVE written with it), the three multi-bit words through request and acknowledge
+handshakes, and the restart bit as an acknowledged toggle. STATE, CODE and the sweep results return
+as one handshaked snapshot, so they are never read torn. Each clock domain has its own reset
+synchroniser.
+
+Operation
+---------
+
+After both resets are released, software sets RANGE and writes ENABLE. The sequencer enables the
+master line, waits 16 logic clocks for the bias to settle and searches the coarse code upward from
+n = 0, four logic clocks a step. The detector's first sample after a change is dropped and the
+other three give a majority. The search stops at the first step judged low after one judged high,
+which is where the master delay crosses one period, steps back one coarse code and hands over to
+fine tracking. Since four times the minimum segment delay is below one period at every corner, the
+first such pair can never be at two periods. A pair outside RANGE, or none by the top of the range,
+is a range error.
+
+Tracking moves the code by one fine step every four logic clocks on the majority of three samples.
+The lock flag rises after two reversals within four updates. Six updates in one direction clear it
+and set LOST, and tracking goes on from the current code. Only a code at either end of the range,
+or RESTART, starts a new search, and the slave holds its last tracked code while a search runs.
+FREEZE holds the code and blocks restarts, while the samples and loss detection go on. Entering
+override or characterization clears the lock flag.
+
+The detector samples the level of fb on the strobe clock's falling edge and retimes its decision
+on the next falling edge, while the divider runs on the rising edge, so early changes about half a
+strobe period from clk on either side (at 400 MHz 1.34 ns before and 1.09 ns after, detector
+bench). A clock monitor on pclk watches a heartbeat from the loop domain. When the strobe clock
+stops, it sets NO_CLOCK and STATUS reads not locked, and a lock not reached 8 us after ENABLE sets
+TIMEOUT.
+
+In characterization mode the logic opens the loop at the code input and sweeps all five segments
+from FIRST to LAST, counting early at each code, and reports the first code judged low after one
+judged high, the width of that transition and the number of transitions. With CHAR_SLAVE set, the
+slave takes segment 3's output and stands in segment 4's place in front of the detector while the
+master holds its code, so the sweep places the slave against the master without probing any block.
+
+The slave's input stage is the strobe gate. read_enable must change only while the strobe is low,
+in the preamble or after the postamble, and the receivers rest low when their pads float, so an
+idle strobe gives no edge at dqs_delayed.
+
+Bring-up sequence
+-----------------
+
+The C bring-up code (``sw/wurtap_bringup.h`` and ``sw/wurtap_bringup.c``) reaches the registers
+only through read and write callbacks that the caller supplies, holds no global state and bounds
+every wait by a count of register reads. ``make bringup`` builds it with g++ as
+``build/sw/libwurtap_bringup.so``. A typical bring-up after power-on is:
+
+.. code-block:: c
+
+   struct wurtap_port port = { soc_apb_read, soc_apb_write, &soc_bus };
+   struct wurtap_sweep sweep = { .first = 0, .last = 0, .samples = 31, .slave = 0 };
+   struct wurtap_characterization found;
+   uint32_t code, state;
+
+   if (wurtap_reset(&port, 100) != WURTAP_OK) goto fail;
+   if (wurtap_set_range(&port, 0, 15, 100) != WURTAP_OK) goto fail;
+   if (wurtap_lock(&port, 2000) != WURTAP_OK) goto fail;         /* range error, timeout, no clock */
+   wurtap_read_code(&port, &code, &state);
+
+   /* place the lock point and the detector window: sweep 20 codes either side of lock */
+   sweep.first = code > 20 ? code - 20 : 0;
+   sweep.last = code + 20 < 255 ? code + 20 : 255;
+   if (wurtap_characterize(&port, &sweep, 20000, &found) != WURTAP_OK) goto fail;
+   if (wurtap_lock(&port, 2000) != WURTAP_OK) goto fail;         /* the sweep leaves the loop searching */
+
+.. list-table::
+   :header-rows: 1
+
+   * - Call
+     - Register accesses
+     - Results
+   * - ``wurtap_reset``
+     - Clears NO_CLOCK and TIMEOUT, writes CTRL and OVERRIDE to 0, clears TIMEOUT again, and polls
+       STATUS until the sequencer is idle with LOCKED, LOST, RANGE_ERROR and BUSY clear. The errors
+       are cleared before ENABLE falls, since the clock monitor watches only an enabled loop
+     - ok, no_clock, poll_limit, bus
+   * - ``wurtap_set_range``
+     - Checks low <= high <= 15, writes RANGE, reads it back and waits for BUSY low
+     - ok, range_order, argument, readback
+   * - ``wurtap_lock``
+     - Sets ENABLE and polls STATUS for NO_CLOCK, RANGE_ERROR, TIMEOUT and LOCKED, in that order
+     - ok, no_clock, range_error, timeout, poll_limit
+   * - ``wurtap_read_code``
+     - Reads CODE and STATUS.STATE
+     - ok, bus
+   * - ``wurtap_characterize``
+     - Writes and reads back CHAR_CONFIG, sets CHAR_SLAVE for a slave sweep, waits for BUSY low,
+       sets CHARACTERIZE, waits for a DONE left by an earlier sweep to fall, polls DONE, reads
+       CHAR_RESULT and closes the sweep, after which the loop searches again from n = 0
+     - ok, no_transition, transitions (more than one), no_clock, poll_limit
+
+``wurtap_result_name`` names every result. A sweep with no transition or with more than one is
+reported as an error, not as a lock code.

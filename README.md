@@ -8,7 +8,7 @@ wurtap is a digital master-slave DLL for the read path of a Wide I/O 2 DRAM PHY 
                           ├──► input stage (reference) ────────────────────────────────────────────────┘      │
                           └──► divider ÷4 ──► clk (75 to 100 MHz)                                               ▼
                                           logic: start-up sequencer, coarse search, bang-bang filter, lock and
-                                          loss-of-lock, characterization sweep, code decoder
+                                          loss-of-lock, characterization sweep, code decoder ◄──► APB registers (pclk)
                                           │ code bus: sel_a, sel_b, blend (master), slave_sel_a, slave_sel_b, slave_blend
  dqs_t/dqs_c ─► receiver ──► segment 5 (slave, enable = read_enable) ──► input stage ─► output buffer ──► dqs_delayed
 ```
@@ -179,9 +179,45 @@ where d_r and d_f are the segment delay for a rising and a falling input, linear
 
 The logic bench (`tests/cocotb/`) closes the RTL's loops around the same model with each corner's parameters. Those are files under `tests/cases/`, written by the model bench (`make model-cases`, which runs it at each corner with both lock points and copies its `params.json`).
 
-The logic bench holds 28 cases against the model and the 22 cases of the Icarus bench, which drives the logic with a delay line of its own. `logic.failed_cases` counts both. The model cases are lock at 300 and 400 MHz with each corner's parameters, the T/2 crossing at a coarse code with ±2 % duty error at both ends of the range (R1), a RANGE above the lock code (R2), a line too short to reach T, which must end in a range error with no lock flag, leaving override or characterization near 2T (S1), characterization of the master and of the slave against the model's lock code and transition width, loss of lock by drift and by a nine-code supply step with the slave held during the search (L3), freeze (L4), and the lock flag cleared on entering override or characterization (L8). The planted logic fault `tests/faults/lock_survives_override.patch` must make it fail.
+The logic bench holds 42 cases against the model and the 22 cases of the Icarus bench, which drives the loop logic (`wurtap_logic`) with a delay line of its own. `logic.failed_cases` counts both. The model cases drive the logic's top level, `wurtap_top`, through its APB register port, as software would (see "Registers and bring-up"). They are lock at 300 and 400 MHz with each corner's parameters, the T/2 crossing at a coarse code with ±2 % duty error at both ends of the range (R1), a RANGE above the lock code (R2), a line too short to reach T, which must end in a range error with no lock flag, leaving override or characterization near 2T (S1), characterization of the master and of the slave against the model's lock code and transition width, loss of lock by drift and by a nine-code supply step with the slave held during the search (L3), freeze (L4), the lock flag cleared on entering override or characterization (L8), register access, back-to-back override writes with pclk four times and half the logic clock (R10), the strobe clock stopped before and after lock (R11), and the nine cases of the bring-up code. The planted logic fault `tests/faults/lock_survives_override.patch` must make it fail.
 
 The model bench has a planted circuit fault of its own, `tests/faults/line_cut_at_stage3.patch`, which ties the select of stage 3 of both mirror lines high. Every code still gives clean edges, but the line ends at coarse code 7, below a quarter of the 300 MHz period at tt and ff, so the model never raises the lock flag and the row lock_time must fail. A line that misses the period is measured at the end of its range, where the logic's search ends, so the model bench reports the missing lock rather than stopping.
+
+## Registers and bring-up
+
+The logic's top level, `rtl/wurtap_top.sv`, holds the APB register block in the pclk domain, the loop logic in the clk domain and the crossings between them. The register map is the C header `sw/wurtap_regs.h`, and the register block declares one localparam for each of its macros, under the same name, which `tests/test_register_map.py` compares. The registers, their fields and the bring-up sequence are tabled in the datasheet (`doc/datasheet.rst`).
+
+Control levels cross into the loop through two-flop synchronisers. CHARACTERIZE takes three flops, so that it never arrives ahead of CHAR_SLAVE written with it. RANGE, CHAR_CONFIG and OVERRIDE cross through request and acknowledge handshakes, the override enable in the same word as its code (R10), and the restart bit as an acknowledged toggle. Each source keeps sending its register's present value, so back-to-back writes end in the last one and either side takes the present word after its own reset. STATUS.BUSY is high while a write has not yet reached the loop. The lock, loss and range flags return through two-flop synchronisers, and the state, the code and the sweep results as one handshaked snapshot, so they are never read torn. Each domain has its own reset synchroniser. The loop domain toggles a heartbeat every four clocks, and a monitor on pclk sets NO_CLOCK when it sees none for 32 pclk cycles, which covers pclk from half to four times the logic clock. STATUS then reads not locked, however stale the synchronised lock flag. A lock not reached 800 pclk cycles (8 us at 100 MHz) after ENABLE sets TIMEOUT.
+
+The C bring-up code (`sw/wurtap_bringup.h`, `sw/wurtap_bringup.c`) reaches the registers only through callbacks that its caller supplies and bounds every wait by a count of reads. `make bringup` builds it with g++ into `build/sw/libwurtap_bringup.so`, and the logic bench rebuilds it at every run, so a missing compiler fails the bench. Nine cases of the logic bench load the library with ctypes and run it through the register port against the model, the C code in a thread of its own and each register access resumed in the simulator: reset, range setting, lock, code readback and a characterization pass over 20 codes either side of lock at tt, ss and ff at 300 and 400 MHz, a slave sweep after a master sweep, a line too short to lock, which the code must report as a range error, and a strobe clock stopped during the search, reported as no clock. In the logic bench run on commit 1487464 every case passed:
+
+| Corner, MHz | Lock (logic clocks) | CODE | Model's dither pair | Sweep lock code, width, transitions |
+|---|---|---|---|---|
+| tt, 300 | 87 | 131 | 131, 132 | 132, 2, 1 |
+| tt, 400 | 96 | 74 | 73, 74 | 74, 2, 1 |
+| ss, 300 | 99 | 74 | 74, 75 | 75, 2, 1 |
+| ss, 400 | 108 | 31 | 31, 32 | 32, 2, 1 |
+| ff, 300 | 111 | 197 | 197, 198 | 198, 2, 1 |
+| ff, 400 | 116 | 124 | 123, 124 | 124, 2, 1 |
+
+## Monte Carlo
+
+`make montecarlo` (outside CI) runs the logic in Icarus under cocotb around the z-domain model at tt, 1,000 samples of segment mismatch at 300 MHz and again at 400 MHz, each from reset to lock and on through 80 logic clocks of dither. Each sample adds an offset to the rising and falling delay of every master segment and of the slave, on top of the model's nominal parameters (`tests/cases/model_tt.json`). The offsets are drawn from a Gaussian with the covariance of the match bench's 30 mismatch samples at tt, 300 MHz, code 131 (`tests/cases/mismatch_tt.json`, written by `make mismatch-case` from the match bench on commit 0d96076), which keeps the negative correlation between a segment's two edges. The same offsets serve at 400 MHz, where the mismatch was not measured, and mismatch of the detector, its input stages and the divider is not in the match run, so it is not drawn. Seeds are fixed: sample k draws from its own generator seeded by (1, k). The run on commit 36ead5b took 0.93 CPU minutes.
+
+| Figure (model) | 300 MHz | 400 MHz |
+|---|---|---|
+| Quarter-cycle error, worse edge, mean and sigma (ps) | +4.24, 4.36 | +4.01, 4.84 |
+| Worst (ps) | +17.86 (sample 728, falling edge) | +14.35 (sample 728, falling edge) |
+| Samples outside ±25 ps | 0 of 1,000 | 0 of 1,000 |
+| Samples outside ±12 ps (stretch) | 22 | 21 |
+| Rising edge, mean, sigma, worst (ps) | +2.95, 3.49, +14.45 | +3.68, 3.63, +13.64 |
+| Falling edge, mean, sigma, worst (ps) | +2.68, 4.13, +17.86 | +1.90, 4.33, +14.35 |
+| Lock time from reset, mean, sigma, worst (us) | 1.094, 0.023, 1.207 | 0.889, 0.021, 0.945 |
+| Without mismatch: error, lock time | +3.24 ps, 1.100 us | +5.06 ps, 0.905 us |
+
+Every sample locked and held lock. The sigmas rest on 30 samples, so they are uncertain by about 13 %. The worse edge can lie on either side of zero, so its histogram has two humps.
+
+![Monte Carlo at tt](doc/montecarlo.png)
 
 ## Slave characterization
 
