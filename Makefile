@@ -11,7 +11,7 @@ PYTHON ?= python3
 JOBS ?= $(shell $(PYTHON) -c "import os; memory = os.sysconf('SC_PAGE_SIZE') * os.sysconf('SC_PHYS_PAGES') / 2**30; print(max(1, min(os.cpu_count() + 1, int(memory // 2.5))))")
 CORNERS := tt ss ff
 
-.PHONY: all netlist layout packages test unit model-tt model-cases loop-tt line-tt characterize reference-load crossings loop-slow-cold selector gate-skew clean
+.PHONY: all netlist layout packages test unit model-tt model-cases loop-tt line-tt characterize reference-load crossings loop-slow-cold selector gate-skew flow clean
 all: netlist
 
 netlist: $(NETLISTS)
@@ -105,6 +105,11 @@ loop-slow-cold: netlist layout packages
 # and at slow and cold and fast and hot at low supply (outside CI)
 gate-skew: netlist layout packages
 	signoff sim -j 5 --out build/gates --corner tt,ss,ff,slow_cold,fast_hot_low benches/gates.toml gates
+
+# the logic through the stock OpenROAD flow on sky130hd, routed, with slack at the slow and fast
+# corners and power at typical
+flow:
+	signoff sim signoff/wurtap.toml flow --corner tt
 
 clean:
 	rm -rf build

@@ -1,0 +1,107 @@
+#!/usr/bin/env python3
+"""Flow bench: the logic through the stock OpenROAD flow on sky130hd, RTL to detailed routing and extraction."""
+import argparse
+import os
+import resource
+import shutil
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure import flow_reports  # noqa: E402
+
+CONFIG = ROOT / "flow" / "config.mk"
+REPORT_SCRIPT = ROOT / "flow" / "report.tcl"
+PLATFORM = "sky130hd"
+NICKNAME = "wurtap"
+CORNERS = ("slow", "fast")
+# Detailed routing and global placement gain little from more threads on a block this small, and
+# the flow shares the machine with the other benches.
+MAX_CORES = 4
+
+
+def cores():
+    return max(1, min(len(os.sched_getaffinity(0)), MAX_CORES))
+
+
+def run(command, work, log):
+    """Run one make command in the work folder, its output to log; a failure ends the bench."""
+    environment = dict(os.environ, TMPDIR="/tmp")
+    with open(log, "w") as stream:
+        status = subprocess.run(command, cwd=work, env=environment, stdout=stream, stderr=subprocess.STDOUT).returncode
+    if status != 0:
+        tail = Path(log).read_text(errors="replace").splitlines()[-30:]
+        print("\n".join(tail))
+        sys.exit(f"flow: '{' '.join(command[3:])}' failed with status {status}, see {log}")
+
+
+def read(path):
+    if not path.is_file():
+        sys.exit(f"flow: no report {path}")
+    return path.read_text(errors="replace")
+
+
+def figures(work):
+    """The bench's figures from the flow's reports and the report script's."""
+    reports = work / "reports" / PLATFORM / NICKNAME / "base"
+    try:
+        drc = flow_reports.route_drc_violations(read(reports / "5_route_drc.rpt"))
+        antennas = flow_reports.antenna_violations(read(reports / "drt_antennas.log"))
+        text = read(reports / "wurtap_figures.rpt")
+        slacks = flow_reports.worst_slacks(text)
+        found = {
+            "route_drc_violations": drc,
+            "antenna_violations": antennas,
+            "route_violations": drc + antennas,
+            "setup_slack_ns": flow_reports.worst(slacks, "max", CORNERS),
+            "hold_slack_ns": flow_reports.worst(slacks, "min", CORNERS),
+        }
+        for corner in CORNERS:
+            found[f"setup_slack_{corner}_ns"] = slacks[corner]["max"]
+            found[f"hold_slack_{corner}_ns"] = slacks[corner]["min"]
+        found["unconstrained_endpoints"] = flow_reports.unconstrained_endpoints(text)
+        found["power_mw"] = flow_reports.total_power_mw(text)
+        found.update(flow_reports.cell_figures(text))
+    except flow_reports.ReportError as error:
+        sys.exit(f"flow: {error}")
+    return found
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--work", type=Path, default=ROOT / "build" / "flow", help="folder of the flow's results")
+    parser.add_argument("settings", nargs="*", help="more make settings, NAME=VALUE")
+    args = parser.parse_args()
+    if not all("=" in setting for setting in args.settings):
+        sys.exit("flow: settings are NAME=VALUE")
+
+    flow_home = Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
+    if not (flow_home / "Makefile").is_file():
+        sys.exit(f"flow: no OpenROAD flow in {flow_home}")
+    work = args.work.resolve()
+    for folder in ("logs", "objects", "reports", "results"):
+        shutil.rmtree(work / folder, ignore_errors=True)
+    work.mkdir(parents=True, exist_ok=True)
+
+    make = ["make", "-f", str(flow_home / "Makefile"), f"DESIGN_CONFIG={CONFIG}", f"NUM_CORES={cores()}",
+            *args.settings]
+    start = time.monotonic()
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    run(make + ["finish"], work, work / "flow.log")
+    run(make + ["run", f"RUN_SCRIPT={REPORT_SCRIPT}", "RUN_LOG_NAME_STEM=wurtap_figures"], work, work / "figures.log")
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    found = figures(work)
+    for name, value in found.items():
+        print(f"{name} = {value:.6g}" if isinstance(value, float) else f"{name} = {value}")
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    print(f"wall_min = {(time.monotonic() - start) / 60:.3g}")
+    print(f"cpu_min = {cpu / 60:.3g}")
+
+
+if __name__ == "__main__":
+    main()

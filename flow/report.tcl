@@ -1,0 +1,54 @@
+# Figures of the routed logic for the flow bench
+set figures $::env(REPORTS_DIR)/wurtap_figures.rpt
+set results $::env(RESULTS_DIR)
+
+# Liberty at the flow's corners and at typical
+define_corners slow fast typical
+foreach lib $::env(SLOW_LIB_FILES) { read_liberty -corner slow $lib }
+foreach lib $::env(FAST_LIB_FILES) { read_liberty -corner fast $lib }
+foreach lib $::env(LIB_FILES) { read_liberty -corner typical $lib }
+
+# The extracted design
+# The SPEF is read again after the SDC, since a load set after it is timed wrongly until then.
+read_db $results/6_final.odb
+read_spef $results/6_final.spef
+set ::clock_tree_built 1
+source $::env(WURTAP_SDC)
+set_propagated_clock [all_clocks]
+read_spef $results/6_final.spef
+
+sta::redirect_file_begin $figures
+
+foreach corner {slow fast} {
+  report_line "Corner: $corner"
+  report_worst_slack -max -corner $corner -digits 4
+  report_worst_slack -min -corner $corner -digits 4
+}
+
+report_line "Unconstrained endpoints"
+check_setup -unconstrained_endpoints -verbose
+
+report_line "Power at typical, vectorless"
+report_power -corner typical -digits 6
+
+# Standard cells, with fill, tap and decap cells left out
+set cells 0
+set area 0.0
+set block [ord::get_db_block]
+set micron [$block getDbUnitsPerMicron]
+foreach instance [$block getInsts] {
+  set master [$instance getMaster]
+  if {[string match *__fill_* [$master getName]] || [string match *__decap_* [$master getName]]
+      || [string match *__tapvpwrvgnd_* [$master getName]]} {
+    continue
+  }
+  incr cells
+  set area [expr {$area + double([$master getWidth]) * [$master getHeight] / $micron / $micron}]
+}
+set core [$block getCoreArea]
+report_line "Standard cells: $cells"
+report_line [format "Standard cell area: %.1f um^2" $area]
+report_line [format "Core area: %.1f um^2" [expr {double([$core dx]) * [$core dy] / $micron / $micron}]]
+report_line "End of figures"
+
+sta::redirect_file_end
