@@ -46,25 +46,25 @@ def read(path):
 
 
 def figures(work):
-    """The bench's figures from the flow's reports and the report script's."""
+    """The bench's figures from the router's DRC report and the report script's figures."""
     reports = work / "reports" / PLATFORM / NICKNAME / "base"
     try:
         drc = flow_reports.route_drc_violations(read(reports / "5_route_drc.rpt"))
-        antennas = flow_reports.antenna_violations(read(reports / "drt_antennas.log"))
         text = read(reports / "wurtap_figures.rpt")
+        antennas = flow_reports.antenna_violations(text)
         slacks = flow_reports.worst_slacks(text)
         found = {
+            "route_violations": drc + antennas,
             "route_drc_violations": drc,
             "antenna_violations": antennas,
-            "route_violations": drc + antennas,
-            "setup_slack_ns": flow_reports.worst(slacks, "max", CORNERS),
-            "hold_slack_ns": flow_reports.worst(slacks, "min", CORNERS),
+            "setup_slack_ns": flow_reports.worst(slacks, "setup", CORNERS),
+            "hold_slack_ns": flow_reports.worst(slacks, "hold", CORNERS),
         }
         for corner in CORNERS:
-            found[f"setup_slack_{corner}_ns"] = slacks[corner]["max"]
-            found[f"hold_slack_{corner}_ns"] = slacks[corner]["min"]
+            for side in ("setup", "hold"):
+                found[f"{side}_slack_{corner}_ns"] = slacks[corner][side]
         found["unconstrained_endpoints"] = flow_reports.unconstrained_endpoints(text)
-        found["power_mw"] = flow_reports.total_power_mw(text)
+        found["power_mw"] = flow_reports.total_power_mw(text, "vectorless")
         found.update(flow_reports.cell_figures(text))
     except flow_reports.ReportError as error:
         sys.exit(f"flow: {error}")

@@ -17,19 +17,22 @@ source $::env(WURTAP_SDC)
 set_propagated_clock [all_clocks]
 read_spef $results/6_final.spef
 
+set antenna_nets [check_antennas]
+
 sta::redirect_file_begin $figures
 
 foreach corner {slow fast} {
-  report_line "Corner: $corner"
-  report_worst_slack -max -corner $corner -digits 4
-  report_worst_slack -min -corner $corner -digits 4
+  sta::report_line "Setup at $corner"
+  report_checks -scenes $corner -path_delay max -format slack_only -digits 4
+  sta::report_line "Hold at $corner"
+  report_checks -scenes $corner -path_delay min -format slack_only -digits 4
 }
 
-report_line "Unconstrained endpoints"
+sta::report_line "Unconstrained endpoints"
 check_setup -unconstrained_endpoints -verbose
 
-report_line "Power at typical, vectorless"
-report_power -corner typical -digits 6
+sta::report_line "Power at typical, vectorless"
+report_power -scene typical -digits 6
 
 # Standard cells, with fill, tap and decap cells left out
 set cells 0
@@ -46,9 +49,18 @@ foreach instance [$block getInsts] {
   set area [expr {$area + double([$master getWidth]) * [$master getHeight] / $micron / $micron}]
 }
 set core [$block getCoreArea]
-report_line "Standard cells: $cells"
-report_line [format "Standard cell area: %.1f um^2" $area]
-report_line [format "Core area: %.1f um^2" [expr {double([$core dx]) * [$core dy] / $micron / $micron}]]
-report_line "End of figures"
+sta::report_line "Antenna violations: $antenna_nets"
+sta::report_line "Standard cells: $cells"
+sta::report_line [format "Standard cell area: %.1f um^2" $area]
+sta::report_line [format "Core area: %.1f um^2" [expr {double([$core dx]) * [$core dy] / $micron / $micron}]]
+sta::report_line "End of figures"
 
+sta::redirect_file_end
+
+# Worst paths for the record
+sta::redirect_file_begin $::env(REPORTS_DIR)/wurtap_paths.rpt
+foreach corner {slow fast} {
+  report_checks -scenes $corner -path_delay max -fields {slew cap fanout} -digits 3
+  report_checks -scenes $corner -path_delay min -fields {slew cap fanout} -digits 3
+}
 sta::redirect_file_end
