@@ -16,6 +16,7 @@ from measure import flow_reports  # noqa: E402
 
 CONFIG = ROOT / "flow" / "config.mk"
 REPORT_SCRIPT = ROOT / "flow" / "report.tcl"
+ACTIVITY_BENCH = ROOT / "flow" / "activity_tb.sv"
 PLATFORM = "sky130hd"
 NICKNAME = "wurtap"
 CORNERS = ("slow", "fast")
@@ -28,15 +29,33 @@ def cores():
     return max(1, min(len(os.sched_getaffinity(0)), MAX_CORES))
 
 
-def run(command, work, log):
-    """Run one make command in the work folder, its output to log; a failure ends the bench."""
-    environment = dict(os.environ, TMPDIR="/tmp")
+def run(command, work, log, **environment):
+    """Run one command in the work folder, its output to log; a failure ends the bench."""
+    # Yosys's ABC hangs where TMPDIR is long
+    environment = dict(os.environ, TMPDIR="/tmp", **environment)
     with open(log, "w") as stream:
         status = subprocess.run(command, cwd=work, env=environment, stdout=stream, stderr=subprocess.STDOUT).returncode
     if status != 0:
         tail = Path(log).read_text(errors="replace").splitlines()[-30:]
         print("\n".join(tail))
-        sys.exit(f"flow: '{' '.join(command[3:])}' failed with status {status}, see {log}")
+        sys.exit(f"flow: '{' '.join(command)}' failed with status {status}, see {log}")
+
+
+def simulate_activity(work):
+    """Run the routed netlist through lock and tracking in Icarus, for the switching activity."""
+    results = work / "results" / PLATFORM / NICKNAME / "base"
+    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" / "verilog"
+    compiled = work / "activity.vvp"
+    run(["iverilog", "-g2012", "-DFUNCTIONAL", "-DUNIT_DELAY=", "-s", "activity_tb", "-o", str(compiled),
+         str(ACTIVITY_BENCH), str(results / "6_final.v"), str(models / "primitives.v"),
+         str(models / "sky130_fd_sc_hd.v")], work, work / "activity_build.log")
+    run(["vvp", "-n", str(compiled)], work, work / "activity.log")
+    if "in lock at code" not in (work / "activity.log").read_text(errors="replace"):
+        sys.exit(f"flow: the netlist did not track in lock, see {work / 'activity.log'}")
+    vcd = work / "activity.vcd"
+    if not vcd.is_file():
+        sys.exit(f"flow: no activity dump {vcd}")
+    return vcd
 
 
 def read(path):
@@ -64,7 +83,11 @@ def figures(work):
             for side in ("setup", "hold"):
                 found[f"{side}_slack_{corner}_ns"] = slacks[corner][side]
         found["unconstrained_endpoints"] = flow_reports.unconstrained_endpoints(text)
-        found["power_mw"] = flow_reports.total_power_mw(text, "vectorless")
+        found["unannotated_pins"] = flow_reports.unannotated_pins(text)
+        if found["unannotated_pins"]:
+            raise flow_reports.ReportError(f"{found['unannotated_pins']} pins have no simulated activity")
+        found["power_mw"] = flow_reports.total_power_mw(text, "simulated")
+        found["power_vectorless_mw"] = flow_reports.total_power_mw(text, "vectorless")
         found.update(flow_reports.cell_figures(text))
     except flow_reports.ReportError as error:
         sys.exit(f"flow: {error}")
@@ -92,7 +115,9 @@ def main():
     start = time.monotonic()
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     run(make + ["finish"], work, work / "flow.log")
-    run(make + ["run", f"RUN_SCRIPT={REPORT_SCRIPT}", "RUN_LOG_NAME_STEM=wurtap_figures"], work, work / "figures.log")
+    vcd = simulate_activity(work)
+    run(make + ["run", f"RUN_SCRIPT={REPORT_SCRIPT}", "RUN_LOG_NAME_STEM=wurtap_figures"], work, work / "figures.log",
+        WURTAP_VCD=str(vcd))
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
 
     found = figures(work)

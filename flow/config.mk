@@ -26,8 +26,15 @@ export SLOW_LIB_FILES = $(CELL_LIBS)/sky130_fd_sc_hd__ss_100C_1v60.lib
 export FAST_LIB_FILES = $(CELL_LIBS)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 # Floorplan and placement
-export CORE_UTILIZATION = 40
-export PLACE_DENSITY = 0.60
+export CORE_UTILIZATION = 60
+export PLACE_DENSITY = 0.70
+
+# Clock tree
+# Half of the logic's power is its clock, so the tree is built from small buffers in wide
+# clusters. The stock tree of clkbuf_16 took 2.0 mW at typical against 1.6 mW with these.
+export CTS_BUF_LIST = sky130_fd_sc_hd__clkbuf_4 sky130_fd_sc_hd__clkbuf_8
+export CTS_CLUSTER_SIZE = 30
+export CTS_CLUSTER_DIAMETER = 80
 
 # Timing repair
 # Port budgets count from the built tree, so the flow's own repair after the tree is skipped and

@@ -32,10 +32,12 @@ set_load 0.01 $bus_outputs
 set_load 0.03 $segment_outputs
 
 # Register port, from and to an SoC bus on pclk
+# The bus takes 30 % of the period each way, which leaves 40 % for pready, pslverr and the read
+# data that are decoded from the address within the access cycle.
 set bus_clock [at_mean_arrival pclk]
-set_input_delay {*}$bus_clock -max 4.0 $bus_inputs
+set_input_delay {*}$bus_clock -max 3.0 $bus_inputs
 set_input_delay {*}$bus_clock -min 0.0 $bus_inputs
-set_output_delay {*}$bus_clock -max 4.0 $bus_outputs
+set_output_delay {*}$bus_clock -max 3.0 $bus_outputs
 set_output_delay {*}$bus_clock -min 0.0 $bus_outputs
 
 # Segment selects, which must settle within half a logic cycle

@@ -34,6 +34,12 @@ check_setup -unconstrained_endpoints -verbose
 sta::report_line "Power at typical, vectorless"
 report_power -scene typical -digits 6
 
+# Activity of the routed netlist while it tracks in lock, from flow/activity_tb.sv
+read_vcd -scope activity_tb/dut $::env(WURTAP_VCD)
+sta::report_line "Power at typical, simulated"
+report_activity_annotation
+report_power -scene typical -digits 6
+
 # Standard cells, with fill, tap and decap cells left out
 set cells 0
 set area 0.0

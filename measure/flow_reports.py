@@ -105,6 +105,18 @@ def total_power_mw(text, activity):
     return total * 1e3
 
 
+def unannotated_pins(text):
+    """Pins that the simulated activity left unannotated (report_activity_annotation)."""
+    body = sections(text).get("Power at typical, simulated")
+    if body is None:
+        raise ReportError("figures report has no simulated power")
+    annotated = re.findall(r"^vcd\s+(\d+)$", body, re.MULTILINE)
+    unannotated = re.findall(r"^unannotated\s+(\d+)$", body, re.MULTILINE)
+    if len(annotated) != 1 or len(unannotated) != 1 or int(annotated[0]) == 0:
+        raise ReportError("simulated power has no activity annotation counts")
+    return int(unannotated[0])
+
+
 def counted(text, name, pattern):
     values = re.findall(pattern, text, re.MULTILINE)
     if len(values) != 1:
