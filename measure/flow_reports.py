@@ -11,9 +11,11 @@ class ReportError(ValueError):
 
 def route_drc_violations(text):
     """Violations listed in the detailed router's DRC report (-output_drc), which is empty when clean."""
-    count = len(re.findall(r"^\s*violation type:", text, re.MULTILINE))
-    if count == 0 and text.strip():
-        raise ReportError("DRC report is not empty but lists no violation")
+    count = len(re.findall(r"^violation type: \S", text, re.MULTILINE))
+    boxes = len(re.findall(rf"^\s+bbox = \(({NUMBER}), ({NUMBER})\) - \(({NUMBER}), ({NUMBER})\) on Layer \S+$",
+                           text, re.MULTILINE))
+    if count != boxes or (count == 0 and text.strip()):
+        raise ReportError(f"DRC report not understood ({count} violations, {boxes} boxes)")
     return count
 
 
