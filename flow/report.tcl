@@ -34,10 +34,24 @@ check_setup -unconstrained_endpoints -verbose
 sta::report_line "Power at typical, vectorless"
 report_power -scene typical -digits 6
 
-# Activity of the routed netlist while it tracks in lock, from flow/activity_tb.sv
+sta::redirect_file_end
+
+# Activity of the routed netlist while it tracks in lock, from flow/activity_tb.sv. Antenna diodes
+# are left out of the netlist that is simulated, and they draw no power.
 read_vcd -scope activity_tb/dut $::env(WURTAP_VCD)
+sta::redirect_string_begin
+report_activity_annotation -report_unannotated
+set unannotated 0
+foreach line [split [sta::redirect_string_end] "\n"] {
+  if {[regexp {^ \S+/(\S+)$} $line -> pin] && $pin ne "DIODE"} {
+    incr unannotated
+  }
+}
+
+sta::redirect_file_append_begin $figures
 sta::report_line "Power at typical, simulated"
 report_activity_annotation
+sta::report_line "Unannotated pins other than antenna diodes: $unannotated"
 report_power -scene typical -digits 6
 
 # Standard cells, with fill, tap and decap cells left out

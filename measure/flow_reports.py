@@ -108,12 +108,12 @@ def total_power_mw(text, activity):
 
 
 def unannotated_pins(text):
-    """Pins that the simulated activity left unannotated (report_activity_annotation)."""
+    """Pins, antenna diodes aside, that the simulated activity left unannotated."""
     body = sections(text).get("Power at typical, simulated")
     if body is None:
         raise ReportError("figures report has no simulated power")
     annotated = re.findall(r"^vcd\s+(\d+)$", body, re.MULTILINE)
-    unannotated = re.findall(r"^unannotated\s+(\d+)$", body, re.MULTILINE)
+    unannotated = re.findall(r"^Unannotated pins other than antenna diodes: (\d+)$", body, re.MULTILINE)
     if len(annotated) != 1 or len(unannotated) != 1 or int(annotated[0]) == 0:
         raise ReportError("simulated power has no activity annotation counts")
     return int(unannotated[0])

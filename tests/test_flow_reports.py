@@ -111,7 +111,8 @@ def test_power_missing():
 def test_annotation_missing():
     with pytest.raises(ReportError):
         flow_reports.unannotated_pins(FIGURES.replace("vcd          9192\n", ""))
-    assert flow_reports.unannotated_pins(FIGURES.replace("unannotated     0", "unannotated    12")) == 12
+    text = FIGURES.replace("antenna diodes: 0", "antenna diodes: 12")
+    assert flow_reports.unannotated_pins(text) == 12
 
 
 def test_drc_report_garbled():
