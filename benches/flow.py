@@ -26,6 +26,7 @@ MAX_CORES = 4
 
 
 def cores():
+    """Threads for the flow: the cores this process may use, at most MAX_CORES."""
     return max(1, min(len(os.sched_getaffinity(0)), MAX_CORES))
 
 
@@ -108,6 +109,8 @@ def main():
     work = args.work.resolve()
     for folder in ("logs", "objects", "reports", "results"):
         shutil.rmtree(work / folder, ignore_errors=True)
+    for name in ("activity.vvp", "activity.vcd"):
+        (work / name).unlink(missing_ok=True)
     work.mkdir(parents=True, exist_ok=True)
 
     make = ["make", "-f", str(flow_home / "Makefile"), f"DESIGN_CONFIG={CONFIG}", f"NUM_CORES={cores()}",

@@ -1,4 +1,4 @@
-// Workload for the power figure: the routed netlist locks from reset and then tracks
+// Workload for the power figure, in which the routed netlist locks from reset and then tracks
 `timescale 1ns / 1ps
 module activity_tb;
 

@@ -1,10 +1,11 @@
 # wurtap_top timing constraints
-source /opt/signoff/sdc.tcl
 
 # early may change only between these two times, in ns from clk's rising edge at the clk pin
 # (negative before it), and holds for the rest of the period (detector bench, early_clk_skew_ps)
 set early_change_first -0.114
 set early_change_last -0.075
+
+source /opt/signoff/sdc.tcl
 
 set period 10.0
 set pclk_period 10.0
@@ -40,7 +41,7 @@ set_input_delay {*}$bus_clock -min 0.0 $bus_inputs
 set_output_delay {*}$bus_clock -max 3.0 $bus_outputs
 set_output_delay {*}$bus_clock -min 0.0 $bus_outputs
 
-# Segment selects, which must settle within half a logic cycle
+# Segment selects, with half the logic cycle left for the route across the analog block
 set logic_clock [at_mean_arrival clk]
 set_output_delay {*}$logic_clock -max 5.0 $segment_outputs
 set_output_delay {*}$logic_clock -min 0.0 $segment_outputs
