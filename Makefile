@@ -12,7 +12,7 @@ JOBS ?= $(shell $(PYTHON) -c "import os; memory = os.sysconf('SC_PAGE_SIZE') * o
 CORNERS := tt ss ff
 comma := ,
 
-.PHONY: all netlist layout packages bringup test unit model-tt model-cases loop-tt line-tt characterize reference-load crossings loop-slow-cold selector gate-skew loop-long mismatch-case montecarlo clean
+.PHONY: all netlist layout packages bringup test unit model-tt model-cases loop-tt line-tt characterize reference-load crossings loop-slow-cold selector gate-skew loop-long mismatch-case montecarlo flow clean
 all: netlist
 
 netlist: $(NETLISTS)
@@ -135,6 +135,11 @@ montecarlo: packages
 	$(PYTHON) -m model.montecarlo --params tests/cases/model_tt.json --mismatch tests/cases/mismatch_tt.json \
 	  --samples 1000 --seed 1 --build build/montecarlo --json build/montecarlo/montecarlo.json
 	$(PYTHON) doc/montecarlo_plot.py build/montecarlo/montecarlo.json --out doc/montecarlo.png
+
+# the logic through the stock OpenROAD flow on sky130hd, routed, with slack at the slow and fast
+# corners and power at typical
+flow:
+	signoff sim signoff/wurtap.toml flow --corner tt
 
 clean:
 	rm -rf build
