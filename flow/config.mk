@@ -9,6 +9,8 @@ export PLATFORM = sky130hd
 
 export VERILOG_FILES = $(sort $(wildcard $(FLOW_DIR)/../rtl/*.sv))
 export SYNTH_HDL_FRONTEND = slang
+# the RTL's clock gates map to the platform's integrated clock-gating cell
+export VERILOG_DEFINES = -D OPENROAD_CLKGATE
 export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 
 # Synthesis

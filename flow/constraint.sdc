@@ -1,9 +1,10 @@
 # wurtap_top timing constraints
 
-# early may change only between these two times, in ns from clk's rising edge at the clk pin
-# (negative before it), and holds for the rest of the period (detector bench, early_clk_skew_ps)
-set early_change_first -0.114
-set early_change_last -0.075
+# early changes no sooner than this after clk's rising edge at the clk pin, and no later than this
+# before the next one, in ns (detector bench at 400 MHz, the worst of five corners:
+# early_clk_skew_after_ps at ss and early_clk_skew_ps at ff)
+set early_change_after 1.085
+set early_change_before 1.344
 
 source /opt/signoff/sdc.tcl
 
@@ -47,12 +48,13 @@ set_output_delay {*}$logic_clock -max 5.0 $segment_outputs
 set_output_delay {*}$logic_clock -min 0.0 $segment_outputs
 
 # early is timed from the clk pin itself, not from the mean arrival at the registers, because
-# that is where the detector bench measures it. A change window across the edge can't be timed.
-if {$early_change_first > $early_change_last || ($early_change_first < 0 && $early_change_last >= 0)} {
-  error "early must change on one side of the clk edge"
+# that is where the detector bench measures it. It changes every strobe period, so its window of
+# changes spans the logic period but for the two margins around the edge.
+if {$early_change_after <= 0 || $early_change_before <= 0} {
+  error "early must hold across the clk edge"
 }
-set_input_delay -clock clk -max [expr {fmod($early_change_last + $period, $period)}] [get_ports early]
-set_input_delay -clock clk -min [expr {fmod($early_change_first + $period, $period)}] [get_ports early]
+set_input_delay -clock clk -max [expr {$period - $early_change_before}] [get_ports early]
+set_input_delay -clock clk -min $early_change_after [get_ports early]
 
 # Crossings between clk and pclk are two-flop synchronisers and a request and acknowledge
 # handshake, so they keep no hold check and a datapath-only bound of half the faster period. The

@@ -32,9 +32,18 @@ module wurtap_handshake #(
   assign launch      = (acknowledge_sync == request);
   assign source_busy = written || carried;
 
+  // The words load once a round trip, so their flops sit behind clock gates
+  logic held_clk;
+
+  wurtap_clock_gate u_held_gate (.clk(source_clk), .enable(launch), .gated_clk(held_clk));
+
+  always_ff @(posedge held_clk or negedge source_rst_n) begin
+    if (!source_rst_n) held_word <= RESET_VALUE;
+    else if (launch)   held_word <= source_word;
+  end
+
   always_ff @(posedge source_clk or negedge source_rst_n) begin
     if (!source_rst_n) begin
-      held_word        <= RESET_VALUE;
       request          <= 1'b0;
       acknowledge_meta <= 1'b0;
       acknowledge_sync <= 1'b0;
@@ -47,32 +56,37 @@ module wurtap_handshake #(
       // A write on a launch edge is not in this transfer, so it stays marked
       written <= source_write || (written && !launch);
       if (launch) begin
-        held_word <= source_word;
-        request   <= !request;
-        carried   <= written;
+        request <= !request;
+        carried <= written;
       end
     end
   end
 
   // Destination. held_word is steady whenever request_sync differs from
   // acknowledge, so the load needs no synchroniser of its own.
-  logic request_meta, request_sync;
+  logic request_meta, request_sync, load, destination_word_clk;
+
+  assign load = (request_sync != acknowledge);
+
+  wurtap_clock_gate u_destination_gate (.clk(destination_clk), .enable(load),
+                                        .gated_clk(destination_word_clk));
+
+  always_ff @(posedge destination_word_clk or negedge destination_rst_n) begin
+    if (!destination_rst_n) destination_word <= RESET_VALUE;
+    else if (load)          destination_word <= held_word;
+  end
 
   always_ff @(posedge destination_clk or negedge destination_rst_n) begin
     if (!destination_rst_n) begin
       request_meta      <= 1'b0;
       request_sync      <= 1'b0;
       acknowledge       <= 1'b0;
-      destination_word  <= RESET_VALUE;
       destination_valid <= 1'b0;
     end else begin
       request_meta <= request;
       request_sync <= request_meta;
       acknowledge  <= request_sync;
-      if (request_sync != acknowledge) begin
-        destination_word  <= held_word;
-        destination_valid <= 1'b1;
-      end
+      if (load) destination_valid <= 1'b1;
     end
   end
 

@@ -143,8 +143,12 @@ module wurtap_registers (
   assign clear_no_clock = write && (paddr == STATUS_ADDR) && pwdata[STATUS_NO_CLOCK_BIT];
   assign clear_timeout  = write && (paddr == STATUS_ADDR) && pwdata[STATUS_TIMEOUT_BIT];
 
-  // Control registers
-  always_ff @(posedge pclk or negedge rst_n) begin
+  // Control registers, behind a clock gate since they load only on writes
+  logic write_clk, read_clk;
+
+  wurtap_clock_gate u_write_gate (.clk(pclk), .enable(write), .gated_clk(write_clk));
+
+  always_ff @(posedge write_clk or negedge rst_n) begin
     if (!rst_n) begin
       enable          <= 1'b0;
       freeze          <= 1'b0;
@@ -231,7 +235,9 @@ module wurtap_registers (
     endcase
   end
 
-  always_ff @(posedge pclk or negedge rst_n) begin
+  wurtap_clock_gate u_read_gate (.clk(pclk), .enable(setup_read), .gated_clk(read_clk));
+
+  always_ff @(posedge read_clk or negedge rst_n) begin
     if (!rst_n)          prdata <= 32'd0;
     else if (setup_read) prdata <= read_word;
   end

@@ -1,0 +1,24 @@
+// Clock gate: the enable is latched while the clock is low
+//
+// Every register behind a gate keeps its own load enable, so the gate only saves
+// clock power and the logic is right with or without it. Synthesis maps the gate
+// to the flow's integrated clock-gating cell.
+module wurtap_clock_gate (
+  input  logic clk,
+  input  logic enable,
+  output logic gated_clk
+);
+
+`ifdef SYNTHESIS
+  OPENROAD_CLKGATE u_gate (.CK(clk), .E(enable), .GCK(gated_clk));
+`else
+  logic enable_latched;
+
+  always_latch begin
+    if (!clk) enable_latched = enable;
+  end
+
+  assign gated_clk = clk && enable_latched;
+`endif
+
+endmodule
