@@ -620,3 +620,26 @@ and the clock loads on both sides are as before, so offset and window are unchan
 corners. At 400 MHz early now changes 1344 to 1402 ps before clk rises and 1085 to 1146 ps after it
 (detector bench on commit c9b8001). Each decision reaches the logic one strobe period later, still
 within the four strobe periods between logic clocks.
+
+Logic paths over the period at the slow corner
+-----------------------------------------------
+The first routed logic missed setup by 2.4 ns at the slow corner on the loop core's paths into the
+code decoders. The platform's adder map had built the adders from chains of full-adder cells.
+
+Fix: the flow drops the adder map and keeps Yosys's own ABC pass, which gave 0.85 ns of slack
+after synthesis and 0.15 ns routed.
+
+Logic power over the IP's budget
+--------------------------------
+The first routed logic drew 4.35 mW at typical, 100 MHz, with the switching of the routed netlist
+as it tracks in lock, and the stock clock tree of clkbuf_16 alone drew 2.0 mW of it. Small clock
+buffers in wide clusters at 60 % utilization brought the logic to 3.57 mW, which with the analog
+blocks' 4.80 mW still broke the IP's 8 mW. Of the 500 flops, the clock pins drew 2.1 mW and the
+tree 1.2 mW, although most of the flops hold register words that load only on a write or once a
+handshake round trip.
+
+Fix: the register words, the read data and both ends of every handshake word sit behind clock
+gates (the platform's integrated clock-gating cell, ten of them). Each flop keeps its own load
+enable, so the logic is the same with or without the gates. The logic then drew 2.45 mW (flow
+bench on commit 7a21fe5), with setup and hold slack of 0.157 and 0.098 ns.
+
