@@ -38,11 +38,13 @@ KICK_CHARGE = 0.5e-15
 LARGE_KICK = 2
 KICK_RAMP = 2e-12
 KICK_TOP = 6e-12
-# White noise only. The flicker corner of these nodes lies at 3 to 10 MHz, so flicker noise moves
-# the delay slowly, over many strobe edges, and belongs with the delay's drift rather than with
-# edge jitter. From 100 MHz to 1 GHz the density is flat within 1 %, and above that the free
-# inner nodes' capacitance lifts it.
+# The white density is taken at 1 GHz: from 100 MHz to 1 GHz it is flat within 1 %, and above
+# that the free inner nodes' capacitance lifts it. A second point at 1 MHz gives each node's
+# flicker corner, and flicker is added as the share of the white variance that an edge of the
+# node's own width samples, down to 1 kHz, which stands for a millisecond of reads.
 NOISE_FREQUENCY = 1e9
+FLICKER_FREQUENCY = 1e6
+LOWEST_FREQUENCY = 1e3
 
 
 def path(bus, divider=True):
@@ -213,8 +215,9 @@ def noise_deck(args, includes, held, n, points):
     steps = []
     for number, (_, node, _, bias) in enumerate(points):
         steps += [f"alter vhold{index[name]} dc = {volts:.6g}" for name, volts in bias.items()]
-        steps += [f"noise v(probe{index[node]}) vnoise lin 1 {NOISE_FREQUENCY:g} {NOISE_FREQUENCY:g}",
-                  f"echo noise_point {number}", "print onoise_spectrum", "destroy all"]
+        for frequency in (NOISE_FREQUENCY, FLICKER_FREQUENCY):
+            steps += [f"noise v(probe{index[node]}) vnoise lin 1 {frequency:g} {frequency:g}",
+                      f"echo noise_point {number} {frequency:g}", "print onoise_spectrum", "destroy all"]
     return f"""{head("wurtap noise bench, frozen bias points", args, includes, "bypass=1")}
 Vnoise nin 0 dc 0 ac 1
 Rnoise nin 0 1k
@@ -229,13 +232,13 @@ echo noise_done
 """
 
 
-def read_noise(stdout, count):
-    """One-sided current densities (A^2/Hz) of each analysis, in order."""
+def read_noise(stdout, count, frequency=NOISE_FREQUENCY):
+    """One-sided current densities (A^2/Hz) of each analysis at one frequency, in order."""
     found, current = {}, None
     for text in stdout.splitlines():
         words = text.split()
-        if len(words) == 2 and words[0] == "noise_point":
-            current = int(words[1])
+        if len(words) == 3 and words[0] == "noise_point":
+            current = int(words[1]) if float(words[2]) == frequency else None
         elif len(words) == 3 and words[0] == "onoise_spectrum" and current is not None:
             try:
                 found[current] = float(words[2]) ** 2
@@ -243,19 +246,27 @@ def read_noise(stdout, count):
                 raise noise.NoiseError(f"noise point {current}: not a number: {words[2]}") from None
             current = None
     if "noise_done" not in stdout or sorted(found) != list(range(count)):
-        raise noise.NoiseError(f"noise output holds {len(found)} of {count} points")
+        raise noise.NoiseError(f"noise output holds {len(found)} of {count} points at {frequency:g} Hz")
     return [found[k] for k in range(count)]
 
 
 # Bench
 
-def report(folder, results, floor, linearity):
-    rms = {polarity: math.sqrt(sum(blocks.values())) * 1e12 for polarity, blocks in results.items()}
+def report(folder, results, floor, linearity, flicker):
+    """White variance by block and flicker by node ({polarity: {node: (corner, variance)}})."""
+    white = {polarity: sum(blocks.values()) for polarity, blocks in results.items()}
+    added = {polarity: sum(variance for _, variance in nodes.values()) for polarity, nodes in flicker.items()}
+    rms = {polarity: math.sqrt(white[polarity] + added[polarity]) * 1e12 for polarity in white}
     worse, value = noise.worse_edge(rms["rise"], rms["fall"])
     print(f"rj_rms_ps = {value:.4g}")
     print(f"rj_rise_ps = {rms['rise']:.4g}")
     print(f"rj_fall_ps = {rms['fall']:.4g}")
     print(f"noise: the {worse} strobe edge is the worse")
+    print(f"rj_white_ps = {math.sqrt(white[worse]) * 1e12:.4g}")
+    print(f"flicker_pct_of_white = {100 * added[worse] / white[worse]:.3g}")
+    # corner of the node that adds the most flicker on the worse edge
+    node, (corner, _) = max(flicker[worse].items(), key=lambda item: item[1][1])
+    print(f"noise: flicker corner {corner / 1e6:.3g} MHz at {node}, the node adding the most flicker")
     parts = {polarity: noise.shares(blocks) for polarity, blocks in results.items()}
     for block in BLOCKS:
         print(f"share_{block.replace(' ', '_')}_pct = {parts[worse].get(block, 0.0):.3g}")
@@ -390,14 +401,24 @@ def main():
                   f"against {spread * 1e15:.3g} fs between unkicked edges")
 
         density = read_noise(stdout, len(points))
-        results = {}
+        low = read_noise(stdout, len(points), FLICKER_FREQUENCY)
+        results, flicker = {}, {}
         for polarity in ("rise", "fall"):
-            table = {}
-            for (which, node, offset, _), value in zip(points, density):
+            table, low_table = {}, {}
+            for (which, node, offset, _), value, low_value in zip(points, density, low):
                 if which == polarity:
                     table.setdefault(node, []).append((offset, value))
+                    low_table.setdefault(node, []).append(low_value)
             own = {node: rows for (which, node), rows in sensitivity.items() if which == polarity}
-            results[polarity] = noise.by_block(noise.edge_variances(table, own), block_of)
+            variances = noise.edge_variances(table, own)
+            results[polarity] = noise.by_block(variances, block_of)
+            flicker[polarity] = {}
+            for node, variance in variances.items():
+                white = sum(value for _, value in table[node]) / len(table[node])
+                corner = noise.flicker_corner(sum(low_table[node]) / len(low_table[node]), white,
+                                              FLICKER_FREQUENCY)
+                width = crossings[polarity, node][-1] - crossings[polarity, node][0]
+                flicker[polarity][node] = (corner, variance * noise.flicker_share(width, corner, LOWEST_FREQUENCY))
             with open(folder / f"nodes_{polarity}.csv", "w") as stream:
                 stream.write("node,block,sensitivity_ps_per_fc,mean_density_a2_per_hz\n")
                 for node, rows in table.items():
@@ -406,7 +427,7 @@ def main():
     except (edges.WaveformError, noise.NoiseError) as error:
         sys.exit(f"noise: {error}")
 
-    report(folder, results, spread, linearity)
+    report(folder, results, spread, linearity, flicker)
 
 
 if __name__ == "__main__":

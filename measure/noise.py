@@ -96,3 +96,28 @@ def worse_edge(rise, fall):
         if not (math.isfinite(value) and value >= 0):
             raise NoiseError(f"jitter {value} is not a non-negative number")
     return ("rise", rise) if rise >= fall else ("fall", fall)
+
+
+# Flicker noise. A density S(f) = S_w (1 + f_c / f) seen through an edge that samples it over
+# t_edge passes frequencies up to about 1 / t_edge, so its flicker part adds
+#     2 t_edge f_c ln(f_high / f_low)
+# of the white variance, with f_high = 1 / t_edge and f_low set by how long the edges are watched.
+
+def flicker_corner(low_density, white_density, low_frequency):
+    """Corner frequency f_c (Hz) from the density at low_frequency and the white density."""
+    for value in (low_density, white_density, low_frequency):
+        if not (math.isfinite(value) and value > 0):
+            raise NoiseError(f"flicker corner from {value}: not a positive number")
+    return low_frequency * max(0.0, low_density / white_density - 1)
+
+
+def flicker_share(edge_time, corner, lowest_frequency):
+    """Flicker variance as a share of the white variance of a node whose edge lasts edge_time."""
+    if not (math.isfinite(edge_time) and edge_time > 0):
+        raise NoiseError(f"edge time {edge_time} is not positive")
+    if not (math.isfinite(corner) and corner >= 0):
+        raise NoiseError(f"flicker corner {corner} is not a non-negative number")
+    highest = 1 / edge_time
+    if not lowest_frequency < highest:
+        raise NoiseError(f"lowest frequency {lowest_frequency} is not below 1 / t_edge = {highest}")
+    return 2 * edge_time * corner * math.log(highest / lowest_frequency)

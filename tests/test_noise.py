@@ -101,18 +101,54 @@ sys.path.insert(0, str(ROOT / "benches"))
 import noise as bench  # noqa: E402
 
 
+TWO_FREQUENCIES = ("noise_point 0 1e+09\nonoise_spectrum = 2e-12\nnoise_point 0 1e+06\nonoise_spectrum = 5e-12\n"
+                   "noise_point 1 1e+09\nonoise_spectrum = 3e-12\nnoise_point 1 1e+06\nonoise_spectrum = 7e-12\n"
+                   "noise_done\n")
+
+
 def test_bench_reads_noise_points():
-    text = "noise_point 0\nonoise_spectrum = 2e-12\nnoise_point 1\nonoise_spectrum = 3e-12\nnoise_done\n"
-    assert bench.read_noise(text, 2) == pytest.approx([4e-24, 9e-24])
+    assert bench.read_noise(TWO_FREQUENCIES, 2) == pytest.approx([4e-24, 9e-24])
+    assert bench.read_noise(TWO_FREQUENCIES, 2, 1e6) == pytest.approx([25e-24, 49e-24])
 
 
-@pytest.mark.parametrize("text", ["noise_point 0\nonoise_spectrum = 2e-12\nnoise_done\n",
-                                  "noise_point 0\nonoise_spectrum = 2e-12\nnoise_point 1\nonoise_spectrum = 3e-12\n",
-                                  "noise_point 0\nonoise_spectrum = nonsense\nnoise_point 1\n"
+@pytest.mark.parametrize("text", ["noise_point 0 1e+09\nonoise_spectrum = 2e-12\nnoise_done\n",
+                                  "noise_point 0 1e+09\nonoise_spectrum = 2e-12\nnoise_point 1 1e+09\n"
+                                  "onoise_spectrum = 3e-12\n",
+                                  "noise_point 0 1e+09\nonoise_spectrum = nonsense\nnoise_point 1 1e+09\n"
                                   "onoise_spectrum = 3e-12\nnoise_done\n", ""])
 def test_bench_refuses_missing_or_garbled_noise(text):
     with pytest.raises(noise.NoiseError):
         bench.read_noise(text, 2)
+
+
+def test_bench_refuses_a_missing_frequency():
+    with pytest.raises(noise.NoiseError):
+        bench.read_noise(TWO_FREQUENCIES.replace("1e+06", "1e+07"), 2, 1e6)
+
+
+def test_flicker_corner_known_answer():
+    # S(1 MHz) five times the white density puts the corner at 4 MHz
+    assert noise.flicker_corner(5e-24, 1e-24, 1e6) == pytest.approx(4e6)
+    assert noise.flicker_corner(1e-24, 1e-24, 1e6) == 0
+
+
+def test_flicker_share_known_answer():
+    # 100 ps edge, 4 MHz corner, down to 1 kHz: 2 * 1e-10 * 4e6 * ln(1e10 / 1e3)
+    assert noise.flicker_share(1e-10, 4e6, 1e3) == pytest.approx(8e-4 * math.log(1e7))
+    # twice the edge width: twice the share, less the shorter span of frequencies
+    assert noise.flicker_share(2e-10, 4e6, 1e3) == pytest.approx(1.6e-3 * math.log(5e6))
+
+
+@pytest.mark.parametrize("arguments", [(0.0, 1e-24, 1e6), (5e-24, float("nan"), 1e6), (5e-24, 1e-24, -1)])
+def test_flicker_corner_refuses_garbled_input(arguments):
+    with pytest.raises(noise.NoiseError):
+        noise.flicker_corner(*arguments)
+
+
+@pytest.mark.parametrize("arguments", [(0.0, 4e6, 1e3), (1e-10, -1.0, 1e3), (1e-10, 4e6, 1e11)])
+def test_flicker_share_refuses_garbled_input(arguments):
+    with pytest.raises(noise.NoiseError):
+        noise.flicker_share(*arguments)
 
 
 def strobe_path(period, latency, count=6, vdd=1.8):
