@@ -8,11 +8,17 @@ PYTHON ?= python3
 # transistor run of the whole loop holds 2.5 GB. signoff starts the three line benches ahead of the
 # sixth loop point, whose transistor run is the longest serial part of CI, so on eight cores the
 # ninth job lets every loop point start at once.
-JOBS ?= $(shell $(PYTHON) -c "import os; memory = os.sysconf('SC_PAGE_SIZE') * os.sysconf('SC_PHYS_PAGES') / 2**30; print(max(1, min(os.cpu_count() + 1, int(memory // 2.5))))")
+JOBS ?= $(shell $(PYTHON) -c "import os; memory = os.sysconf('SC_PAGE_SIZE') * os.sysconf('SC_PHYS_PAGES') / 2**30; print(max(1, min(len(os.sched_getaffinity(0)) + 1, int(memory // 2.5))))")
+# CPU minutes of the test target, rows and planted faults, and its wall minutes times its cores
+# over that CPU, both from the last CI run on eight cores (README, CI). A machine whose jobs would
+# take longer than CI's stop is turned away at once by ci-budget.
+CI_CPU_MIN := 240
+CI_PACKING := 1.3
+CI_STOP_MIN := 120
 CORNERS := tt ss ff
 comma := ,
 
-.PHONY: all netlist layout packages bringup test unit model-tt model-cases loop-tt line-tt characterize reference-load crossings loop-slow-cold selector gate-skew loop-long mismatch-case montecarlo flow clean
+.PHONY: all netlist layout packages bringup test unit model-tt model-cases loop-tt line-tt characterize reference-load crossings loop-slow-cold selector gate-skew loop-long mismatch-case montecarlo flow ci-budget clean
 all: netlist
 
 netlist: $(NETLISTS)
@@ -51,6 +57,17 @@ unit: packages
 test: netlist layout packages unit logic-test logic-reset
 	signoff run -j 3 signoff/interpolator.toml; interpolator=$$?; \
 	signoff run -j $(JOBS) signoff/wurtap.toml && exit $$interpolator
+
+# the machine's cores and the wall minutes that the test target would take on them
+ci-budget:
+	@$(PYTHON) -c "import os, sys; \
+	cores = len(os.sched_getaffinity(0)); \
+	memory_jobs = int(os.sysconf('SC_PAGE_SIZE') * os.sysconf('SC_PHYS_PAGES') / 2**30 // 2.5); \
+	parallel = max(1, min(cores, memory_jobs)); \
+	minutes = $(CI_CPU_MIN) * $(CI_PACKING) / parallel; \
+	print(f'ci: {cores} cores, {memory_jobs} jobs by memory, about {minutes:.0f} minutes for {$(CI_CPU_MIN)} CPU minutes'); \
+	sys.exit(0 if minutes <= $(CI_STOP_MIN) else \
+	f'ci: stopped, since {parallel} parallel jobs would need about {minutes:.0f} minutes against the stop at $(CI_STOP_MIN)')"
 
 # blocks measured on transistors at tt, then lock from reset in the model
 model-tt: netlist layout packages

@@ -33,4 +33,10 @@ else
   echo "reset test did not run"
   status=1
 fi
+
+# CPU of every process the bench started: the second line of times, user and system. times
+# must run in this shell, not in a pipe's subshell, to see them.
+times > "$log_dir/times.txt"
+echo "cpu_min = $(awk 'NR == 2 { split($0, part, /[ms]+/)
+  printf "%.3g", (part[1] * 60 + part[2] + part[3] * 60 + part[4]) / 60 }' "$log_dir/times.txt")"
 exit $status
