@@ -34,8 +34,11 @@ MARGIN_CLOCKS = 2.5
 # update lands on the fifth logic clock, and one clock more to read the last code
 LONG_UPDATES = 16
 LONG_CLOCKS = 5 + 4 * LONG_UPDATES + 1
-# five-segment deck: edges entering in the second and third period are measured
-CONTEXT_PERIODS = 5
+# five-segment deck: the edges entering each segment between 1.5 and 2.5 periods are measured,
+# after the first edge through every segment, which runs slower. The last of them leaves segment 4
+# by 2.75 periods, and fb's low share needs one whole period after 1.5, so the run stops at 3.25.
+CONTEXT_WINDOW = (1.5, 2.5)
+CONTEXT_STOP = 3.25
 # The model needs the detector's offset to a small share of a fine step, so its search stops at
 # 1 ps, one run sooner than the detector bench's.
 DETECTOR_RESOLUTION = 1e-12
@@ -220,7 +223,7 @@ def context_deck(header, includes, vdd, vddq, period, n, wave):
     return f"""{head(f"wurtap segments in loop context at code {n}", header, includes, vdd, vddq, period, "bypass=1 klu")}
 {wrap('Xdut ' + nodes + ' wurtap_top')}
 Cload dqs_delayed 0 100f
-{control(CONTEXT_PERIODS * period, wave, probes)}"""
+{control(CONTEXT_STOP * period, wave, probes)}"""
 
 
 def context(folder, header, includes, vdd, vddq, period, n, name):
@@ -234,7 +237,7 @@ def context(folder, header, includes, vdd, vddq, period, n, name):
     simulate(folder, name, context_deck(header, includes, vdd, vddq, period, n, wave))
     names = SEGMENT_NODES + CONTEXT_NODES
     times, signal = loop_figures.read(wave, vdd, names)
-    start, stop = 1.5 * period, (CONTEXT_PERIODS - 1.5) * period
+    start, stop = (share * period for share in CONTEXT_WINDOW)
 
     def delay(entry, exit_node):
         return loop_figures.segment_delays(times, signal[entry], signal[exit_node], vdd, start, stop)

@@ -34,7 +34,7 @@ def predicted_sum(wave, vdd, period):
     stages in front of the detector take a falling edge.
     """
     times, signal = loop_figures.read(wave, vdd, loop.SEGMENT_NODES + loop.CONTEXT_NODES)
-    start, stop = 1.5 * period, (loop.CONTEXT_PERIODS - 1.5) * period
+    start, stop = (share * period for share in loop.CONTEXT_WINDOW)
 
     def delay(entry, exit_node):
         return loop_figures.segment_delays(times, signal[entry], signal[exit_node], vdd, start, stop)
