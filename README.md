@@ -200,6 +200,16 @@ The C bring-up code (`sw/wurtap_bringup.h`, `sw/wurtap_bringup.c`) reaches the r
 | ff, 300 | 111 | 197 | 197, 198 | 198, 2, 1 |
 | ff, 400 | 116 | 124 | 123, 124 | 124, 2, 1 |
 
+## The logic through the flow
+
+The bench `flow` (`benches/flow.py`, also `make flow`) takes the logic's top level, `wurtap_top`, through the stock OpenROAD flow on sky130hd, from the RTL to detailed routing, antenna repair and extraction, and prints the route violations, the worst setup and hold slack at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5 % derate, and the power at typical (tt, 25 C, 1.80 V). The power comes from the switching activity of the routed netlist in Icarus (`flow/activity_tb.sv`) through bring-up, lock and 1,000 logic cycles of tracking, with both clocks at 100 MHz. The constraints (`flow/constraint.sdc`) take `early` from the detector bench: it changes no sooner than 1.085 ns after clk's rising edge and no later than 1.344 ns before the next one (at 400 MHz, worst of five corners). The crossings between clk and pclk are synchronisers and handshakes, so they keep a datapath bound of half a period and no hold check.
+
+The register words, the read data and both ends of every handshake word sit behind ten clock gates, mapped to the kit's integrated clock-gating cell, since those flops load only on a write or once a handshake round trip and their clock pins drew most of the logic's power (Design failures, "Logic power over the IP's budget"). On commit 7a21fe5 the routed logic had no route or antenna violation, 0.157 ns of setup slack (slow) and 0.098 ns of hold slack (fast), 2,650 cells in 27,333 um² on a 38,647 um² core, and drew 2.45 mW at 100 MHz (2.86 mW with the tool's default activity). With the analog blocks' 4.80 mW at tt, 400 MHz the IP draws 7.25 mW against the specification's 8 mW. The run took 7.4 minutes and 15.4 CPU minutes on four cores.
+
+![The routed logic](doc/flow_layout.png)
+
+The picture is made by `doc/flow_layout.py` from the flow's GDS.
+
 ## Monte Carlo
 
 `make montecarlo` (outside CI) runs the logic in Icarus under cocotb around the z-domain model at tt, 1,000 samples of segment mismatch at 300 MHz and again at 400 MHz, each from reset to lock and on through 80 logic clocks of dither. Each sample adds an offset to the rising and falling delay of every master segment and of the slave, on top of the model's nominal parameters (`tests/cases/model_tt.json`). The offsets are drawn from a Gaussian with the covariance of the match bench's 30 mismatch samples at tt, 300 MHz, code 131 (`tests/cases/mismatch_tt.json`, written by `make mismatch-case` from the match bench on commit 0d96076), which keeps the negative correlation between a segment's two edges. The same offsets serve at 400 MHz, where the mismatch was not measured, and mismatch of the detector, its input stages and the divider is not in the match run, so it is not drawn. Seeds are fixed: sample k draws from its own generator seeded by (1, k). The run on commit 36ead5b took 0.93 CPU minutes.
