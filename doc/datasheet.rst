@@ -412,3 +412,97 @@ every wait by a count of register reads. ``make bringup`` builds it with g++ as
 
 ``wurtap_result_name`` names every result. A sweep with no transition or with more than one is
 reported as an error, not as a lock code.
+
+Performance
+-----------
+
+Every row of the specification is held by ``signoff run`` in CI, at the corners that the row names.
+The table below is generated from one such run. Figures marked (model) come from the z-domain
+model with the RTL, figures marked (schematic) or (transistors) from ngspice runs of the xschem
+leaf cells and the SPICE levels above them, in which the phase interpolator is its extracted
+layout in all five segments. Random jitter is an estimate from ``.noise`` at frozen bias points and
+simulated sensitivities, not from a noisy transient.
+
+.. include:: datasheet_figures.rst
+
+Power
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Power at tt (mW)
+     - Run
+   * - Analog blocks, locked loop at 400 MHz
+     - ANALOG_POWER
+     - loop bench, transistors (CI_RUN)
+   * - Logic at 100 MHz, routed, tracking in lock
+     - 2.45
+     - flow bench on commit 7a21fe5, routed netlist's switching activity
+   * - IP
+     - IP_POWER
+     - limit 8 mW
+
+The routed logic holds 2,650 cells in 27,333 um² of cells on a 38,647 um² core (sky130hd), with
+0.157 ns of setup slack at the slow corner and 0.098 ns of hold slack at the fast corner under a
+5 % derate, and no route or antenna violation.
+
+Mismatch
+--------
+
+The slave's delay against the mean of the four master segments at the 300 MHz lock code is held
+over 30 mismatch samples of the kit at tt (match bench), and a 1,000-sample behavioural Monte Carlo
+draws segment offsets from the same run (``make montecarlo``, run on commit 36ead5b, model with the
+RTL at tt). Every sample locked and held lock.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (model)
+     - 300 MHz
+     - 400 MHz
+   * - Quarter-cycle error, worse edge, mean and sigma (ps)
+     - +4.24, 4.36
+     - +4.01, 4.84
+   * - Worst (ps)
+     - +17.86
+     - +14.35
+   * - Samples outside ±25 ps
+     - 0 of 1,000
+     - 0 of 1,000
+   * - Samples outside ±12 ps
+     - 22
+     - 21
+   * - Lock time from reset, mean, sigma and worst (us)
+     - 1.094, 0.023, 1.207
+     - 0.889, 0.021, 0.945
+
+The draws follow the covariance of the 30 match samples, so a segment's two edges keep their
+negative correlation. Mismatch of the detector, its input stages and the divider is not drawn, and
+the 400 MHz samples reuse the offsets measured at the 300 MHz lock code.
+
+.. image:: montecarlo.png
+
+Plots
+-----
+
+.. image:: step_table.png
+
+Step tables of one segment in loop context at tt, ss and ff (line bench).
+
+.. image:: lock_transient_tt.png
+
+Lock from reset at tt (model with the RTL).
+
+.. image:: jitter_by_source.png
+
+Random jitter of the slave path by block at ss (noise bench, estimate).
+
+.. image:: interpolator_layout.png
+
+The drawn phase interpolator, 38.36 by 14.31 um.
+
+.. image:: flow_layout.png
+
+The routed logic.

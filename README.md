@@ -277,8 +277,11 @@ The plot is made by `doc/jitter_plot.py` from the ss run folders of the CI run n
 |---|---|
 | `make model-tt` | the model bench at tt, 300 and 400 MHz: installs the Python packages of `requirements.txt`, builds the netlists and the drawn interpolator, measures the blocks on transistors and locks the model from reset, printing lock time, the model's quarter-cycle error and the dither. On a fresh clone of commit 195521e, with an empty HOME and a Python environment holding none of the packages, it took 113 s on eight cores, about 6.3 CPU minutes of simulation |
 | `make test` | the project's tests, then `signoff run`, whole, on `signoff/interpolator.toml` (the drawn interpolator) and on `signoff/wurtap.toml` (the IP) |
+| `make ci-budget` | prints the cores and the wall minutes that `make test` would take here, and fails where they would run past CI's stop |
+| `make bringup` | the C bring-up library, `build/sw/libwurtap_bringup.so` |
+| `make flow` | the logic through the stock OpenROAD flow (the bench `flow`) |
 
-Longer runs are make targets run by hand and recorded here: `make loop-tt` (the loop bench at tt, both frequencies), `make crossings` (the model, line and detector benches at the crossings of the specification's ranges, held to its rows, above), `make loop-slow-cold` (the loop bench on transistors at slow and cold, 400 MHz, above), `make gate-skew` (rising and falling delay of each gate of a segment at five corners, under "Rise and fall"), `make model-cases` (the logic bench's parameter files), `make reference-load` (the loop bench at tt, 400 MHz on a copy with 20 fF added to the detector's reference input), `make layout` (the drawn interpolator and its LVS reference), `make selector` (the slave in segment 4's place, above) and `make characterize` (the logic's characterization sweeps of the master and of the slave on the transistor loop, eight codes around lock, below).
+Longer runs are make targets run by hand and recorded here: `make loop-tt` (the loop bench at tt, both frequencies), `make crossings` (the model, line and detector benches at the crossings of the specification's ranges, held to its rows, above), `make loop-slow-cold` (the loop bench on transistors at slow and cold, 400 MHz, above), `make gate-skew` (rising and falling delay of each gate of a segment at five corners, under "Rise and fall"), `make model-cases` (the logic bench's parameter files), `make reference-load` (the loop bench at tt, 400 MHz on a copy with 20 fF added to the detector's reference input), `make layout` (the drawn interpolator and its LVS reference), `make selector` (the slave in segment 4's place, above) `make characterize` (the logic's characterization sweeps of the master and of the slave on the transistor loop, eight codes around lock, above), `make montecarlo` and `make mismatch-case` (the Monte Carlo and its mismatch file, above), `make pad-release` (the idle-strobe bench, below) and `make loop-long` (the sixteen-update transistor runs, below).
 
 ## Simulation time
 
@@ -312,7 +315,7 @@ Earlier runs: commit 3d4ba3d took 83 minutes (rows 63, faults 18) on a machine w
 
 ## Tools
 
-The project needs ngspice 45 with d_cosim and Icarus Verilog 13, xschem 3.4 with the SKY130 kit under `$PDK_ROOT`, Python 3.11 with pytest, numpy, matplotlib, cocotb 2.1 and the klayout module (for the layout plot), Magic and netgen for the drawn interpolator, and `signoff`, the sign-off command installed on the machine. `signoff`'s last line is its verdict, and only SIGNOFF PASS is signed off. Until every row is met the run ends in SIGNOFF OPEN, with each open item listed in `signoff/pending`.
+The project needs ngspice 45 with d_cosim and Icarus Verilog 13, xschem 3.4 with the SKY130 kit under `$PDK_ROOT`, Python 3.11 with pytest, numpy, matplotlib, cocotb 2.1 and the klayout module (for the layout plots), Magic and netgen for the drawn interpolator, OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD and Yosys (read_slang) for the logic's flow, g++ for the bring-up code, and `signoff`, the sign-off command installed on the machine. `signoff`'s last line is its verdict, and only SIGNOFF PASS is signed off. Until every row is met the run ends in SIGNOFF OPEN, with each open item listed in `signoff/pending`.
 
 ## Layout of the repository
 
@@ -321,10 +324,12 @@ The project needs ngspice 45 with d_cosim and Icarus Verilog 13, xschem 3.4 with
 | `cells/` | xschem leaf cells: receiver, input_stage, mirror_stage, line_offset, interpolator, output_stage, detector, divider, output_buffer |
 | `spice/` | SPICE levels above them, instances only: segment, master line, top (the top also holds the selector's inverter and read-enable gate) |
 | `layout/` | the Magic script of the drawn interpolator |
-| `rtl/` | loop logic in SystemVerilog |
-| `benches/` | line, detector, model, loop, match, noise, selector and gate benches, the interpolator's fine-step bench, the crossings configuration, and the d_cosim wrappers of the logic |
+| `rtl/` | the logic in SystemVerilog: loop logic, register block, crossings, clock monitor and clock gates |
+| `sw/` | the register map as a C header, and the C bring-up code |
+| `flow/` | the OpenROAD flow's configuration, constraints, scripts and activity bench |
+| `benches/` | line, detector, model, loop, match, noise, flow, selector, gate and pad-release benches, the interpolator's fine-step bench, the crossings configuration, and the d_cosim wrappers of the logic |
 | `measure/` | measurement code used by the benches |
 | `model/` | the z-domain loop model and its cocotb harness |
 | `tests/` | tests of the measurement code and the model, the Icarus and cocotb logic benches, parameter files in `cases/`, planted faults in `faults/` |
 | `signoff/` | the sign-off configurations of the IP and of the drawn interpolator, the specification's locked limits and the pending list |
-| `doc/` | design review, design failures, and the plots with their generators `plots.py`, `jitter_plot.py` and `layout_plot.py` |
+| `doc/` | the datasheet, the design review, design failures, and the plots with their generators `plots.py`, `jitter_plot.py`, `layout_plot.py`, `montecarlo_plot.py` and `flow_layout.py`; `datasheet_figures.py` writes the datasheet's table of rows from a sign-off run |
