@@ -18,7 +18,24 @@ class LogicError(RuntimeError):
     pass
 
 
-class Harness:
+class Clocked:
+    """run and run_until over a harness's clock(), which returns the record of the next logic clock."""
+
+    async def run(self, count):
+        for _ in range(count):
+            await self.clock()
+        return self.records[-1]
+
+    async def run_until(self, condition, limit):
+        """Clock until condition(record) holds, at most limit clocks. Returns the record or None."""
+        for _ in range(limit):
+            record = await self.clock()
+            if condition(record):
+                return record
+        return None
+
+
+class Harness(Clocked):
     """Drives clk, rst_n and early of a wurtap_logic port list and keeps one record per logic clock.
 
     The bus is read and early is written on the falling clk edge, so the sample taken at the next
@@ -79,16 +96,3 @@ class Harness:
         }
         self.records.append(record)
         return record
-
-    async def run(self, count):
-        for _ in range(count):
-            await self.clock()
-        return self.records[-1]
-
-    async def run_until(self, condition, limit):
-        """Clock until condition(record) holds, at most limit clocks. Returns the record or None."""
-        for _ in range(limit):
-            record = await self.clock()
-            if condition(record):
-                return record
-        return None

@@ -8,7 +8,7 @@ from cocotb.clock import Clock
 from cocotb.simtime import get_sim_time
 from cocotb.triggers import ClockCycles, Event, FallingEdge, Lock, ReadOnly, RisingEdge, Timer
 
-from .harness import BRING_UP, RESET_CLOCKS, LogicError
+from .harness import BRING_UP, RESET_CLOCKS, Clocked, LogicError
 from .loop import bus_code
 
 HEADER = Path(__file__).resolve().parent.parent / "sw" / "wurtap_regs.h"
@@ -128,7 +128,7 @@ def control_words(controls):
     }
 
 
-class TopHarness:
+class TopHarness(Clocked):
     """The model behind a wurtap_top, with every control written through the register port.
 
     After start() the model takes one step per logic clock in the background, on the falling clk
@@ -308,16 +308,3 @@ class TopHarness:
         if self.error is not None:
             raise self.error
         return self.records[-1]
-
-    async def run(self, count):
-        for _ in range(count):
-            await self.clock()
-        return self.records[-1]
-
-    async def run_until(self, condition, limit):
-        """Wait until condition(record) holds, at most limit clocks. Returns the record or None."""
-        for _ in range(limit):
-            record = await self.clock()
-            if condition(record):
-                return record
-        return None

@@ -1,17 +1,14 @@
 """Bring-up library against wurtap_top and the model, each register access of the C code resumed into the
 simulator."""
 import functools
-import json
 import os
-from pathlib import Path
 
 import cocotb
 from cocotb.task import bridge, resume
 
-from cases import CODE_TOLERANCE, CORNERS, TRACK, Abort, Case, crossing_of, lock_target
-from model import figures, parameters
-from model.harness import LogicError
-from model.loop import BusError, Profile
+from cases import CODE_TOLERANCE, CORNERS, TRACK, Abort, crossing_of, judge, lock_target
+from model import figures
+from model.loop import Profile
 from model.registers import MAP, RegisterError, TopHarness
 from sw.bringup import LIBRARY, Bringup, BringupError, BusFault, Registers
 
@@ -257,13 +254,4 @@ CASES = {
 
 @cocotb.test()
 async def bringup_case(dut):
-    name = os.environ["WURTAP_CASE"]
-    case = Case(name)
-    try:
-        await CASES[name](dut, case)
-    except Abort as error:
-        case.failures.append(str(error))
-    except (parameters.ParameterError, LogicError, BusError, RegisterError) as error:
-        case.failures.append(f"{type(error).__name__}: {error}")
-    verdict = {"name": name, "passed": not case.failures, "failures": case.failures, "notes": case.notes}
-    Path(os.environ["WURTAP_VERDICT"]).write_text(json.dumps(verdict))
+    await judge(dut, CASES)

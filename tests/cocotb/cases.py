@@ -718,15 +718,20 @@ CASES = {
 }
 
 
-@cocotb.test()
-async def bench_case(dut):
+async def judge(dut, cases):
+    """Run the case that WURTAP_CASE names from cases and write its verdict to WURTAP_VERDICT."""
     name = os.environ["WURTAP_CASE"]
     case = Case(name)
     try:
-        await CASES[name](dut, case)
+        await cases[name](dut, case)
     except Abort as error:
         case.failures.append(str(error))
     except (parameters.ParameterError, LogicError, BusError, RegisterError) as error:
         case.failures.append(f"{type(error).__name__}: {error}")
     verdict = {"name": name, "passed": not case.failures, "failures": case.failures, "notes": case.notes}
     Path(os.environ["WURTAP_VERDICT"]).write_text(json.dumps(verdict))
+
+
+@cocotb.test()
+async def bench_case(dut):
+    await judge(dut, CASES)
