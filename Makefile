@@ -11,7 +11,7 @@ PYTHON ?= python3
 JOBS ?= $(shell $(PYTHON) -c "import os; memory = os.sysconf('SC_PAGE_SIZE') * os.sysconf('SC_PHYS_PAGES') / 2**30; print(max(1, min(os.cpu_count() + 1, int(memory // 2.5))))")
 CORNERS := tt ss ff
 
-.PHONY: all netlist layout packages test unit model-tt model-cases loop-tt line-tt characterize reference-load crossings loop-slow-cold selector gate-skew clean
+.PHONY: all netlist layout packages test unit model-tt model-cases loop-tt line-tt characterize reference-load crossings loop-slow-cold selector gate-skew pad-release clean
 all: netlist
 
 netlist: $(NETLISTS)
@@ -105,6 +105,25 @@ loop-slow-cold: netlist layout packages
 # and at slow and cold and fast and hot at low supply (outside CI)
 gate-skew: netlist layout packages
 	signoff sim -j 5 --out build/gates --corner tt,ss,ff,slow_cold,fast_hot_low benches/gates.toml gates
+
+# a read burst through the slave path at 400 and 300 MHz, then the strobe pads released and left
+# floating, edges counted at dqs_delayed (outside CI); PAD_RELEASE_CORNERS=slow_cold,fast_hot_low runs
+# the crossings, whose lock code comes from a coarse table of two runs side by side, so give them
+# PAD_RELEASE_JOBS=1
+PAD_RELEASE_CORNERS ?= tt,ss,ff
+PAD_RELEASE_JOBS ?= 3
+PAD_RELEASE_OUT ?= build/pad_release
+pad-release: netlist layout packages
+	signoff sim -j $(PAD_RELEASE_JOBS) --out $(PAD_RELEASE_OUT) --corner $(PAD_RELEASE_CORNERS) \
+	  --at fclk=400e6,300e6 benches/pad_release.toml pad_release
+	@# every run must have finished its measurement, with no edge at dqs_delayed beyond the burst's
+	@logs=$$(find $(PAD_RELEASE_OUT) -name command.log); \
+	runs=$$(echo $$logs | wc -w); expected=$$((2 * $$(echo $(PAD_RELEASE_CORNERS) | tr ',' ' ' | wc -w))); \
+	test $$runs -eq $$expected || { echo "$$runs pad-release runs, expected $$expected"; exit 1; }; \
+	for log in $$logs; do \
+	  grep -q '^cpu_min = ' $$log || { echo "$$log: the run did not finish"; exit 1; }; \
+	  grep -q '^extra_edges = 0$$' $$log || { echo "$$log: edges at dqs_delayed beyond the burst"; exit 1; }; \
+	done
 
 clean:
 	rm -rf build
