@@ -44,6 +44,9 @@ PROBES = ["dqs_t", "dqs_c", "xdut.dqs", "xdut.xslave.start", "xdut.slave_out", "
 # Nodes along the slave path and whether each inverts dqs_t: the receiver's output, the slave's
 # input stage and output, and dqs_delayed behind the input stage and output buffer that load it.
 PATH = {"xdut.dqs": False, "xdut.xslave.start": True, "xdut.slave_out": True, "dqs_delayed": False}
+# the logic levels of the slave path must start at a rail, a tenth of vdd at most from it
+RESTING = ["xdut.dqs", "xdut.xslave.start", "xdut.slave_out", "xdut.slave_enable", "dqs_delayed"]
+RAIL_MARGIN = 0.1
 
 
 def lock_choice(args, folder, includes, period):
@@ -95,7 +98,10 @@ def deck(args, includes, period, n, wave):
     """The analog top level at code n with the burst's pads on dqs_t and dqs_c."""
     times = timeline(period)
     title = f"wurtap strobe pads released after a read burst at code {n}"
-    text = loop.head(title, args.header, includes, args.vdd, args.vddq, period, "bypass=1 klu")
+    # Device bypass stays off. At ff the operating point's dynamic gmin stepping fails, and true gmin
+    # stepping with bypass then stops with nodes of the top level at non-logic levels (select_n at
+    # 1.44 V), from which the run made an edge pair at dqs_delayed in its first 250 ps.
+    text = loop.head(title, args.header, includes, args.vdd, args.vddq, period, "klu")
     # loop.head's free-running strobe gives way to the burst's own pads
     kept = [line for line in text.splitlines() if not re.match(r"[VRC]dqs_[tc] ", line)]
     if len(text.splitlines()) - len(kept) != 6:
@@ -136,6 +142,10 @@ def measure(wave, vdd, vddq, period):
     leaving = {node: burst.transitions(times, signal[node], vdd / 2) for node in PATH}
     print(f"dqs_t edges before the release: {len(entries)}, dqs_delayed edges in the run: "
           f"{len(leaving['dqs_delayed'])}")
+    lifted = burst.off_rail({node: signal[node][0] for node in RESTING}, vdd, RAIL_MARGIN)
+    if lifted:
+        raise edges.WaveformError("the operating point left " + ", ".join(
+            f"{node} at {level:.3f} V" for node, level in lifted.items()) + ", not at a rail")
     if len(entries) != 2 * BURST_PERIODS:
         raise edges.WaveformError(f"the pads carried {len(entries)} edges before the release, not {2 * BURST_PERIODS}")
     pairs, extra = {}, {}

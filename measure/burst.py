@@ -76,6 +76,12 @@ def count_after(found, start):
     return sum(1 for t, _ in found if t >= start)
 
 
+def off_rail(levels, vdd, margin):
+    """{name: level} of the levels that lie more than margin times vdd from both rails."""
+    return {name: level for name, level in levels.items()
+            if not (abs(level) <= margin * vdd or abs(level - vdd) <= margin * vdd)}
+
+
 def swing(times, values, start):
     """Peak-to-peak of a waveform from start to the end of the run."""
     window = [v for t, v in zip(times, values) if t >= start]

@@ -179,6 +179,12 @@ def test_swing():
     assert burst.swing(times, values, 2.5e-9) == pytest.approx(0.0)
 
 
+def test_off_rail():
+    levels = {"low": 0.05, "high": 1.75, "middle": 0.9, "just_out": 0.19, "above": 1.9, "negative": -0.3}
+    assert burst.off_rail(levels, 1.8, 0.1) == {"middle": 0.9, "just_out": 0.19, "negative": -0.3}
+    assert burst.off_rail({"low": 0.05, "high": 1.75}, 1.8, 0.1) == {}
+
+
 def test_garbled_waveform_fails():
     with pytest.raises(edges.WaveformError):
         burst.transitions([0.0, 1e-9, 2e-9], [0.0, float("nan"), 1.0], 0.5)
