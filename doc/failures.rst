@@ -643,3 +643,28 @@ gates (the platform's integrated clock-gating cell, ten of them). Each flop keep
 enable, so the logic is the same with or without the gates. The logic then drew 2.45 mW (flow
 bench on commit 7a21fe5), with setup and hold slack of 0.157 and 0.098 ns.
 
+Operating point at ff with device bypass
+----------------------------------------
+The pad-release bench first counted two extra edges at dqs_delayed at ff, 35 and 240 ps into the
+run, before read_enable rose. The operating point's dynamic gmin stepping failed there, and true
+gmin stepping with device bypass stopped with nodes of the top level at non-logic levels
+(select_n at 1.44 V with its input at ground, dqs_delayed at 0.87 V), so the run began with the
+circuit relaxing. Without bypass the same operating point puts every node at a rail.
+
+Fix: the pad-release bench runs without bypass, which costs about 40 % more CPU and moved the tt
+and ss figures by at most 0.2 ps, and it fails unless the slave path starts at a rail. The other
+decks keep bypass and measure only after 1.5 periods. Their ff logs have not been checked for the
+same failed stepping.
+
+Strobe receiver resting high at fast and hot
+--------------------------------------------
+At ff, 105 C and 1.71 V, with the released pads drawn to vddq/2, the strobe receiver's output rose
+4.5 ns after the release while dqs_t was still 20 mV below dqs_c, and it stayed high (pad-release
+bench on commit 4aa3e20). The built-in offset, the skewed in_c half set against the weak sink, has
+the wrong sign there. With the pads at 0 V the receiver stays low, and so it does at every other
+corner tried. The strobe gate kept the edge from dqs_delayed, but it would make one there if
+read_enable were raised on floating pads.
+
+Not yet fixed. The offset is to be centred again for this crossing, and the receiver's rest level
+with floating pads kept as a row at the crossings. It is listed in signoff/pending.
+

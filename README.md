@@ -246,6 +246,29 @@ In normal operation the selector must not move the slave against the master, nor
 
 The master's sweep flipped at 62, where the loop itself dithers at tt, 400 MHz (61 and 62 in the model). The slave's flipped at 58, the code at which a one-off static run with the master at 62 had read early high at 57 and low at 58. The first slave sweep, over the master's codes 58 to 65, had found no transition, because its first code was already past the flip (Design failures, "Slave characterization sweep below its range"). The master's sweep ran beside the CI run and the slave's beside three to five other simulations, which is most of the difference in their CPU.
 
+## Idle strobe
+
+Between reads the strobe pads float. The PHY raises read_enable while the strobe is driven low in the preamble and drops it while the strobe is low after the postamble, so the slave's input stage is closed whenever the pads are not driven, and whatever the strobe receiver does then cannot reach dqs_delayed.
+
+`make pad-release` (outside CI) checks this on transistors at tt, ss and ff, at 400 and 300 MHz, and `PAD_RELEASE_CORNERS=slow_cold,fast_hot_low` runs the crossings. The analog top level holds every segment at the model's lock code (`tests/cases/model_<corner>.json`, and at the crossings the loop bench's estimate from its coarse table), with the master running. The bench's strobe driver has 40 Ω and 75 ps edges, and its output stage turns off over 75 ps. The strobe is low for three periods, and read_enable rises one period before the first edge. Eight periods of strobe follow, read_enable drops half a period after the last falling edge, and the driver lets go half a period later. The pads then float for 24 periods. Each released pad is drawn to vddq/2 through 2 kΩ, so the pads reach one level within a few nanoseconds, and 3 mV rms of seeded noise sits in the return of each pad's 0.5 pF. The bench pairs each of the 16 pad edges with the dqs_delayed edge it makes, counts every other dqs_delayed edge, counts the receiver's edges after the release, and compares the first rising and falling edge with the mean of the later ones. It runs without device bypass (Design failures, "Operating point at ff with device bypass"). Runs on commit 4aa3e20 (schematic, with the extracted interpolator):
+
+| Corner, MHz | Code | Extra edges at dqs_delayed | Receiver edges after release | First rise less steady (ps) | First fall less steady (ps) | Steady delay, rise / fall (ps) | CPU (min) |
+|---|---|---|---|---|---|---|---|
+| tt, 400 | 73 | 0 | 0 | +7.32 | -0.00 | 1071.6 / 1062.1 | 9.24 |
+| tt, 300 | 131 | 0 | 0 | +7.04 | -0.01 | 1278.5 / 1270.3 | 11.9 |
+| ss, 400 | 31 | 0 | 0 | +9.39 | +0.11 | 1196.6 / 1183.7 | 8.65 |
+| ss, 300 | 74 | 0 | 0 | +8.26 | +0.00 | 1402.4 / 1398.0 | 11.9 |
+| ff, 400 | 124 | 0 | 0 | +5.27 | +0.02 | 973.3 / 960.3 | 11.4 |
+| ff, 300 | 197 | 0 | 0 | +5.24 | +0.01 | 1182.6 / 1166.9 | 15.2 |
+| slow, cold, 400 | 38 | 0 | 0 | +19.0 | -0.04 | 1216.5 / 1191.7 | 10.8 |
+| slow, cold, 300 | 83 | 0 | 0 | +18.7 | -0.05 | 1426.1 / 1398.2 | 13.8 |
+| fast, hot, low supply, 400 | 80 | 0 | 1 | +4.55 | -0.00 | 1039.7 / 1037.3 | 10.7 |
+| fast, hot, low supply, 300 | 141 | 0 | 1 | +3.88 | -0.00 | 1250.6 / 1247.7 | 11.8 |
+
+The steady delay runs from the dqs_t pad to dqs_delayed. Runs with the pads floating to 0 V and to vddq instead (tt, 400 MHz, and fast and hot at low supply, 400 MHz, to 0 V) also gave no extra edge. No edge reached dqs_delayed outside the burst anywhere. At fast and hot with low supply the strobe receiver's output rose and stayed high once the pads came within 20 mV of each other at vddq/2, and the gate held it back (Design failures, "Strobe receiver resting high at fast and hot"). It stays in `signoff/pending` until the receiver's offset is centred again.
+
+The first rising edge of every burst leaves dqs_delayed 5 to 9 ps late at the three corners and 19 ps late at slow and cold, while the first falling edge is on time within 0.1 ps. It comes from series stacks whose inner node drifts during a long idle, and the run starts from the operating point, the longest idle there is. At tt, 400 MHz, 0.4 ps of it is in the receiver, 3.3 ps in the slave and 3.6 ps in the input stage that loads the slave and the output buffer. One remedy is to put the data device next to the output and the enable device at the rail in the input stages that are always on. The loop's quarter-cycle figures are steady-state figures and do not hold it, so it too stays in `signoff/pending`.
+
 ## Mismatch
 
 The match bench holds the analog top level with every segment at the model's 300 MHz lock code at tt (`tests/cases/model_tt.json`) and measures each segment's delay, input to output, on the first rising and falling input edges after 1.5 periods. `slave_error_ps` is the slave's delay less the mean of the four master segments on the same input edge, the edge of larger error. signoff runs it once for each of 30 mismatch samples with fixed seeds, drawn by the kit's own mismatch parameters (`MC_MM_SWITCH`), and every sample must lie within 25 ps either way. In the CI run named above the worst sample gave +10.62 ps (sample 17, falling edge). Over the 30 samples the rising-edge error had a mean of +1.17 ps and a sigma of 3.53 ps, and the falling-edge error a mean of +2.23 ps and a sigma of 3.70 ps. Before the segment was resized the falling edge carried a systematic -3.4 ps (CI run of 3d4ba3d). The bench runs at tt only, as its row asks. Each sample took 0.70 to 1.02 CPU minutes, 25.6 in all.
