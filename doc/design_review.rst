@@ -310,9 +310,10 @@ with one run of the analog top level at slow and cold.
 
 Lesser points of the same review, each with its state:
 
-- The noise bench leaves flicker noise out on the grounds of its corner frequency. The estimate
-  that an edge samples flicker noise over its own width, with the corner measured from the .noise
-  run, is not yet printed.
+- The noise bench left flicker noise out on the grounds of its corner frequency. It now takes each
+  node's corner from a second .noise point at 1 MHz and adds the flicker that an edge of the node's
+  own width samples, 2·t_edge·f_c·ln(f_high/f_low) of its white variance, down to 1 kHz. At ss
+  this adds 2.1 and 1.6 % to the variance (noise bench at 300 and 400 MHz on commit aad82c7).
 - The logic's comment on early's sampling flop claimed half a period of margin while the retiming
   flop still shared the divider's edge. With the retiming moved (L7) the claim holds, and the
   comment gives the detector bench's figures (1.34 ns before and 1.09 ns after clk at 400 MHz).
@@ -320,7 +321,9 @@ Lesser points of the same review, each with its state:
   -3.4 ps at tt to about -5 ps at ss, because the slave, like segment 1, is driven by a receiver.
   The README now says that the match bench runs at tt only, as its row asks, but does not yet give
   the ss and ff figures from the loop bench's five-segment deck.
-- The first edge of a strobe burst is 2 to 3.4 ps slower than the steady edges at tt. No bench
-  prints it yet; the pad-release bench is to.
+- The first edge of a strobe burst is slower than the steady edges. The pad-release bench prints
+  it: the first rising edge leaves dqs_delayed 5 to 9 ps late at tt, ss and ff and 19 ps late at
+  slow and cold after a long idle, the first falling edge is on time. No budget line holds it yet,
+  so it stands in signoff/pending.
 - A slave sweep with the master held at one code places the slave only to within about four
   codes. The slave's sweep now starts eight codes below the held code (`make characterize`).
