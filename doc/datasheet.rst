@@ -435,13 +435,13 @@ Power
      - Power at tt (mW)
      - Run
    * - Analog blocks, locked loop at 400 MHz
-     - ANALOG_POWER
-     - loop bench, transistors (CI_RUN)
+     - 4.80
+     - loop bench, transistors (CI run of commit dba4f17)
    * - Logic at 100 MHz, routed, tracking in lock
      - 2.45
      - flow bench on commit 7a21fe5, routed netlist's switching activity
    * - IP
-     - IP_POWER
+     - 7.25
      - limit 8 mW
 
 The routed logic holds 2,650 cells in 27,333 um² of cells on a 38,647 um² core (sky130hd), with

@@ -74,7 +74,8 @@ def table(values, limits):
         lines += [f"   * - {spec['about']}", f"     - {limit_text(spec)}", f"     - {spec.get('unit', '')}"]
         for corner in CORNERS:
             figure = cell([e for e in entries if e[0] == corner])
-            judged = corner in spec.get("corners", CORNERS)
+            # a mismatch run is made at the typical corner alone
+            judged = corner in spec.get("corners", ("tt",) if "samples" in spec else CORNERS)
             lines.append(f"     - {(figure or 'not measured') if judged else ''}")
     return "\n".join(lines)
 

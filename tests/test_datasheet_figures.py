@@ -48,3 +48,10 @@ def test_empty_file_fails(tmp_path):
     path.write_text("")
     with pytest.raises(figures.FigureError):
         figures.read_values(path)
+
+
+def test_mismatch_row_at_typical_only():
+    values = figures.read_values(CASES / "values.csv")
+    spec = {"name": "slave_match", "about": "match", "min": -25, "max": 25, "unit": "ps", "samples": 2}
+    text = figures.table(values, {"spec": [spec]})
+    assert text.splitlines()[-3:] == ["     - -9 (worst of 2, sample 1)", "     - ", "     - "]

@@ -19,7 +19,7 @@ The detector fires on the falling edge of the strobe clock, because both of its 
 
 ## Results
 
-Figures come from one CI run, `.ci/run` on a clean clone of commit d5c6ef4 with an empty HOME (see CI below). Every bench simulates the drawn interpolator from its extraction, in all five segments, and the segment is the one resized for equal rise and fall at five corners (see "Rise and fall"). The last column names the bench and says whether the figure comes from the z-domain model or from a simulation in ngspice 45 of the xschem leaf cells and the SPICE levels above them, with the interpolator's extracted netlist (signoff calls these runs schematic, since the other cells have no layout). Corners are tt (1.8 V, 25 C), ss (1.71 V, 105 C, high R and C) and ff (1.89 V, -40 C, low R and C). The detector window is the last step of the skew search, an upper bound, since no undecided sample was found.
+Figures come from one CI run, `.ci/run` on a clean clone of commit dba4f17 with an empty HOME (see CI below). Every bench simulates the drawn interpolator from its extraction, in all five segments, and the segment is the one resized for equal rise and fall at five corners (see "Rise and fall"). The last column names the bench and says whether the figure comes from the z-domain model or from a simulation in ngspice 45 of the xschem leaf cells and the SPICE levels above them, with the interpolator's extracted netlist (signoff calls these runs schematic, since the other cells have no layout). Corners are tt (1.8 V, 25 C), ss (1.71 V, 105 C, high R and C) and ff (1.89 V, -40 C, low R and C). The detector window is the last step of the skew search, an upper bound, since no undecided sample was found.
 
 | Figure | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
@@ -34,24 +34,26 @@ Figures come from one CI run, `.ci/run` on a clean clone of commit d5c6ef4 with 
 | Detector offset, lock edge (ps) | 0.08233 | 0.1471 | 0.0528 | -2 to 2 (stretch) | detector bench, schematic |
 | Detector window, lock edge (ps) | 0.04652 | 0.05904 | 0.07097 | at most 1 (stretch) | detector bench, schematic |
 | Detector offset, T/2 crossing (ps) | -25.86 | -25.82 | -27.42 |  | detector bench, schematic |
-| early less clk (ps) | -87.13 | -114.2 | -75.49 |  | detector bench, schematic |
+| early less clk, last change before clk (ps) | -1354 | -1373 | -1344 |  | detector bench, schematic |
+| early less clk, first change after clk (ps) | 1128 | 1085 | 1146 |  | detector bench, schematic |
+| Retiming flop hold margin (ps) | 119.5 | 171.8 | 87.48 |  | detector bench, schematic |
 | Lock time from reset, 300 MHz (us) | 1.1 | 1.26 | 1.42 | at most 4 | model bench, model |
 | Dither at the slave, peak to peak, 300 MHz (ps) | 4.013 | 4.935 | 3.308 | at most 25 at ss | model bench, model |
-| Model quarter-cycle error, worse edge, 300 MHz (ps) | 3.241 | 8.35 | 8.018 |  | model bench, model |
-| fb's input stage less the reference's, 300 MHz (ps) | -4.127 | -4.148 | -3.431 |  | model bench, schematic |
+| Model quarter-cycle error, worse edge, 300 MHz (ps) | 3.243 | 8.337 | 8.019 |  | model bench, model |
+| fb's input stage less the reference's, 300 MHz (ps) | -4.131 | -4.153 | -3.436 |  | model bench, schematic |
 | Lock, 300 MHz | 1 | 1 | 1 | 1 | loop bench, model and schematic |
-| Quarter-cycle error, worse edge, 300 MHz (ps) | 3.348 | 8.328 | 7.968 | -25 to 25 | loop bench, schematic |
-| Quarter-cycle error, rising edge, 300 MHz (ps) | 3.348 | 1.771 | 7.968 |  | loop bench, schematic |
-| Quarter-cycle error, falling edge, 300 MHz (ps) | 3.238 | 8.328 | -0.7393 |  | loop bench, schematic |
-| Model against transistors, 300 MHz (% of initial error) | 1.21 | 0.8587 | 2.52 | at most 20 | loop bench, model and schematic |
-| Master error at the dither pair, 300 MHz (ps) | 6.034 | 12.61 | 8.935 |  | loop bench, schematic |
+| Quarter-cycle error, worse edge, 300 MHz (ps) | 3.343 | 8.326 | 7.97 | -25 to 25 | loop bench, schematic |
+| Quarter-cycle error, rising edge, 300 MHz (ps) | 3.343 | 1.756 | 7.97 |  | loop bench, schematic |
+| Quarter-cycle error, falling edge, 300 MHz (ps) | 3.236 | 8.326 | -0.7381 |  | loop bench, schematic |
+| Model against transistors, 300 MHz (% of initial error) | 1.26 | 0.7571 | 2.585 | at most 20 | loop bench, model and schematic |
+| Master error at the dither pair, 300 MHz (ps) | 6.027 | 12.62 | 8.939 |  | loop bench, schematic |
 | Supply power of the analog blocks, 300 MHz (mW) | 4.519 | 3.349 | 5.882 | at most 8 at 400 MHz, tt | loop bench, schematic |
 | Lock, 400 MHz | 1 | 1 | 1 | 1 | loop bench, model and schematic |
-| Quarter-cycle error, worse edge, 400 MHz (ps) | 5.091 | 5.933 | 4.562 | -25 to 25 | loop bench, schematic |
-| Quarter-cycle error, rising edge, 400 MHz (ps) | 5.091 | 5.933 | 4.562 |  | loop bench, schematic |
-| Quarter-cycle error, falling edge, 400 MHz (ps) | 3.564 | 3.117 | -1.678 |  | loop bench, schematic |
-| Model against transistors, 400 MHz (% of initial error) | 1.054 | 1.866 | 2.384 | at most 20 | loop bench, model and schematic |
-| Master error at the dither pair, 400 MHz (ps) | 10.27 | 10.81 | -0.05414 |  | loop bench, schematic |
+| Quarter-cycle error, worse edge, 400 MHz (ps) | 5.096 | 5.933 | 4.562 | -25 to 25 | loop bench, schematic |
+| Quarter-cycle error, rising edge, 400 MHz (ps) | 5.096 | 5.933 | 4.562 |  | loop bench, schematic |
+| Quarter-cycle error, falling edge, 400 MHz (ps) | 3.565 | 3.118 | -1.678 |  | loop bench, schematic |
+| Model against transistors, 400 MHz (% of initial error) | 1.109 | 1.963 | 2.309 | at most 20 | loop bench, model and schematic |
+| Master error at the dither pair, 400 MHz (ps) | 10.26 | 10.81 | -0.05977 |  | loop bench, schematic |
 | Supply power of the analog blocks, 400 MHz (mW) | 4.802 | 3.634 | 6.173 | at most 8 at 400 MHz, tt | loop bench, schematic |
 
 "Lock" is 1 when the model raised and held the lock flag and the transistors' first three updates moved toward lock and reversed at a pair no more than one code from the model's. At every point the transistors reversed at the model's own pair. The quarter-cycle error is the mean of the slave delay at the transistors' dither pair, each code weighted equally, less T/4. Its worst, +8.33 ps at ss, 300 MHz, meets the stretch goal of 12 ps at every point. Against the circuits before the resized segment (CI run of commit 3d4ba3d) the errors moved from between -5.1 and +2.4 ps to between -1.7 and +8.3 ps: the larger output stage now drives segments 2 to 4 harder than the receiver drives the slave, so the slave runs a few picoseconds long against the master's mean. The master error is taken at the dither pair in the same way, and lies between -0.05 and +12.6 ps. The detector flips where fb is 3.4 to 4.2 ps late, because fb's input stage in front of the detector is that much faster than the reference's (the model carries it in segment 4's offset). Since the loop dithers across the flip, the pair's mean can sit up to half a master code from it, about 7 to 10 ps, where a master code is one fine step in each of the four segments.
@@ -60,8 +62,8 @@ Figures come from one CI run, `.ci/run` on a clean clone of commit d5c6ef4 with 
 |---|---|---|---|
 | Slave less master mean, worst of 30 mismatch samples, tt, 300 MHz (ps) | +10.62 (sample 17) | -25 to 25 | match bench, schematic |
 | Slave less master mean over the 30 samples (ps) | -6.44 to +10.62 | | match bench, schematic |
-| Random jitter of the slave path, ss, 300 MHz (ps rms, estimate) | 0.301 | at most 2 (1 stretch) | noise bench, schematic |
-| Random jitter of the slave path, ss, 400 MHz (ps rms, estimate) | 0.296 | at most 2 (1 stretch) | noise bench, schematic |
+| Random jitter of the slave path, ss, 300 MHz (ps rms, estimate) | 0.304 | at most 2 (1 stretch) | noise bench, schematic |
+| Random jitter of the slave path, ss, 400 MHz (ps rms, estimate) | 0.298 | at most 2 (1 stretch) | noise bench, schematic |
 
 The match bench and the noise bench are described below, under "Mismatch" and "Random jitter".
 
@@ -271,24 +273,24 @@ The first rising edge of every burst leaves dqs_delayed 5 to 9 ps late at the th
 
 ## Mismatch
 
-The match bench holds the analog top level with every segment at the model's 300 MHz lock code at tt (`tests/cases/model_tt.json`) and measures each segment's delay, input to output, on the first rising and falling input edges after 1.5 periods. `slave_error_ps` is the slave's delay less the mean of the four master segments on the same input edge, the edge of larger error. signoff runs it once for each of 30 mismatch samples with fixed seeds, drawn by the kit's own mismatch parameters (`MC_MM_SWITCH`), and every sample must lie within 25 ps either way. In the CI run named above the worst sample gave +10.62 ps (sample 17, falling edge). Over the 30 samples the rising-edge error had a mean of +1.17 ps and a sigma of 3.53 ps, and the falling-edge error a mean of +2.23 ps and a sigma of 3.70 ps. Before the segment was resized the falling edge carried a systematic -3.4 ps (CI run of 3d4ba3d). The bench runs at tt only, as its row asks. Each sample took 0.70 to 1.02 CPU minutes, 25.6 in all.
+The match bench holds the analog top level with every segment at the model's 300 MHz lock code at tt (`tests/cases/model_tt.json`) and measures each segment's delay, input to output, on the first rising and falling input edges after 1.5 periods. `slave_error_ps` is the slave's delay less the mean of the four master segments on the same input edge, the edge of larger error. signoff runs it once for each of 30 mismatch samples with fixed seeds, drawn by the kit's own mismatch parameters (`MC_MM_SWITCH`), and every sample must lie within 25 ps either way. In the CI run named above the worst sample gave +10.62 ps (sample 17, falling edge). Over the 30 samples the rising-edge error had a mean of +1.17 ps and a sigma of 3.53 ps, and the falling-edge error a mean of +2.23 ps and a sigma of 3.70 ps. Before the segment was resized the falling edge carried a systematic -3.4 ps (CI run of 3d4ba3d). The bench runs at tt only, as its row asks. At ss and ff the loop bench's five-segment deck gives the same comparison without mismatch, at each lock code: the slave less the mean of the master segments is +1.5 and +1.6 ps for a rising strobe edge and +2.8 and +2.9 ps for a falling one at ss (300 and 400 MHz), and +1.0 and +0.9 ps rising and +2.5 ps falling at ff, against +1.3 and +2.8 ps at tt (CI run named above). So the falling edge carries a systematic +2.5 to +2.9 ps at every corner. Each sample took 0.69 to 0.98 CPU minutes, 25.1 in all.
 
 The planted fault `tests/faults/slave_select_reversed.patch` wires the slave's line A select bus most significant bit first, the order in which xschem lists a bus on a symbol. Line A of the slave then turns at stage 0 at every code, and slave_match must fail. In the CI run named above it gave -440.3 to -451.2 ps over the 30 samples at the lock code 131, against -46.8 to -63.0 ps at the code 116 of the circuits before the resized segment (CI run of 3d4ba3d).
 
 ## Random jitter
 
-The noise bench estimates the random jitter that the slave path adds, from the strobe pads through the receiver, the slave segment at its lock code, the input stage behind it and the output buffer into 100 fF, with the loads of the top level. The estimate combines two simulations for each switching node of the path. `.noise` at the node's bias points gives the white noise current that the devices inject into it, with every switching node held at its voltage from a transient at 10, 50 and 90 % of the node's edge. Charge kicks of 0.5 fC, one on each of about fifty strobe edges of one transient, give how far the output edge moves per coulomb injected at the node's mid-swing crossing. The variance of the output edge is the sum over nodes of the two-sided noise density times the squared sensitivity, integrated over the node's edge. Flicker noise is left out, since its corner lies at 3 to 10 MHz and it moves the delay over many strobe edges, like drift. The sensitivity is taken as flat across each node's edge, which reads about 20 % high against kicks at three points of the edge (0.33 against 0.27 ps at ss, 300 MHz, in a one-off run on the circuits before the selector). Every figure is an estimate.
+The noise bench estimates the random jitter that the slave path adds, from the strobe pads through the receiver, the slave segment at its lock code, the input stage behind it and the output buffer into 100 fF, with the loads of the top level. The estimate combines two simulations for each switching node of the path. `.noise` at the node's bias points gives the white noise current that the devices inject into it, with every switching node held at its voltage from a transient at 10, 50 and 90 % of the node's edge. Charge kicks of 0.5 fC, one on each of about fifty strobe edges of one transient, give how far the output edge moves per coulomb injected at the node's mid-swing crossing. The variance of the output edge is the sum over nodes of the two-sided noise density times the squared sensitivity, integrated over the node's edge. Flicker noise is added from a second `.noise` point at 1 MHz, which gives each node's flicker corner f_c. An edge samples a node's noise over its own width t_edge, so flicker adds about 2·t_edge·f_c·ln(f_high/f_low) of that node's white variance, with f_high = 1/t_edge and f_low = 1 kHz, which stands for a millisecond of reads. At ss it adds 2.1 % (300 MHz) and 1.6 % (400 MHz) to the variance, most of it at the receiver's output, whose corner is about 60 MHz. The sensitivity is taken as flat across each node's edge, which reads about 20 % high against kicks at three points of the edge (0.33 against 0.27 ps at ss, 300 MHz, in a one-off run on the circuits before the selector). Every figure is an estimate.
 
-| Corner, MHz (code) | rj, worse edge (ps rms) | receiver | input stage | lines | interpolator | output stage | output buffer | kick linearity (%) | CPU (min) |
+| Corner, MHz (code) | rj, white, worse edge (ps rms) | receiver | input stage | lines | interpolator | output stage | output buffer | kick linearity (%) | CPU (min) |
 |---|---|---|---|---|---|---|---|---|---|
-| ss, 300 (74) | 0.301 | 32.3 | 12.6 | 37.7 | 2.4 | 1.5 | 13.7 | 7.0 | 1.49 |
-| ss, 400 (31) | 0.296 | 35.6 | 13.7 | 35.7 | 1.8 | 2.2 | 11.1 | 12.1 | 1.08 |
+| ss, 300 (74) | 0.301 | 32.3 | 12.6 | 37.7 | 2.4 | 1.5 | 13.7 | 7.0 | 1.77 |
+| ss, 400 (31) | 0.296 | 35.6 | 13.7 | 35.7 | 1.8 | 2.2 | 11.1 | 12.1 | 1.21 |
 | tt, 300 (131) | 0.246 | 28.1 | 8.4 | 46.3 | 0.7 | 2.2 | 14.4 | 13.6 | 1.59 |
 | tt, 400 (73) | 0.212 | 34.5 | 11.6 | 33.5 | 0.5 | 2.2 | 17.6 | 22.9 | 1.11 |
 | ff, 300 (197) | 0.330 | 27.9 | 3.7 | 55.6 | 0.0 | 1.7 | 11.1 | 381 | 2.72 |
 | ff, 400 (124) | 0.264 | 29.8 | 3.2 | 47.8 | 0.2 | 1.5 | 17.6 | 81.4 | 2.09 |
 
-The block columns are shares of the variance in percent, and the falling strobe edge is the worse one at every point. The ss rows come from the CI run named above, and the tt and ff rows from `signoff sim` of the noise bench on commit d5c6ef4, the same tree. Kick linearity is how far a doubled kick departs from twice the shift, at three nodes. At ss it is 7 and 12 %, but at ff it reaches 81 and 381 %, so the ff rows are not a usable estimate until the kicks there are sized again, and the tt rows (14 and 23 %) are rough. The row judges ss only, where the estimate holds with a wide margin against 2 ps.
+The rj column is the white part alone, the block columns are shares of that variance in percent, and the falling strobe edge is the worse one at every point. With flicker the ss figures that the row judges are 0.304 and 0.298 ps (CI run named above, whose white figures are those of the table). The ss rows come from that run, and the tt and ff rows from `signoff sim` of the noise bench on commit d5c6ef4, whose slave path is the same. Kick linearity is how far a doubled kick departs from twice the shift, at three nodes. At ss it is 7 and 12 %, but at ff it reaches 81 and 381 %, so the ff rows are not a usable estimate until the kicks there are sized again, and the tt rows (14 and 23 %) are rough. The row judges ss only, where the estimate holds with a wide margin against 2 ps.
 
 ![Random jitter of the slave path by block at ss](doc/jitter_by_source.png)
 
@@ -312,19 +314,23 @@ Every bench prints `cpu_min`, the CPU minutes of its simulations and model runs,
 
 | Bench run | tt | ss | ff |
 |---|---|---|---|
-| line | 7.84 | 7.54 | 8.19 |
-| detector | 1.42 | 1.32 | 1.47 |
-| model, 300 MHz | 4.16 | 4.08 | 4.36 |
-| model, 400 MHz | not run in CI | 3.84 | not run in CI |
-| loop, 300 MHz | 24.2 | 23.6 | 26.1 |
-| of which the transistor run, 300 MHz | 19.6 | 19.3 | 21.2 |
-| loop, 400 MHz | 19.1 | 18.6 | 21.0 |
-| of which the transistor run, 400 MHz | 14.9 | 14.4 | 16.4 |
-| match, each of 30 samples (tt, 300 MHz only) | 0.70 to 1.02, 25.6 in all | | |
-| noise, 300 MHz | | 1.49 | |
-| noise, 400 MHz | | 1.08 | |
+| line | 8.18 | 7.83 | 8.55 |
+| detector | 1.74 | 1.60 | 1.60 |
+| model, 300 MHz | 3.77 | 3.43 | 4.36 |
+| model, 400 MHz | not run in CI | 3.31 | not run in CI |
+| loop, 300 MHz | 24.1 | 23.0 | 25.3 |
+| of which the transistor run, 300 MHz | 19.7 | 18.8 | 20.8 |
+| loop, 400 MHz | 18.9 | 18.4 | 20.7 |
+| of which the transistor run, 400 MHz | 14.9 | 14.4 | 16.3 |
+| match, each of 30 samples (tt, 300 MHz only) | 0.69 to 0.98, 25.1 in all | | |
+| noise, 300 MHz | | 1.77 | |
+| noise, 400 MHz | | 1.21 | |
+| logic (no corner) | 1.2 | | |
+| flow (no corner) | 13.1 | | |
 
-The measuring part of a loop or model bench run takes 3.8 to 4.9 CPU minutes: the coarse table (two decks side by side), the fine codes, the five-segment deck and the detector search. The model replaces a transistor run of the same span at about 1,400 to 2,500 times less CPU (`model_speedup`, loop bench). Every closed-loop deck holds the logic's XSPICE bridges, for which ngspice lowers the truncation error tolerance trtol from 7 to 1 unless told otherwise; the deck sets it back to 7, the tolerance of every other deck, which saves a third of its CPU (Design failures, "CI over its hour"). The transistor run at ff, 300 MHz is the longest. Its lock code, 197 (coarse code 12), turns the lines two mirror stages further out than at tt (131, coarse code 8) and four further than at ss (74, coarse code 4), so more gates switch in each cycle.
+The measuring part of a loop or model bench run takes 3.3 to 4.5 CPU minutes: the coarse table (two decks side by side), the fine codes, the five-segment deck and the detector search. The model replaces a transistor run of the same span at about 1,400 to 2,500 times less CPU (`model_speedup`, loop bench). Every closed-loop deck holds the logic's XSPICE bridges, for which ngspice lowers the truncation error tolerance trtol from 7 to 1 unless told otherwise; the deck sets it back to 7, the tolerance of every other deck, which saves a third of its CPU (Design failures, "CI over its hour"). The transistor run at ff, 300 MHz is the longest. Its lock code, 197 (coarse code 12), turns the lines two mirror stages further out than at tt (131, coarse code 8) and four further than at ss (74, coarse code 4), so more gates switch in each cycle.
+
+Runs outside CI: the sixteen-update transistor runs of `make loop-long` take 52 to 71 CPU minutes each (below), `make pad-release` 8.7 to 15.2 a point, the Monte Carlo 0.93 for its 2,000 runs and the flow 15.4 on four cores.
 
 Most of the CPU figures are a third to a half of those of the CI run of 3d4ba3d, 83 minutes, whose circuits differ from these only by the resized segment. Most of that difference lies in the machine, not the circuits: a quiet run of the loop bench at tt, 400 MHz on the circuits of 3d4ba3d took 15.9 CPU minutes here (13.0 in the transistor run) against 39.9 (29.8) in that CI run, with the same quarter-cycle errors to the last digit.
 
@@ -332,7 +338,23 @@ Most of the CPU figures are a third to a half of those of the CI run of 3d4ba3d,
 
 `.ci/run` installs make, builds the netlists from the schematics and runs `make test`, which installs the Python packages of `requirements.txt`, then prints `signoff/pending`. `make test` draws the interpolator and signs it off alone before the IP, which takes about a minute. The test target runs one sign-off job for each core and one more, and no more than one for each 2.5 GB of memory, which a transistor run of the loop holds. signoff starts the three line benches ahead of the sixth loop point, so on eight cores the ninth job lets all six loop points start at once.
 
-The CI run behind the figures above (a clean clone of commit d5c6ef4 with an empty HOME, on eight cores, with nothing else running) exited 0 after 39 minutes, with SIGNOFF PASS for the interpolator and SIGNOFF OPEN for the IP, every built row of the specification met and all three planted faults caught. The specification's rows took 29 minutes and the planted faults 9. The rows cost about 205 CPU minutes: 133 in the loop bench (101 of them in its six transistor runs), 24 in the line bench, 16 in the model bench, 26 in the 30 samples of the match bench, 4 in the detector bench and 3 in the noise bench, besides the logic bench, which prints no CPU figure. The planted faults cost 35 more, 24 of them in the match bench's 30 samples on the faulted copy. A second run, on a clean clone of commit 7062093, whose only bench changes leave the line bench's decks byte for byte the same and the noise bench's pairing unchanged, gave every figure of both sign-offs to the last digit and took 40 minutes. A machine with two cores would need about 120 minutes for that work, so the CI time stays open in `signoff/pending` with the rest of its item: `.ci/run` does not yet print its cores and CPU, nor stop at once on a machine that cannot finish.
+`.ci/run` first runs `make ci-budget`, which takes the CPU minutes of the last eight-core CI run and the share of the wall time that they packed into (`CI_CPU_MIN` and `CI_PACKING`, kept in the Makefile beside the job count), scales them to the cores and memory that this machine gives, and stops at once with that reason where the run would pass CI's stop at 120 minutes. Two cores would need about 160 minutes, so a two-core machine is turned away in the first seconds rather than at the stop. After the test target `.ci/run` prints the cores, the wall minutes, and the CPU minutes of the rows and of the planted faults, summed from each bench run's own `cpu_min` (`measure/cpu.py`, which fails on a bench run that prints none).
+
+The CI run behind the figures above, a clean clone of commit dba4f17 with an empty HOME on eight cores, exited 0 after 39 minutes with SIGNOFF PASS for the interpolator and SIGNOFF PASS for the IP: every row of the specification met, the goal met and all three planted faults caught. Three sixteen-update transistor runs of `make loop-long` at nice 10 shared the machine with it, two of them for its first 17 minutes and one throughout.
+
+| CI run | Cores | Wall (min) | Rows (min) | Faults (min) | CPU of rows (min) | CPU of faults (min) |
+|---|---|---|---|---|---|---|
+| dba4f17 | 8 | 39 | 30 | 9 | 217.8 | 36.6 |
+| d5c6ef4 | 8 | 39 | 29 | 9 | about 205 | 35 |
+| 3d4ba3d | 8 | 83 | 63 | 18 | about 450 | about 45 |
+
+The rows of dba4f17 cost 130 CPU minutes in the loop bench (105 of them in its six transistor runs), 25 in the line bench, 15 in the model bench, 25 in the 30 samples of the match bench, 13 in the flow, 5 in the detector bench, 3 in the noise bench and 1 in the logic bench. The planted faults cost 23 CPU minutes in the match bench's 30 samples on the faulted copy, 12 in the model bench at three corners and 1 in the logic bench. Against d5c6ef4 the flow bench and the register block's cases were added, and these cuts were made, each shown on one bench at one corner before it went in:
+
+| Change | Shown on | CPU before and after | Figures that moved | Saved in CI |
+|---|---|---|---|---|
+| The five-segment deck stops at 3.25 periods instead of 5 and measures the edges entering between 1.5 and 2.5 periods | model bench, tt, 300 MHz, commit 5fa1a54 | deck 1.3 to 0.97 min | segment 4's falling offset +0.48 ps; lock time, dither and the model's quarter-cycle error unchanged to the printed digit | about 3 CPU minutes over the ten loop and model runs |
+
+A larger time step is no way to save CPU (Design failures, "CI over its hour"). The rest of the CPU was looked at and left as it is. The line bench holds each code for two periods because the edges in flight across each bus change need them for the monotonic and skew rows. The loop and model benches measure the same coarse table at both frequencies of a corner, but benches share no results. The slave-select fault's 30 samples belong to the row that it must fail, since no shorter bench reads the slave's code wiring. The CPU therefore stayed near 250 minutes while the flow was added, and CI stays at 39 minutes on eight cores, within its hour but above the 30 minutes that the specification aims at.
 
 Earlier runs: commit 3d4ba3d took 83 minutes (rows 63, faults 18) on a machine whose benches ran two to three times slower per run, as above. Commit faeb93a took 54 minutes (rows 49.5, faults 3.8) with the schematic's wire estimates in the segments, before the match and noise benches, and commit 720b73d took 60 minutes with the drawn interpolator signed off on its own, on a machine that ran one more simulation beside it. The runs before commit faeb93a took 81 and 85 minutes (commits cb8706f and 02e570f), when the closed-loop decks still integrated at ngspice's lowered tolerance for decks with bridges (Design failures, "CI over its hour").
 
