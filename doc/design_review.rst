@@ -296,8 +296,10 @@ with one run of the analog top level at slow and cold.
      - serious
      - Cut the CPU where work repeats, print the cores, wall time and CPU, and stop at once on a
        machine that cannot finish.
-     - .ci/run's printed time and CPU; the README's CPU table
-     - not yet (ci_time in signoff/pending)
+     - .ci/run's printed cores, time and CPU (39 minutes on eight cores, rows 217.8 and faults 36.6
+       CPU minutes in the CI run of dba4f17); make ci-budget turns a two-core machine away at once;
+       the README's CPU table
+     - yes, within the hour on eight cores; above the 30 minutes aimed at
    * - M3
      - The printed master delay less one period averaged the transistor run from its first update,
        three quarters of it below the pair, and the README blamed fb's input stage drive for it.
