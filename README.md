@@ -15,7 +15,7 @@ wurtap is a digital master-slave DLL for the read path of a Wide I/O 2 DRAM PHY 
 
 Each segment is an input stage, two NAND mirror lines A and B of nine stages, line B two inverters (one coarse step u) behind line A, a 16-slice phase interpolator and a one-inverter output stage. The input stage is two clocked inverters on one output. Its first leg takes the segment's input and enable, and its second leg is idle except in the slave, which takes segment 3's output there during a characterization sweep (see "Slave characterization"). The return NAND of each line's stage 0 drives its 16 slices directly, so the fixed path holds five gates. Every gate pairs a plain pfet at 0.15 um with lvt nfets, so rising and falling delay drift alike from ss to ff. The interpolator is the drawn cell, simulated from its extraction. The code n = 16c + f runs from 0 to 255. The segment inverts, so the master carries a rising and a falling edge through two segments each and locks to the mean of the two delays. Both detector inputs pass a copy of the segment input stage, so the loop sets four segments, input to output, to one period.
 
-The detector fires on the falling edge of the strobe clock, because both of its inputs pass an inverting input stage, so the loop compares the falling edge of fb with the falling clock edge. The logic searches the coarse code upward from n = 0, steps back one coarse code and tracks by one fine code every four logic clocks. The lock flag rises after two reversals within four updates. Six updates one way clear it and set lost, and tracking goes on from the code it has. During a search the slave holds its last tracked code.
+The detector fires on the falling edge of the strobe clock, because both of its inputs pass an inverting input stage, so the loop compares the falling edge of fb with the falling clock edge. Its retiming flop hands the decision to `early` on the next falling edge, while the divider runs on the rising edge, so `early` changes about half a strobe period away from the logic clock on either side. The logic searches the coarse code upward from n = 0, steps back one coarse code and tracks by one fine code every four logic clocks. The lock flag rises after two reversals within four updates. Six updates one way clear it and set lost, and tracking goes on from the code it has. During a search the slave holds its last tracked code.
 
 ## Results
 
@@ -64,6 +64,12 @@ Figures come from one CI run, `.ci/run` on a clean clone of commit dba4f17 with 
 | Slave less master mean over the 30 samples (ps) | -6.44 to +10.62 | | match bench, schematic |
 | Random jitter of the slave path, ss, 300 MHz (ps rms, estimate) | 0.304 | at most 2 (1 stretch) | noise bench, schematic |
 | Random jitter of the slave path, ss, 400 MHz (ps rms, estimate) | 0.298 | at most 2 (1 stretch) | noise bench, schematic |
+| Route violations of the logic | 0 | 0 | flow bench, routed logic |
+| Setup slack of the logic, worst of slow and fast, 5 % derate (ns) | 0.157 | at least 0 | flow bench, routed logic |
+| Hold slack of the logic, worst of slow and fast, 5 % derate (ns) | 0.098 | at least 0 | flow bench, routed logic |
+| Power of the logic, tt, 100 MHz (mW) | 2.45 | | flow bench, routed logic |
+| Power of the IP, analog at 400 MHz and logic, tt (mW) | 7.25 | at most 8 | loop and flow benches |
+| Failed cases of the logic bench, unknown outputs after reset | 0, 0 | 0, 0 | logic bench, RTL |
 
 The match bench and the noise bench are described below, under "Mismatch" and "Random jitter".
 
