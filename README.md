@@ -100,7 +100,7 @@ From ss to slow and cold the segment moves by -6.6 ps, where the segment before 
 
 ## Corner crossings
 
-Before the corners count as closed, `make crossings` runs the model, line and detector benches at the crossings that the specification's ranges allow: slow and cold (ss, 1.71 V, -40 C, high R and C), fast and hot at low supply (ff, 1.71 V, 105 C, low R and C), and passives against transistors (ss devices with low R and C at 1.71 V and 105 C, ff devices with high R and C at 1.89 V and -40 C). The strobe pads run at vddq = 1.045 V where the supply is 1.71 V. Together the three benches hold every block, and the configuration `benches/crossings.toml` simulates the drawn interpolator from its extraction, as the IP's does. It holds each figure to the specification's limit, at both frequencies for the model, and `make crossings` fails on a missed row that `signoff/pending` does not list. Its run on commit 7c0c8ff, whose circuits are those of the CI run named above, met every row (schematic, with the extracted interpolator, the model figures from the model bench):
+Before the corners count as closed, `make crossings` runs the model, line and detector benches at the crossings that the specification's ranges allow: slow and cold (ss, 1.71 V, -40 C, high R and C), fast and hot at low supply (ff, 1.71 V, 105 C, low R and C), and passives against transistors (ss devices with low R and C at 1.71 V and 105 C, ff devices with high R and C at 1.89 V and -40 C). The strobe pads run at vddq = 1.045 V where the supply is 1.71 V. Together the three benches hold every block, and the configuration `benches/crossings.toml` simulates the drawn interpolator from its extraction, as the IP's does. It holds each figure to the specification's limit, at both frequencies for the model, and `make crossings` fails on a missed row that `signoff/pending` does not list. Its run on commit c4c977f, whose circuits are those of the CI run named above, met every row (schematic, with the extracted interpolator, the model figures from the model bench):
 
 | Figure | slow, cold | fast, hot, low supply | ss, low R and C | ff, high R and C | Limit |
 |---|---|---|---|---|---|
@@ -110,14 +110,17 @@ Before the corners count as closed, `make crossings` runs the model, line and de
 | Largest rise-fall difference (ps) | 12.92 | 13.18 | 9.081 | 13.18 | at most 16 |
 | Detector offset, lock edge (ps) | 0.1211 | 0.2084 | 0.1471 | 0.0528 | -2 to 2 (stretch) |
 | Detector window, lock edge (ps) | 0.0608 | 0.06453 | 0.05904 | 0.07097 | at most 1 (stretch) |
+| early less clk, last change before clk (ps) | -1402 | -1347 | -1373 | -1344 | |
+| early less clk, first change after clk (ps) | 1087 | 1137 | 1085 | 1146 | |
+| Retiming flop hold margin (ps) | 141.7 | 120.0 | 171.8 | 87.48 | |
 | Lock time from reset, 300 MHz (us) | 0.94 | 1.58 | 1.26 | 1.42 | at most 4 |
 | Lock time from reset, 400 MHz (us) | 0.665 | 0.585 | 1.025 | 1.105 | at most 4 |
 | Dither at the slave, 300 MHz (ps) | 3.878 | 3.21 | 4.935 | 3.308 | at most 25 |
 | Dither at the slave, 400 MHz (ps) | 4.873 | 3.564 | 7.55 | 2.524 | at most 25 |
-| Model quarter-cycle error, worse edge, 300 MHz (ps) | 11.85 | 6.584 | 8.35 | 8.018 | -25 to 25 |
-| Model quarter-cycle error, worse edge, 400 MHz (ps) | 11.28 | 7.832 | 6.978 | 4.515 | -25 to 25 |
+| Model quarter-cycle error, worse edge, 300 MHz (ps) | 11.85 | 6.591 | 8.337 | 8.019 | -25 to 25 |
+| Model quarter-cycle error, worse edge, 400 MHz (ps) | 11.28 | 7.831 | 6.987 | 4.518 | -25 to 25 |
 
-The blocks hold no resistor or capacitor of the kit (the estimated wire loads are plain capacitors), so the two crossings of passives against transistors give the ss and ff figures. The run took 11.4 minutes on eight cores, beside the runs of `make model-cases` and `make loop-slow-cold`.
+The blocks hold no resistor or capacitor of the kit (the estimated wire loads are plain capacitors), so the two crossings of passives against transistors give the ss and ff figures. The run took 20 minutes on six jobs, beside two transistor runs of `make loop-long`. Against the run on commit 7c0c8ff, before the detector's retiming flop moved to the other strobe edge and the five-segment deck was shortened, no figure moved by more than 0.02 ps.
 
 `make loop-slow-cold` runs the loop bench on transistors at slow and cold, 400 MHz, where the review of the circuits before the resized segment had found the slave's edges 37 ps apart. Its run on commit 7c0c8ff (schematic, with the extracted interpolator) locked: the transistors stepped 34, 35, 36, 37, 38 and back to 37, reversing at the model's own pair (37 and 38).
 
