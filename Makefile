@@ -130,7 +130,7 @@ crossings: netlist layout packages
 loop-slow-cold: netlist layout packages
 	signoff sim --out build/loop_slow_cold --corner slow_cold --at fclk=400e6 benches/crossings.toml loop
 
-# the closed loop on transistors for sixteen updates, at each corner and both frequencies (outside CI)
+# the closed loop on transistors for seventeen updates, at each corner and both frequencies (outside CI)
 loop-long: netlist layout packages
 	WURTAP_LOOP=long signoff sim -j $(JOBS) --out build/loop_long --corner $(subst $(eval) ,$(comma),$(CORNERS)) \
 	  signoff/wurtap.toml loop

@@ -30,8 +30,9 @@ NO_LOCK_CLOCKS = 80
 # after the model's reversal, so a pair one code above the model's can still show, with a margin
 # for the divider's start phase
 MARGIN_CLOCKS = 2.5
-# long transistor run (make loop-long, outside CI): sixteen updates after the preset, whose first
-# update lands on the fifth logic clock, and one clock more to read the last code
+# long transistor run (make loop-long, outside CI): the first update lands on the fifth logic clock
+# after the preset and sixteen more follow, one every four clocks, with one clock more to read the
+# last code
 LONG_UPDATES = 16
 LONG_CLOCKS = 5 + 4 * LONG_UPDATES + 1
 # five-segment deck: the edges entering each segment between 1.5 and 2.5 periods are measured,
@@ -443,7 +444,7 @@ def characterize(folder, args, includes, period, lock, slave):
 def closed_loop(folder, args, includes, params, result, period, long=False):
     """Model from reset and from three codes below its dither pair, then the same start on transistors.
 
-    A long run goes on for sixteen updates, so the lock flag can rise on transistors too.
+    A long run goes on for seventeen updates, so the lock flag can rise on transistors too.
     """
     settled = model(folder, params, args.fclk, "model_reset")
     flags = [entry["locked"] for entry in settled["records"]]
