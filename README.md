@@ -315,7 +315,7 @@ The plot is made by `doc/jitter_plot.py` from the ss run folders of the CI run n
 | `make bringup` | the C bring-up library, `build/sw/libwurtap_bringup.so` |
 | `make flow` | the logic through the stock OpenROAD flow (the bench `flow`) |
 
-Longer runs are make targets run by hand and recorded here: `make loop-tt` (the loop bench at tt, both frequencies), `make crossings` (the model, line and detector benches at the crossings of the specification's ranges, held to its rows, above), `make loop-slow-cold` (the loop bench on transistors at slow and cold, 400 MHz, above), `make gate-skew` (rising and falling delay of each gate of a segment at five corners, under "Rise and fall"), `make model-cases` (the logic bench's parameter files), `make reference-load` (the loop bench at tt, 400 MHz on a copy with 20 fF added to the detector's reference input), `make layout` (the drawn interpolator and its LVS reference), `make selector` (the slave in segment 4's place, above) `make characterize` (the logic's characterization sweeps of the master and of the slave on the transistor loop, eight codes around lock, above), `make montecarlo` and `make mismatch-case` (the Monte Carlo and its mismatch file, above), `make pad-release` (the idle-strobe bench, below) and `make loop-long` (the sixteen-update transistor runs, below).
+Longer runs are make targets run by hand and recorded here: `make loop-tt` (the loop bench at tt, both frequencies), `make crossings` (the model, line and detector benches at the crossings of the specification's ranges, held to its rows, above), `make loop-slow-cold` (the loop bench on transistors at slow and cold, 400 MHz, above), `make gate-skew` (rising and falling delay of each gate of a segment at five corners, under "Rise and fall"), `make model-cases` (the logic bench's parameter files), `make reference-load` (the loop bench at tt, 400 MHz on a copy with 20 fF added to the detector's reference input), `make layout` (the drawn interpolator and its LVS reference), `make selector` (the slave in segment 4's place, above) `make characterize` (the logic's characterization sweeps of the master and of the slave on the transistor loop, eight codes around lock, above), `make montecarlo` and `make mismatch-case` (the Monte Carlo and its mismatch file, above), `make pad-release` (the idle-strobe bench, below) and `make loop-long` (the seventeen-update transistor runs, below).
 
 ## Simulation time
 
@@ -339,7 +339,7 @@ Every bench prints `cpu_min`, the CPU minutes of its simulations and model runs,
 
 The measuring part of a loop or model bench run takes 3.3 to 4.5 CPU minutes: the coarse table (two decks side by side), the fine codes, the five-segment deck and the detector search. The model replaces a transistor run of the same span at about 1,400 to 2,500 times less CPU (`model_speedup`, loop bench). Every closed-loop deck holds the logic's XSPICE bridges, for which ngspice lowers the truncation error tolerance trtol from 7 to 1 unless told otherwise; the deck sets it back to 7, the tolerance of every other deck, which saves a third of its CPU (Design failures, "CI over its hour"). The transistor run at ff, 300 MHz is the longest. Its lock code, 197 (coarse code 12), turns the lines two mirror stages further out than at tt (131, coarse code 8) and four further than at ss (74, coarse code 4), so more gates switch in each cycle.
 
-Runs outside CI: the sixteen-update transistor runs of `make loop-long` take 52 to 71 CPU minutes each (below), `make pad-release` 8.7 to 15.2 a point, the Monte Carlo 0.93 for its 2,000 runs and the flow 15.4 on four cores.
+Runs outside CI: the seventeen-update transistor runs of `make loop-long` take 52 to 71 CPU minutes each (below), `make pad-release` 8.7 to 15.2 a point, the Monte Carlo 0.93 for its 2,000 runs and the flow 15.4 on four cores.
 
 Most of the CPU figures are a third to a half of those of the CI run of 3d4ba3d, 83 minutes, whose circuits differ from these only by the resized segment. Most of that difference lies in the machine, not the circuits: a quiet run of the loop bench at tt, 400 MHz on the circuits of 3d4ba3d took 15.9 CPU minutes here (13.0 in the transistor run) against 39.9 (29.8) in that CI run, with the same quarter-cycle errors to the last digit.
 
@@ -349,7 +349,7 @@ Most of the CPU figures are a third to a half of those of the CI run of 3d4ba3d,
 
 `.ci/run` first runs `make ci-budget`, which takes the CPU minutes of the last eight-core CI run and the share of the wall time that they packed into (`CI_CPU_MIN` and `CI_PACKING`, kept in the Makefile beside the job count), scales them to the cores and memory that this machine gives, and stops at once with that reason where the run would pass CI's stop at 120 minutes. Two cores would need about 160 minutes, so a two-core machine is turned away in the first seconds rather than at the stop. After the test target `.ci/run` prints the cores, the wall minutes, and the CPU minutes of the rows and of the planted faults, summed from each bench run's own `cpu_min` (`measure/cpu.py`, which fails on a bench run that prints none).
 
-The CI run behind the figures above, a clean clone of commit dba4f17 with an empty HOME on eight cores, exited 0 after 39 minutes with SIGNOFF PASS for the interpolator and SIGNOFF PASS for the IP: every row of the specification met, the goal met and all three planted faults caught. Three sixteen-update transistor runs of `make loop-long` at nice 10 shared the machine with it, two of them for its first 17 minutes and one throughout.
+The CI run behind the figures above, a clean clone of commit dba4f17 with an empty HOME on eight cores, exited 0 after 39 minutes with SIGNOFF PASS for the interpolator and SIGNOFF PASS for the IP: every row of the specification met, the goal met and all three planted faults caught. Three seventeen-update transistor runs of `make loop-long` at nice 10 shared the machine with it, two of them for its first 17 minutes and one throughout.
 
 | CI run | Cores | Wall (min) | Rows (min) | Faults (min) | CPU of rows (min) | CPU of faults (min) |
 |---|---|---|---|---|---|---|
