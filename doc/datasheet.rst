@@ -421,7 +421,9 @@ The table below is generated from one such run. Figures marked (model) come from
 model with the RTL, figures marked (schematic) or (transistors) from ngspice runs of the xschem
 leaf cells and the SPICE levels above them, in which the phase interpolator is its extracted
 layout in all five segments. Random jitter is an estimate from ``.noise`` at frozen bias points and
-simulated sensitivities, not from a noisy transient.
+simulated sensitivities, not from a noisy transient. The slave's match to the master is judged over
+30 mismatch samples of the kit at tt, and the flow's rows at the flow's own slow and fast Liberty
+corners.
 
 .. include:: datasheet_figures.rst
 
