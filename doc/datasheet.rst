@@ -486,6 +486,46 @@ the 400 MHz samples reuse the offsets measured at the 300 MHz lock code.
 
 .. image:: montecarlo.png
 
+Long runs
+---------
+
+The loop bench's transistor run, lengthened to seventeen updates (``make loop-long``, commit
+1c77fa2, transistors with the extracted interpolator), locked at tt, ss and ff at 300 and 400 MHz:
+from three codes below the model's pair the transistors stepped up to it, reversed, dithered on it
+for the rest of the run, and the logic's lock flag rose on them and held with no loss of lock.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, MHz
+     - Pair held
+     - Quarter-cycle error, rising / falling (ps)
+     - Model against transistors (%)
+   * - tt, 400
+     - 73, 74
+     - 5.082 / 3.562
+     - 0.9541
+   * - tt, 300
+     - 131, 132
+     - 3.337 / 3.234
+     - 1.25
+   * - ss, 400
+     - 31, 32
+     - 5.931 / 3.109
+     - 1.845
+   * - ss, 300
+     - 74, 75
+     - 1.723 / 8.315
+     - 0.7004
+   * - ff, 400
+     - 123, 124
+     - 4.558 / -1.68
+     - 2.351
+   * - ff, 300
+     - 197, 198
+     - 7.959 / -0.7401
+     - 2.585
+
 Idle strobe
 -----------
 

@@ -57,7 +57,8 @@ First review
      - serious
      - Seven updates from three codes off lock with the filter counter preset. One point is timed
        before the loop is closed.
-     - Timed loop run at tt, 300 MHz (README)
+     - Timed loop run at tt, 300 MHz (README); make loop-long, seventeen updates on transistors at
+       every corner and both frequencies, all locked (52 to 72 CPU minutes a run)
      - yes
    * - R6
      - Ten reference cycles hold no update of the filter.

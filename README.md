@@ -257,6 +257,21 @@ In normal operation the selector must not move the slave against the master, nor
 
 The master's sweep flipped at 62, where the loop itself dithers at tt, 400 MHz (61 and 62 in the model). The slave's flipped at 58, the code at which a one-off static run with the master at 62 had read early high at 57 and low at 58. The first slave sweep, over the master's codes 58 to 65, had found no transition, because its first code was already past the flip (Design failures, "Slave characterization sweep below its range"). The master's sweep ran beside the CI run and the slave's beside three to five other simulations, which is most of the difference in their CPU.
 
+## Long runs
+
+`make loop-long` (outside CI) runs the loop bench with its transistor run lengthened to 70 logic clocks, so that after the preset three codes below the model's pair the transistors make seventeen updates and the logic's own lock flag can rise on them. A point is locked when the two-run checks hold and the lock flag rose on transistors and stayed up with lost never set. The quarter-cycle and master errors are taken over the pair that the transistors held most often after their first reversal. Runs on commit 1c77fa2, whose circuits and loop logic are those of the CI run named above, and whose five-segment deck still ran five periods (schematic, with the extracted interpolator):
+
+| Corner, MHz | Start code | Pair held | Lock flag on transistors | Lost | Quarter-cycle error, rising (ps) | falling (ps) | Master error (ps) | Power (mW) | Model against transistors (%) | Locked | CPU of the transistor run (min) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt, 400 | 70 | 73, 74 | 1 | 0 | 5.082 | 3.562 | 10.25 | 4.803 | 0.9541 | 1 | 52.9 |
+| tt, 300 | 128 | 131, 132 | 1 | 0 | 3.337 | 3.234 | 6.006 | 4.522 | 1.25 | 1 | 70.6 |
+| ss, 400 | 28 | 31, 32 | 1 | 0 | 5.931 | 3.109 | 10.8 | 3.675 | 1.845 | 1 | 52.2 |
+| ss, 300 | 71 | 74, 75 | 1 | 0 | 1.723 | 8.315 | 12.57 | 3.349 | 0.7004 | 1 | 68.6 |
+| ff, 400 | 120 | 123, 124 | 1 | 0 | 4.558 | -1.68 | -0.06184 | 6.172 | 2.351 | 1 | 54.9 |
+| ff, 300 | 194 | 197, 198 | 1 | 0 | 7.959 | -0.7401 | 8.926 | 5.887 | 2.585 | 1 | 71.5 |
+
+At every point the transistors stepped up three codes, reversed at the model's own pair and then dithered on it for the rest of the run, and the lock flag rose and held. The quarter-cycle errors agree with the CI run's five-update runs within 0.05 ps. The tt and ss points ran at nice 10 beside other work, ss at 400 MHz beside the CI run, and the ff points after it.
+
 ## Idle strobe
 
 Between reads the strobe pads float. The PHY raises read_enable while the strobe is driven low in the preamble and drops it while the strobe is low after the postamble, so the slave's input stage is closed whenever the pads are not driven, and whatever the strobe receiver does then cannot reach dqs_delayed.
@@ -339,7 +354,7 @@ Every bench prints `cpu_min`, the CPU minutes of its simulations and model runs,
 
 The measuring part of a loop or model bench run takes 3.3 to 4.5 CPU minutes: the coarse table (two decks side by side), the fine codes, the five-segment deck and the detector search. The model replaces a transistor run of the same span at about 1,400 to 2,500 times less CPU (`model_speedup`, loop bench). Every closed-loop deck holds the logic's XSPICE bridges, for which ngspice lowers the truncation error tolerance trtol from 7 to 1 unless told otherwise; the deck sets it back to 7, the tolerance of every other deck, which saves a third of its CPU (Design failures, "CI over its hour"). The transistor run at ff, 300 MHz is the longest. Its lock code, 197 (coarse code 12), turns the lines two mirror stages further out than at tt (131, coarse code 8) and four further than at ss (74, coarse code 4), so more gates switch in each cycle.
 
-Runs outside CI: the seventeen-update transistor runs of `make loop-long` take 52 to 71 CPU minutes each (below), `make pad-release` 8.7 to 15.2 a point, the Monte Carlo 0.93 for its 2,000 runs and the flow 15.4 on four cores.
+Runs outside CI: the seventeen-update transistor runs of `make loop-long` take 52 to 72 CPU minutes each (above), `make pad-release` 8.7 to 15.2 a point, the Monte Carlo 0.93 for its 2,000 runs and the flow 15.4 on four cores.
 
 Most of the CPU figures are a third to a half of those of the CI run of 3d4ba3d, 83 minutes, whose circuits differ from these only by the resized segment. Most of that difference lies in the machine, not the circuits: a quiet run of the loop bench at tt, 400 MHz on the circuits of 3d4ba3d took 15.9 CPU minutes here (13.0 in the transistor run) against 39.9 (29.8) in that CI run, with the same quarter-cycle errors to the last digit.
 
