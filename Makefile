@@ -52,11 +52,13 @@ $(BRINGUP_LIBRARY): sw/wurtap_bringup.c sw/wurtap_bringup.h sw/wurtap_regs.h
 unit: packages
 	$(PYTHON) -m pytest -q tests --ignore=tests/cocotb
 
-# the project's tests, then every check of the sign-off, of the drawn interpolator and of the IP;
-# the IP runs even when the interpolator fails, and either failure fails the target
+# the project's tests, then every check of the sign-off: each cell's own configuration, then the
+# IP's; the IP runs even when a cell fails, and any failure fails the target
+CELL_CONFIGS := interpolator mirror_stage line_offset input_stage output_stage
 test: netlist layout packages unit logic-test logic-reset
-	signoff run -j 3 signoff/interpolator.toml; interpolator=$$?; \
-	signoff run -j $(JOBS) signoff/wurtap.toml && exit $$interpolator
+	status=0; \
+	for cell in $(CELL_CONFIGS); do signoff run -j 3 signoff/$$cell.toml || status=1; done; \
+	signoff run -j $(JOBS) signoff/wurtap.toml && exit $$status
 
 # the machine's cores and the wall minutes that the test target would take on them
 ci-budget:
@@ -180,16 +182,17 @@ pad-release: netlist layout packages
 clean:
 	rm -rf build
 
-# the drawn interpolator, from its Magic script
-layout: build/layout/interpolator.gds build/lvs/interpolator.spice
+# the drawn cells, each from its own Magic script
+DRAWN := interpolator mirror_stage line_offset
+layout: $(DRAWN:%=build/layout/%.gds) $(DRAWN:%=build/lvs/%.spice)
 
-build/layout/interpolator.gds: layout/interpolator.tcl
+build/layout/%.gds: layout/%.tcl
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $< || \
 	  { rm -f $@; exit 1; }
 	@test -s $@
 
-# LVS reference for the layout: the schematic without CWA, CWB and CWO, which only estimate the
-# wiring that the layout now draws
-build/lvs/interpolator.spice: build/xschem/interpolator.spice
+# LVS reference of a drawn cell: its schematic without the capacitors named CW, which only estimate
+# the wiring that the layout now draws
+build/lvs/%.spice: build/xschem/%.spice
 	@mkdir -p build/lvs
-	grep -v -E '^C(WA|WB|WO) ' $< > $@
+	grep -v -E '^CW[A-Z]* ' $< > $@
