@@ -3,9 +3,9 @@
 // The loop sequencer drives the master code, and two code decoders turn the
 // master and slave codes into their select and blend buses. The slave bus
 // follows the master bus while the loop tracks, holds its last tracked code
-// while a search runs, and takes the swept code in a characterization sweep of
-// the slave. Control inputs are taken as synchronous to clk, since the register
-// block will synchronise them.
+// while a search runs or freeze is set, and takes the swept code in a
+// characterization sweep of the slave. Control inputs are taken as synchronous
+// to clk, since the register block will synchronise them.
 module wurtap_logic (
   input  logic        clk,
   input  logic        rst_n,

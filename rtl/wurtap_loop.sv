@@ -6,9 +6,10 @@
 // samples. Six updates one way clear the lock flag and set lost while tracking
 // goes on, and only a window end or the restart bit starts a new search,
 // during which the slave stays at its last tracked code. Freeze holds the
-// code and blocks restarts but keeps judging the samples. Entering override or
-// characterization clears the lock flag, and leaving either searches again
-// from n = 0.
+// slave at that code and blocks restarts while the master tracks on, and lost
+// rises once the master is more than three codes from the held code. Entering
+// override or characterization clears the lock flag, and leaving either
+// searches again from n = 0.
 module wurtap_loop (
   input  logic       clk,
   input  logic       rst_n,
@@ -80,12 +81,30 @@ module wurtap_loop (
                                                          : 3'd1;
 
   // Tracking window, from one coarse code below the lowest stop to the top of
-  // the highest. An update that would leave it starts a new search.
+  // the highest. An update that would leave it starts a new search, or under
+  // freeze leaves the master where it is.
   logic [7:0] window_low, window_high;
 
   assign window_low    = (range_low == 4'd0) ? 8'd0 : {range_low - 4'd1, 4'd0};
   assign window_high   = {range_high, 4'hF};
   assign at_window_end = majority_high ? (code >= window_high) : (code <= window_low);
+
+  // Master against the slave's held code. Under freeze the lock flag stands
+  // for the held slave, so it rises only while the master stays within three
+  // codes of that code, and it falls with lost on an update that would take
+  // the master further. On release the slave walks to the master's code and
+  // the usual rules apply.
+  logic signed [8:0] held_offset;
+  logic              held_far, held_three_above, held_three_below;
+  logic              held_drift;
+
+  assign held_offset = $signed({1'b0, code}) - $signed({1'b0, tracked_code});
+  assign held_drift  = freeze && (held_far || (majority_high ? held_three_above : held_three_below));
+
+  // Tracking under freeze, which only enable, override or characterization can end
+  logic frozen_tracking;
+
+  assign frozen_tracking = freeze && state == STATE_TRACK && enable && !override_enable && !characterize;
 
   // Restart acts on its rising edge, so a bit left set does nothing more.
   // Freeze blocks it, and an edge seen under freeze is dropped.
@@ -157,8 +176,8 @@ module wurtap_loop (
           end
         end
 
-        // Search steps and tracking updates. Under freeze the samples and the
-        // judgements go on, but the code, the search and restarts stand still.
+        // Search steps and tracking updates. Under freeze the search and
+        // restarts stand still, and tracking goes on with the slave held.
         STATE_SEARCH, STATE_TRACK: begin
           if (phase == 2'd0) begin
             phase_next = 2'd1;
@@ -206,13 +225,13 @@ module wurtap_loop (
             // Fine tracking, one code per update
             end else begin
               track_update = 1'b1;
-              if (!freeze) begin
+              if (!at_window_end) begin
                 code_next = majority_high ? code + 8'd1 : code - 8'd1;
               end
-              if (reversal_count >= 2'd2) begin
+              if (reversal_count >= 2'd2 && !held_drift) begin
                 locked_next = 1'b1;
               end
-              if (locked && run_next >= 3'd6) begin
+              if (locked && (run_next >= 3'd6 || held_drift)) begin
                 locked_next = 1'b0;
                 lost_next   = 1'b1;
               end
@@ -230,9 +249,9 @@ module wurtap_loop (
     end
   end
 
-  // Slave code. While a search runs the slave stays at the last tracked
-  // code, since reads go on through it, and it joins the master again once
-  // tracking resumes.
+  // Slave code. While a search runs or freeze holds it, the slave stays at
+  // the last tracked code, since reads go on through it, and it joins the
+  // master again once tracking resumes unfrozen.
   logic searching, searching_next;
 
   assign searching      = (state == STATE_SETTLE || state == STATE_SEARCH || state == STATE_RANGE_ERROR);
@@ -242,7 +261,7 @@ module wurtap_loop (
   always_comb begin
     if (state == STATE_CHARACTERIZE && state_next == STATE_CHARACTERIZE) begin
       slave_target = sweep_target;
-    end else if (searching_next || (searching && state_next == STATE_CHARACTERIZE)) begin
+    end else if (searching_next || (searching && state_next == STATE_CHARACTERIZE) || frozen_tracking) begin
       slave_target = tracked_code;
     end else begin
       slave_target = code_next;
@@ -272,6 +291,9 @@ module wurtap_loop (
       direction_valid       <= 1'b0;
       reversal_history      <= 2'b00;
       run_length            <= 3'd0;
+      held_far              <= 1'b0;
+      held_three_above      <= 1'b0;
+      held_three_below      <= 1'b0;
     end else begin
       state                 <= state_next;
       code                  <= code_next;
@@ -287,8 +309,14 @@ module wurtap_loop (
       high_count            <= high_count_next;
       step_high             <= step_high_next;
 
-      if (!enable)                        tracked_code <= 8'd0;
-      else if (state_next == STATE_TRACK) tracked_code <= code_next;
+      if (!enable)                                   tracked_code <= 8'd0;
+      else if (state_next == STATE_TRACK && !freeze) tracked_code <= code_next;
+
+      // The code moves only on updates, four clocks apart, so these flags are
+      // taken a clock early to keep the offset off the update's paths.
+      held_far         <= freeze && (held_offset > 9'sd3 || held_offset < -9'sd3);
+      held_three_above <= freeze && (held_offset == 9'sd3);
+      held_three_below <= freeze && (held_offset == -9'sd3);
 
       if (track_start) begin
         direction_valid  <= 1'b0;

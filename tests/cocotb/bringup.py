@@ -114,14 +114,17 @@ async def case_bringup(dut, case, corner, fclk):
     case.check(dither[0] >= crossing - CODE_TOLERANCE and dither[-1] <= crossing + CODE_TOLERANCE,
                f"dither codes {dither} against the crossing at {crossing:.1f}")
 
-    # under freeze the bus stands still, so CODE must equal it exactly
+    # under freeze the slave bus stands still, while CODE is still the master's and dithers next to it
     await harness.control(freeze=1)
     await harness.run(2 * READ_LAG_CLOCKS)
     start = len(harness.records)
     result, frozen, state = await device.call("read_code")
     await harness.run(2)
-    bus = {record["code"] for record in harness.records[start - READ_LAG_CLOCKS:]}
-    case.check(result == "ok" and bus == {frozen}, f"frozen CODE {frozen} against bus codes {sorted(bus)}")
+    held = {record["slave_code"] for record in harness.records[start - READ_LAG_CLOCKS:]}
+    case.check(result == "ok" and frozen in bus_codes_since(harness, start),
+               f"frozen CODE {frozen} against bus codes {sorted(bus_codes_since(harness, start))}")
+    case.check(len(held) == 1 and abs(frozen - min(held)) <= 3,
+               f"slave codes {sorted(held)} under freeze, CODE {frozen}")
     await harness.control(freeze=0)
 
     # master sweep around the lock code
@@ -147,8 +150,8 @@ async def case_bringup(dut, case, corner, fclk):
     result = await device.call("lock", LOCK_READS)
     case.check(result == "ok", f"lock after the sweep returned {result}")
     case.note(f"lock in {lock_clocks} clocks, CODE {code} dither {dither} crossing {crossing:.1f}, "
-              f"frozen {frozen}, sweep {first}..{last} lock code {lock_code} width {width} transitions {transitions}, "
-              f"{device.accesses} register accesses")
+              f"frozen CODE {frozen} slave {min(held)}, sweep {first}..{last} lock code {lock_code} width {width} "
+              f"transitions {transitions}, {device.accesses} register accesses")
 
 
 # Slave sweep after a master sweep, whose DONE still reads 1 when the slave sweep is started

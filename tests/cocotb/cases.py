@@ -429,15 +429,64 @@ async def case_range_end(dut, case):
               f"{crossing_of(loop, lock_target(loop), factor):.1f}")
 
 
-# L4: freeze holds the code, loss detection goes on
+# L4: freeze holds the slave, the master tracks on and loss detection goes on
+
+def master_moves(case, records):
+    """Moves of the register code, each checked to be one code and at most one an update."""
+    changes = [index for index in range(1, len(records))
+               if records[index]["register_code"] != records[index - 1]["register_code"]]
+    steps = [abs(records[index]["register_code"] - records[index - 1]["register_code"]) for index in changes]
+    case.check(max(steps, default=0) <= 1, f"code jumped by {max(steps, default=0)}")
+    case.check(all(b - a >= UPDATE_CLOCKS for a, b in zip(changes, changes[1:])), "more than one code per update")
+    return len(changes)
+
+
+async def freeze_and_hold(harness):
+    """Set freeze and wait until it has reached the loop. Returns the slave's held code."""
+    await harness.control(freeze=1)
+    await harness.run(CROSSING_CLOCKS)
+    return harness.records[-1]["slave_code"]
+
+
+async def release(harness, limit=4 * CROSSING_CLOCKS):
+    """Clear freeze and wait until the slave has taken the master's code again."""
+    await harness.control(freeze=0)
+    joined = await harness.run_until(lambda record: record["slave_code"] == record["code"]
+                                     and record["code"] == record["register_code"], limit)
+    if joined is None:
+        raise Abort(f"the slave did not take the master's code within {limit} clocks of the release")
+
+
+async def case_freeze_no_drift(dut, case):
+    loop, profile, harness = await locked_at(dut, case, "tt", 400e6)
+    crossing = crossing_of(loop, lock_target(loop))
+    start = len(harness.records)
+    held = await freeze_and_hold(harness)
+    frozen_start = len(harness.records)
+    await harness.run(200)
+    frozen = harness.records[frozen_start:]
+    case.check(all(record["slave_code"] == held for record in frozen), f"slave left {held} while frozen")
+    case.check(all(record["state"] == TRACK for record in frozen), "the loop left tracking while frozen")
+    moves = master_moves(case, frozen)
+    codes = sorted({record["register_code"] for record in frozen})
+    case.check(moves >= 200 // UPDATE_CLOCKS - 2 and len(codes) >= 2, f"master stopped dithering while frozen: "
+               f"{moves} moves over codes {codes}")
+    case.check(all(abs(code - held) <= 3 for code in codes), f"master codes {codes} against the held code {held}")
+
+    await release(harness)
+    await hold(case, harness, crossing)
+    records = harness.records[start:]
+    case.check(all(record["locked"] for record in records), "lock flag dropped under or after freeze")
+    case.check(not any(record["lost"] for record in records), "lost set under or after freeze")
+    case.note(f"held {held}, master codes {codes} with {moves} moves in 200 frozen clocks, crossing {crossing:.1f}")
+
 
 async def case_freeze(dut, case):
     loop, profile, harness = await locked_at(dut, case)
-    await harness.control(freeze=1)
-    await harness.run(CROSSING_CLOCKS)
-    held = harness.records[-1]["code"]
+    held = await freeze_and_hold(harness)
     crossing = crossing_of(loop, lock_target(loop))
     factor = loop.master_delay(crossing) / loop.master_delay(crossing - 10)
+    new_crossing = crossing_of(loop, lock_target(loop), factor)
     now = harness.records[-1]["t_ns"]
     profile.points = [(now, 1.0), (now, factor)]
     start = len(harness.records)
@@ -445,20 +494,28 @@ async def case_freeze(dut, case):
     await harness.control(restart=True)
     await harness.run(3 + 20)
     frozen = harness.records[start:]
-    case.check(all(record["code"] == held and record["slave_code"] == held for record in frozen), "code moved while frozen")
+    case.check(all(record["slave_code"] == held for record in frozen), f"slave left {held} while frozen")
     case.check(all(record["state"] == TRACK for record in frozen), "the loop left tracking while frozen")
+    master_moves(case, frozen)
+    case.check(abs(frozen[-1]["register_code"] - new_crossing) <= CODE_TOLERANCE,
+               f"master at {frozen[-1]['register_code']} against the new crossing at {new_crossing:.1f}")
     lost = next((index for index, record in enumerate(frozen) if record["lost"]), None)
+    distance = None
     if case.check(lost is not None, "lost never rose while frozen"):
-        case.check(not frozen[-1]["locked"], "lock flag still set with lost")
+        distance = abs(frozen[lost]["register_code"] - held)
+        case.check(distance == 4, f"lost rose {distance} codes from the held code")
+        case.check(not any(record["locked"] for record in frozen[lost:]), "lock flag set with lost while frozen")
+        case.check(all(record["lost"] for record in frozen[lost:]), "lost cleared while frozen")
 
-    await harness.control(freeze=0)
-    new_crossing = crossing_of(loop, lock_target(loop), factor)
+    await release(harness)
     start = len(harness.records)
     await harness.run(16 * UPDATE_CLOCKS)
     one_code_per_update(case, harness.records[start:])
     case.check(any(record["locked"] for record in harness.records[start:]), "no lock flag after freeze")
     await hold(case, harness, new_crossing, HOLD_CLOCKS // 2, after_loss=True)
-    case.note(f"held {held}, lost after {'-' if lost is None else lost} clocks, new crossing {new_crossing:.1f}")
+    case.check(harness.records[-1]["lost"], "lost cleared without a restart")
+    case.note(f"held {held}, lost {'-' if distance is None else distance} codes from it after "
+              f"{'-' if lost is None else lost} clocks, new crossing {new_crossing:.1f}")
 
 
 # L8: entering override or characterization clears the lock flag
@@ -708,6 +765,7 @@ CASES = {
     "slave_held_in_search": case_slave_held,
     "range_end_restart": case_range_end,
     "freeze": case_freeze,
+    "freeze_no_drift": case_freeze_no_drift,
     "override_clears_lock": functools.partial(case_entry_clears_lock, mode="override"),
     "characterize_clears_lock": functools.partial(case_entry_clears_lock, mode="characterize"),
     "register_access": case_register_access,

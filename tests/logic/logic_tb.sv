@@ -247,11 +247,11 @@ module logic_tb;
     end
   end
 
-  // Slave bus against the loop state. While tracking, the slave joins the
-  // master within 40 clocks and then matches it on every clock. While a
-  // search runs (settle, search, range error) it holds the last tracked code
-  // (n = 0 before any tracking), or walks straight back to it after an
-  // override or a sweep.
+  // Slave bus against the loop state. While the loop tracks unfrozen, the
+  // slave joins the master within 40 clocks and then matches it on every
+  // clock. While a search runs (settle, search, range error) or freeze holds
+  // it, the slave stays at the last tracked code (n = 0 before any tracking),
+  // or walks straight back to it after an override or a sweep.
   localparam int SLAVE_CATCH_UP_CLOCKS = 40;
   localparam int UNKNOWN_DISTANCE = 1000;
 
@@ -259,9 +259,10 @@ module logic_tb;
   int         slave_errors = 0;
   string      slave_error_first = "";
   bit         slave_joined = 0;
-  int         track_clocks = 0, search_clocks = 0;
+  int         track_clocks = 0, hold_clocks = 0;
   int         previous_distance = 0;
   logic [2:0] previous_state = STATE_IDLE;
+  bit         previous_holding = 0;
 
   function automatic bit is_search_state(input logic [2:0] value);
     return value == STATE_SETTLE || value == STATE_SEARCH || value == STATE_RANGE_ERROR;
@@ -272,18 +273,27 @@ module logic_tb;
     slave_errors++;
   endtask
 
+  // freeze as the loop took it on the last rising edge
+  bit freeze_at_edge = 0;
+
+  always @(posedge clk) freeze_at_edge <= freeze;
+
   always @(negedge clk) begin
     if (rst_n !== 1'b1) begin
       slave_hold = 0;
       previous_state = STATE_IDLE;
+      previous_holding = 0;
     end else begin
       int slave_now, distance;
+      bit tracking, holding;
       slave_now = bus_code(slave_sel_a, slave_sel_b, slave_blend);
+      tracking  = (state === STATE_TRACK) && !freeze_at_edge;
+      holding   = is_search_state(state) || (state === STATE_TRACK && freeze_at_edge);
 
       if (state === STATE_IDLE) slave_hold = 0;
 
-      if (state === STATE_TRACK) begin
-        if (previous_state !== STATE_TRACK) begin
+      if (tracking) begin
+        if (previous_state !== STATE_TRACK || previous_holding) begin
           slave_joined = 0;
           track_clocks = 0;
         end
@@ -295,21 +305,23 @@ module logic_tb;
         previous_distance = slave_joined ? 0 : UNKNOWN_DISTANCE;
       end
 
-      if (is_search_state(state)) begin
-        if (!is_search_state(previous_state)) search_clocks = 0;
-        search_clocks++;
+      if (holding) begin
+        if (!previous_holding) hold_clocks = 0;
+        hold_clocks++;
         distance = (slave_now > slave_hold) ? slave_now - slave_hold : slave_hold - slave_now;
-        if (slave_now < 0) slave_error("malformed slave bus during a search");
+        if (slave_now < 0) slave_error("malformed slave bus while held");
         else if (distance > previous_distance)
-          slave_error($sformatf("slave moved from the held code %0d to %0d during a search", slave_hold, slave_now));
-        else if (search_clocks == SLAVE_CATCH_UP_CLOCKS && distance != 0)
+          slave_error($sformatf("slave moved from the held code %0d to %0d (state %0d, freeze %b)", slave_hold,
+                                slave_now, state, freeze_at_edge));
+        else if (hold_clocks == SLAVE_CATCH_UP_CLOCKS && distance != 0)
           slave_error($sformatf("slave at %0d, not back at the held code %0d", slave_now, slave_hold));
         previous_distance = distance;
       end
 
       // Override and sweeps may leave the slave anywhere
-      if (state !== STATE_TRACK && !is_search_state(state)) previous_distance = UNKNOWN_DISTANCE;
+      if (!tracking && !holding) previous_distance = UNKNOWN_DISTANCE;
       previous_state = state;
+      previous_holding = holding;
     end
   end
 
@@ -763,50 +775,95 @@ module logic_tb;
     check_restart_and_lock(6000.0);
   endtask
 
-  // Freeze in lock, then a nine-code step: the code holds, the judgements go
-  // on and raise lost, restart is blocked, and tracking resumes on release
-  task automatic case_freeze();
-    logic [7:0]  held_code;
-    logic [15:0] held_blend;
-    logic [8:0]  held_sel_a, held_sel_b;
-    int          judgements_before, run_at_lost, judged;
-    bit          lost_seen, relocked;
+  // Freeze in lock on a static line: for 200 clocks the lock flag holds and
+  // lost stays low, the slave holds its code and the master dithers on
+  task automatic case_freeze_no_drift();
+    int held_code, slave_now, moves, previous, lowest, highest, judgements_before, judged;
     set_line(3333.333, 0.5, TT_D0, TT_STEP);
     lock_and_check(6000.0);
     @(negedge clk);
+    held_code = bus_code(slave_sel_a, slave_sel_b, slave_blend);
+    freeze = 1'b1;
+
+    judgements_before = judgements;
+    previous = int'(code);
+    lowest = previous;
+    highest = previous;
+    moves = 0;
+    repeat (200) begin
+      @(negedge clk);
+      slave_now = bus_code(slave_sel_a, slave_sel_b, slave_blend);
+      if (slave_now != held_code) fail($sformatf("slave at %0d while frozen at %0d", slave_now, held_code));
+      if (locked !== 1'b1) fail("lock flag dropped while frozen");
+      if (lost !== 1'b0) fail("lost set while frozen");
+      if (state !== STATE_TRACK) fail("loop left tracking while frozen");
+      if (int'(code) != previous) moves++;
+      previous = int'(code);
+      if (previous < lowest) lowest = previous;
+      if (previous > highest) highest = previous;
+    end
+    judged = judgements - judgements_before;
+    detail = $sformatf("%s held code %0d, master %0d to %0d with %0d moves in %0d judgements", detail,
+                       held_code, lowest, highest, moves, judged);
+    if (judged < 45 || moves != judged || lowest == highest) fail("master stopped dithering while frozen");
+
+    // Release: the slave takes the master's code again and the lock holds
+    @(negedge clk);
+    freeze = 1'b0;
+    wait_clocks(8);
+    if (slave_sel_a !== sel_a || slave_sel_b !== sel_b || slave_blend !== blend)
+      fail("slave did not take the master's code after the release");
+    check_hold(1500.0, 2.0);
+    if (lost !== 1'b0) fail("lost set after the release");
+  endtask
+
+  // Freeze in lock, then a nine-code step: the slave holds while the master
+  // tracks to the new crossing, lost rises four codes from the held code and
+  // the lock flag stays low, restart is blocked, and on release the slave
+  // takes the master's code
+  task automatic case_freeze();
+    int held_code, previous, moves, judgements_before, judged, distance_at_lost, run_at_lost;
+    bit lost_seen, relocked;
+    set_line(3333.333, 0.5, TT_D0, TT_STEP);
+    lock_and_check(6000.0);
+    @(negedge clk);
+    held_code = bus_code(slave_sel_a, slave_sel_b, slave_blend);
     freeze = 1'b1;
     wait_clocks(2);
-    held_code = code;
-    held_sel_a = sel_a;
-    held_sel_b = sel_b;
-    held_blend = blend;
 
     shift_ps = 9.0 * TT_STEP;
     judgements_before = judgements;
+    previous = int'(code);
+    moves = 0;
     lost_seen = 0;
-    run_at_lost = 0;
+    distance_at_lost = 0;
     repeat (150) begin
       @(negedge clk);
-      if (code !== held_code || sel_a !== held_sel_a || sel_b !== held_sel_b || blend !== held_blend)
-        fail("code moved while frozen");
+      if (bus_code(slave_sel_a, slave_sel_b, slave_blend) != held_code) fail("slave moved while frozen");
       if (state !== STATE_TRACK) fail("loop left tracking while frozen");
+      if (int'(code) != previous) moves++;
+      previous = int'(code);
       if (!lost_seen && lost === 1'b1) begin
         lost_seen = 1;
-        run_at_lost = judgement_run;
+        distance_at_lost = (previous > held_code) ? previous - held_code : held_code - previous;
         if (locked !== 1'b0) fail("lock flag still set with lost");
+      end else if (lost_seen && locked !== 1'b0) begin
+        fail("lock flag set while frozen away from the held code");
       end
     end
     judged = judgements - judgements_before;
-    detail = $sformatf("%s %0d judgements frozen, lost after a run of %0d", detail, judged, run_at_lost);
+    detail = $sformatf("%s held code %0d, %0d judgements frozen, lost %0d codes from it, master at %0d", detail,
+                       held_code, judged, distance_at_lost, code);
     if (!lost_seen) fail("lost did not rise while frozen");
-    else if (run_at_lost != 6) fail($sformatf("lost rose after a run of %0d judgements", run_at_lost));
-    if (judged < 30) fail("judgements stopped while frozen");
+    else if (distance_at_lost != 4) fail($sformatf("lost rose %0d codes from the held code", distance_at_lost));
+    if (judged < 30 || moves != judged) fail($sformatf("%0d code moves in %0d judgements while frozen", moves, judged));
 
     restart = 1'b1;
     wait_clocks(3);
     restart = 1'b0;
     wait_clocks(20);
-    if (code !== held_code || state !== STATE_TRACK || lost !== 1'b1) fail("restart acted while frozen");
+    if (state !== STATE_TRACK || lost !== 1'b1 || bus_code(slave_sel_a, slave_sel_b, slave_blend) != held_code)
+      fail("restart acted while frozen");
 
     @(negedge clk);
     freeze = 1'b0;
@@ -817,8 +874,9 @@ module logic_tb;
     end
     check_hold(1500.0, 2.0);
     if (lost !== 1'b1) fail("lost cleared without a restart");
-    detail = $sformatf("%s, held code %0d, relock code %0d, crossing %.1f", detail, held_code, code,
-                       crossing_code(period_ps));
+    if (slave_sel_a !== sel_a || slave_sel_b !== sel_b || slave_blend !== blend)
+      fail("slave did not take the master's code after the release");
+    detail = $sformatf("%s, relock code %0d, crossing %.1f", detail, code, crossing_code(period_ps));
   endtask
 
   // Crossing moved past the top of the window (RANGE high 7, codes up to
@@ -1008,7 +1066,7 @@ module logic_tb;
     "half_period_above_duty48", "half_period_above_duty52",
     "range_above_lock", "short_line", "override_release",
     "characterize_master", "characterize_slave", "bus_order",
-    "loss_of_lock", "freeze", "range_end_high", "range_end_low", "slave_held_search",
+    "loss_of_lock", "freeze", "freeze_no_drift", "range_end_high", "range_end_low", "slave_held_search",
     "override_clears_lock", "characterize_clears_lock", "preset_start"
   };
 
@@ -1040,6 +1098,7 @@ module logic_tb;
     else if (case_name == "bus_order") case_bus_order();
     else if (case_name == "loss_of_lock") case_loss_of_lock();
     else if (case_name == "freeze") case_freeze();
+    else if (case_name == "freeze_no_drift") case_freeze_no_drift();
     else if (case_name == "range_end_high") case_range_end_high();
     else if (case_name == "range_end_low") case_range_end_low();
     else if (case_name == "slave_held_search") case_slave_held_search();
