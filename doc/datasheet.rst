@@ -156,7 +156,8 @@ The register map is ``sw/wurtap_regs.h``, which the RTL's register block matches
      - FREEZE
      - RW
      - 0
-     - Holds the code and blocks restarts. Samples and loss detection go on
+     - Holds the slave's code and blocks restarts while the master tracks on. LOST rises when the
+       master moves more than three codes from the held code
    * -
      -
      - 2
@@ -338,7 +339,11 @@ Tracking moves the code by one fine step every four logic clocks on the majority
 The lock flag rises after two reversals within four updates. Six updates in one direction clear it
 and set LOST, and tracking goes on from the current code. Only a code at either end of the range,
 or RESTART, starts a new search, and the slave holds its last tracked code while a search runs.
-FREEZE holds the code and blocks restarts, while the samples and loss detection go on. Entering
+FREEZE holds the slave at its code and blocks restarts, while the master goes on tracking. Reads
+then see a fixed delay, and the lock flag stays up as long as the master dithers within three codes
+of the held code. An update that would take the master further clears the lock flag and sets LOST.
+CODE reads the master's code under freeze, so it can differ from the slave's by up to three codes.
+When FREEZE is cleared the slave walks to the master's code and the usual rules apply. Entering
 override or characterization clears the lock flag.
 
 The detector samples the level of fb on the strobe clock's falling edge and retimes its decision

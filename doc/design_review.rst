@@ -210,7 +210,7 @@ fixed.
      - Under freeze no samples were taken, so lost never rose however far the delay moved.
      - moderate
      - Freeze holds the code and blocks restarts, while samples, the run count and loss detection
-       go on.
+       go on. This fix caused N1 below and was replaced there.
      - Icarus case freeze; cocotb case freeze
      - yes
    * - L5
