@@ -18,7 +18,7 @@ CI_STOP_MIN := 120
 CORNERS := tt ss ff
 comma := ,
 
-.PHONY: all netlist layout packages bringup test unit model-tt model-cases loop-tt line-tt characterize reference-load crossings loop-slow-cold selector gate-skew loop-long mismatch-case montecarlo flow ci-budget pad-release clean
+.PHONY: all netlist layout packages bringup test unit model-tt model-cases loop-tt line-tt characterize reference-load crossings loop-slow-cold selector gate-skew loop-long mismatch-case montecarlo flow ci-budget pad-release pin clean
 all: netlist
 
 netlist: $(NETLISTS)
@@ -177,6 +177,23 @@ pad-release: netlist layout packages
 	for log in $$logs; do \
 	  grep -q '^cpu_min = ' $$log || { echo "$$log: the run did not finish"; exit 1; }; \
 	  grep -q '^extra_edges = 0$$' $$log || { echo "$$log: edges at dqs_delayed beyond the burst"; exit 1; }; \
+	done
+
+# the strobe pads to dqs_delayed at the lock code, the insertion delay beyond the slave segment,
+# differential and single-ended, at the IP's three corners and the two crossings, 400 and 300 MHz
+# (outside CI); the crossings take their lock code from a coarse table of two runs side by side, so
+# they run one point at a time
+PIN_OUT ?= build/pin
+pin: netlist layout packages
+	signoff sim -j 2 --out $(PIN_OUT)/corners --corner tt,ss,ff --at fclk=400e6,300e6 benches/pin.toml pin
+	signoff sim -j 1 --out $(PIN_OUT)/crossings --corner slow_cold,fast_hot_low --at fclk=400e6,300e6 \
+	  benches/pin.toml pin
+	@# every run must have finished its measurement
+	@logs=$$(find $(PIN_OUT)/corners $(PIN_OUT)/crossings -name command.log); \
+	runs=$$(echo $$logs | wc -w); \
+	test $$runs -eq 10 || { echo "$$runs pin runs, expected 10"; exit 1; }; \
+	for log in $$logs; do \
+	  grep -q '^cpu_min = ' $$log || { echo "$$log: the run did not finish"; exit 1; }; \
 	done
 
 clean:
