@@ -668,3 +668,29 @@ read_enable were raised on floating pads.
 Not yet fixed. The offset is to be centred again for this crossing, and the receiver's rest level
 with floating pads kept as a row at the crossings. It is listed in signoff/pending.
 
+
+False loss of lock under freeze
+-------------------------------
+Under freeze the code stood still while the samples and the run count went on. A locked loop
+dithers across the detector's flip, so a code held on one code of its pair is judged the same way
+at every update, and after six updates lost rose although nothing had drifted. With a static line
+locked at 73/74 and frozen at 74, the lock flag fell and lost rose after 24 logic clocks, and lost
+stayed set after the release. The freeze cases of both logic benches applied a shift of nine or
+ten codes before they looked, so they could not tell this from drift.
+
+Fix: freeze holds only the slave's code and the restarts, and the master tracks on. Lost rises,
+and the lock flag falls, on an update that would take the master more than three codes from the
+held code. Case freeze_no_drift in both logic benches holds a locked loop frozen on a static line
+for 200 logic clocks and requires the lock flag up and lost down throughout.
+
+Setup missed after the freeze repair
+------------------------------------
+The first flow run of the repaired logic missed setup at the slow corner by 0.011 ns, on a path
+from the characterization sweep into the master's code decoder. The distance to the held code was
+computed on the update's next-code logic, and the slave's hold took the next state, so synthesis
+rebuilt the loop-to-decoder logic around both.
+
+Fix: the code moves only on updates, four clocks apart, so the distance flags are registered one
+clock before each update, and the slave's hold is taken from the present state and the control
+inputs. Setup slack rose to 0.318 ns and hold stayed at 0.105 ns (flow bench on the repaired
+logic, before the drawn mirror stage and line offset).
