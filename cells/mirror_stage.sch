@@ -65,17 +65,18 @@ C {lab_pin.sym} 240 110 0 0 {name=l30 lab=vdd}
 C {lab_pin.sym} 240 140 0 0 {name=l31 lab=vdd}
 C {lab_pin.sym} 240 170 0 0 {name=l32 lab=turn}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 240 0 0 {name=MTN1 L=0.15 W=1.02 nf=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 80 240 0 0 {name=l33 lab=sel}
+C {lab_pin.sym} 80 240 0 0 {name=l33 lab=in}
 C {lab_pin.sym} 120 210 0 0 {name=l34 lab=turn}
 C {lab_pin.sym} 120 240 0 0 {name=l35 lab=vss}
 C {lab_pin.sym} 120 270 0 0 {name=l36 lab=turn_mid}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 340 0 0 {name=MTN2 L=0.15 W=1.02 nf=1 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 80 340 0 0 {name=l37 lab=in}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 100 340 0 0 {name=MTN2 L=0.15 W=1.43 nf=1 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 80 340 0 0 {name=l37 lab=sel}
 C {lab_pin.sym} 120 310 0 0 {name=l38 lab=turn_mid}
 C {lab_pin.sym} 120 340 0 0 {name=l39 lab=vss}
 C {lab_pin.sym} 120 370 0 0 {name=l40 lab=vss}
-T {in switches the bottom nfet, as turn does in the return NAND, so the pair drifts alike} 400 150 0 0 0.2 0.2 {}
-T {1.99 / 1.02 um, sized with the return NAND at five corners} 400 190 0 0 0.2 0.2 {}
+T {in switches the nfet next to turn and sel holds the rail nfet on, so turn_mid stays at vss while the strobe idles} 400 150 0 0 0.2 0.2 {}
+T {1.99 / 1.02 um, sized with the return NAND at five corners. The rail nfet, at 1.43 um, speeds the fall of turn} 400 190 0 0 0.2 0.2 {}
+T {until rise less fall of the segment is the same at even and odd turnaround stages, at tt, ss and ff alike} 400 230 0 0 0.2 0.2 {}
 
 T {return NAND: ret_in and turn} 700 -340 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 -260 0 0 {name=MRP1 L=0.15 W=7.27 nf=1 model=pfet_01v8 spiceprefix=X}
@@ -111,14 +112,17 @@ C {lab_pin.sym} 680 240 0 0 {name=l61 lab=ret_in}
 C {lab_pin.sym} 720 210 0 0 {name=l62 lab=ret_load}
 C {lab_pin.sym} 720 240 0 0 {name=l63 lab=vss}
 C {lab_pin.sym} 720 270 0 0 {name=l64 lab=vss}
-T {3.6 / 1.8 um of gate on the return chain slows each return NAND and sets u (47 ps at ff)} 800 150 0 0 0.2 0.2 {}
+T {3.6 / 1.8 um of gate on the return chain slows each return NAND and sets u (45 ps at ff)} 800 150 0 0 0.2 0.2 {}
 T {it hangs on ret_in, so stage 0's return output, which sets the minimum delay, does not carry it} 800 190 0 0 0.2 0.2 {}
 T {ret_load drives nothing} 800 230 0 0 0.2 0.2 {}
 
-T {estimated wire loads, 5 um stage pitch} 1500 -340 0 0 0.25 0.25 {}
-C {capa.sym} 1500 -240 0 0 {name=CWF m=1 value=1f footprint=1206 device="wire estimate"}
+T {wire loads of the drawn stage, 6.2 um pitch, from its extraction} 1500 -340 0 0 0.25 0.25 {}
+C {capa.sym} 1500 -240 0 0 {name=CWF m=1 value=2.6f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 1500 -270 0 0 {name=l65 lab=fwd}
 C {lab_pin.sym} 1500 -210 0 0 {name=l66 lab=vss}
-C {capa.sym} 1620 -240 0 0 {name=CWR m=1 value=1f footprint=1206 device="wire estimate"}
+C {capa.sym} 1620 -240 0 0 {name=CWR m=1 value=4.3f footprint=1206 device="wire estimate"}
 C {lab_pin.sym} 1620 -270 0 0 {name=l67 lab=ret}
 C {lab_pin.sym} 1620 -210 0 0 {name=l68 lab=vss}
+C {capa.sym} 1740 -240 0 0 {name=CWT m=1 value=3.3f footprint=1206 device="wire estimate"}
+C {lab_pin.sym} 1740 -270 0 0 {name=l69 lab=turn}
+C {lab_pin.sym} 1740 -210 0 0 {name=l70 lab=vss}

@@ -26,12 +26,16 @@ def bench_minutes(log):
     return minutes
 
 
+# a command bench logs to command.log, a deck bench to run.log
+LOGS = ("command.log", "run.log")
+
+
 def run_logs(build):
-    """(rows, faults): the command.log of every bench run of the rows and of the planted faults under
+    """(rows, faults): the log of every bench run of the rows and of the planted faults under
     signoff's build folder, each configuration in its own subfolder."""
     build = Path(build)
-    rows = sorted(build.glob("*/spec/*/*/command.log"))
-    faults = sorted(build.glob("*/faults/*/run/spec/*/*/command.log"))
+    rows = sorted(log for name in LOGS for log in build.glob(f"*/spec/*/*/{name}"))
+    faults = sorted(log for name in LOGS for log in build.glob(f"*/faults/*/run/spec/*/*/{name}"))
     if not rows:
         raise CpuError(f"no bench run under {build}")
     return rows, faults

@@ -5,8 +5,8 @@ import pytest
 from measure import cpu
 
 
-def bench(root, path, text):
-    log = Path(root) / path / "command.log"
+def bench(root, path, text, name="command.log"):
+    log = Path(root) / path / name
     log.parent.mkdir(parents=True, exist_ok=True)
     log.write_text(text)
 
@@ -48,3 +48,15 @@ def test_no_run_fails(tmp_path):
 def test_command_line(build, capsys):
     assert cpu.main([str(build)]) == 0
     assert capsys.readouterr().out.splitlines() == ["rows_cpu_min = 6.8", "faults_cpu_min = 3.0"]
+
+
+def test_deck_bench_counted(build):
+    bench(build, "mirror_stage/spec/mirror/ss", "skew_swing_ps = 4.2\ncpu_min = 0.5\n", "run.log")
+    bench(build, "mirror_stage/faults/cut/run/spec/mirror/tt", "cpu_min = 0.75\n", "run.log")
+    assert cpu.summary(build) == pytest.approx((7.25, 3.75))
+
+
+def test_deck_log_without_figure_fails(build):
+    bench(build, "line_offset/spec/offset/tt", "ratio_error = 0.01\n", "run.log")
+    with pytest.raises(cpu.CpuError):
+        cpu.summary(build)
