@@ -332,3 +332,75 @@ Lesser points of the same review, each with its state:
   so it stands in signoff/pending.
 - A slave sweep with the master held at one code places the slave only to within about four
   codes. The slave's sweep now starts eight codes below the held code (`make characterize`).
+
+Review of the built first revision
+----------------------------------
+
+The signed-off design, every row met with the interpolator drawn, was read against the
+specification with its netlists, logic, benches, README, datasheet and pending list, with short
+runs of one bench, decks that step the blend with an edge between lines A and B, and Icarus
+benches of the logic on a static line model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 16 6
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Exists
+   * - N1
+     - Freeze reported a false loss of lock. A frozen code sits on one code of the dither pair, so
+       every judgement goes one way and the run count reaches six: on a static line locked at
+       73/74 and frozen at 74, the lock flag fell and lost rose after 24 logic clocks. The freeze
+       cases shifted the delay by nine or ten codes first, so they could not tell drift from none.
+     - serious
+     - Freeze holds the slave's code and the restarts, and the master tracks on. Lost rises when
+       the master would move more than three codes from the held code.
+     - Icarus and cocotb case freeze_no_drift (200 logic clocks frozen on a static line, lock flag
+       up and lost down throughout); cases freeze, which must still raise lost with the slave held
+     - yes
+   * - N2
+     - dqs_delayed is not the strobe delayed by a quarter period. Beyond the slave segment the
+       strobe passes its receiver, the input stage behind the slave and the output buffer, 348 to
+       593 ps over the corners, which the master does not replicate and the PHY's DQ path must
+       add. The same receiver driven single-ended against vddq/2, as a DQ pad would drive it, is
+       55 to 617 ps slower and does not toggle at fast and hot at low supply.
+     - serious
+     - The datasheet says what the quarter period is relative to and tabulates the insertion
+       delay and its rise-fall split per corner. A DQ receiver matched to the strobe receiver is
+       a block of its own, planned after the byte lanes.
+     - Pin bench (``make pin``) at the three corners and two crossings, both frequencies, and the
+       datasheet's table of insertion delay
+     - yes; the matched DQ receiver not yet
+
+Lesser points of the same review, each with its state:
+
+- The code decoder moves the blend by up to sixteen slices in one clock when it walks across
+  coarse codes after a search or an override write, which makes a runt of 34 to 51 ps on the
+  summing node with an edge between lines A and B. Not yet: the slave's own decoder, walking one
+  slice per clock, comes with the reads while the codes move (rows update_glitch and
+  update_step, in signoff/pending).
+- The phase of a bus change against the strobe is never swept, so the claim that an update
+  cannot glitch rests on one phase. Not yet: the update bench sweeps 16 phases.
+- The flow lets the code bus land 5 ns after clk, where about 3.5 ns is consistent with the first
+  counted sample at 400 MHz. Not yet: constrained from the measured budget with the update work.
+- After a clock stop the lock flag reads again on the stale code once NO_CLOCK is cleared, a stop
+  shorter than 32 pclk cycles is never flagged, and a change from 300 to 400 MHz without a
+  restart walks the slave over about 2.3 us. Not yet: a frequency-change sequence in the datasheet
+  and a lock flag that waits for fresh judgements after a stop.
+- During a slave sweep dqs_delayed toggles at the clock rate whatever read_enable is, and writing
+  CTRL with only RESTART set also clears ENABLE. Not yet: a datasheet warning and bring-up code
+  that writes CTRL by read, modify and write.
+- The input stage alone has rise and fall 17 ps apart at tt and 42 ps at slow and cold, and the
+  segment holds its balance only because other gates lean the other way. The mirror stage is now
+  judged alone on its extraction (mirror_skew_swing) and the line bench's edge_skew runs on the
+  drawn mirror stage and line offset at every corner and crossing. Not yet: the input and output
+  stages drawn and judged on extraction.
+- The res and cap corners move nothing, since the only wires were fixed estimates and the
+  extraction is at one corner. This still holds with the drawn cells, whose extracted capacitance
+  does not move with the corner. Not yet: an interconnect corner, once the segment is drawn.
+- The logic draws 2.45 mW at 100 MHz, a third of the IP's power, for 2,650 cells. Noted; the
+  power row is met with the IP at about 7.3 mW.
