@@ -24,6 +24,7 @@ module wurtap_loop (
   input  logic [7:0] override_code,
   input  logic       early,
   input  logic       bus_busy,
+  input  logic       slave_busy,     // the slave decoder still walks to its target
   input  logic [7:0] sweep_target,
   output logic [7:0] master_target,  // next value of the code register
   output logic [7:0] slave_target,   // next value of the slave code
@@ -100,6 +101,12 @@ module wurtap_loop (
 
   assign held_offset = $signed({1'b0, code}) - $signed({1'b0, tracked_code});
   assign held_drift  = freeze && (held_far || (majority_high ? held_three_above : held_three_below));
+
+  // After a search the slave walks one coarse code every two clocks from its
+  // held code, which at a lock code near the top of the range takes longer than
+  // the reversals that raise the lock flag, so the flag waits for the walk.
+  // The flag taken a clock late keeps the decoder off the update's paths.
+  logic slave_walking;
 
   // Tracking under freeze, which only enable, override or characterization can end
   logic frozen_tracking;
@@ -228,7 +235,7 @@ module wurtap_loop (
               if (!at_window_end) begin
                 code_next = majority_high ? code + 8'd1 : code - 8'd1;
               end
-              if (reversal_count >= 2'd2 && !held_drift) begin
+              if (reversal_count >= 2'd2 && !held_drift && !slave_walking) begin
                 locked_next = 1'b1;
               end
               if (locked && (run_next >= 3'd6 || held_drift)) begin
@@ -292,6 +299,7 @@ module wurtap_loop (
       reversal_history      <= 2'b00;
       run_length            <= 3'd0;
       held_far              <= 1'b0;
+      slave_walking         <= 1'b0;
       held_three_above      <= 1'b0;
       held_three_below      <= 1'b0;
     end else begin
@@ -314,6 +322,7 @@ module wurtap_loop (
 
       // The code moves only on updates, four clocks apart, so these flags are
       // taken a clock early to keep the offset off the update's paths.
+      slave_walking    <= slave_busy;
       held_far         <= freeze && (held_offset > 9'sd3 || held_offset < -9'sd3);
       held_three_above <= freeze && (held_offset == 9'sd3);
       held_three_below <= freeze && (held_offset == -9'sd3);
