@@ -127,6 +127,6 @@ print u_rise_ps u_fall_ps offset_rise_ps offset_fall_ps
 print offset_rise_spread_ps offset_fall_spread_ps cell_rise_ps cell_fall_ps
 print ratio_error
 
-* CPU of this ngspice process, read by its own child shell
-shell python3 -c "import os; fields = open('/proc/${PPID}/stat').read().split(); print('cpu_min = %.3g' % ((int(fields[13]) + int(fields[14])) / os.sysconf('SC_CLK_TCK') / 60))"
+* CPU of this ngspice process, read by its child shell; ngspice would eat the blanks around a bare =
+shell python3 -c "import os; fields = open('/proc/${PPID}/stat').read().split(); print('cpu_min', '=', '%.3g' % ((int(fields[13]) + int(fields[14])) / os.sysconf('SC_CLK_TCK') / 60))"
 .endc

@@ -4,8 +4,12 @@ wurtap datasheet
 wurtap is a master-slave delay-locked loop for the read path of a Wide I/O 2 DRAM PHY at 600 to
 800 MT/s, on SKY130 at 1.8 V. A master line of four equal segments locks to one period of the 300
 to 400 MHz strobe clock, and a fifth segment, the slave, runs on the same code and delays each read
-strobe by a quarter period (625 ps at 400 MHz, 833.3 ps at 300 MHz). There is no trim, so every
-error given here is untrimmed.
+strobe by a quarter period (625 ps at 400 MHz, 833.3 ps at 300 MHz). The quarter period is the
+delay of the slave segment alone, from its input stage to its output. On its way from the pads to
+dqs_delayed the strobe also passes its receiver, the input stage behind the slave and the output
+buffer, which the master does not replicate, so dqs_delayed lags the pads by a quarter period plus
+an insertion delay of 340 to 575 ps over the corners (see "Insertion delay"). The PHY's DQ path
+must add the same insertion delay. There is no trim, so every error given here is untrimmed.
 
 Each segment is an input stage, two NAND mirror lines of nine stages, a 16-slice phase interpolator
 and an output stage. The lines give 16 coarse codes and the interpolator 16 fine steps in each, so
@@ -16,7 +20,7 @@ four logic clocks. A coarse change moves only the line that carries no interpola
 delay stays continuous across coarse boundaries and a code change cannot glitch the strobe.
 
 The IP is delivered as the analog macro (xschem leaf cells with SPICE levels above them, the
-interpolator drawn in Magic), the logic in synthesisable SystemVerilog with its APB register block,
+interpolator, the mirror stage and line B's offset drawn in Magic), the logic in synthesisable SystemVerilog with its APB register block,
 and C bring-up code.
 
 Operating conditions
@@ -117,7 +121,8 @@ Analog macro (``spice/wurtap_top.spice``):
      - Detector decision, high while the master delay is short of one period
    * - dqs_delayed
      - out
-     - Read strobe delayed by a quarter period, to the capture flops
+     - Read strobe delayed by a quarter period plus the insertion delay of the strobe path, to the
+       capture flops
    * - vdd, vss
      - supply
      - 1.8 V core supply and ground
@@ -424,8 +429,11 @@ Performance
 Every row of the specification is held by ``signoff run`` in CI, at the corners that the row names.
 The table below is generated from one such run. Figures marked (model) come from the z-domain
 model with the RTL, figures marked (schematic) or (transistors) from ngspice runs of the xschem
-leaf cells and the SPICE levels above them, in which the phase interpolator is its extracted
-layout in all five segments. Random jitter is an estimate from ``.noise`` at frozen bias points and
+leaf cells and the SPICE levels above them, in which the phase interpolator, the mirror stages
+and line B's offset are their extracted layouts in all five segments, and the input and output
+stages, receivers, detector, divider and output buffer are schematic. Rows of later work (updates
+while reads go on, drift tracking and byte lanes) are not built yet and read "not measured".
+Random jitter is an estimate from ``.noise`` at frozen bias points and
 simulated sensitivities, not from a noisy transient. The slave's match to the master is judged over
 30 mismatch samples of the kit at tt, and the flow's rows at the flow's own slow and fast Liberty
 corners.
@@ -543,6 +551,64 @@ with low supply the strobe receiver's output rests high once the floating pads m
 read_enable must never be raised on floating pads. The first rising edge of a burst leaves
 dqs_delayed 5 to 9 ps late at tt, ss and ff and 19 ps late at slow and cold, after a long idle,
 while the first falling edge and every later edge are on time.
+
+Insertion delay
+---------------
+
+The loop sets the slave segment's own delay to a quarter period. The receiver in front of it and
+the input stage and output buffer behind it add an insertion delay that no loop corrects, so the
+capture flops see the strobe a quarter period plus that delay after the pads. The PHY's DQ path
+must match it, edge for edge. The pin bench (``make pin``) drives the strobe pads through 40 ohm
+and 0.5 pF with 75 ps edges, holds all five segments at the lock code and measures four strobe
+periods. The insertion delay is the delay from the pad crossing to dqs_delayed less the slave
+segment's own delay, taken as the mean of each kind of edge from the second on. The figures below
+come from its run on the circuits of commit 2fe3666, whose mirror stages and line offset were
+still schematic. The cells on the insertion path are the same in the drawn line, but the table
+has not been made again on it.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Insertion, rising dqs_t (ps)
+     - Insertion, falling dqs_t (ps)
+     - Mean (ps)
+     - Rise less fall (ps)
+   * - tt
+     - 443.6
+     - 435.3
+     - 439.4
+     - +8.3
+   * - ss
+     - 569.5
+     - 558.5
+     - 564.0
+     - +11.0
+   * - ff
+     - 342.8
+     - 335.6
+     - 339.2
+     - +7.2
+   * - ss, 1.71 V, -40 C
+     - 594.9
+     - 553.1
+     - 574.0
+     - +41.8
+   * - ff, 1.71 V, 105 C
+     - 408.8
+     - 417.0
+     - 412.9
+     - -8.3
+
+The figures are at 400 MHz. At 300 MHz each lies within 1.9 ps of them. At slow and cold the
+slave's own rise-fall difference (-13 to -17 ps) cancels part of the insertion's 42 ps, so the
+whole path from pad to dqs_delayed splits by 25 to 28 ps there.
+
+A DQ receiver cannot simply be a copy of the strobe receiver. Driven single-ended against
+vddq/2, as a DQ pad would drive it, the same path is 56 to 622 ps slower than the differential
+strobe path at tt, ss, ff and slow and cold, and at fast and hot with low supply its output does
+not follow the pad at all (1 and 2 output edges for 8 driven, at 400 and 300 MHz). A DQ receiver
+matched to the strobe receiver is planned as a block of its own.
 
 Plots
 -----
