@@ -694,3 +694,40 @@ Fix: the code moves only on updates, four clocks apart, so the distance flags ar
 clock before each update, and the slave's hold is taken from the present state and the control
 inputs. Setup slack rose to 0.318 ns and hold stayed at 0.105 ns (flow bench on the repaired
 logic, before the drawn mirror stage and line offset).
+
+Turnaround swap unbalanced the stage pair
+-----------------------------------------
+Before the mirror stage was drawn, its turnaround NAND's data device moved next to the output and
+the select to the rail, so that no inner node floats while the strobe is idle. The rising edge of
+turn then no longer charged the stack's inner node and came faster, while the return NAND was
+unchanged, so the rise-fall swing between even and odd turnaround positions grew from 5, 15 and
+5 ps to 19, 31 and 10 ps at tt, ss and ff (mirror bench on the schematic, limit 8).
+
+Fix: the rail nfet, gated by the static select, was widened from 1.02 to 1.43 um, which speeds
+the falling edge of turn in the same proportion at every corner. The drawn stage gives a swing of
+about 3, 4 and 1 ps.
+
+Mirror stage drawn in one tier
+------------------------------
+The first drawing of the mirror stage put all five gates in one tier 12.3 um wide, so in and
+ret_in crossed the whole cell. Its extraction held 3.9 fF on each forward node and 5.5 fF on each
+return node against the schematic's 1 fF estimates, and u rose 27 % over the schematic, which
+would have left about 1.57 coarse steps below 625 ps at ss against the 1.5 at which the fixed
+path must be shortened.
+
+Fix: the cell was drawn again in two tiers around a shared vdd rail, the forward side below and
+the return NAND above, which halves its width. u now sits 16 % over the schematic and the spare
+range at ss is 1.62 steps. The schematic's wire estimates were raised to the drawn cell's.
+
+Lock flag during the slave's walk
+---------------------------------
+On the drawn line the lock code at ff, 300 MHz fell to 193, one code above the code at which the
+search hands over to tracking. The loop then reversed within three updates and raised the lock
+flag while the slave was still walking up from its held code 0, one coarse code every two logic
+clocks, so the model reported 230 ps of dither and a quarter-cycle error of -15.7 ps over a window
+that began 600 ps short (model bench at ff, 300 MHz). At the earlier lock code 197 the walk had
+ended before the second reversal, which hid it.
+
+Fix: the lock flag rises only on an update at which the slave decoder has finished its walk (its
+busy flag registered one clock earlier, to keep the decoder off the update's paths). The model
+bench at ff, 300 MHz then gave 2.7 ps of dither and +3.5 ps.
