@@ -174,6 +174,43 @@ A planted layout fault, `tests/faults/slice_off_summing_node.patch`, leaves slic
 
 The plot is made by `doc/layout_plot.py` from the GDS.
 
+## The drawn line
+
+The mirror stage and line B's offset are drawn too, each by a short Magic script of its own (`layout/mirror_stage.tcl`, `layout/line_offset.tcl`), and every bench of the IP simulates their extraction in all five segments, 18 mirror stages and one offset in each. Still schematic are the input stage, the output stage, the receivers, the detector, the divider and the output buffer, and the wires between the cells of a segment stay as the estimates in `spice/segment.spice`.
+
+The mirror stage is 6.15 by 15.97 um, in two tiers around a shared vdd rail: the turnaround NAND, the select inverter and the forward NAND below, and the return NAND (two fingers a device, shorted dummies at the row ends) with the load inverter above. `in` and `fwd` meet on one track at opposite edges, and so do `ret` and `ret_in`, so nine stages abut in a row. A first drawing put all five gates in one tier 12.3 um wide, whose wiring raised u by 27 % over the schematic; the two tiers halve the width, and u now sits 16 % over the schematic. Before drawing, the turnaround NAND's data device moved next to its output and the select to the rail, so no inner node of the stack floats while the strobe is idle. That made the turnaround's rising edge faster, since it no longer charges the inner node, and the rise-fall swing between even and odd stage counts grew to 19, 31 and 10 ps (tt, ss, ff) on the schematic. Widening the rail nfet from 1.02 to 1.43 um speeds the falling edge in the same proportion at every corner and brought the drawn stage back under the limit (Design failures, "Turnaround swap unbalanced the stage pair"). The schematic's wire estimates now describe the drawn cell (2.6 fF on fwd, 4.3 fF on ret, 3.3 fF on turn), and the LVS reference leaves them out.
+
+The offset is two inverters, 2.0 by 7.39 um. Line A's stage 0 takes the input stage's slow edge and line B's the sharper edge of the offset, so line B wins back part of the offset's own delay, and most at ss. Each edge of the offset therefore rests on a narrow lvt nfet, whose edge slows at ss as much as the NANDs' do, with wide pfets, whose edges move the other way from ss to ff. The coarse steps, which alternated 62/53 ps at tt, now alternate by about 1.5 ps.
+
+Each cell is signed off alone by its own configuration, with one locked row, on its extraction:
+
+| Figure (extracted layout) | tt | ss | ff | Limit | Bench |
+|---|---|---|---|---|---|
+| Spread of rise less fall over the nine turnaround positions (ps) | 2.90 | 4.18 | 1.10 | at most 8 | mirror (`signoff/mirror_stage.toml`) |
+| Coarse step u, line A in the segment (ps) | 59.06 | 79.82 | 45.57 | | mirror |
+| Line B's offset against u, worse edge (fraction of u) | 0.0216 | 0.0310 | 0.0335 | at most 0.05 | offset (`signoff/line_offset.toml`) |
+| CPU, mirror / offset (min) | CP59.06 | CP79.82 | CP45.57 | | |
+
+The mirror bench is a plain deck, `benches/mirror.sp`: one segment with every slice on line A and both lines turned at the same stage, driven and loaded as in the line bench, held at each of the nine positions for three periods. The offset bench, `benches/offset.sp`, steps one segment through the coarse codes 0, 16, ..., 240 and then line A at stage 8, two periods each, as the line bench does. Even codes turn line A and odd codes line B at the same stage, so it takes u as half of line A's mean double step over stages 0 to 8 and the offset from each odd code less the even code before it, and judges the worst of the eight offsets on both edges. The mirror figures come from the CI run named under "Results". The offset figures come from `signoff run signoff/line_offset.toml` on a clean clone of commit fa0f190, whose bench holds one segment. The CI run's bench still held seventeen segments side by side, which needed 7.4 GB a run, and gave 0.021, 0.024 and 0.031 on the same cell. Since the mirror stage's width set u and the offset must match it, the offset was sized on the drawn mirror stage's extraction.
+
+The line bench on the drawn line (CI run named under "Results"), against the schematic line of the CI run of dba4f17, whose circuits are those of commit 99e205c:
+
+| Line bench figure, tt / ss / ff | schematic mirror stage and offset | drawn |
+|---|---|---|
+| Minimum segment delay (ps) | 361.2 / 477.3 / 281.0 | 371.5 / 496.2 / 286.5 |
+| Maximum segment delay (ps) | 1273 / 1683 / 987.3 | 1309 / 1765 / 1005 |
+| Mean coarse step (ps) | 57.18 / 75.67 / 44.31 | 58.85 / 79.61 / 45.07 |
+| Coarse steps spare below 625 ps | 4.613 / 1.952 / 7.762 | 4.308 / 1.618 / 7.51 |
+| Coarse steps spare above 833.3 ps | 7.681 / 11.23 / 3.475 | 8.09 / 11.7 / 3.805 |
+| Fine codes whose step does not lengthen the delay | 0 / 0 / 0 | 0 / 0 / 0 |
+| Largest fine step (ps) | 7.282 / 9.133 / 5.662 | 6.433 / 7.927 / 5.303 |
+| Largest rise-fall difference (ps) | 8.653 / 9.081 / 13.18 | 4.018 / 5.041 / 8.495 |
+| CPU (min) | 8.18 / 7.83 / 8.55 | 9.95 / 9.37 / 10.4 |
+
+The drawn line's coarse step is 2 to 5 % longer than the schematic's with its 1 fF estimates, and the minimum delay grew by 19 ps at ss, so the spare range below 625 ps at ss fell from 1.95 to 1.62 coarse steps, above the 1.5 at which the fixed path would have been shortened first. The spare range above 833.3 ps at ff rose to 3.81 steps. The largest rise-fall difference fell at every corner.
+
+![The drawn mirror stage](doc/mirror_stage_layout.png) ![The drawn line offset](doc/line_offset_layout.png)
+
 ## How the loop is judged
 
 A closed loop on transistors costs 17 to 26 CPU seconds a reference cycle (CI run named above, ss at 400 MHz to ff at 300 MHz), so every loop point takes the specification's two-run form, whose transistor run took 86 reference cycles at every point of that run. The loop bench first measures the blocks in loop context at its corner: the step table of one segment driven and loaded as in the loop (every coarse code and the fine codes around the lock point), the delay of all five segments in the analog top level at the lock code, the detector's offset and window from a skew sweep, and fb's duty cycle. The z-domain model (`model/`) takes these, runs the RTL in cocotb and is the settling run: from reset it shows the pair of codes the loop dithers on, and from three codes below that pair it shows the lock flag.
@@ -330,7 +367,7 @@ The plot is made by `doc/jitter_plot.py` from the ss run folders of the CI run n
 | `make bringup` | the C bring-up library, `build/sw/libwurtap_bringup.so` |
 | `make flow` | the logic through the stock OpenROAD flow (the bench `flow`) |
 
-Longer runs are make targets run by hand and recorded here: `make loop-tt` (the loop bench at tt, both frequencies), `make crossings` (the model, line and detector benches at the crossings of the specification's ranges, held to its rows, above), `make loop-slow-cold` (the loop bench on transistors at slow and cold, 400 MHz, above), `make gate-skew` (rising and falling delay of each gate of a segment at five corners, under "Rise and fall"), `make model-cases` (the logic bench's parameter files), `make reference-load` (the loop bench at tt, 400 MHz on a copy with 20 fF added to the detector's reference input), `make layout` (the drawn interpolator and its LVS reference), `make selector` (the slave in segment 4's place, above) `make characterize` (the logic's characterization sweeps of the master and of the slave on the transistor loop, eight codes around lock, above), `make montecarlo` and `make mismatch-case` (the Monte Carlo and its mismatch file, above), `make pad-release` (the idle-strobe bench, below) and `make loop-long` (the seventeen-update transistor runs, below).
+Longer runs are make targets run by hand and recorded here: `make loop-tt` (the loop bench at tt, both frequencies), `make crossings` (the model, line and detector benches at the crossings of the specification's ranges, held to its rows, above), `make loop-slow-cold` (the loop bench on transistors at slow and cold, 400 MHz, above), `make gate-skew` (rising and falling delay of each gate of a segment at five corners, under "Rise and fall"), `make model-cases` (the logic bench's parameter files), `make reference-load` (the loop bench at tt, 400 MHz on a copy with 20 fF added to the detector's reference input), `make layout` (the drawn interpolator and its LVS reference), `make selector` (the slave in segment 4's place, above) `make characterize` (the logic's characterization sweeps of the master and of the slave on the transistor loop, eight codes around lock, above), `make montecarlo` and `make mismatch-case` (the Monte Carlo and its mismatch file, above), `make pad-release` (the idle-strobe bench, below), `make pin` (the strobe path's insertion delay, differential and single-ended, at the three corners and two crossings, tabled in the datasheet under "Insertion delay") and `make loop-long` (the seventeen-update transistor runs, below).
 
 ## Simulation time
 
@@ -392,7 +429,7 @@ The project needs ngspice 45 with d_cosim and Icarus Verilog 13, xschem 3.4 with
 |---|---|
 | `cells/` | xschem leaf cells: receiver, input_stage, mirror_stage, line_offset, interpolator, output_stage, detector, divider, output_buffer |
 | `spice/` | SPICE levels above them, instances only: segment, master line, top (the top also holds the selector's inverter and read-enable gate) |
-| `layout/` | the Magic script of the drawn interpolator |
+| `layout/` | the Magic scripts of the drawn cells: interpolator, mirror stage, line offset |
 | `rtl/` | the logic in SystemVerilog: loop logic, register block, crossings, clock monitor and clock gates |
 | `sw/` | the register map as a C header, and the C bring-up code |
 | `flow/` | the OpenROAD flow's configuration, constraints, scripts and activity bench |
