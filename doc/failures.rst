@@ -731,3 +731,17 @@ ended before the second reversal, which hid it.
 Fix: the lock flag rises only on an update at which the slave decoder has finished its walk (its
 busy flag registered one clock earlier, to keep the decoder off the update's paths). The model
 bench at ff, 300 MHz then gave 2.7 ps of dither and +3.5 ps.
+
+Model agreement at ff, 300 MHz on the drawn line
+------------------------------------------------
+On the drawn line the loop at ff, 300 MHz dithers at 192/193, one code above a coarse boundary,
+and the transistor run starts three codes below the pair, at 189. The model bench measures fine
+codes only from the lock code up, so the model took codes 189 to 191 from a straight line between
+the measured codes 176 and 192, although the last fine step before a coarse boundary is about
+twice the others. The initial error there is only -8.5 ps, and the model's slave delay after
+updates 1 and 2 was 1.9 and 2.6 ps long, 31.07 % of it against the row's 20 % (CI run of commit
+25b392a). The other five points gave 0.6 to 4.0 %.
+
+Not yet fixed. The fine codes are to be measured from three below the model's pair, so that
+every code of the transistor run comes from the step table. The row is listed in
+signoff/pending with its figure.
