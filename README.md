@@ -19,6 +19,8 @@ The detector fires on the falling edge of the strobe clock, because both of its 
 
 ## Results
 
+The mirror stage and line B's offset are now drawn and extracted in all five segments (see "The drawn line"). The CI run of commit 25b392a (`.ci/run` on a clean clone, eight cores, empty HOME) ran every row on the drawn line. Its figures: SIGNOFF PASS for the interpolator, the mirror stage and the line offset, and for the IP every row met except model_agreement at ff, 300 MHz, which gave 31.07 % against 20 % (listed in `signoff/pending`, cause in Design failures, "Model agreement at ff, 300 MHz on the drawn line"), so that run ended in SIGNOFF FAIL and the pending entry came after it. Lock at all six points (model and schematic), quarter-cycle error +2.46 to +4.78 ps, lock time 0.83 to 1.53 us, dither 5.17 ps at ss, slave match -5.67 to +15.44 ps over 30 samples, random jitter 0.311 ps at ss (estimate), analog power 5.05 mW at tt, 400 MHz and 7.72 mW with the logic (goal 8 mW met). The datasheet's table of rows is generated from that run. The table below and the sections that follow, unless they say otherwise, still give the CI run of commit dba4f17, with the schematic mirror stage and offset.
+
 Figures come from one CI run, `.ci/run` on a clean clone of commit dba4f17 with an empty HOME (see CI below). Every bench simulates the drawn interpolator from its extraction, in all five segments, and the segment is the one resized for equal rise and fall at five corners (see "Rise and fall"). The last column names the bench and says whether the figure comes from the z-domain model or from a simulation in ngspice 45 of the xschem leaf cells and the SPICE levels above them, with the interpolator's extracted netlist (signoff calls these runs schematic, since the other cells have no layout). Corners are tt (1.8 V, 25 C), ss (1.71 V, 105 C, high R and C) and ff (1.89 V, -40 C, low R and C). The detector window is the last step of the skew search, an upper bound, since no undecided sample was found.
 
 | Figure | tt | ss | ff | Limit | Bench |
