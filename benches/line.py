@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT))
 
 from measure import code, edges  # noqa: E402
 
-# A code holds two periods. The rising edge that enters one period less 150 ps after the change
+# A bus state holds two periods. The rising edge that enters one period less 150 ps after the change
 # must leave before the next change, and every edge before the next one enters, so the longest
 # delay (about 1.8 ns at ss with the extracted interpolator) sets the period.
 PERIOD = 2e-9
@@ -24,20 +24,29 @@ QUARTER_300 = 833.3e-12
 BUS = ([f"sel_a{k}" for k in range(9)] + [f"sel_b{k}" for k in range(9)] + [f"blend{k}" for k in range(16)])
 
 
-def schedule(codes):
-    """Bus states in time order: (time of change, state, code it belongs to).
+def schedule(codes, boundaries=False):
+    """Bus states in time order: (time of change, state, key), and the time the run ends.
 
-    Neighbouring codes change as the logic changes them, a coarse crossing in two steps. Any
-    other jump changes the whole bus at once.
+    Each state holds two periods. key is the code that the state belongs to, or ("boundary", c)
+    for the decoder's state (c, 16) between coarse codes c and c + 1. Neighbouring codes change as
+    the logic changes them, a coarse crossing in two steps through that state. With boundaries, a
+    jump from coarse code c to c + 1 passes through it too. Any other jump changes the whole bus at
+    once.
     """
     codes = list(codes)
     plan, t = [(0.0, code.decode(codes[0]), codes[0])], 4 * PERIOD + CHANGE_AFTER_EDGE
     for old, new in zip(codes, codes[1:]):
-        states = code.steps(old, new) if abs(new - old) == 1 else [code.decode(new)]
+        lower = min(old, new) // code.SLICES
+        if abs(new - old) == 1:
+            states = code.steps(old, new)
+        elif boundaries and new - old == code.SLICES and old % code.SLICES == 0:
+            states = [code.boundary(lower), code.decode(new)]
+        else:
+            states = [code.decode(new)]
         for state in states:
-            plan.append((t, state, new))
-            t += PERIOD
-        t += PERIOD
+            key = new if state == code.decode(new) else ("boundary", lower)
+            plan.append((t, state, key))
+            t += 2 * PERIOD
     return plan, t + 2 * PERIOD
 
 
@@ -117,26 +126,30 @@ Xdut in vdd 0 0 out {bus} vdd 0 segment
 
 
 def measure(wave, plan, stop, vdd):
+    """Step table {code: (rise, fall)} and the boundary states' delays {c: (rise, fall)}."""
     times, (vin, vout) = edges.read_columns(wave, 2)
     # the segment inverts: a rising input leaves as a falling output
     rises, falls = edges.inverting_pairs(times, vin, vout, vdd / 2)
     ends = [t for t, _, _ in plan[1:]] + [stop]
-    table = {}
-    for index, (start, state, n) in enumerate(plan):
-        if index + 1 < len(plan) and plan[index + 1][2] == n:
-            continue
-        rise = edges.delay_of(rises, start, ends[index])
-        fall = edges.delay_of(falls, start, ends[index])
+    table, boundaries = {}, {}
+    for (start, _, key), end in zip(plan, ends):
+        rise = edges.delay_of(rises, start, end)
+        fall = edges.delay_of(falls, start, end)
         if rise is None or fall is None:
-            raise edges.WaveformError(f"code {n} has no clean edge")
-        table[n] = (rise, fall)
-    return table
+            where = f"state ({key[1]}, 16)" if isinstance(key, tuple) else f"code {key}"
+            raise edges.WaveformError(f"{where} has no clean edge")
+        if isinstance(key, tuple):
+            boundaries[key[1]] = (rise, fall)
+        else:
+            table[key] = (rise, fall)
+    return table, boundaries
 
 
-def run(folder, header, includes, plan, stop, vdd, name="line", cpu=None):
+def run(folder, header, includes, plan, stop, vdd, name="line", cpu=None, boundaries=None):
     """Simulate a plan and return its step table {code: (rise, fall)} in seconds.
 
     cpu, where given, is an object whose run method starts the simulator and books its CPU time.
+    boundaries, where given, is a dict that takes the delays of the boundary states {c: (rise, fall)}.
     """
     wave = folder / f"{name}.data"
     deck_text = deck(header, includes, plan, stop, vdd, wave)
@@ -149,7 +162,10 @@ def run(folder, header, includes, plan, stop, vdd, name="line", cpu=None):
     (folder / f"{name}.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0 or not wave.exists():
         sys.exit(f"{name}: ngspice failed, see {folder / (name + '.log')}")
-    return measure(wave, plan, stop, vdd)
+    table, found = measure(wave, plan, stop, vdd)
+    if boundaries is not None:
+        boundaries.update(found)
+    return table
 
 
 def figures(table):

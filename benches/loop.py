@@ -123,14 +123,16 @@ def upper_coarse(table, period):
 
 
 def fine_codes(coarse, periods):
-    """Fine codes of each lock point: the search stops one coarse code above the crossing and steps
-    back, so they run from the coarse code below the crossing to two above the next. A line that
-    misses the period gets the fine codes at the end of its range."""
+    """Fine codes of each lock point. The search stops one coarse code above the crossing and the
+    dither pair lies within the coarse code below it, so they run from a start three codes below
+    the lowest pair that the crossing allows to two above the highest. A line that misses the
+    period gets the fine codes at the end of its range."""
     fine = []
     for period in periods:
         upper = upper_coarse(coarse, period)
         upper = max(code.CODES - 1 if upper is None else upper, code.SLICES)
-        fine += [n for n in range(upper - code.SLICES, min(upper + 3, code.CODES)) if n not in fine]
+        first = max(upper - code.SLICES - 1 - START_BELOW, 0)
+        fine += [n for n in range(first, min(upper + 4, code.CODES)) if n not in fine]
     return fine
 
 
@@ -148,16 +150,19 @@ def estimated_lock(coarse, period):
     return upper - code.SLICES + min(code.SLICES, int((period - low) / (high - low) * code.SLICES))
 
 
-def coarse_table(folder, header, includes, vdd):
-    """Segment delay {code: (rise, fall)} at every coarse code and at code 255.
+def coarse_table(folder, header, includes, vdd, boundaries=None):
+    """Segment delay {code: (rise, fall)} at every coarse code and at code 255, and in boundaries,
+    where given, the delay of each state (c, 16) between them.
 
-    The five-segment deck waits for this table, so its two halves run side by side.
+    The five-segment deck waits for this table, so its two halves run side by side. The lower half
+    ends on the first code of the upper one, so that the state between them is measured too.
     """
     coarse = [code.SLICES * c for c in range(code.CODES // code.SLICES)] + [code.CODES - 1]
     half = len(coarse) // 2
     found = in_parallel([(name, lambda codes=codes, name=name: line.run(
-        folder, header, includes, *line.schedule(codes), vdd, name=name, cpu=CPU))
-        for name, codes in (("coarse_low", coarse[:half]), ("coarse_high", coarse[half:]))])
+        folder, header, includes, *line.schedule(codes, boundaries=boundaries is not None), vdd, name=name, cpu=CPU,
+        boundaries=boundaries))
+        for name, codes in (("coarse_low", coarse[:half + 1]), ("coarse_high", coarse[half:]))])
     return {**found["coarse_low"], **found["coarse_high"]}
 
 
@@ -287,10 +292,12 @@ def parameters(folder, args, includes, periods):
     """
     top = includes + [str(ROOT / "spice" / "master_line.spice"), str(ROOT / "spice" / "wurtap_top.spice")]
 
+    coarse_boundaries, fine_boundaries = {}, {}
+
     def segments():
-        coarse = coarse_table(folder, args.header, includes, args.vdd)
+        coarse = coarse_table(folder, args.header, includes, args.vdd, boundaries=coarse_boundaries)
         jobs = [("fine", lambda: line.run(folder, args.header, includes, *line.schedule(fine_codes(coarse, periods)),
-                                          args.vdd, name="fine", cpu=CPU))]
+                                          args.vdd, name="fine", cpu=CPU, boundaries=fine_boundaries))]
         locks = {f"{1 / period / 1e6:.0f}e6": estimated_lock(coarse, period) for period in periods}
         for period, (key, n) in zip(periods, locks.items()):
             jobs.append((key, lambda period=period, key=key, n=n: context(
@@ -304,6 +311,8 @@ def parameters(folder, args, includes, periods):
                                                              DETECTOR_RESOLUTION))])
     table, locks, contexts = found["segments"]
     sensed = found["detector"]
+    # the fine run approaches its boundaries as the loop does, so its states stand where both have one
+    boundaries = {**coarse_boundaries, **fine_boundaries}
     with open(folder / "steps.csv", "w") as stream:
         stream.write("code,rise_ps,fall_ps\n")
         for n in sorted(table):
@@ -323,6 +332,9 @@ def parameters(folder, args, includes, periods):
         # the detector fires on the falling strobe clock edge: fb's falling edge is the one compared
         "compared_edge": "fall",
         "segment_ps": [[n, round(table[n][0] * 1e12, 3), round(table[n][1] * 1e12, 3)] for n in sorted(table)],
+        # the decoder's state (c, 16), both lines at coarse code c and every slice on the late line
+        "boundary_ps": [[c, round(boundaries[c][0] * 1e12, 3), round(boundaries[c][1] * 1e12, 3)]
+                        for c in sorted(boundaries)],
         "lock_code": locks,
         "offset_ps": offsets,
         "detector": {name: round(sensed[name], 3)
@@ -454,6 +466,12 @@ def closed_loop(folder, args, includes, params, result, period, long=False):
     start = pair[0] - START_BELOW
     print(f"model pair: {pair[0]} {pair[1]}")
     print(f"start_code = {start}")
+    # the model's delays on the transistors' path come from measured codes, not from a line between
+    # coarse codes
+    measured = {row[0] for row in result["segment_ps"]}
+    unmeasured = [n for n in range(start, min(pair[1] + 3, code.CODES)) if n not in measured]
+    if unmeasured:
+        sys.exit(f"loop: the step table has no measured delay at codes {unmeasured} of the transistor run's path")
 
     # settling run: the model from the same preset as the transistors
     settling = model(folder, params, args.fclk, "model_start", start=start,

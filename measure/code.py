@@ -27,6 +27,15 @@ def bits(state):
     return sel_a + sel_b + blend
 
 
+def boundary(c):
+    """The decoder's state (c, 16) between coarse codes c and c + 1: both lines where code 16c puts
+    them and every slice on the late line, before the idle line moves on."""
+    if not 0 <= c < CODES // SLICES - 1:
+        raise ValueError(f"there is no coarse code after {c}")
+    stage_a, stage_b, _ = decode(SLICES * c)
+    return stage_a, stage_b, SLICES if c % 2 == 0 else 0
+
+
 def steps(old, new):
     """Bus states from code old to code new (one apart), with a coarse change split in two.
 

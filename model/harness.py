@@ -3,7 +3,7 @@ from cocotb.clock import Clock
 from cocotb.simtime import get_sim_time
 from cocotb.triggers import FallingEdge
 
-from .loop import bus_code
+from .loop import bus_state
 
 RESET_CLOCKS = 5
 
@@ -79,13 +79,13 @@ class Harness(Clocked):
         """One logic clock: read the buses, take one model step, drive early."""
         await FallingEdge(self.dut.clk)
         read = self.read
-        code = bus_code(read("sel_a"), read("sel_b"), read("blend"))
-        slave_code = bus_code(read("slave_sel_a"), read("slave_sel_b"), read("slave_blend"))
+        code, boundary = bus_state(read("sel_a"), read("sel_b"), read("blend"))
+        slave_code, slave_boundary = bus_state(read("slave_sel_a"), read("slave_sel_b"), read("slave_blend"))
         # time of the rising edge that set this state, reset being released on a falling edge
         clocks = round((get_sim_time("fs") - self.release_fs) / self.clock_period_fs)
         t_ns = (clocks - 0.5) * 4 * self.loop.period_ps / 1000
         tau, early, rise, fall = self.loop.step(t_ns, code, slave_code, read("line_enable"),
-                                                read("detector_select_slave"))
+                                                read("detector_select_slave"), boundary, slave_boundary)
         self.dut.early.value = early
         record = {
             "t_ns": t_ns, "code": code, "slave_code": slave_code, "early": early,

@@ -16,8 +16,10 @@ def lowest_set_bit(value):
     return (value & -value).bit_length() - 1
 
 
-def bus_code(sel_a, sel_b, blend):
-    """Delay code of a segment bus, with the decoder's state (c, 16) read as 16c + 16."""
+def bus_state(sel_a, sel_b, blend):
+    """(code, c) of a segment bus: its delay code, and c where it holds the decoder's state (c, 16)
+    between coarse codes c and c + 1, else None. That state reads as code 16c + 16, whose bus it
+    differs from only in the idle line."""
     full = (1 << STAGES) - 1
     for name, select in (("sel_a", sel_a), ("sel_b", sel_b)):
         if select == 0 or select != (full << lowest_set_bit(select)) & full:
@@ -29,10 +31,17 @@ def bus_code(sel_a, sel_b, blend):
     stage_a, stage_b = lowest_set_bit(sel_a), lowest_set_bit(sel_b)
     slices_b = blend.bit_length()
     if stage_a == stage_b:
-        return 2 * SLICES * stage_a + slices_b
+        boundary = 2 * stage_a if slices_b == SLICES else None
+        return 2 * SLICES * stage_a + slices_b, boundary
     if stage_a == stage_b + 1:
-        return SLICES * (2 * stage_b + 1) + SLICES - slices_b
+        boundary = 2 * stage_b + 1 if slices_b == 0 else None
+        return SLICES * (2 * stage_b + 1) + SLICES - slices_b, boundary
     raise BusError(f"lines A and B at stages {stage_a} and {stage_b} are not neighbours")
+
+
+def bus_code(sel_a, sel_b, blend):
+    """Delay code of a segment bus, with the decoder's state (c, 16) read as 16c + 16."""
+    return bus_state(sel_a, sel_b, blend)[0]
 
 
 def ramp(distance, window):
@@ -80,20 +89,23 @@ class Loop:
         self.random = np.random.default_rng(seed)
         self.tables = (parameters.rise_ps, parameters.fall_ps)
 
-    def segment(self, n, edge):
-        """Table delay of one segment for a rising (RISE) or falling (FALL) input edge."""
+    def segment(self, n, edge, boundary=None):
+        """Table delay of one segment for a rising (RISE) or falling (FALL) input edge, at code n or,
+        with boundary c, in the decoder's state (c, 16)."""
+        if boundary is not None:
+            return self.parameters.boundary_ps[boundary][edge]
         return float(np.interp(n, self.parameters.codes, self.tables[edge]))
 
-    def master_delay(self, code, slave_code=None, factor=1.0):
+    def master_delay(self, code, slave_code=None, factor=1.0, boundary=None, slave_boundary=None):
         """Delay of the compared fb edge, with the slave in segment 4's place when slave_code is given."""
         total = 0.0
         for index, name in enumerate(MASTER):
             # the segments invert, so the edge alternates from the compared one
             edge = (self.parameters.compared_edge + index) % 2
-            n = code
+            n, state = code, boundary
             if name == "segment4" and slave_code is not None:
-                n, name = slave_code, "slave"
-            total += self.segment(n, edge) + self.offsets[name][edge]
+                n, state, name = slave_code, slave_boundary, "slave"
+            total += self.segment(n, edge, state) + self.offsets[name][edge]
         return factor * total
 
     def crossing(self, target_ps, held_code=None):
@@ -114,9 +126,10 @@ class Loop:
             previous = now
         return None
 
-    def slave_delays(self, code, factor=1.0):
+    def slave_delays(self, code, factor=1.0, boundary=None):
         """Slave delay of a rising and of a falling strobe edge."""
-        return tuple(factor * (self.segment(code, edge) + self.offsets["slave"][edge]) for edge in (RISE, FALL))
+        return tuple(factor * (self.segment(code, edge, boundary) + self.offsets["slave"][edge])
+                     for edge in (RISE, FALL))
 
     def high_probability(self, tau):
         """Chance that the detector reads fb high, with fb's rising edge tau after the reference.
@@ -133,12 +146,16 @@ class Loop:
             return ramp(phase - fall_point - self.detector.offset_fall_ps, self.detector.window_fall_ps)
         return ramp(self.detector.offset_ps - (phase - period), self.detector.window_ps)
 
-    def step(self, t_ns, code, slave_code, line_enable, select_slave):
-        """One logic clock: (tau, early, slave rise, slave fall), delays in ps."""
+    def step(self, t_ns, code, slave_code, line_enable, select_slave, boundary=None, slave_boundary=None):
+        """One logic clock: (tau, early, slave rise, slave fall), delays in ps. boundary and
+        slave_boundary give c where a bus holds the state (c, 16)."""
         factor = self.scale(t_ns)
-        tau = self.master_delay(code, slave_code if select_slave else None, factor)
+        if select_slave:
+            tau = self.master_delay(code, slave_code, factor, boundary, slave_boundary)
+        else:
+            tau = self.master_delay(code, factor=factor, boundary=boundary)
         # with the line off, fb rests low
         probability = self.high_probability(tau) if line_enable else 0.0
         early = int(self.random.random() < probability)
-        rise, fall = self.slave_delays(slave_code, factor)
+        rise, fall = self.slave_delays(slave_code, factor, slave_boundary)
         return tau, early, rise, fall

@@ -8,6 +8,8 @@ import numpy as np
 SEGMENTS = ("segment1", "segment2", "segment3", "segment4", "slave")
 DETECTOR_KEYS = ("offset_ps", "window_ps", "offset_fall_ps", "window_fall_ps")
 LAST_CODE = 255
+# states (c, 16) between coarse codes c and c + 1
+BOUNDARIES = 15
 
 
 class ParameterError(ValueError):
@@ -30,6 +32,7 @@ class Parameters:
     codes: np.ndarray
     rise_ps: np.ndarray
     fall_ps: np.ndarray
+    boundary_ps: dict   # coarse code c -> (rise, fall) of the decoder's state (c, 16)
     offsets: dict      # frequency in Hz -> {segment: (rise, fall)}
     detector: Detector
     duty: dict         # frequency in Hz -> duty cycle of fb
@@ -101,6 +104,28 @@ def step_table(rows):
     return np.array(codes, dtype=float), np.array(rise), np.array(fall)
 
 
+def boundary_table(rows):
+    """{c: (rise, fall)} of the decoder's state (c, 16), for every coarse code c that has a next one."""
+    if not isinstance(rows, list):
+        raise ParameterError("boundary_ps: expected rows [c, rise_ps, fall_ps]")
+    table = {}
+    for index, row in enumerate(rows):
+        where = f"boundary_ps row {index}"
+        if not isinstance(row, list) or len(row) != 3:
+            raise ParameterError(f"{where}: expected [c, rise_ps, fall_ps]")
+        c = number(row[0], where)
+        if c != int(c) or int(c) in table:
+            raise ParameterError(f"{where}: coarse code {row[0]!r} is not an integer or comes twice")
+        delays = number(row[1], where), number(row[2], where)
+        if min(delays) <= 0:
+            raise ParameterError(f"{where}: delays must be positive")
+        table[int(c)] = delays
+    expected = set(range(BOUNDARIES))
+    if set(table) != expected:
+        raise ParameterError(f"boundary_ps: expected coarse codes 0 to {BOUNDARIES - 1}, found {sorted(table)}")
+    return table
+
+
 def segment_offsets(table, where):
     result = {}
     for name in SEGMENTS:
@@ -121,6 +146,7 @@ def parse(data):
     vdd = number(field(data, "vdd", "file"), "vdd")
 
     codes, rise, fall = step_table(field(data, "segment_ps", "file"))
+    boundaries = boundary_table(field(data, "boundary_ps", "file"))
 
     offsets = {frequency: segment_offsets(table, f"offset_ps.{frequency:g}")
                for frequency, table in per_frequency(field(data, "offset_ps", "file"), "offset_ps").items()}
@@ -142,7 +168,8 @@ def parse(data):
     if edge not in ("rise", "fall"):
         raise ParameterError(f"compared_edge: {edge!r} is neither 'rise' nor 'fall'")
 
-    return Parameters(corner, vdd, run, codes, rise, fall, offsets, detector, duty, ("rise", "fall").index(edge))
+    return Parameters(corner, vdd, run, codes, rise, fall, boundaries, offsets, detector, duty,
+                      ("rise", "fall").index(edge))
 
 
 def load(path):

@@ -9,7 +9,7 @@ from cocotb.simtime import get_sim_time
 from cocotb.triggers import ClockCycles, Event, FallingEdge, Lock, ReadOnly, RisingEdge, Timer
 
 from .harness import BRING_UP, RESET_CLOCKS, Clocked, LogicError
-from .loop import bus_code
+from .loop import bus_state
 
 HEADER = Path(__file__).resolve().parent.parent / "sw" / "wurtap_regs.h"
 DEFINE = re.compile(r"^\s*#define\s+WURTAP_(\w+)(?:\s+(\S+))?")
@@ -285,13 +285,13 @@ class TopHarness(Clocked):
     def step(self):
         """One logic clock: read the buses, take one model step, drive early."""
         read = self.read
-        code = bus_code(read("sel_a"), read("sel_b"), read("blend"))
-        slave_code = bus_code(read("slave_sel_a"), read("slave_sel_b"), read("slave_blend"))
+        code, boundary = bus_state(read("sel_a"), read("sel_b"), read("blend"))
+        slave_code, slave_boundary = bus_state(read("slave_sel_a"), read("slave_sel_b"), read("slave_blend"))
         # time of the rising edge that set this state, rst_n being released on a falling edge
         self.clocks += 1
         t_ns = (self.clocks - 0.5) * 4 * self.loop.period_ps / 1000
         tau, early, rise, fall = self.loop.step(t_ns, code, slave_code, read("line_enable"),
-                                                read("detector_select_slave"))
+                                                read("detector_select_slave"), boundary, slave_boundary)
         self.dut.early.value = early
         return {
             "t_ns": t_ns, "code": code, "slave_code": slave_code, "early": early,

@@ -26,7 +26,7 @@ def test_crossing_and_lock_code_known_answer():
     table = coarse_table(60e-12)
     assert loop.upper_coarse(table, PERIOD) == 144
     assert loop.estimated_lock(table, PERIOD) == 128 + 14
-    assert loop.fine_codes(table, [PERIOD]) == list(range(128, 147))
+    assert loop.fine_codes(table, [PERIOD]) == list(range(124, 148))
 
 
 def test_a_shorter_period_moves_the_lock_code_down():
@@ -38,21 +38,31 @@ def test_a_line_too_short_is_measured_at_its_longest_code():
     table = coarse_table(20e-12)
     assert loop.upper_coarse(table, PERIOD) is None
     assert loop.estimated_lock(table, PERIOD) == 255
-    assert loop.fine_codes(table, [PERIOD]) == list(range(239, 256))
+    assert loop.fine_codes(table, [PERIOD]) == list(range(235, 256))
 
 
 def test_a_line_too_long_is_measured_at_code_0():
     table = coarse_table(60e-12, low=900e-12)
     assert loop.upper_coarse(table, PERIOD) == 0
     assert loop.estimated_lock(table, PERIOD) == 0
-    assert loop.fine_codes(table, [PERIOD]) == list(range(0, 19))
+    assert loop.fine_codes(table, [PERIOD]) == list(range(0, 20))
 
 
 def test_fine_codes_of_two_lock_points_are_listed_once():
     table = coarse_table(60e-12)
     codes = loop.fine_codes(table, [PERIOD, 2.5e-9])
     assert len(codes) == len(set(codes))
-    assert set(range(128, 147)) <= set(codes)
+    assert set(range(124, 148)) <= set(codes)
+
+
+def test_fine_codes_hold_the_transistor_path_of_any_pair_in_the_coarse_code_below():
+    # the pair lies from one code below the coarse code under the crossing up to the crossing
+    table = coarse_table(60e-12)
+    upper = loop.upper_coarse(table, PERIOD)
+    codes = set(loop.fine_codes(table, [PERIOD]))
+    for low in range(upper - 17, upper + 1):
+        assert set(range(low - loop.START_BELOW, low + 1 + 3)) <= codes
+    assert upper - 17 - loop.START_BELOW - 1 not in codes
 
 
 def test_an_empty_table_has_no_crossing():

@@ -141,6 +141,87 @@ def test_coarse_change_order():
     assert down == [(0, 0, 16), (0, 0, 15)]
 
 
+def test_boundary_state_is_the_intermediate_state_both_ways():
+    for c in range(15):
+        assert code.steps(16 * c + 15, 16 * c + 16)[0] == code.boundary(c) == code.steps(16 * c + 16, 16 * c + 15)[0]
+    assert code.boundary(0) == (0, 0, 16)
+    assert code.boundary(1) == (1, 0, 0)
+    for c in (-1, 15):
+        with pytest.raises(ValueError):
+            code.boundary(c)
+
+
+# line bench plan
+
+def test_every_state_holds_two_periods_and_the_boundary_has_its_own_key():
+    plan, stop = line.schedule([15, 16, 17])
+    assert [key for _, _, key in plan] == [15, ("boundary", 0), 16, 17]
+    assert plan[1][1] == code.boundary(0)
+    starts = [t for t, _, _ in plan]
+    assert [b - a for a, b in zip(starts[1:], starts[2:])] == pytest.approx([2 * line.PERIOD] * 2)
+    assert stop - starts[-1] == pytest.approx(4 * line.PERIOD)
+    down, _ = line.schedule([33, 32, 31])
+    assert [key for _, _, key in down] == [33, 32, ("boundary", 1), 31]
+
+
+def test_coarse_jumps_pass_the_boundary_only_when_asked():
+    keys = [key for _, _, key in line.schedule([0, 16, 32, 255], boundaries=True)[0]]
+    assert keys == [0, ("boundary", 0), 16, ("boundary", 1), 32, 255]
+    assert [key for _, _, key in line.schedule([0, 16, 32, 255])[0]] == [0, 16, 32, 255]
+
+
+def plan_wave(path, plan, stop, delays, vdd=1.8, step=5e-12, ramp=10e-12):
+    """wrdata columns of an inverting segment whose (rise, fall) delay is delays[key] of the state
+    in force when an input edge enters."""
+    starts = [t for t, _, _ in plan]
+    entries = []
+    t, rising = line.PERIOD - line.EDGE / 2, True
+    while t < stop:
+        index = max(k for k, start in enumerate(starts) if start <= t)
+        rise, fall = delays[plan[index][2]]
+        entries.append((t, rising, t + (rise if rising else fall)))
+        t, rising = t + line.PERIOD / 2, not rising
+
+    def level(t, flips, start_high):
+        value = start_high
+        for moment in flips:
+            if t >= moment + ramp / 2:
+                value = not value
+            elif t > moment - ramp / 2:
+                share = (t - moment + ramp / 2) / ramp
+                return vdd * (1 - share if value else share)
+        return vdd * value
+
+    ins, outs = [e[0] for e in entries], sorted(e[2] for e in entries)
+    with open(path, "w") as stream:
+        for k in range(int(stop / step)):
+            t = k * step
+            stream.write(f"{t:.6e} {level(t, ins, False):.6e} {t:.6e} {level(t, outs, True):.6e}\n")
+
+
+def test_line_measure_takes_codes_and_boundary_states_apart(tmp_path):
+    plan, stop = line.schedule([15, 16, 17])
+    delays = {15: (300e-12, 420e-12), ("boundary", 0): (310e-12, 440e-12), 16: (330e-12, 445e-12),
+              17: (340e-12, 460e-12)}
+    plan_wave(tmp_path / "w.data", plan, stop, delays)
+    table, boundaries = line.measure(tmp_path / "w.data", plan, stop, 1.8)
+    assert sorted(table) == [15, 16, 17]
+    for n in table:
+        assert table[n] == pytest.approx(delays[n], abs=0.5e-12)
+    assert list(boundaries) == [0]
+    assert boundaries[0] == pytest.approx((310e-12, 440e-12), abs=0.5e-12)
+
+
+def test_line_measure_fails_on_a_state_with_no_clean_edge(tmp_path):
+    plan, stop = line.schedule([15, 16, 17])
+    delays = {15: (300e-12, 420e-12), ("boundary", 0): (310e-12, 440e-12), 16: (330e-12, 445e-12),
+              17: (340e-12, 460e-12)}
+    plan_wave(tmp_path / "w.data", plan, stop, delays)
+    # a plan that ends early leaves the last state's edges outside its window
+    with pytest.raises(edges.WaveformError):
+        line.measure(tmp_path / "w.data", plan + [(stop - 1e-12, code.decode(18), 18)], stop, 1.8)
+
+
 # line figures
 
 def table_of(rise0, fall0, step_rise, step_fall):

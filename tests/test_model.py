@@ -3,6 +3,7 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -23,11 +24,19 @@ def bus_words(state):
     return words
 
 
-def parameter_data(rows=None, offsets=None, detector=None, duty=0.5, compared_edge="rise"):
+def boundary_rows(rows):
+    """States (c, 16) at the delay of code 16c + 16, linear between the rows."""
+    codes = [row[0] for row in rows]
+    return [[c, *(float(np.interp(16 * c + 16, codes, [row[k] for row in rows])) for k in (1, 2))]
+            for c in range(15)]
+
+
+def parameter_data(rows=None, offsets=None, detector=None, duty=0.5, compared_edge="rise", boundaries=None):
     rows = rows if rows is not None else [[0, 100.0, 200.0], [255, 355.0, 710.0]]
     offsets = offsets or {name: [0.0, 0.0] for name in parameters.SEGMENTS}
     detector = detector or {"offset_ps": 0.0, "window_ps": 10.0, "offset_fall_ps": 0.0, "window_fall_ps": 10.0}
-    return {"corner": "tt", "vdd": 1.8, "run": "test", "segment_ps": rows,
+    boundaries = boundaries if boundaries is not None else boundary_rows(rows)
+    return {"corner": "tt", "vdd": 1.8, "run": "test", "segment_ps": rows, "boundary_ps": boundaries,
             "offset_ps": {"300e6": offsets, "400e6": offsets}, "detector": detector,
             "fb_duty": {"300e6": duty, "400e6": duty}, "compared_edge": compared_edge}
 
@@ -50,6 +59,26 @@ def test_intermediate_state_counts_as_the_next_coarse_code():
     assert loop.bus_code(*bus_words(up)) == 16
     down = code.steps(48, 47)[0]
     assert loop.bus_code(*bus_words(down)) == 48
+
+
+def test_bus_state_marks_only_the_intermediate_state():
+    for n in range(code.CODES):
+        assert loop.bus_state(*bus_words(code.decode(n))) == (n, None)
+    for c in range(15):
+        assert loop.bus_state(*bus_words(code.boundary(c))) == (16 * c + 16, c)
+
+
+def test_intermediate_state_takes_its_measured_delay():
+    boundaries = boundary_rows([[0, 100.0, 200.0], [255, 355.0, 710.0]])
+    boundaries[4] = [4, 150.0, 290.0]
+    model = make_loop(boundaries=boundaries)
+    # code 80 lies at 180 and 360 ps; the state (4, 16) before the idle line moves is measured apart
+    assert model.segment(80, loop.RISE) == pytest.approx(180.0)
+    assert model.segment(80, loop.RISE, 4) == pytest.approx(150.0)
+    assert model.segment(80, loop.FALL, 4) == pytest.approx(290.0)
+    assert model.slave_delays(80, boundary=4) == pytest.approx((150.0, 290.0))
+    assert model.master_delay(80, boundary=4) == pytest.approx(2 * 150 + 2 * 290)
+    assert model.master_delay(80, 80, slave_boundary=4) == pytest.approx(180 + 360 + 180 + 290)
 
 
 def test_garbled_bus_fails():
@@ -272,6 +301,12 @@ def test_missing_or_garbled_parameter_file_fails(tmp_path):
     lambda d: d["detector"].__setitem__("window_ps", -1.0),
     lambda d: d["detector"].__setitem__("offset_ps", "0"),
     lambda d: d.__setitem__("offset_ps", {"fast": d["offset_ps"]["300e6"]}),
+    lambda d: d.pop("boundary_ps"),
+    lambda d: d["boundary_ps"].pop(3),
+    lambda d: d["boundary_ps"].append([3, 1.0, 1.0]),
+    lambda d: d["boundary_ps"].append([15, 1.0, 1.0]),
+    lambda d: d["boundary_ps"][2].__setitem__(1, -1.0),
+    lambda d: d["boundary_ps"][2].__setitem__(0, 2.5),
 ])
 def test_bad_parameters_fail(change):
     data = parameter_data(rows=[[0, 100.0, 200.0], [100, 200.0, 300.0], [255, 355.0, 710.0]])

@@ -210,6 +210,7 @@ def test_slave_error_of_the_offsets_known_answer():
 def parameter_data():
     offsets = {name: [1.0, 2.0] for name in parameters.SEGMENTS}
     return {"corner": "tt", "vdd": 1.8, "run": "test", "segment_ps": [[0, 400.0, 400.0], [255, 1165.0, 1165.0]],
+            "boundary_ps": [[c, 448.0 + 48 * c, 448.0 + 48 * c] for c in range(15)],
             "offset_ps": {"300e6": offsets, "400e6": copy.deepcopy(offsets)},
             "detector": {"offset_ps": 0.0, "window_ps": 10.0, "offset_fall_ps": 0.0, "window_fall_ps": 10.0},
             "fb_duty": {"300e6": 0.5, "400e6": 0.5}, "compared_edge": "rise"}
