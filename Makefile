@@ -71,9 +71,10 @@ ci-budget:
 	sys.exit(0 if minutes <= $(CI_STOP_MIN) else \
 	f'ci: stopped, since {parallel} parallel jobs would need about {minutes:.0f} minutes against the stop at $(CI_STOP_MIN)')"
 
-# blocks measured on transistors at tt, then lock from reset in the model
+# blocks measured on transistors at tt, then lock from reset in the model, held to the rows that
+# the model bench prints
 model-tt: netlist layout packages
-	signoff sim signoff/wurtap.toml model --corner tt
+	signoff sim -j 2 benches/model_tt.toml model
 
 # the model's parameter files of the logic bench, one per corner, from model bench runs that
 # measure both lock points
