@@ -19,7 +19,7 @@ The detector fires on the falling edge of the strobe clock, because both of its 
 
 ## Results
 
-The mirror stage and line B's offset are now drawn and extracted in all five segments (see "The drawn line"). The CI run of commit 25b392a (`.ci/run` on a clean clone, eight cores, empty HOME) ran every row on the drawn line. Its figures: SIGNOFF PASS for the interpolator, the mirror stage and the line offset, and for the IP every row met except model_agreement at ff, 300 MHz, which gave 31.07 % against 20 % (listed in `signoff/pending`, cause in Design failures, "Model agreement at ff, 300 MHz on the drawn line"), so that run ended in SIGNOFF FAIL and the pending entry came after it. Lock at all six points (model and schematic), quarter-cycle error +2.46 to +4.78 ps, lock time 0.83 to 1.53 us, dither 5.17 ps at ss, slave match -5.67 to +15.44 ps over 30 samples, random jitter 0.311 ps at ss (estimate), analog power 5.05 mW at tt, 400 MHz and 7.72 mW with the logic (goal 8 mW met). The datasheet's table of rows is generated from that run. The table below and the sections that follow, unless they say otherwise, still give the CI run of commit dba4f17, with the schematic mirror stage and offset.
+The mirror stage and line B's offset are now drawn and extracted in all five segments (see "The drawn line"). The CI run of commit 25b392a (`.ci/run` on a clean clone, eight cores, empty HOME) ran every row on the drawn line. Its figures: SIGNOFF PASS for the interpolator, the mirror stage and the line offset, and for the IP every row met except model_agreement at ff, 300 MHz, which gave 31.07 % against 20 % (listed in `signoff/pending`, cause in Design failures, "Model agreement at ff, 300 MHz on the drawn line"), so that run ended in SIGNOFF FAIL and the pending entry came after it. Lock at all six points (model and schematic), quarter-cycle error +2.46 to +4.78 ps, lock time 0.83 to 1.53 us, dither 5.17 ps at ss, slave match -5.67 to +15.44 ps over 30 samples, random jitter 0.311 ps at ss (estimate), analog power 5.05 mW at tt, 400 MHz and 7.72 mW with the logic (goal 8 mW met). The datasheet's table of rows is generated from that run. The table below and the sections that follow, unless they say otherwise, still give the CI run of commit dba4f17, with the schematic mirror stage and offset. Figures of earlier circuits and runs are kept in [Design history](doc/history.rst).
 
 Figures come from one CI run, `.ci/run` on a clean clone of commit dba4f17 with an empty HOME (see CI below). Every bench simulates the drawn interpolator from its extraction, in all five segments, and the segment is the one resized for equal rise and fall at five corners (see "Rise and fall"). The last column names the bench and says whether the figure comes from the z-domain model or from a simulation in ngspice 45 of the xschem leaf cells and the SPICE levels above them, with the interpolator's extracted netlist (signoff calls these runs schematic, since the other cells have no layout). Corners are tt (1.8 V, 25 C), ss (1.71 V, 105 C, high R and C) and ff (1.89 V, -40 C, low R and C). The detector window is the last step of the skew search, an upper bound, since no undecided sample was found.
 
@@ -58,7 +58,7 @@ Figures come from one CI run, `.ci/run` on a clean clone of commit dba4f17 with 
 | Master error at the dither pair, 400 MHz (ps) | 10.26 | 10.81 | -0.05977 |  | loop bench, schematic |
 | Supply power of the analog blocks, 400 MHz (mW) | 4.802 | 3.634 | 6.173 | at most 8 at 400 MHz, tt | loop bench, schematic |
 
-"Lock" is 1 when the model raised and held the lock flag and the transistors' first three updates moved toward lock and reversed at a pair no more than one code from the model's. At every point the transistors reversed at the model's own pair. The quarter-cycle error is the mean of the slave delay at the transistors' dither pair, each code weighted equally, less T/4. Its worst, +8.33 ps at ss, 300 MHz, meets the stretch goal of 12 ps at every point. Against the circuits before the resized segment (CI run of commit 3d4ba3d) the errors moved from between -5.1 and +2.4 ps to between -1.7 and +8.3 ps: the larger output stage now drives segments 2 to 4 harder than the receiver drives the slave, so the slave runs a few picoseconds long against the master's mean. The master error is taken at the dither pair in the same way, and lies between -0.05 and +12.6 ps. The detector flips where fb is 3.4 to 4.2 ps late, because fb's input stage in front of the detector is that much faster than the reference's (the model carries it in segment 4's offset). Since the loop dithers across the flip, the pair's mean can sit up to half a master code from it, about 7 to 10 ps, where a master code is one fine step in each of the four segments.
+"Lock" is 1 when the model raised and held the lock flag and the transistors' first three updates moved toward lock and reversed at a pair no more than one code from the model's. At every point the transistors reversed at the model's own pair. The quarter-cycle error is the mean of the slave delay at the transistors' dither pair, each code weighted equally, less T/4. Its worst, +8.33 ps at ss, 300 MHz, meets the stretch goal of 12 ps at every point. The resized segment's larger output stage drives segments 2 to 4 harder than the receiver drives the slave, so the slave runs a few picoseconds long against the master's mean. The master error is taken at the dither pair in the same way, and lies between -0.05 and +12.6 ps. The detector flips where fb is 3.4 to 4.2 ps late, because fb's input stage in front of the detector is that much faster than the reference's (the model carries it in segment 4's offset). Since the loop dithers across the flip, the pair's mean can sit up to half a master code from it, about 7 to 10 ps, where a master code is one fine step in each of the four segments.
 
 | Figure | Value | Limit | Bench |
 |---|---|---|---|
@@ -83,9 +83,25 @@ The match bench and the noise bench are described below, under "Mismatch" and "R
 
 The plots are generated by `doc/plots.py` from the run folders of the line, model, loop and detector benches in the CI run named above.
 
+## Getting started
+
+The first command builds the netlists and the drawn cells, measures the blocks on transistors at tt and locks the model from reset at 300 and 400 MHz. It takes a couple of minutes on eight cores and prints the lock time, the model's quarter-cycle error and the dither.
+
+```
+make model-tt
+```
+
+The second runs the project's tests and then the whole sign-off of every configuration in `signoff/`, each cell judged alone and then the IP. It takes about 50 minutes on eight cores.
+
+```
+make test
+```
+
+`signoff`'s last line is its verdict, and only SIGNOFF PASS is signed off. A missed row that `signoff/pending` lists ends the run in SIGNOFF OPEN.
+
 ## Rise and fall
 
-A segment inverts, so a rising input crosses the input stage, the return NAND and the output stage on their nfets and the turnaround NAND and the interpolator on their pfets, and a falling input the other way round. The master locks to the mean of the two, but each slave edge carries half their difference, so that difference must stay small at every corner and crossing, not only where the gates were sized. The gates are plain pfets at 0.15 um over lvt nfets. From hot to cold the lvt nfet edges get 14 to 25 % faster while the plain pfet edges get slower, so every gate's rise less fall moves with temperature, and the segment holds together only where these moves cancel in pairs. The widths of the input stage, the three NANDs and the output stage were fitted together at five corners (tt, ss, ff, slow and cold, fast and hot at low supply). The turnaround NAND then switched its input on its bottom nfet, as the return NAND switches turn. For the drawn mirror stage its data device moved next to the output and its select to the rail, so that no inner node floats while the strobe is idle, and the select device was widened to keep the stage's rise and fall balanced (see "The drawn line"). Widening a single lvt nfet moves the difference about twice as much at ss as at ff, and a plain pfet only about 1.5 times as much, so trading pfet width for nfet width also narrows the spread between process corners. The input stage keeps its series plain pfets, since the lvt pfet pair that would replace them (L = 0.35 um) made the segment 39 ps slower at ss.
+A segment inverts, so a rising input crosses the input stage, the return NAND and the output stage on their nfets and the turnaround NAND and the interpolator on their pfets, and a falling input the other way round. The master locks to the mean of the two, but each slave edge carries half their difference, so that difference must stay small at every corner and crossing, not only where the gates were sized. The gates are plain pfets at 0.15 um over lvt nfets. From hot to cold the lvt nfet edges get 14 to 25 % faster while the plain pfet edges get slower, so every gate's rise less fall moves with temperature, and the segment holds together only where these moves cancel in pairs. The widths of the input stage, the three NANDs and the output stage were fitted together at five corners (tt, ss, ff, slow and cold, fast and hot at low supply). In the drawn mirror stage the turnaround NAND's data device sits next to the output and its select at the rail, so that no inner node floats while the strobe is idle, and the select device is widened to keep the stage's rise and fall balanced (see "The drawn line"). Widening a single lvt nfet moves the difference about twice as much at ss as at ff, and a plain pfet only about 1.5 times as much, so trading pfet width for nfet width also narrows the spread between process corners. The input stage keeps its series plain pfets, since the lvt pfet pair that would replace them (L = 0.35 um) made the segment 39 ps slower at ss.
 
 `make gate-skew` measures each gate in place, one segment driven and loaded as in the line bench, at codes 0, 12 and 28. At code 0 it gives rise less fall (ps) on commit 7c0c8ff, a schematic simulation with the extracted interpolator:
 
@@ -98,7 +114,7 @@ A segment inverts, so a rising input crosses the input stage, the return NAND an
 | Output stage | -17.7 | -19.2 | -15.6 | -26.2 | -12.6 |
 | Segment | +4.7 | -0.6 | +11.2 | -7.2 | +11.9 |
 
-From ss to slow and cold the segment moves by -6.6 ps, where the segment before this fit moved by -33.9 ps and its largest difference at slow and cold was 42.4 ps. Over the 256 codes the line bench gives at most 13.2 ps at every one of the five corners (Design failures, "Rise and fall apart at slow and cold", which records the three attempts). The fit also shortened the fixed path: the minimum segment delay at ss fell from 519 to 477 ps.
+From ss to slow and cold the segment moves by -6.6 ps. Over the 256 codes the line bench gives at most 13.2 ps at every one of the five corners (Design failures, "Rise and fall apart at slow and cold", which records the three attempts).
 
 ## Corner crossings
 
@@ -122,9 +138,9 @@ Before the corners count as closed, `make crossings` runs the model, line and de
 | Model quarter-cycle error, worse edge, 300 MHz (ps) | 11.85 | 6.591 | 8.337 | 8.019 | -25 to 25 |
 | Model quarter-cycle error, worse edge, 400 MHz (ps) | 11.28 | 7.831 | 6.987 | 4.518 | -25 to 25 |
 
-The blocks hold no resistor or capacitor of the kit (the estimated wire loads are plain capacitors), so the two crossings of passives against transistors give the ss and ff figures. The run took 20 minutes on six jobs, beside two transistor runs of `make loop-long`. Against the run on commit 7c0c8ff, before the detector's retiming flop moved to the other strobe edge and the five-segment deck was shortened, no figure moved by more than 0.02 ps.
+The blocks hold no resistor or capacitor of the kit (the estimated wire loads are plain capacitors), so the two crossings of passives against transistors give the ss and ff figures. The run took 20 minutes on six jobs, beside two transistor runs of `make loop-long`.
 
-`make loop-slow-cold` runs the loop bench on transistors at slow and cold, 400 MHz, where the review of the circuits before the resized segment had found the slave's edges 37 ps apart. Its run on commit 7c0c8ff (schematic, with the extracted interpolator) locked: the transistors stepped 34, 35, 36, 37, 38 and back to 37, reversing at the model's own pair (37 and 38).
+`make loop-slow-cold` runs the loop bench on transistors at slow and cold, 400 MHz. Its run on commit 7c0c8ff (schematic, with the extracted interpolator) locked: the transistors stepped 34, 35, 36, 37, 38 and back to 37, reversing at the model's own pair (37 and 38).
 
 | Figure | slow, cold, 400 MHz |
 |---|---|
@@ -138,8 +154,6 @@ The blocks hold no resistor or capacitor of the kit (the estimated wire loads ar
 
 The falling edge's +11.2 ps is the worst quarter-cycle error of any point run on transistors, inside the stretch goal of 12 ps.
 
-The crossing table before this one was made on circuits without the drawn interpolator and the two-leg input stages, with the slave edges at slow and cold about -22 and +15 ps from a quarter period, and the model's worst quarter-cycle error there at -18.7 ps. Earlier crossing runs also found the strobe receivers' duty cycle at 40 to 42 % at slow and cold, and a detector search that missed the flip, as Design failures tells under "Receiver duty cycle at slow and cold" and "Detector search at slow and cold".
-
 ## The drawn interpolator
 
 The 16-slice phase interpolator is drawn by a Magic script, `layout/interpolator.tcl`, which `make layout` runs to write the cell into `build/layout/`. Each device row is one diffusion strip across the sixteen slices, and every other slice is mirrored, so neighbours share their rail contacts and every slice sees the same wires. The summing node out runs as a bus between the a and b buses, so both inputs couple to it alike. Every row ends in a shorted dummy. The cell is 38.36 by 14.31 um.
@@ -148,17 +162,7 @@ The 16-slice phase interpolator is drawn by a Magic script, `layout/interpolator
 
 `signoff run signoff/interpolator.toml` passes DRC (Magic's full rules and the kit's KLayout deck, without antenna and density rules), LVS (160 devices, 21 ports) and the extraction, with capacitance only. The LVS reference is the schematic without its three wire estimates. The extracted wiring is much heavier than those estimates: 17.5 fF on a, 17.4 fF on b and 23.2 fF on out, against 3 fF each, about 5 fF of each being coupling between the input buses and out.
 
-`signoff/wurtap.toml` lists the layout too, so every bench of the IP simulates the extracted cell in all five segments, and the estimates are gone from the IP's netlists. The heavier wiring slowed the fixed path, and the selector's two-leg input stage ("Slave characterization" below) slowed it again, before the segment was resized for equal rise and fall at five corners ("Rise and fall"). The line bench moved as follows (the first column from the CI run of faeb93a, the second from line bench runs of commit ae01494 at tt and ff and of commit 8101d13, whose only change is the bench's longer period, at ss, the third from the CI run of 3d4ba3d, the last from the CI run named above):
-
-| Line bench figure | estimates, NAND2 input | drawn interpolator | drawn interpolator and selector | resized segment |
-|---|---|---|---|---|
-| Minimum segment delay, tt / ss / ff (ps) | 315.8 / 417.5 / 246.8 | 356.2 / 470.7 / 276.6 | 392.9 / 519.2 / 299.3 | 361.2 / 477.3 / 281.0 |
-| Coarse steps spare below 625 ps, ss | 2.55 | 1.92 | 1.31 | 1.95 |
-| Coarse steps spare above 833.3 ps, ff | 3.37 | 3.96 | 4.46 | 3.48 |
-| Largest fine step, tt / ss / ff (ps) | 4.36 / 6.01 / 3.66 | 6.10 / 7.90 / 4.81 | 6.17 / 7.90 / 4.86 | 7.28 / 9.13 / 5.66 |
-| Largest rise-fall difference, tt / ss / ff (ps) | 3.15 / 5.48 / 2.97 | 9.28 / 11.95 / 8.21 | 8.75 / 12.15 / 4.27 | 8.65 / 9.08 / 13.18 |
-
-With the selector the spare range below 625 ps at ss had fallen to 1.31 coarse steps. The resized segment's shorter fixed path brought it back to 1.95, and the spare range above 833.3 ps at ff, now 3.48 steps, is the thinner of the two. The rise-fall difference rose with the heavier summing node. The output stage, resized with the selector, brought ff back to 4.3 ps with tt and ss at 8.7 and 12.2 ps, but slow and cold sat at 42.4 ps until the resized segment, which holds 13.2 ps at every corner and crossing. With the drawn interpolator the loop's rows improved rather than moved against their limits: the worst quarter-cycle error went from -14.8 ps to -5.14 ps (ss, 400 MHz) and the model agreement from 9.6 % to 2.4 % at worst, the power at tt, 400 MHz rose from 3.6 to 4.0 mW, and the lock time at 300 MHz went from 1.26 to 1.53 us to 1.10 to 1.37 us. The first line bench run with the drawn interpolator stopped at ss because the longest delay outgrew the bench's period (Design failures, "Line bench period too short with the drawn interpolator").
+`signoff/wurtap.toml` lists the layout too, so every bench of the IP simulates the extracted cell in all five segments, and the estimates are gone from the IP's netlists.
 
 The configuration's bench `fine` drives the extracted interpolator as the segment does: a source with 50 ps edges and the line bench's pre-drivers, the input stage, and stage 0 of both mirror lines in turnaround, line B behind its offset, so a and b are one coarse step apart. The output stage and the next segment's input stage load it. The bench steps the blend bus from 0 to 16 slices on b and measures both input edges at each state. `make test` signs off this configuration ahead of the IP's. In the CI run named above it ended in SIGNOFF PASS with these figures:
 
@@ -180,7 +184,7 @@ The plot is made by `doc/layout_plot.py` from the GDS.
 
 The mirror stage and line B's offset are drawn too, each by a short Magic script of its own (`layout/mirror_stage.tcl`, `layout/line_offset.tcl`), and every bench of the IP simulates their extraction in all five segments, 18 mirror stages and one offset in each. Still schematic are the input stage, the output stage, the receivers, the detector, the divider and the output buffer, and the wires between the cells of a segment stay as the estimates in `spice/segment.spice`.
 
-The mirror stage is 6.15 by 15.97 um, in two tiers around a shared vdd rail: the turnaround NAND, the select inverter and the forward NAND below, and the return NAND (two fingers a device, shorted dummies at the row ends) with the load inverter above. `in` and `fwd` meet on one track at opposite edges, and so do `ret` and `ret_in`, so nine stages abut in a row. A first drawing put all five gates in one tier 12.3 um wide, whose wiring raised u by 27 % over the schematic; the two tiers halve the width, and u now sits 16 % over the schematic. Before drawing, the turnaround NAND's data device moved next to its output and the select to the rail, so no inner node of the stack floats while the strobe is idle. That made the turnaround's rising edge faster, since it no longer charges the inner node, and the rise-fall swing between even and odd stage counts grew to 19, 31 and 10 ps (tt, ss, ff) on the schematic. Widening the rail nfet from 1.02 to 1.43 um speeds the falling edge in the same proportion at every corner and brought the drawn stage back under the limit (Design failures, "Turnaround swap unbalanced the stage pair"). The schematic's wire estimates now describe the drawn cell (2.6 fF on fwd, 4.3 fF on ret, 3.3 fF on turn), and the LVS reference leaves them out.
+The mirror stage is 6.15 by 15.97 um, in two tiers around a shared vdd rail: the turnaround NAND, the select inverter and the forward NAND below, and the return NAND (two fingers a device, shorted dummies at the row ends) with the load inverter above. `in` and `fwd` meet on one track at opposite edges, and so do `ret` and `ret_in`, so nine stages abut in a row. The two tiers keep the cell half as wide as a single tier (Design failures, "Mirror stage drawn in one tier"). The turnaround NAND's data device sits next to its output and the select at the rail, so no inner node of the stack floats while the strobe is idle. The turnaround's rising edge is then faster, since it no longer charges the inner node, so the rail nfet is widened from 1.02 to 1.43 um, which speeds the falling edge in the same proportion at every corner and keeps the stage pair's rise and fall balanced (Design failures, "Turnaround swap unbalanced the stage pair"). The schematic's wire estimates now describe the drawn cell (2.6 fF on fwd, 4.3 fF on ret, 3.3 fF on turn), and the LVS reference leaves them out.
 
 The offset is two inverters, 2.0 by 7.39 um. Line A's stage 0 takes the input stage's slow edge and line B's the sharper edge of the offset, so line B wins back part of the offset's own delay, and most at ss. Each edge of the offset therefore rests on a narrow lvt nfet, whose edge slows at ss as much as the NANDs' do, with wide pfets, whose edges move the other way from ss to ff. The coarse steps, which alternated 62/53 ps at tt, now alternate by about 1.5 ps.
 
@@ -191,9 +195,8 @@ Each cell is signed off alone by its own configuration, with one locked row, on 
 | Spread of rise less fall over the nine turnaround positions (ps) | 2.90 | 4.18 | 1.10 | at most 8 | mirror (`signoff/mirror_stage.toml`) |
 | Coarse step u, line A in the segment (ps) | 59.06 | 79.82 | 45.57 | | mirror |
 | Line B's offset against u, worse edge (fraction of u) | 0.0216 | 0.0310 | 0.0335 | at most 0.05 | offset (`signoff/line_offset.toml`) |
-| CPU, mirror / offset (min) | CP59.06 | CP79.82 | CP45.57 | | |
 
-The mirror bench is a plain deck, `benches/mirror.sp`: one segment with every slice on line A and both lines turned at the same stage, driven and loaded as in the line bench, held at each of the nine positions for three periods. The offset bench, `benches/offset.sp`, steps one segment through the coarse codes 0, 16, ..., 240 and then line A at stage 8, two periods each, as the line bench does. Even codes turn line A and odd codes line B at the same stage, so it takes u as half of line A's mean double step over stages 0 to 8 and the offset from each odd code less the even code before it, and judges the worst of the eight offsets on both edges. The mirror figures come from the CI run named under "Results". The offset figures come from `signoff run signoff/line_offset.toml` on a clean clone of commit fa0f190, whose bench holds one segment. The CI run's bench still held seventeen segments side by side, which needed 7.4 GB a run, and gave 0.021, 0.024 and 0.031 on the same cell. Since the mirror stage's width set u and the offset must match it, the offset was sized on the drawn mirror stage's extraction.
+The mirror bench is a plain deck, `benches/mirror.sp`: one segment with every slice on line A and both lines turned at the same stage, driven and loaded as in the line bench, held at each of the nine positions for three periods. The offset bench, `benches/offset.sp`, steps one segment through the coarse codes 0, 16, ..., 240 and then line A at stage 8, two periods each, as the line bench does. Even codes turn line A and odd codes line B at the same stage, so it takes u as half of line A's mean double step over stages 0 to 8 and the offset from each odd code less the even code before it, and judges the worst of the eight offsets on both edges. The mirror figures come from the CI run named under "Results". The offset figures come from `signoff run signoff/line_offset.toml` on a clean clone of commit fa0f190, whose bench holds one segment. Run on one thread on the circuits of commit ac62a3a, the mirror bench takes 0.46 to 0.52 CPU minutes a corner and the offset bench 0.57 to 0.64. Since the mirror stage's width set u and the offset must match it, the offset was sized on the drawn mirror stage's extraction.
 
 The line bench on the drawn line (CI run named under "Results"), against the schematic line of the CI run of dba4f17, whose circuits are those of commit 99e205c:
 
@@ -209,7 +212,7 @@ The line bench on the drawn line (CI run named under "Results"), against the sch
 | Largest rise-fall difference (ps) | 8.653 / 9.081 / 13.18 | 4.018 / 5.041 / 8.495 |
 | CPU (min) | 8.18 / 7.83 / 8.55 | 9.95 / 9.37 / 10.4 |
 
-The drawn line's coarse step is 2 to 5 % longer than the schematic's with its 1 fF estimates, and the minimum delay grew by 19 ps at ss, so the spare range below 625 ps at ss fell from 1.95 to 1.62 coarse steps, above the 1.5 at which the fixed path would have been shortened first. The spare range above 833.3 ps at ff rose to 3.81 steps. The largest rise-fall difference fell at every corner.
+The drawn line's mean coarse step is 58.85, 79.61 and 45.07 ps at tt, ss and ff against 57.18, 75.67 and 44.31 ps on the schematic line with its 1 fF estimates, so it is 2.9, 5.2 and 1.7 % longer, and the minimum delay grew by 19 ps at ss, so the spare range below 625 ps at ss fell from 1.95 to 1.62 coarse steps, above the 1.5 at which the fixed path would have been shortened first. The spare range above 833.3 ps at ff rose to 3.81 steps. The largest rise-fall difference fell at every corner.
 
 ![The drawn mirror stage](doc/mirror_stage_layout.png) ![The drawn line offset](doc/line_offset_layout.png)
 
@@ -294,7 +297,7 @@ In normal operation the selector must not move the slave against the master, nor
 | master | 58 to 65 | swept | 62 | 2 | 1 | 49.7 |
 | slave | 54 to 61 | 62 | 58 | 2 | 1 | 23.4 |
 
-The master's sweep flipped at 62, where the loop itself dithers at tt, 400 MHz (61 and 62 in the model). The slave's flipped at 58, the code at which a one-off static run with the master at 62 had read early high at 57 and low at 58. The first slave sweep, over the master's codes 58 to 65, had found no transition, because its first code was already past the flip (Design failures, "Slave characterization sweep below its range"). The master's sweep ran beside the CI run and the slave's beside three to five other simulations, which is most of the difference in their CPU.
+The master's sweep flipped at 62, where the loop itself dithers at tt, 400 MHz (61 and 62 in the model). The slave's flipped at 58, the code at which a one-off static run with the master at 62 had read early high at 57 and low at 58. The master's sweep ran beside the CI run and the slave's beside three to five other simulations, which is most of the difference in their CPU.
 
 ## Long runs
 
@@ -336,9 +339,9 @@ The first rising edge of every burst leaves dqs_delayed 5 to 9 ps late at the th
 
 ## Mismatch
 
-The match bench holds the analog top level with every segment at the model's 300 MHz lock code at tt (`tests/cases/model_tt.json`) and measures each segment's delay, input to output, on the first rising and falling input edges after 1.5 periods. `slave_error_ps` is the slave's delay less the mean of the four master segments on the same input edge, the edge of larger error. signoff runs it once for each of 30 mismatch samples with fixed seeds, drawn by the kit's own mismatch parameters (`MC_MM_SWITCH`), and every sample must lie within 25 ps either way. In the CI run named above the worst sample gave +10.62 ps (sample 17, falling edge). Over the 30 samples the rising-edge error had a mean of +1.17 ps and a sigma of 3.53 ps, and the falling-edge error a mean of +2.23 ps and a sigma of 3.70 ps. Before the segment was resized the falling edge carried a systematic -3.4 ps (CI run of 3d4ba3d). The bench runs at tt only, as its row asks. At ss and ff the loop bench's five-segment deck gives the same comparison without mismatch, at each lock code: the slave less the mean of the master segments is +1.5 and +1.6 ps for a rising strobe edge and +2.8 and +2.9 ps for a falling one at ss (300 and 400 MHz), and +1.0 and +0.9 ps rising and +2.5 ps falling at ff, against +1.3 and +2.8 ps at tt (CI run named above). So the falling edge carries a systematic +2.5 to +2.9 ps at every corner. Each sample took 0.69 to 0.98 CPU minutes, 25.1 in all.
+The match bench holds the analog top level with every segment at the model's 300 MHz lock code at tt (`tests/cases/model_tt.json`) and measures each segment's delay, input to output, on the first rising and falling input edges after 1.5 periods. `slave_error_ps` is the slave's delay less the mean of the four master segments on the same input edge, the edge of larger error. signoff runs it once for each of 30 mismatch samples with fixed seeds, drawn by the kit's own mismatch parameters (`MC_MM_SWITCH`), and every sample must lie within 25 ps either way. In the CI run named above the worst sample gave +10.62 ps (sample 17, falling edge). Over the 30 samples the rising-edge error had a mean of +1.17 ps and a sigma of 3.53 ps, and the falling-edge error a mean of +2.23 ps and a sigma of 3.70 ps. The bench runs at tt only, as its row asks. At ss and ff the loop bench's five-segment deck gives the same comparison without mismatch, at each lock code: the slave less the mean of the master segments is +1.5 and +1.6 ps for a rising strobe edge and +2.8 and +2.9 ps for a falling one at ss (300 and 400 MHz), and +1.0 and +0.9 ps rising and +2.5 ps falling at ff, against +1.3 and +2.8 ps at tt (CI run named above). So the falling edge carries a systematic +2.5 to +2.9 ps at every corner. Each sample took 0.69 to 0.98 CPU minutes, 25.1 in all.
 
-The planted fault `tests/faults/slave_select_reversed.patch` wires the slave's line A select bus most significant bit first, the order in which xschem lists a bus on a symbol. Line A of the slave then turns at stage 0 at every code, and slave_match must fail. In the CI run named above it gave -440.3 to -451.2 ps over the 30 samples at the lock code 131, against -46.8 to -63.0 ps at the code 116 of the circuits before the resized segment (CI run of 3d4ba3d).
+The planted fault `tests/faults/slave_select_reversed.patch` wires the slave's line A select bus most significant bit first, the order in which xschem lists a bus on a symbol. Line A of the slave then turns at stage 0 at every code, and slave_match must fail. In the CI run named above it gave -440.3 to -451.2 ps over the 30 samples at the lock code 131.
 
 ## Random jitter
 
@@ -364,7 +367,7 @@ The plot is made by `doc/jitter_plot.py` from the ss run folders of the CI run n
 | Command | What it does |
 |---|---|
 | `make model-tt` | the model bench at tt, 300 and 400 MHz: installs the Python packages of `requirements.txt`, builds the netlists and the drawn interpolator, measures the blocks on transistors and locks the model from reset, printing lock time, the model's quarter-cycle error and the dither. On a fresh clone of commit 195521e, with an empty HOME and a Python environment holding none of the packages, it took 113 s on eight cores, about 6.3 CPU minutes of simulation |
-| `make test` | the project's tests, then `signoff run`, whole, on `signoff/interpolator.toml` (the drawn interpolator) and on `signoff/wurtap.toml` (the IP) |
+| `make test` | the project's tests, then `signoff run`, whole, on the configuration of each cell judged alone (interpolator, mirror stage, line offset, input stage, output stage) and on `signoff/wurtap.toml` (the IP) |
 | `make ci-budget` | prints the cores and the wall minutes that `make test` would take here, and fails where they would run past CI's stop |
 | `make bringup` | the C bring-up library, `build/sw/libwurtap_bringup.so` |
 | `make flow` | the logic through the stock OpenROAD flow (the bench `flow`) |
@@ -395,8 +398,6 @@ The measuring part of a loop or model bench run takes 3.3 to 4.5 CPU minutes: th
 
 Runs outside CI: the seventeen-update transistor runs of `make loop-long` take 52 to 72 CPU minutes each (above), `make pad-release` 8.7 to 15.2 a point, the Monte Carlo 0.93 for its 2,000 runs and the flow 15.4 on four cores.
 
-Most of the CPU figures are a third to a half of those of the CI run of 3d4ba3d, 83 minutes, whose circuits differ from these only by the resized segment. Most of that difference lies in the machine, not the circuits: a quiet run of the loop bench at tt, 400 MHz on the circuits of 3d4ba3d took 15.9 CPU minutes here (13.0 in the transistor run) against 39.9 (29.8) in that CI run, with the same quarter-cycle errors to the last digit.
-
 ## CI
 
 `.ci/run` installs make, builds the netlists from the schematics and runs `make test`, which installs the Python packages of `requirements.txt`, then prints `signoff/pending`. `make test` draws the interpolator and signs it off alone before the IP, which takes about a minute. The test target runs one sign-off job for each core and one more, and no more than one for each 2.5 GB of memory, which a transistor run of the loop holds. signoff starts the three line benches ahead of the sixth loop point, so on eight cores the ninth job lets all six loop points start at once.
@@ -408,22 +409,14 @@ The CI run behind the figures above, a clean clone of commit dba4f17 with an emp
 | CI run | Cores | Wall (min) | Rows (min) | Faults (min) | CPU of rows (min) | CPU of faults (min) |
 |---|---|---|---|---|---|---|
 | dba4f17 | 8 | 39 | 30 | 9 | 217.8 | 36.6 |
-| d5c6ef4 | 8 | 39 | 29 | 9 | about 205 | 35 |
-| 3d4ba3d | 8 | 83 | 63 | 18 | about 450 | about 45 |
 
-The rows of dba4f17 cost 130 CPU minutes in the loop bench (105 of them in its six transistor runs), 25 in the line bench, 15 in the model bench, 25 in the 30 samples of the match bench, 13 in the flow, 5 in the detector bench, 3 in the noise bench and 1 in the logic bench. The planted faults cost 23 CPU minutes in the match bench's 30 samples on the faulted copy, 12 in the model bench at three corners and 1 in the logic bench. Against d5c6ef4 the flow bench and the register block's cases were added, and these cuts were made, each shown on one bench at one corner before it went in:
+The rows of dba4f17 cost 130 CPU minutes in the loop bench (105 of them in its six transistor runs), 25 in the line bench, 15 in the model bench, 25 in the 30 samples of the match bench, 13 in the flow, 5 in the detector bench, 3 in the noise bench and 1 in the logic bench. The planted faults cost 23 CPU minutes in the match bench's 30 samples on the faulted copy, 12 in the model bench at three corners and 1 in the logic bench.
 
-| Change | Shown on | CPU before and after | Figures that moved | Saved in CI |
-|---|---|---|---|---|
-| The five-segment deck stops at 3.25 periods instead of 5 and measures the edges entering between 1.5 and 2.5 periods | model bench, tt, 300 MHz, commit 5fa1a54 | deck 1.3 to 0.97 min | segment 4's falling offset +0.48 ps; lock time, dither and the model's quarter-cycle error unchanged to the printed digit | about 3 CPU minutes over the ten loop and model runs |
-
-A larger time step is no way to save CPU (Design failures, "CI over its hour"). The rest of the CPU was looked at and left as it is. The line bench holds each code for two periods because the edges in flight across each bus change need them for the monotonic and skew rows. The loop and model benches measure the same coarse table at both frequencies of a corner, but benches share no results. The slave-select fault's 30 samples belong to the row that it must fail, since no shorter bench reads the slave's code wiring. The CPU therefore stayed near 250 minutes while the flow was added, and CI stays at 39 minutes on eight cores, within its hour but above the 30 minutes that the specification aims at.
-
-Earlier runs: commit 3d4ba3d took 83 minutes (rows 63, faults 18) on a machine whose benches ran two to three times slower per run, as above. Commit faeb93a took 54 minutes (rows 49.5, faults 3.8) with the schematic's wire estimates in the segments, before the match and noise benches, and commit 720b73d took 60 minutes with the drawn interpolator signed off on its own, on a machine that ran one more simulation beside it. The runs before commit faeb93a took 81 and 85 minutes (commits cb8706f and 02e570f), when the closed-loop decks still integrated at ngspice's lowered tolerance for decks with bridges (Design failures, "CI over its hour").
+A larger time step is no way to save CPU (Design failures, "CI over its hour"), and the rest of the CPU is kept for these reasons. The line bench holds each code for two periods because the edges in flight across each bus change need them for the monotonic and skew rows. The loop and model benches measure the same coarse table at both frequencies of a corner, but benches share no results. The slave-select fault's 30 samples belong to the row that it must fail, since no shorter bench reads the slave's code wiring. CI therefore stays within its hour, but above the 30 minutes that the specification aims at.
 
 ## Tools
 
-The project needs ngspice 45 with d_cosim and Icarus Verilog 13, xschem 3.4 with the SKY130 kit under `$PDK_ROOT`, Python 3.11 with pytest, numpy, matplotlib, cocotb 2.1 and the klayout module (for the layout plots), Magic and netgen for the drawn interpolator, OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD and Yosys (read_slang) for the logic's flow, g++ for the bring-up code, and `signoff`, the sign-off command installed on the machine. `signoff`'s last line is its verdict, and only SIGNOFF PASS is signed off. A missed row that `signoff/pending` lists ends the run in SIGNOFF OPEN. In the CI run named above both configurations ended in SIGNOFF PASS, and `signoff/pending` holds only two open items of the project's own, the strobe receiver's rest level at fast and hot and the late first beat of a burst, which no row of the specification judges.
+The project needs ngspice 45 with d_cosim and Icarus Verilog 13, xschem 3.4 with the SKY130 kit under `$PDK_ROOT`, Python 3.11 with pytest, numpy, matplotlib, cocotb 2.1 and the klayout module (for the layout plots), Magic and netgen for the drawn interpolator, OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD and Yosys (read_slang) for the logic's flow, g++ for the bring-up code, and `signoff`, the sign-off command installed on the machine. In the CI run named above both configurations ended in SIGNOFF PASS, and `signoff/pending` holds only two open items of the project's own, the strobe receiver's rest level at fast and hot and the late first beat of a burst, which no row of the specification judges.
 
 ## Layout of the repository
 
@@ -439,5 +432,5 @@ The project needs ngspice 45 with d_cosim and Icarus Verilog 13, xschem 3.4 with
 | `measure/` | measurement code used by the benches |
 | `model/` | the z-domain loop model and its cocotb harness |
 | `tests/` | tests of the measurement code and the model, the Icarus and cocotb logic benches, parameter files in `cases/`, planted faults in `faults/` |
-| `signoff/` | the sign-off configurations of the IP and of the drawn interpolator, the specification's locked limits and the pending list |
-| `doc/` | the datasheet, the design review, design failures, and the plots with their generators `plots.py`, `jitter_plot.py`, `layout_plot.py`, `montecarlo_plot.py` and `flow_layout.py`; `datasheet_figures.py` writes the datasheet's table of rows from a sign-off run |
+| `signoff/` | the sign-off configurations of the IP and of each cell judged alone, the specification's locked limits and the pending list |
+| `doc/` | the datasheet, the design review, design failures, the design history, and the plots with their generators `plots.py`, `jitter_plot.py`, `layout_plot.py`, `montecarlo_plot.py` and `flow_layout.py`; `datasheet_figures.py` writes the datasheet's table of rows from a sign-off run |
