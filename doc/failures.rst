@@ -742,6 +742,14 @@ twice the others. The initial error there is only -8.5 ps, and the model's slave
 updates 1 and 2 was 1.9 and 2.6 ps long, 31.07 % of it against the row's 20 % (CI run of commit
 25b392a). The other five points gave 0.6 to 4.0 %.
 
-Not yet fixed. The fine codes are to be measured from three below the model's pair, so that
-every code of the transistor run comes from the step table. The row is listed in
-signoff/pending with its figure.
+Fixed by measuring every code that a transistor run can visit. The model bench's fine codes now
+run from three below the lowest pair that the coarse crossing allows to two above the highest,
+and the loop bench stops with an error where a code of the transistor run's path is missing from
+the step table. The decoder's state (c, 16), which the model had read as code 16c + 16, is
+measured too: every bus state of the line bench holds two periods, the coarse table passes
+through each state (c, 16), and the model takes that state's delay from the table. At tt it lies
+3.0 to 3.6 ps (rising) and 1.8 to 2.2 ps (falling) below code 16c + 16, the shift of the idle
+line at the coarse boundary. The loop bench at ff, 300 MHz on commit 57be091 (schematic with the
+drawn interpolator, mirror stage and offset) then gave 5.20 %, with the model within 0.4 ps of
+the transistors at each of the first three updates. The fine codes and the states cost about
+0.4 CPU minutes more a model or loop bench run.
