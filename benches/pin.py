@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Pin bench: strobe pads to dqs_delayed at the slave's lock code, differential and single-ended."""
+"""Pin bench: strobe pads to dqs_delayed at the slave's lock code, differential and, on request,
+single-ended."""
 import argparse
 import os
 import re
@@ -87,6 +88,8 @@ def main():
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "1.8")))
     parser.add_argument("--vddq", type=float, default=float(os.environ.get("SIGNOFF_VDDQ", "1.1")))
     parser.add_argument("--fclk", type=float, default=float(os.environ.get("SIGNOFF_FCLK", "400e6")))
+    # The single-ended run doubles the CPU and no row judges it, so only benches/pin.toml asks for it.
+    parser.add_argument("--single-ended", action="store_true", help="also run dqs_c at vddq/2")
     args = parser.parse_args()
     if not args.header or not args.cells:
         sys.exit("pin: no model header or cell netlist (SIGNOFF_HEADER, SIGNOFF_NETLIST or options)")
@@ -99,6 +102,7 @@ def main():
     print(f"code from the {source}")
 
     # differential, then single-ended
+    single = single_delays = None
     try:
         times, signal, differential = run(folder, args, n, period, "differential")
         lifted = burst.off_rail({node: signal[node][0] for node in pin.NODES}, args.vdd, pad_release.RAIL_MARGIN)
@@ -109,16 +113,18 @@ def main():
             raise edges.WaveformError(f"the differential path does not follow the pads: {differential.fault}")
         rise, fall = pin.insertion(differential.rows, STEADY_FROM)
         slave = pin.segment(differential.rows, STEADY_FROM)
-        _, _, single = run(folder, args, n, period, "single_ended")
-        single_delays = pin.insertion(single.rows, STEADY_FROM) if single.rows else None
+        whole = pin.split(differential.rows, STEADY_FROM)
+        if args.single_ended:
+            _, _, single = run(folder, args, n, period, "single_ended")
+            single_delays = pin.insertion(single.rows, STEADY_FROM) if single.rows else None
     except edges.WaveformError as error:
         sys.exit(f"pin: {error}")
 
     # figures
     report("differential", differential.rows)
-    if single.rows:
+    if single and single.rows:
         report("single-ended", single.rows)
-    else:
+    elif single:
         print(f"single-ended path does not follow the pads: {single.fault}")
     print(f"driven_edges = {len(differential.entries)}")
     print(f"edges = {differential.counts['pin']}")
@@ -128,8 +134,10 @@ def main():
     print(f"insertion_fall_ps = {fall * 1e12:.5g}")
     print(f"insertion_ps = {(rise + fall) / 2 * 1e12:.5g}")
     print(f"split_ps = {(rise - fall) * 1e12:.4g}")
-    print(f"single_ended_driven_edges = {len(single.entries)}")
-    print(f"single_ended_edges = {single.counts['pin']}")
+    print(f"pin_split_ps = {whole * 1e12:.4g}")
+    if single:
+        print(f"single_ended_driven_edges = {len(single.entries)}")
+        print(f"single_ended_edges = {single.counts['pin']}")
     if single_delays:
         print(f"single_ended_rise_ps = {single_delays[0] * 1e12:.5g}")
         print(f"single_ended_fall_ps = {single_delays[1] * 1e12:.5g}")

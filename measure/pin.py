@@ -1,4 +1,5 @@
-"""Insertion delay of the strobe path: pad crossing to pin, less the slave segment's own delay."""
+"""Delays of the strobe path from the pad crossing to the pin: the insertion beyond the slave segment
+and the whole path's rise-fall split."""
 import math
 import re
 from dataclasses import dataclass
@@ -75,6 +76,17 @@ def insertion(rows, steady_from):
 def segment(rows, steady_from):
     """(rise, fall): mean delay from the segment's input to its output, for a rising and a falling pad edge."""
     return burst.steady_delays([(into, out, rising) for rising, _, into, out, _ in rows], steady_from)
+
+
+def split(rows, steady_from):
+    """Mean pad-to-pin delay of a rising pad edge less that of a falling one, over each kind's edges
+    from index steady_from on."""
+    if not rows:
+        raise edges.WaveformError("no path rows to measure the split from")
+    if not all(len(row) == 5 and all(math.isfinite(t) for t in row[1:]) for row in rows):
+        raise edges.WaveformError("a path row is not five finite crossing times")
+    rise, fall = burst.steady_delays([(pad, pin, rising) for rising, pad, _, _, pin in rows], steady_from)
+    return rise - fall
 
 
 def check_bus(text, names, bits, vdd, margin=0.1):

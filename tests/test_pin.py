@@ -107,6 +107,22 @@ def test_the_first_edge_is_left_out_of_the_steady_figure():
     assert pin.insertion(found.rows, 0)[0] == pytest.approx(445 * PS, abs=0.05 * PS)
 
 
+@pytest.mark.parametrize("slave, buffers, expected", [
+    ((625 * PS, 615 * PS), (340 * PS, 330 * PS), 20 * PS),
+    ((600 * PS, 630 * PS), (345 * PS, 330 * PS), -15 * PS),
+    ((630 * PS, 600 * PS), (330 * PS, 345 * PS), 15 * PS),
+])
+def test_known_split_of_the_whole_path(slave, buffers, expected):
+    found = follow(*run(slave=slave, buffers=buffers))
+    assert pin.split(found.rows, 1) == pytest.approx(expected, abs=0.05 * PS)
+
+
+def test_the_split_leaves_out_the_first_edge():
+    found = follow(*run(first_late=20 * PS))
+    assert pin.split(found.rows, 1) == pytest.approx(20 * PS, abs=0.05 * PS)
+    assert pin.split(found.rows, 0) == pytest.approx(25 * PS, abs=0.05 * PS)
+
+
 def test_too_few_steady_edges_fail():
     found = follow(*run(periods=2))
     with pytest.raises(edges.WaveformError):
@@ -185,6 +201,25 @@ def test_quiet_pads_fail():
     signal["dqs_c"] = [VDDQ] * len(times)
     with pytest.raises(edges.WaveformError, match="no edge"):
         follow(times, signal)
+
+
+def test_a_split_without_rows_fails():
+    with pytest.raises(edges.WaveformError, match="no path rows"):
+        pin.split(None, 1)
+    with pytest.raises(edges.WaveformError, match="no path rows"):
+        pin.split([], 1)
+
+
+@pytest.mark.parametrize("garble", [
+    lambda row: (*row[:4], math.nan),
+    lambda row: (row[0], row[1], math.inf, *row[3:]),
+    lambda row: row[:4],
+])
+def test_a_garbled_row_fails_the_split(garble):
+    rows = follow(*run()).rows
+    rows[3] = garble(rows[3])
+    with pytest.raises(edges.WaveformError, match="five finite"):
+        pin.split(rows, 1)
 
 
 # bus levels printed by the deck
