@@ -753,3 +753,63 @@ line at the coarse boundary. The loop bench at ff, 300 MHz on commit 57be091 (sc
 drawn interpolator, mirror stage and offset) then gave 5.20 %, with the model within 0.4 ps of
 the transistors at each of the first three updates. The fine codes and the states cost about
 0.4 CPU minutes more a model or loop bench run.
+
+Strobe split at slow and cold
+-----------------------------
+The pin bench's whole-path split, the delay from the strobe pads to dqs_delayed of a rising dqs_t
+less that of a falling one, was +20.3 ps at slow and cold at 400 MHz and +20.2 ps at 300 MHz,
+over the pin_split row's 20 ps. The insertion beyond the slave split by +41.8 and +40.6 ps there,
+and the slave segment by -21.5 and -20.4 ps. At tt, ss, ff and fast and hot with low supply the
+whole path gave -1.8 to +10.5 ps.
+
+A scratch deck of the slave's load stage and the output buffer, driven as the slave's output stage
+drives them, gives each gate's part of the split. A rising dqs_t leaves the load stage on its series
+plain pfets, crosses the buffer's first inverter on its nfet and its second on its pfet. A falling
+one takes the other device of each. Cooling from ss to slow and cold speeds the nfets and slows the
+plain pfets, so a gate's part grows where a pfet carries the rising strobe and shrinks where an
+nfet does.
+
+=======================  =====  ==========  ======
+Gate                     ss     slow, cold  change
+=======================  =====  ==========  ======
+Load stage               +6.7   +31.9       +25.2
+Buffer, first inverter   -1.1   -25.6       -24.5
+Buffer, second inverter  +0.4   +19.6       +19.2
+Sum                      +6.0   +25.9       +19.9
+=======================  =====  ==========  ======
+
+The two inverters cancel each other's move, and the load stage's is left. The insertion moved by
+31 ps from ss to slow and cold, so about 11 ps of it comes from the receiver.
+
+Fix: both nfets of the output buffer are 1.2 times as wide as before, 1.2 and 7.2 um against 1.0
+and 6.0 um. The receiver and the load stage were left alone, since
+every segment, the detector and the clock path share them. The wider first nfet speeds the rising
+edge and the wider second nfet the falling one. A width moves an edge by a share of its delay, and
+the buffer's delays at ss and at slow and cold are about 1.6 times those at ff, so in the scratch
+deck the pair lowers the split by 12 ps at ss and at slow and cold and by 6 to 8 ps at tt, ff and
+fast and hot. It is a shift of the level more than a cancellation, and the spread from slow and cold
+to fast and hot falls only from 22 to 16 ps. Making the first inverter carry more of the delay than
+the second counters the move itself, but in the scratch deck it gave the same worst corner for
+17 % more buffer power and 37 ps more insertion at ss, so it was not taken.
+
+The table gives the whole-path split in ps with the first attempt, which met the row.
+
+========================  ===============  ==============  ===============  ==============
+Corner                    Before, 400 MHz  After, 400 MHz  Before, 300 MHz  After, 300 MHz
+========================  ===============  ==============  ===============  ==============
+tt                        +5.9             -2.4            +6.0             -2.3
+ss                        +10.5            -1.3            +7.4             -4.5
+ff                        +10.3            +4.0            +9.5             +3.1
+Slow and cold             +20.3            +8.1            +20.2            +8.0
+Fast and hot, low supply  -1.8             -8.1            +0.7             -5.7
+========================  ===============  ==============  ===============  ==============
+
+At slow and cold the insertion now splits by +29.5 and +28.3 ps, and the slave is unchanged. The
+20 to 80 % transition at dqs_delayed at ss went from 88.6 to 86.1 ps rising and from 80.3 to 73.7 ps
+falling, the buffer's input from 4.2 to 4.5 fF, and its supply power at tt, 400 MHz from 190 to
+194 uW (scratch deck).
+
+The figures come from the pin bench through `signoff sim`, before on commit ac62a3a and after on
+commit 2358ef5 with the resized buffer, schematic simulations with the extracted interpolator,
+mirror stage and line offset. The per-gate figures come from the scratch deck, a schematic
+simulation of the two cells alone.
