@@ -813,3 +813,62 @@ The figures come from the pin bench through `signoff sim`, before on commit ac62
 commit 2358ef5 with the resized buffer, schematic simulations with the extracted interpolator,
 mirror stage and line offset. The per-gate figures come from the scratch deck, a schematic
 simulation of the two cells alone.
+
+Rise and fall apart at slow and cold on the drawn line
+------------------------------------------------------
+With the mirror stage and line B's offset drawn, every code's rising input left the segment 8.7 to
+17.2 ps sooner than its falling input at slow and cold, so the line bench's largest rise-fall
+difference was 17.19 ps against the row's 16 ps. With the schematic mirror stage it had been
+12.92 ps. At fast and hot with low supply the difference ran from +5.2 to +12.0 ps, so the two
+crossings together took 29.2 of the 32 ps that the row allows, and a shift of the level alone
+could leave at most 1.4 ps on each side.
+
+The output stage was resized, since only the segments and the benches' pre-drivers use it. The
+input stage was left alone, because every segment, both detector inputs, the receivers' loads and
+the strobe gate share it. The gate bench, with one width of the output stage 10 % wider, gave
+these moves of the segment's rise less fall in ps, as the mean over codes 0, 12 and 28.
+
+================  ====  ====  ====  ==========  =====================
+Width 10 % wider  tt    ss    ff    Slow, cold  Fast, hot, low supply
+================  ====  ====  ====  ==========  =====================
+Pfet, 9.22 um     +2.3  +2.9  +1.9  +2.9        +2.5
+Nfet, 5.11 um     -2.1  -2.5  -2.2  -2.4        -3.1
+================  ====  ====  ====  ==========  =====================
+
+The pfet alone lifts slow and cold only 1.15 times as much as fast and hot, so by itself it would
+at best centre the two crossings near 14.4 ps either way (an estimate from the table). The lvt
+nfet is slowest when hot, and a wider one lowers fast and hot 1.3 times as much as slow and cold.
+Widening both, the pfet more, therefore lifts slow and cold and leaves fast and hot nearly where
+it was. Three pairs were run in the gate bench, at 1.2 and 1.1, 1.3 and 1.2, and 1.4 and 1.3 times
+the old pfet and nfet widths. The middle pair balanced the two crossings, and the largest gained
+only 0.2 to 0.4 ps more on each.
+
+Fix: the output stage's pfet is 12.0 um and its nfet 6.13 um, against 9.22 and 5.11 um. The first
+attempt met the row at every corner. The line bench gives the largest rise-fall difference before
+and after, and the range of rise less fall after, in ps.
+
+========================  ======  =====  =============
+Corner                    Before  After  After, range
+========================  ======  =====  =============
+tt                        4.0     6.3    +1.9 to +6.3
+ss                        5.0     8.4    +1.5 to +8.4
+ff                        8.5     9.2    +4.3 to +9.2
+Slow and cold             17.2    13.7   -13.7 to -5.3
+Fast and hot, low supply  12.0    13.0   +6.4 to +13.0
+========================  ======  =====  =============
+
+Slow and cold now has 2.3 ps to spare and fast and hot 3.0 ps. The line stays monotonic at every
+corner. The minimum segment delay at ss went from 496.2 to 496.0 ps, which leaves 1.625 coarse
+steps spare below 625 ps, and 3.75 steps are spare above 833.3 ps at ff, against 3.81 before. The
+output stage's 20 to 80 % rising transition at ss, read from the line bench's output over all
+codes, was 44.3 to 45.2 ps before and is 39.6 to 40.8 ps now. The interpolator's fine-step error at
+ss stays at 0.126 steps with either output stage on its bench. The mirror stage's rise-fall swing
+is at most 4.33 ps and line B's offset at most 0.0336 of u, inside their limits of 8 ps and 0.05.
+
+The figures before come from `make crossings` on commit 57be091 (slow and cold, fast and hot)
+and from the CI run of commit 25b392a (tt, ss, ff), and the figures after from the line, gate,
+fine, mirror and offset benches through `signoff sim` on the circuits of commit 57be091 with the
+resized output stage. The 10 % moves and the three pairs come from the gate bench run directly
+with the output stage's widths changed in its netlist, and the fine-step error with the old output
+stage from the fine bench's deck run the same way. All are schematic simulations with the
+extracted interpolator, mirror stage and line offset.
