@@ -8,7 +8,7 @@ strobe by a quarter period (625 ps at 400 MHz, 833.3 ps at 300 MHz). The quarter
 delay of the slave segment alone, from its input stage to its output. On its way from the pads to
 dqs_delayed the strobe also passes its receiver, the input stage behind the slave and the output
 buffer, which the master does not replicate, so dqs_delayed lags the pads by a quarter period plus
-an insertion delay of 340 to 575 ps over the corners (see "Insertion delay"). The PHY's DQ path
+an insertion delay of 335 to 567 ps over the corners (see "Insertion delay"). The PHY's DQ path
 must add the same insertion delay. There is no trim, so every error given here is untrimmed.
 
 Each segment is an input stage, two NAND mirror lines of nine stages, a 16-slice phase interpolator
@@ -561,10 +561,12 @@ capture flops see the strobe a quarter period plus that delay after the pads. Th
 must match it, edge for edge. The pin bench (``make pin``) drives the strobe pads through 40 ohm
 and 0.5 pF with 75 ps edges, holds all five segments at the lock code and measures four strobe
 periods. The insertion delay is the delay from the pad crossing to dqs_delayed less the slave
-segment's own delay, taken as the mean of each kind of edge from the second on. The figures below
-come from its run on the circuits of commit 2fe3666, whose mirror stages and line offset were
-still schematic. The cells on the insertion path are the same in the drawn line, but the table
-has not been made again on it.
+segment's own delay, taken as the mean of each kind of edge from the second on. Both edges of
+dqs_delayed capture data, so the whole path's rise-fall split, from the pads to dqs_delayed, is
+held to within 20 ps (pin_split, judged at tt, ss and ff in CI and at the crossings by ``make
+pin``). The figures below come from ``make pin`` on commit 7c68525, the circuits of the CI run
+named under Performance (schematic, with the drawn interpolator, mirror stages and offset from
+their extraction).
 
 .. list-table::
    :header-rows: 1
@@ -573,41 +575,48 @@ has not been made again on it.
      - Insertion, rising dqs_t (ps)
      - Insertion, falling dqs_t (ps)
      - Mean (ps)
-     - Rise less fall (ps)
+     - Insertion, rise less fall (ps)
+     - Pads to dqs_delayed, rise less fall (ps)
    * - tt
-     - 443.6
-     - 435.3
-     - 439.4
-     - +8.3
+     - 433.4
+     - 432.7
+     - 433.0
+     - +0.7
+     - +0.6
    * - ss
-     - 569.5
-     - 558.5
-     - 564.0
-     - +11.0
+     - 554.4
+     - 554.7
+     - 554.6
+     - -0.3
+     - +3.0
    * - ff
-     - 342.8
      - 335.6
-     - 339.2
-     - +7.2
+     - 334.2
+     - 334.9
+     - +1.3
+     - +5.4
    * - ss, 1.71 V, -40 C
-     - 594.9
-     - 553.1
-     - 574.0
-     - +41.8
+     - 582.0
+     - 551.5
+     - 566.8
+     - +30.5
+     - +13.0
    * - ff, 1.71 V, 105 C
-     - 408.8
-     - 417.0
-     - 412.9
-     - -8.3
+     - 399.6
+     - 413.7
+     - 406.7
+     - -14.1
+     - -6.2
 
-The figures are at 400 MHz. At 300 MHz each lies within 1.9 ps of them. At slow and cold the
-slave's own rise-fall difference (-13 to -17 ps) cancels part of the insertion's 42 ps, so the
-whole path from pad to dqs_delayed splits by 25 to 28 ps there.
+The figures are at 400 MHz. At 300 MHz each lies within 2 ps of them. At slow and cold the
+insertion splits by 30 ps, and the slave's own rise-fall difference (-17.5 ps) cancels part of it,
+so the whole path splits by +13.0 ps there. The output buffer's nfets are sized for that corner
+(Design failures, "Strobe split at slow and cold").
 
 A DQ receiver cannot simply be a copy of the strobe receiver. Driven single-ended against
 vddq/2, as a DQ pad would drive it, the same path is 56 to 622 ps slower than the differential
-strobe path at tt, ss, ff and slow and cold, and at fast and hot with low supply its output does
-not follow the pad at all (1 and 2 output edges for 8 driven, at 400 and 300 MHz). A DQ receiver
+strobe path at tt, ss, ff and slow and cold (the same run), and at fast and hot with low supply its
+output does not follow the pad at all (1 and 2 output edges for 8 driven, at 400 and 300 MHz). A DQ receiver
 matched to the strobe receiver is planned as a block of its own.
 
 Plots

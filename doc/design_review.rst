@@ -364,10 +364,11 @@ benches of the logic on a static line model.
      - yes
    * - N2
      - dqs_delayed is not the strobe delayed by a quarter period. Beyond the slave segment the
-       strobe passes its receiver, the input stage behind the slave and the output buffer, 348 to
-       593 ps over the corners, which the master does not replicate and the PHY's DQ path must
-       add. The same receiver driven single-ended against vddq/2, as a DQ pad would drive it, is
-       55 to 617 ps slower and does not toggle at fast and hot at low supply.
+       strobe passes its receiver, the input stage behind the slave and the output buffer, which
+       the master does not replicate and the PHY's DQ path must add: 335 to 567 ps over the
+       corners and crossings (``make pin`` on commit 7c68525). The same receiver driven
+       single-ended against vddq/2, as a DQ pad would drive it, is 56 to 622 ps slower in that
+       run and does not toggle at fast and hot at low supply.
      - serious
      - The datasheet says what the quarter period is relative to and tabulates the insertion
        delay and its rise-fall split per corner. A DQ receiver matched to the strobe receiver is
@@ -404,3 +405,72 @@ Lesser points of the same review, each with its state:
   does not move with the corner. Not yet: an interconnect corner, once the segment is drawn.
 - The logic draws 2.45 mW at 100 MHz, a third of the IP's power, for 2,650 cells. Noted; the
   power row is met with the IP at about 7.3 mW.
+
+Review of the drawn line
+------------------------
+
+The landing that drew the mirror stage and line B's offset was read with its netlists, layout
+scripts, benches, logic and the figures of a clean-clone CI run, with single-thread decks of one
+segment across a coarse boundary at ss, the mirror deck with the drawn interpolator and offset in
+place, the offset deck at the crossings, three mirror stages abutted in Magic, and the pin
+bench's top level at tt, 400 MHz with one supply source for each block.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 16 6
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Exists
+   * - P1
+     - A row once met stood in signoff/pending. model_agreement gave 2.59 % at ff, 300 MHz
+       before the line was drawn and 31.07 % after. The pair moved to 192/193 and the transistor
+       run started at 189, but the model bench measured fine codes only from 192, so the model
+       took codes 189 to 191 from a straight line across the coarse boundary.
+     - serious
+     - The step table holds every code from three below the lowest pair that the coarse crossing
+       allows to two above the highest, and the loop bench stops where a code of the transistor
+       run's path is missing. The model takes the decoder's state (c, 16) from its measured
+       delay instead of code 16c + 16. The row left signoff/pending.
+     - loop bench model_agreement at all six points; tests of the fine codes, the line bench's
+       plan and the model's state (c, 16)
+     - yes
+   * - P2
+     - Every coarse boundary is a step of 1.3 to 1.9 fine steps. Moving the line that carries no
+       weight moves the output by about 0.7 of a fine step, through the drawn interpolator's
+       coupling of its input buses into the summing node, and no row sees it.
+     - serious
+     - The line bench judges the segment's DNL over its 256 codes (segment_dnl), the summing node
+       is shielded from both input buses, and the interpolator's own bench moves the idle line.
+     - line bench segment_dnl at every corner and crossing
+     - not yet (in signoff/pending); the model already takes each state (c, 16) from its
+       measurement
+   * - P3
+     - Power is 3.5 % from its limit: 7.72 mW at tt, 400 MHz, the logic at 2.67 mW against its
+       0.8 mW plan, the segments at 0.815 mW each against 0.6.
+     - serious
+     - Power by block in the datasheet from one run, the logic's clock stopped where nothing
+       changes, held by logic_power at 1.5 mW, and the segment's sizes revisited for power.
+     - flow bench logic_power; loop bench power; datasheet power table by block
+     - not yet (logic_power in signoff/pending)
+   * - P4
+     - Nothing judged the pin's rise-fall split, which reached 25 to 28 ps at slow and cold.
+     - moderate
+     - The pin bench prints pin_split_ps and joins the IP's configuration at both frequencies,
+       held by pin_split within 20 ps. make pin runs it at the crossings too.
+     - pin bench pin_split at tt, ss and ff, both frequencies (CI); make pin at the crossings
+     - yes
+
+Lesser points of the same review, each with its state:
+
+- The mirror bench simulated the schematic interpolator and offset. Its configuration now lists
+  both drawn cells, so it runs in the segment's own context.
+- The README's cell table printed the coarse step where the CPU belongs, compared the coarse step
+  with the schematic by a figure that its own table did not give, and kept hold slack and power
+  from older runs. The README and the datasheet now give their figures from one CI run, named
+  where they are given.
+- The N2 row above and the datasheet gave different ranges of insertion delay. Both now come from
+  the pin run named in the datasheet.

@@ -108,6 +108,14 @@ needed 7.4 GB a run, and gave 0.021, 0.024 and 0.031 of u at tt, ss and ff on th
 Earlier crossing runs
 ---------------------
 
+The run of ``make crossings`` on commit c4c977f, with the schematic mirror stage and offset and
+the drawn interpolator, met every row. Its line bench gave 2.372, 5.055, 1.952 and 7.762 coarse
+steps to spare below 625 ps and 10.64, 7.046, 11.23 and 3.475 above 833.3 ps (slow and cold, fast
+and hot at low supply, ss with low R and C, ff with high R and C), and a largest rise-fall
+difference of 12.92, 13.18, 9.081 and 13.18 ps. The model's worst quarter-cycle error was
+11.85 ps at 300 MHz and 11.28 ps at 400 MHz, both at slow and cold, and its lock time at most
+1.58 us.
+
 Against the run of ``make crossings`` on commit 7c0c8ff, before the detector's retiming flop moved
 to the other strobe edge and the five-segment deck was shortened, no figure of the run on commit
 c4c977f moved by more than 0.02 ps.

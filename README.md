@@ -103,42 +103,44 @@ make test
 
 A segment inverts, so a rising input crosses the input stage, the return NAND and the output stage on their nfets and the turnaround NAND and the interpolator on their pfets, and a falling input the other way round. The master locks to the mean of the two, but each slave edge carries half their difference, so that difference must stay small at every corner and crossing, not only where the gates were sized. The gates are plain pfets at 0.15 um over lvt nfets. From hot to cold the lvt nfet edges get 14 to 25 % faster while the plain pfet edges get slower, so every gate's rise less fall moves with temperature, and the segment holds together only where these moves cancel in pairs. The widths of the input stage, the three NANDs and the output stage were fitted together at five corners (tt, ss, ff, slow and cold, fast and hot at low supply). In the drawn mirror stage the turnaround NAND's data device sits next to the output and its select at the rail, so that no inner node floats while the strobe is idle, and the select device is widened to keep the stage's rise and fall balanced (see "The drawn line"). Widening a single lvt nfet moves the difference about twice as much at ss as at ff, and a plain pfet only about 1.5 times as much, so trading pfet width for nfet width also narrows the spread between process corners. The input stage keeps its series plain pfets, since the lvt pfet pair that would replace them (L = 0.35 um) made the segment 39 ps slower at ss.
 
-`make gate-skew` measures each gate in place, one segment driven and loaded as in the line bench, at codes 0, 12 and 28. At code 0 it gives rise less fall (ps) on commit 7c0c8ff, a schematic simulation with the extracted interpolator:
+`make gate-skew` measures each gate in place, one segment driven and loaded as in the line bench, at codes 0, 12 and 28. At code 0 it gives rise less fall (ps) on commit 24cfed9, a schematic simulation with the drawn interpolator, mirror stages and offset from their extraction:
 
 | Gate | tt | ss | ff | slow, cold | fast, hot, low supply |
 |---|---|---|---|---|---|
-| Input stage | -16.6 | -7.6 | -18.1 | -38.4 | -7.0 |
-| Turnaround NAND | +17.7 | +9.8 | +21.9 | +29.4 | +11.0 |
-| Return NAND | -7.6 | +4.1 | -11.2 | -27.7 | +5.4 |
-| Interpolator | +28.9 | +12.3 | +34.3 | +55.6 | +15.1 |
-| Output stage | -17.7 | -19.2 | -15.6 | -26.2 | -12.6 |
-| Segment | +4.7 | -0.6 | +11.2 | -7.2 | +11.9 |
+| Input stage | -20.0 | -10.0 | -21.3 | -45.7 | -8.7 |
+| Turnaround NAND | +15.4 | +6.5 | +21.1 | +27.0 | +9.6 |
+| Return NAND | -4.5 | +10.3 | -9.9 | -21.8 | +8.1 |
+| Interpolator | +29.3 | +13.5 | +33.7 | +56.0 | +15.7 |
+| Output stage | -16.4 | -16.3 | -16.0 | -23.9 | -12.1 |
+| Segment | +3.9 | +4.0 | +7.6 | -8.3 | +12.6 |
 
-From ss to slow and cold the segment moves by -6.6 ps. Over the 256 codes the line bench gives at most 13.2 ps at every one of the five corners (Design failures, "Rise and fall apart at slow and cold", which records the three attempts).
+The drawn mirror stage moved the segment at slow and cold down by about 4 ps, to a largest difference of 17.2 ps over the 256 codes. The output stage was then widened (pfet 9.22 to 12.0 um, lvt nfet 5.11 to 6.13 um). A wider pfet lifts rise less fall most where the plain pfets are slowest, at cold, and a wider nfet lowers it most where the lvt nfets are slowest, at fast and hot, so widening both, the pfet more, pulls the two crossings together (Design failures, "Rise and fall apart at slow and cold on the drawn line"). Over the 256 codes the line bench now gives at most 13.7 ps at every corner and crossing (below, under "Corner crossings").
 
 ## Corner crossings
 
-Before the corners count as closed, `make crossings` runs the model, line and detector benches at the crossings that the specification's ranges allow: slow and cold (ss, 1.71 V, -40 C, high R and C), fast and hot at low supply (ff, 1.71 V, 105 C, low R and C), and passives against transistors (ss devices with low R and C at 1.71 V and 105 C, ff devices with high R and C at 1.89 V and -40 C). The strobe pads run at vddq = 1.045 V where the supply is 1.71 V. Together the three benches hold every block, and the configuration `benches/crossings.toml` simulates the drawn interpolator from its extraction, as the IP's does. It holds each figure to the specification's limit, at both frequencies for the model, and `make crossings` fails on a missed row that `signoff/pending` does not list. Its run on commit c4c977f, whose circuits are those of the CI run named above, met every row (schematic, with the extracted interpolator, the model figures from the model bench):
+Before the corners count as closed, `make crossings` runs the model, line and detector benches at the crossings that the specification's ranges allow: slow and cold (ss, 1.71 V, -40 C, high R and C), fast and hot at low supply (ff, 1.71 V, 105 C, low R and C), and passives against transistors (ss devices with low R and C at 1.71 V and 105 C, ff devices with high R and C at 1.89 V and -40 C). The strobe pads run at vddq = 1.045 V where the supply is 1.71 V. Together the three benches hold every block, and the configuration `benches/crossings.toml` simulates the drawn interpolator, mirror stage and line offset from their extraction, as the IP's does. It holds each figure to the specification's limit, at both frequencies for the model, and `make crossings` fails on a missed row that `signoff/pending` does not list. Its run on commit 7c68525, whose circuits are those of the CI run named under "Results", met every row (schematic, with the drawn interpolator, mirror stages and offset from their extraction, the model figures from the model bench):
 
 | Figure | slow, cold | fast, hot, low supply | ss, low R and C | ff, high R and C | Limit |
 |---|---|---|---|---|---|
-| Coarse steps spare below 625 ps | 2.372 | 5.055 | 1.952 | 7.762 | at least 1 |
-| Coarse steps spare above 833.3 ps | 10.64 | 7.046 | 11.23 | 3.475 | at least 1 |
+| Coarse steps spare below 625 ps | 2.06 | 4.831 | 1.625 | 7.562 | at least 1 |
+| Coarse steps spare above 833.3 ps | 11.08 | 7.334 | 11.69 | 3.749 | at least 1 |
 | Fine codes whose step does not lengthen the delay | 0 | 0 | 0 | 0 | 0 |
-| Largest rise-fall difference (ps) | 12.92 | 13.18 | 9.081 | 13.18 | at most 16 |
-| Detector offset, lock edge (ps) | 0.1211 | 0.2084 | 0.1471 | 0.0528 | -2 to 2 (stretch) |
-| Detector window, lock edge (ps) | 0.0608 | 0.06453 | 0.05904 | 0.07097 | at most 1 (stretch) |
-| early less clk, last change before clk (ps) | -1402 | -1347 | -1373 | -1344 | |
-| early less clk, first change after clk (ps) | 1087 | 1137 | 1085 | 1146 | |
-| Retiming flop hold margin (ps) | 141.7 | 120.0 | 171.8 | 87.48 | |
-| Lock time from reset, 300 MHz (us) | 0.94 | 1.58 | 1.26 | 1.42 | at most 4 |
-| Lock time from reset, 400 MHz (us) | 0.665 | 0.585 | 1.025 | 1.105 | at most 4 |
-| Dither at the slave, 300 MHz (ps) | 3.878 | 3.21 | 4.935 | 3.308 | at most 25 |
-| Dither at the slave, 400 MHz (ps) | 4.873 | 3.564 | 7.55 | 2.524 | at most 25 |
-| Model quarter-cycle error, worse edge, 300 MHz (ps) | 11.85 | 6.591 | 8.337 | 8.019 | -25 to 25 |
-| Model quarter-cycle error, worse edge, 400 MHz (ps) | 11.28 | 7.831 | 6.987 | 4.518 | -25 to 25 |
+| Largest rise-fall difference (ps) | 13.74 | 13.01 | 8.419 | 9.19 | at most 16 |
+| Minimum segment delay (ps) | 471.6 | 358.3 | 496 | 284.5 |  |
+| Mean coarse step (ps) | 74.46 | 55.21 | 79.4 | 45.02 |  |
+| Detector offset, lock edge (ps) | 0.06244 | 0.2053 | 0.1774 | 0.07259 | -2 to 2 (stretch) |
+| Detector window, lock edge (ps) | 0.06238 | 0.06461 | 0.06262 | 0.07167 | at most 1 (stretch) |
+| early less clk, last change before clk (ps) | -1402 | -1347 | -1373 | -1344 |  |
+| early less clk, first change after clk (ps) | 1088 | 1137 | 1085 | 1146 |  |
+| Retiming flop hold margin (ps) | 141.7 | 120.1 | 171.8 | 87.48 |  |
+| Lock time from reset, 300 MHz (us) | 1.42 | 1.367 | 0.8867 | 1.367 | at most 4 |
+| Lock time from reset, 400 MHz (us) | 0.465 | 1.065 | 0.785 | 0.985 | at most 4 |
+| Dither at the slave, 300 MHz (ps) | 4.541 | 3.628 | 5.082 | 2.885 | at most 25 |
+| Dither at the slave, 400 MHz (ps) | 4.027 | 3.029 | 5.233 | 2.859 | at most 25 |
+| Model quarter-cycle error, worse edge, 300 MHz (ps) | 15.01 | 7.952 | 4.773 | 4.953 | -25 to 25 |
+| Model quarter-cycle error, worse edge, 400 MHz (ps) | 13.92 | 6.313 | 4.632 | 5.938 | -25 to 25 |
 
-The blocks hold no resistor or capacitor of the kit (the estimated wire loads are plain capacitors), so the two crossings of passives against transistors give the ss and ff figures. The run took 20 minutes on six jobs, beside two transistor runs of `make loop-long`.
+The blocks hold no resistor or capacitor of the kit (the estimated wire loads are plain capacitors), and the extracted cells carry capacitance only, so the two crossings of passives against transistors give the ss and ff figures. The run took 16 minutes on five jobs, beside the pin bench's crossings. A first run on the drawn line, before the output stage was widened, found the rise-fall difference at slow and cold at 17.19 ps (Design failures, "Rise and fall apart at slow and cold on the drawn line"). The model's quarter-cycle error at slow and cold, +15.0 ps at 300 MHz, is the largest of the table and lies above the stretch goal of 12 ps.
 
 `make loop-slow-cold` runs the loop bench on transistors at slow and cold, 400 MHz. Its run on commit 7c0c8ff (schematic, with the extracted interpolator) locked: the transistors stepped 34, 35, 36, 37, 38 and back to 37, reversing at the model's own pair (37 and 38).
 
@@ -337,6 +339,18 @@ The steady delay runs from the dqs_t pad to dqs_delayed. Runs with the pads floa
 
 The first rising edge of every burst leaves dqs_delayed 5 to 9 ps late at the three corners and 19 ps late at slow and cold, while the first falling edge is on time within 0.1 ps. It comes from series stacks whose inner node drifts during a long idle, and the run starts from the operating point, the longest idle there is. At tt, 400 MHz, 0.4 ps of it is in the receiver, 3.3 ps in the slave and 3.6 ps in the input stage that loads the slave and the output buffer. One remedy is to put the data device next to the output and the enable device at the rail in the input stages that are always on. The loop's quarter-cycle figures are steady-state figures and do not hold it, so it too stays in `signoff/pending`.
 
+## The strobe at the pin
+
+The loop sets the slave segment's own delay to a quarter period, but beyond it the strobe also passes its receiver, the input stage behind the slave and the output buffer, which the master does not replicate. The pin bench (`benches/pin.py` with the deck `benches/pin.sp`) drives the strobe pads through 40 ohm and 0.5 pF with 75 ps edges, holds all five segments at the model's lock code, and measures four strobe periods. It prints the insertion delay (pads to dqs_delayed less the slave segment's own delay) for each edge, and `pin_split_ps`, the delay from the pads to dqs_delayed of a rising dqs_t less that of a falling one, which the row pin_split holds within 20 ps, since both edges of dqs_delayed capture data. The IP's configuration runs it at tt, ss and ff at both frequencies. `make pin` runs it at the three corners and the two crossings, and adds the same path driven single-ended against vddq/2, as a DQ pad would drive it. Its run on commit 7c68525 (schematic, with the drawn interpolator, mirror stages and offset from their extraction):
+
+| Figure (ps) | tt | ss | ff | slow, cold | fast, hot, low supply |
+|---|---|---|---|---|---|
+| Insertion, rising / falling dqs_t, 400 MHz | 433.4 / 432.7 | 554.4 / 554.7 | 335.6 / 334.2 | 582.0 / 551.5 | 399.6 / 413.7 |
+| Pads to dqs_delayed, rise less fall, 400 MHz | +0.6 | +3.0 | +5.4 | +13.0 | -6.2 |
+| Pads to dqs_delayed, rise less fall, 300 MHz | +0.7 | -0.4 | +4.8 | +13.0 | -3.8 |
+
+At slow and cold the insertion splits by 30 ps and the slave segment by -17.5 ps. Before the output buffer's nfets were widened the whole path split by +20.3 ps there (Design failures, "Strobe split at slow and cold"). Driven single-ended, the path is 56 to 622 ps slower, and at fast and hot with low supply it does not follow the pads at all, so a DQ receiver matched to the strobe receiver is a block of its own. A pin run takes 1.4 to 3.1 CPU minutes without the single-ended run and 3 to 5.7 with it.
+
 ## Mismatch
 
 The match bench holds the analog top level with every segment at the model's 300 MHz lock code at tt (`tests/cases/model_tt.json`) and measures each segment's delay, input to output, on the first rising and falling input edges after 1.5 periods. `slave_error_ps` is the slave's delay less the mean of the four master segments on the same input edge, the edge of larger error. signoff runs it once for each of 30 mismatch samples with fixed seeds, drawn by the kit's own mismatch parameters (`MC_MM_SWITCH`), and every sample must lie within 25 ps either way. In the CI run named above the worst sample gave +10.62 ps (sample 17, falling edge). Over the 30 samples the rising-edge error had a mean of +1.17 ps and a sigma of 3.53 ps, and the falling-edge error a mean of +2.23 ps and a sigma of 3.70 ps. The bench runs at tt only, as its row asks. At ss and ff the loop bench's five-segment deck gives the same comparison without mismatch, at each lock code: the slave less the mean of the master segments is +1.5 and +1.6 ps for a rising strobe edge and +2.8 and +2.9 ps for a falling one at ss (300 and 400 MHz), and +1.0 and +0.9 ps rising and +2.5 ps falling at ff, against +1.3 and +2.8 ps at tt (CI run named above). So the falling edge carries a systematic +2.5 to +2.9 ps at every corner. Each sample took 0.69 to 0.98 CPU minutes, 25.1 in all.
@@ -366,7 +380,7 @@ The plot is made by `doc/jitter_plot.py` from the ss run folders of the CI run n
 
 | Command | What it does |
 |---|---|
-| `make model-tt` | the model bench at tt, 300 and 400 MHz: installs the Python packages of `requirements.txt`, builds the netlists and the drawn interpolator, measures the blocks on transistors and locks the model from reset, printing lock time, the model's quarter-cycle error and the dither. On a fresh clone of commit 195521e, with an empty HOME and a Python environment holding none of the packages, it took 113 s on eight cores, about 6.3 CPU minutes of simulation |
+| `make model-tt` | the model bench at tt, 300 and 400 MHz, held to the rows that it prints (`benches/model_tt.toml`): installs the Python packages of `requirements.txt`, builds the netlists and the drawn cells, measures the blocks on transistors and locks the model from reset, printing lock time, the model's quarter-cycle error and the dither. It fails where the model does not lock. On a fresh clone of commit 2358ef5 with an empty HOME it exited 0 after 146 s on eight cores that other runs shared, 10.2 CPU minutes of simulation |
 | `make test` | the project's tests, then `signoff run`, whole, on the configuration of each cell judged alone (interpolator, mirror stage, line offset, input stage, output stage) and on `signoff/wurtap.toml` (the IP) |
 | `make ci-budget` | prints the cores and the wall minutes that `make test` would take here, and fails where they would run past CI's stop |
 | `make bringup` | the C bring-up library, `build/sw/libwurtap_bringup.so` |
