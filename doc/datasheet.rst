@@ -450,18 +450,19 @@ Power
      - Power at tt (mW)
      - Run
    * - Analog blocks, locked loop at 400 MHz
-     - 4.80
-     - loop bench, transistors (CI run of commit dba4f17)
+     - 5.11
+     - loop bench, transistors (CI run of commit c851e1d)
    * - Logic at 100 MHz, routed, tracking in lock
-     - 2.45
-     - flow bench on commit 7a21fe5, routed netlist's switching activity
+     - 2.67
+     - flow bench in the same run, routed netlist's switching activity (limit 1.5 mW, not yet met)
    * - IP
-     - 7.25
+     - 7.78
      - limit 8 mW
 
-The routed logic holds 2,650 cells in 27,333 um² of cells on a 38,647 um² core (sky130hd), with
-0.157 ns of setup slack at the slow corner and 0.098 ns of hold slack at the fast corner under a
-5 % derate, and no route or antenna violation.
+The routed logic holds 2,762 cells in 28,172 um² of cells on a 39,732 um² core (sky130hd), with
+0.298 ns of setup slack at the slow corner and 0.052 ns of hold slack at the fast corner under a
+5 % derate, and no route or antenna violation (the same run). The logic's 1.5 mW budget is not yet
+met and stands in the list of open items.
 
 Mismatch
 --------

@@ -128,7 +128,11 @@ missed the flip, as Design failures tells under "Receiver duty cycle at slow and
 "Detector search at slow and cold".
 
 At slow and cold, 400 MHz, the review of the circuits before the resized segment had found the
-slave's edges 37 ps apart.
+slave's edges 37 ps apart. ``make loop-slow-cold`` on commit 7c0c8ff, with the schematic mirror
+stage and offset, locked at the model's pair 37/38 with a quarter-cycle error of -5.957 ps rising
+and +11.16 ps falling, the model within 2.246 % of the transistors, a master error of -2.144 ps
+and fb's input stage 7.002 ps faster than the reference's, in 18.6 CPU minutes (14.7 in the
+transistor run).
 
 The slave's characterization sweep
 ----------------------------------

@@ -19,58 +19,60 @@ The detector fires on the falling edge of the strobe clock, because both of its 
 
 ## Results
 
-The mirror stage and line B's offset are now drawn and extracted in all five segments (see "The drawn line"). The CI run of commit 25b392a (`.ci/run` on a clean clone, eight cores, empty HOME) ran every row on the drawn line. Its figures: SIGNOFF PASS for the interpolator, the mirror stage and the line offset, and for the IP every row met except model_agreement at ff, 300 MHz, which gave 31.07 % against 20 % (listed in `signoff/pending`, cause in Design failures, "Model agreement at ff, 300 MHz on the drawn line"), so that run ended in SIGNOFF FAIL and the pending entry came after it. Lock at all six points (model and schematic), quarter-cycle error +2.46 to +4.78 ps, lock time 0.83 to 1.53 us, dither 5.17 ps at ss, slave match -5.67 to +15.44 ps over 30 samples, random jitter 0.311 ps at ss (estimate), analog power 5.05 mW at tt, 400 MHz and 7.72 mW with the logic (goal 8 mW met). The datasheet's table of rows is generated from that run. The table below and the sections that follow, unless they say otherwise, still give the CI run of commit dba4f17, with the schematic mirror stage and offset. Figures of earlier circuits and runs are kept in [Design history](doc/history.rst).
-
-Figures come from one CI run, `.ci/run` on a clean clone of commit dba4f17 with an empty HOME (see CI below). Every bench simulates the drawn interpolator from its extraction, in all five segments, and the segment is the one resized for equal rise and fall at five corners (see "Rise and fall"). The last column names the bench and says whether the figure comes from the z-domain model or from a simulation in ngspice 45 of the xschem leaf cells and the SPICE levels above them, with the interpolator's extracted netlist (signoff calls these runs schematic, since the other cells have no layout). Corners are tt (1.8 V, 25 C), ss (1.71 V, 105 C, high R and C) and ff (1.89 V, -40 C, low R and C). The detector window is the last step of the skew search, an upper bound, since no undecided sample was found.
+Figures come from one CI run, `.ci/run` on a clean clone of commit c851e1d with an empty HOME on eight cores (see CI below). It ended in SIGNOFF PASS for the interpolator, the mirror stage and the line offset, SIGNOFF OPEN for the input and output stages, which are not drawn yet, and SIGNOFF OPEN for the IP: every built row met, the goal ip_power_mw met at 7.78 mW, all three planted faults caught, and only the rows listed in `signoff/pending` open. Every bench simulates the drawn interpolator, mirror stages and line offset from their extraction in all five segments. The input and output stages, receivers, detector, divider and output buffer are still schematic, and the wires between the cells of a segment are the estimates in `spice/segment.spice`. The last column names the bench and says whether the figure comes from the z-domain model or from a simulation in ngspice 45 (signoff calls these runs schematic, since not every cell has a layout). Corners are tt (1.8 V, 25 C), ss (1.71 V, 105 C, high R and C) and ff (1.89 V, -40 C, low R and C). The detector window is the last step of the skew search, an upper bound, since no undecided sample was found. Figures of earlier circuits and runs are kept in [Design history](doc/history.rst).
 
 | Figure | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
-| Minimum segment delay (ps) | 361.2 | 477.3 | 281 |  | line bench, schematic |
-| Maximum segment delay (ps) | 1273 | 1683 | 987.3 |  | line bench, schematic |
-| Mean coarse step (ps) | 57.18 | 75.67 | 44.31 |  | line bench, schematic |
-| Coarse steps spare below 625 ps | 4.613 | 1.952 | 7.762 | at least 1 | line bench, schematic |
-| Coarse steps spare above 833.3 ps | 7.681 | 11.23 | 3.475 | at least 1 | line bench, schematic |
+| Minimum segment delay (ps) | 370.8 | 496 | 284.5 |  | line bench, schematic |
+| Maximum segment delay (ps) | 1306 | 1761 | 1002 |  | line bench, schematic |
+| Mean coarse step (ps) | 58.71 | 79.4 | 45.02 |  | line bench, schematic |
+| Coarse steps spare below 625 ps | 4.33 | 1.625 | 7.562 | at least 1 | line bench, schematic |
+| Coarse steps spare above 833.3 ps | 8.059 | 11.69 | 3.749 | at least 1 | line bench, schematic |
 | Fine codes whose step does not lengthen the delay | 0 | 0 | 0 | 0 | line bench, schematic |
-| Largest fine step (ps) | 7.282 | 9.133 | 5.662 |  | line bench, schematic |
-| Largest rise-fall difference (ps) | 8.653 | 9.081 | 13.18 | at most 16 (stretch) | line bench, schematic |
-| Detector offset, lock edge (ps) | 0.08233 | 0.1471 | 0.0528 | -2 to 2 (stretch) | detector bench, schematic |
-| Detector window, lock edge (ps) | 0.04652 | 0.05904 | 0.07097 | at most 1 (stretch) | detector bench, schematic |
-| Detector offset, T/2 crossing (ps) | -25.86 | -25.82 | -27.42 |  | detector bench, schematic |
+| Largest fine step (ps) | 6.426 | 7.989 | 5.355 |  | line bench, schematic |
+| Largest rise-fall difference (ps) | 6.258 | 8.419 | 9.19 | at most 16 (stretch) | line bench, schematic |
+| Detector offset, lock edge (ps) | 0.1208 | 0.1774 | 0.07259 | -2 to 2 (stretch) | detector bench, schematic |
+| Detector window, lock edge (ps) | 0.05964 | 0.06262 | 0.07167 | at most 1 (stretch) | detector bench, schematic |
+| Detector offset, T/2 crossing (ps) | -25.85 | -25.85 | -27.38 |  | detector bench, schematic |
 | early less clk, last change before clk (ps) | -1354 | -1373 | -1344 |  | detector bench, schematic |
 | early less clk, first change after clk (ps) | 1128 | 1085 | 1146 |  | detector bench, schematic |
 | Retiming flop hold margin (ps) | 119.5 | 171.8 | 87.48 |  | detector bench, schematic |
-| Lock time from reset, 300 MHz (us) | 1.1 | 1.26 | 1.42 | at most 4 | model bench, model |
-| Dither at the slave, peak to peak, 300 MHz (ps) | 4.013 | 4.935 | 3.308 | at most 25 at ss | model bench, model |
-| Model quarter-cycle error, worse edge, 300 MHz (ps) | 3.243 | 8.337 | 8.019 |  | model bench, model |
-| fb's input stage less the reference's, 300 MHz (ps) | -4.131 | -4.153 | -3.436 |  | model bench, schematic |
+| Lock time from reset, 300 MHz (us) | 1.58 | 0.8867 | 1.367 | at most 4 | model bench, model |
+| Dither at the slave, peak to peak, 300 MHz (ps) | 3.397 | 5.082 | 2.885 | at most 25 at ss | model bench, model |
+| Model quarter-cycle error, worse edge, 300 MHz (ps) | 3.563 | 4.773 | 4.953 |  | model bench, model |
+| fb's input stage less the reference's, 300 MHz (ps) | -4.748 | -4.67 | -3.807 |  | model bench, schematic |
 | Lock, 300 MHz | 1 | 1 | 1 | 1 | loop bench, model and schematic |
-| Quarter-cycle error, worse edge, 300 MHz (ps) | 3.343 | 8.326 | 7.97 | -25 to 25 | loop bench, schematic |
-| Quarter-cycle error, rising edge, 300 MHz (ps) | 3.343 | 1.756 | 7.97 |  | loop bench, schematic |
-| Quarter-cycle error, falling edge, 300 MHz (ps) | 3.236 | 8.326 | -0.7381 |  | loop bench, schematic |
-| Model against transistors, 300 MHz (% of initial error) | 1.26 | 0.7571 | 2.585 | at most 20 | loop bench, model and schematic |
-| Master error at the dither pair, 300 MHz (ps) | 6.027 | 12.62 | 8.939 |  | loop bench, schematic |
-| Supply power of the analog blocks, 300 MHz (mW) | 4.519 | 3.349 | 5.882 | at most 8 at 400 MHz, tt | loop bench, schematic |
+| Quarter-cycle error, worse edge, 300 MHz (ps) | 3.589 | 4.755 | 4.871 | -25 to 25 | loop bench, schematic |
+| Quarter-cycle error, rising edge, 300 MHz (ps) | 3.463 | 4.586 | 4.871 |  | loop bench, schematic |
+| Quarter-cycle error, falling edge, 300 MHz (ps) | 3.589 | 4.755 | 1.662 |  | loop bench, schematic |
+| Model against transistors, 300 MHz (% of initial error) | 5.625 | 0.813 | 4.272 | at most 20 | loop bench, model and schematic |
+| Master error at the dither pair, 300 MHz (ps) | 4.542 | 8.16 | 4.887 |  | loop bench, schematic |
+| Supply power of the analog blocks, 300 MHz (mW) | 4.599 | 3.557 | 6.287 | at most 8 at 400 MHz, tt | loop bench, schematic |
+| Pads to dqs_delayed, rise less fall, 300 MHz (ps) | 0.6706 | -0.4128 | 4.771 | -20 to 20 | pin bench, schematic |
+| Insertion delay, mean of both edges, 300 MHz (ps) | 433.4 | 554.75 | 335.05 |  | pin bench, schematic |
 | Lock, 400 MHz | 1 | 1 | 1 | 1 | loop bench, model and schematic |
-| Quarter-cycle error, worse edge, 400 MHz (ps) | 5.096 | 5.933 | 4.562 | -25 to 25 | loop bench, schematic |
-| Quarter-cycle error, rising edge, 400 MHz (ps) | 5.096 | 5.933 | 4.562 |  | loop bench, schematic |
-| Quarter-cycle error, falling edge, 400 MHz (ps) | 3.565 | 3.118 | -1.678 |  | loop bench, schematic |
-| Model against transistors, 400 MHz (% of initial error) | 1.109 | 1.963 | 2.309 | at most 20 | loop bench, model and schematic |
-| Master error at the dither pair, 400 MHz (ps) | 10.26 | 10.81 | -0.05977 |  | loop bench, schematic |
-| Supply power of the analog blocks, 400 MHz (mW) | 4.802 | 3.634 | 6.173 | at most 8 at 400 MHz, tt | loop bench, schematic |
+| Quarter-cycle error, worse edge, 400 MHz (ps) | 2.366 | 4.711 | 5.682 | -25 to 25 | loop bench, schematic |
+| Quarter-cycle error, rising edge, 400 MHz (ps) | 2.366 | 4.711 | 5.682 |  | loop bench, schematic |
+| Quarter-cycle error, falling edge, 400 MHz (ps) | 2.334 | 1.424 | 1.645 |  | loop bench, schematic |
+| Model against transistors, 400 MHz (% of initial error) | 1.283 | 1.934 | 2.866 | at most 20 | loop bench, model and schematic |
+| Master error at the dither pair, 400 MHz (ps) | -0.376 | 2.043 | 7.07 |  | loop bench, schematic |
+| Supply power of the analog blocks, 400 MHz (mW) | 5.105 | 3.794 | 6.648 | at most 8 at 400 MHz, tt | loop bench, schematic |
+| Pads to dqs_delayed, rise less fall, 400 MHz (ps) | 0.6242 | 2.965 | 5.414 | -20 to 20 | pin bench, schematic |
+| Insertion delay, mean of both edges, 400 MHz (ps) | 433.04 | 554.55 | 334.88 |  | pin bench, schematic |
 
-"Lock" is 1 when the model raised and held the lock flag and the transistors' first three updates moved toward lock and reversed at a pair no more than one code from the model's. At every point the transistors reversed at the model's own pair. The quarter-cycle error is the mean of the slave delay at the transistors' dither pair, each code weighted equally, less T/4. Its worst, +8.33 ps at ss, 300 MHz, meets the stretch goal of 12 ps at every point. The resized segment's larger output stage drives segments 2 to 4 harder than the receiver drives the slave, so the slave runs a few picoseconds long against the master's mean. The master error is taken at the dither pair in the same way, and lies between -0.05 and +12.6 ps. The detector flips where fb is 3.4 to 4.2 ps late, because fb's input stage in front of the detector is that much faster than the reference's (the model carries it in segment 4's offset). Since the loop dithers across the flip, the pair's mean can sit up to half a master code from it, about 7 to 10 ps, where a master code is one fine step in each of the four segments.
+"Lock" is 1 when the model raised and held the lock flag and the transistors' first three updates moved toward lock and reversed at a pair no more than one code from the model's. At every point the transistors reversed at the model's own pair. The quarter-cycle error is the mean of the slave delay at the transistors' dither pair, each code weighted equally, less T/4. Its worst, +5.68 ps at ff, 400 MHz, meets the stretch goal of 12 ps at every corner; at slow and cold it reaches +13.8 ps (see "Corner crossings"). The model follows the transistors within 5.6 % of the initial error at every point, 5.20 % at ff, 300 MHz where the drawn line first gave 31.07 % (Design failures, "Model agreement at ff, 300 MHz on the drawn line"). The master error is taken at the dither pair in the same way, and lies between -0.4 and +8.2 ps. The detector flips where fb is 3.8 to 4.7 ps late, because fb's input stage in front of the detector is that much faster than the reference's (the model carries it in segment 4's offset). Since the loop dithers across the flip, the pair's mean can sit up to half a master code from it, about 7 to 10 ps, where a master code is one fine step in each of the four segments.
 
 | Figure | Value | Limit | Bench |
 |---|---|---|---|
-| Slave less master mean, worst of 30 mismatch samples, tt, 300 MHz (ps) | +10.62 (sample 17) | -25 to 25 | match bench, schematic |
-| Slave less master mean over the 30 samples (ps) | -6.44 to +10.62 | | match bench, schematic |
-| Random jitter of the slave path, ss, 300 MHz (ps rms, estimate) | 0.304 | at most 2 (1 stretch) | noise bench, schematic |
-| Random jitter of the slave path, ss, 400 MHz (ps rms, estimate) | 0.298 | at most 2 (1 stretch) | noise bench, schematic |
+| Slave less master mean, worst of 30 mismatch samples, tt, 300 MHz (ps) | +15.75 (sample 16) | -25 to 25 | match bench, schematic |
+| Slave less master mean over the 30 samples (ps) | -4.89 to +15.75 | | match bench, schematic |
+| Random jitter of the slave path, ss, 300 MHz (ps rms, estimate) | 0.301 | at most 2 (1 stretch) | noise bench, schematic |
+| Random jitter of the slave path, ss, 400 MHz (ps rms, estimate) | 0.276 | at most 2 (1 stretch) | noise bench, schematic |
 | Route violations of the logic | 0 | 0 | flow bench, routed logic |
-| Setup slack of the logic, worst of slow and fast, 5 % derate (ns) | 0.157 | at least 0 | flow bench, routed logic |
-| Hold slack of the logic, worst of slow and fast, 5 % derate (ns) | 0.098 | at least 0 | flow bench, routed logic |
-| Power of the logic, tt, 100 MHz (mW) | 2.45 | | flow bench, routed logic |
-| Power of the IP, analog at 400 MHz and logic, tt (mW) | 7.25 | at most 8 | loop and flow benches |
+| Setup slack of the logic, worst of slow and fast, 5 % derate (ns) | 0.298 | at least 0 | flow bench, routed logic |
+| Hold slack of the logic, worst of slow and fast, 5 % derate (ns) | 0.0523 | at least 0 | flow bench, routed logic |
+| Power of the logic, tt, 100 MHz (mW) | 2.67 | at most 1.5 (missed, listed in `signoff/pending`) | flow bench, routed logic |
+| Power of the IP, analog at 400 MHz and logic, tt (mW) | 7.78 | at most 8 | loop and flow benches |
 | Failed cases of the logic bench, unknown outputs after reset | 0, 0 | 0, 0 | logic bench, RTL |
 
 The match bench and the noise bench are described below, under "Mismatch" and "Random jitter".
@@ -81,7 +83,7 @@ The match bench and the noise bench are described below, under "Mismatch" and "R
 
 ![Detector skew search at tt](doc/detector_sweep_tt.png)
 
-The plots are generated by `doc/plots.py` from the run folders of the line, model, loop and detector benches in the CI run named above.
+The plots are generated by `doc/plots.py` from the run folders of the line, model, loop and detector benches of the CI run named above. The fine steps peak at every coarse boundary, where moving the idle line moves the output (signoff/pending, segment_dnl).
 
 ## Getting started
 
@@ -142,19 +144,20 @@ Before the corners count as closed, `make crossings` runs the model, line and de
 
 The blocks hold no resistor or capacitor of the kit (the estimated wire loads are plain capacitors), and the extracted cells carry capacitance only, so the two crossings of passives against transistors give the ss and ff figures. The run took 16 minutes on five jobs, beside the pin bench's crossings. A first run on the drawn line, before the output stage was widened, found the rise-fall difference at slow and cold at 17.19 ps (Design failures, "Rise and fall apart at slow and cold on the drawn line"). The model's quarter-cycle error at slow and cold, +15.0 ps at 300 MHz, is the largest of the table and lies above the stretch goal of 12 ps.
 
-`make loop-slow-cold` runs the loop bench on transistors at slow and cold, 400 MHz. Its run on commit 7c0c8ff (schematic, with the extracted interpolator) locked: the transistors stepped 34, 35, 36, 37, 38 and back to 37, reversing at the model's own pair (37 and 38).
+`make loop-slow-cold` runs the loop bench on transistors at slow and cold, 400 MHz. Its run on commit c851e1d (schematic, with the drawn interpolator, mirror stages and offset from their extraction) locked: the transistors stepped 29, 30, 31, 32, 33 and back to 32, reversing at the model's own pair (32 and 33).
 
 | Figure | slow, cold, 400 MHz |
 |---|---|
 | Lock | 1 |
-| Quarter-cycle error, rising edge (ps) | -5.957 |
-| Quarter-cycle error, falling edge (ps) | 11.16 |
-| Model against transistors (% of initial error) | 2.246 |
-| Master error at the dither pair (ps) | -2.144 |
-| fb's input stage less the reference's (ps) | -7.002 |
-| CPU (min), of which the transistor run | 18.6, 14.7 |
+| Quarter-cycle error, rising edge (ps) | -3.644 |
+| Quarter-cycle error, falling edge (ps) | 13.83 |
+| Model against transistors (% of initial error) | 2.88 |
+| Master error at the dither pair (ps) | 4.058 |
+| fb's input stage less the reference's (ps) | -7.899 |
+| Supply power of the analog blocks (mW) | 3.618 |
+| CPU (min), of which the transistor run | 23.7, 18.4 |
 
-The falling edge's +11.2 ps is the worst quarter-cycle error of any point run on transistors, inside the stretch goal of 12 ps.
+The falling edge's +13.8 ps is the worst quarter-cycle error of any point run on transistors. It lies within the specification's 25 ps but above the stretch goal of 12 ps, which the schematic mirror stage met there with +11.2 ps (commit 7c0c8ff). The slave's edges sit 17.5 ps apart at slow and cold, and each carries half of that.
 
 ## The drawn interpolator
 
@@ -170,13 +173,12 @@ The configuration's bench `fine` drives the extracted interpolator as the segmen
 
 | Figure (extracted layout) | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Largest fine-step error, worse edge (steps) | 0.154 | 0.193 | 0.173 | at most 0.5 |
-| Mean fine step (ps) | 3.73 | 4.86 | 2.99 | |
-| Span from a to b (ps) | 59.7 | 77.8 | 47.8 | |
-| Smallest fine step (ps) | 3.12 | 3.93 | 2.43 | |
-| CPU (min) | 0.25 | 0.23 | 0.25 | |
+| Largest fine-step error, worse edge (steps) | 0.130 | 0.126 | 0.129 | at most 0.5 |
+| Mean fine step (ps) | 2.96 | 3.86 | 2.33 | |
+| Span from a to b (ps) | 47.4 | 61.8 | 37.2 | |
+| Smallest fine step (ps) | 2.60 | 3.41 | 2.06 | |
+| CPU (min) | 0.21 | 0.21 | 0.22 | |
 
-The steps are longest in the first half of the blend range and shortest at its b end. The falling input edge is the worse one at tt and ss, the rising one at ff.
 
 A planted layout fault, `tests/faults/slice_off_summing_node.patch`, leaves slice 7's output off the summing bus in a copy of the script, and LVS must fail on it.
 
@@ -194,27 +196,28 @@ Each cell is signed off alone by its own configuration, with one locked row, on 
 
 | Figure (extracted layout) | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
-| Spread of rise less fall over the nine turnaround positions (ps) | 2.90 | 4.18 | 1.10 | at most 8 | mirror (`signoff/mirror_stage.toml`) |
-| Coarse step u, line A in the segment (ps) | 59.06 | 79.82 | 45.57 | | mirror |
-| Line B's offset against u, worse edge (fraction of u) | 0.0216 | 0.0310 | 0.0335 | at most 0.05 | offset (`signoff/line_offset.toml`) |
+| Spread of rise less fall over the nine turnaround positions (ps) | 2.75 | 4.33 | 1.11 | at most 8 | mirror (`signoff/mirror_stage.toml`) |
+| Coarse step u, line A in the segment (ps) | 59.03 | 79.79 | 45.55 | | mirror |
+| Line B's offset against u, worse edge (fraction of u) | 0.0220 | 0.0318 | 0.0336 | at most 0.05 | offset (`signoff/line_offset.toml`) |
+| CPU, mirror / offset (min) | 0.42 / 0.53 | 0.40 / 0.54 | 0.42 / 0.54 | | |
 
-The mirror bench is a plain deck, `benches/mirror.sp`: one segment with every slice on line A and both lines turned at the same stage, driven and loaded as in the line bench, held at each of the nine positions for three periods. The offset bench, `benches/offset.sp`, steps one segment through the coarse codes 0, 16, ..., 240 and then line A at stage 8, two periods each, as the line bench does. Even codes turn line A and odd codes line B at the same stage, so it takes u as half of line A's mean double step over stages 0 to 8 and the offset from each odd code less the even code before it, and judges the worst of the eight offsets on both edges. The mirror figures come from the CI run named under "Results". The offset figures come from `signoff run signoff/line_offset.toml` on a clean clone of commit fa0f190, whose bench holds one segment. Run on one thread on the circuits of commit ac62a3a, the mirror bench takes 0.46 to 0.52 CPU minutes a corner and the offset bench 0.57 to 0.64. Since the mirror stage's width set u and the offset must match it, the offset was sized on the drawn mirror stage's extraction.
+The mirror bench is a plain deck, `benches/mirror.sp`: one segment with every slice on line A and both lines turned at the same stage, driven and loaded as in the line bench, held at each of the nine positions for three periods. The offset bench, `benches/offset.sp`, steps one segment through the coarse codes 0, 16, ..., 240 and then line A at stage 8, two periods each, as the line bench does. Even codes turn line A and odd codes line B at the same stage, so it takes u as half of line A's mean double step over stages 0 to 8 and the offset from each odd code less the even code before it, and judges the worst of the eight offsets on both edges. The mirror and offset figures come from the CI run named under "Results". The mirror bench now loads its stages with the drawn interpolator and line offset, as the segment does. Since the mirror stage's width set u and the offset must match it, the offset was sized on the drawn mirror stage's extraction.
 
-The line bench on the drawn line (CI run named under "Results"), against the schematic line of the CI run of dba4f17, whose circuits are those of commit 99e205c:
+The line bench on the drawn line, against the schematic line of the CI run of dba4f17, whose circuits are those of commit 99e205c. The middle column comes from the CI run of 25b392a, the last from the CI run named under "Results", after the output stage was widened for rise and fall at slow and cold (see "Rise and fall"):
 
-| Line bench figure, tt / ss / ff | schematic mirror stage and offset | drawn |
-|---|---|---|
-| Minimum segment delay (ps) | 361.2 / 477.3 / 281.0 | 371.5 / 496.2 / 286.5 |
-| Maximum segment delay (ps) | 1273 / 1683 / 987.3 | 1309 / 1765 / 1005 |
-| Mean coarse step (ps) | 57.18 / 75.67 / 44.31 | 58.85 / 79.61 / 45.07 |
-| Coarse steps spare below 625 ps | 4.613 / 1.952 / 7.762 | 4.308 / 1.618 / 7.51 |
-| Coarse steps spare above 833.3 ps | 7.681 / 11.23 / 3.475 | 8.09 / 11.7 / 3.805 |
-| Fine codes whose step does not lengthen the delay | 0 / 0 / 0 | 0 / 0 / 0 |
-| Largest fine step (ps) | 7.282 / 9.133 / 5.662 | 6.433 / 7.927 / 5.303 |
-| Largest rise-fall difference (ps) | 8.653 / 9.081 / 13.18 | 4.018 / 5.041 / 8.495 |
-| CPU (min) | 8.18 / 7.83 / 8.55 | 9.95 / 9.37 / 10.4 |
+| Line bench figure, tt / ss / ff | schematic mirror stage and offset | drawn | drawn, output stage widened |
+|---|---|---|---|
+| Minimum segment delay (ps) | 361.2 / 477.3 / 281.0 | 371.5 / 496.2 / 286.5 | 370.8 / 496.0 / 284.5 |
+| Maximum segment delay (ps) | 1273 / 1683 / 987.3 | 1309 / 1765 / 1005 | 1306 / 1761 / 1002 |
+| Mean coarse step (ps) | 57.18 / 75.67 / 44.31 | 58.85 / 79.61 / 45.07 | 58.71 / 79.4 / 45.02 |
+| Coarse steps spare below 625 ps | 4.613 / 1.952 / 7.762 | 4.308 / 1.618 / 7.51 | 4.33 / 1.625 / 7.562 |
+| Coarse steps spare above 833.3 ps | 7.681 / 11.23 / 3.475 | 8.09 / 11.7 / 3.805 | 8.059 / 11.69 / 3.749 |
+| Fine codes whose step does not lengthen the delay | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 |
+| Largest fine step (ps) | 7.282 / 9.133 / 5.662 | 6.433 / 7.927 / 5.303 | 6.426 / 7.989 / 5.355 |
+| Largest rise-fall difference (ps) | 8.653 / 9.081 / 13.18 | 4.018 / 5.041 / 8.495 | 6.258 / 8.419 / 9.19 |
+| CPU (min) | 8.18 / 7.83 / 8.55 | 9.95 / 9.37 / 10.4 | 11.1 / 10.8 / 11.0 |
 
-The drawn line's mean coarse step is 58.85, 79.61 and 45.07 ps at tt, ss and ff against 57.18, 75.67 and 44.31 ps on the schematic line with its 1 fF estimates, so it is 2.9, 5.2 and 1.7 % longer, and the minimum delay grew by 19 ps at ss, so the spare range below 625 ps at ss fell from 1.95 to 1.62 coarse steps, above the 1.5 at which the fixed path would have been shortened first. The spare range above 833.3 ps at ff rose to 3.81 steps. The largest rise-fall difference fell at every corner.
+The drawn line's mean coarse step is 58.85, 79.61 and 45.07 ps at tt, ss and ff against 57.18, 75.67 and 44.31 ps on the schematic line with its 1 fF estimates, so it is 2.9, 5.2 and 1.7 % longer, and the minimum delay grew by 19 ps at ss, so the spare range below 625 ps at ss fell from 1.95 to 1.62 coarse steps, above the 1.5 at which the fixed path would have been shortened first. The spare range above 833.3 ps at ff rose to 3.81 steps. The largest rise-fall difference fell at every corner. The widened output stage leaves the range within 0.06 steps of that and raises the largest rise-fall difference to 6.3, 8.4 and 9.2 ps, while it brings slow and cold from 17.2 to 13.7 ps.
 
 ![The drawn mirror stage](doc/mirror_stage_layout.png) ![The drawn line offset](doc/line_offset_layout.png)
 
@@ -394,21 +397,23 @@ Every bench prints `cpu_min`, the CPU minutes of its simulations and model runs,
 
 | Bench run | tt | ss | ff |
 |---|---|---|---|
-| line | 8.18 | 7.83 | 8.55 |
-| detector | 1.74 | 1.60 | 1.60 |
-| model, 300 MHz | 3.77 | 3.43 | 4.36 |
-| model, 400 MHz | not run in CI | 3.31 | not run in CI |
-| loop, 300 MHz | 24.1 | 23.0 | 25.3 |
-| of which the transistor run, 300 MHz | 19.7 | 18.8 | 20.8 |
-| loop, 400 MHz | 18.9 | 18.4 | 20.7 |
-| of which the transistor run, 400 MHz | 14.9 | 14.4 | 16.3 |
-| match, each of 30 samples (tt, 300 MHz only) | 0.69 to 0.98, 25.1 in all | | |
-| noise, 300 MHz | | 1.77 | |
-| noise, 400 MHz | | 1.21 | |
-| logic (no corner) | 1.2 | | |
-| flow (no corner) | 13.1 | | |
+| line | 11.1 | 10.8 | 11.0 |
+| detector | 1.47 | 1.56 | 1.60 |
+| model, 300 MHz | 5.42 | 5.16 | 5.78 |
+| model, 400 MHz | not run in CI | 4.80 | not run in CI |
+| loop, 300 MHz | 31.5 | 30.6 | 33.3 |
+| of which the transistor run, 300 MHz | 26.4 | 25.6 | 27.9 |
+| loop, 400 MHz | 25.5 | 25.0 | 27.1 |
+| of which the transistor run, 400 MHz | 20.6 | 20.2 | 22.0 |
+| pin, 300 MHz | 2.18 | 2.08 | 3.44 |
+| pin, 400 MHz | 1.71 | 1.65 | 2.44 |
+| match, each of 30 samples (tt, 300 MHz only) | 0.94 to 1.41, 33.2 in all | | |
+| noise, 300 MHz | | 2.32 | |
+| noise, 400 MHz | | 1.59 | |
+| logic (no corner) | 1.12 | | |
+| flow (no corner) | 11.9 | | |
 
-The measuring part of a loop or model bench run takes 3.3 to 4.5 CPU minutes: the coarse table (two decks side by side), the fine codes, the five-segment deck and the detector search. The model replaces a transistor run of the same span at about 1,400 to 2,500 times less CPU (`model_speedup`, loop bench). Every closed-loop deck holds the logic's XSPICE bridges, for which ngspice lowers the truncation error tolerance trtol from 7 to 1 unless told otherwise; the deck sets it back to 7, the tolerance of every other deck, which saves a third of its CPU (Design failures, "CI over its hour"). The transistor run at ff, 300 MHz is the longest. Its lock code, 197 (coarse code 12), turns the lines two mirror stages further out than at tt (131, coarse code 8) and four further than at ss (74, coarse code 4), so more gates switch in each cycle.
+The measuring part of a loop or model bench run takes 4.8 to 5.9 CPU minutes: the coarse table (two decks side by side, which also pass through every state (c, 16)), the fine codes, the five-segment deck and the detector search. Every CPU figure of this run is 20 to 35 % above the same bench's in the run of dba4f17, on circuits that differ little in size, so most of that is the machine's load: nine jobs shared eight cores throughout. The model replaces a transistor run of the same span at about 1,400 to 2,500 times less CPU (`model_speedup`, loop bench). Every closed-loop deck holds the logic's XSPICE bridges, for which ngspice lowers the truncation error tolerance trtol from 7 to 1 unless told otherwise; the deck sets it back to 7, the tolerance of every other deck, which saves a third of its CPU (Design failures, "CI over its hour"). The transistor run at ff, 300 MHz is the longest. Its lock code, 194 (coarse code 12), turns the lines two mirror stages further out than at tt (125, coarse code 7) and four further than at ss (68, coarse code 4), so more gates switch in each cycle.
 
 Runs outside CI: the seventeen-update transistor runs of `make loop-long` take 52 to 72 CPU minutes each (above), `make pad-release` 8.7 to 15.2 a point, the Monte Carlo 0.93 for its 2,000 runs and the flow 15.4 on four cores.
 
@@ -416,17 +421,18 @@ Runs outside CI: the seventeen-update transistor runs of `make loop-long` take 5
 
 `.ci/run` installs make, builds the netlists from the schematics and runs `make test`, which installs the Python packages of `requirements.txt`, then prints `signoff/pending`. `make test` draws the interpolator and signs it off alone before the IP, which takes about a minute. The test target runs one sign-off job for each core and one more, and no more than one for each 2.5 GB of memory, which a transistor run of the loop holds. signoff starts the three line benches ahead of the sixth loop point, so on eight cores the ninth job lets all six loop points start at once.
 
-`.ci/run` first runs `make ci-budget`, which takes the CPU minutes of the last eight-core CI run and the share of the wall time that they packed into (`CI_CPU_MIN` and `CI_PACKING`, kept in the Makefile beside the job count), scales them to the cores and memory that this machine gives, and stops at once with that reason where the run would pass CI's stop at 120 minutes. Two cores would need about 160 minutes, so a two-core machine is turned away in the first seconds rather than at the stop. After the test target `.ci/run` prints the cores, the wall minutes, and the CPU minutes of the rows and of the planted faults, summed from each bench run's own `cpu_min` (`measure/cpu.py`, which fails on a bench run that prints none).
+`.ci/run` first runs `make ci-budget`, which takes the CPU minutes of the last eight-core CI run and the share of the wall time that they packed into (`CI_CPU_MIN` and `CI_PACKING`, kept in the Makefile beside the job count), scales them to the cores and memory that this machine gives, and stops at once with that reason where the run would pass CI's stop at 120 minutes. Two cores would need about 210 minutes, so a two-core machine is turned away in the first seconds rather than at the stop. After the test target `.ci/run` prints the cores, the wall minutes, and the CPU minutes of the rows and of the planted faults, summed from each bench run's own `cpu_min` (`measure/cpu.py`, which fails on a bench run that prints none).
 
-The CI run behind the figures above, a clean clone of commit dba4f17 with an empty HOME on eight cores, exited 0 after 39 minutes with SIGNOFF PASS for the interpolator and SIGNOFF PASS for the IP: every row of the specification met, the goal met and all three planted faults caught. Three seventeen-update transistor runs of `make loop-long` at nice 10 shared the machine with it, two of them for its first 17 minutes and one throughout.
+The CI run behind the figures above, a clean clone of commit c851e1d with an empty HOME on eight cores and nothing else running, exited 0 after 52 minutes with SIGNOFF PASS for the interpolator, the mirror stage and the line offset, SIGNOFF OPEN for the input and output stages and for the IP, every failed item listed in `signoff/pending`, and all three planted faults caught.
 
-| CI run | Cores | Wall (min) | Rows (min) | Faults (min) | CPU of rows (min) | CPU of faults (min) |
-|---|---|---|---|---|---|---|
-| dba4f17 | 8 | 39 | 30 | 9 | 217.8 | 36.6 |
+| CI run | Cores | Wall (min) | CPU of rows (min) | CPU of faults (min) |
+|---|---|---|---|---|
+| c851e1d | 8 | 52 | 298.8 | 45.7 |
+| dba4f17 | 8 | 39 | 217.8 | 36.6 |
 
-The rows of dba4f17 cost 130 CPU minutes in the loop bench (105 of them in its six transistor runs), 25 in the line bench, 15 in the model bench, 25 in the 30 samples of the match bench, 13 in the flow, 5 in the detector bench, 3 in the noise bench and 1 in the logic bench. The planted faults cost 23 CPU minutes in the match bench's 30 samples on the faulted copy, 12 in the model bench at three corners and 1 in the logic bench.
+The rows of c851e1d cost 173 CPU minutes in the loop bench (143 of them in its six transistor runs), 33 in the line bench, 21 in the model bench, 33 in the 30 samples of the match bench, 13 in the six pin runs, 12 in the flow, 5 in the detector bench, 4 in the noise bench and 1 in the logic bench. The pin bench is new in this run. CI stays within CI's stop at 120 minutes, but above the 30 minutes that the specification aims at.
 
-A larger time step is no way to save CPU (Design failures, "CI over its hour"), and the rest of the CPU is kept for these reasons. The line bench holds each code for two periods because the edges in flight across each bus change need them for the monotonic and skew rows. The loop and model benches measure the same coarse table at both frequencies of a corner, but benches share no results. The slave-select fault's 30 samples belong to the row that it must fail, since no shorter bench reads the slave's code wiring. CI therefore stays within its hour, but above the 30 minutes that the specification aims at.
+A larger time step is no way to save CPU (Design failures, "CI over its hour"), and the rest of the CPU is kept for these reasons. The line bench holds each code for two periods because the edges in flight across each bus change need them for the monotonic and skew rows. The loop and model benches measure the same coarse table at both frequencies of a corner, but benches share no results. The slave-select fault's 30 samples belong to the row that it must fail, since no shorter bench reads the slave's code wiring.
 
 ## Tools
 
