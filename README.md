@@ -223,7 +223,7 @@ The drawn line's mean coarse step is 58.85, 79.61 and 45.07 ps at tt, ss and ff 
 
 ## How the loop is judged
 
-A closed loop on transistors costs 17 to 26 CPU seconds a reference cycle (CI run named above, ss at 400 MHz to ff at 300 MHz), so every loop point takes the specification's two-run form, whose transistor run took 86 reference cycles at every point of that run. The loop bench first measures the blocks in loop context at its corner: the step table of one segment driven and loaded as in the loop (every coarse code and the fine codes around the lock point), the delay of all five segments in the analog top level at the lock code, the detector's offset and window from a skew sweep, and fb's duty cycle. The z-domain model (`model/`) takes these, runs the RTL in cocotb and is the settling run: from reset it shows the pair of codes the loop dithers on, and from three codes below that pair it shows the lock flag.
+A closed loop on transistors costs 14 to 20 CPU seconds a reference cycle (CI run named under "Results", ss at 400 MHz to ff at 300 MHz, with nine jobs on eight cores), so every loop point takes the specification's two-run form, whose transistor run took 86 reference cycles at every point of that run. The loop bench first measures the blocks in loop context at its corner: the step table of one segment driven and loaded as in the loop (every coarse code and the fine codes around the lock point), the delay of all five segments in the analog top level at the lock code, the detector's offset and window from a skew sweep, and fb's duty cycle. The z-domain model (`model/`) takes these, runs the RTL in cocotb and is the settling run: from reset it shows the pair of codes the loop dithers on, and from three codes below that pair it shows the lock flag.
 
 The transistor run then starts from the same preset, three codes below the model's pair, with every analog block on transistors and the logic co-simulated through d_cosim. The preset is written on the falling edge after the first rising logic clock edge from reset release, with the reset synchroniser released and the line enabled, and the first update follows on the fifth rising edge, so the run holds five updates. It stops one logic clock after its own first reversal, and at the latest one update after the model's reversal, so that a pair one code above the model's can still show. `locked` is 1 when the model raised and held the lock flag, the transistors' first three updates all moved toward lock, and the transistors reversed at a pair no more than one code from the model's. The quarter-cycle error is the mean of the slave delay at the two codes of the transistors' own pair, each code weighted equally, for rising and falling strobe edges, and the worse edge is reported. The master error, the delay from a strobe clock edge to fb's compared edge less one period, is taken the same way over the pair's windows, and the bench prints the difference between fb's input stage and the reference's (`input_stage_difference_ps`) on its own line. `model_error_pct` is the largest difference over the first three updates between the model's slave delay and the transistors', either edge, in percent of the transistors' initial error (the mean of both edges at the start code, less T/4).
 
@@ -356,9 +356,9 @@ At slow and cold the insertion splits by 30 ps and the slave segment by -17.5 ps
 
 ## Mismatch
 
-The match bench holds the analog top level with every segment at the model's 300 MHz lock code at tt (`tests/cases/model_tt.json`) and measures each segment's delay, input to output, on the first rising and falling input edges after 1.5 periods. `slave_error_ps` is the slave's delay less the mean of the four master segments on the same input edge, the edge of larger error. signoff runs it once for each of 30 mismatch samples with fixed seeds, drawn by the kit's own mismatch parameters (`MC_MM_SWITCH`), and every sample must lie within 25 ps either way. In the CI run named above the worst sample gave +10.62 ps (sample 17, falling edge). Over the 30 samples the rising-edge error had a mean of +1.17 ps and a sigma of 3.53 ps, and the falling-edge error a mean of +2.23 ps and a sigma of 3.70 ps. The bench runs at tt only, as its row asks. At ss and ff the loop bench's five-segment deck gives the same comparison without mismatch, at each lock code: the slave less the mean of the master segments is +1.5 and +1.6 ps for a rising strobe edge and +2.8 and +2.9 ps for a falling one at ss (300 and 400 MHz), and +1.0 and +0.9 ps rising and +2.5 ps falling at ff, against +1.3 and +2.8 ps at tt (CI run named above). So the falling edge carries a systematic +2.5 to +2.9 ps at every corner. Each sample took 0.69 to 0.98 CPU minutes, 25.1 in all.
+The match bench holds the analog top level with every segment at the model's 300 MHz lock code at tt (`tests/cases/model_tt.json`) and measures each segment's delay, input to output, on the first rising and falling input edges after 1.5 periods. `slave_error_ps` is the slave's delay less the mean of the four master segments on the same input edge, the edge of larger error. signoff runs it once for each of 30 mismatch samples with fixed seeds, drawn by the kit's own mismatch parameters (`MC_MM_SWITCH`), and every sample must lie within 25 ps either way. In the CI run named under "Results" the worst sample gave +15.75 ps (sample 16, falling edge). Over the 30 samples the rising-edge error had a mean of +2.61 ps and a sigma of 3.80 ps, and the falling-edge error a mean of +4.47 ps and a sigma of 4.36 ps. The bench runs at tt only, as its row asks. At ss and ff the loop bench's five-segment deck gives the same comparison without mismatch, at each lock code: the slave less the mean of the master segments is +1.5 and +1.6 ps for a rising strobe edge and +2.8 and +2.9 ps for a falling one at ss (300 and 400 MHz), and +1.0 and +0.9 ps rising and +2.5 ps falling at ff, against +1.3 and +2.8 ps at tt (CI run of dba4f17, on the schematic line). So the falling edge carries a systematic +2.5 to +2.9 ps at every corner. Each sample took 0.69 to 0.98 CPU minutes, 25.1 in all.
 
-The planted fault `tests/faults/slave_select_reversed.patch` wires the slave's line A select bus most significant bit first, the order in which xschem lists a bus on a symbol. Line A of the slave then turns at stage 0 at every code, and slave_match must fail. In the CI run named above it gave -440.3 to -451.2 ps over the 30 samples at the lock code 131.
+The planted fault `tests/faults/slave_select_reversed.patch` wires the slave's line A select bus most significant bit first, the order in which xschem lists a bus on a symbol. Line A of the slave then turns at stage 0 at every code, and slave_match must fail. In the CI run named under "Results" it gave -431.8 to -442.3 ps over the 30 samples at the lock code 125.
 
 ## Random jitter
 
@@ -373,11 +373,11 @@ The noise bench estimates the random jitter that the slave path adds, from the s
 | ff, 300 (197) | 0.330 | 27.9 | 3.7 | 55.6 | 0.0 | 1.7 | 11.1 | 381 | 2.72 |
 | ff, 400 (124) | 0.264 | 29.8 | 3.2 | 47.8 | 0.2 | 1.5 | 17.6 | 81.4 | 2.09 |
 
-The rj column is the white part alone, the block columns are shares of that variance in percent, and the falling strobe edge is the worse one at every point. With flicker the ss figures that the row judges are 0.304 and 0.298 ps (CI run named above, whose white figures are those of the table). The ss rows come from that run, and the tt and ff rows from `signoff sim` of the noise bench on commit d5c6ef4, whose slave path is the same. Kick linearity is how far a doubled kick departs from twice the shift, at three nodes. At ss it is 7 and 12 %, but at ff it reaches 81 and 381 %, so the ff rows are not a usable estimate until the kicks there are sized again, and the tt rows (14 and 23 %) are rough. The row judges ss only, where the estimate holds with a wide margin against 2 ps.
+The rj column is the white part alone, the block columns are shares of that variance in percent, and the falling strobe edge is the worse one at every point. With flicker the ss figures that the row judged were 0.304 and 0.298 ps (CI run of dba4f17, whose white figures are those of the table), and 0.301 and 0.276 ps in the CI run named under "Results", on the drawn line. The ss rows of the table come from the run of dba4f17, and the tt and ff rows from `signoff sim` of the noise bench on commit d5c6ef4, whose slave path is the same. Kick linearity is how far a doubled kick departs from twice the shift, at three nodes. At ss it is 7 and 12 %, but at ff it reaches 81 and 381 %, so the ff rows are not a usable estimate until the kicks there are sized again, and the tt rows (14 and 23 %) are rough. The row judges ss only, where the estimate holds with a wide margin against 2 ps.
 
 ![Random jitter of the slave path by block at ss](doc/jitter_by_source.png)
 
-The plot is made by `doc/jitter_plot.py` from the ss run folders of the CI run named above.
+The plot is made by `doc/jitter_plot.py` from the ss run folders of the CI run of d5c6ef4.
 
 ## Commands
 
@@ -436,7 +436,7 @@ A larger time step is no way to save CPU (Design failures, "CI over its hour"), 
 
 ## Tools
 
-The project needs ngspice 45 with d_cosim and Icarus Verilog 13, xschem 3.4 with the SKY130 kit under `$PDK_ROOT`, Python 3.11 with pytest, numpy, matplotlib, cocotb 2.1 and the klayout module (for the layout plots), Magic and netgen for the drawn interpolator, OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD and Yosys (read_slang) for the logic's flow, g++ for the bring-up code, and `signoff`, the sign-off command installed on the machine. In the CI run named above both configurations ended in SIGNOFF PASS, and `signoff/pending` holds only two open items of the project's own, the strobe receiver's rest level at fast and hot and the late first beat of a burst, which no row of the specification judges.
+The project needs ngspice 45 with d_cosim and Icarus Verilog 13, xschem 3.4 with the SKY130 kit under `$PDK_ROOT`, Python 3.11 with pytest, numpy, matplotlib, cocotb 2.1 and the klayout module (for the layout plots), Magic and netgen for the drawn interpolator, OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD and Yosys (read_slang) for the logic's flow, g++ for the bring-up code, and `signoff`, the sign-off command installed on the machine. In the CI run named under "Results" the interpolator, the mirror stage and the line offset ended in SIGNOFF PASS, and the input and output stages and the IP in SIGNOFF OPEN, on the rows that `signoff/pending` lists: the cells and modes of later work, the segment's DNL, the logic's power budget, and two open items of the project's own, the strobe receiver's rest level at fast and hot and the late first beat of a burst.
 
 ## Layout of the repository
 
