@@ -39,11 +39,6 @@ def bus_state(sel_a, sel_b, blend):
     raise BusError(f"lines A and B at stages {stage_a} and {stage_b} are not neighbours")
 
 
-def bus_code(sel_a, sel_b, blend):
-    """Delay code of a segment bus, with the decoder's state (c, 16) read as 16c + 16."""
-    return bus_state(sel_a, sel_b, blend)[0]
-
-
 def ramp(distance, window):
     """Probability of a high sample at a distance (ps) on the high side of a crossing."""
     if window == 0:
@@ -150,10 +145,7 @@ class Loop:
         """One logic clock: (tau, early, slave rise, slave fall), delays in ps. boundary and
         slave_boundary give c where a bus holds the state (c, 16)."""
         factor = self.scale(t_ns)
-        if select_slave:
-            tau = self.master_delay(code, slave_code, factor, boundary, slave_boundary)
-        else:
-            tau = self.master_delay(code, factor=factor, boundary=boundary)
+        tau = self.master_delay(code, slave_code if select_slave else None, factor, boundary, slave_boundary)
         # with the line off, fb rests low
         probability = self.high_probability(tau) if line_enable else 0.0
         early = int(self.random.random() < probability)

@@ -48,17 +48,21 @@ def make_loop(**options):
 
 # bus code
 
+def bus_code(sel_a, sel_b, blend):
+    return loop.bus_state(sel_a, sel_b, blend)[0]
+
+
 def test_bus_code_reads_every_code_back():
     for n in range(code.CODES):
-        assert loop.bus_code(*bus_words(code.decode(n))) == n
+        assert bus_code(*bus_words(code.decode(n))) == n
 
 
 def test_intermediate_state_counts_as_the_next_coarse_code():
     up = code.steps(15, 16)[0]
     assert up == (0, 0, 16)
-    assert loop.bus_code(*bus_words(up)) == 16
+    assert bus_code(*bus_words(up)) == 16
     down = code.steps(48, 47)[0]
-    assert loop.bus_code(*bus_words(down)) == 48
+    assert bus_code(*bus_words(down)) == 48
 
 
 def test_bus_state_marks_only_the_intermediate_state():
@@ -84,13 +88,13 @@ def test_intermediate_state_takes_its_measured_delay():
 def test_garbled_bus_fails():
     sel_a, sel_b, blend = bus_words(code.decode(40))
     with pytest.raises(loop.BusError):
-        loop.bus_code(0b101111000, sel_b, blend)
+        bus_code(0b101111000, sel_b, blend)
     with pytest.raises(loop.BusError):
-        loop.bus_code(sel_a, 0, blend)
+        bus_code(sel_a, 0, blend)
     with pytest.raises(loop.BusError):
-        loop.bus_code(sel_a, sel_b, 0b1011)
+        bus_code(sel_a, sel_b, 0b1011)
     with pytest.raises(loop.BusError):
-        loop.bus_code(0x1ff << 4 & 0x1ff, 0x1ff << 1 & 0x1ff, 0)
+        bus_code(0x1ff << 4 & 0x1ff, 0x1ff << 1 & 0x1ff, 0)
 
 
 # delays
