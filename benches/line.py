@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from measure import code, edges  # noqa: E402
+from measure import code, edges, linearity  # noqa: E402
 
 # A bus state holds two periods. The rising edge that enters one period less 150 ps after the change
 # must leave before the next change, and every edge before the next one enters, so the longest
@@ -176,6 +176,8 @@ def figures(table):
     low = max(rise[0], fall[0])
     high = min(rise[-1], fall[-1])
     coarse = (high - low) / ((codes[-1] - codes[0]) / code.SLICES)
+    rise_dnl, rise_at, _ = linearity.worst_dnl(rise)
+    fall_dnl, fall_at, _ = linearity.worst_dnl(fall)
     return {
         "low_spare_steps": (QUARTER_400 - low) / coarse,
         "high_spare_steps": (high - QUARTER_300) / coarse,
@@ -185,6 +187,11 @@ def figures(table):
         "coarse_step_ps": coarse * 1e12,
         "fine_step_max_ps": max(max(rise[k] - rise[k - 1], fall[k] - fall[k - 1]) for k in range(1, len(codes))) * 1e12,
         "edge_skew_max_ps": max(abs(r - f) for r, f in zip(rise, fall)) * 1e12,
+        "dnl_worst_steps": max(rise_dnl, fall_dnl),
+        "dnl_rise_steps": rise_dnl,
+        "dnl_rise_code": codes[rise_at],
+        "dnl_fall_steps": fall_dnl,
+        "dnl_fall_code": codes[fall_at],
     }
 
 

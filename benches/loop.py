@@ -4,6 +4,7 @@ the closed loop on transistors from three codes below the model's dither pair.""
 import argparse
 import json
 import os
+import re
 import resource
 import subprocess
 import sys
@@ -62,6 +63,16 @@ OUT_BITS = (["line_enable"] + BUS + SLAVE_BUS + ["detector_select_slave"]
 SEGMENT_NODES = ["xdut.ck", "xdut.xmaster.s1", "xdut.xmaster.s2", "xdut.xmaster.s3", "xdut.fb"]
 SEGMENTS = ["segment1", "segment2", "segment3", "segment4"]
 CONTEXT_NODES = ["xdut.dqs", "xdut.slave_out", "xdut.ref_n", "xdut.fb_n"]
+# each block's own supply source in the analog top level
+POWER_SOURCES = {
+    **{segment: f"v.xdut.xmaster.vp_{segment}" for segment in SEGMENTS},
+    "master_legs": "v.xdut.xmaster.vp_legs",
+    **{block: f"v.xdut.vp_{block}" for block in ("slave", "rx_ck", "rx_dqs", "detector", "detector_inputs",
+                                                   "divider", "strobe_dummy", "slave_load", "output_buffer",
+                                                   "enable")},
+}
+# the blocks add up to the supply's total within this share, or a source is missing from the top level
+POWER_SUM_TOLERANCE = 0.005
 
 
 class Cpu:
@@ -209,10 +220,11 @@ def control(stop, wave, probes, until="", extra="", mixed=False):
     A stop when line only sees saved vectors, so the one it watches goes in extra. A mixed deck,
     one with the logic's bridges, keeps the truncation error tolerance of the analog decks.
     """
+    saved = re.sub(r"\bi\(([^)]+)\)", r"\1#branch", probes)
     return f""".control
 set num_threads=1
 {f"set xtrtol={MIXED_TRTOL}" if mixed else ""}
-save {probes.replace("i(vdd)", "vdd#branch")} {extra}
+save {saved} {extra}
 {f"stop when {until}" if until else ""}
 tran 10p {stop:.6e}
 wrdata {wave.name} {probes}
@@ -415,6 +427,7 @@ def transistor_deck(header, includes, vdd, vddq, period, stop, wave, until=""):
                          + ["detector_select_slave vdd 0"])
     probes = " ".join(f"v({node})" for node in ("xdut.ck", "xdut.fb", "xdut.dqs", "xdut.slave_out", "clk", "locked",
                                                   "lost", *[f"code{k}" for k in range(8)])) + " i(vdd)"
+    probes += "".join(f" i({source})" for source in POWER_SOURCES.values())
     return f"""{head("wurtap closed loop on transistors", header, includes, vdd, vddq, period, "bypass=1 klu")}
 {wrap('Xdut ' + top_nodes + ' wurtap_top')}
 Cload dqs_delayed 0 100f
@@ -496,7 +509,7 @@ def closed_loop(folder, args, includes, params, result, period, long=False):
     simulate(folder, "transistor", transistor_deck(args.header, top, args.vdd, args.vddq, period, stop, wave,
                                                    until=until))
     print(f"transistor_cpu_min = {CPU.minutes('transistor'):.3g}")
-    times, signal = loop_figures.read(wave, args.vdd, loop_figures.COLUMNS)
+    times, signal = loop_figures.read(wave, args.vdd, loop_figures.COLUMNS + list(POWER_SOURCES))
     change_times, codes = loop_figures.trajectory(times, signal, args.vdd, period, start)
     print(f"transistor codes: {' '.join(str(c) for c in codes)}")
     right_sign = loop_figures.toward(start, pair[0], codes)
@@ -531,6 +544,13 @@ def closed_loop(folder, args, includes, params, result, period, long=False):
     window = (change_times[1], times[-1] - period)
     power = loop_figures.average_power(times, signal["supply"], args.vdd, *window)
     print(f"power_mw = {power * 1e3:.4g}")
+    # a block's source carries its current from vdd into the block, the opposite sign of the supply's
+    blocks = {block: loop_figures.average_power(times, [-value for value in signal[block]], args.vdd, *window)
+              for block in POWER_SOURCES}
+    for block, value in blocks.items():
+        print(f"power_{block}_mw = {value * 1e3:.4g}")
+    if abs(sum(blocks.values()) - power) > POWER_SUM_TOLERANCE * power:
+        sys.exit(f"loop: the blocks draw {sum(blocks.values()) * 1e3:.4g} mW against the supply's {power * 1e3:.4g}")
 
     # model against transistors over the first three updates
     if len(codes) < 4:

@@ -18,8 +18,13 @@ def lowest_set_bit(value):
 
 def bus_state(sel_a, sel_b, blend):
     """(code, c) of a segment bus: its delay code, and c where it holds the decoder's state (c, 16)
-    between coarse codes c and c + 1, else None. That state reads as code 16c + 16, whose bus it
-    differs from only in the idle line."""
+    between coarse codes c and c + 1, else None.
+
+    That state reads as code 16c + 16 and differs from its bus only in the idle line, which waits one
+    coarse step ahead of the weighted edge instead of one behind it. The idle edge couples into the
+    interpolator's summing node, so the state has a delay of its own (Parameters.boundary_ps, measured
+    by the line bench) and is never taken from the step table.
+    """
     full = (1 << STAGES) - 1
     for name, select in (("sel_a", sel_a), ("sel_b", sel_b)):
         if select == 0 or select != (full << lowest_set_bit(select)) & full:

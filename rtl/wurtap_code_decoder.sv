@@ -18,8 +18,11 @@ module wurtap_code_decoder (
   output logic        busy     // moves still pending after this clock
 );
 
-  // Bus state as (coarse, fine) with fine = 16 allowed. (c, 16) has the delay
-  // of (c + 1, 0) with the lines still placed for c.
+  // Bus state as (coarse, fine) with fine = 16 allowed. (c, 16) puts every
+  // slice on the line that carries (c + 1, 0), with the idle line still placed
+  // for c, one coarse step ahead of the weighted edge instead of one behind.
+  // Its delay differs from (c + 1, 0) only by the idle edge's coupling into the
+  // summing node, which the line bench measures as the boundary DNL.
   logic [3:0] coarse, coarse_next;
   logic [4:0] fine, fine_next;
   logic [3:0] target_coarse;

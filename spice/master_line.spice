@@ -8,20 +8,27 @@
 + blend5 blend6 blend7 blend8 blend9 blend10 blend11 blend12 blend13 blend14 blend15 vdd vss
 X1 in enable vss vss s1 sel_a0 sel_a1 sel_a2 sel_a3 sel_a4 sel_a5 sel_a6 sel_a7 sel_a8 sel_b0 sel_b1
 + sel_b2 sel_b3 sel_b4 sel_b5 sel_b6 sel_b7 sel_b8 blend0 blend1 blend2 blend3 blend4 blend5 blend6
-+ blend7 blend8 blend9 blend10 blend11 blend12 blend13 blend14 blend15 vdd vss segment
++ blend7 blend8 blend9 blend10 blend11 blend12 blend13 blend14 blend15 vdd_segment1 vss segment
 X2 s1 vdd vss vss s2 sel_a0 sel_a1 sel_a2 sel_a3 sel_a4 sel_a5 sel_a6 sel_a7 sel_a8 sel_b0 sel_b1 sel_b2
 + sel_b3 sel_b4 sel_b5 sel_b6 sel_b7 sel_b8 blend0 blend1 blend2 blend3 blend4 blend5 blend6 blend7
-+ blend8 blend9 blend10 blend11 blend12 blend13 blend14 blend15 vdd vss segment
++ blend8 blend9 blend10 blend11 blend12 blend13 blend14 blend15 vdd_segment2 vss segment
 X3 s2 vdd vss vss s3 sel_a0 sel_a1 sel_a2 sel_a3 sel_a4 sel_a5 sel_a6 sel_a7 sel_a8 sel_b0 sel_b1 sel_b2
 + sel_b3 sel_b4 sel_b5 sel_b6 sel_b7 sel_b8 blend0 blend1 blend2 blend3 blend4 blend5 blend6 blend7
-+ blend8 blend9 blend10 blend11 blend12 blend13 blend14 blend15 vdd vss segment
++ blend8 blend9 blend10 blend11 blend12 blend13 blend14 blend15 vdd_segment3 vss segment
 X4 s3 vdd vss vss out sel_a0 sel_a1 sel_a2 sel_a3 sel_a4 sel_a5 sel_a6 sel_a7 sel_a8 sel_b0 sel_b1 sel_b2
 + sel_b3 sel_b4 sel_b5 sel_b6 sel_b7 sel_b8 blend0 blend1 blend2 blend3 blend4 blend5 blend6 blend7
-+ blend8 blend9 blend10 blend11 blend12 blend13 blend14 blend15 vdd vss segment
++ blend8 blend9 blend10 blend11 blend12 blend13 blend14 blend15 vdd_segment4 vss segment
 
 * dummy second legs
-Xs1_alt vss vss s1 vss s1_alt vdd vss input_stage
-Xs2_alt vss vss s2 vss s2_alt vdd vss input_stage
+Xs1_alt vss vss s1 vss s1_alt vdd_legs vss input_stage
+Xs2_alt vss vss s2 vss s2_alt vdd_legs vss input_stage
+
+* one supply source for each segment and one for the dummy legs
+Vp_segment1 vdd vdd_segment1 0
+Vp_segment2 vdd vdd_segment2 0
+Vp_segment3 vdd vdd_segment3 0
+Vp_segment4 vdd vdd_segment4 0
+Vp_legs vdd vdd_legs 0
 
 * Segment 3's output leaves through a 0 V source, so the net keeps its name s3 inside the line
 * for the probes of the loop bench.
