@@ -88,6 +88,11 @@ def figures(work):
         if found["unannotated_pins"]:
             raise flow_reports.ReportError(f"{found['unannotated_pins']} pins have no simulated activity")
         found["power_mw"] = flow_reports.total_power_mw(text, "simulated")
+        for group, power in flow_reports.group_power_mw(text, "simulated").items():
+            found[f"power_{group}_mw"] = power
+        for domain, power in flow_reports.domain_power_mw(text).items():
+            name = "power_unclocked_mw" if domain == "unclocked" else f"power_{domain}_domain_mw"
+            found[name] = power
         found["power_vectorless_mw"] = flow_reports.total_power_mw(text, "vectorless")
         found.update(flow_reports.cell_figures(text))
     except flow_reports.ReportError as error:

@@ -54,6 +54,56 @@ report_activity_annotation
 sta::report_line "Unannotated pins other than antenna diodes: $unannotated"
 report_power -scene typical -digits 6
 
+# Power by clock domain. A cell belongs to a clock's domain when that clock reaches one of its
+# inputs through the clock network, which takes in the tree's buffers and inverters, CTS's dummy
+# loads, the clock gates and every flop and latch on that clock. Cells that no clock reaches
+# (the combinational logic and the port buffers) are unclocked.
+proc add_power {sums values} {
+  set result {}
+  foreach sum $sums value $values {
+    lappend result [expr {$sum + $value}]
+  }
+  return $result
+}
+
+set scene [sta::find_scene typical]
+set domains {}
+foreach clock [all_clocks] {
+  lappend domains [get_name $clock]
+}
+lappend domains unclocked
+foreach domain $domains {
+  set domain_power($domain) {0.0 0.0 0.0 0.0}
+}
+foreach instance [get_cells *] {
+  set clocks {}
+  foreach pin [get_pins -of_objects $instance -filter "direction == input"] {
+    foreach clock [get_property $pin clocks] {
+      lappend clocks [get_name $clock]
+    }
+  }
+  set clocks [lsort -unique $clocks]
+  if {[llength $clocks] > 1} {
+    error "[get_full_name $instance] is reached by clocks $clocks"
+  } elseif {$clocks eq {}} {
+    set domain unclocked
+  } else {
+    set domain $clocks
+  }
+  if {![info exists domain_power($domain)]} {
+    error "[get_full_name $instance] is on clock $domain, which has no domain row"
+  }
+  set domain_power($domain) [add_power $domain_power($domain) [sta::instance_power $instance $scene]]
+}
+sta::report_line "Power by clock domain at typical, simulated"
+sta::report_line [format "%-12s %14s %14s %14s %14s" Domain Internal Switching Leakage Total]
+set total {0.0 0.0 0.0 0.0}
+foreach domain $domains {
+  sta::report_line [format "%-12s %14.6e %14.6e %14.6e %14.6e" $domain {*}$domain_power($domain)]
+  set total [add_power $total $domain_power($domain)]
+}
+sta::report_line [format "%-12s %14.6e %14.6e %14.6e %14.6e" Total {*}$total]
+
 # Standard cells, with fill, tap and decap cells left out
 set cells 0
 set area 0.0

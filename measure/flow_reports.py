@@ -2,7 +2,10 @@
 import re
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
-HEADING = re.compile(r"^(Setup at \w+|Hold at \w+|Unconstrained endpoints|Power at typical, \w+)$")
+HEADING = re.compile(r"^(Setup at \w+|Hold at \w+|Unconstrained endpoints|Power at typical, \w+"
+                     r"|Power by clock domain at typical, \w+)$")
+# Rows of OpenSTA's report_power table
+POWER_GROUPS = ("Sequential", "Combinational", "Clock", "Macro", "Pad")
 
 
 class ReportError(ValueError):
@@ -93,18 +96,69 @@ def unconstrained_endpoints(text):
     return 0
 
 
-def total_power_mw(text, activity):
-    """Total power in mW of the report_power table under 'Power at typical, ACTIVITY'."""
+def power_row(body, name, activity):
+    """Total in W of one row of a power table, checked against its internal, switching and leakage parts."""
+    rows = re.findall(rf"^{name}\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})(?:\s+{NUMBER}%)?\s*$", body,
+                      re.MULTILINE)
+    if len(rows) != 1:
+        raise ReportError(f"{activity} power has {len(rows)} '{name}' rows, not one")
+    internal, switching, leakage, total = (float(value) for value in rows[0])
+    if total < 0 or min(internal, switching, leakage) < 0 or abs(internal + switching + leakage - total) > 0.01 * total:
+        raise ReportError(f"{activity} power row '{name}' is not the sum of its parts")
+    return total
+
+
+def power_body(text, activity):
     body = sections(text).get(f"Power at typical, {activity}")
     if body is None:
         raise ReportError(f"figures report has no {activity} power")
-    rows = re.findall(rf"^Total\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s+({NUMBER})\s", body, re.MULTILINE)
-    if len(rows) != 1:
-        raise ReportError(f"{activity} power has {len(rows)} total rows, not one")
-    internal, switching, leakage, total = (float(value) for value in rows[0])
-    if total <= 0 or abs(internal + switching + leakage - total) > 0.01 * total:
-        raise ReportError(f"{activity} power total is not the sum of its parts")
+    return body
+
+
+def total_power_mw(text, activity):
+    """Total power in mW of the report_power table under 'Power at typical, ACTIVITY'."""
+    total = power_row(power_body(text, activity), "Total", activity)
+    if total <= 0:
+        raise ReportError(f"{activity} power total is not positive")
     return total * 1e3
+
+
+def group_power_mw(text, activity):
+    """{group: mW} of the report_power table, sequential, combinational, clock, macro and pad, which
+    must add up to its total."""
+    body = power_body(text, activity)
+    groups = {name.lower(): power_row(body, name, activity) * 1e3 for name in POWER_GROUPS}
+    total = total_power_mw(text, activity)
+    if abs(sum(groups.values()) - total) > 0.01 * total:
+        raise ReportError(f"{activity} power groups do not add up to the total")
+    return groups
+
+
+def domain_power_mw(text):
+    """{domain: mW} of the simulated power by clock domain, each clock's and the unclocked rest, which
+    must add up to the simulated total."""
+    body = sections(text).get("Power by clock domain at typical, simulated")
+    if body is None:
+        raise ReportError("figures report has no power by clock domain")
+    lines = [line for line in body.splitlines() if line.strip()]
+    if not lines or not re.match(r"^Domain\s+Internal\s+Switching\s+Leakage\s+Total$", lines[0]):
+        raise ReportError("power by clock domain has no header")
+    ends = [index for index, line in enumerate(lines) if line.startswith("Total ")]
+    if len(ends) != 1:
+        raise ReportError("power by clock domain has no single total row")
+    domains = {}
+    for line in lines[1:ends[0]]:
+        match = re.match(r"^(\w+)\s", line)
+        if not match or match.group(1) in domains or match.group(1) == "Domain":
+            raise ReportError(f"power by clock domain row not understood: '{line}'")
+        domains[match.group(1)] = power_row(line, match.group(1), "clock domain") * 1e3
+    if "unclocked" not in domains or len(domains) < 2:
+        raise ReportError("power by clock domain lacks a clock or the unclocked rest")
+    total = power_row(lines[ends[0]], "Total", "clock domain") * 1e3
+    simulated = total_power_mw(text, "simulated")
+    if abs(sum(domains.values()) - total) > 0.01 * total or abs(total - simulated) > 0.01 * simulated:
+        raise ReportError("power by clock domain does not add up to the simulated total")
+    return domains
 
 
 def unannotated_pins(text):

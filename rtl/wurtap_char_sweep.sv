@@ -64,7 +64,15 @@ module wurtap_char_sweep (
     end
   end
 
-  always_ff @(posedge clk or negedge rst_n) begin
+  // Outside a sweep nothing here changes, so the block's clock stops once it
+  // is back in SWEEP_IDLE, where every next value equals the present one
+  logic running, sweep_clk;
+
+  assign running = active || (state != SWEEP_IDLE);
+
+  wurtap_clock_gate u_sweep_gate (.clk(clk), .enable(running), .gated_clk(sweep_clk));
+
+  always_ff @(posedge sweep_clk or negedge rst_n) begin
     if (!rst_n) begin
       state            <= SWEEP_IDLE;
       code             <= 8'd0;

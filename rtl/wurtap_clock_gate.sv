@@ -1,8 +1,10 @@
 // Clock gate: the enable is latched while the clock is low
 //
-// Every register behind a gate keeps its own load enable, so the gate only saves
-// clock power and the logic is right with or without it. Synthesis maps the gate
-// to the flow's integrated clock-gating cell.
+// The gate only saves clock power, and the logic is right with or without it.
+// A register with a load enable keeps it behind the gate, and a register that
+// loads its next state on every clock sits behind a gate that is shut only
+// while that next state equals its present one. Synthesis maps the gate to the
+// flow's integrated clock-gating cell.
 module wurtap_clock_gate (
   input  logic clk,
   input  logic enable,

@@ -46,12 +46,10 @@ module wurtap_clock_monitor #(
     if (!rst_n) begin
       heartbeat_previous <= 1'b0;
       quiet_count        <= '0;
-      no_clock           <= 1'b0;
     end else begin
       heartbeat_previous <= heartbeat_sync;
       if (!enable || toggle_seen) quiet_count <= '0;
       else if (!clock_missing)    quiet_count <= quiet_count + 1'b1;
-      no_clock <= clock_missing || (no_clock && !clear_no_clock);
     end
   end
 
@@ -61,23 +59,30 @@ module wurtap_clock_monitor #(
 
   assign expired = armed && !locked && (wait_count == WAIT_BITS'(LOCK_TIMEOUT_CYCLES - 1));
 
-  always_ff @(posedge pclk or negedge rst_n) begin
+  // The flags and the wait counter stand still while the heartbeat comes,
+  // enable holds and no wait is armed, so they share a clock gate. Each next
+  // value equals the present one while it is shut.
+  logic flags_change, counting, flags_clk;
+
+  assign flags_change = (enable != enable_previous) || armed || clock_missing || no_clock || timeout;
+  assign counting     = enable && (!enable_previous || armed);
+
+  wurtap_clock_gate u_flags_gate (.clk(pclk), .enable(flags_change), .gated_clk(flags_clk));
+
+  always_ff @(posedge flags_clk or negedge rst_n) begin
     if (!rst_n) begin
+      no_clock        <= 1'b0;
       enable_previous <= 1'b0;
       armed           <= 1'b0;
       wait_count      <= '0;
       timeout         <= 1'b0;
     end else begin
+      no_clock        <= clock_missing || (no_clock && !clear_no_clock);
       enable_previous <= enable;
-      if (!enable) begin
-        armed <= 1'b0;
-      end else if (!enable_previous) begin
-        armed      <= 1'b1;
-        wait_count <= '0;
-      end else if (armed) begin
-        if (locked || expired) armed <= 1'b0;
-        wait_count <= wait_count + 1'b1;
-      end
+      if (!enable)                armed <= 1'b0;
+      else if (!enable_previous)  armed <= 1'b1;
+      else if (locked || expired) armed <= 1'b0;
+      if (counting) wait_count <= enable_previous ? wait_count + 1'b1 : '0;
       timeout <= expired || (timeout && !clear_timeout);
     end
   end

@@ -12,6 +12,7 @@ module wurtap_code_decoder (
   input  logic        clk,
   input  logic        rst_n,
   input  logic [7:0]  target,  // next value of the code register, so the first move lands with it
+  input  logic        target_may_move,  // low only on clocks at which target holds its last value
   output logic [8:0]  sel_a,
   output logic [8:0]  sel_b,
   output logic [15:0] blend,
@@ -69,8 +70,26 @@ module wurtap_code_decoder (
     end
   end
 
+  // Once the bus has reached its target it stands still until the target
+  // moves, which is at most one clock in four while the loop tracks. The gate
+  // opens for a pending move or a target that may move, both known early in the
+  // clock, so the late target stays off the gate's path. While the gate is shut
+  // the next bus state equals the present one, so the flops need no load enable
+  // of their own, which would put a mux at the end of the loop's longest paths.
+  logic bus_clk;
+
+  wurtap_clock_gate u_bus_gate (.clk(clk), .enable(busy || target_may_move), .gated_clk(bus_clk));
+
+`ifndef SYNTHESIS
+  // The gate holds the bus right only if a clock it stops would not have moved it
+  always @(posedge clk) begin
+    if (rst_n && !(busy || target_may_move) && (coarse_next != coarse || fine_next != fine))
+      $fatal(1, "code decoder: a move was due while its clock was stopped");
+  end
+`endif
+
   // Registered bus, so no decode glitch reaches a segment
-  always_ff @(posedge clk or negedge rst_n) begin
+  always_ff @(posedge bus_clk or negedge rst_n) begin
     if (!rst_n) begin
       coarse <= 4'd0;
       fine   <= 5'd0;

@@ -8,7 +8,9 @@
 // high from a write until a transfer that started after it has been acknowledged.
 module wurtap_handshake #(
   parameter int               WIDTH       = 8,
-  parameter logic [WIDTH-1:0] RESET_VALUE = '0
+  parameter logic [WIDTH-1:0] RESET_VALUE = '0,
+  // Low bits of the held word with a clock gate of their own, 0 for one gate
+  parameter int               SPLIT       = 0
 ) (
   input  logic             source_clk,
   input  logic             source_rst_n,
@@ -32,14 +34,37 @@ module wurtap_handshake #(
   assign launch      = (acknowledge_sync == request);
   assign source_busy = written || carried;
 
-  // The words load once a round trip, so their flops sit behind clock gates
-  logic held_clk;
+  // The words load once a round trip, so their flops sit behind clock gates.
+  // The held word is mostly relaunched unchanged, so its gate opens only for
+  // a launch that brings a new value.
+  logic [WIDTH-1:SPLIT] held_high;
+  logic                 high_changes, held_clk;
 
-  wurtap_clock_gate u_held_gate (.clk(source_clk), .enable(launch), .gated_clk(held_clk));
+  assign high_changes = launch && (source_word[WIDTH-1:SPLIT] != held_high);
+
+  wurtap_clock_gate u_held_gate (.clk(source_clk), .enable(high_changes), .gated_clk(held_clk));
 
   always_ff @(posedge held_clk or negedge source_rst_n) begin
-    if (!source_rst_n) held_word <= RESET_VALUE;
-    else if (launch)   held_word <= source_word;
+    if (!source_rst_n) held_high <= RESET_VALUE[WIDTH-1:SPLIT];
+    else if (launch)   held_high <= source_word[WIDTH-1:SPLIT];
+  end
+
+  if (SPLIT > 0) begin : g_held_low
+    logic [SPLIT-1:0] held_low;
+    logic             low_changes, held_low_clk;
+
+    assign low_changes = launch && (source_word[SPLIT-1:0] != held_low);
+
+    wurtap_clock_gate u_held_low_gate (.clk(source_clk), .enable(low_changes), .gated_clk(held_low_clk));
+
+    always_ff @(posedge held_low_clk or negedge source_rst_n) begin
+      if (!source_rst_n) held_low <= RESET_VALUE[SPLIT-1:0];
+      else if (launch)   held_low <= source_word[SPLIT-1:0];
+    end
+
+    assign held_word = {held_high, held_low};
+  end else begin : g_held_whole
+    assign held_word = held_high;
   end
 
   always_ff @(posedge source_clk or negedge source_rst_n) begin

@@ -49,7 +49,7 @@ module wurtap_logic (
 
   logic       rst_sync_n;
   logic [7:0] master_target, slave_target, sweep_target;
-  logic       master_busy, slave_busy, sweep_active;
+  logic       master_busy, slave_busy, sweep_active, targets_may_move;
   logic       early_sample;
 
   wurtap_reset_sync u_reset_sync (
@@ -85,6 +85,7 @@ module wurtap_logic (
     .sweep_target          (sweep_target),
     .master_target         (master_target),
     .slave_target          (slave_target),
+    .targets_may_move      (targets_may_move),
     .code                  (code),
     .line_enable           (line_enable),
     .detector_select_slave (detector_select_slave),
@@ -112,23 +113,25 @@ module wurtap_logic (
   );
 
   wurtap_code_decoder u_master_decoder (
-    .clk    (clk),
-    .rst_n  (rst_sync_n),
-    .target (master_target),
-    .sel_a  (sel_a),
-    .sel_b  (sel_b),
-    .blend  (blend),
-    .busy   (master_busy)
+    .clk             (clk),
+    .rst_n           (rst_sync_n),
+    .target          (master_target),
+    .target_may_move (targets_may_move),
+    .sel_a           (sel_a),
+    .sel_b           (sel_b),
+    .blend           (blend),
+    .busy            (master_busy)
   );
 
   wurtap_code_decoder u_slave_decoder (
-    .clk    (clk),
-    .rst_n  (rst_sync_n),
-    .target (slave_target),
-    .sel_a  (slave_sel_a),
-    .sel_b  (slave_sel_b),
-    .blend  (slave_blend),
-    .busy   (slave_busy)
+    .clk             (clk),
+    .rst_n           (rst_sync_n),
+    .target          (slave_target),
+    .target_may_move (targets_may_move),
+    .sel_a           (slave_sel_a),
+    .sel_b           (slave_sel_b),
+    .blend           (slave_blend),
+    .busy            (slave_busy)
   );
 
 endmodule

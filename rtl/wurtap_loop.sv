@@ -28,6 +28,7 @@ module wurtap_loop (
   input  logic [7:0] sweep_target,
   output logic [7:0] master_target,  // next value of the code register
   output logic [7:0] slave_target,   // next value of the slave code
+  output logic       targets_may_move,  // low only on clocks at which both targets hold
   output logic [7:0] code,
   output logic       line_enable,
   output logic       detector_select_slave,
@@ -278,7 +279,69 @@ module wurtap_loop (
   assign master_target = code_next;
   assign sweep_active  = (state == STATE_CHARACTERIZE);
 
+  // Clock of the sequencer's state. Between the updates of a search or of
+  // tracking only the sample phase and count move, so the other flops are
+  // clocked at an update, on a change of mode or a restart, and whenever the
+  // tracked code, the held offset flags or slave_walking would change. While
+  // the gate is shut every next value below equals the present one, so the
+  // flops are right with or without the gate.
+  logic       between_updates, state_clock_enable, state_clk;
+  logic       held_far_next, held_three_above_next, held_three_below_next;
+
+  assign held_far_next         = freeze && (held_offset > 9'sd3 || held_offset < -9'sd3);
+  assign held_three_above_next = freeze && (held_offset == 9'sd3);
+  assign held_three_below_next = freeze && (held_offset == -9'sd3);
+
+  assign between_updates = enable && !override_enable && !characterize && !restart && !restart_previous
+                           && (state == STATE_SEARCH || state == STATE_TRACK) && phase != 2'd3;
+
+  assign state_clock_enable = !between_updates
+                              || (state == STATE_TRACK && !freeze && tracked_code != code)
+                              || held_far != held_far_next
+                              || held_three_above != held_three_above_next
+                              || held_three_below != held_three_below_next
+                              || slave_walking != slave_busy;
+
+  wurtap_clock_gate u_state_gate (.clk(clk), .enable(state_clock_enable), .gated_clk(state_clk));
+
+  // While this gate is shut the code and the tracked code hold, and the slave's
+  // target is the tracked code, so neither decoder's target moves.
+  assign targets_may_move = state_clock_enable;
+
+`ifndef SYNTHESIS
+  // Every flop behind the gate must load its present value on a clock that the gate stops
+  logic state_would_change;
+
+  assign state_would_change =
+      state_next != state || code_next != code || locked_next != locked || lost_next != lost
+      || range_error_next != range_error || restart != restart_previous
+      || slave_mode_next != slave_mode || settle_count_next != settle_count
+      || step_high_next != step_high || (state_next != STATE_IDLE) != line_enable
+      || ((state_next == STATE_CHARACTERIZE) && slave_mode_next) != detector_select_slave
+      || (!enable && tracked_code != 8'd0)
+      || (enable && state_next == STATE_TRACK && !freeze && code_next != tracked_code)
+      || slave_busy != slave_walking || held_far_next != held_far
+      || held_three_above_next != held_three_above || held_three_below_next != held_three_below
+      || track_start || track_update;
+
+  always @(posedge clk) begin
+    if (rst_n && !state_clock_enable && state_would_change)
+      $fatal(1, "loop: the sequencer's state was due to change while its clock was stopped");
+  end
+`endif
+
+  // Sample phase and count
   always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      phase      <= 2'd0;
+      high_count <= 2'd0;
+    end else begin
+      phase      <= phase_next;
+      high_count <= high_count_next;
+    end
+  end
+
+  always_ff @(posedge state_clk or negedge rst_n) begin
     if (!rst_n) begin
       state                 <= STATE_IDLE;
       code                  <= 8'd0;
@@ -291,8 +354,6 @@ module wurtap_loop (
       slave_mode            <= 1'b0;
       settle_count          <= 4'd0;
       tracked_code          <= 8'd0;
-      phase                 <= 2'd0;
-      high_count            <= 2'd0;
       step_high             <= 1'b0;
       last_up               <= 1'b0;
       direction_valid       <= 1'b0;
@@ -313,8 +374,6 @@ module wurtap_loop (
       restart_previous      <= restart;
       slave_mode            <= slave_mode_next;
       settle_count          <= settle_count_next;
-      phase                 <= phase_next;
-      high_count            <= high_count_next;
       step_high             <= step_high_next;
 
       if (!enable)                                   tracked_code <= 8'd0;
@@ -323,9 +382,9 @@ module wurtap_loop (
       // The code moves only on updates, four clocks apart, so these flags are
       // taken a clock early to keep the offset off the update's paths.
       slave_walking    <= slave_busy;
-      held_far         <= freeze && (held_offset > 9'sd3 || held_offset < -9'sd3);
-      held_three_above <= freeze && (held_offset == 9'sd3);
-      held_three_below <= freeze && (held_offset == -9'sd3);
+      held_far         <= held_far_next;
+      held_three_above <= held_three_above_next;
+      held_three_below <= held_three_below_next;
 
       if (track_start) begin
         direction_valid  <= 1'b0;

@@ -60,7 +60,7 @@ module wurtap_top #(
   logic       clear_no_clock, clear_timeout;
   logic       status_locked, status_lost, status_range_error;
   logic       no_clock, timeout;
-  logic       range_busy, override_busy, char_config_busy, restart_busy;
+  logic       control_busy, restart_busy;
   logic [2:0] status_state;
   logic [7:0] status_code;
   logic       status_char_done;
@@ -99,7 +99,7 @@ module wurtap_top #(
     .range_error       (status_range_error),
     .no_clock          (no_clock),
     .timeout           (timeout),
-    .busy              (range_busy || override_busy || char_config_busy || restart_busy),
+    .busy              (control_busy || restart_busy),
     .state             (status_state),
     .code              (status_code),
     .char_done         (status_char_done),
@@ -138,54 +138,34 @@ module wurtap_top #(
     .destination_pulse (loop_restart)
   );
 
-  // Control words to clk. The override enable travels with its code, so the
-  // loop never applies it to a stale code.
+  // Control words to clk, with the range, override and sweep settings in one
+  // handshake. The override enable travels with its code, so the loop never
+  // applies it to a stale code. Separate handshakes would run in lockstep on
+  // the same clocks and resets, so one handshake moves the words at the same
+  // clocks with a third of the flops.
   logic [7:0]  loop_range;
   logic [8:0]  loop_override;
   logic [23:0] loop_char_config;
-  logic        range_valid, override_valid, char_config_valid;
+  logic        control_valid;
 
-  wurtap_handshake #(.WIDTH(8), .RESET_VALUE(8'hF0)) u_range_crossing (
+  wurtap_handshake #(.WIDTH(41), .RESET_VALUE({24'h0F_FF_00, 9'd0, 8'hF0})) u_control_crossing (
     .source_clk        (pclk),
     .source_rst_n      (register_rst_n),
-    .source_word       ({range_high, range_low}),
-    .source_write      (range_write),
-    .source_busy       (range_busy),
+    .source_word       ({char_samples, char_last, char_first, override_enable, override_code,
+                         range_high, range_low}),
+    .source_write      (range_write || override_write || char_config_write),
+    .source_busy       (control_busy),
     .destination_clk   (clk),
     .destination_rst_n (loop_rst_n),
-    .destination_word  (loop_range),
-    .destination_valid (range_valid)
+    .destination_word  ({loop_char_config, loop_override, loop_range}),
+    .destination_valid (control_valid)
   );
 
-  wurtap_handshake #(.WIDTH(9), .RESET_VALUE(9'd0)) u_override_crossing (
-    .source_clk        (pclk),
-    .source_rst_n      (register_rst_n),
-    .source_word       ({override_enable, override_code}),
-    .source_write      (override_write),
-    .source_busy       (override_busy),
-    .destination_clk   (clk),
-    .destination_rst_n (loop_rst_n),
-    .destination_word  (loop_override),
-    .destination_valid (override_valid)
-  );
-
-  wurtap_handshake #(.WIDTH(24), .RESET_VALUE(24'h0F_FF_00)) u_char_config_crossing (
-    .source_clk        (pclk),
-    .source_rst_n      (register_rst_n),
-    .source_word       ({char_samples, char_last, char_first}),
-    .source_write      (char_config_write),
-    .source_busy       (char_config_busy),
-    .destination_clk   (clk),
-    .destination_rst_n (loop_rst_n),
-    .destination_word  (loop_char_config),
-    .destination_valid (char_config_valid)
-  );
-
-  // After a reset of the loop domain alone, enable waits until every word has
+  // After a reset of the loop domain alone, enable waits until the words have
   // arrived again, so the loop never starts on reset values.
   logic loop_enable;
 
-  assign loop_enable = loop_enable_sync && range_valid && override_valid && char_config_valid;
+  assign loop_enable = loop_enable_sync && control_valid;
 
   // Loop
   logic [7:0] code, char_lock_code, char_width, char_transitions;
@@ -240,7 +220,8 @@ module wurtap_top #(
   // Status snapshot to pclk, so CODE, STATE and CHAR_RESULT are never read torn
   logic [35:0] status_word;
 
-  wurtap_handshake #(.WIDTH(36)) u_status_crossing (
+  // The sweep results change only in a sweep, so they are held behind a gate of their own
+  wurtap_handshake #(.WIDTH(36), .SPLIT(25)) u_status_crossing (
     .source_clk        (clk),
     .source_rst_n      (loop_rst_n),
     .source_word       ({state, code, char_done, char_lock_code, char_width, char_transitions}),

@@ -133,3 +133,70 @@ def test_unconstrained_counted_or_refused():
 def test_cell_count_missing():
     with pytest.raises(ReportError):
         flow_reports.cell_figures(FIGURES.replace("Standard cells: 2580\n", ""))
+
+
+# power by group and by clock domain, known case
+POWER = (CASES / "flow_power.rpt").read_text()
+
+
+def test_known_power_groups():
+    groups = flow_reports.group_power_mw(POWER, "simulated")
+    assert groups == pytest.approx({"sequential": 0.600006, "combinational": 0.300006, "clock": 0.400001,
+                                    "macro": 0.0, "pad": 0.0}, abs=1e-9)
+    assert flow_reports.group_power_mw(POWER, "vectorless")["clock"] == pytest.approx(0.430001, abs=1e-9)
+    assert flow_reports.total_power_mw(POWER, "simulated") == pytest.approx(1.300013, abs=1e-9)
+
+
+def test_known_domains():
+    assert flow_reports.domain_power_mw(POWER) == pytest.approx(
+        {"clk": 0.750005, "pclk": 0.250002, "unclocked": 0.300006}, abs=1e-9)
+
+
+def test_domain_section_missing():
+    start, end = POWER.index("Power by clock domain"), POWER.index("Antenna violations")
+    with pytest.raises(ReportError):
+        flow_reports.domain_power_mw(POWER[:start] + POWER[end:])
+    with pytest.raises(ReportError):
+        flow_reports.domain_power_mw(FIGURES)
+
+
+def test_domain_row_garbled():
+    with pytest.raises(ReportError):
+        flow_reports.domain_power_mw(POWER.replace("pclk           2.000000e-04", "pclk           n/a"))
+    with pytest.raises(ReportError):
+        flow_reports.domain_power_mw(POWER.replace("unclocked      1.000000e-04", "unclocked"))
+
+
+def test_domain_row_missing():
+    line = next(line for line in POWER.splitlines() if line.startswith("unclocked "))
+    with pytest.raises(ReportError):
+        flow_reports.domain_power_mw(POWER.replace(line + "\n", ""))
+
+
+def test_domain_doubled_fails_the_sum():
+    # pclk at twice its power, its parts kept consistent
+    with pytest.raises(ReportError):
+        flow_reports.domain_power_mw(POWER.replace(
+            "pclk           2.000000e-04   5.000000e-05   2.000000e-09   2.500020e-04",
+            "pclk           4.000000e-04   1.000000e-04   4.000000e-09   5.000040e-04"))
+
+
+def test_domain_total_off_the_simulated_total():
+    text = POWER.replace("Total          8.600000e-04   4.400000e-04   1.300000e-08   1.300013e-03",
+                         "Total          1.720000e-03   8.800000e-04   2.600000e-08   2.600026e-03")
+    with pytest.raises(ReportError):
+        flow_reports.domain_power_mw(text)
+
+
+def test_power_group_missing_or_garbled():
+    with pytest.raises(ReportError):
+        flow_reports.group_power_mw(POWER.replace("Clock                1.800000e-04", "Clock                n/a"),
+                                    "simulated")
+    line = next(line for line in POWER.splitlines() if line.startswith("Sequential           5.8"))
+    with pytest.raises(ReportError):
+        flow_reports.group_power_mw(POWER.replace(line + "\n", ""), "simulated")
+    # the sequential row doubled, so the groups no longer add up to the total
+    with pytest.raises(ReportError):
+        flow_reports.group_power_mw(POWER.replace(line, line.replace("5.800000e-04 2.000000e-05 6.000000e-09 6.000060e-04",
+                                                                     "1.160000e-03 4.000000e-05 1.200000e-08 1.200012e-03")),
+                                    "simulated")
