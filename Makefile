@@ -18,7 +18,7 @@ CI_STOP_MIN := 120
 CORNERS := tt ss ff
 comma := ,
 
-.PHONY: all netlist layout packages bringup test unit model-tt model-cases loop-tt line-tt characterize reference-load crossings loop-slow-cold selector gate-skew loop-long mismatch-case montecarlo flow ci-budget pad-release pin clean
+.PHONY: all netlist layout packages bringup test unit model-tt model-cases loop-tt line-tt characterize reference-load crossings loop-slow-cold selector gate-skew loop-long mismatch-case montecarlo flow ci-budget pad-release pin idle-line clean
 all: netlist
 
 netlist: $(NETLISTS)
@@ -198,6 +198,12 @@ pin: netlist layout packages
 	for log in $$logs; do \
 	  grep -q '^cpu_min = ' $$log || { echo "$$log: the run did not finish"; exit 1; }; \
 	done
+
+# one segment held at (4, 16) and then at (5, 0), so that only the idle line moves, and the rise
+# and fall shift of its output at tt, ss and ff (outside CI)
+IDLE_LINE_OUT ?= build/idle_line
+idle-line: netlist layout packages
+	signoff sim -j 3 --out $(IDLE_LINE_OUT) --corner tt,ss,ff benches/idle_line.toml idle_line
 
 clean:
 	rm -rf build

@@ -11,7 +11,7 @@ set inverter_width 0.42
 # slice along x: vdd/vss | a | pa | blend | out | blend_n | pb | b | vdd/vss
 set contact_gap 0.36    ;# contacted source or drain between two gates
 set node_gap 0.30       ;# pa, pb, na, nb carry no contact
-set out_gap 0.60        ;# out contact, and room for the out strap between the blend gates
+set out_gap 0.60        ;# out contact between the blend gates
 set pitch [expr {$contact_gap + 4 * $gate + 2 * $node_gap + $out_gap}] ;# 2.16 um, the same for every slice
 set column(1) [expr {$contact_gap / 2}]
 set column(2) [expr {$column(1) + $gate + $node_gap}]
@@ -24,10 +24,9 @@ set tap_height 0.34     ;# one row of tap contacts
 set tap_gap 0.90        ;# leaves room for the dummy gate contacts beside each row
 set rail_width 0.54     ;# covers the tap and its mcon row
 set inverter_middle 1.60 ;# blend gate contact and blend_n jog
-set middle 4.70         ;# bridges, buses and blend contacts between the lvt n row and the p row
-set bus_width 0.30      ;# a and b, one mcon high
-set out_width 0.50      ;# summing node, kept wide since every slice drives it
-set bus_gap 0.50        ;# out sits between a and b, so both inputs couple to it alike
+set middle 4.70         ;# bridges, input buses and shields between the lvt n row and the p row
+set bus_width 0.30      ;# one via high
+set shield_width 0.14   ;# vss between a and b
 set strap 0.17          ;# li straps at minimum width
 set margin 1.90         ;# rails and wells past the end dummies
 set well_past_tap 0.20  ;# nwell enclosure of the tap is 0.18
@@ -45,14 +44,23 @@ set p_top [expr {$p_bottom + $p_width}]
 set high_tap_bottom [expr {$p_top + $tap_gap}]
 set cell_top [expr {$high_tap_bottom + $tap_height + $well_past_tap}]
 
+# The summing node runs as two buses outside the rows, one below the lvt n row and one above the
+# p row, joined past the last slice, so that no input wire crosses it or runs beside it. a and b
+# run on metal2 over a vss plane of metal1. A drop in li that passes under the other input's bus
+# is shielded from it by the plane, and a vss li line runs between the two drops of odd columns.
+set out_low [expr {$n_bottom - 0.64}]
+set out_high [expr {$p_top + 0.26}]
+
 # levels inside the middle, from the lvt n row up
 set bridge_height 0.35
+set blend_contact [expr {$n_top + 0.375}] ;# low, so blend's metal2 stays clear of the buses
 set lower_bridge [expr {$n_top + 0.35}]
-set b_bus [expr {$n_top + 1.00}]
-set out_bus [expr {$b_bus + $bus_width + $bus_gap}]
-set a_bus [expr {$out_bus + $out_width + $bus_gap}]
-set blend_contact [expr {$a_bus + $bus_width + 0.45}]
 set upper_bridge [expr {$p_bottom - 0.35 - $bridge_height}]
+set plane_bottom [expr {$lower_bridge + $bridge_height + 0.13}]
+set plane_top [expr {$upper_bridge - 0.13}]
+set b_bus $plane_bottom
+set a_bus [expr {$plane_top - $bus_width - 0.10}] ;# lowered until its load matches b's
+set shield [expr {($plane_bottom + $plane_top - $shield_width) / 2}]
 
 set x_low [expr {-$margin}]
 set x_high [expr {$slices * $pitch + $margin}]
@@ -152,10 +160,44 @@ foreach x [list [expr {$x_low + 0.2}] [expr {$x_high - 0.2}]] {
     metal1_to_metal2 $x $high_rail_middle
 }
 
-# buses
-rect m1 $x_low $out_bus $x_high [expr {$out_bus + $out_width}]
-rect m1 $x_low $b_bus $x_high [expr {$b_bus + $bus_width}]
-rect m1 $x_low $a_bus $x_high [expr {$a_bus + $bus_width}]
+# vss plane and shield, tied to the vss tap before the first slice
+set bus_start [expr {$x_low + 0.55}] ;# clear of the vdd strap on metal2
+set bus_end [expr {$slices * $pitch + 0.60}]
+rect m1 $x_low $plane_bottom $bus_end $plane_top
+set tie [expr {$x_low + 0.40}]
+rect li [expr {$tie - $strap / 2}] $vss_tap_bottom [expr {$tie + $strap / 2}] [expr {$plane_bottom + 0.20}]
+li_to_metal1 $tie [expr {$plane_bottom + 0.20}]
+rect m2 $bus_start $shield $bus_end [expr {$shield + $shield_width}]
+set x [expr {$bus_start + 0.20}]
+set y [expr {$shield + $shield_width / 2}]
+centre_rect m1 $x $y 0.32 0.26
+centre_rect via1 $x $y 0.26 0.26
+centre_rect m2 $x $y 0.32 0.26
+
+# input buses
+foreach y [list $b_bus $a_bus] {
+    rect m2 $bus_start $y $bus_end [expr {$y + $bus_width}]
+}
+set a_drop [expr {$a_bus + $bus_width / 2}]
+set b_drop [expr {$b_bus + $bus_width / 2}]
+
+# a drop in li to its bus, through a hole in the plane
+proc drop {x from to} {
+    global strap
+    rect li [expr {$x - $strap / 2}] $from [expr {$x + $strap / 2}] $to
+    box values [expr {$x - 0.27}]um [expr {$to - 0.30}]um [expr {$x + 0.27}]um [expr {$to + 0.30}]um
+    erase m1
+    li_to_metal2 $x $to
+}
+
+# out buses, joined past the last slice
+set out_join [expr {$x_high - 0.60}]
+foreach y [list $out_low $out_high] {
+    rect m1 0 $y $x_high [expr {$y + $bus_width}]
+    li_to_metal1 $out_join [expr {$y + $bus_width / 2}]
+}
+rect li [expr {$out_join - $strap / 2}] [expr {$out_low + $bus_width / 2}] [expr {$out_join + $strap / 2}] \
+    [expr {$out_high + $bus_width / 2}]
 
 # main rows: one diffusion each, from end dummy to end dummy
 set row_start [expr {-($contact_gap / 2 + $gate + $contact_gap)}]
@@ -187,12 +229,16 @@ for {set k 0} {$k < $slices} {incr k} {
         slice_rect nfetlvt $origin $flip $column($c) $n_bottom [expr {$column($c) + $gate}] $n_top
     }
 
-    # out: contacts in both rows, one strap, one drop to the bus
+    # out: contacts in both rows, each strapped out to its own bus
     set x [place $origin $flip $out_x]
     diffusion_contact pdc $x $p_bottom $p_top 0.09
     diffusion_contact ndc $x $n_bottom $n_top 0.06
-    rect li [expr {$x - $strap / 2}] [expr {$n_bottom + 0.06}] [expr {$x + $strap / 2}] [expr {$p_top - 0.06}]
-    li_to_metal1 $x [expr {$out_bus + $out_width / 2}]
+    rect li [expr {$x - $strap / 2}] [expr {$p_bottom + 0.06}] [expr {$x + $strap / 2}] \
+        [expr {$out_high + $bus_width / 2}]
+    rect li [expr {$x - $strap / 2}] [expr {$out_low + $bus_width / 2}] [expr {$x + $strap / 2}] \
+        [expr {$n_top - 0.06}]
+    li_to_metal1 $x [expr {$out_high + $bus_width / 2}]
+    li_to_metal1 $x [expr {$out_low + $bus_width / 2}]
 
     # blend and blend_n: contacts on the gates, metal2 down to the inverter
     foreach c {2 3} {
@@ -221,25 +267,21 @@ for {set j 0} {$j <= $slices} {incr j} {
     set lower [expr {$lower_bridge + $bridge_height / 2}]
     poly_contact $x $upper
     poly_contact $x $lower
-    set a_drop [expr {$a_bus + $bus_width / 2}]
-    set b_drop [expr {$b_bus + $bus_width / 2}]
 
     if {$j % 2 == 0} {
         # a above, b below: straight drops
-        rect li [expr {$x - $strap / 2}] $a_drop [expr {$x + $strap / 2}] $upper
-        li_to_metal1 $x $a_drop
-        rect li [expr {$x - $strap / 2}] $lower [expr {$x + $strap / 2}] $b_drop
-        li_to_metal1 $x $b_drop
+        drop $x $upper $a_drop
+        drop $x $lower $b_drop
     } else {
-        # b above and a below: the two drops pass each other on either side
+        # b above and a below: the two drops pass each other on either side of a vss line
         set b_x [expr {$x - 0.35}]
         set a_x [expr {$x + 0.35}]
         rect li [expr {$b_x - $strap / 2}] [expr {$upper - $strap / 2}] $x [expr {$upper + $strap / 2}]
-        rect li [expr {$b_x - $strap / 2}] $b_drop [expr {$b_x + $strap / 2}] $upper
-        li_to_metal1 $b_x $b_drop
+        drop $b_x $upper $b_drop
         rect li $x [expr {$lower - $strap / 2}] [expr {$a_x + $strap / 2}] [expr {$lower + $strap / 2}]
-        rect li [expr {$a_x - $strap / 2}] $lower [expr {$a_x + $strap / 2}] $a_drop
-        li_to_metal1 $a_x $a_drop
+        drop $a_x $lower $a_drop
+        rect li [expr {$x - $strap / 2}] [expr {$lower + 0.35}] [expr {$x + $strap / 2}] [expr {$upper - 0.35}]
+        li_to_metal1 $x [expr {$shield + $shield_width / 2}]
     }
 }
 
@@ -346,15 +388,15 @@ proc pin {name layer x1 y1 x2 y2 index} {
     label $name c $layer
     port make $index
 }
-set edge [expr {$x_low + 0.5}]
-pin a metal1 $x_low $a_bus $edge [expr {$a_bus + $bus_width}] 1
-pin b metal1 $x_low $b_bus $edge [expr {$b_bus + $bus_width}] 2
+set edge [expr {$bus_start + 0.3}]
+pin a metal2 $bus_start $a_bus $edge [expr {$a_bus + $bus_width}] 1
+pin b metal2 $bus_start $b_bus $edge [expr {$b_bus + $bus_width}] 2
 for {set k 0} {$k < $slices} {incr k} {
     set x [place [expr {$k * $pitch}] [expr {$k % 2}] $blend_x]
     pin "blend\[$k\]" metal2 [expr {$x - 0.13}] 0 [expr {$x + 0.13}] 0.26 [expr {18 - $k}]
 }
 set edge [expr {$x_high - 0.5}]
-pin out metal1 $edge $out_bus $x_high [expr {$out_bus + $out_width}] 19
+pin out metal1 $edge $out_high $x_high [expr {$out_high + $bus_width}] 19
 set rail_bottom [expr {$high_tap_bottom - ($rail_width - $tap_height) / 2}]
 pin vdd metal1 $x_low $rail_bottom [expr {$x_low + 0.5}] [expr {$rail_bottom + $rail_width}] 20
 set rail_bottom [expr {$vss_tap_bottom - ($rail_width - $tap_height) / 2}]

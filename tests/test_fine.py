@@ -83,3 +83,57 @@ def test_missing_or_garbled_delays_fail(delays):
         fine.worse_edge(ramp(), delays)
     with pytest.raises(ValueError):
         fine.worse_edge(delays, ramp())
+
+
+def test_idle_shift_known_answer():
+    rise, fall = ramp(), ramp()
+    edge, steps, shifts = fine.idle_shift(rise, fall, (rise[-1] + 1.5e-12, fall[-1] - 2.5e-12))
+    assert edge == "fall"
+    assert steps == pytest.approx(0.5)
+    assert shifts["rise"] == pytest.approx(1.5e-12)
+    assert shifts["fall"] == pytest.approx(-2.5e-12)
+
+
+def test_idle_shift_scales_each_edge_by_its_own_step():
+    # the same 2 ps is 0.4 of a 5 ps step and 0.5 of a 4 ps one
+    five, four = ramp(step=5e-12), ramp(step=4e-12)
+    edge, steps, _ = fine.idle_shift(five, four, (five[-1] + 2e-12, four[-1] + 2e-12))
+    assert edge == "fall" and steps == pytest.approx(0.5)
+    edge, steps, _ = fine.idle_shift(four, five, (four[-1] + 2e-12, five[-1] + 2e-12))
+    assert edge == "rise" and steps == pytest.approx(0.5)
+
+
+def test_idle_shift_in_both_orders():
+    rise, fall = ramp(), ramp(start=320e-12)
+    edge, steps, _ = fine.idle_shift(rise, fall, (rise[-1] - 3e-12, fall[-1] + 1e-12))
+    assert edge == "rise" and steps == pytest.approx(0.6)
+    edge, steps, _ = fine.idle_shift(fall, rise, (fall[-1] + 1e-12, rise[-1] - 3e-12))
+    assert edge == "fall" and steps == pytest.approx(0.6)
+
+
+def test_idle_shift_with_no_positive_step_is_infinite():
+    flat = [300e-12] * 17
+    edge, steps, _ = fine.idle_shift(ramp(), flat, (ramp()[-1], 300e-12))
+    assert edge == "fall" and math.isinf(steps)
+
+
+@pytest.mark.parametrize("moved", [
+    (),
+    (380e-12,),
+    (380e-12, 380e-12, 380e-12),
+    (380e-12, None),
+    (math.nan, 380e-12),
+    (380e-12, math.inf),
+    ("3.8e-10", 380e-12),
+    (True, 380e-12),
+])
+def test_missing_or_garbled_moved_delays_fail(moved):
+    with pytest.raises(ValueError):
+        fine.idle_shift(ramp(), ramp(), moved)
+
+
+def test_idle_shift_with_garbled_delays_fails():
+    with pytest.raises(ValueError):
+        fine.idle_shift(ramp()[:16], ramp(), (380e-12, 380e-12))
+    with pytest.raises(ValueError):
+        fine.idle_shift(ramp(), ramp()[:8] + [None] + ramp()[9:], (380e-12, 380e-12))
