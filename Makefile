@@ -18,7 +18,7 @@ CI_STOP_MIN := 120
 CORNERS := tt ss ff
 comma := ,
 
-.PHONY: all netlist layout packages bringup test unit model-tt model-cases loop-tt line-tt characterize reference-load crossings loop-slow-cold selector gate-skew loop-long mismatch-case montecarlo flow ci-budget pad-release pin idle-line clean
+.PHONY: all netlist layout packages bringup test unit model-tt model-cases loop-tt line-tt characterize reference-load crossings loop-slow-cold selector gate-skew loop-long mismatch-case montecarlo flow ci-budget pad-release pin idle-line segment-power clean
 all: netlist
 
 netlist: $(NETLISTS)
@@ -204,6 +204,11 @@ pin: netlist layout packages
 IDLE_LINE_OUT ?= build/idle_line
 idle-line: netlist layout packages
 	signoff sim -j 3 --out $(IDLE_LINE_OUT) --corner tt,ss,ff benches/idle_line.toml idle_line
+
+# one segment's power by cell at tt, ss and ff, 400 MHz, code 73 (outside CI)
+SEGMENT_POWER_OUT ?= build/segment_power
+segment-power: netlist layout packages
+	signoff sim -j 3 --out $(SEGMENT_POWER_OUT) --corner tt,ss,ff benches/segment_power.toml segment_power
 
 clean:
 	rm -rf build

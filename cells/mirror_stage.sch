@@ -101,20 +101,20 @@ C {lab_pin.sym} 720 -60 0 0 {name=l55 lab=vss}
 C {lab_pin.sym} 720 -30 0 0 {name=l56 lab=vss}
 T {7.27 / 2.83 um: at stage 0 it drives the 16 slices of its line in the interpolator directly} 1000 -250 0 0 0.2 0.2 {}
 
-T {load on ret_in} 700 60 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 140 0 0 {name=MDP L=0.15 W=3.6 nf=1 model=pfet_01v8 spiceprefix=X}
+T {gate load on ret_in} 700 60 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 140 0 0 {name=MDP L=0.15 W=4.15 nf=1 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 680 140 0 0 {name=l57 lab=ret_in}
 C {lab_pin.sym} 720 110 0 0 {name=l58 lab=vdd}
 C {lab_pin.sym} 720 140 0 0 {name=l59 lab=vdd}
-C {lab_pin.sym} 720 170 0 0 {name=l60 lab=ret_load}
+C {lab_pin.sym} 720 170 0 0 {name=l60 lab=vdd}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 240 0 0 {name=MDN L=0.15 W=1.8 nf=1 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 680 240 0 0 {name=l61 lab=ret_in}
-C {lab_pin.sym} 720 210 0 0 {name=l62 lab=ret_load}
+C {lab_pin.sym} 720 210 0 0 {name=l62 lab=vss}
 C {lab_pin.sym} 720 240 0 0 {name=l63 lab=vss}
 C {lab_pin.sym} 720 270 0 0 {name=l64 lab=vss}
-T {3.6 / 1.8 um of gate on the return chain slows each return NAND and sets u (45 ps at ff)} 800 150 0 0 0.2 0.2 {}
+T {4.15 / 1.8 um of gate on the return chain slows each return NAND and sets u (45 ps at ff)} 800 150 0 0 0.2 0.2 {}
 T {it hangs on ret_in, so stage 0's return output, which sets the minimum delay, does not carry it} 800 190 0 0 0.2 0.2 {}
-T {ret_load drives nothing} 800 230 0 0 0.2 0.2 {}
+T {drain and source on the rails, so only ret_in moves: as an inverter it cost 32 uW a segment at tt, code 73. The pfet is 0.55 um wider for the Miller charge it lost} 800 230 0 0 0.2 0.2 {}
 
 T {wire loads of the drawn stage, 6.2 um pitch, from its extraction} 1500 -340 0 0 0.25 0.25 {}
 C {capa.sym} 1500 -240 0 0 {name=CWF m=1 value=2.6f footprint=1206 device="wire estimate"}

@@ -11,7 +11,7 @@ set turn_n_in 1.02
 set turn_n_sel 1.43
 set return_p 7.27
 set return_n 2.83
-set load_p 3.6
+set load_p 4.15
 set load_n 1.8
 
 # the return NAND is folded into two fingers of each device
@@ -19,7 +19,7 @@ set return_p_finger [expr {$return_p / 2}]
 set return_n_finger [expr {$return_n / 2}]
 
 # Two tiers share the vdd rail: the forward tier (turnaround NAND, select inverter, forward NAND)
-# below it and the return tier (return NAND, load inverter) above, mirrored. Each tier has its n
+# below it and the return tier (return NAND, gate load) above, mirrored. Each tier has its n
 # row and p row on either side of a channel of three metal1 tracks. The forward chain runs in the
 # lower channel and the return chain in the upper one, so neither couples to the other, and the
 # cell is half as wide as a single tier of all five gates, whose wiring set u 10 % higher.
@@ -325,17 +325,16 @@ foreach k {0 5} outer {0 6} inner {1 5} {
 }
 set x [expr {[lindex $centres end] + $rail_gap / 2 + $island_gap}]
 
-# load on ret_in: ret_load drives nothing
+# gate load on ret_in, both sides of each device on its rail
 set gaps [list $wide_gap $rail_gap]
 lassign [island $x $gaps [list [list $load_p $load_n 1]]] centres gates
 lassign $centres c0 c1
 foreach c $centres {
     contact p $c $load_p
     contact n $c $load_n
+    to_rail p $c $load_p
+    to_rail n $c $load_n
 }
-to_rail p $c1 $load_p
-to_rail n $c1 $load_n
-across $c0
 gate_contact [lindex $gates 0] ret_in
 set load_right [expr {$c1 + $rail_gap / 2}]
 
