@@ -85,25 +85,50 @@ Xnext load vdd 0 0 next vdd 0 input_stage
 * input edge is the one after 8 ns (16 ns) and its rising edge the one after 9 ns (17 ns), and each
 * output edge is looked for only after its input edge has entered, while the output edge before
 * it has long left.
-.save v(in) v(out)
-.meas tran fall_before trig v(in) val={vdd / 2} fall=1 td={before - period / 4}
-+ targ v(out) val={vdd / 2} rise=1 td={before}
-.meas tran rise_before trig v(in) val={vdd / 2} rise=1 td={before + period / 4}
-+ targ v(out) val={vdd / 2} fall=1 td={before + period / 2}
-.meas tran fall_after trig v(in) val={vdd / 2} fall=1 td={after - period / 4}
-+ targ v(out) val={vdd / 2} rise=1 td={after}
-.meas tran rise_after trig v(in) val={vdd / 2} rise=1 td={after + period / 4}
-+ targ v(out) val={vdd / 2} fall=1 td={after + period / 2}
-.meas tran rise_delay_ps param='rise_before * 1e12'
-.meas tran fall_delay_ps param='fall_before * 1e12'
-.meas tran rise_shift_ps param='(rise_after - rise_before) * 1e12'
-.meas tran fall_shift_ps param='(fall_after - fall_before) * 1e12'
+.save v(in) v(out) v(vdd)
+.csparam stop = {after + 1.5 * period}
+.csparam before = {before}
+.csparam after = {after}
+.csparam period = {period}
 
 * control
-* Batch mode runs the transient after the control block. A run command there would evaluate the
-* measurements twice, and the second time every param measurement fails.
-.tran 10p {after + 1.5 * period}
+* The measurements are control commands, since ngspice evaluates .meas lines a second time at the
+* end of a batch run, and a param measurement fails there.
 .control
 set num_threads=1
+tran 10p $&stop
+let half = v(vdd)[0] / 2
+let quarter = period / 4
+
+* each state's falling input edge after its start less a quarter period, its rising one after a
+* quarter; a failed meas keeps its old value, so the old ones go first and a miss is an error
+let falling = before - quarter
+let rising = before + quarter
+meas tran in_fall when v(in)=$&half fall=1 td=$&falling
+meas tran out_rise when v(out)=$&half rise=1 td=$&in_fall
+meas tran in_rise when v(in)=$&half rise=1 td=$&rising
+meas tran out_fall when v(out)=$&half fall=1 td=$&in_rise
+let rise_before = out_fall - in_rise
+let fall_before = out_rise - in_fall
+unlet in_fall out_rise in_rise out_fall
+let falling = after - quarter
+let rising = after + quarter
+meas tran in_fall when v(in)=$&half fall=1 td=$&falling
+meas tran out_rise when v(out)=$&half rise=1 td=$&in_fall
+meas tran in_rise when v(in)=$&half rise=1 td=$&rising
+meas tran out_fall when v(out)=$&half fall=1 td=$&in_rise
+let rise_after = out_fall - in_rise
+let fall_after = out_rise - in_fall
+let rise_delay_ps = rise_before * 1e12
+let fall_delay_ps = fall_before * 1e12
+let rise_shift_ps = (rise_after - rise_before) * 1e12
+let fall_shift_ps = (fall_after - fall_before) * 1e12
+echo "rise_delay_ps = $&rise_delay_ps"
+echo "fall_delay_ps = $&fall_delay_ps"
+echo "rise_shift_ps = $&rise_shift_ps"
+echo "fall_shift_ps = $&fall_shift_ps"
+
+* CPU of this ngspice process, read by its child shell; ngspice would eat the blanks around a bare =
+shell python3 -c "import os; fields = open('/proc/${PPID}/stat').read().split(); print('cpu_min', '=', '%.3g' % ((int(fields[13]) + int(fields[14])) / os.sysconf('SC_CLK_TCK') / 60))"
 .endc
 .end

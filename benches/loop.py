@@ -63,16 +63,10 @@ OUT_BITS = (["line_enable"] + BUS + SLAVE_BUS + ["detector_select_slave"]
 SEGMENT_NODES = ["xdut.ck", "xdut.xmaster.s1", "xdut.xmaster.s2", "xdut.xmaster.s3", "xdut.fb"]
 SEGMENTS = ["segment1", "segment2", "segment3", "segment4"]
 CONTEXT_NODES = ["xdut.dqs", "xdut.slave_out", "xdut.ref_n", "xdut.fb_n"]
-# each block's own supply source in the analog top level
-POWER_SOURCES = {
-    **{segment: f"v.xdut.xmaster.vp_{segment}" for segment in SEGMENTS},
-    "master_legs": "v.xdut.xmaster.vp_legs",
-    **{block: f"v.xdut.vp_{block}" for block in ("slave", "rx_ck", "rx_dqs", "detector", "detector_inputs",
-                                                   "divider", "strobe_dummy", "slave_load", "output_buffer",
-                                                   "enable")},
-}
-# the blocks add up to the supply's total within this share, or a source is missing from the top level
-POWER_SUM_TOLERANCE = 0.005
+# the analog top level's block supply pins, in its port order; vdd feeds the rest
+BLOCKS = SEGMENTS + ["slave", "rx_ck", "rx_dqs", "detector", "detector_inputs", "divider", "strobe_dummy",
+                     "slave_load", "output_buffer"]
+TIED_SUPPLIES = ["vdd"] * len(BLOCKS)
 
 
 class Cpu:
@@ -236,7 +230,8 @@ wrdata {wave.name} {probes}
 def context_deck(header, includes, vdd, vddq, period, n, wave):
     """The analog top level with every segment held at code n and both lines enabled."""
     levels = ["vdd" if bit else "0" for bit in code.bits(code.decode(n))]
-    nodes = " ".join(["ck_t ck_c dqs_t dqs_c vdd vdd clk early dqs_delayed"] + levels + levels + ["0 vdd 0"])
+    nodes = " ".join(["ck_t ck_c dqs_t dqs_c vdd vdd clk early dqs_delayed"] + levels + levels + ["0 vdd 0"]
+                     + TIED_SUPPLIES)
     probes = " ".join(f"v({node})" for node in SEGMENT_NODES + CONTEXT_NODES)
     return f"""{head(f"wurtap segments in loop context at code {n}", header, includes, vdd, vddq, period, "bypass=1 klu")}
 {wrap('Xdut ' + nodes + ' wurtap_top')}
@@ -424,13 +419,17 @@ def logic_lines(vdd, top, inputs, outputs, analog):
 
 def transistor_deck(header, includes, vdd, vddq, period, stop, wave, until=""):
     top_nodes = " ".join(["ck_t ck_c dqs_t dqs_c line_enable vdd clk early dqs_delayed"] + BUS + SLAVE_BUS
-                         + ["detector_select_slave vdd 0"])
+                         + ["detector_select_slave vdd 0"] + [f"vdd_{block}" for block in BLOCKS])
     probes = " ".join(f"v({node})" for node in ("xdut.ck", "xdut.fb", "xdut.dqs", "xdut.slave_out", "clk", "locked",
                                                   "lost", *[f"code{k}" for k in range(8)])) + " i(vdd)"
-    probes += "".join(f" i({source})" for source in POWER_SOURCES.values())
+    probes += "".join(f" i(vdd_{block})" for block in BLOCKS)
+    supplies = "\n".join(f"Vdd_{block} vdd_{block} 0 {vdd}" for block in BLOCKS)
     return f"""{head("wurtap closed loop on transistors", header, includes, vdd, vddq, period, "bypass=1 klu")}
 {wrap('Xdut ' + top_nodes + ' wurtap_top')}
 Cload dqs_delayed 0 100f
+
+* one supply for each block
+{supplies}
 
 * logic, co-simulated
 {logic_lines(vdd, "cosim_logic", ["early", "rst", "clk"], list(reversed(OUT_BITS)), OUT_BITS)}
@@ -509,7 +508,7 @@ def closed_loop(folder, args, includes, params, result, period, long=False):
     simulate(folder, "transistor", transistor_deck(args.header, top, args.vdd, args.vddq, period, stop, wave,
                                                    until=until))
     print(f"transistor_cpu_min = {CPU.minutes('transistor'):.3g}")
-    times, signal = loop_figures.read(wave, args.vdd, loop_figures.COLUMNS + list(POWER_SOURCES))
+    times, signal = loop_figures.read(wave, args.vdd, loop_figures.COLUMNS + BLOCKS)
     change_times, codes = loop_figures.trajectory(times, signal, args.vdd, period, start)
     print(f"transistor codes: {' '.join(str(c) for c in codes)}")
     right_sign = loop_figures.toward(start, pair[0], codes)
@@ -542,15 +541,13 @@ def closed_loop(folder, args, includes, params, result, period, long=False):
                                        measured_pair)
     print(f"master_error_ps = {master * 1e12:.4g}")
     window = (change_times[1], times[-1] - period)
-    power = loop_figures.average_power(times, signal["supply"], args.vdd, *window)
-    print(f"power_mw = {power * 1e3:.4g}")
-    # a block's source carries its current from vdd into the block, the opposite sign of the supply's
-    blocks = {block: loop_figures.average_power(times, [-value for value in signal[block]], args.vdd, *window)
-              for block in POWER_SOURCES}
+    blocks = {block: loop_figures.average_power(times, signal[block], args.vdd, *window) for block in BLOCKS}
+    rest = loop_figures.average_power(times, signal["supply"], args.vdd, *window)
+    print(f"power_mw = {(sum(blocks.values()) + rest) * 1e3:.4g}")
     for block, value in blocks.items():
         print(f"power_{block}_mw = {value * 1e3:.4g}")
-    if abs(sum(blocks.values()) - power) > POWER_SUM_TOLERANCE * power:
-        sys.exit(f"loop: the blocks draw {sum(blocks.values()) * 1e3:.4g} mW against the supply's {power * 1e3:.4g}")
+    # vdd feeds the enable gates and the master line's dummy legs
+    print(f"power_rest_mw = {rest * 1e3:.4g}")
 
     # model against transistors over the first three updates
     if len(codes) < 4:

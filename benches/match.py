@@ -46,7 +46,8 @@ def lock_code(corner, fclk):
 def deck(header, includes, vdd, vddq, period, n, stop, wave):
     """The analog top level with the master and the slave at code n and both the line and the strobe enabled."""
     levels = ["vdd" if bit else "0" for bit in code.bits(code.decode(n))]
-    nodes = " ".join(["ck_t ck_c dqs_t dqs_c vdd vdd clk early dqs_delayed"] + levels + levels + ["0 vdd 0"])
+    nodes = " ".join(["ck_t ck_c dqs_t dqs_c vdd vdd clk early dqs_delayed"] + levels + levels + ["0 vdd 0"]
+                     + loop.TIED_SUPPLIES)
     probes = " ".join(f"v({node})" for node in PROBES)
     return f"""{loop.head(f"wurtap slave against master at code {n}", header, includes, vdd, vddq, period, "bypass=1 klu")}
 {loop.wrap('Xdut ' + nodes + ' wurtap_top')}

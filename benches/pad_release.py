@@ -107,7 +107,8 @@ def deck(args, includes, period, n, wave):
     if len(text.splitlines()) - len(kept) != 6:
         sys.exit("pad_release: loop.head no longer holds the six strobe pad lines it is expected to")
     levels = ["vdd" if bit else "0" for bit in code.bits(code.decode(n))]
-    nodes = " ".join(["ck_t ck_c dqs_t dqs_c vdd read_enable clk early dqs_delayed"] + levels + levels + ["0 vdd 0"])
+    nodes = " ".join(["ck_t ck_c dqs_t dqs_c vdd read_enable clk early dqs_delayed"] + levels + levels + ["0 vdd 0"]
+                     + loop.TIED_SUPPLIES)
     enable = pwl([(0.0, 0.0), (times["enable_on"], 0.0), (times["enable_on"] + loop.BRIDGE_EDGE, args.vdd),
                   (times["enable_off"], args.vdd), (times["enable_off"] + loop.BRIDGE_EDGE, 0.0)])
     release = pwl([(0.0, 0.0), (times["release"], 0.0), (times["release"] + RELEASE_EDGE, 1.0)])

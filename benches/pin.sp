@@ -101,7 +101,7 @@ Xdut ck_t ck_c dqs_t dqs_c vdd vdd clk early dqs_delayed
 + sel_a0 sel_a1 sel_a2 sel_a3 sel_a4 sel_a5 sel_a6 sel_a7 sel_a8 sel_b0 sel_b1 sel_b2 sel_b3 sel_b4 sel_b5
 + sel_b6 sel_b7 sel_b8 blend0 blend1 blend2 blend3 blend4 blend5 blend6 blend7 blend8 blend9 blend10
 + blend11 blend12 blend13 blend14 blend15
-+ 0 vdd 0 wurtap_top
++ 0 vdd 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd wurtap_top
 Cload dqs_delayed 0 100f
 
 * probes: the pads, the slave's input and output, the pin and the bus

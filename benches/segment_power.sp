@@ -207,6 +207,9 @@ Bsegment p_segment 0 V = v(p_input) + v(p_offset) + v(p_line_a) + v(p_line_b) + 
 .control
 set num_threads=1
 tran 10p $&stop
+
+* CPU of this ngspice process, read by its child shell; ngspice would eat the blanks around a bare =
+shell python3 -c "import os; fields = open('/proc/${PPID}/stat').read().split(); print('cpu_min', '=', '%.3g' % ((int(fields[13]) + int(fields[14])) / os.sysconf('SC_CLK_TCK') / 60))"
 .endc
 
 * measurements: each supply averaged over whole periods after the warm periods

@@ -65,7 +65,8 @@ def prediction(table, n0, sum0, period):
 def select_deck(header, includes, vdd, vddq, period, n, wave):
     """The analog top level with detector_select_slave high, read_enable low and every segment at code n."""
     levels = ["vdd" if bit else "0" for bit in code.bits(code.decode(n))]
-    nodes = " ".join(["ck_t ck_c dqs_t dqs_c vdd 0 clk early dqs_delayed"] + levels + levels + ["vdd vdd 0"])
+    nodes = " ".join(["ck_t ck_c dqs_t dqs_c vdd 0 clk early dqs_delayed"] + levels + levels + ["vdd vdd 0"]
+                     + loop.TIED_SUPPLIES)
     probes = " ".join(f"v({node})" for node in PROBES)
     return f"""{loop.head(f"wurtap slave in segment 4's place at code {n}", header, includes, vdd, vddq, period,
                       "bypass=1 klu")}

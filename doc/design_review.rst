@@ -443,19 +443,28 @@ bench's top level at tt, 400 MHz with one supply source for each block.
        weight moves the output by about 0.7 of a fine step, through the drawn interpolator's
        coupling of its input buses into the summing node, and no row sees it.
      - serious
-     - The line bench judges the segment's DNL over its 256 codes (segment_dnl), the summing node
-       is shielded from both input buses, and the interpolator's own bench moves the idle line.
-     - line bench segment_dnl at every corner and crossing
-     - not yet (in signoff/pending); the model already takes each state (c, 16) from its
-       measurement
+     - The line bench judges the segment's DNL over its 256 codes (segment_dnl). The summing node
+       now runs outside the device rows, and the input buses run on metal2 over a vss plane with
+       a shield between them, so the idle line moves the output by 0.75 ps at ss where it moved
+       it by 3.7 ps. The interpolator's own bench moves the idle line and prints that shift, and
+       ``make idle-line`` holds one segment at (4, 16) and (5, 0).
+     - line bench segment_dnl at tt, ss and ff (CI) and at the crossings (make crossings); fine
+       bench idle_shift_steps
+     - yes
    * - P3
      - Power is 3.5 % from its limit: 7.72 mW at tt, 400 MHz, the logic at 2.67 mW against its
        0.8 mW plan, the segments at 0.815 mW each against 0.6.
      - serious
-     - Power by block in the datasheet from one run, the logic's clock stopped where nothing
-       changes, held by logic_power at 1.5 mW, and the segment's sizes revisited for power.
-     - flow bench logic_power; loop bench power; datasheet power table by block
-     - not yet (logic_power in signoff/pending)
+     - Power by block in the datasheet from one run. The analog top level has a supply pin for
+       each block, which the loop bench's transistor deck feeds from a source of its own and
+       prints, and the flow prints the logic by group and by clock domain. The logic's clocks
+       stop where nothing changes, held by logic_power at 1.5 mW. The mirror stage's load
+       inverter became a gate load, 32 uW less a segment. The segment's 0.65 mW aim is not
+       reached (0.79 mW at tt), since the range at ss leaves no room to shrink the return NAND
+       or the input and output stages.
+     - flow bench logic_power; loop bench power and power by block; datasheet power table by
+       block
+     - yes, the segment's aim not reached
    * - P4
      - Nothing judged the pin's rise-fall split, which reached 25 to 28 ps at slow and cold.
      - moderate

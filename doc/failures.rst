@@ -872,3 +872,88 @@ resized output stage. The 10 % moves and the three pairs come from the gate benc
 with the output stage's widths changed in its netlist, and the fine-step error with the old output
 stage from the fine bench's deck run the same way. All are schematic simulations with the
 extracted interpolator, mirror stage and line offset.
+
+Coarse boundary moved by the idle line
+--------------------------------------
+On the first drawn interpolator every coarse boundary was a step of 1.3 to 1.9 fine steps. At the
+decoder's state (c, 16) every slice is already on the line that carries code 16c + 16, and the
+next move only takes the idle line from one coarse step ahead of the weighted edge to one behind
+it, yet that move delayed the output by 3.7 ps rising and 3.3 ps falling at ss. The summing node
+out ran as a metal1 bus between the a and b buses, and the li straps of out crossed under both of
+them, so out took 4.79 fF from a and 4.78 fF from b, and a and b coupled 1.44 fF to each other.
+An idle edge that arrives before the output switches pushes out the other way than one that
+arrives after it. Moving the couplings to ground in the extracted netlist split the shift at ss
+into 2.31 / 2.20 ps from a-out and b-out, 1.88 / 1.25 ps from a-b and -0.52 / -0.12 ps from the
+schematic itself.
+
+Grounded metal1 shields between the three buses only halved a-out, to 2.4 fF, and left a-b at
+1.4 fF, because most of the coupling sat where out's straps crossed under the input buses and
+where each input's drop crossed the other bus. Four metal2 buses over vss strips raised a-b to
+2.04 fF from diagonal coupling, and one full plane under all four buses brought a-b to 0.58 fF
+but added 11 fF to each input.
+
+Fix: out runs as two metal1 buses outside the device rows, one below the lvt n row and one above
+the p row, joined past the last slice, so no input wire crosses or runs beside it. a and b run on
+metal2 over a vss metal1 plane, with a vss metal2 shield between them and a vss li line between
+the two drops of odd columns. The blend contacts moved down beside the n row, so the blend lines
+cross no bus, and the a bus sits 0.10 um lower than b so that both carry 20.1 fF (with b 0.35 fF
+heavier, line B's offset error at ff rose to 0.0415 of u). The extraction now gives 0.53 fF a-out,
+0.49 fF b-out and 0.72 fF a-b, and the idle-line shift at ss is +0.75 / +0.79 ps (make idle-line,
+before and after on the same circuits otherwise). What is left is mostly the a-b coupling, 0.92 /
+0.61 ps of it. The worst DNL of the segment over its 256 codes fell from 0.75, 0.61 and 0.89
+steps at tt, ss and ff to 0.18, 0.14 and 0.25 (line bench through signoff sim on the redrawn
+cell, with the mirror stage of commit 8c5aadc).
+
+Setup lost to load enables behind new clock gates
+-------------------------------------------------
+To bring the logic under 1.5 mW, the code decoders and the loop's sequencer went behind clock
+gates. With an explicit load enable added to each of their flops, the enable's multiplexer sat at
+the end of the paths from the loop to the decoders, which are about 9.5 ns long at the slow
+corner, and setup fell to -0.31 to -0.36 ns in three flow runs.
+
+Fix: those flops load their next state on every clock, and their gate is shut only on clocks at
+which that next state equals the present one. The decoders' gate opens for a pending move or for
+a target that may move, both known early in the clock, so the late target stays off the gate's
+path. A simulation check in each block stops the run if a clock that the gate stops would have
+changed a flop, and every case of the logic bench runs with it. The routed logic draws 1.457 mW
+with 0.105 ns of setup and 0.0855 ns of hold slack (flow bench through signoff sim on the RTL of
+commit 4b7ec23 without its simulation checks, which synthesis does not read).
+
+Load inverter drawing power for nothing
+---------------------------------------
+Each mirror stage carried an inverter on ret_in whose output drove nothing, as a gate load that
+sets the coarse step u. Its output swing and short-circuit current cost 32 uW a segment at tt,
+400 MHz, code 73 (make segment-power, 824.9 against 792.9 uW).
+
+Fix: the two devices keep ret_in on their gates with drain and source on their own rails, and the
+pfet is 4.15 um against 3.6 to make up the Miller charge that the still output no longer adds, so
+u moved by less than 0.1 ps at tt, ss and ff. Two more attempts at the segment's power were
+screened on edited extractions and dropped: the return NAND at 0.75 of its size saved 39 uW at
+tt but lifted the minimum delay at ss by 28.7 ps, leaving 1.19 coarse steps below 625 ps, and the
+input and output stages at 0.7 saved 31 uW but left 1.33 steps and a 15.5 ps rise-fall difference.
+
+Measurements of a deck read as failed
+-------------------------------------
+In ngspice 45, a `.meas` line that computes a `param=` from other measurements failed with
+"insertnumber: fails" when the deck ran its transient from a `.control` block with `run`, since
+batch mode then evaluates every measurement twice. signoff took the failed values. The idle-line
+deck leaves `run` out, since batch mode runs `.tran` after the control block, and the segment
+power deck turns each supply current into a power with a B source and averages that with
+`.meas avg`.
+
+Block supply sources that stalled the five-segment deck
+-------------------------------------------------------
+For power by block, the analog top level first drew each block from vdd through a 0 V source
+inside the subcircuit (the segments through a second one inside the master line). The loop bench
+at tt, 400 MHz ran as before, but the model bench's deck of five segments in loop context, which
+every loop and model run measures first, failed at ss and at ss with low R and C, 300 MHz, with
+"Timestep too small" 0.14 ps into the run. At fast and hot at low supply the 300 MHz deck ended
+without a result, and the 400 MHz deck had run 31 CPU minutes against about 3 when it was
+stopped. Run by
+hand outside signoff, the same ss deck crept through its first picoseconds in steps of about
+0.1 ps and finished with 1,771 time points against 1,193 for the deck without the sources. Why
+the added branches upset the start so much was not found.
+
+Fix: the top level has a supply pin for each block instead. Every deck ties the pins to vdd,
+which leaves its circuit exactly as before, except the loop bench's transistor deck, which feeds
+each pin from a source of its own and prints each block's power.
