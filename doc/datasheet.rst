@@ -323,8 +323,8 @@ The register map is ``sw/wurtap_regs.h``, which the RTL's register block matches
 
 Write RANGE, OVERRIDE and CHAR_CONFIG first, wait for BUSY low, then write CTRL. Control bits cross
 to the loop through two-flop synchronisers (CHARACTERIZE through three, so it never arrives ahead
-of CHAR_SLAVE written with it), the three multi-bit words through request and acknowledge
-handshakes, and the restart bit as an acknowledged toggle. STATE, CODE and the sweep results return
+of CHAR_SLAVE written with it), the three multi-bit words together through one request and
+acknowledge handshake, and the restart bit as an acknowledged toggle. STATE, CODE and the sweep results return
 as one handshaked snapshot, so they are never read torn. Each clock domain has its own reset
 synchroniser.
 
@@ -443,26 +443,106 @@ corners.
 Power
 -----
 
+Each block of the analog top level has a supply pin of its own, and the loop bench's transistor
+deck gives each its own source, so the bench prints every block's power beside the total. The
+figures below are the locked loop at tt, 400 MHz, and the routed logic at 100 MHz, from the CI
+run of commit cbbaee8 (loop bench on transistors, schematic with the drawn interpolator, mirror
+stages and offset from their extraction, and flow bench, routed netlist's switching activity).
+
 .. list-table::
    :header-rows: 1
 
-   * - Part
+   * - Block
      - Power at tt (mW)
-     - Run
-   * - Analog blocks, locked loop at 400 MHz
-     - 5.11
-     - loop bench, transistors (CI run of commit c851e1d)
-   * - Logic at 100 MHz, routed, tracking in lock
-     - 2.67
-     - flow bench in the same run, routed netlist's switching activity (limit 1.5 mW, not yet met)
+   * - Master segments 1 to 4
+     - 0.783 each, 3.133
+   * - Slave segment
+     - 0.783
+   * - Clock receiver
+     - 0.187
+   * - Strobe receiver
+     - 0.187
+   * - Phase detector
+     - 0.189
+   * - Detector input stages (reference, fb, fb's second leg)
+     - 0.075
+   * - Clock divider
+     - 0.039
+   * - Strobe's dummy input stage and divider
+     - 0.072
+   * - Input stage behind the slave
+     - 0.039
+   * - Output buffer into 100 fF
+     - 0.194
+   * - Enable gates and the master line's dummy legs
+     - below 0.001
+   * - Analog blocks
+     - 4.898
+   * - Logic, flops
+     - 0.493
+   * - Logic, clock tree and clock gates
+     - 0.703
+   * - Logic, combinational
+     - 0.261
+   * - Logic (clk domain 0.767, pclk domain 0.429, unclocked 0.261)
+     - 1.457 (limit 1.5)
    * - IP
-     - 7.78
-     - limit 8 mW
+     - 6.355 (limit 8)
 
-The routed logic holds 2,762 cells in 28,172 um² of cells on a 39,732 um² core (sky130hd), with
-0.298 ns of setup slack at the slow corner and 0.052 ns of hold slack at the fast corner under a
-5 % derate, and no route or antenna violation (the same run). The logic's 1.5 mW budget is not yet
-met and stands in the list of open items.
+A cell of the logic belongs to a clock's domain when that clock reaches one of its inputs through
+the clock network, and the combinational cells that no clock reaches are unclocked. The routed
+logic holds 2,888 cells in 29,402 um² of cells on a 40,006 um² core (sky130hd), with 0.105 ns of
+setup slack at the slow corner and 0.086 ns of hold slack at the fast corner under a 5 % derate,
+and no route or antenna violation (the same run). Its clocks stop where nothing changes between
+updates, sweeps and register writes. With the tool's default activity it would draw 2.60 mW.
+
+A segment's power by cell comes from ``make segment-power``: one segment at code 73, driven and
+loaded as in the line bench, each cell on its own supply source, averaged over eight periods at
+400 MHz (run on commit 5627123, schematic with the drawn interpolator, mirror stages and line
+offset from their extraction). Each figure includes the charge of the gates that the cell drives.
+The parked stages 3 to 8 of each line draw less than 0.02 uW each.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - tt (uW)
+     - ss (uW)
+     - ff (uW)
+   * - Input stage
+     - 52.7
+     - 50.0
+     - 55.5
+   * - Line offset
+     - 27.1
+     - 25.1
+     - 29.4
+   * - Line A, stages 0, 1, 2
+     - 107.7, 58.0, 75.0
+     - 98.5, 53.6, 69.3
+     - 117.8, 62.9, 81.3
+   * - Line B, stages 0, 1, 2
+     - 108.7, 58.1, 75.0
+     - 99.3, 53.6, 69.3
+     - 118.8, 63.0, 81.3
+   * - Interpolator
+     - 175.4
+     - 166.1
+     - 186.4
+   * - Output stage
+     - 47.3
+     - 44.2
+     - 51.4
+   * - Segment
+     - 785.3
+     - 729.2
+     - 847.8
+
+The plan gave a segment 0.6 mW and the design aims at 0.65 mW, which is not reached. Stage 0 of
+each line drives the interpolator's 16 slices and sets the minimum delay. At ss the segment's
+minimum delay leaves 1.65 coarse steps below 625 ps, and the return NAND at 0.75 of its size left
+1.19, the input and output stages at 0.7 of theirs 1.33, so neither was kept (Design failures,
+"Load inverter drawing power for nothing").
 
 Mismatch
 --------
@@ -565,9 +645,10 @@ periods. The insertion delay is the delay from the pad crossing to dqs_delayed l
 segment's own delay, taken as the mean of each kind of edge from the second on. Both edges of
 dqs_delayed capture data, so the whole path's rise-fall split, from the pads to dqs_delayed, is
 held to within 20 ps (pin_split, judged at tt, ss and ff in CI and at the crossings by ``make
-pin``). The figures below come from ``make pin`` on commit 7c68525, the circuits of the CI run
-named under Performance (schematic, with the drawn interpolator, mirror stages and offset from
-their extraction).
+pin``). The figures below come from ``make pin`` on the circuits of commit cbbaee8, run before the
+top level's block supplies became pins, when they joined vdd through 0 V sources (schematic, with
+the drawn interpolator, mirror stages and offset from their extraction). The pin bench at tt,
+400 MHz on commit cbbaee8 itself gives the same split to 0.01 ps.
 
 .. list-table::
    :header-rows: 1
@@ -579,40 +660,41 @@ their extraction).
      - Insertion, rise less fall (ps)
      - Pads to dqs_delayed, rise less fall (ps)
    * - tt
-     - 433.4
-     - 432.7
+     - 433.3
+     - 432.8
      - 433.0
-     - +0.7
-     - +0.6
+     - +0.5
+     - +1.5
    * - ss
-     - 554.4
-     - 554.7
+     - 554.3
      - 554.6
+     - 554.4
      - -0.3
-     - +3.0
+     - +5.0
    * - ff
-     - 335.6
-     - 334.2
+     - 335.4
+     - 334.5
      - 334.9
-     - +1.3
-     - +5.4
+     - +0.9
+     - +5.9
    * - ss, 1.71 V, -40 C
-     - 582.0
-     - 551.5
-     - 566.8
+     - 581.8
+     - 551.3
+     - 566.6
      - +30.5
-     - +13.0
+     - +11.5
    * - ff, 1.71 V, 105 C
-     - 399.6
-     - 413.7
-     - 406.7
+     - 399.5
+     - 413.6
+     - 406.6
      - -14.1
-     - -6.2
+     - -4.9
 
-The figures are at 400 MHz. At 300 MHz each lies within 2 ps of them. At slow and cold the
-insertion splits by 30 ps, and the slave's own rise-fall difference (-17.5 ps) cancels part of it,
-so the whole path splits by +13.0 ps there. The output buffer's nfets are sized for that corner
-(Design failures, "Strobe split at slow and cold").
+The figures are at 400 MHz. At 300 MHz each insertion delay lies within 1.5 ps of them, and the
+whole path's split within 3.3 ps (+13.6 ps at slow and cold). At slow and cold the insertion
+splits by 30 ps, and the slave's own rise-fall difference cancels part of it, so the whole path
+splits by +11.5 ps there. The output buffer's nfets are sized for that corner (Design failures,
+"Strobe split at slow and cold").
 
 A DQ receiver cannot simply be a copy of the strobe receiver. Driven single-ended against
 vddq/2, as a DQ pad would drive it, the same path is 56 to 622 ps slower than the differential

@@ -878,7 +878,8 @@ Coarse boundary moved by the idle line
 On the first drawn interpolator every coarse boundary was a step of 1.3 to 1.9 fine steps. At the
 decoder's state (c, 16) every slice is already on the line that carries code 16c + 16, and the
 next move only takes the idle line from one coarse step ahead of the weighted edge to one behind
-it, yet that move delayed the output by 3.7 ps rising and 3.3 ps falling at ss. The summing node
+it, yet that move delayed the output by 3.7 ps rising and 3.3 ps falling at ss (``make idle-line``
+on the cell of commit 8c5aadc). The summing node
 out ran as a metal1 bus between the a and b buses, and the li straps of out crossed under both of
 them, so out took 4.79 fF from a and 4.78 fF from b, and a and b coupled 1.44 fF to each other.
 An idle edge that arrives before the output switches pushes out the other way than one that
@@ -898,11 +899,11 @@ metal2 over a vss metal1 plane, with a vss metal2 shield between them and a vss 
 the two drops of odd columns. The blend contacts moved down beside the n row, so the blend lines
 cross no bus, and the a bus sits 0.10 um lower than b so that both carry 20.1 fF (with b 0.35 fF
 heavier, line B's offset error at ff rose to 0.0415 of u). The extraction now gives 0.53 fF a-out,
-0.49 fF b-out and 0.72 fF a-b, and the idle-line shift at ss is +0.75 / +0.79 ps (make idle-line,
-before and after on the same circuits otherwise). What is left is mostly the a-b coupling, 0.92 /
-0.61 ps of it. The worst DNL of the segment over its 256 codes fell from 0.75, 0.61 and 0.89
-steps at tt, ss and ff to 0.18, 0.14 and 0.25 (line bench through signoff sim on the redrawn
-cell, with the mirror stage of commit 8c5aadc).
+0.49 fF b-out and 0.72 fF a-b, and the idle-line shift at ss is +0.75 / +0.80 ps (``make
+idle-line`` on commit 5627123). What is left is mostly the a-b coupling, 0.92 / 0.61 ps of it.
+The worst DNL of the segment over its 256 codes fell from 0.75, 0.61 and 0.89 steps at tt, ss and
+ff (step tables of the CI run of commit c851e1d) to 0.18, 0.14 and 0.24 (line bench in the CI run of commit
+cbbaee8).
 
 Setup lost to load enables behind new clock gates
 -------------------------------------------------

@@ -14,6 +14,9 @@ import matplotlib.pyplot as plt  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+sys.path.insert(0, str(ROOT / "benches"))
+
+import loop  # noqa: E402
 from measure import edges, loop_figures  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
@@ -72,7 +75,7 @@ def lock_transient(model_run, loop_folder, fclk, out, run):
     folder = Path(loop_folder)
     period = 1 / fclk
     settling = json.loads((folder / "model_start.json").read_text())["records"]
-    wave_times, signal = loop_figures.read(folder / "transistor.data", 1.8, loop_figures.COLUMNS)
+    wave_times, signal = loop_figures.read(folder / "transistor.data", 1.8, loop_figures.COLUMNS + loop.BLOCKS)
     start = next(record["code"] for record in settling if record["code"])
     change_times, codes = loop_figures.trajectory(wave_times, signal, 1.8, period, start)
     # a change is seen one logic clock after the bus took it

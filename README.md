@@ -19,18 +19,19 @@ The detector fires on the falling edge of the strobe clock, because both of its 
 
 ## Results
 
-Figures come from one CI run, `.ci/run` on a clean clone of commit c851e1d with an empty HOME on eight cores (see CI below). It ended in SIGNOFF PASS for the interpolator, the mirror stage and the line offset, SIGNOFF OPEN for the input and output stages, which are not drawn yet, and SIGNOFF OPEN for the IP: every built row met, the goal ip_power_mw met at 7.78 mW, all three planted faults caught, and only the rows listed in `signoff/pending` open. Every bench simulates the drawn interpolator, mirror stages and line offset from their extraction in all five segments. The input and output stages, receivers, detector, divider and output buffer are still schematic, and the wires between the cells of a segment are the estimates in `spice/segment.spice`. The last column names the bench and says whether the figure comes from the z-domain model or from a simulation in ngspice 45 (signoff calls these runs schematic, since not every cell has a layout). Corners are tt (1.8 V, 25 C), ss (1.71 V, 105 C, high R and C) and ff (1.89 V, -40 C, low R and C). The detector window is the last step of the skew search, an upper bound, since no undecided sample was found. Figures of earlier circuits and runs are kept in [Design history](doc/history.rst).
+Figures come from one CI run, `.ci/run` on a clean clone of commit cbbaee8 with an empty HOME on eight cores (see CI below). It ended in SIGNOFF PASS for the interpolator, the mirror stage and the line offset, SIGNOFF OPEN for the input and output stages, which are not drawn yet, and SIGNOFF OPEN for the IP: every built row met, the goal ip_power_mw met at 6.36 mW, all three planted faults caught, and only the rows listed in `signoff/pending` open. Every bench simulates the drawn interpolator, mirror stages and line offset from their extraction in all five segments. The input and output stages, receivers, detector, divider and output buffer are still schematic, and the wires between the cells of a segment are the estimates in `spice/segment.spice`. The last column names the bench and says whether the figure comes from the z-domain model or from a simulation in ngspice 45 (signoff calls these runs schematic, since not every cell has a layout). Corners are tt (1.8 V, 25 C), ss (1.71 V, 105 C, high R and C) and ff (1.89 V, -40 C, low R and C). The detector window is the last step of the skew search, an upper bound, since no undecided sample was found. Figures of earlier circuits and runs are kept in [Design history](doc/history.rst).
 
 | Figure | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
-| Minimum segment delay (ps) | 370.8 | 496 | 284.5 |  | line bench, schematic |
-| Maximum segment delay (ps) | 1306 | 1761 | 1002 |  | line bench, schematic |
-| Mean coarse step (ps) | 58.71 | 79.4 | 45.02 |  | line bench, schematic |
-| Coarse steps spare below 625 ps | 4.33 | 1.625 | 7.562 | at least 1 | line bench, schematic |
-| Coarse steps spare above 833.3 ps | 8.059 | 11.69 | 3.749 | at least 1 | line bench, schematic |
+| Minimum segment delay (ps) | 368.8 | 493.9 | 282.7 |  | line bench, schematic |
+| Maximum segment delay (ps) | 1306 | 1761 | 1001 |  | line bench, schematic |
+| Mean coarse step (ps) | 58.79 | 79.49 | 45.06 |  | line bench, schematic |
+| Coarse steps spare below 625 ps | 4.359 | 1.649 | 7.596 | at least 1 | line bench, schematic |
+| Coarse steps spare above 833.3 ps | 8.035 | 11.67 | 3.719 | at least 1 | line bench, schematic |
 | Fine codes whose step does not lengthen the delay | 0 | 0 | 0 | 0 | line bench, schematic |
-| Largest fine step (ps) | 6.426 | 7.989 | 5.355 |  | line bench, schematic |
-| Largest rise-fall difference (ps) | 6.258 | 8.419 | 9.19 | at most 16 (stretch) | line bench, schematic |
+| Largest fine step (ps) | 4.2 | 5.638 | 3.453 |  | line bench, schematic |
+| Largest DNL over the 256 codes, worse edge (steps) | 0.1799 | 0.1394 | 0.2411 | at most 0.5 | line bench, schematic |
+| Largest rise-fall difference (ps) | 7.263 | 10.25 | 9.687 | at most 16 (stretch) | line bench, schematic |
 | Detector offset, lock edge (ps) | 0.1208 | 0.1774 | 0.07259 | -2 to 2 (stretch) | detector bench, schematic |
 | Detector window, lock edge (ps) | 0.05964 | 0.06262 | 0.07167 | at most 1 (stretch) | detector bench, schematic |
 | Detector offset, T/2 crossing (ps) | -25.85 | -25.85 | -27.38 |  | detector bench, schematic |
@@ -38,44 +39,44 @@ Figures come from one CI run, `.ci/run` on a clean clone of commit c851e1d with 
 | early less clk, first change after clk (ps) | 1128 | 1085 | 1146 |  | detector bench, schematic |
 | Retiming flop hold margin (ps) | 119.5 | 171.8 | 87.48 |  | detector bench, schematic |
 | Lock time from reset, 300 MHz (us) | 1.58 | 0.8867 | 1.367 | at most 4 | model bench, model |
-| Dither at the slave, peak to peak, 300 MHz (ps) | 3.397 | 5.082 | 2.885 | at most 25 at ss | model bench, model |
-| Model quarter-cycle error, worse edge, 300 MHz (ps) | 3.563 | 4.773 | 4.953 |  | model bench, model |
-| fb's input stage less the reference's, 300 MHz (ps) | -4.748 | -4.67 | -3.807 |  | model bench, schematic |
+| Dither at the slave, peak to peak, 300 MHz (ps) | 3.574 | 5.242 | 3.096 | at most 25 at ss | model bench, model |
+| Model quarter-cycle error, worse edge, 300 MHz (ps) | 3.687 | 2.676 | 5.993 |  | model bench, model |
+| fb's input stage less the reference's, 300 MHz (ps) | -4.809 | -4.845 | -3.908 |  | model bench, schematic |
 | Lock, 300 MHz | 1 | 1 | 1 | 1 | loop bench, model and schematic |
-| Quarter-cycle error, worse edge, 300 MHz (ps) | 3.589 | 4.755 | 4.871 | -25 to 25 | loop bench, schematic |
-| Quarter-cycle error, rising edge, 300 MHz (ps) | 3.463 | 4.586 | 4.871 |  | loop bench, schematic |
-| Quarter-cycle error, falling edge, 300 MHz (ps) | 3.589 | 4.755 | 1.662 |  | loop bench, schematic |
-| Model against transistors, 300 MHz (% of initial error) | 5.625 | 0.813 | 4.272 | at most 20 | loop bench, model and schematic |
-| Master error at the dither pair, 300 MHz (ps) | 4.542 | 8.16 | 4.887 |  | loop bench, schematic |
-| Supply power of the analog blocks, 300 MHz (mW) | 4.599 | 3.557 | 6.287 | at most 8 at 400 MHz, tt | loop bench, schematic |
-| Pads to dqs_delayed, rise less fall, 300 MHz (ps) | 0.6706 | -0.4128 | 4.771 | -20 to 20 | pin bench, schematic |
-| Insertion delay, mean of both edges, 300 MHz (ps) | 433.4 | 554.75 | 335.05 |  | pin bench, schematic |
+| Quarter-cycle error, worse edge, 300 MHz (ps) | 3.76 | 2.778 | 5.723 | -25 to 25 | loop bench, schematic |
+| Quarter-cycle error, rising edge, 300 MHz (ps) | 3.76 | 2.778 | 5.723 |  | loop bench, schematic |
+| Quarter-cycle error, falling edge, 300 MHz (ps) | 2.177 | 0.7571 | 2.39 |  | loop bench, schematic |
+| Model against transistors, 300 MHz (% of initial error) | 3.148 | 0.8645 | 10.83 | at most 20 | loop bench, model and schematic |
+| Master error at the dither pair, 300 MHz (ps) | 2.09 | -3.692 | 7.962 |  | loop bench, schematic |
+| Supply power of the analog blocks, 300 MHz (mW) | 4.367 | 3.403 | 5.943 | at most 8 at 400 MHz, tt | loop bench, schematic |
+| Pads to dqs_delayed, rise less fall, 300 MHz (ps) | 1.949 | 1.709 | 4.528 | -20 to 20 | pin bench, schematic |
+| Insertion delay, mean of both edges, 300 MHz (ps) | 433.18 | 554.63 | 334.93 |  | pin bench, schematic |
 | Lock, 400 MHz | 1 | 1 | 1 | 1 | loop bench, model and schematic |
-| Quarter-cycle error, worse edge, 400 MHz (ps) | 2.366 | 4.711 | 5.682 | -25 to 25 | loop bench, schematic |
-| Quarter-cycle error, rising edge, 400 MHz (ps) | 2.366 | 4.711 | 5.682 |  | loop bench, schematic |
-| Quarter-cycle error, falling edge, 400 MHz (ps) | 2.334 | 1.424 | 1.645 |  | loop bench, schematic |
-| Model against transistors, 400 MHz (% of initial error) | 1.283 | 1.934 | 2.866 | at most 20 | loop bench, model and schematic |
-| Master error at the dither pair, 400 MHz (ps) | -0.376 | 2.043 | 7.07 |  | loop bench, schematic |
-| Supply power of the analog blocks, 400 MHz (mW) | 5.105 | 3.794 | 6.648 | at most 8 at 400 MHz, tt | loop bench, schematic |
-| Pads to dqs_delayed, rise less fall, 400 MHz (ps) | 0.6242 | 2.965 | 5.414 | -20 to 20 | pin bench, schematic |
-| Insertion delay, mean of both edges, 400 MHz (ps) | 433.04 | 554.55 | 334.88 |  | pin bench, schematic |
+| Quarter-cycle error, worse edge, 400 MHz (ps) | 4.541 | 8.718 | 4.606 | -25 to 25 | loop bench, schematic |
+| Quarter-cycle error, rising edge, 400 MHz (ps) | 4.541 | 8.718 | 4.606 |  | loop bench, schematic |
+| Quarter-cycle error, falling edge, 400 MHz (ps) | 3.514 | 3.193 | -0.3111 |  | loop bench, schematic |
+| Model against transistors, 400 MHz (% of initial error) | 1.848 | 1.915 | 2.876 | at most 20 | loop bench, model and schematic |
+| Master error at the dither pair, 400 MHz (ps) | 6.244 | 13.52 | 0.954 |  | loop bench, schematic |
+| Supply power of the analog blocks, 400 MHz (mW) | 4.898 | 3.719 | 6.312 | at most 8 at 400 MHz, tt | loop bench, schematic |
+| Pads to dqs_delayed, rise less fall, 400 MHz (ps) | 1.499 | 5.007 | 6.104 | -20 to 20 | pin bench, schematic |
+| Insertion delay, mean of both edges, 400 MHz (ps) | 433.04 | 554.43 | 334.85 |  | pin bench, schematic |
 
-"Lock" is 1 when the model raised and held the lock flag and the transistors' first three updates moved toward lock and reversed at a pair no more than one code from the model's. At every point the transistors reversed at the model's own pair. The quarter-cycle error is the mean of the slave delay at the transistors' dither pair, each code weighted equally, less T/4. Its worst, +5.68 ps at ff, 400 MHz, meets the stretch goal of 12 ps at every corner; at slow and cold it reaches +13.8 ps (see "Corner crossings"). The model follows the transistors within 5.6 % of the initial error at every point, 5.20 % at ff, 300 MHz where the drawn line first gave 31.07 % (Design failures, "Model agreement at ff, 300 MHz on the drawn line"). The master error is taken at the dither pair in the same way, and lies between -0.4 and +8.2 ps. The detector flips where fb is 3.8 to 4.7 ps late, because fb's input stage in front of the detector is that much faster than the reference's (the model carries it in segment 4's offset). Since the loop dithers across the flip, the pair's mean can sit up to half a master code from it, about 7 to 10 ps, where a master code is one fine step in each of the four segments.
+"Lock" is 1 when the model raised and held the lock flag and the transistors' first three updates moved toward lock and reversed at a pair no more than one code from the model's. At every point the transistors reversed at the model's own pair. The quarter-cycle error is the mean of the slave delay at the transistors' dither pair, each code weighted equally, less T/4. Its worst, +8.72 ps at ss, 400 MHz, meets the stretch goal of 12 ps at every corner; at slow and cold the model gives +15.2 ps (see "Corner crossings"). The model follows the transistors within 10.8 % of the initial error at every point, the worst at ff, 300 MHz. The master error is taken at the dither pair in the same way, and lies between -3.7 and +13.5 ps. The detector flips where fb is 3.9 to 4.8 ps late, because fb's input stage in front of the detector is that much faster than the reference's (the model carries it in segment 4's offset). Since the loop dithers across the flip, the pair's mean can sit up to half a master code from it, about 7 to 10 ps, where a master code is one fine step in each of the four segments.
 
 | Figure | Value | Limit | Bench |
 |---|---|---|---|
-| Slave less master mean, worst of 30 mismatch samples, tt, 300 MHz (ps) | +15.75 (sample 16) | -25 to 25 | match bench, schematic |
-| Slave less master mean over the 30 samples (ps) | -4.89 to +15.75 | | match bench, schematic |
-| Random jitter of the slave path, ss, 300 MHz (ps rms, estimate) | 0.301 | at most 2 (1 stretch) | noise bench, schematic |
-| Random jitter of the slave path, ss, 400 MHz (ps rms, estimate) | 0.276 | at most 2 (1 stretch) | noise bench, schematic |
+| Slave less master mean, worst of 30 mismatch samples, tt, 300 MHz (ps) | +13.84 (sample 5) | -25 to 25 | match bench, schematic |
+| Slave less master mean over the 30 samples (ps) | -4.03 to +13.84 | | match bench, schematic |
+| Random jitter of the slave path, ss, 300 MHz (ps rms, estimate) | 0.303 | at most 2 (1 stretch) | noise bench, schematic |
+| Random jitter of the slave path, ss, 400 MHz (ps rms, estimate) | 0.286 | at most 2 (1 stretch) | noise bench, schematic |
 | Route violations of the logic | 0 | 0 | flow bench, routed logic |
-| Setup slack of the logic, worst of slow and fast, 5 % derate (ns) | 0.298 | at least 0 | flow bench, routed logic |
-| Hold slack of the logic, worst of slow and fast, 5 % derate (ns) | 0.0523 | at least 0 | flow bench, routed logic |
-| Power of the logic, tt, 100 MHz (mW) | 2.67 | at most 1.5 (missed, listed in `signoff/pending`) | flow bench, routed logic |
-| Power of the IP, analog at 400 MHz and logic, tt (mW) | 7.78 | at most 8 | loop and flow benches |
+| Setup slack of the logic, worst of slow and fast, 5 % derate (ns) | 0.105 | at least 0 | flow bench, routed logic |
+| Hold slack of the logic, worst of slow and fast, 5 % derate (ns) | 0.0855 | at least 0 | flow bench, routed logic |
+| Power of the logic, tt, 100 MHz (mW) | 1.457 | at most 1.5 | flow bench, routed logic |
+| Power of the IP, analog at 400 MHz and logic, tt (mW) | 6.355 | at most 8 | loop and flow benches |
 | Failed cases of the logic bench, unknown outputs after reset | 0, 0 | 0, 0 | logic bench, RTL |
 
-The match bench and the noise bench are described below, under "Mismatch" and "Random jitter".
+The match bench and the noise bench are described below, under "Mismatch" and "Random jitter". The datasheet's power table gives each block's share of the analog power from the same run: 0.783 mW for each of the five segments, 0.187 mW for each receiver, 0.189 mW for the detector and 0.194 mW for the output buffer at tt, 400 MHz.
 
 ![Step tables at tt, ss and ff](doc/step_table.png)
 
@@ -83,7 +84,7 @@ The match bench and the noise bench are described below, under "Mismatch" and "R
 
 ![Detector skew search at tt](doc/detector_sweep_tt.png)
 
-The plots are generated by `doc/plots.py` from the run folders of the line, model, loop and detector benches of the CI run named above. The fine steps peak at every coarse boundary, where moving the idle line moves the output (signoff/pending, segment_dnl).
+The plots are generated by `doc/plots.py` from the run folders of the line, model, loop and detector benches of the CI run named above. The fine steps no longer peak at the coarse boundaries, since the summing node is shielded from the idle line (see "The drawn interpolator").
 
 ## Getting started
 
@@ -93,7 +94,7 @@ The first command builds the netlists and the drawn cells, measures the blocks o
 make model-tt
 ```
 
-The second runs the project's tests and then the whole sign-off of every configuration in `signoff/`, each cell judged alone and then the IP. It takes about 50 minutes on eight cores.
+The second runs the project's tests and then the whole sign-off of every configuration in `signoff/`, each cell judged alone and then the IP. It takes about an hour on eight cores.
 
 ```
 make test
@@ -116,35 +117,36 @@ A segment inverts, so a rising input crosses the input stage, the return NAND an
 | Output stage | -16.4 | -16.3 | -16.0 | -23.9 | -12.1 |
 | Segment | +3.9 | +4.0 | +7.6 | -8.3 | +12.6 |
 
-The drawn mirror stage moved the segment at slow and cold down by about 4 ps, to a largest difference of 17.2 ps over the 256 codes. The output stage was then widened (pfet 9.22 to 12.0 um, lvt nfet 5.11 to 6.13 um). A wider pfet lifts rise less fall most where the plain pfets are slowest, at cold, and a wider nfet lowers it most where the lvt nfets are slowest, at fast and hot, so widening both, the pfet more, pulls the two crossings together (Design failures, "Rise and fall apart at slow and cold on the drawn line"). Over the 256 codes the line bench now gives at most 13.7 ps at every corner and crossing (below, under "Corner crossings").
+The drawn mirror stage moved the segment at slow and cold down by about 4 ps, to a largest difference of 17.2 ps over the 256 codes. The output stage was then widened (pfet 9.22 to 12.0 um, lvt nfet 5.11 to 6.13 um). A wider pfet lifts rise less fall most where the plain pfets are slowest, at cold, and a wider nfet lowers it most where the lvt nfets are slowest, at fast and hot, so widening both, the pfet more, pulls the two crossings together (Design failures, "Rise and fall apart at slow and cold on the drawn line"). Over the 256 codes the line bench gave at most 13.7 ps at every corner and crossing, and with the shielded interpolator it gives at most 14.4 ps, at fast and hot at low supply (below, under "Corner crossings").
 
 ## Corner crossings
 
-Before the corners count as closed, `make crossings` runs the model, line and detector benches at the crossings that the specification's ranges allow: slow and cold (ss, 1.71 V, -40 C, high R and C), fast and hot at low supply (ff, 1.71 V, 105 C, low R and C), and passives against transistors (ss devices with low R and C at 1.71 V and 105 C, ff devices with high R and C at 1.89 V and -40 C). The strobe pads run at vddq = 1.045 V where the supply is 1.71 V. Together the three benches hold every block, and the configuration `benches/crossings.toml` simulates the drawn interpolator, mirror stage and line offset from their extraction, as the IP's does. It holds each figure to the specification's limit, at both frequencies for the model, and `make crossings` fails on a missed row that `signoff/pending` does not list. Its run on commit 7c68525, whose circuits are those of the CI run named under "Results", met every row (schematic, with the drawn interpolator, mirror stages and offset from their extraction, the model figures from the model bench):
+Before the corners count as closed, `make crossings` runs the model, line and detector benches at the crossings that the specification's ranges allow: slow and cold (ss, 1.71 V, -40 C, high R and C), fast and hot at low supply (ff, 1.71 V, 105 C, low R and C), and passives against transistors (ss devices with low R and C at 1.71 V and 105 C, ff devices with high R and C at 1.89 V and -40 C). The strobe pads run at vddq = 1.045 V where the supply is 1.71 V. Together the three benches hold every block, and the configuration `benches/crossings.toml` simulates the drawn interpolator, mirror stage and line offset from their extraction, as the IP's does. It holds each figure to the specification's limit, at both frequencies for the model, and `make crossings` fails on a missed row that `signoff/pending` does not list. Its run on the circuits of the CI run named under "Results" met every row (schematic, with the drawn interpolator, mirror stages and offset from their extraction, the model figures from the model bench). The line and detector figures come from `make crossings` on commit 5627123, and the model figures from the model bench through `signoff sim benches/crossings.toml model` on the same circuits with the top level's block supply pins, since the model runs of that first run stalled on the earlier way of splitting the supply (Design failures, "Block supply sources that stalled the five-segment deck"):
 
 | Figure | slow, cold | fast, hot, low supply | ss, low R and C | ff, high R and C | Limit |
 |---|---|---|---|---|---|
-| Coarse steps spare below 625 ps | 2.06 | 4.831 | 1.625 | 7.562 | at least 1 |
-| Coarse steps spare above 833.3 ps | 11.08 | 7.334 | 11.69 | 3.749 | at least 1 |
+| Coarse steps spare below 625 ps | 2.089 | 4.85 | 1.649 | 7.596 | at least 1 |
+| Coarse steps spare above 833.3 ps | 11.05 | 7.321 | 11.67 | 3.719 | at least 1 |
 | Fine codes whose step does not lengthen the delay | 0 | 0 | 0 | 0 | 0 |
-| Largest rise-fall difference (ps) | 13.74 | 13.01 | 8.419 | 9.19 | at most 16 |
-| Minimum segment delay (ps) | 471.6 | 358.3 | 496 | 284.5 |  |
-| Mean coarse step (ps) | 74.46 | 55.21 | 79.4 | 45.02 |  |
+| Largest DNL over the 256 codes, worse edge (steps) | 0.2267 | 0.2554 | 0.1394 | 0.2411 | at most 0.5 |
+| Largest rise-fall difference (ps) | 13.04 | 14.41 | 10.25 | 9.687 | at most 16 |
+| Minimum segment delay (ps) | 469.2 | 356.8 | 493.9 | 282.7 |  |
+| Mean coarse step (ps) | 74.56 | 55.3 | 79.49 | 45.06 |  |
 | Detector offset, lock edge (ps) | 0.06244 | 0.2053 | 0.1774 | 0.07259 | -2 to 2 (stretch) |
 | Detector window, lock edge (ps) | 0.06238 | 0.06461 | 0.06262 | 0.07167 | at most 1 (stretch) |
 | early less clk, last change before clk (ps) | -1402 | -1347 | -1373 | -1344 |  |
 | early less clk, first change after clk (ps) | 1088 | 1137 | 1085 | 1146 |  |
 | Retiming flop hold margin (ps) | 141.7 | 120.1 | 171.8 | 87.48 |  |
 | Lock time from reset, 300 MHz (us) | 1.42 | 1.367 | 0.8867 | 1.367 | at most 4 |
-| Lock time from reset, 400 MHz (us) | 0.465 | 1.065 | 0.785 | 0.985 | at most 4 |
-| Dither at the slave, 300 MHz (ps) | 4.541 | 3.628 | 5.082 | 2.885 | at most 25 |
-| Dither at the slave, 400 MHz (ps) | 4.027 | 3.029 | 5.233 | 2.859 | at most 25 |
-| Model quarter-cycle error, worse edge, 300 MHz (ps) | 15.01 | 7.952 | 4.773 | 4.953 | -25 to 25 |
-| Model quarter-cycle error, worse edge, 400 MHz (ps) | 13.92 | 6.313 | 4.632 | 5.938 | -25 to 25 |
+| Lock time from reset, 400 MHz (us) | 0.505 | 1.065 | 0.825 | 0.985 | at most 4 |
+| Dither at the slave, 300 MHz (ps) | 4.861 | 3.843 | 5.242 | 3.096 | at most 25 |
+| Dither at the slave, 400 MHz (ps) | 4.239 | 3.229 | 5.242 | 3.103 | at most 25 |
+| Model quarter-cycle error, worse edge, 300 MHz (ps) | 13.11 | 7.556 | 2.676 | 5.993 | -25 to 25 |
+| Model quarter-cycle error, worse edge, 400 MHz (ps) | 15.15 | 6.469 | 8.711 | 4.567 | -25 to 25 |
 
-The blocks hold no resistor or capacitor of the kit (the estimated wire loads are plain capacitors), and the extracted cells carry capacitance only, so the two crossings of passives against transistors give the ss and ff figures. The run took 16 minutes on five jobs, beside the pin bench's crossings. A first run on the drawn line, before the output stage was widened, found the rise-fall difference at slow and cold at 17.19 ps (Design failures, "Rise and fall apart at slow and cold on the drawn line"). The model's quarter-cycle error at slow and cold, +15.0 ps at 300 MHz, is the largest of the table and lies above the stretch goal of 12 ps.
+The blocks hold no resistor or capacitor of the kit (the estimated wire loads are plain capacitors), and the extracted cells carry capacitance only, so the two crossings of passives against transistors give the ss and ff figures. The line bench runs took 10.8 to 11.7 CPU minutes each and the model bench runs 5.4 to 6.8. A first run on the drawn line, before the output stage was widened, found the rise-fall difference at slow and cold at 17.19 ps (Design failures, "Rise and fall apart at slow and cold on the drawn line"). With the shielded interpolator the rise-fall difference at fast and hot at low supply rose from 13.0 to 14.4 ps, and the segment's DNL is at most 0.26 steps at every crossing. The model's quarter-cycle error at slow and cold, +15.2 ps at 400 MHz, is the largest of the table and lies above the stretch goal of 12 ps.
 
-`make loop-slow-cold` runs the loop bench on transistors at slow and cold, 400 MHz. Its run on commit c851e1d (schematic, with the drawn interpolator, mirror stages and offset from their extraction) locked: the transistors stepped 29, 30, 31, 32, 33 and back to 32, reversing at the model's own pair (32 and 33).
+`make loop-slow-cold` runs the loop bench on transistors at slow and cold, 400 MHz. Its run on commit c851e1d, with the first drawn interpolator and the mirror stage's load inverter and so not rerun on the present circuits (schematic, with the drawn interpolator, mirror stages and offset from their extraction), locked: the transistors stepped 29, 30, 31, 32, 33 and back to 32, reversing at the model's own pair (32 and 33).
 
 | Figure | slow, cold, 400 MHz |
 |---|---|
@@ -161,26 +163,45 @@ The falling edge's +13.8 ps is the worst quarter-cycle error of any point run on
 
 ## The drawn interpolator
 
-The 16-slice phase interpolator is drawn by a Magic script, `layout/interpolator.tcl`, which `make layout` runs to write the cell into `build/layout/`. Each device row is one diffusion strip across the sixteen slices, and every other slice is mirrored, so neighbours share their rail contacts and every slice sees the same wires. The summing node out runs as a bus between the a and b buses, so both inputs couple to it alike. Every row ends in a shorted dummy. The cell is 38.36 by 14.31 um.
+The 16-slice phase interpolator is drawn by a Magic script, `layout/interpolator.tcl`, which `make layout` runs to write the cell into `build/layout/`. Each device row is one diffusion strip across the sixteen slices, and every other slice is mirrored, so neighbours share their rail contacts and every slice sees the same wires. Every row ends in a shorted dummy. The summing node out runs as two metal1 buses outside the rows, one below the lvt n row and one above the p row, joined past the last slice, so that no input wire crosses it or runs beside it. The inputs a and b run on metal2 over a vss plane of metal1, with a vss shield between them, and each drop reaches its own bus through a hole in the plane. The cell is 38.36 by 14.31 um.
+
+The first drawn cell ran out between the a and b buses, and the idle line's edge, coupled into out, moved the output at every coarse boundary by about 0.7 of a fine step (Design failures, "Coarse boundary moved by the idle line"). The decoder's state (c, 16) has every slice on the line that carries code 16c + 16, with the idle line still one coarse step ahead of the weighted edge, and the next move takes the idle line to one step behind it. Ideally that move changes nothing. The interpolator's bench and `make idle-line` measure what it does change.
 
 ![The drawn interpolator](doc/interpolator_layout.png)
 
-`signoff run signoff/interpolator.toml` passes DRC (Magic's full rules and the kit's KLayout deck, without antenna and density rules), LVS (160 devices, 21 ports) and the extraction, with capacitance only. The LVS reference is the schematic without its three wire estimates. The extracted wiring is much heavier than those estimates: 17.5 fF on a, 17.4 fF on b and 23.2 fF on out, against 3 fF each, about 5 fF of each being coupling between the input buses and out.
+`signoff run signoff/interpolator.toml` passes DRC (Magic's full rules and the kit's KLayout deck, without antenna and density rules), LVS (160 devices, 21 ports) and the extraction, with capacitance only. The LVS reference is the schematic without its three wire estimates. The extracted wiring is much heavier than those estimates, at 20.1 fF on a and on b and 21.8 fF on out against 3 fF each. The couplings that moved the boundary are small now (extraction of `signoff run signoff/interpolator.toml` on commits 8c5aadc and 8ce049f):
+
+| Extracted coupling (fF) | a-out | b-out | a-b |
+|---|---|---|---|
+| First drawn cell | 4.79 | 4.78 | 1.44 |
+| Summing node shielded | 0.53 | 0.49 | 0.72 |
 
 `signoff/wurtap.toml` lists the layout too, so every bench of the IP simulates the extracted cell in all five segments, and the estimates are gone from the IP's netlists.
 
-The configuration's bench `fine` drives the extracted interpolator as the segment does: a source with 50 ps edges and the line bench's pre-drivers, the input stage, and stage 0 of both mirror lines in turnaround, line B behind its offset, so a and b are one coarse step apart. The output stage and the next segment's input stage load it. The bench steps the blend bus from 0 to 16 slices on b and measures both input edges at each state. `make test` signs off this configuration ahead of the IP's. In the CI run named above it ended in SIGNOFF PASS with these figures:
+The configuration's bench `fine` drives the extracted interpolator as the segment does: a source with 50 ps edges and the line bench's pre-drivers, the input stage, and stage 0 of both mirror lines in turnaround, line B behind its offset, so a and b are one coarse step apart. The output stage and the next segment's input stage load it. The bench steps the blend bus from 0 to 16 slices on b and measures both input edges at each state. Line A has a stage 1 too, and with every slice on b the bench then moves line A's turnaround from stage 0 to stage 1, so that only the idle line moves, and prints the output's shift on each edge in ps and the worse edge in its own mean fine step. `make test` signs off this configuration ahead of the IP's. In the CI run named above it ended in SIGNOFF PASS with these figures:
 
 | Figure (extracted layout) | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Largest fine-step error, worse edge (steps) | 0.130 | 0.126 | 0.129 | at most 0.5 |
-| Mean fine step (ps) | 2.96 | 3.86 | 2.33 | |
-| Span from a to b (ps) | 47.4 | 61.8 | 37.2 | |
-| Smallest fine step (ps) | 2.60 | 3.41 | 2.06 | |
-| CPU (min) | 0.21 | 0.21 | 0.22 | |
+| Largest fine-step error, worse edge (steps) | 0.095 | 0.099 | 0.181 | at most 0.5 |
+| Mean fine step (ps) | 3.05 | 3.97 | 2.39 | |
+| Span from a to b (ps) | 48.8 | 63.6 | 38.3 | |
+| Smallest fine step (ps) | 2.73 | 3.53 | 1.92 | |
+| Output shift when only the idle line moves, rise / fall (ps) | +0.45 / +0.57 | +0.67 / +0.74 | +0.34 / +0.42 | |
+| The same, worse edge (fine steps) | 0.189 | 0.183 | 0.179 | |
+| CPU (min) | 0.25 | 0.26 | 0.28 | |
 
+On the first drawn cell the same bench gave an idle-line shift of 1.00, 0.89 and 1.09 fine steps, and a fine-step error of 0.128, 0.126 and 0.129 (run through `signoff sim` on the cell of commit 8c5aadc with the present bench).
 
-A planted layout fault, `tests/faults/slice_off_summing_node.patch`, leaves slice 7's output off the summing bus in a copy of the script, and LVS must fail on it.
+`make idle-line` does the same in a whole segment, driven and loaded as in the line bench, between the decoder's states (4, 16) and (5, 0). Before the summing node was shielded it ran on the cell of commit 8c5aadc, and after on commit 5627123 (schematic, with the drawn cells from their extraction):
+
+| Idle-line shift, rise / fall (ps) | tt | ss | ff |
+|---|---|---|---|
+| First drawn cell | +3.22 / +2.17 | +3.67 / +3.34 | +2.77 / +1.45 |
+| Summing node shielded | +0.59 / +0.65 | +0.75 / +0.80 | +0.45 / +0.50 |
+
+Moving each extracted coupling to ground in turn at ss, in copies of the deck's extracted netlist with the mirror stage of commit 8c5aadc, splits what is left: 0.24 / 0.23 ps from a-out and b-out, 0.92 / 0.61 ps from a-b, and -0.41 / -0.04 ps from the schematic and the other wiring. The deck takes 0.3 CPU minutes a corner.
+
+A planted layout fault, `tests/faults/slice_off_summing_node.patch`, leaves slice 7's output off both summing buses in a copy of the script, and LVS must fail on it.
 
 The plot is made by `doc/layout_plot.py` from the GDS.
 
@@ -188,7 +209,7 @@ The plot is made by `doc/layout_plot.py` from the GDS.
 
 The mirror stage and line B's offset are drawn too, each by a short Magic script of its own (`layout/mirror_stage.tcl`, `layout/line_offset.tcl`), and every bench of the IP simulates their extraction in all five segments, 18 mirror stages and one offset in each. Still schematic are the input stage, the output stage, the receivers, the detector, the divider and the output buffer, and the wires between the cells of a segment stay as the estimates in `spice/segment.spice`.
 
-The mirror stage is 6.15 by 15.97 um, in two tiers around a shared vdd rail: the turnaround NAND, the select inverter and the forward NAND below, and the return NAND (two fingers a device, shorted dummies at the row ends) with the load inverter above. `in` and `fwd` meet on one track at opposite edges, and so do `ret` and `ret_in`, so nine stages abut in a row. The two tiers keep the cell half as wide as a single tier (Design failures, "Mirror stage drawn in one tier"). The turnaround NAND's data device sits next to its output and the select at the rail, so no inner node of the stack floats while the strobe is idle. The turnaround's rising edge is then faster, since it no longer charges the inner node, so the rail nfet is widened from 1.02 to 1.43 um, which speeds the falling edge in the same proportion at every corner and keeps the stage pair's rise and fall balanced (Design failures, "Turnaround swap unbalanced the stage pair"). The schematic's wire estimates now describe the drawn cell (2.6 fF on fwd, 4.3 fF on ret, 3.3 fF on turn), and the LVS reference leaves them out.
+The mirror stage is 6.15 by 16.04 um, in two tiers around a shared vdd rail: the turnaround NAND, the select inverter and the forward NAND below, and the return NAND (two fingers a device, shorted dummies at the row ends) with the gate load on ret_in above. `in` and `fwd` meet on one track at opposite edges, and so do `ret` and `ret_in`, so nine stages abut in a row. The two tiers keep the cell half as wide as a single tier (Design failures, "Mirror stage drawn in one tier"). The turnaround NAND's data device sits next to its output and the select at the rail, so no inner node of the stack floats while the strobe is idle. The turnaround's rising edge is then faster, since it no longer charges the inner node, so the rail nfet is widened from 1.02 to 1.43 um, which speeds the falling edge in the same proportion at every corner and keeps the stage pair's rise and fall balanced (Design failures, "Turnaround swap unbalanced the stage pair"). The schematic's wire estimates now describe the drawn cell (2.6 fF on fwd, 4.3 fF on ret, 3.3 fF on turn), and the LVS reference leaves them out. The gate load on ret_in, which sets u, was an inverter whose output drove nothing, and its swing cost 32 uW a segment. Its two devices now keep ret_in on their gates with drain and source on their own rails, the pfet widened from 3.6 to 4.15 um to make up the Miller charge, so u is unchanged (Design failures, "Load inverter drawing power for nothing").
 
 The offset is two inverters, 2.0 by 7.39 um. Line A's stage 0 takes the input stage's slow edge and line B's the sharper edge of the offset, so line B wins back part of the offset's own delay, and most at ss. Each edge of the offset therefore rests on a narrow lvt nfet, whose edge slows at ss as much as the NANDs' do, with wide pfets, whose edges move the other way from ss to ff. The coarse steps, which alternated 62/53 ps at tt, now alternate by about 1.5 ps.
 
@@ -196,28 +217,29 @@ Each cell is signed off alone by its own configuration, with one locked row, on 
 
 | Figure (extracted layout) | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
-| Spread of rise less fall over the nine turnaround positions (ps) | 2.75 | 4.33 | 1.11 | at most 8 | mirror (`signoff/mirror_stage.toml`) |
-| Coarse step u, line A in the segment (ps) | 59.03 | 79.79 | 45.55 | | mirror |
-| Line B's offset against u, worse edge (fraction of u) | 0.0220 | 0.0318 | 0.0336 | at most 0.05 | offset (`signoff/line_offset.toml`) |
-| CPU, mirror / offset (min) | 0.42 / 0.53 | 0.40 / 0.54 | 0.42 / 0.54 | | |
+| Spread of rise less fall over the nine turnaround positions (ps) | 2.44 | 4.62 | 1.47 | at most 8 | mirror (`signoff/mirror_stage.toml`) |
+| Coarse step u, line A in the segment (ps) | 59.05 | 79.87 | 45.52 | | mirror |
+| Line B's offset against u, worse edge (fraction of u) | 0.0222 | 0.0357 | 0.0347 | at most 0.05 | offset (`signoff/line_offset.toml`) |
+| CPU, mirror / offset (min) | 0.59 / 0.69 | 0.52 / 0.71 | 0.56 / 0.74 | | |
 
 The mirror bench is a plain deck, `benches/mirror.sp`: one segment with every slice on line A and both lines turned at the same stage, driven and loaded as in the line bench, held at each of the nine positions for three periods. The offset bench, `benches/offset.sp`, steps one segment through the coarse codes 0, 16, ..., 240 and then line A at stage 8, two periods each, as the line bench does. Even codes turn line A and odd codes line B at the same stage, so it takes u as half of line A's mean double step over stages 0 to 8 and the offset from each odd code less the even code before it, and judges the worst of the eight offsets on both edges. The mirror and offset figures come from the CI run named under "Results". The mirror bench now loads its stages with the drawn interpolator and line offset, as the segment does. Since the mirror stage's width set u and the offset must match it, the offset was sized on the drawn mirror stage's extraction.
 
-The line bench on the drawn line, against the schematic line of the CI run of dba4f17, whose circuits are those of commit 99e205c. The middle column comes from the CI run of 25b392a, the last from the CI run named under "Results", after the output stage was widened for rise and fall at slow and cold (see "Rise and fall"):
+The line bench on the drawn line, against the schematic line of the CI run of dba4f17, whose circuits are those of commit 99e205c. The middle columns come from the CI runs of 25b392a and of c851e1d, after the output stage was widened for rise and fall at slow and cold (see "Rise and fall"), and the last from the CI run named under "Results", with the summing node shielded and the mirror stage's gate load:
 
-| Line bench figure, tt / ss / ff | schematic mirror stage and offset | drawn | drawn, output stage widened |
-|---|---|---|---|
-| Minimum segment delay (ps) | 361.2 / 477.3 / 281.0 | 371.5 / 496.2 / 286.5 | 370.8 / 496.0 / 284.5 |
-| Maximum segment delay (ps) | 1273 / 1683 / 987.3 | 1309 / 1765 / 1005 | 1306 / 1761 / 1002 |
-| Mean coarse step (ps) | 57.18 / 75.67 / 44.31 | 58.85 / 79.61 / 45.07 | 58.71 / 79.4 / 45.02 |
-| Coarse steps spare below 625 ps | 4.613 / 1.952 / 7.762 | 4.308 / 1.618 / 7.51 | 4.33 / 1.625 / 7.562 |
-| Coarse steps spare above 833.3 ps | 7.681 / 11.23 / 3.475 | 8.09 / 11.7 / 3.805 | 8.059 / 11.69 / 3.749 |
-| Fine codes whose step does not lengthen the delay | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 |
-| Largest fine step (ps) | 7.282 / 9.133 / 5.662 | 6.433 / 7.927 / 5.303 | 6.426 / 7.989 / 5.355 |
-| Largest rise-fall difference (ps) | 8.653 / 9.081 / 13.18 | 4.018 / 5.041 / 8.495 | 6.258 / 8.419 / 9.19 |
-| CPU (min) | 8.18 / 7.83 / 8.55 | 9.95 / 9.37 / 10.4 | 11.1 / 10.8 / 11.0 |
+| Line bench figure, tt / ss / ff | schematic mirror stage and offset | drawn | drawn, output stage widened | summing node shielded |
+|---|---|---|---|---|
+| Minimum segment delay (ps) | 361.2 / 477.3 / 281.0 | 371.5 / 496.2 / 286.5 | 370.8 / 496.0 / 284.5 | 368.8 / 493.9 / 282.7 |
+| Maximum segment delay (ps) | 1273 / 1683 / 987.3 | 1309 / 1765 / 1005 | 1306 / 1761 / 1002 | 1306 / 1761 / 1001 |
+| Mean coarse step (ps) | 57.18 / 75.67 / 44.31 | 58.85 / 79.61 / 45.07 | 58.71 / 79.4 / 45.02 | 58.79 / 79.49 / 45.06 |
+| Coarse steps spare below 625 ps | 4.613 / 1.952 / 7.762 | 4.308 / 1.618 / 7.51 | 4.33 / 1.625 / 7.562 | 4.359 / 1.649 / 7.596 |
+| Coarse steps spare above 833.3 ps | 7.681 / 11.23 / 3.475 | 8.09 / 11.7 / 3.805 | 8.059 / 11.69 / 3.749 | 8.035 / 11.67 / 3.719 |
+| Fine codes whose step does not lengthen the delay | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 |
+| Largest fine step (ps) | 7.282 / 9.133 / 5.662 | 6.433 / 7.927 / 5.303 | 6.426 / 7.989 / 5.355 | 4.2 / 5.638 / 3.453 |
+| Largest DNL over the 256 codes, worse edge (steps) | not printed | not printed | 0.747 / 0.605 / 0.888 | 0.180 / 0.139 / 0.241 |
+| Largest rise-fall difference (ps) | 8.653 / 9.081 / 13.18 | 4.018 / 5.041 / 8.495 | 6.258 / 8.419 / 9.19 | 7.263 / 10.25 / 9.687 |
+| CPU (min) | 8.18 / 7.83 / 8.55 | 9.95 / 9.37 / 10.4 | 11.1 / 10.8 / 11.0 | 12.6 / 12.9 / 12.8 |
 
-The drawn line's mean coarse step is 58.85, 79.61 and 45.07 ps at tt, ss and ff against 57.18, 75.67 and 44.31 ps on the schematic line with its 1 fF estimates, so it is 2.9, 5.2 and 1.7 % longer, and the minimum delay grew by 19 ps at ss, so the spare range below 625 ps at ss fell from 1.95 to 1.62 coarse steps, above the 1.5 at which the fixed path would have been shortened first. The spare range above 833.3 ps at ff rose to 3.81 steps. The largest rise-fall difference fell at every corner. The widened output stage leaves the range within 0.06 steps of that and raises the largest rise-fall difference to 6.3, 8.4 and 9.2 ps, while it brings slow and cold from 17.2 to 13.7 ps.
+The drawn line's mean coarse step is 58.85, 79.61 and 45.07 ps at tt, ss and ff against 57.18, 75.67 and 44.31 ps on the schematic line with its 1 fF estimates, so it is 2.9, 5.2 and 1.7 % longer, and the minimum delay grew by 19 ps at ss, so the spare range below 625 ps at ss fell from 1.95 to 1.62 coarse steps, above the 1.5 at which the fixed path would have been shortened first. The spare range above 833.3 ps at ff rose to 3.81 steps. The largest rise-fall difference fell at every corner. The widened output stage leaves the range within 0.06 steps of that and raises the largest rise-fall difference to 6.3, 8.4 and 9.2 ps, while it brings slow and cold from 17.2 to 13.7 ps. Shielding the summing node takes the coarse boundaries' DNL from up to 0.89 steps to at most 0.24 and the largest fine step from 6.4 to 4.2 ps at tt, and raises the largest rise-fall difference by 0.5 to 1.8 ps. The DNL of the older column was taken from that run's step tables, since the bench did not print it then.
 
 ![The drawn mirror stage](doc/mirror_stage_layout.png) ![The drawn line offset](doc/line_offset_layout.png)
 
@@ -245,7 +267,7 @@ The model bench has a planted circuit fault of its own, `tests/faults/line_cut_a
 
 The logic's top level, `rtl/wurtap_top.sv`, holds the APB register block in the pclk domain, the loop logic in the clk domain and the crossings between them. The register map is the C header `sw/wurtap_regs.h`, and the register block declares one localparam for each of its macros, under the same name, which `tests/test_register_map.py` compares. The registers, their fields and the bring-up sequence are tabled in the datasheet (`doc/datasheet.rst`).
 
-Control levels cross into the loop through two-flop synchronisers. CHARACTERIZE takes three flops, so that it never arrives ahead of CHAR_SLAVE written with it. RANGE, CHAR_CONFIG and OVERRIDE cross through request and acknowledge handshakes, the override enable in the same word as its code (R10), and the restart bit as an acknowledged toggle. Each source keeps sending its register's present value, so back-to-back writes end in the last one and either side takes the present word after its own reset. STATUS.BUSY is high while a write has not yet reached the loop. The lock, loss and range flags return through two-flop synchronisers, and the state, the code and the sweep results as one handshaked snapshot, so they are never read torn. Each domain has its own reset synchroniser. The loop domain toggles a heartbeat every four clocks, and a monitor on pclk sets NO_CLOCK when it sees none for 32 pclk cycles, which covers pclk from half to four times the logic clock. STATUS then reads not locked, however stale the synchronised lock flag. A lock not reached 800 pclk cycles (8 us at 100 MHz) after ENABLE sets TIMEOUT.
+Control levels cross into the loop through two-flop synchronisers. CHARACTERIZE takes three flops, so that it never arrives ahead of CHAR_SLAVE written with it. RANGE, CHAR_CONFIG and OVERRIDE cross together in one 41-bit request and acknowledge handshake, so the override enable travels in the same word as its code (R10), and the restart bit crosses as an acknowledged toggle. Each source keeps sending its register's present value, so back-to-back writes end in the last one and either side takes the present word after its own reset. STATUS.BUSY is high while a write has not yet reached the loop. The lock, loss and range flags return through two-flop synchronisers, and the state, the code and the sweep results as one handshaked snapshot, so they are never read torn. Each domain has its own reset synchroniser. The loop domain toggles a heartbeat every four clocks, and a monitor on pclk sets NO_CLOCK when it sees none for 32 pclk cycles, which covers pclk from half to four times the logic clock. STATUS then reads not locked, however stale the synchronised lock flag. A lock not reached 800 pclk cycles (8 us at 100 MHz) after ENABLE sets TIMEOUT.
 
 The C bring-up code (`sw/wurtap_bringup.h`, `sw/wurtap_bringup.c`) reaches the registers only through callbacks that its caller supplies and bounds every wait by a count of reads. `make bringup` builds it with g++ into `build/sw/libwurtap_bringup.so`, and the logic bench rebuilds it at every run, so a missing compiler fails the bench. Nine cases of the logic bench load the library with ctypes and run it through the register port against the model, the C code in a thread of its own and each register access resumed in the simulator: reset, range setting, lock, code readback and a characterization pass over 20 codes either side of lock at tt, ss and ff at 300 and 400 MHz, a slave sweep after a master sweep, a line too short to lock, which the code must report as a range error, and a strobe clock stopped while the loop settles, reported as no clock. In the logic bench run on commit 1487464 every case passed:
 
@@ -262,7 +284,21 @@ The C bring-up code (`sw/wurtap_bringup.h`, `sw/wurtap_bringup.c`) reaches the r
 
 The bench `flow` (`benches/flow.py`, also `make flow`) takes the logic's top level, `wurtap_top`, through the stock OpenROAD flow on sky130hd, from the RTL to detailed routing, antenna repair and extraction, and prints the route violations, the worst setup and hold slack at the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a 5 % derate, and the power at typical (tt, 25 C, 1.80 V). The power comes from the switching activity of the routed netlist in Icarus (`flow/activity_tb.sv`) through bring-up, lock and 1,000 logic cycles of tracking, with both clocks at 100 MHz. The constraints (`flow/constraint.sdc`) take `early` from the detector bench: it changes no sooner than 1.085 ns after clk's rising edge and no later than 1.344 ns before the next one (at 400 MHz, worst of five corners). The crossings between clk and pclk are synchronisers and handshakes, so they keep a datapath bound of half a period and no hold check.
 
-The register words, the read data and both ends of every handshake word sit behind ten clock gates, mapped to the kit's integrated clock-gating cell, since those flops load only on a write or once a handshake round trip and their clock pins drew most of the logic's power (Design failures, "Logic power over the IP's budget"). On commit 7a21fe5 the routed logic had no route or antenna violation, 0.157 ns of setup slack (slow) and 0.098 ns of hold slack (fast), 2,650 cells in 27,333 um² on a 38,647 um² core, and drew 2.45 mW at 100 MHz (2.86 mW with the tool's default activity). With the analog blocks' 4.80 mW at tt, 400 MHz the IP draws 7.25 mW against the specification's 8 mW. The run took 7.4 minutes and 15.4 CPU minutes on four cores.
+Most of the logic's flops hold something that changes only now and then, so their clocks stop while it holds. The register words, the read data and both ends of every handshake word load only on a write or once a handshake round trip (Design failures, "Logic power over the IP's budget"). The code decoders stand still between moves, the sequencer's state between updates, the sweep block outside a sweep and the clock monitor's flags once the loop has locked, and the held word of a handshake is clocked only when a launch brings a new value. Twelve gates of the kit's integrated clock-gating cell do this. A register with a load enable keeps it behind its gate. The decoders and the sequencer load their next state on every clock, and their gates are shut only on clocks at which that next state equals the present one, so the logic is the same with or without the gates. A simulation check in each of them stops the run when a stopped clock would have changed a flop, and every case of the logic bench runs with it. Enables of their own would have put a multiplexer at the end of the loop's longest paths and cost 0.3 ns of setup slack at the slow corner (Design failures, "Setup lost to load enables behind new clock gates"). The range, override and sweep words, which crossed in three handshakes in lockstep, share one.
+
+In the CI run named under "Results" the routed logic had no route or antenna violation, 0.105 ns of setup slack (slow) and 0.086 ns of hold slack (fast), 2,888 cells in 29,402 um² on a 40,006 um² core, and drew 1.457 mW at 100 MHz against the budget of 1.5 mW (2.60 mW with the tool's default activity), where the CI run of c851e1d gave 2.67 mW. The flow bench prints it by group and by clock domain. A cell belongs to a clock's domain when that clock reaches one of its inputs through the clock network, and the combinational cells that no clock reaches are unclocked:
+
+| Logic power at tt, 100 MHz (mW) | c851e1d | cbbaee8 |
+|---|---|---|
+| Flops | 1.32 | 0.493 |
+| Clock tree and clock gates | 1.08 | 0.703 |
+| Combinational | 0.27 | 0.261 |
+| clk domain | 1.800 | 0.767 |
+| pclk domain | 0.617 | 0.429 |
+| Unclocked | 0.268 | 0.261 |
+| Total | 2.67 | 1.457 |
+
+The c851e1d domain figures come from the present report script run on that CI run's routed results. The setup slack fell from 0.298 ns, and the cause was not traced. The run took 6.4 minutes and 15.5 CPU minutes on four cores.
 
 ![The routed logic](doc/flow_layout.png)
 
@@ -356,9 +392,9 @@ At slow and cold the insertion splits by 30 ps and the slave segment by -17.5 ps
 
 ## Mismatch
 
-The match bench holds the analog top level with every segment at the model's 300 MHz lock code at tt (`tests/cases/model_tt.json`) and measures each segment's delay, input to output, on the first rising and falling input edges after 1.5 periods. `slave_error_ps` is the slave's delay less the mean of the four master segments on the same input edge, the edge of larger error. signoff runs it once for each of 30 mismatch samples with fixed seeds, drawn by the kit's own mismatch parameters (`MC_MM_SWITCH`), and every sample must lie within 25 ps either way. In the CI run named under "Results" the worst sample gave +15.75 ps (sample 16, falling edge). Over the 30 samples the rising-edge error had a mean of +2.61 ps and a sigma of 3.80 ps, and the falling-edge error a mean of +4.47 ps and a sigma of 4.36 ps. The bench runs at tt only, as its row asks. At ss and ff the loop bench's five-segment deck gives the same comparison without mismatch, at each lock code: the slave less the mean of the master segments is +1.5 and +1.6 ps for a rising strobe edge and +2.8 and +2.9 ps for a falling one at ss (300 and 400 MHz), and +1.0 and +0.9 ps rising and +2.5 ps falling at ff, against +1.3 and +2.8 ps at tt (CI run of dba4f17, on the schematic line). So the falling edge carries a systematic +2.5 to +2.9 ps at every corner. Each sample took 0.69 to 0.98 CPU minutes, 25.1 in all.
+The match bench holds the analog top level with every segment at the model's 300 MHz lock code at tt (`tests/cases/model_tt.json`) and measures each segment's delay, input to output, on the first rising and falling input edges after 1.5 periods. `slave_error_ps` is the slave's delay less the mean of the four master segments on the same input edge, the edge of larger error. signoff runs it once for each of 30 mismatch samples with fixed seeds, drawn by the kit's own mismatch parameters (`MC_MM_SWITCH`), and every sample must lie within 25 ps either way. In the CI run named under "Results" the worst sample gave +13.84 ps (sample 5, falling edge). Over the 30 samples the rising-edge error had a mean of +1.89 ps and a sigma of 3.97 ps, and the falling-edge error a mean of +3.21 ps and a sigma of 3.85 ps. The bench runs at tt only, as its row asks. At ss and ff the loop bench's five-segment deck gives the same comparison without mismatch, at each lock code: the slave less the mean of the master segments is +1.5 and +1.6 ps for a rising strobe edge and +2.8 and +2.9 ps for a falling one at ss (300 and 400 MHz), and +1.0 and +0.9 ps rising and +2.5 ps falling at ff, against +1.3 and +2.8 ps at tt (CI run of dba4f17, on the schematic line). So the falling edge carries a systematic +2.5 to +2.9 ps at every corner. Each sample took 0.97 to 1.42 CPU minutes, 35.1 in all.
 
-The planted fault `tests/faults/slave_select_reversed.patch` wires the slave's line A select bus most significant bit first, the order in which xschem lists a bus on a symbol. Line A of the slave then turns at stage 0 at every code, and slave_match must fail. In the CI run named under "Results" it gave -431.8 to -442.3 ps over the 30 samples at the lock code 125.
+The planted fault `tests/faults/slave_select_reversed.patch` wires the slave's line A select bus most significant bit first, the order in which xschem lists a bus on a symbol. Line A of the slave then turns at stage 0 at every code, and slave_match must fail. In the CI run named under "Results" it gave -443.3 to -455.0 ps over the 30 samples at the lock code 126.
 
 ## Random jitter
 
@@ -373,7 +409,7 @@ The noise bench estimates the random jitter that the slave path adds, from the s
 | ff, 300 (197) | 0.330 | 27.9 | 3.7 | 55.6 | 0.0 | 1.7 | 11.1 | 381 | 2.72 |
 | ff, 400 (124) | 0.264 | 29.8 | 3.2 | 47.8 | 0.2 | 1.5 | 17.6 | 81.4 | 2.09 |
 
-The rj column is the white part alone, the block columns are shares of that variance in percent, and the falling strobe edge is the worse one at every point. With flicker the ss figures that the row judged were 0.304 and 0.298 ps (CI run of dba4f17, whose white figures are those of the table), and 0.301 and 0.276 ps in the CI run named under "Results", on the drawn line. The ss rows of the table come from the run of dba4f17, and the tt and ff rows from `signoff sim` of the noise bench on commit d5c6ef4, whose slave path is the same. Kick linearity is how far a doubled kick departs from twice the shift, at three nodes. At ss it is 7 and 12 %, but at ff it reaches 81 and 381 %, so the ff rows are not a usable estimate until the kicks there are sized again, and the tt rows (14 and 23 %) are rough. The row judges ss only, where the estimate holds with a wide margin against 2 ps.
+The rj column is the white part alone, the block columns are shares of that variance in percent, and the falling strobe edge is the worse one at every point. With flicker the ss figures that the row judged were 0.304 and 0.298 ps (CI run of dba4f17, whose white figures are those of the table), and 0.303 and 0.286 ps in the CI run named under "Results", on the drawn line with the shielded interpolator. The ss rows of the table come from the run of dba4f17, and the tt and ff rows from `signoff sim` of the noise bench on commit d5c6ef4, whose slave path is the same. Kick linearity is how far a doubled kick departs from twice the shift, at three nodes. At ss it is 7 and 12 %, but at ff it reaches 81 and 381 %, so the ff rows are not a usable estimate until the kicks there are sized again, and the tt rows (14 and 23 %) are rough. The row judges ss only, where the estimate holds with a wide margin against 2 ps.
 
 ![Random jitter of the slave path by block at ss](doc/jitter_by_source.png)
 
@@ -389,7 +425,7 @@ The plot is made by `doc/jitter_plot.py` from the ss run folders of the CI run o
 | `make bringup` | the C bring-up library, `build/sw/libwurtap_bringup.so` |
 | `make flow` | the logic through the stock OpenROAD flow (the bench `flow`) |
 
-Longer runs are make targets run by hand and recorded here: `make loop-tt` (the loop bench at tt, both frequencies), `make crossings` (the model, line and detector benches at the crossings of the specification's ranges, held to its rows, above), `make loop-slow-cold` (the loop bench on transistors at slow and cold, 400 MHz, above), `make gate-skew` (rising and falling delay of each gate of a segment at five corners, under "Rise and fall"), `make model-cases` (the logic bench's parameter files), `make reference-load` (the loop bench at tt, 400 MHz on a copy with 20 fF added to the detector's reference input), `make layout` (the drawn interpolator and its LVS reference), `make selector` (the slave in segment 4's place, above) `make characterize` (the logic's characterization sweeps of the master and of the slave on the transistor loop, eight codes around lock, above), `make montecarlo` and `make mismatch-case` (the Monte Carlo and its mismatch file, above), `make pad-release` (the idle-strobe bench, below), `make pin` (the strobe path's insertion delay, differential and single-ended, at the three corners and two crossings, tabled in the datasheet under "Insertion delay") and `make loop-long` (the seventeen-update transistor runs, below).
+Longer runs are make targets run by hand and recorded here: `make loop-tt` (the loop bench at tt, both frequencies), `make crossings` (the model, line and detector benches at the crossings of the specification's ranges, held to its rows, above), `make loop-slow-cold` (the loop bench on transistors at slow and cold, 400 MHz, above), `make gate-skew` (rising and falling delay of each gate of a segment at five corners, under "Rise and fall"), `make model-cases` (the logic bench's parameter files), `make reference-load` (the loop bench at tt, 400 MHz on a copy with 20 fF added to the detector's reference input), `make layout` (the drawn cells and their LVS references), `make idle-line` (one segment held at (4, 16) and then at (5, 0), so only the idle line moves, under "The drawn interpolator"), `make segment-power` (one segment's power by cell at 400 MHz, code 73, tabled in the datasheet under "Power"), `make selector` (the slave in segment 4's place, above) `make characterize` (the logic's characterization sweeps of the master and of the slave on the transistor loop, eight codes around lock, above), `make montecarlo` and `make mismatch-case` (the Monte Carlo and its mismatch file, above), `make pad-release` (the idle-strobe bench, below), `make pin` (the strobe path's insertion delay, differential and single-ended, at the three corners and two crossings, tabled in the datasheet under "Insertion delay") and `make loop-long` (the seventeen-update transistor runs, below).
 
 ## Simulation time
 
@@ -397,46 +433,47 @@ Every bench prints `cpu_min`, the CPU minutes of its simulations and model runs,
 
 | Bench run | tt | ss | ff |
 |---|---|---|---|
-| line | 11.1 | 10.8 | 11.0 |
-| detector | 1.47 | 1.56 | 1.60 |
-| model, 300 MHz | 5.42 | 5.16 | 5.78 |
-| model, 400 MHz | not run in CI | 4.80 | not run in CI |
-| loop, 300 MHz | 31.5 | 30.6 | 33.3 |
-| of which the transistor run, 300 MHz | 26.4 | 25.6 | 27.9 |
-| loop, 400 MHz | 25.5 | 25.0 | 27.1 |
-| of which the transistor run, 400 MHz | 20.6 | 20.2 | 22.0 |
-| pin, 300 MHz | 2.18 | 2.08 | 3.44 |
-| pin, 400 MHz | 1.71 | 1.65 | 2.44 |
-| match, each of 30 samples (tt, 300 MHz only) | 0.94 to 1.41, 33.2 in all | | |
-| noise, 300 MHz | | 2.32 | |
-| noise, 400 MHz | | 1.59 | |
+| line | 12.6 | 12.9 | 12.8 |
+| detector | 1.65 | 1.51 | 1.52 |
+| model, 300 MHz | 6.44 | 6.12 | 6.99 |
+| model, 400 MHz | not run in CI | 6.32 | not run in CI |
+| loop, 300 MHz | 35.4 | 34.9 | 36.9 |
+| of which the transistor run, 300 MHz | 28.2 | 27.6 | 29.1 |
+| loop, 400 MHz | 28.2 | 27.4 | 29.6 |
+| of which the transistor run, 400 MHz | 21.1 | 20.5 | 22.1 |
+| pin, 300 MHz | 2.20 | 2.14 | 2.82 |
+| pin, 400 MHz | 1.76 | 1.69 | 2.43 |
+| match, each of 30 samples (tt, 300 MHz only) | 0.97 to 1.42, 35.1 in all | | |
+| noise, 300 MHz | | 2.89 | |
+| noise, 400 MHz | | 1.95 | |
 | logic (no corner) | 1.12 | | |
-| flow (no corner) | 11.9 | | |
+| flow (no corner) | 15.5 | | |
 
-The measuring part of a loop or model bench run takes 4.8 to 5.9 CPU minutes: the coarse table (two decks side by side, which also pass through every state (c, 16)), the fine codes, the five-segment deck and the detector search. Every CPU figure of this run is 20 to 35 % above the same bench's in the run of dba4f17, on circuits that differ little in size, so most of that is the machine's load: nine jobs shared eight cores throughout. The model replaces a transistor run of the same span at about 1,400 to 2,500 times less CPU (`model_speedup`, loop bench). Every closed-loop deck holds the logic's XSPICE bridges, for which ngspice lowers the truncation error tolerance trtol from 7 to 1 unless told otherwise; the deck sets it back to 7, the tolerance of every other deck, which saves a third of its CPU (Design failures, "CI over its hour"). The transistor run at ff, 300 MHz is the longest. Its lock code, 194 (coarse code 12), turns the lines two mirror stages further out than at tt (125, coarse code 7) and four further than at ss (68, coarse code 4), so more gates switch in each cycle.
+The measuring part of a loop or model bench run takes 6.9 to 7.8 CPU minutes: the coarse table (two decks side by side, which also pass through every state (c, 16)), the fine codes, the five-segment deck and the detector search. The line bench takes 14 % more CPU than in the run of c851e1d, the measuring part 46 % more and the flow 30 % more. The extracted interpolator now holds more wiring (two out buses, the plane and the shield), and the machine carried nine jobs on eight cores throughout; how much each contributes was not measured. The model replaces a transistor run of the same span at about 2,400 to 3,300 times less CPU (`model_speedup`, loop bench). Every closed-loop deck holds the logic's XSPICE bridges, for which ngspice lowers the truncation error tolerance trtol from 7 to 1 unless told otherwise; the deck sets it back to 7, the tolerance of every other deck, which saves a third of its CPU (Design failures, "CI over its hour"). The transistor run at ff, 300 MHz is the longest. Its lock code, 194 (coarse code 12), turns the lines two mirror stages further out than at tt (126, coarse code 7) and four further than at ss (68, coarse code 4), so more gates switch in each cycle.
 
-Runs outside CI: the seventeen-update transistor runs of `make loop-long` take 52 to 72 CPU minutes each (above), `make pad-release` 8.7 to 15.2 a point, the Monte Carlo 0.93 for its 2,000 runs and the flow 15.4 on four cores.
+Runs outside CI: the seventeen-update transistor runs of `make loop-long` take 52 to 72 CPU minutes each (above), `make pad-release` 8.7 to 15.2 a point, `make pin` 3.1 to 5.4 a point with its single-ended runs, `make idle-line` 0.3 and `make segment-power` 0.6 a corner, the Monte Carlo 0.93 for its 2,000 runs and the flow 15.4 on four cores.
 
 ## CI
 
 `.ci/run` installs make, builds the netlists from the schematics and runs `make test`, which installs the Python packages of `requirements.txt`, then prints `signoff/pending`. `make test` draws the interpolator and signs it off alone before the IP, which takes about a minute. The test target runs one sign-off job for each core and one more, and no more than one for each 2.5 GB of memory, which a transistor run of the loop holds. signoff starts the three line benches ahead of the sixth loop point, so on eight cores the ninth job lets all six loop points start at once.
 
-`.ci/run` first runs `make ci-budget`, which takes the CPU minutes of the last eight-core CI run and the share of the wall time that they packed into (`CI_CPU_MIN` and `CI_PACKING`, kept in the Makefile beside the job count), scales them to the cores and memory that this machine gives, and stops at once with that reason where the run would pass CI's stop at 120 minutes. Two cores would need about 210 minutes, so a two-core machine is turned away in the first seconds rather than at the stop. After the test target `.ci/run` prints the cores, the wall minutes, and the CPU minutes of the rows and of the planted faults, summed from each bench run's own `cpu_min` (`measure/cpu.py`, which fails on a bench run that prints none).
+`.ci/run` first runs `make ci-budget`, which takes the CPU minutes of the last eight-core CI run and the share of the wall time that they packed into (`CI_CPU_MIN` and `CI_PACKING`, kept in the Makefile beside the job count), scales them to the cores and memory that this machine gives, and stops at once with that reason where the run would pass CI's stop at 120 minutes. Two cores would need about 240 minutes, so a two-core machine is turned away in the first seconds rather than at the stop. After the test target `.ci/run` prints the cores, the wall minutes, and the CPU minutes of the rows and of the planted faults, summed from each bench run's own `cpu_min` (`measure/cpu.py`, which fails on a bench run that prints none).
 
-The CI run behind the figures above, a clean clone of commit c851e1d with an empty HOME on eight cores and nothing else running, exited 0 after 52 minutes with SIGNOFF PASS for the interpolator, the mirror stage and the line offset, SIGNOFF OPEN for the input and output stages and for the IP, every failed item listed in `signoff/pending`, and all three planted faults caught.
+The CI run behind the figures above, a clean clone of commit cbbaee8 with an empty HOME on eight cores and nothing else running, exited 0 after 60 minutes with SIGNOFF PASS for the interpolator, the mirror stage and the line offset, SIGNOFF OPEN for the input and output stages and for the IP, every failed item listed in `signoff/pending`, and all three planted faults caught.
 
 | CI run | Cores | Wall (min) | CPU of rows (min) | CPU of faults (min) |
 |---|---|---|---|---|
+| cbbaee8 | 8 | 60 | 335.5 | 56.7 |
 | c851e1d | 8 | 52 | 298.8 | 45.7 |
 | dba4f17 | 8 | 39 | 217.8 | 36.6 |
 
-The rows of c851e1d cost 173 CPU minutes in the loop bench (143 of them in its six transistor runs), 33 in the line bench, 21 in the model bench, 33 in the 30 samples of the match bench, 13 in the six pin runs, 12 in the flow, 5 in the detector bench, 4 in the noise bench and 1 in the logic bench. The pin bench is new in this run. CI stays within CI's stop at 120 minutes, but above the 30 minutes that the specification aims at.
+The rows of cbbaee8 cost 192 CPU minutes in the loop bench (149 of them in its six transistor runs), 38 in the line bench, 26 in the model bench, 35 in the 30 samples of the match bench, 13 in the six pin runs, 16 in the flow, 5 in the detector bench, 5 in the noise bench and 1 in the logic bench, and the faults 57 minutes. Together they took 14 % more CPU than the run of c851e1d, and the wall time rose by 8 minutes. CI stays within CI's stop at 120 minutes, but above the 30 minutes that the specification aims at.
 
 A larger time step is no way to save CPU (Design failures, "CI over its hour"), and the rest of the CPU is kept for these reasons. The line bench holds each code for two periods because the edges in flight across each bus change need them for the monotonic and skew rows. The loop and model benches measure the same coarse table at both frequencies of a corner, but benches share no results. The slave-select fault's 30 samples belong to the row that it must fail, since no shorter bench reads the slave's code wiring.
 
 ## Tools
 
-The project needs ngspice 45 with d_cosim and Icarus Verilog 13, xschem 3.4 with the SKY130 kit under `$PDK_ROOT`, Python 3.11 with pytest, numpy, matplotlib, cocotb 2.1 and the klayout module (for the layout plots), Magic and netgen for the drawn interpolator, OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD and Yosys (read_slang) for the logic's flow, g++ for the bring-up code, and `signoff`, the sign-off command installed on the machine. In the CI run named under "Results" the interpolator, the mirror stage and the line offset ended in SIGNOFF PASS, and the input and output stages and the IP in SIGNOFF OPEN, on the rows that `signoff/pending` lists: the cells and modes of later work, the segment's DNL, the logic's power budget, and two open items of the project's own, the strobe receiver's rest level at fast and hot and the late first beat of a burst.
+The project needs ngspice 45 with d_cosim and Icarus Verilog 13, xschem 3.4 with the SKY130 kit under `$PDK_ROOT`, Python 3.11 with pytest, numpy, matplotlib, cocotb 2.1 and the klayout module (for the layout plots), Magic and netgen for the drawn interpolator, OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD and Yosys (read_slang) for the logic's flow, g++ for the bring-up code, and `signoff`, the sign-off command installed on the machine. In the CI run named under "Results" the interpolator, the mirror stage and the line offset ended in SIGNOFF PASS, and the input and output stages and the IP in SIGNOFF OPEN, on the rows that `signoff/pending` lists: the cells and modes of later work and two open items of the project's own, the strobe receiver's rest level at fast and hot and the late first beat of a burst.
 
 ## Layout of the repository
 
