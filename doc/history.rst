@@ -209,3 +209,45 @@ added, and these cuts were made, each shown on one bench at one corner before it
 
 The rest of the CPU was looked at and left as it is, so the CPU of rows and faults stayed near
 250 minutes while the flow was added (CI run of dba4f17).
+
+The first drawn line
+--------------------
+
+The CI run of c851e1d drew the mirror stage and the line offset, with the first drawn
+interpolator, whose summing node ran between its input buses, and the mirror stage's load
+inverter. Its figures, against those of the CI run of cbbaee8 with the shielded summing node,
+the gate load and the clock-gated logic:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - c851e1d
+     - cbbaee8
+   * - Segment DNL over the 256 codes, worse edge, tt / ss / ff (steps)
+     - 0.75 / 0.61 / 0.89
+     - 0.18 / 0.14 / 0.24
+   * - Largest fine step, tt / ss / ff (ps)
+     - 6.43 / 7.99 / 5.36
+     - 4.20 / 5.64 / 3.45
+   * - Largest rise-fall difference, tt / ss / ff (ps)
+     - 6.3 / 8.4 / 9.2
+     - 7.3 / 10.3 / 9.7
+   * - Quarter-cycle error, worst point (ps)
+     - +5.68 (ff, 400 MHz)
+     - +8.72 (ss, 400 MHz)
+   * - Analog blocks, tt, 400 MHz (mW)
+     - 5.105
+     - 4.898
+   * - Logic, tt, 100 MHz (mW)
+     - 2.67
+     - 1.457
+   * - IP (mW)
+     - 7.78
+     - 6.36
+   * - Slave less master mean, worst of 30 samples (ps)
+     - +15.75
+     - +13.84
+
+The DNL of c851e1d was taken from that run's step tables, since the line bench did not print it
+then.
