@@ -18,7 +18,7 @@ CI_STOP_MIN := 120
 CORNERS := tt ss ff
 comma := ,
 
-.PHONY: all netlist layout packages bringup test unit model-tt model-cases loop-tt line-tt characterize reference-load crossings loop-slow-cold selector gate-skew loop-long mismatch-case montecarlo flow ci-budget pad-release pin idle-line segment-power clean
+.PHONY: all netlist layout packages bringup test unit model-tt model-cases loop-tt line-tt characterize reference-load crossings loop-slow-cold selector gate-skew loop-long mismatch-case montecarlo flow ci-budget pad-release pin idle-line input-legs segment-power clean
 all: netlist
 
 netlist: $(NETLISTS)
@@ -205,6 +205,12 @@ IDLE_LINE_OUT ?= build/idle_line
 idle-line: netlist layout packages
 	signoff sim -j 3 --out $(IDLE_LINE_OUT) --corner tt,ss,ff benches/idle_line.toml idle_line
 
+# one input stage leg carrying the edge while the other leg's input toggles at 9/8 of its period, the
+# on leg's delay over the eight phases that gives (outside CI)
+INPUT_LEGS_OUT ?= build/input_legs
+input-legs: netlist layout packages
+	signoff sim -j 3 --out $(INPUT_LEGS_OUT) --corner tt,ss,ff benches/input_legs.toml input_legs
+
 # one segment's power by cell at tt, ss and ff, 400 MHz, code 73 (outside CI)
 SEGMENT_POWER_OUT ?= build/segment_power
 segment-power: netlist layout packages
@@ -214,7 +220,7 @@ clean:
 	rm -rf build
 
 # the drawn cells, each from its own Magic script
-DRAWN := interpolator mirror_stage line_offset
+DRAWN := interpolator mirror_stage line_offset input_stage output_stage
 layout: $(DRAWN:%=build/layout/%.gds) $(DRAWN:%=build/lvs/%.spice)
 
 build/layout/%.gds: layout/%.tcl

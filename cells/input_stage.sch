@@ -17,6 +17,10 @@ T {where the slave takes segment 3's output on alt and fb's copy takes the slave
 T {Each leg's enable devices sit at out, so an off leg cuts its data device and inner node off from out and its} 0 -550 0 0 0.2 0.2 {}
 T {input may toggle without moving the other leg's delay. In an AOI22 tried first, the off leg's input} 0 -530 0 0 0.2 0.2 {}
 T {moved the rising output by 15 ps at tt with 10 fF on out.} 0 -510 0 0 0.2 0.2 {}
+T {A small pfet beside each leg's enable nfet takes y1 (y2) up to out's level, so with the strobe idle low} 800 -560 0 0 0.2 0.2 {}
+T {y1 does not drift and the first edge matches the steady one. An nfet beside the enable pfet for x1 dragged} 800 -540 0 0 0.2 0.2 {}
+T {x1 to ground behind every falling edge, which slowed the next gate and moved the segment's rise less fall} 800 -520 0 0 0.2 0.2 {}
+T {by 7 ps at tt. Data devices at out instead moved the other leg's delay by up to 21 ps with its input toggling.} 800 -500 0 0 0.2 0.2 {}
 T {enable inverters} 0 -470 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=MPE1 L=0.15 W=0.42 nf=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -430 0 1 {name=l1 lab=vdd}
@@ -117,3 +121,16 @@ C {devices/lab_pin.sym} 1580 260 0 0 {name=l62 lab=alt_enable}
 C {devices/lab_pin.sym} 1620 290 0 1 {name=l63 lab=out}
 C {devices/lab_pin.sym} 1620 260 0 1 {name=l64 lab=vdd}
 T {the same drains whichever leg is on} 1690 250 0 0 0.2 0.2 {}
+T {partners of the enable nfets} 400 80 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 140 0 0 {name=MPT1 L=0.15 W=0.42 nf=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 110 0 1 {name=l69 lab=y1}
+C {devices/lab_pin.sym} 380 140 0 0 {name=l70 lab=enable_n}
+C {devices/lab_pin.sym} 420 170 0 1 {name=l71 lab=out}
+C {devices/lab_pin.sym} 420 140 0 1 {name=l72 lab=vdd}
+T {beside MN2, lifts y1 the last threshold up to out; minimum, adds little to out} 490 130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 140 0 0 {name=MPT2 L=0.15 W=0.42 nf=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 110 0 1 {name=l77 lab=y2}
+C {devices/lab_pin.sym} 1180 140 0 0 {name=l78 lab=alt_enable_n}
+C {devices/lab_pin.sym} 1220 170 0 1 {name=l79 lab=out}
+C {devices/lab_pin.sym} 1220 140 0 1 {name=l80 lab=vdd}
+T {equal to MPT1} 1290 130 0 0 0.2 0.2 {}

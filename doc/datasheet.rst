@@ -19,9 +19,9 @@ coarse code upward from n = 0, steps back one coarse code and then tracks by one
 four logic clocks. A coarse change moves only the line that carries no interpolator weight, so the
 delay stays continuous across coarse boundaries and a code change cannot glitch the strobe.
 
-The IP is delivered as the analog macro (xschem leaf cells with SPICE levels above them, the
-interpolator, the mirror stage and line B's offset drawn in Magic), the logic in synthesisable SystemVerilog with its APB register block,
-and C bring-up code.
+The IP is delivered as the analog macro (xschem leaf cells with SPICE levels above them, and the
+five cells of the delay segment drawn in Magic), the logic in synthesisable SystemVerilog with its
+APB register block, and C bring-up code.
 
 Operating conditions
 --------------------
@@ -429,9 +429,10 @@ Performance
 Every row of the specification is held by ``signoff run`` in CI, at the corners that the row names.
 The table below is generated from one such run. Figures marked (model) come from the z-domain
 model with the RTL, figures marked (schematic) or (transistors) from ngspice runs of the xschem
-leaf cells and the SPICE levels above them, in which the phase interpolator, the mirror stages
-and line B's offset are their extracted layouts in all five segments, and the input and output
-stages, receivers, detector, divider and output buffer are schematic. Rows of later work (updates
+leaf cells and the SPICE levels above them, in which the input stages, mirror stages, line B's
+offset, phase interpolator and output stages are their extracted layouts, in all five segments and
+wherever else these cells stand, and the receivers, detector, divider and output buffer are
+schematic. Rows of later work (updates
 while reads go on, drift tracking and byte lanes) are not built yet and read "not measured".
 Random jitter is an estimate from ``.noise`` at frozen bias points and
 simulated sensitivities, not from a noisy transient. The slave's match to the master is judged over
@@ -720,6 +721,14 @@ Random jitter of the slave path by block at ss (noise bench, estimate).
 .. image:: interpolator_layout.png
 
 The drawn phase interpolator, 38.36 by 14.31 um.
+
+.. image:: input_stage_layout.png
+
+The drawn input stage, 10.48 by 14.18 um.
+
+.. image:: output_stage_layout.png
+
+The drawn output stage, 1.80 by 12.36 um.
 
 .. image:: flow_layout.png
 

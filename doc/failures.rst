@@ -958,3 +958,47 @@ the added branches upset the start so much was not found.
 Fix: the top level has a supply pin for each block instead. Every deck ties the pins to vdd,
 which leaves its circuit exactly as before, except the loop bench's transistor deck, which feeds
 each pin from a source of its own and prints each block's power.
+
+Data devices at the input stage's output
+----------------------------------------
+The first edge of a burst differed from the steady edge because, with the gate open and the input
+still, the inner node between an on enable device at out and an off data device at the rail is
+reached only through a pass device that stops a threshold short of out's level, and it drifts
+while the strobe is idle (first_edge bench on the schematic: +1.05, +1.73 and +0.49 ps on the
+falling output at tt, ss and ff). The first remedy put each leg's data device next to out and
+its enable at the rail. The first edge then matched, but an off leg's data device sat on out. In
+the input legs deck at tt on a copy of the schematic with the devices moved, an off leg's
+toggling input moved the on leg's delay by 16.1 ps over the phase between them. With the first
+leg alone changed, the second leg still moved by 16.8 ps and the two legs were 33.6 ps (rising)
+and 25.8 ps (falling) apart, which would bias the slave sweep. An off leg with a toggling input is
+normal here: the slave's second leg carries segment 3's output, and fb's copy in front of the
+detector carries the slave's output, through every read.
+
+A pass partner on both inner nodes was tried next: an lvt nfet beside each enable pfet and a
+plain pfet beside each enable nfet, 0.42 um each. The first edge matched within 0.03 ps, but the
+nfet partner pulls x1 from about |Vtp| to ground behind every falling output, and the stage
+charges it again on the next rising one. The segment's rise less fall at code 0 went from +4.0
+to +11.1 ps at tt (gate bench), and the line bench gave 15.8 ps at ss and 19.4 ps at fast and hot
+at low supply.
+
+Fix: each enable device stays at out, and only the enable nfet gets its pfet partner, so y1
+follows out to vdd. Everywhere the first leg carries a strobe whose input idles low, y1 is the
+node that drifted. The drawn cell gives a first edge within 0.01 ps of the steady one at tt, ss
+and ff (first_edge bench) and an off-leg coupling of 0.17 to 0.50 ps (input legs deck). A stage
+whose input idles high, such as the one behind the slave, still has the drifting x1.
+
+The drawn output stage unbalanced rise and fall
+-----------------------------------------------
+The drawn output stage has two fingers of each device on one shared drain, which halves out's
+junction area against the schematic's single finger. That lifted the segment's rise less fall at
+every corner, to 15.2 ps at fast and hot at low supply (line bench, drawn output stage with the
+input stage still schematic). Fix: the lvt nfet widened by 7 %, from 6.13 to 6.56 um, since a
+wider nfet lowers the difference most where the lvt nfets are slowest, which gave 14.0 ps there
+and 12.2 ps at slow and cold.
+
+A meas that measured the next state's edge
+------------------------------------------
+In ngspice, a `meas ... when ... td=` whose edge is missing from its window does not fail. It
+measures the first such edge after td, which can lie in the next state, and prints a plausible
+figure. The output and input-legs decks start every crossing at -1, check that each lies within
+its own period, and stop with an error otherwise.

@@ -13,7 +13,7 @@ wurtap is a digital master-slave DLL for the read path of a Wide I/O 2 DRAM PHY 
  dqs_t/dqs_c ─► receiver ──► segment 5 (slave, enable = read_enable) ──► input stage ─► output buffer ──► dqs_delayed
 ```
 
-Each segment is an input stage, two NAND mirror lines A and B of nine stages, line B two inverters (one coarse step u) behind line A, a 16-slice phase interpolator and a one-inverter output stage. The input stage is two clocked inverters on one output. Its first leg takes the segment's input and enable, and its second leg is idle except in the slave, which takes segment 3's output there during a characterization sweep (see "Slave characterization"). The return NAND of each line's stage 0 drives its 16 slices directly, so the fixed path holds five gates. Every gate pairs a plain pfet at 0.15 um with lvt nfets, so rising and falling delay drift alike from ss to ff. The interpolator is the drawn cell, simulated from its extraction. The code n = 16c + f runs from 0 to 255. The segment inverts, so the master carries a rising and a falling edge through two segments each and locks to the mean of the two delays. Both detector inputs pass a copy of the segment input stage, so the loop sets four segments, input to output, to one period.
+Each segment is an input stage, two NAND mirror lines A and B of nine stages, line B two inverters (one coarse step u) behind line A, a 16-slice phase interpolator and a one-inverter output stage. The input stage is two clocked inverters on one output. Its first leg takes the segment's input and enable, and its second leg is idle except in the slave, which takes segment 3's output there during a characterization sweep (see "Slave characterization"). The return NAND of each line's stage 0 drives its 16 slices directly, so the fixed path holds five gates. Every gate pairs a plain pfet at 0.15 um with lvt nfets, so rising and falling delay drift alike from ss to ff. Every cell of the segment is drawn in Magic and simulated from its extraction. The code n = 16c + f runs from 0 to 255. The segment inverts, so the master carries a rising and a falling edge through two segments each and locks to the mean of the two delays. Both detector inputs pass a copy of the segment input stage, so the loop sets four segments, input to output, to one period.
 
 The detector fires on the falling edge of the strobe clock, because both of its inputs pass an inverting input stage, so the loop compares the falling edge of fb with the falling clock edge. Its retiming flop hands the decision to `early` on the next falling edge, while the divider runs on the rising edge, so `early` changes about half a strobe period away from the logic clock on either side. The logic searches the coarse code upward from n = 0, steps back one coarse code and tracks by one fine code every four logic clocks. The lock flag rises after two reversals within four updates. Six updates one way clear it and set lost, and tracking goes on from the code it has. During a search the slave holds its last tracked code. Freeze holds the slave's code and blocks restarts while the master tracks on, and lost rises when the master moves more than three codes from the held code.
 
@@ -207,7 +207,7 @@ The plot is made by `doc/layout_plot.py` from the GDS.
 
 ## The drawn line
 
-The mirror stage and line B's offset are drawn too, each by a short Magic script of its own (`layout/mirror_stage.tcl`, `layout/line_offset.tcl`), and every bench of the IP simulates their extraction in all five segments, 18 mirror stages and one offset in each. Still schematic are the input stage, the output stage, the receivers, the detector, the divider and the output buffer, and the wires between the cells of a segment stay as the estimates in `spice/segment.spice`.
+The mirror stage and line B's offset are drawn too, each by a short Magic script of its own (`layout/mirror_stage.tcl`, `layout/line_offset.tcl`), and every bench of the IP simulates their extraction in all five segments, 18 mirror stages and one offset in each. The input and output stages followed (see "The drawn input and output stages").
 
 The mirror stage is 6.15 by 16.04 um, in two tiers around a shared vdd rail: the turnaround NAND, the select inverter and the forward NAND below, and the return NAND (two fingers a device, shorted dummies at the row ends) with the gate load on ret_in above. `in` and `fwd` meet on one track at opposite edges, and so do `ret` and `ret_in`, so nine stages abut in a row. The two tiers keep the cell half as wide as a single tier (Design failures, "Mirror stage drawn in one tier"). The turnaround NAND's data device sits next to its output and the select at the rail, so no inner node of the stack floats while the strobe is idle. The turnaround's rising edge is then faster, since it no longer charges the inner node, so the rail nfet is widened from 1.02 to 1.43 um, which speeds the falling edge in the same proportion at every corner and keeps the stage pair's rise and fall balanced (Design failures, "Turnaround swap unbalanced the stage pair"). The schematic's wire estimates now describe the drawn cell (2.6 fF on fwd, 4.3 fF on ret, 3.3 fF on turn), and the LVS reference leaves them out. The gate load on ret_in, which sets u, was an inverter whose output drove nothing, and its swing cost 32 uW a segment. Its two devices now keep ret_in on their gates with drain and source on their own rails, the pfet widened from 3.6 to 4.15 um to make up the Miller charge, so u is unchanged (Design failures, "Load inverter drawing power for nothing").
 
@@ -425,7 +425,7 @@ The plot is made by `doc/jitter_plot.py` from the ss run folders of the CI run o
 | `make bringup` | the C bring-up library, `build/sw/libwurtap_bringup.so` |
 | `make flow` | the logic through the stock OpenROAD flow (the bench `flow`) |
 
-Longer runs are make targets run by hand and recorded here: `make loop-tt` (the loop bench at tt, both frequencies), `make crossings` (the model, line and detector benches at the crossings of the specification's ranges, held to its rows, above), `make loop-slow-cold` (the loop bench on transistors at slow and cold, 400 MHz, above), `make gate-skew` (rising and falling delay of each gate of a segment at five corners, under "Rise and fall"), `make model-cases` (the logic bench's parameter files), `make reference-load` (the loop bench at tt, 400 MHz on a copy with 20 fF added to the detector's reference input), `make layout` (the drawn cells and their LVS references), `make idle-line` (one segment held at (4, 16) and then at (5, 0), so only the idle line moves, under "The drawn interpolator"), `make segment-power` (one segment's power by cell at 400 MHz, code 73, tabled in the datasheet under "Power"), `make selector` (the slave in segment 4's place, above) `make characterize` (the logic's characterization sweeps of the master and of the slave on the transistor loop, eight codes around lock, above), `make montecarlo` and `make mismatch-case` (the Monte Carlo and its mismatch file, above), `make pad-release` (the idle-strobe bench, below), `make pin` (the strobe path's insertion delay, differential and single-ended, at the three corners and two crossings, tabled in the datasheet under "Insertion delay") and `make loop-long` (the seventeen-update transistor runs, below).
+Longer runs are make targets run by hand and recorded here: `make loop-tt` (the loop bench at tt, both frequencies), `make crossings` (the model, line and detector benches at the crossings of the specification's ranges, held to its rows, above), `make loop-slow-cold` (the loop bench on transistors at slow and cold, 400 MHz, above), `make gate-skew` (rising and falling delay of each gate of a segment at five corners, under "Rise and fall"), `make model-cases` (the logic bench's parameter files), `make reference-load` (the loop bench at tt, 400 MHz on a copy with 20 fF added to the detector's reference input), `make layout` (the drawn cells and their LVS references), `make idle-line` (one segment held at (4, 16) and then at (5, 0), so only the idle line moves, under "The drawn interpolator"), `make input-legs` (one input stage leg carrying the edge while the other leg's input toggles, under "The drawn input and output stages"), `make segment-power` (one segment's power by cell at 400 MHz, code 73, tabled in the datasheet under "Power"), `make selector` (the slave in segment 4's place, above) `make characterize` (the logic's characterization sweeps of the master and of the slave on the transistor loop, eight codes around lock, above), `make montecarlo` and `make mismatch-case` (the Monte Carlo and its mismatch file, above), `make pad-release` (the idle-strobe bench, below), `make pin` (the strobe path's insertion delay, differential and single-ended, at the three corners and two crossings, tabled in the datasheet under "Insertion delay") and `make loop-long` (the seventeen-update transistor runs, below).
 
 ## Simulation time
 
@@ -481,11 +481,11 @@ The project needs ngspice 45 with d_cosim and Icarus Verilog 13, xschem 3.4 with
 |---|---|
 | `cells/` | xschem leaf cells: receiver, input_stage, mirror_stage, line_offset, interpolator, output_stage, detector, divider, output_buffer |
 | `spice/` | SPICE levels above them, instances only: segment, master line, top (the top also holds the selector's inverter and read-enable gate) |
-| `layout/` | the Magic scripts of the drawn cells: interpolator, mirror stage, line offset |
+| `layout/` | the Magic scripts of the drawn cells: input stage, mirror stage, line offset, interpolator, output stage |
 | `rtl/` | the logic in SystemVerilog: loop logic, register block, crossings, clock monitor and clock gates |
 | `sw/` | the register map as a C header, and the C bring-up code |
 | `flow/` | the OpenROAD flow's configuration, constraints, scripts and activity bench |
-| `benches/` | line, detector, model, loop, match, noise, flow, selector, gate and pad-release benches, the interpolator's fine-step bench, the crossings configuration, and the d_cosim wrappers of the logic |
+| `benches/` | line, detector, model, loop, match, noise, flow, selector, gate and pad-release benches, the cells' own benches (fine steps, mirror, offset, first edge, output), the crossings configuration, and the d_cosim wrappers of the logic |
 | `measure/` | measurement code used by the benches |
 | `model/` | the z-domain loop model and its cocotb harness |
 | `tests/` | tests of the measurement code and the model, the Icarus and cocotb logic benches, parameter files in `cases/`, planted faults in `faults/` |
