@@ -447,8 +447,9 @@ Power
 Each block of the analog top level has a supply pin of its own, and the loop bench's transistor
 deck gives each its own source, so the bench prints every block's power beside the total. The
 figures below are the locked loop at tt, 400 MHz, and the routed logic at 100 MHz, from the CI
-run of commit cbbaee8 (loop bench on transistors, schematic with the drawn interpolator, mirror
-stages and offset from their extraction, and flow bench, routed netlist's switching activity).
+run of commit 7275a32 (loop bench on transistors, schematic with every cell of the segments and
+every input and output stage from its extraction, and flow bench, routed netlist's switching
+activity).
 
 .. list-table::
    :header-rows: 1
@@ -456,29 +457,29 @@ stages and offset from their extraction, and flow bench, routed netlist's switch
    * - Block
      - Power at tt (mW)
    * - Master segments 1 to 4
-     - 0.783 each, 3.133
+     - 0.792 each, 3.168
    * - Slave segment
-     - 0.783
+     - 0.793
    * - Clock receiver
-     - 0.187
+     - 0.190
    * - Strobe receiver
-     - 0.187
+     - 0.190
    * - Phase detector
      - 0.189
    * - Detector input stages (reference, fb, fb's second leg)
-     - 0.075
+     - 0.082
    * - Clock divider
      - 0.039
    * - Strobe's dummy input stage and divider
-     - 0.072
+     - 0.076
    * - Input stage behind the slave
-     - 0.039
+     - 0.042
    * - Output buffer into 100 fF
      - 0.194
    * - Enable gates and the master line's dummy legs
      - below 0.001
    * - Analog blocks
-     - 4.898
+     - 4.962
    * - Logic, flops
      - 0.493
    * - Logic, clock tree and clock gates
@@ -488,7 +489,7 @@ stages and offset from their extraction, and flow bench, routed netlist's switch
    * - Logic (clk domain 0.767, pclk domain 0.429, unclocked 0.261)
      - 1.457 (limit 1.5)
    * - IP
-     - 6.355 (limit 8)
+     - 6.419 (limit 8)
 
 A cell of the logic belongs to a clock's domain when that clock reaches one of its inputs through
 the clock network, and the combinational cells that no clock reaches are unclocked. The routed
@@ -649,7 +650,9 @@ held to within 20 ps (pin_split, judged at tt, ss and ff in CI and at the crossi
 pin``). The figures below come from ``make pin`` on the circuits of commit cbbaee8, run before the
 top level's block supplies became pins, when they joined vdd through 0 V sources (schematic, with
 the drawn interpolator, mirror stages and offset from their extraction). The pin bench at tt,
-400 MHz on commit cbbaee8 itself gives the same split to 0.01 ps.
+400 MHz on commit cbbaee8 itself gives the same split to 0.01 ps. With the input and output stages drawn (CI run of
+commit 7275a32) the pin bench at tt, ss and ff gives the mean insertion delay within 0.15 ps of
+the CI run of cbbaee8; the crossings were not rerun.
 
 .. list-table::
    :header-rows: 1

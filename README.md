@@ -19,64 +19,64 @@ The detector fires on the falling edge of the strobe clock, because both of its 
 
 ## Results
 
-Figures come from one CI run, `.ci/run` on a clean clone of commit cbbaee8 with an empty HOME on eight cores (see CI below). It ended in SIGNOFF PASS for the interpolator, the mirror stage and the line offset, SIGNOFF OPEN for the input and output stages, which are not drawn yet, and SIGNOFF OPEN for the IP: every built row met, the goal ip_power_mw met at 6.36 mW, all three planted faults caught, and only the rows listed in `signoff/pending` open. Every bench simulates the drawn interpolator, mirror stages and line offset from their extraction in all five segments. The input and output stages, receivers, detector, divider and output buffer are still schematic, and the wires between the cells of a segment are the estimates in `spice/segment.spice`. The last column names the bench and says whether the figure comes from the z-domain model or from a simulation in ngspice 45 (signoff calls these runs schematic, since not every cell has a layout). Corners are tt (1.8 V, 25 C), ss (1.71 V, 105 C, high R and C) and ff (1.89 V, -40 C, low R and C). The detector window is the last step of the skew search, an upper bound, since no undecided sample was found. Figures of earlier circuits and runs are kept in [Design history](doc/history.rst).
+Figures come from one CI run, `.ci/run` on a clean clone of commit 7275a32 with an empty HOME on eight cores (see CI below). It ended in SIGNOFF PASS for each of the five drawn cells (interpolator, mirror stage, line offset, input stage and output stage) and SIGNOFF OPEN for the IP: every built row met, the goal ip_power_mw met at 6.42 mW, all three planted faults caught, and only the rows listed in `signoff/pending` open. Every bench simulates the five drawn cells of the segment from their extraction in all five segments, and the input and output stages wherever else they stand. The receivers, detector, divider and output buffer are still schematic, and the wires between the cells of a segment are the estimates in `spice/segment.spice`. The last column names the bench and says whether the figure comes from the z-domain model or from a simulation in ngspice 45 (signoff calls these runs schematic, since not every cell has a layout). Corners are tt (1.8 V, 25 C), ss (1.71 V, 105 C, high R and C) and ff (1.89 V, -40 C, low R and C). The detector window is the last step of the skew search, an upper bound, since no undecided sample was found. Figures of earlier circuits and runs are kept in [Design history](doc/history.rst).
 
 | Figure | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
-| Minimum segment delay (ps) | 368.8 | 493.9 | 282.7 |  | line bench, schematic |
-| Maximum segment delay (ps) | 1306 | 1761 | 1001 |  | line bench, schematic |
-| Mean coarse step (ps) | 58.79 | 79.49 | 45.06 |  | line bench, schematic |
-| Coarse steps spare below 625 ps | 4.359 | 1.649 | 7.596 | at least 1 | line bench, schematic |
-| Coarse steps spare above 833.3 ps | 8.035 | 11.67 | 3.719 | at least 1 | line bench, schematic |
+| Minimum segment delay (ps) | 364.4 | 488.9 | 279.2 |  | line bench, schematic |
+| Maximum segment delay (ps) | 1301 | 1757 | 997.4 |  | line bench, schematic |
+| Mean coarse step (ps) | 58.8 | 79.57 | 45.06 |  | line bench, schematic |
+| Coarse steps spare below 625 ps | 4.433 | 1.711 | 7.674 | at least 1 | line bench, schematic |
+| Coarse steps spare above 833.3 ps | 7.962 | 11.61 | 3.641 | at least 1 | line bench, schematic |
 | Fine codes whose step does not lengthen the delay | 0 | 0 | 0 | 0 | line bench, schematic |
-| Largest fine step (ps) | 4.2 | 5.638 | 3.453 |  | line bench, schematic |
-| Largest DNL over the 256 codes, worse edge (steps) | 0.1799 | 0.1394 | 0.2411 | at most 0.5 | line bench, schematic |
-| Largest rise-fall difference (ps) | 7.263 | 10.25 | 9.687 | at most 16 (stretch) | line bench, schematic |
-| Detector offset, lock edge (ps) | 0.1208 | 0.1774 | 0.07259 | -2 to 2 (stretch) | detector bench, schematic |
-| Detector window, lock edge (ps) | 0.05964 | 0.06262 | 0.07167 | at most 1 (stretch) | detector bench, schematic |
-| Detector offset, T/2 crossing (ps) | -25.85 | -25.85 | -27.38 |  | detector bench, schematic |
-| early less clk, last change before clk (ps) | -1354 | -1373 | -1344 |  | detector bench, schematic |
-| early less clk, first change after clk (ps) | 1128 | 1085 | 1146 |  | detector bench, schematic |
-| Retiming flop hold margin (ps) | 119.5 | 171.8 | 87.48 |  | detector bench, schematic |
-| Lock time from reset, 300 MHz (us) | 1.58 | 0.8867 | 1.367 | at most 4 | model bench, model |
-| Dither at the slave, peak to peak, 300 MHz (ps) | 3.574 | 5.242 | 3.096 | at most 25 at ss | model bench, model |
-| Model quarter-cycle error, worse edge, 300 MHz (ps) | 3.687 | 2.676 | 5.993 |  | model bench, model |
-| fb's input stage less the reference's, 300 MHz (ps) | -4.809 | -4.845 | -3.908 |  | model bench, schematic |
+| Largest fine step (ps) | 4.219 | 5.622 | 3.445 |  | line bench, schematic |
+| Largest DNL over the 256 codes, worse edge (steps) | 0.186 | 0.13 | 0.2459 | at most 0.5 | line bench, schematic |
+| Largest rise-fall difference (ps) | 7.514 | 8.92 | 10.78 | at most 16 (stretch) | line bench, schematic |
+| Detector offset, lock edge (ps) | 0.1083 | 0.1555 | 0.05327 | -2 to 2 (stretch) | detector bench, schematic |
+| Detector window, lock edge (ps) | 0.06157 | 0.06007 | 0.05397 | at most 1 (stretch) | detector bench, schematic |
+| Detector offset, T/2 crossing (ps) | -23.72 | -23.47 | -25.54 |  | detector bench, schematic |
+| early less clk, last change before clk (ps) | -1356 | -1375 | -1346 |  | detector bench, schematic |
+| early less clk, first change after clk (ps) | 1126 | 1083 | 1144 |  | detector bench, schematic |
+| Retiming flop hold margin (ps) | 119.4 | 171.7 | 87.49 |  | detector bench, schematic |
+| Lock time from reset, 300 MHz (us) | 1.633 | 0.94 | 1.367 | at most 4 | model bench, model |
+| Dither at the slave, peak to peak, 300 MHz (ps) | 3.555 | 5.281 | 2.983 | at most 25 at ss | model bench, model |
+| Model quarter-cycle error, worse edge, 300 MHz (ps) | 3.979 | 4.823 | 6.693 |  | model bench, model |
+| fb's input stage less the reference's, 300 MHz (ps) | -5.624 | -6.026 | -4.597 |  | model bench, schematic |
 | Lock, 300 MHz | 1 | 1 | 1 | 1 | loop bench, model and schematic |
-| Quarter-cycle error, worse edge, 300 MHz (ps) | 3.76 | 2.778 | 5.723 | -25 to 25 | loop bench, schematic |
-| Quarter-cycle error, rising edge, 300 MHz (ps) | 3.76 | 2.778 | 5.723 |  | loop bench, schematic |
-| Quarter-cycle error, falling edge, 300 MHz (ps) | 2.177 | 0.7571 | 2.39 |  | loop bench, schematic |
-| Model against transistors, 300 MHz (% of initial error) | 3.148 | 0.8645 | 10.83 | at most 20 | loop bench, model and schematic |
-| Master error at the dither pair, 300 MHz (ps) | 2.09 | -3.692 | 7.962 |  | loop bench, schematic |
-| Supply power of the analog blocks, 300 MHz (mW) | 4.367 | 3.403 | 5.943 | at most 8 at 400 MHz, tt | loop bench, schematic |
-| Pads to dqs_delayed, rise less fall, 300 MHz (ps) | 1.949 | 1.709 | 4.528 | -20 to 20 | pin bench, schematic |
-| Insertion delay, mean of both edges, 300 MHz (ps) | 433.18 | 554.63 | 334.93 |  | pin bench, schematic |
+| Quarter-cycle error, worse edge, 300 MHz (ps) | 4.194 | 4.86 | 6.626 | -25 to 25 | loop bench, schematic |
+| Quarter-cycle error, rising edge, 300 MHz (ps) | 4.194 | 4.86 | 6.626 |  | loop bench, schematic |
+| Quarter-cycle error, falling edge, 300 MHz (ps) | 3.383 | 3.778 | 2.436 |  | loop bench, schematic |
+| Model against transistors, 300 MHz (% of initial error) | 3.713 | 1.664 | 7.416 | at most 20 | loop bench, model and schematic |
+| Master error at the dither pair, 300 MHz (ps) | 1.248 | 1.604 | 6.911 |  | loop bench, schematic |
+| Supply power of the analog blocks, 300 MHz (mW) | 4.406 | 3.443 | 5.995 | at most 8 at 400 MHz, tt | loop bench, schematic |
+| Pads to dqs_delayed, rise less fall, 300 MHz (ps) | 1.753 | 0.9392 | 6.13 | -20 to 20 | pin bench, schematic |
+| Insertion delay, mean of both edges, 300 MHz (ps) | 433.06 | 554.55 | 334.79 |  | pin bench, schematic |
 | Lock, 400 MHz | 1 | 1 | 1 | 1 | loop bench, model and schematic |
-| Quarter-cycle error, worse edge, 400 MHz (ps) | 4.541 | 8.718 | 4.606 | -25 to 25 | loop bench, schematic |
-| Quarter-cycle error, rising edge, 400 MHz (ps) | 4.541 | 8.718 | 4.606 |  | loop bench, schematic |
-| Quarter-cycle error, falling edge, 400 MHz (ps) | 3.514 | 3.193 | -0.3111 |  | loop bench, schematic |
-| Model against transistors, 400 MHz (% of initial error) | 1.848 | 1.915 | 2.876 | at most 20 | loop bench, model and schematic |
-| Master error at the dither pair, 400 MHz (ps) | 6.244 | 13.52 | 0.954 |  | loop bench, schematic |
-| Supply power of the analog blocks, 400 MHz (mW) | 4.898 | 3.719 | 6.312 | at most 8 at 400 MHz, tt | loop bench, schematic |
-| Pads to dqs_delayed, rise less fall, 400 MHz (ps) | 1.499 | 5.007 | 6.104 | -20 to 20 | pin bench, schematic |
-| Insertion delay, mean of both edges, 400 MHz (ps) | 433.04 | 554.43 | 334.85 |  | pin bench, schematic |
+| Quarter-cycle error, worse edge, 400 MHz (ps) | 6.136 | 5.883 | 5.223 | -25 to 25 | loop bench, schematic |
+| Quarter-cycle error, rising edge, 400 MHz (ps) | 6.136 | 5.883 | 5.223 |  | loop bench, schematic |
+| Quarter-cycle error, falling edge, 400 MHz (ps) | 5.031 | 1.072 | -0.06671 |  | loop bench, schematic |
+| Model against transistors, 400 MHz (% of initial error) | 1.14 | 1.839 | 4.305 | at most 20 | loop bench, model and schematic |
+| Master error at the dither pair, 400 MHz (ps) | 8.623 | -1.344 | -0.3153 |  | loop bench, schematic |
+| Supply power of the analog blocks, 400 MHz (mW) | 4.962 | 3.768 | 6.38 | at most 8 at 400 MHz, tt | loop bench, schematic |
+| Pads to dqs_delayed, rise less fall, 400 MHz (ps) | 2.278 | 4.395 | 6.774 | -20 to 20 | pin bench, schematic |
+| Insertion delay, mean of both edges, 400 MHz (ps) | 433.02 | 554.44 | 334.71 |  | pin bench, schematic |
 
-"Lock" is 1 when the model raised and held the lock flag and the transistors' first three updates moved toward lock and reversed at a pair no more than one code from the model's. At every point the transistors reversed at the model's own pair. The quarter-cycle error is the mean of the slave delay at the transistors' dither pair, each code weighted equally, less T/4. Its worst, +8.72 ps at ss, 400 MHz, meets the stretch goal of 12 ps at every corner; at slow and cold the model gives +15.2 ps (see "Corner crossings"). The model follows the transistors within 10.8 % of the initial error at every point, the worst at ff, 300 MHz. The master error is taken at the dither pair in the same way, and lies between -3.7 and +13.5 ps. The detector flips where fb is 3.9 to 4.8 ps late, because fb's input stage in front of the detector is that much faster than the reference's (the model carries it in segment 4's offset). Since the loop dithers across the flip, the pair's mean can sit up to half a master code from it, about 7 to 10 ps, where a master code is one fine step in each of the four segments.
+"Lock" is 1 when the model raised and held the lock flag and the transistors' first three updates moved toward lock and reversed at a pair no more than one code from the model's. At every point the transistors reversed at the model's own pair. The quarter-cycle error is the mean of the slave delay at the transistors' dither pair, each code weighted equally, less T/4. Its worst, +6.63 ps at ff, 300 MHz, meets the stretch goal of 12 ps at every corner; at slow and cold the model gives +17.2 ps (see "Corner crossings"). The model follows the transistors within 7.4 % of the initial error at every point, the worst at ff, 300 MHz. The master error is taken at the dither pair in the same way, and lies between -1.3 and +8.6 ps. The detector flips where fb is 4.6 to 6.0 ps late, because fb's input stage in front of the detector is that much faster than the reference's (the model carries it in segment 4's offset). Since the loop dithers across the flip, the pair's mean can sit up to half a master code from it, about 7 to 10 ps, where a master code is one fine step in each of the four segments.
 
 | Figure | Value | Limit | Bench |
 |---|---|---|---|
-| Slave less master mean, worst of 30 mismatch samples, tt, 300 MHz (ps) | +13.84 (sample 5) | -25 to 25 | match bench, schematic |
-| Slave less master mean over the 30 samples (ps) | -4.03 to +13.84 | | match bench, schematic |
-| Random jitter of the slave path, ss, 300 MHz (ps rms, estimate) | 0.303 | at most 2 (1 stretch) | noise bench, schematic |
-| Random jitter of the slave path, ss, 400 MHz (ps rms, estimate) | 0.286 | at most 2 (1 stretch) | noise bench, schematic |
+| Slave less master mean, worst of 30 mismatch samples, tt, 300 MHz (ps) | +10.5 (sample 1) | -25 to 25 | match bench, schematic |
+| Slave less master mean over the 30 samples (ps) | -6.52 to +10.5 | | match bench, schematic |
+| Random jitter of the slave path, ss, 300 MHz (ps rms, estimate) | 0.3 | at most 2 (1 stretch) | noise bench, schematic |
+| Random jitter of the slave path, ss, 400 MHz (ps rms, estimate) | 0.276 | at most 2 (1 stretch) | noise bench, schematic |
 | Route violations of the logic | 0 | 0 | flow bench, routed logic |
 | Setup slack of the logic, worst of slow and fast, 5 % derate (ns) | 0.105 | at least 0 | flow bench, routed logic |
 | Hold slack of the logic, worst of slow and fast, 5 % derate (ns) | 0.0855 | at least 0 | flow bench, routed logic |
 | Power of the logic, tt, 100 MHz (mW) | 1.457 | at most 1.5 | flow bench, routed logic |
-| Power of the IP, analog at 400 MHz and logic, tt (mW) | 6.355 | at most 8 | loop and flow benches |
+| Power of the IP, analog at 400 MHz and logic, tt (mW) | 6.419 | at most 8 | loop and flow benches |
 | Failed cases of the logic bench, unknown outputs after reset | 0, 0 | 0, 0 | logic bench, RTL |
 
-The match bench and the noise bench are described below, under "Mismatch" and "Random jitter". The datasheet's power table gives each block's share of the analog power from the same run: 0.783 mW for each of the five segments, 0.187 mW for each receiver, 0.189 mW for the detector and 0.194 mW for the output buffer at tt, 400 MHz.
+The match bench and the noise bench are described below, under "Mismatch" and "Random jitter". The datasheet's power table gives each block's share of the analog power from the same run: 0.792 mW for each of the five segments, 0.190 mW for each receiver, 0.189 mW for the detector and 0.194 mW for the output buffer at tt, 400 MHz.
 
 ![Step tables at tt, ss and ff](doc/step_table.png)
 
@@ -94,7 +94,7 @@ The first command builds the netlists and the drawn cells, measures the blocks o
 make model-tt
 ```
 
-The second runs the project's tests and then the whole sign-off of every configuration in `signoff/`, each cell judged alone and then the IP. It takes about an hour on eight cores.
+The second runs the project's tests and then the whole sign-off of every configuration in `signoff/`, each cell judged alone and then the IP. It takes about 50 minutes on eight cores.
 
 ```
 make test
@@ -121,30 +121,30 @@ The drawn mirror stage moved the segment at slow and cold down by about 4 ps, to
 
 ## Corner crossings
 
-Before the corners count as closed, `make crossings` runs the model, line and detector benches at the crossings that the specification's ranges allow: slow and cold (ss, 1.71 V, -40 C, high R and C), fast and hot at low supply (ff, 1.71 V, 105 C, low R and C), and passives against transistors (ss devices with low R and C at 1.71 V and 105 C, ff devices with high R and C at 1.89 V and -40 C). The strobe pads run at vddq = 1.045 V where the supply is 1.71 V. Together the three benches hold every block, and the configuration `benches/crossings.toml` simulates the drawn interpolator, mirror stage and line offset from their extraction, as the IP's does. It holds each figure to the specification's limit, at both frequencies for the model, and `make crossings` fails on a missed row that `signoff/pending` does not list. Its run on the circuits of the CI run named under "Results" met every row (schematic, with the drawn interpolator, mirror stages and offset from their extraction, the model figures from the model bench). The line and detector figures come from `make crossings` on commit 5627123, and the model figures from the model bench through `signoff sim benches/crossings.toml model` on the same circuits with the top level's block supply pins, since the model runs of that first run stalled on the earlier way of splitting the supply (Design failures, "Block supply sources that stalled the five-segment deck"):
+Before the corners count as closed, `make crossings` runs the model, line and detector benches at the crossings that the specification's ranges allow: slow and cold (ss, 1.71 V, -40 C, high R and C), fast and hot at low supply (ff, 1.71 V, 105 C, low R and C), and passives against transistors (ss devices with low R and C at 1.71 V and 105 C, ff devices with high R and C at 1.89 V and -40 C). The strobe pads run at vddq = 1.045 V where the supply is 1.71 V. Together the three benches hold every block, and the configuration `benches/crossings.toml` simulates the drawn cells from their extraction, as the IP's does. It holds each figure to the specification's limit, at both frequencies for the model, and `make crossings` fails on a missed row that `signoff/pending` does not list. Its run on commit 7275a32, the circuits of the CI run named under "Results", met every row (schematic, with every cell of the segments and every input and output stage from its extraction):
 
 | Figure | slow, cold | fast, hot, low supply | ss, low R and C | ff, high R and C | Limit |
 |---|---|---|---|---|---|
-| Coarse steps spare below 625 ps | 2.089 | 4.85 | 1.649 | 7.596 | at least 1 |
-| Coarse steps spare above 833.3 ps | 11.05 | 7.321 | 11.67 | 3.719 | at least 1 |
+| Coarse steps spare below 625 ps | 2.129 | 4.947 | 1.711 | 7.674 | at least 1 |
+| Coarse steps spare above 833.3 ps | 11.02 | 7.233 | 11.61 | 3.641 | at least 1 |
 | Fine codes whose step does not lengthen the delay | 0 | 0 | 0 | 0 | 0 |
-| Largest DNL over the 256 codes, worse edge (steps) | 0.2267 | 0.2554 | 0.1394 | 0.2411 | at most 0.5 |
-| Largest rise-fall difference (ps) | 13.04 | 14.41 | 10.25 | 9.687 | at most 16 |
-| Minimum segment delay (ps) | 469.2 | 356.8 | 493.9 | 282.7 |  |
-| Mean coarse step (ps) | 74.56 | 55.3 | 79.49 | 45.06 |  |
-| Detector offset, lock edge (ps) | 0.06244 | 0.2053 | 0.1774 | 0.07259 | -2 to 2 (stretch) |
-| Detector window, lock edge (ps) | 0.06238 | 0.06461 | 0.06262 | 0.07167 | at most 1 (stretch) |
-| early less clk, last change before clk (ps) | -1402 | -1347 | -1373 | -1344 |  |
-| early less clk, first change after clk (ps) | 1088 | 1137 | 1085 | 1146 |  |
-| Retiming flop hold margin (ps) | 141.7 | 120.1 | 171.8 | 87.48 |  |
-| Lock time from reset, 300 MHz (us) | 1.42 | 1.367 | 0.8867 | 1.367 | at most 4 |
-| Lock time from reset, 400 MHz (us) | 0.505 | 1.065 | 0.825 | 0.985 | at most 4 |
-| Dither at the slave, 300 MHz (ps) | 4.861 | 3.843 | 5.242 | 3.096 | at most 25 |
-| Dither at the slave, 400 MHz (ps) | 4.239 | 3.229 | 5.242 | 3.103 | at most 25 |
-| Model quarter-cycle error, worse edge, 300 MHz (ps) | 13.11 | 7.556 | 2.676 | 5.993 | -25 to 25 |
-| Model quarter-cycle error, worse edge, 400 MHz (ps) | 15.15 | 6.469 | 8.711 | 4.567 | -25 to 25 |
+| Largest DNL over the 256 codes, worse edge (steps) | 0.2283 | 0.2405 | 0.13 | 0.2459 | at most 0.5 |
+| Largest rise-fall difference (ps) | 12.64 | 12.55 | 8.92 | 10.78 | at most 16 |
+| Minimum segment delay (ps) | 466.2 | 350.8 | 488.9 | 279.2 |  |
+| Mean coarse step (ps) | 74.59 | 55.43 | 79.57 | 45.06 |  |
+| Detector offset, lock edge (ps) | 0.09738 | 0.1561 | 0.1555 | 0.05327 | -2 to 2 (stretch) |
+| Detector window, lock edge (ps) | 0.06257 | 0.06288 | 0.06007 | 0.05397 | at most 1 (stretch) |
+| early less clk, last change before clk (ps) | -1404 | -1348 | -1375 | -1346 |  |
+| early less clk, first change after clk (ps) | 1085 | 1136 | 1083 | 1144 |  |
+| Retiming flop hold margin (ps) | 141.7 | 120.1 | 171.7 | 87.49 |  |
+| Lock time from reset, 300 MHz (us) | 1.473 | 1.42 | 0.94 | 1.367 | at most 4 |
+| Lock time from reset, 400 MHz (us) | 0.545 | 1.145 | 0.825 | 1.025 | at most 4 |
+| Dither at the slave, 300 MHz (ps) | 4.84 | 3.734 | 5.281 | 2.983 | at most 25 |
+| Dither at the slave, 400 MHz (ps) | 4.513 | 3.455 | 5.257 | 3.02 | at most 25 |
+| Model quarter-cycle error, worse edge, 300 MHz (ps) | 15.87 | 7.14 | 4.823 | 6.693 | -25 to 25 |
+| Model quarter-cycle error, worse edge, 400 MHz (ps) | 17.21 | 9.327 | 5.851 | 5.37 | -25 to 25 |
 
-The blocks hold no resistor or capacitor of the kit (the estimated wire loads are plain capacitors), and the extracted cells carry capacitance only, so the two crossings of passives against transistors give the ss and ff figures. The line bench runs took 10.8 to 11.7 CPU minutes each and the model bench runs 5.4 to 6.8. A first run on the drawn line, before the output stage was widened, found the rise-fall difference at slow and cold at 17.19 ps (Design failures, "Rise and fall apart at slow and cold on the drawn line"). With the shielded interpolator the rise-fall difference at fast and hot at low supply rose from 13.0 to 14.4 ps, and the segment's DNL is at most 0.26 steps at every crossing. The model's quarter-cycle error at slow and cold, +15.2 ps at 400 MHz, is the largest of the table and lies above the stretch goal of 12 ps.
+The blocks hold no resistor or capacitor of the kit (the estimated wire loads are plain capacitors), and the extracted cells carry capacitance only, so the two crossings of passives against transistors give the ss and ff figures. The line bench runs took 10.2 to 10.8 CPU minutes each and the model bench runs 4.3 to 5.1. A first run on the drawn line, before the output stage was widened, found the rise-fall difference at slow and cold at 17.19 ps (Design failures, "Rise and fall apart at slow and cold on the drawn line"). With the drawn input and output stages the largest rise-fall difference fell from 13.0 and 14.4 ps to 12.6 and 12.6 ps at slow and cold and at fast and hot at low supply (the previous run was on commit 5627123), and the segment's DNL is at most 0.25 steps at every crossing. The model's quarter-cycle error at slow and cold rose from +15.2 to +17.2 ps at 400 MHz, the largest of the table, inside the limit of 25 ps and above the stretch goal of 12 ps.
 
 `make loop-slow-cold` runs the loop bench on transistors at slow and cold, 400 MHz. Its run on commit c851e1d, with the first drawn interpolator and the mirror stage's load inverter and so not rerun on the present circuits (schematic, with the drawn interpolator, mirror stages and offset from their extraction), locked: the transistors stepped 29, 30, 31, 32, 33 and back to 32, reversing at the model's own pair (32 and 33).
 
@@ -182,13 +182,13 @@ The configuration's bench `fine` drives the extracted interpolator as the segmen
 
 | Figure (extracted layout) | tt | ss | ff | Limit |
 |---|---|---|---|---|
-| Largest fine-step error, worse edge (steps) | 0.095 | 0.099 | 0.181 | at most 0.5 |
-| Mean fine step (ps) | 3.05 | 3.97 | 2.39 | |
-| Span from a to b (ps) | 48.8 | 63.6 | 38.3 | |
-| Smallest fine step (ps) | 2.73 | 3.53 | 1.92 | |
-| Output shift when only the idle line moves, rise / fall (ps) | +0.45 / +0.57 | +0.67 / +0.74 | +0.34 / +0.42 | |
-| The same, worse edge (fine steps) | 0.189 | 0.183 | 0.179 | |
-| CPU (min) | 0.25 | 0.26 | 0.28 | |
+| Largest fine-step error, worse edge (steps) | 0.113 | 0.087 | 0.153 | at most 0.5 |
+| Mean fine step (ps) | 3.01 | 3.92 | 2.37 | |
+| Span from a to b (ps) | 48.2 | 62.7 | 37.9 | |
+| Smallest fine step (ps) | 2.62 | 3.57 | 2.03 | |
+| Output shift when only the idle line moves, rise / fall (ps) | +0.51 / +0.57 | +0.70 / +0.73 | +0.33 / +0.42 | |
+| The same, worse edge (fine steps) | 0.194 | 0.186 | 0.182 | |
+| CPU (min) | 0.24 | 0.23 | 0.25 | |
 
 On the first drawn cell the same bench gave an idle-line shift of 1.00, 0.89 and 1.09 fine steps, and a fine-step error of 0.128, 0.126 and 0.129 (run through `signoff sim` on the cell of commit 8c5aadc with the present bench).
 
@@ -217,31 +217,70 @@ Each cell is signed off alone by its own configuration, with one locked row, on 
 
 | Figure (extracted layout) | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
-| Spread of rise less fall over the nine turnaround positions (ps) | 2.44 | 4.62 | 1.47 | at most 8 | mirror (`signoff/mirror_stage.toml`) |
-| Coarse step u, line A in the segment (ps) | 59.05 | 79.87 | 45.52 | | mirror |
-| Line B's offset against u, worse edge (fraction of u) | 0.0222 | 0.0357 | 0.0347 | at most 0.05 | offset (`signoff/line_offset.toml`) |
-| CPU, mirror / offset (min) | 0.59 / 0.69 | 0.52 / 0.71 | 0.56 / 0.74 | | |
+| Spread of rise less fall over the nine turnaround positions (ps) | 2.65 | 4.58 | 1.15 | at most 8 | mirror (`signoff/mirror_stage.toml`) |
+| Coarse step u, line A in the segment (ps) | 59.07 | 79.87 | 45.53 | | mirror |
+| Line B's offset against u, worse edge (fraction of u) | 0.0262 | 0.0238 | 0.0355 | at most 0.05 | offset (`signoff/line_offset.toml`) |
+| CPU, mirror / offset (min) | 0.41 / 0.53 | 0.41 / 0.52 | 0.42 / 0.54 | | |
 
-The mirror bench is a plain deck, `benches/mirror.sp`: one segment with every slice on line A and both lines turned at the same stage, driven and loaded as in the line bench, held at each of the nine positions for three periods. The offset bench, `benches/offset.sp`, steps one segment through the coarse codes 0, 16, ..., 240 and then line A at stage 8, two periods each, as the line bench does. Even codes turn line A and odd codes line B at the same stage, so it takes u as half of line A's mean double step over stages 0 to 8 and the offset from each odd code less the even code before it, and judges the worst of the eight offsets on both edges. The mirror and offset figures come from the CI run named under "Results". The mirror bench now loads its stages with the drawn interpolator and line offset, as the segment does. Since the mirror stage's width set u and the offset must match it, the offset was sized on the drawn mirror stage's extraction.
+The mirror bench is a plain deck, `benches/mirror.sp`: one segment with every slice on line A and both lines turned at the same stage, driven and loaded as in the line bench, held at each of the nine positions for three periods. The offset bench, `benches/offset.sp`, steps one segment through the coarse codes 0, 16, ..., 240 and then line A at stage 8, two periods each, as the line bench does. Even codes turn line A and odd codes line B at the same stage, so it takes u as half of line A's mean double step over stages 0 to 8 and the offset from each odd code less the even code before it, and judges the worst of the eight offsets on both edges. The mirror and offset figures come from the CI run named under "Results". The mirror and offset benches drive and load their stages with the drawn interpolator, line offset, input stages and output stages, as the segment does. Since the mirror stage's width set u and the offset must match it, the offset was sized on the drawn mirror stage's extraction.
 
-The line bench on the drawn line, against the schematic line of the CI run of dba4f17, whose circuits are those of commit 99e205c. The middle columns come from the CI runs of 25b392a and of c851e1d, after the output stage was widened for rise and fall at slow and cold (see "Rise and fall"), and the last from the CI run named under "Results", with the summing node shielded and the mirror stage's gate load:
+The line bench on the drawn line, against the schematic line of the CI run of dba4f17, whose circuits are those of commit 99e205c. The middle columns come from the CI runs of 25b392a and of c851e1d, after the output stage was widened for rise and fall at slow and cold (see "Rise and fall"), the next from the CI run of cbbaee8, with the summing node shielded and the mirror stage's gate load, and the last from the CI run named under "Results", with the input and output stages drawn too:
 
-| Line bench figure, tt / ss / ff | schematic mirror stage and offset | drawn | drawn, output stage widened | summing node shielded |
-|---|---|---|---|---|
-| Minimum segment delay (ps) | 361.2 / 477.3 / 281.0 | 371.5 / 496.2 / 286.5 | 370.8 / 496.0 / 284.5 | 368.8 / 493.9 / 282.7 |
-| Maximum segment delay (ps) | 1273 / 1683 / 987.3 | 1309 / 1765 / 1005 | 1306 / 1761 / 1002 | 1306 / 1761 / 1001 |
-| Mean coarse step (ps) | 57.18 / 75.67 / 44.31 | 58.85 / 79.61 / 45.07 | 58.71 / 79.4 / 45.02 | 58.79 / 79.49 / 45.06 |
-| Coarse steps spare below 625 ps | 4.613 / 1.952 / 7.762 | 4.308 / 1.618 / 7.51 | 4.33 / 1.625 / 7.562 | 4.359 / 1.649 / 7.596 |
-| Coarse steps spare above 833.3 ps | 7.681 / 11.23 / 3.475 | 8.09 / 11.7 / 3.805 | 8.059 / 11.69 / 3.749 | 8.035 / 11.67 / 3.719 |
-| Fine codes whose step does not lengthen the delay | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 |
-| Largest fine step (ps) | 7.282 / 9.133 / 5.662 | 6.433 / 7.927 / 5.303 | 6.426 / 7.989 / 5.355 | 4.2 / 5.638 / 3.453 |
-| Largest DNL over the 256 codes, worse edge (steps) | not printed | not printed | 0.747 / 0.605 / 0.888 | 0.180 / 0.139 / 0.241 |
-| Largest rise-fall difference (ps) | 8.653 / 9.081 / 13.18 | 4.018 / 5.041 / 8.495 | 6.258 / 8.419 / 9.19 | 7.263 / 10.25 / 9.687 |
-| CPU (min) | 8.18 / 7.83 / 8.55 | 9.95 / 9.37 / 10.4 | 11.1 / 10.8 / 11.0 | 12.6 / 12.9 / 12.8 |
+| Line bench figure, tt / ss / ff | schematic mirror stage and offset | drawn | drawn, output stage widened | summing node shielded | every cell drawn |
+|---|---|---|---|---|---|
+| Minimum segment delay (ps) | 361.2 / 477.3 / 281.0 | 371.5 / 496.2 / 286.5 | 370.8 / 496.0 / 284.5 | 368.8 / 493.9 / 282.7 | 364.4 / 488.9 / 279.2 |
+| Maximum segment delay (ps) | 1273 / 1683 / 987.3 | 1309 / 1765 / 1005 | 1306 / 1761 / 1002 | 1306 / 1761 / 1001 | 1301 / 1757 / 997.4 |
+| Mean coarse step (ps) | 57.18 / 75.67 / 44.31 | 58.85 / 79.61 / 45.07 | 58.71 / 79.4 / 45.02 | 58.79 / 79.49 / 45.06 | 58.8 / 79.57 / 45.06 |
+| Coarse steps spare below 625 ps | 4.613 / 1.952 / 7.762 | 4.308 / 1.618 / 7.51 | 4.33 / 1.625 / 7.562 | 4.359 / 1.649 / 7.596 | 4.433 / 1.711 / 7.674 |
+| Coarse steps spare above 833.3 ps | 7.681 / 11.23 / 3.475 | 8.09 / 11.7 / 3.805 | 8.059 / 11.69 / 3.749 | 8.035 / 11.67 / 3.719 | 7.962 / 11.61 / 3.641 |
+| Fine codes whose step does not lengthen the delay | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 | 0 / 0 / 0 |
+| Largest fine step (ps) | 7.282 / 9.133 / 5.662 | 6.433 / 7.927 / 5.303 | 6.426 / 7.989 / 5.355 | 4.2 / 5.638 / 3.453 | 4.219 / 5.622 / 3.445 |
+| Largest DNL over the 256 codes, worse edge (steps) | not printed | not printed | 0.747 / 0.605 / 0.888 | 0.180 / 0.139 / 0.241 | 0.186 / 0.13 / 0.2459 |
+| Largest rise-fall difference (ps) | 8.653 / 9.081 / 13.18 | 4.018 / 5.041 / 8.495 | 6.258 / 8.419 / 9.19 | 7.263 / 10.25 / 9.687 | 7.514 / 8.92 / 10.78 |
+| CPU (min) | 8.18 / 7.83 / 8.55 | 9.95 / 9.37 / 10.4 | 11.1 / 10.8 / 11.0 | 12.6 / 12.9 / 12.8 | 9.59 / 9.25 / 9.43 |
 
 The drawn line's mean coarse step is 58.85, 79.61 and 45.07 ps at tt, ss and ff against 57.18, 75.67 and 44.31 ps on the schematic line with its 1 fF estimates, so it is 2.9, 5.2 and 1.7 % longer, and the minimum delay grew by 19 ps at ss, so the spare range below 625 ps at ss fell from 1.95 to 1.62 coarse steps, above the 1.5 at which the fixed path would have been shortened first. The spare range above 833.3 ps at ff rose to 3.81 steps. The largest rise-fall difference fell at every corner. The widened output stage leaves the range within 0.06 steps of that and raises the largest rise-fall difference to 6.3, 8.4 and 9.2 ps, while it brings slow and cold from 17.2 to 13.7 ps. Shielding the summing node takes the coarse boundaries' DNL from up to 0.89 steps to at most 0.24 and the largest fine step from 6.4 to 4.2 ps at tt, and raises the largest rise-fall difference by 0.5 to 1.8 ps. The DNL of the older column was taken from that run's step tables, since the bench did not print it then.
 
 ![The drawn mirror stage](doc/mirror_stage_layout.png) ![The drawn line offset](doc/line_offset_layout.png)
+
+## The drawn input and output stages
+
+The input stage and the output stage are drawn too (`layout/input_stage.tcl`, `layout/output_stage.tcl`), so every cell of all five segments, the input stages in front of the detector and behind the slave, and the gates built from these two cells in the top level are simulated from their extraction in every bench of the IP. Still schematic are the receivers, the detector, the divider and the output buffer, and the wires between the cells of a segment stay as the estimates in `spice/segment.spice`.
+
+The input stage is 10.48 by 14.18 um in one tier. Both legs share one diffusion island, so the two enable pfets and the two enable nfets each share one drain on out. The rest pull-up, the enable inverters and the pass partners sit in small islands of their own. Each leg keeps its enable devices at out and its data devices at the rails, and each enable nfet has a 0.42 um plain pfet in parallel, gated by the inverted enable. With the gate open and the input low, the node between the enable nfet and the off data nfet then follows out to vdd instead of stopping a threshold short and drifting while the strobe is idle, so the first edge of a burst has the steady delay. Moving the data devices next to out, as was done in the mirror stage's turnaround NAND, would have put an off leg's data device on out, and an off leg's input toggles through every read in the slave and in fb's copy in front of the detector. A pass partner beside the enable pfets too unbalanced the segment's rise and fall (Design failures, "Data devices at the input stage's output"). The input legs deck (`make input-legs`) drives one leg while the other leg's input runs at 9/8 of its period, and prints how far the on leg's delay moves over the phase between them.
+
+The output stage is one inverter, 1.80 by 12.36 um, with two fingers of each device on one shared drain, so out has one contact strap and in one poly bar. The shared drain halves out's junction area against the schematic's single finger, which lifted the segment's rise less fall, so the lvt nfet is 6.56 um instead of 6.13 (Design failures, "The drawn output stage unbalanced rise and fall").
+
+Each cell is signed off alone by its own configuration on its extraction. The first-edge bench (`benches/first_edge.sp`) drives the input stage from a strobe receiver on differential pads, with the receiver's other loads, opens its gate through the read gate as the top level does, and loads it with the whole slave segment at code 73 and the slave's loads. The second leg and fb run on a clock a quarter period from the strobe. It runs two bursts of ten periods, one from an operating point with the gate closed, which opens one period before the first edge, and one with the gate open and the input still, and takes each first edge less the mean of the last four. The output bench (`benches/output.sp`) drives the drawn interpolator from the line bench's pre-drivers, the input stage and stage 0 of both lines, at 0, 8 and 16 slices on b, into the next segment's input stage, one off second leg and 5 fF, and takes the slowest 20 to 80 % transition of out. Figures from the CI run named under "Results":
+
+| Figure (extracted layout) | tt | ss | ff | Limit | Bench |
+|---|---|---|---|---|---|
+| First edge less steady, largest of the four, signed (ps) | -0.006 | -0.009 | -0.069 | -1 to 1 | first_edge (`signoff/input_stage.toml`) |
+| First edge less steady, gate closed, rise / fall (ps) | -0.006 / -0.005 | +0.001 / -0.009 | -0.069 / -0.001 | | first_edge |
+| First edge less steady, gate open, rise / fall (ps) | -0.006 / -0.005 | +0.001 / -0.009 | -0.069 / -0.001 | | first_edge |
+| Steady delay, in to out, rise / fall (ps) | 94.19 / 72.46 | 115.49 / 104.02 | 75.28 / 52.08 | | first_edge |
+| Slowest 20 to 80 % transition at the next input stage (ps) | 30.07 | 39.7 | 24.58 | at most 45 | output (`signoff/output_stage.toml`) |
+| Slowest falling transition (ps) | 25.71 | 32.36 | 21.69 | | output |
+| CPU, first_edge / output (min) | 0.99 / 0.08 | 0.78 / 0.08 | 1.06 / 0.09 | | |
+
+On the schematic before the pass partner, the first-edge bench gave +1.05, +1.73 and +0.49 ps on the falling output with the gate open at tt, ss and ff. The output stage's slowest edge is always the rising one, at 8 slices on b, and the three codes differ by at most 0.5 ps. Extraction gives 0.88 fF of wiring on the input stage's in and 2.66 fF on its out, and 0.96 fF on the output stage's in and 1.71 fF on its out. The input legs deck on the drawn cell gives 0.50, 0.48 and 0.39 ps of spread on the first leg and 0.17, 0.28 and 0.19 ps on the second at tt, ss and ff, with the two legs within 0.91 ps of each other (`make input-legs` on the circuits of the CI run).
+
+![The drawn input stage](doc/input_stage_layout.png) ![The drawn output stage](doc/output_stage_layout.png)
+
+On the line bench the drawn input and output stages shorten the minimum delay by 4 to 5 ps, so the spare range below 625 ps at ss rises from 1.65 to 1.71 coarse steps, and the largest rise-fall difference moves from 7.3, 10.3 and 9.7 ps to 7.5, 8.9 and 10.8 ps at tt, ss and ff (table under "The drawn line"). Against the schematic segment of commit 99e205c (CI run of dba4f17), the drawn line of the previous work (CI run of cbbaee8) and every cell drawn (CI run named under "Results"):
+
+| Figure | schematic, 99e205c | drawn line, cbbaee8 | every cell drawn |
+|---|---|---|---|
+| Coarse steps spare below 625 ps, ss | 1.952 | 1.649 | 1.711 |
+| Coarse steps spare above 833.3 ps, ff | 3.475 | 3.719 | 3.641 |
+| Largest rise-fall difference, tt / ss / ff (ps) | 8.653 / 9.081 / 13.18 | 7.263 / 10.25 / 9.687 | 7.514 / 8.92 / 10.78 |
+| Quarter-cycle error, worse edge, 300 MHz, tt / ss / ff (ps) | 3.343 / 8.326 / 7.97 | 3.76 / 2.778 / 5.723 | 4.194 / 4.86 / 6.626 |
+| Quarter-cycle error, worse edge, 400 MHz, tt / ss / ff (ps) | 5.096 / 5.933 / 4.562 | 4.541 / 8.718 / 4.606 | 6.136 / 5.883 / 5.223 |
+| Slave less master mean, worst of 30 samples, tt, 300 MHz (ps) | +10.62 | +13.84 | +10.5 |
+| Analog power, tt, 400 MHz (mW) | 4.802 | 4.898 | 4.962 |
+| Power of the IP, tt, 400 MHz with the logic (mW) | 7.25 | 6.355 | 6.419 |
+
+The worst quarter-cycle error falls from +8.72 to +6.63 ps, and every point stays inside the stretch goal of 12 ps. The analog power rises by 64 uW, most of it in the segments (0.792 mW each against 0.783), whose drawn stages carry their own wiring and the input stage's pass partners. The IP's power in the first column adds the logic of that time, 2.45 mW, to the analog blocks.
 
 ## How the loop is judged
 
@@ -359,24 +398,39 @@ At every point the transistors stepped up three codes, reversed at the model's o
 
 Between reads the strobe pads float. The PHY raises read_enable while the strobe is driven low in the preamble and drops it while the strobe is low after the postamble, so the slave's input stage is closed whenever the pads are not driven, and whatever the strobe receiver does then cannot reach dqs_delayed.
 
-`make pad-release` (outside CI) checks this on transistors at tt, ss and ff, at 400 and 300 MHz, and `PAD_RELEASE_CORNERS=slow_cold,fast_hot_low` runs the crossings. The analog top level holds every segment at the model's lock code (`tests/cases/model_<corner>.json`, and at the crossings the loop bench's estimate from its coarse table), with the master running. The bench's strobe driver has 40 Ω and 75 ps edges, and its output stage turns off over 75 ps. The strobe is low for three periods, and read_enable rises one period before the first edge. Eight periods of strobe follow, read_enable drops half a period after the last falling edge, and the driver lets go half a period later. The pads then float for 24 periods. Each released pad is drawn to vddq/2 through 2 kΩ, so the pads reach one level within a few nanoseconds, and 3 mV rms of seeded noise sits in the return of each pad's 0.5 pF. The bench pairs each of the 16 pad edges with the dqs_delayed edge it makes, counts every other dqs_delayed edge, counts the receiver's edges after the release, and compares the first rising and falling edge with the mean of the later ones. It runs without device bypass (Design failures, "Operating point at ff with device bypass"). Runs on commit 4aa3e20 (schematic, with the extracted interpolator):
+`make pad-release` (outside CI) checks this on transistors at tt, ss and ff, at 400 and 300 MHz, and `PAD_RELEASE_CORNERS=slow_cold,fast_hot_low` runs the crossings. The analog top level holds every segment at the model's lock code (`tests/cases/model_<corner>.json`, and at the crossings the loop bench's estimate from its coarse table), with the master running. The bench's strobe driver has 40 Ω and 75 ps edges, and its output stage turns off over 75 ps. The strobe is low for three periods, and read_enable rises one period before the first edge. Eight periods of strobe follow, read_enable drops half a period after the last falling edge, and the driver lets go half a period later. The pads then float for 24 periods. Each released pad is drawn to vddq/2 through 2 kΩ, so the pads reach one level within a few nanoseconds, and 3 mV rms of seeded noise sits in the return of each pad's 0.5 pF. The bench pairs each of the 16 pad edges with the dqs_delayed edge it makes, counts every other dqs_delayed edge, counts the receiver's edges after the release, and compares the first rising and falling edge with the mean of the later ones. It runs without device bypass (Design failures, "Operating point at ff with device bypass"). Runs on commit 7275a32 (schematic, with every cell of the segments and every input and output stage from its extraction):
 
 | Corner, MHz | Code | Extra edges at dqs_delayed | Receiver edges after release | First rise less steady (ps) | First fall less steady (ps) | Steady delay, rise / fall (ps) | CPU (min) |
 |---|---|---|---|---|---|---|---|
-| tt, 400 | 73 | 0 | 0 | +7.32 | -0.00 | 1071.6 / 1062.1 | 9.24 |
-| tt, 300 | 131 | 0 | 0 | +7.04 | -0.01 | 1278.5 / 1270.3 | 11.9 |
-| ss, 400 | 31 | 0 | 0 | +9.39 | +0.11 | 1196.6 / 1183.7 | 8.65 |
-| ss, 300 | 74 | 0 | 0 | +8.26 | +0.00 | 1402.4 / 1398.0 | 11.9 |
-| ff, 400 | 124 | 0 | 0 | +5.27 | +0.02 | 973.3 / 960.3 | 11.4 |
-| ff, 300 | 197 | 0 | 0 | +5.24 | +0.01 | 1182.6 / 1166.9 | 15.2 |
-| slow, cold, 400 | 38 | 0 | 0 | +19.0 | -0.04 | 1216.5 / 1191.7 | 10.8 |
-| slow, cold, 300 | 83 | 0 | 0 | +18.7 | -0.05 | 1426.1 / 1398.2 | 13.8 |
-| fast, hot, low supply, 400 | 80 | 0 | 1 | +4.55 | -0.00 | 1039.7 / 1037.3 | 10.7 |
-| fast, hot, low supply, 300 | 141 | 0 | 1 | +3.88 | -0.00 | 1250.6 / 1247.7 | 11.8 |
+| tt, 400 | 71 | 0 | 0 | +6.04 | +0.07 | 1066.5 / 1064.3 | 9.91 |
+| tt, 300 | 127 | 0 | 0 | +6.45 | +0.14 | 1272.6 / 1270.8 | 12.6 |
+| ss, 400 | 27 | 0 | 0 | +6.16 | +0.08 | 1187.7 / 1183.2 | 9.36 |
+| ss, 300 | 69 | 0 | 0 | +7.40 | +0.14 | 1395.1 / 1394.1 | 12 |
+| ff, 400 | 122 | 0 | 0 | +4.16 | +0.09 | 967.0 / 960.3 | 10.6 |
+| ff, 300 | 195 | 0 | 0 | +4.42 | +0.13 | 1174.1 / 1168.0 | 13.5 |
+| slow, cold, 400 | 34 | 0 | 0 | +16.09 | -0.03 | 1206.1 / 1191.9 | 10.5 |
+| slow, cold, 300 | 78 | 0 | 0 | +17.15 | +0.02 | 1417.5 / 1400.6 | 12.9 |
+| fast, hot, low supply, 400 | 79 | 0 | 1 | +4.06 | +0.08 | 1032.3 / 1037.2 | 10.2 |
+| fast, hot, low supply, 300 | 139 | 0 | 1 | +3.73 | +0.14 | 1245.8 / 1248.9 | 13.4 |
 
 The steady delay runs from the dqs_t pad to dqs_delayed. Runs with the pads floating to 0 V and to vddq instead (tt, 400 MHz, and fast and hot at low supply, 400 MHz, to 0 V) also gave no extra edge. No edge reached dqs_delayed outside the burst anywhere. At fast and hot with low supply the strobe receiver's output rose and stayed high once the pads came within 20 mV of each other at vddq/2, and the gate held it back (Design failures, "Strobe receiver resting high at fast and hot"). It stays in `signoff/pending` until the receiver's offset is centred again.
 
-The first rising edge of every burst leaves dqs_delayed 5 to 9 ps late at the three corners and 19 ps late at slow and cold, while the first falling edge is on time within 0.1 ps. It comes from series stacks whose inner node drifts during a long idle, and the run starts from the operating point, the longest idle there is. At tt, 400 MHz, 0.4 ps of it is in the receiver, 3.3 ps in the slave and 3.6 ps in the input stage that loads the slave and the output buffer. One remedy is to put the data device next to the output and the enable device at the rail in the input stages that are always on. The loop's quarter-cycle figures are steady-state figures and do not hold it, so it too stays in `signoff/pending`.
+The first rising edge of every burst leaves dqs_delayed 3.7 to 7.4 ps late at the three corners and at fast and hot at low supply, and 16.1 to 17.2 ps late at slow and cold, while the first falling edge is on time within 0.15 ps. On commit 4aa3e20, before the input stage's pass partners and the drawn stages, it was 5.3 to 9.4 ps and 18.7 to 19.0 ps. It comes from series stacks whose inner node drifts during a long idle, and the run starts from the operating point, the longest idle there is. The bench takes each first edge at the receiver's output, the slave's start node, the slave's output and dqs_delayed, which splits it by block:
+
+| Corner, MHz | Receiver | Slave's input stage | Rest of the slave segment | Stage behind the slave and output buffer | At dqs_delayed |
+|---|---|---|---|---|---|
+| tt, 400 | +0.36 | +0.00 | +3.26 | +2.42 | +6.04 |
+| tt, 300 | +0.30 | -0.01 | +3.53 | +2.63 | +6.45 |
+| ss, 400 | +0.30 | -0.01 | +2.68 | +3.19 | +6.16 |
+| ss, 300 | +0.18 | -0.01 | +4.17 | +3.06 | +7.40 |
+| ff, 400 | +0.45 | +0.00 | +2.12 | +1.59 | +4.16 |
+| ff, 300 | +0.33 | +0.00 | +2.30 | +1.79 | +4.42 |
+| slow, cold, 400 | +8.18 | +0.02 | +3.23 | +4.66 | +16.09 |
+| slow, cold, 300 | +7.58 | +0.02 | +5.01 | +4.54 | +17.15 |
+| fast, hot, low supply, 400 | +2.06 | +0.02 | +1.20 | +0.78 | +4.06 |
+| fast, hot, low supply, 300 | +1.60 | +0.00 | +1.61 | +0.52 | +3.73 |
+
+The slave's input stage now holds none of it. The rest of the slave segment holds 1.2 to 5.0 ps. Its lines and interpolator were not probed apart, and the interpolator's slices keep their enable devices next to the summing node without partners. The input stage behind the slave and the output buffer were not probed apart either, and that input stage's input idles high, where its x1 node still drifts (Design failures, "Data devices at the input stage's output"). At slow and cold the receiver itself adds 7.6 to 8.2 ps. The loop's quarter-cycle figures are steady-state figures and do not hold it, so first_beat stays in `signoff/pending` with these figures.
 
 ## The strobe at the pin
 
@@ -392,7 +446,7 @@ At slow and cold the insertion splits by 30 ps and the slave segment by -17.5 ps
 
 ## Mismatch
 
-The match bench holds the analog top level with every segment at the model's 300 MHz lock code at tt (`tests/cases/model_tt.json`) and measures each segment's delay, input to output, on the first rising and falling input edges after 1.5 periods. `slave_error_ps` is the slave's delay less the mean of the four master segments on the same input edge, the edge of larger error. signoff runs it once for each of 30 mismatch samples with fixed seeds, drawn by the kit's own mismatch parameters (`MC_MM_SWITCH`), and every sample must lie within 25 ps either way. In the CI run named under "Results" the worst sample gave +13.84 ps (sample 5, falling edge). Over the 30 samples the rising-edge error had a mean of +1.89 ps and a sigma of 3.97 ps, and the falling-edge error a mean of +3.21 ps and a sigma of 3.85 ps. The bench runs at tt only, as its row asks. At ss and ff the loop bench's five-segment deck gives the same comparison without mismatch, at each lock code: the slave less the mean of the master segments is +1.5 and +1.6 ps for a rising strobe edge and +2.8 and +2.9 ps for a falling one at ss (300 and 400 MHz), and +1.0 and +0.9 ps rising and +2.5 ps falling at ff, against +1.3 and +2.8 ps at tt (CI run of dba4f17, on the schematic line). So the falling edge carries a systematic +2.5 to +2.9 ps at every corner. Each sample took 0.97 to 1.42 CPU minutes, 35.1 in all.
+The match bench holds the analog top level with every segment at the model's 300 MHz lock code at tt (`tests/cases/model_tt.json`) and measures each segment's delay, input to output, on the first rising and falling input edges after 1.5 periods. `slave_error_ps` is the slave's delay less the mean of the four master segments on the same input edge, the edge of larger error. signoff runs it once for each of 30 mismatch samples with fixed seeds, drawn by the kit's own mismatch parameters (`MC_MM_SWITCH`), and every sample must lie within 25 ps either way. In the CI run named under "Results" the worst sample gave +10.5 ps (sample 1, falling edge). Over the 30 samples the rising-edge error had a mean of +2.68 ps and a sigma of 4.07 ps, and the falling-edge error a mean of +3.49 ps and a sigma of 3.60 ps. The bench runs at tt only, as its row asks. At ss and ff the loop bench's five-segment deck gives the same comparison without mismatch, at each lock code: the slave less the mean of the master segments is +1.5 and +1.6 ps for a rising strobe edge and +2.8 and +2.9 ps for a falling one at ss (300 and 400 MHz), and +1.0 and +0.9 ps rising and +2.5 ps falling at ff, against +1.3 and +2.8 ps at tt (CI run of dba4f17, on the schematic line). So the falling edge carries a systematic +2.5 to +2.9 ps at every corner. Each sample took 0.84 to 1.15 CPU minutes, 30.0 in all.
 
 The planted fault `tests/faults/slave_select_reversed.patch` wires the slave's line A select bus most significant bit first, the order in which xschem lists a bus on a symbol. Line A of the slave then turns at stage 0 at every code, and slave_match must fail. In the CI run named under "Results" it gave -443.3 to -455.0 ps over the 30 samples at the lock code 126.
 
@@ -409,7 +463,7 @@ The noise bench estimates the random jitter that the slave path adds, from the s
 | ff, 300 (197) | 0.330 | 27.9 | 3.7 | 55.6 | 0.0 | 1.7 | 11.1 | 381 | 2.72 |
 | ff, 400 (124) | 0.264 | 29.8 | 3.2 | 47.8 | 0.2 | 1.5 | 17.6 | 81.4 | 2.09 |
 
-The rj column is the white part alone, the block columns are shares of that variance in percent, and the falling strobe edge is the worse one at every point. With flicker the ss figures that the row judged were 0.304 and 0.298 ps (CI run of dba4f17, whose white figures are those of the table), and 0.303 and 0.286 ps in the CI run named under "Results", on the drawn line with the shielded interpolator. The ss rows of the table come from the run of dba4f17, and the tt and ff rows from `signoff sim` of the noise bench on commit d5c6ef4, whose slave path is the same. Kick linearity is how far a doubled kick departs from twice the shift, at three nodes. At ss it is 7 and 12 %, but at ff it reaches 81 and 381 %, so the ff rows are not a usable estimate until the kicks there are sized again, and the tt rows (14 and 23 %) are rough. The row judges ss only, where the estimate holds with a wide margin against 2 ps.
+The rj column is the white part alone, the block columns are shares of that variance in percent, and the falling strobe edge is the worse one at every point. With flicker the ss figures that the row judged were 0.304 and 0.298 ps (CI run of dba4f17, whose white figures are those of the table), and 0.300 and 0.276 ps in the CI run named under "Results", with every cell of the segment drawn. The ss rows of the table come from the run of dba4f17, and the tt and ff rows from `signoff sim` of the noise bench on commit d5c6ef4, whose slave path is the same. Kick linearity is how far a doubled kick departs from twice the shift, at three nodes. At ss it is 7 and 12 %, but at ff it reaches 81 and 381 %, so the ff rows are not a usable estimate until the kicks there are sized again, and the tt rows (14 and 23 %) are rough. The row judges ss only, where the estimate holds with a wide margin against 2 ps.
 
 ![Random jitter of the slave path by block at ss](doc/jitter_by_source.png)
 
@@ -433,41 +487,46 @@ Every bench prints `cpu_min`, the CPU minutes of its simulations and model runs,
 
 | Bench run | tt | ss | ff |
 |---|---|---|---|
-| line | 12.6 | 12.9 | 12.8 |
-| detector | 1.65 | 1.51 | 1.52 |
-| model, 300 MHz | 6.44 | 6.12 | 6.99 |
-| model, 400 MHz | not run in CI | 6.32 | not run in CI |
-| loop, 300 MHz | 35.4 | 34.9 | 36.9 |
-| of which the transistor run, 300 MHz | 28.2 | 27.6 | 29.1 |
-| loop, 400 MHz | 28.2 | 27.4 | 29.6 |
-| of which the transistor run, 400 MHz | 21.1 | 20.5 | 22.1 |
-| pin, 300 MHz | 2.20 | 2.14 | 2.82 |
-| pin, 400 MHz | 1.76 | 1.69 | 2.43 |
-| match, each of 30 samples (tt, 300 MHz only) | 0.97 to 1.42, 35.1 in all | | |
-| noise, 300 MHz | | 2.89 | |
-| noise, 400 MHz | | 1.95 | |
-| logic (no corner) | 1.12 | | |
-| flow (no corner) | 15.5 | | |
+| line | 9.59 | 9.25 | 9.43 |
+| detector | 1.57 | 1.52 | 1.62 |
+| model, 300 MHz | 5.39 | 5.03 | 5.75 |
+| model, 400 MHz | not run in CI | 4.88 | not run in CI |
+| loop, 300 MHz | 30.3 | 29.5 | 31.1 |
+| of which the transistor run, 300 MHz | 24.7 | 23.9 | 25.0 |
+| loop, 400 MHz | 23.9 | 23.2 | 24.9 |
+| of which the transistor run, 400 MHz | 18.5 | 17.8 | 19.0 |
+| pin, 300 MHz | 1.99 | 1.95 | 2.74 |
+| pin, 400 MHz | 1.60 | 1.63 | 2.26 |
+| match, each of 30 samples (tt, 300 MHz only) | 0.84 to 1.15, 30.0 in all | | |
+| noise, 300 MHz | | 2.16 | |
+| noise, 400 MHz | | 1.56 | |
+| first_edge (input stage) | 0.99 | 0.78 | 1.06 |
+| output (output stage) | 0.08 | 0.08 | 0.09 |
+| fine (interpolator) | 0.24 | 0.23 | 0.25 |
+| mirror / offset | 0.41 / 0.53 | 0.41 / 0.52 | 0.42 / 0.54 |
+| logic (no corner) | 1.08 | | |
+| flow (no corner) | 12.7 | | |
 
-The measuring part of a loop or model bench run takes 6.9 to 7.8 CPU minutes: the coarse table (two decks side by side, which also pass through every state (c, 16)), the fine codes, the five-segment deck and the detector search. The line bench takes 14 % more CPU than in the run of c851e1d, the measuring part 46 % more and the flow 30 % more. The extracted interpolator now holds more wiring (two out buses, the plane and the shield), and the machine carried nine jobs on eight cores throughout; how much each contributes was not measured. The model replaces a transistor run of the same span at about 2,400 to 3,300 times less CPU (`model_speedup`, loop bench). Every closed-loop deck holds the logic's XSPICE bridges, for which ngspice lowers the truncation error tolerance trtol from 7 to 1 unless told otherwise; the deck sets it back to 7, the tolerance of every other deck, which saves a third of its CPU (Design failures, "CI over its hour"). The transistor run at ff, 300 MHz is the longest. Its lock code, 194 (coarse code 12), turns the lines two mirror stages further out than at tt (126, coarse code 7) and four further than at ss (68, coarse code 4), so more gates switch in each cycle.
+The measuring part of a loop or model bench run takes 4.9 to 6.1 CPU minutes: the coarse table (two decks side by side, which also pass through every state (c, 16)), the fine codes, the five-segment deck and the detector search. Most figures are 15 to 30 % below those of the CI run of cbbaee8 on circuits that differ only by the drawn input and output stages, so most of that difference lies in the machine's load, not the circuits. The model replaces a transistor run of the same span at about 2,400 to 3,300 times less CPU (`model_speedup`, loop bench). Every closed-loop deck holds the logic's XSPICE bridges, for which ngspice lowers the truncation error tolerance trtol from 7 to 1 unless told otherwise; the deck sets it back to 7, the tolerance of every other deck, which saves a third of its CPU (Design failures, "CI over its hour"). The transistor run at ff, 300 MHz is the longest. Its lock code, 194 (coarse code 12), turns the lines two mirror stages further out than at tt (126, coarse code 7) and four further than at ss (68, coarse code 4), so more gates switch in each cycle.
 
-Runs outside CI: the seventeen-update transistor runs of `make loop-long` take 52 to 72 CPU minutes each (above), `make pad-release` 8.7 to 15.2 a point, `make pin` 3.1 to 5.4 a point with its single-ended runs, `make idle-line` 0.3 and `make segment-power` 0.6 a corner, the Monte Carlo 0.93 for its 2,000 runs and the flow 15.4 on four cores.
+Runs outside CI: the seventeen-update transistor runs of `make loop-long` take 52 to 72 CPU minutes each (above), `make pad-release` 9.4 to 13.5 a point, `make input-legs` 0.1 a corner, `make pin` 3.1 to 5.4 a point with its single-ended runs, `make idle-line` 0.3 and `make segment-power` 0.6 a corner, the Monte Carlo 0.93 for its 2,000 runs and the flow 15.4 on four cores.
 
 ## CI
 
-`.ci/run` installs make, builds the netlists from the schematics and runs `make test`, which installs the Python packages of `requirements.txt`, then prints `signoff/pending`. `make test` draws the interpolator and signs it off alone before the IP, which takes about a minute. The test target runs one sign-off job for each core and one more, and no more than one for each 2.5 GB of memory, which a transistor run of the loop holds. signoff starts the three line benches ahead of the sixth loop point, so on eight cores the ninth job lets all six loop points start at once.
+`.ci/run` installs make, builds the netlists from the schematics and runs `make test`, which installs the Python packages of `requirements.txt`, then prints `signoff/pending`. `make test` draws the five cells of the segment and signs each off alone before the IP, which takes a few minutes. The test target runs one sign-off job for each core and one more, and no more than one for each 2.5 GB of memory, which a transistor run of the loop holds. signoff starts the three line benches ahead of the sixth loop point, so on eight cores the ninth job lets all six loop points start at once.
 
-`.ci/run` first runs `make ci-budget`, which takes the CPU minutes of the last eight-core CI run and the share of the wall time that they packed into (`CI_CPU_MIN` and `CI_PACKING`, kept in the Makefile beside the job count), scales them to the cores and memory that this machine gives, and stops at once with that reason where the run would pass CI's stop at 120 minutes. Two cores would need about 240 minutes, so a two-core machine is turned away in the first seconds rather than at the stop. After the test target `.ci/run` prints the cores, the wall minutes, and the CPU minutes of the rows and of the planted faults, summed from each bench run's own `cpu_min` (`measure/cpu.py`, which fails on a bench run that prints none).
+`.ci/run` first runs `make ci-budget`, which takes the CPU minutes of the last eight-core CI run and the share of the wall time that they packed into (`CI_CPU_MIN` and `CI_PACKING`, kept in the Makefile beside the job count), scales them to the cores and memory that this machine gives, and stops at once with that reason where the run would pass CI's stop at 120 minutes. Two cores would need about 200 minutes, so a two-core machine is turned away in the first seconds rather than at the stop. After the test target `.ci/run` prints the cores, the wall minutes, and the CPU minutes of the rows and of the planted faults, summed from each bench run's own `cpu_min` (`measure/cpu.py`, which fails on a bench run that prints none).
 
-The CI run behind the figures above, a clean clone of commit cbbaee8 with an empty HOME on eight cores and nothing else running, exited 0 after 60 minutes with SIGNOFF PASS for the interpolator, the mirror stage and the line offset, SIGNOFF OPEN for the input and output stages and for the IP, every failed item listed in `signoff/pending`, and all three planted faults caught.
+The CI run behind the figures above, a clean clone of commit 7275a32 with an empty HOME on eight cores and nothing else running, exited 0 after 50 minutes with SIGNOFF PASS for all five drawn cells, SIGNOFF OPEN for the IP, every failed item listed in `signoff/pending`, and all three planted faults caught.
 
 | CI run | Cores | Wall (min) | CPU of rows (min) | CPU of faults (min) |
 |---|---|---|---|---|
+| 7275a32 | 8 | 50 | 283.3 | 43.0 |
 | cbbaee8 | 8 | 60 | 335.5 | 56.7 |
 | c851e1d | 8 | 52 | 298.8 | 45.7 |
 | dba4f17 | 8 | 39 | 217.8 | 36.6 |
 
-The rows of cbbaee8 cost 192 CPU minutes in the loop bench (149 of them in its six transistor runs), 38 in the line bench, 26 in the model bench, 35 in the 30 samples of the match bench, 13 in the six pin runs, 16 in the flow, 5 in the detector bench, 5 in the noise bench and 1 in the logic bench, and the faults 57 minutes. Together they took 14 % more CPU than the run of c851e1d, and the wall time rose by 8 minutes. CI stays within CI's stop at 120 minutes, but above the 30 minutes that the specification aims at.
+The rows of 7275a32 cost 163 CPU minutes in the loop bench (129 of them in its six transistor runs), 28 in the line bench, 21 in the model bench, 30 in the 30 samples of the match bench, 12 in the six pin runs, 13 in the flow, 5 in the detector bench, 4 in the noise bench, 1 in the logic bench and 7 in the five cells' own benches, and the faults 43 minutes. The first-edge and output benches of the two newly drawn cells add 3.1 CPU minutes. The CPU fell by 17 % against the run of cbbaee8 on circuits that differ by little more than the two drawn stages, so most of the change lies in the machine's load. CI stays within CI's stop at 120 minutes, but above the 30 minutes that the specification aims at.
 
 A larger time step is no way to save CPU (Design failures, "CI over its hour"), and the rest of the CPU is kept for these reasons. The line bench holds each code for two periods because the edges in flight across each bus change need them for the monotonic and skew rows. The loop and model benches measure the same coarse table at both frequencies of a corner, but benches share no results. The slave-select fault's 30 samples belong to the row that it must fail, since no shorter bench reads the slave's code wiring.
 
