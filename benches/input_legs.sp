@@ -16,6 +16,7 @@
 .param vdd=1.8
 .param period=2.5n edge=40p start=1n
 .param off_period={period * 9 / 8}
+.csparam period = {period}
 
 * sources
 Vdd vdd 0 {vdd}
@@ -44,11 +45,13 @@ Vsel sel 0 {vdd}
 
 .control
 set num_threads=1
-save v(on) v(first_out) v(second_out)
+save v(vdd) v(on) v(first_out) v(second_out)
 tran 1p 25n 0 5p
+let half = v(vdd)[0] / 2
 
-* each cycle's delays on both legs; a failed meas keeps its old value, so every crossing starts at
-* -1 and a miss stops the run with an error
+* each cycle's delays on both legs; a failed meas keeps its old value and a later edge would stand
+* in for a missing one, so every crossing starts at -1, each delay must lie within half a period,
+* and a miss stops the run with an error
 let first_rise = vector(8)
 let first_fall = vector(8)
 let second_rise = vector(8)
@@ -62,12 +65,12 @@ while k < 8
   let first_rise_at = -1
   let second_fall_at = -1
   let second_rise_at = -1
-  meas tran on_rise when v(on)=0.9 rise=$&cycle
-  meas tran on_fall when v(on)=0.9 fall=$&cycle
-  meas tran first_fall_at when v(first_out)=0.9 fall=1 td=$&on_rise
-  meas tran first_rise_at when v(first_out)=0.9 rise=1 td=$&on_fall
-  meas tran second_fall_at when v(second_out)=0.9 fall=1 td=$&on_rise
-  meas tran second_rise_at when v(second_out)=0.9 rise=1 td=$&on_fall
+  meas tran on_rise when v(on)=$&half rise=$&cycle
+  meas tran on_fall when v(on)=$&half fall=$&cycle
+  meas tran first_fall_at when v(first_out)=$&half fall=1 td=$&on_rise
+  meas tran first_rise_at when v(first_out)=$&half rise=1 td=$&on_fall
+  meas tran second_fall_at when v(second_out)=$&half fall=1 td=$&on_rise
+  meas tran second_rise_at when v(second_out)=$&half rise=1 td=$&on_fall
   compose crossings values on_rise on_fall first_fall_at first_rise_at second_fall_at second_rise_at
   if vecmin(crossings) < 0
     echo "input_legs: an edge is missing in cycle $&cycle"
@@ -77,6 +80,11 @@ while k < 8
   let first_fall[k] = (first_fall_at - on_rise) * 1e12
   let second_rise[k] = (second_rise_at - on_fall) * 1e12
   let second_fall[k] = (second_fall_at - on_rise) * 1e12
+  compose delays values first_rise[k] first_fall[k] second_rise[k] second_fall[k]
+  if vecmax(delays) > period * 0.5e12
+    echo "input_legs: an edge is missing in cycle $&cycle"
+    quit 1
+  end
   let k = k + 1
 end
 

@@ -152,7 +152,7 @@ def legs(tmp_path, name, first_rise, second_fall, cycles=8):
         first += [(rising + 80e-12, 0.0), (falling + first_rise[index], VDD)]
         second += [(rising + second_fall[index], 0.0), (falling + 90e-12, VDD)]
     circuit = (f"Von on 0 {pwl(on, 40e-12)}\nVfirst first_out 0 {pwl(first, 40e-12)}\n"
-               f"Vsecond second_out 0 {pwl(second, 40e-12)}\n")
+               f"Vsecond second_out 0 {pwl(second, 40e-12)}\n.csparam period={PERIOD}\n")
     return run(tmp_path, name, circuit, control_block("input_legs.sp"))
 
 
@@ -171,4 +171,13 @@ def test_input_legs_missing_edge_fails(tmp_path):
     second_fall = [90e-12] * 8
     circuit_code, figures = legs(tmp_path, "missing", first_rise, second_fall, cycles=4)
     assert circuit_code != 0
+    assert "first_leg_coupling_ps" not in figures
+
+
+def test_input_legs_edge_missing_in_its_cycle_fails(tmp_path):
+    # one rising edge of the first leg comes after the next cycle starts, so it reads as a late edge
+    first_rise = [100e-12] * 8
+    first_rise[3] = 1.28e-9
+    code, figures = legs(tmp_path, "skipped", first_rise, [90e-12] * 8)
+    assert code != 0
     assert "first_leg_coupling_ps" not in figures
