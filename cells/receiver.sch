@@ -43,6 +43,16 @@ C {devices/lab_pin.sym} 380 -80 0 0 {name=l23 lab=in_c}
 C {devices/lab_pin.sym} 420 -50 0 1 {name=l24 lab=ns}
 C {devices/lab_pin.sym} 420 -80 0 1 {name=l25 lab=vss}
 T {lvt, wider than Mpair_nt, offset} 490 -90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 80 0 0 {name=Mbias_hold L=0.5 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 50 0 1 {name=l88 lab=bias}
+C {devices/lab_pin.sym} 380 80 0 0 {name=l89 lab=in_c}
+C {devices/lab_pin.sym} 420 110 0 1 {name=l90 lab=vss}
+C {devices/lab_pin.sym} 420 80 0 1 {name=l91 lab=vss}
+T {L = 0.5 um, 0.2 ps of drift left at ss for 8 uW at tt} 490 70 0 0 0.2 0.2 {}
+T {Bias hold} 0 180 0 0 0.3 0.3 {}
+T {With in_t low nothing else pulls bias down, so it crept up on the tail's leakage for as long as the} 0 210 0 0 0.2 0.2 {}
+T {strobe idled, and the first rising edge of a burst came 8 ps late at slow and cold. Mbias_hold,} 0 230 0 0 0.2 0.2 {}
+T {on while in_c is high, gives bias a level of its own, which it reaches within a half period.} 0 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 80 0 0 {name=Mtail_n L=0.15 W=8 nf=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 50 0 1 {name=l26 lab=ns}
 C {devices/lab_pin.sym} -20 80 0 0 {name=l27 lab=bias}
@@ -58,34 +68,50 @@ C {devices/lab_pin.sym} 780 -400 0 0 {name=l31 lab=vdd}
 C {devices/lab_pin.sym} 820 -370 0 1 {name=l32 lab=vss}
 C {devices/lab_pin.sym} 820 -400 0 1 {name=l33 lab=vss}
 T {weak sink on amp, set against the lvt tail} 890 -410 0 0 0.2 0.2 {}
-T {Squelch on in_t} 800 -280 0 0 0.3 0.3 {}
+T {Squelch on both pads} 800 -280 0 0 0.3 0.3 {}
 T {With both pads near 0 V the n pair is off and the p half pulls amp} 800 -240 0 0 0.2 0.2 {}
 T {up to the tail source, which no small offset can overcome.} 800 -220 0 0 0.2 0.2 {}
-T {The NAND holds out low until in_t passes the squelch threshold.} 800 -200 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 -80 0 0 {name=Msquelch_an L=0.15 W=2 nf=1 model=nfet_01v8_lvt spiceprefix=X}
+T {det is a NOR of the pads with its threshold near 0.8 V, so the NAND holds out low while both pads} 800 -200 0 0 0.2 0.2 {}
+T {sit below it, floating at 0 V or at vddq/2. While either pad is driven high det stays high, so it} 800 -180 0 0 0.2 0.2 {}
+T {does not move between an idle strobe and a burst. On in_t alone it fell in every idle, and the first} 800 -160 0 0 0.2 0.2 {}
+T {rising edge of a burst then raced det through the NAND.} 800 -140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 -80 0 0 {name=Msquelch_tn L=0.15 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 -110 0 1 {name=l34 lab=detb}
 C {devices/lab_pin.sym} 780 -80 0 0 {name=l35 lab=in_t}
 C {devices/lab_pin.sym} 820 -50 0 1 {name=l36 lab=vss}
 C {devices/lab_pin.sym} 820 -80 0 1 {name=l37 lab=vss}
-T {lvt, det rises ahead of amp} 890 -90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 80 0 0 {name=Msquelch_ap L=1 W=0.42 nf=1 model=pfet_01v8 spiceprefix=X}
+T {plain and narrow, sets the threshold with the p pair} 890 -90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 80 0 0 {name=Msquelch_tp L=0.15 W=0.42 nf=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 50 0 1 {name=l38 lab=vdd}
 C {devices/lab_pin.sym} 780 80 0 0 {name=l39 lab=in_t}
-C {devices/lab_pin.sym} 820 110 0 1 {name=l40 lab=detb}
+C {devices/lab_pin.sym} 820 110 0 1 {name=l40 lab=pullup}
 C {devices/lab_pin.sym} 820 80 0 1 {name=l41 lab=vdd}
-T {long, slow release} 890 70 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 -80 0 0 {name=Msquelch_bn L=1 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
+T {in series with Msquelch_cp, so a driven pad leaves one of them nearly off} 890 70 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 800 240 0 0 {name=Msquelch_cp L=0.15 W=0.42 nf=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 210 0 1 {name=l80 lab=pullup}
+C {devices/lab_pin.sym} 780 240 0 0 {name=l81 lab=in_c}
+C {devices/lab_pin.sym} 820 270 0 1 {name=l82 lab=detb}
+C {devices/lab_pin.sym} 820 240 0 1 {name=l83 lab=vdd}
+T {short, det falls within 0.3 ns of both pads passing the threshold,} 890 230 0 0 0.2 0.2 {}
+T {ahead of amp rising when the pads are released towards 0 V} 890 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 400 0 0 {name=Msquelch_cn L=0.15 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 820 370 0 1 {name=l84 lab=detb}
+C {devices/lab_pin.sym} 780 400 0 0 {name=l85 lab=in_c}
+C {devices/lab_pin.sym} 820 430 0 1 {name=l86 lab=vss}
+C {devices/lab_pin.sym} 820 400 0 1 {name=l87 lab=vss}
+T {as Msquelch_tn} 890 390 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 -80 0 0 {name=Msquelch_bn L=0.15 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -110 0 1 {name=l42 lab=det}
 C {devices/lab_pin.sym} 1180 -80 0 0 {name=l43 lab=detb}
 C {devices/lab_pin.sym} 1220 -50 0 1 {name=l44 lab=vss}
 C {devices/lab_pin.sym} 1220 -80 0 1 {name=l45 lab=vss}
-T {long, det falls after out} 1290 -90 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 80 0 0 {name=Msquelch_bp L=0.15 W=4 nf=1 model=pfet_01v8 spiceprefix=X}
+T {minimum, det is static through a burst} 1290 -90 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 80 0 0 {name=Msquelch_bp L=0.15 W=0.42 nf=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 50 0 1 {name=l46 lab=vdd}
 C {devices/lab_pin.sym} 1180 80 0 0 {name=l47 lab=detb}
 C {devices/lab_pin.sym} 1220 110 0 1 {name=l48 lab=det}
 C {devices/lab_pin.sym} 1220 80 0 1 {name=l49 lab=vdd}
-T {fast det rise} 1290 70 0 0 0.2 0.2 {}
+T {minimum, rises once in the preamble} 1290 70 0 0 0.2 0.2 {}
 T {Output stage} 1600 -560 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 -400 0 0 {name=Mnand_pa L=0.15 W=1.7 nf=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -430 0 1 {name=l50 lab=vdd}

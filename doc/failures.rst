@@ -1002,3 +1002,44 @@ In ngspice, a `meas ... when ... td=` whose edge is missing from its window does
 measures the first such edge after td, which can lie in the next state, and prints a plausible
 figure. The output and input-legs decks start every crossing at -1, check that each lies within
 its own period, and stop with an error otherwise.
+
+A bias sink that skewed the strobe receiver
+-------------------------------------------
+The strobe receiver's first rising edge of a burst came 7.6 to 8.2 ps late at slow and cold. With
+in_t low, the self-biased pair's bias node has no pull-down, since the n device of the in_t half
+is off, so bias creeps up on the tail's leakage for as long as the strobe idles (1.48 V from the
+operating point against 1.21 V after a half period at slow and cold, 300 MHz). The tail pfet is
+then further off when the first edge comes. A weak nfet from bias to ground with its gate at vdd,
+the size of the offset sink (0.42 by 1.2 um), gave bias a level in both halves of the cycle and
+cut the first edge to +1.16 ps there, but it pulls bias down while in_t is high too. The
+receiver's rising delay fell from 295.3 to 247.7 ps and its falling delay rose from 281.9 to
+342.7 ps, so its rise less fall went from +13.4 to -95.1 ps, and it drew 44 uW more.
+
+Fix: the hold nfet takes in_c on its gate, so it pulls bias down only while in_t is low and
+leaves the falling edge as it was. Figures from a receiver deck with the pin bench's pads, the
+slave segment and the strobe receiver's loads as in the top level (schematic, with the segment's
+drawn cells from their extraction, circuits of commit 7acb042).
+
+Squelch on both pads released too late
+--------------------------------------
+The receiver's squelch followed in_t alone, so det fell during every idle strobe and rose with the
+first rising edge of a burst, racing amp through the NAND (0.4 to 1.9 ps of the first edge's
+excess at 400 MHz once the bias hold was in). Adding an in_c nfet beside the in_t one keeps det high while either
+pad is driven, and with the bias hold the first edge then matched within 0.23 ps at every corner.
+But the squelch kept its long, slow release, and when the pads were let go towards 0 V, in_c
+passed the squelch threshold (0.47 V at fast and hot at low supply) after amp had already risen,
+which it does once in_c falls below 0.51 V with in_t at ground. The receiver's output rose 1.09 ns
+after the release and fell 2.79 ns after it at fast and hot at low supply, 400 MHz, and at 1.78
+and 3.55 ns at ss. Plain nfets of 1 um raised the threshold to 0.70 to 0.86 V, but det still fell
+7.5 ns after the release at fast and hot, so with the pads drawn to vddq/2 the output rose 4.5 ns
+after the release and fell 7.5 ns after it. The read gate kept every one of these edges from
+dqs_delayed.
+
+Fix: det is a CMOS NOR of the two pads, minimum devices with the two pfets in series, and an
+inverter of minimum devices, since det no longer has to ride through the low half of each
+period. Its threshold lies at 0.77 to 0.81 V at every corner and crossing, between the 0.51 V
+at which amp can rise on the pads' way down and the lowest vddq, 1.045 V. With the pads let go
+towards 0 V, det falls 0.27 to 0.49 ns after in_c passes the threshold, about 0.4 ns before in_c
+reaches 0.51 V. The receiver then made no edge after the release at any corner tried, with the
+pads drawn to 0 V, to vddq/2 and to vddq. The same deck gave these figures, with the release, the
+leak and the noise of the pad-release bench.
