@@ -629,9 +629,10 @@ After a read burst the PHY drops read_enable while the strobe is low, and the pa
 pad-release bench (``make pad-release``, transistors, commit 4aa3e20) drives eight strobe periods
 through 40 ohm, releases the driver and lets the pads float for 24 periods with 3 mV rms of seeded
 noise on them. At tt, ss and ff and at slow and cold and fast and hot at low supply, at 400 and
-300 MHz, no edge reached dqs_delayed outside the burst. Two limitations are known. At fast and hot
-with low supply the strobe receiver's output rests high once the floating pads meet at vddq/2, so
-read_enable must never be raised on floating pads. The first rising edge of a burst leaves
+300 MHz, no edge reached dqs_delayed outside the burst. The strobe receiver's squelch holds its
+output low whenever both pads sit below about 0.8 V, so floating pads, at 0 V or at vddq/2, make no
+edge at the receiver either (pad-release bench on commit a3a4f9f at tt and at both crossings).
+read_enable should still be raised only while the strobe is driven. The first rising edge of a burst leaves
 dqs_delayed 5 to 9 ps late at tt, ss and ff and 19 ps late at slow and cold, after a long idle,
 while the first falling edge and every later edge are on time.
 

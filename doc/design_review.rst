@@ -40,12 +40,12 @@ First review
        reaches the capture flops.
      - serious
      - The slave's input stage is a NAND2 gated by the read enable, the same stage heads every
-       segment, and the receiver rests low on floating pads (built-in offset and a squelch on
-       in_t).
+       segment, and the receiver rests low on floating pads (built-in offset, and a squelch on
+       both pads whose threshold lies above vddq/2).
      - make pad-release at tt, ss, ff, slow and cold, and fast and hot at low supply, 300 and
-       400 MHz: no extra edge at dqs_delayed
-     - yes for the gate; the receiver rests high at fast and hot at low supply (receiver_rest in
-       signoff/pending)
+       400 MHz: no extra edge at dqs_delayed, and no receiver edge after the release
+     - yes (the receiver rested high at fast and hot at low supply until its squelch took in both
+       pads, commit a3a4f9f)
    * - R4
      - A one-segment table cannot meet the 20 % model agreement, since context offsets are about
        3 ps.

@@ -665,8 +665,12 @@ the wrong sign there. With the pads at 0 V the receiver stays low, and so it doe
 corner tried. The strobe gate kept the edge from dqs_delayed, but it would make one there if
 read_enable were raised on floating pads.
 
-Not yet fixed. The offset is to be centred again for this crossing, and the receiver's rest level
-with floating pads kept as a row at the crossings. It is listed in signoff/pending.
+Fix: the squelch no longer leaves the rest level to the offset. det is a NOR of both pads with its
+threshold at 0.77 to 0.81 V, above vddq/2 at every corner, so pads floating at vddq/2 hold the
+output low however the pair is skewed (entries "A bias sink that skewed the strobe receiver" and
+"Squelch on both pads released too late"). The pad-release bench on commit a3a4f9f at fast and
+hot at low supply, 400 and 300 MHz, counted no receiver edge after the release, and the pair's
+offset, -27 mV there in a DC sweep, was left as it was.
 
 
 False loss of lock under freeze

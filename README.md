@@ -413,7 +413,7 @@ Between reads the strobe pads float. The PHY raises read_enable while the strobe
 | fast, hot, low supply, 400 | 79 | 0 | 1 | +4.06 | +0.08 | 1032.3 / 1037.2 | 10.2 |
 | fast, hot, low supply, 300 | 139 | 0 | 1 | +3.73 | +0.14 | 1245.8 / 1248.9 | 13.4 |
 
-The steady delay runs from the dqs_t pad to dqs_delayed. Runs with the pads floating to 0 V and to vddq instead (tt, 400 MHz, and fast and hot at low supply, 400 MHz, to 0 V) also gave no extra edge. No edge reached dqs_delayed outside the burst anywhere. At fast and hot with low supply the strobe receiver's output rose and stayed high once the pads came within 20 mV of each other at vddq/2, and the gate held it back (Design failures, "Strobe receiver resting high at fast and hot"). It stays in `signoff/pending` until the receiver's offset is centred again.
+The steady delay runs from the dqs_t pad to dqs_delayed. Runs with the pads floating to 0 V and to vddq instead (tt, 400 MHz, and fast and hot at low supply, 400 MHz, to 0 V) also gave no extra edge. No edge reached dqs_delayed outside the burst anywhere. At fast and hot with low supply the strobe receiver's output rose and stayed high once the pads came within 20 mV of each other at vddq/2, and the gate held it back (Design failures, "Strobe receiver resting high at fast and hot"). The receiver's squelch now covers that case (below, under "The strobe receiver at rest").
 
 The first rising edge of every burst leaves dqs_delayed 3.7 to 7.4 ps late at the three corners and at fast and hot at low supply, and 16.1 to 17.2 ps late at slow and cold, while the first falling edge is on time within 0.15 ps. On commit 4aa3e20, before the input stage's pass partners and the drawn stages, it was 5.3 to 9.4 ps and 18.7 to 19.0 ps. It comes from series stacks whose inner node drifts during a long idle, and the run starts from the operating point, the longest idle there is. The bench takes each first edge at the receiver's output, the slave's start node, the slave's output and dqs_delayed, which splits it by block:
 
@@ -430,7 +430,48 @@ The first rising edge of every burst leaves dqs_delayed 3.7 to 7.4 ps late at th
 | fast, hot, low supply, 400 | +2.06 | +0.02 | +1.20 | +0.78 | +4.06 |
 | fast, hot, low supply, 300 | +1.60 | +0.00 | +1.61 | +0.52 | +3.73 |
 
-The slave's input stage now holds none of it. The rest of the slave segment holds 1.2 to 5.0 ps. Its lines and interpolator were not probed apart, and the interpolator's slices keep their enable devices next to the summing node without partners. The input stage behind the slave and the output buffer were not probed apart either, and that input stage's input idles high, where its x1 node still drifts (Design failures, "Data devices at the input stage's output"). At slow and cold the receiver itself adds 7.6 to 8.2 ps. The loop's quarter-cycle figures are steady-state figures and do not hold it, so first_beat stays in `signoff/pending` with these figures.
+The slave's input stage now holds none of it. The rest of the slave segment holds 1.2 to 5.0 ps. Its lines and interpolator were not probed apart, and the interpolator's slices keep their enable devices next to the summing node without partners. The input stage behind the slave and the output buffer were not probed apart either, and that input stage's input idles high, where its x1 node still drifts (Design failures, "Data devices at the input stage's output"). At slow and cold the receiver itself added 7.6 to 8.2 ps, and with its bias hold and squelch on both pads it adds at most 0.02 ps anywhere (below). The loop's quarter-cycle figures are steady-state figures and do not hold it, so first_beat stays in `signoff/pending` with these figures.
+
+### The strobe receiver at rest
+
+The receiver is a self-biased complementary pair, whose in_t half drives bias, the gate of both tails, and whose in_c half drives amp, followed by a NAND of amp and the squelch signal det and an output inverter. Two of its nodes used to move while the strobe idled low. With in_t low the n device of the in_t half is off and nothing pulled bias down, so bias crept up on the tail's leakage for as long as the idle lasted (1.48 V from the operating point against 1.21 V after a half period at slow and cold), and the tail pfet met the first rising edge further off than it meets a later one. The squelch followed in_t alone, so det fell in every idle and rose with the first edge, racing amp through the NAND. At slow and cold the two made the receiver's first rising edge 7.6 to 8.2 ps late.
+
+Now an nfet of 0.42 by 0.5 um, driven by in_c, holds bias while in_t is low and is off in the other half of the cycle, so the falling edge is untouched. det is a CMOS NOR of the two pads with minimum devices, its two pfets in series, and its threshold lies at 0.77 to 0.81 V at every corner and crossing. It stays high while either pad is driven, in the preamble as in the burst, and falls only when both pads sit below it. Pads floating at 0 V, at vddq/2 or anywhere below the threshold are therefore squelched at every corner, which also settles the rest level at fast and hot at low supply, where the pair's own offset has the wrong sign (-27 mV at vddq/2 in a DC sweep). The threshold lies above the 0.51 V at which amp can rise as in_c falls with in_t at ground, so with the pads let go towards 0 V det falls before amp can rise (Design failures, "Squelch on both pads released too late").
+
+The pad-release bench on commit a3a4f9f, run at tt and at both crossings (schematic, with every cell of the segments and every input and output stage from its extraction), found no edge after the release, neither at dqs_delayed nor at the receiver, and the receiver's first edge on time:
+
+| Corner, MHz | Code | Extra edges at dqs_delayed | Receiver edges after release | Receiver's first rise less steady (ps) | At dqs_delayed, first rise / first fall less steady (ps) | Steady delay, rise / fall (ps) | CPU (min) |
+|---|---|---|---|---|---|---|---|
+| tt, 400 | 71 | 0 | 0 | +0.02 | +5.96 / +0.08 | 1062.6 / 1064.4 | 13.7 |
+| tt, 300 | 127 | 0 | 0 | +0.00 | +6.18 / +0.13 | 1268.6 / 1271.0 | 17.4 |
+| slow, cold, 400 | 34 | 0 | 0 | +0.00 | +8.10 / +0.06 | 1195.8 / 1193.0 | 14.5 |
+| slow, cold, 300 | 78 | 0 | 0 | +0.00 | +9.56 / +0.07 | 1406.6 / 1401.8 | 16.5 |
+| fast, hot, low supply, 400 | 79 | 0 | 0 | +0.00 | +2.01 / +0.08 | 1031.9 / 1037.3 | 11.5 |
+| fast, hot, low supply, 300 | 139 | 0 | 0 | +0.00 | +2.10 / +0.14 | 1245.1 / 1249.0 | 16.4 |
+
+The rest of the first edge lies in the slave segment and behind it, as before. A receiver deck with the pin bench's pads, the slave segment and the strobe receiver's loads from the top level (not committed) gave the receiver's first rising edge within +0.23 ps of the steady one at tt, ss, ff and both crossings at both frequencies, the worst at ss, 400 MHz, where bias still settles within the half period, and its first falling edge within 0.01 ps. The same deck found, with the release, leak and noise of the pad-release bench, no receiver edge after the release with the pads drawn to 0 V (every corner and crossing, 400 MHz, and slow and cold and fast and hot at low supply at 300 MHz), to vddq/2 (tt, ss, ff, both crossings) or to vddq (tt and both crossings, 400 MHz).
+
+In the same deck the receiver's rising delay shortens by 0.4 ps at fast and hot at low supply, 3.4 to 4.2 ps at tt, ss and ff and 10.3 ps at slow and cold, where the pfets are weakest, and its falling delay moves by less than 1.2 ps, so the whole path's rise-fall split moves down by about 4 ps at tt, ss and ff and by 11 to 12 ps at slow and cold. The other benches that the receiver reaches, before (commit 7acb042) and after (commit a3a4f9f), each through `signoff sim` (schematic, with the segment cells from their extraction):
+
+| Figure | Before | After |
+|---|---|---|
+| Pads to dqs_delayed, rise less fall, 400 MHz, tt / ss / ff (ps) | +2.28 / +4.40 / +6.77 | -1.84 / +0.85 / +2.52 |
+| The same, 300 MHz, tt / ss / ff (ps) | +1.75 / +0.94 / +6.13 | -2.46 / -2.66 / +1.55 |
+| The same, slow and cold, 400 / 300 MHz (ps) | +13.89 / +16.56 | +2.46 / +4.54 |
+| The same, fast and hot at low supply, 400 / 300 MHz (ps) | -5.06 / -3.23 | -5.49 / -4.12 |
+| Insertion delay, mean of both edges, 400 MHz, tt / ss / ff (ps) | 433.02 / 554.44 / 334.71 | 430.96 / 552.73 / 332.56 |
+| Insertion delay, 400 MHz, slow and cold / fast and hot at low supply (ps) | 567.75 / 406.25 | 563.05 / 406.06 |
+| Single-ended dqs_delayed edges for 8 driven, fast and hot at low supply, 400 / 300 MHz | 1 / 2 | 8 / 8 |
+| Detector offset, lock edge, tt / ss / ff (ps) | 0.108 / 0.156 / 0.053 | 0.066 / 0.116 / 0.043 |
+| Detector window, tt / ss / ff (ps) | 0.062 / 0.060 / 0.054 | 0.060 / 0.061 / 0.048 |
+| Detector offset / window, slow and cold (ps) | 0.097 / 0.063 | 0.074 / 0.060 |
+| Detector offset / window, fast and hot at low supply (ps) | 0.156 / 0.063 | 0.147 / 0.067 |
+| Random jitter, ss, 300 / 400 MHz (ps rms, estimate) | 0.300 / 0.276 | 0.293 / 0.273 |
+| Receiver's share of its variance, ss, 300 / 400 MHz (%) | 34.0 / 39.3 | 30.9 / 37.5 |
+| Flicker, in % of the white variance, ss, 300 / 400 MHz | 2.1 / 1.8 | 5.9 / 4.8 |
+| Model bench, tt, 300 MHz: lock time (us), dither (ps), pair | 1.633, 3.555, 126 / 127 | 1.633, 3.555, 126 / 127 |
+
+The pin figures come from `signoff/wurtap.toml` at the corners and `benches/pin.toml` at the crossings, one code each and the steady edges only, and the detector's crossings from `benches/crossings.toml`. The pin split at slow and cold falls from its worst to within 5 ps. Driven single-ended, the path now follows the pads at fast and hot at low supply too with an insertion delay 99.3 ps longer on rising and 285.1 ps longer on falling edges than the differential path's at 400 MHz, since with in_t low the squelch holds out low whatever the pair does, and at slow and cold it is within 0.5 ps of before. The flicker share of the jitter estimate rose but the total fell.
 
 ## The strobe at the pin
 
