@@ -470,8 +470,10 @@ In the same deck the receiver's rising delay shortens by 0.4 ps at fast and hot 
 | Receiver's share of its variance, ss, 300 / 400 MHz (%) | 34.0 / 39.3 | 30.9 / 37.5 |
 | Flicker, in % of the white variance, ss, 300 / 400 MHz | 2.1 / 1.8 | 5.9 / 4.8 |
 | Model bench, tt, 300 MHz: lock time (us), dither (ps), pair | 1.633, 3.555, 126 / 127 | 1.633, 3.555, 126 / 127 |
+| Loop bench, tt, 400 MHz: quarter-cycle error, worse edge (ps), model against transistors (%) | 6.136, 1.14 | 6.214, 1.035 |
+| Loop bench, tt, 400 MHz: clock receiver / strobe receiver / analog blocks (mW) | 0.190 / 0.190 / 4.962 | 0.190 / 0.190 / 4.963 |
 
-The pin figures come from `signoff/wurtap.toml` at the corners and `benches/pin.toml` at the crossings, one code each and the steady edges only, and the detector's crossings from `benches/crossings.toml`. The pin split at slow and cold falls from its worst to within 5 ps. Driven single-ended, the path now follows the pads at fast and hot at low supply too with an insertion delay 99.3 ps longer on rising and 285.1 ps longer on falling edges than the differential path's at 400 MHz, since with in_t low the squelch holds out low whatever the pair does, and at slow and cold it is within 0.5 ps of before. The flicker share of the jitter estimate rose but the total fell.
+The pin figures come from `signoff/wurtap.toml` at the corners and `benches/pin.toml` at the crossings, one code each and the steady edges only, and the detector's crossings from `benches/crossings.toml`. The loop bench's before figures come from the CI run of commit 7275a32, whose circuits are those of 7acb042, and its after run locked on the model's own pair (70, 71). The pin split at slow and cold falls from its worst to within 5 ps. Driven single-ended, the path now follows the pads at fast and hot at low supply too with an insertion delay 99.3 ps longer on rising and 285.1 ps longer on falling edges than the differential path's at 400 MHz, since with in_t low the squelch holds out low whatever the pair does, and at slow and cold it is within 0.5 ps of before. The flicker share of the jitter estimate rose but the total fell.
 
 ## The strobe at the pin
 
