@@ -43,6 +43,23 @@ def lock_code(corner, fclk):
     return codes[key]
 
 
+def lock_pair(corner, fclk, cases=ROOT / "tests" / "cases"):
+    """((low, high), source): the model's dither pair from reset at this corner and frequency, from the
+    parameter file that make model-cases writes, and a plain sentence saying where it came from."""
+    path = Path(cases) / f"model_{corner}.json"
+    if not path.exists():
+        sys.exit(f"no parameter file {path.name} for corner {corner}, so no lock pair (make model-cases)")
+    key = f"{fclk / 1e6:.0f}e6"
+    data = json.loads(path.read_text())
+    pair = data.get("lock_pair", {}).get(key)
+    if pair is None:
+        sys.exit(f"{path.name} holds no lock pair at {key} Hz (make model-cases)")
+    if (len(pair) != 2 or not all(isinstance(n, int) and not isinstance(n, bool) for n in pair)
+            or not 0 <= pair[0] < pair[1] < code.CODES):
+        sys.exit(f"{path.name}: the lock pair at {key} Hz reads {pair}, not two rising codes of the line")
+    return tuple(pair), f"model's dither pair from reset in tests/cases/{path.name}, written by {data['run']}"
+
+
 def deck(header, includes, vdd, vddq, period, n, stop, wave):
     """The analog top level with the master and the slave at code n and both the line and the strobe enabled."""
     levels = ["vdd" if bit else "0" for bit in code.bits(code.decode(n))]

@@ -1,3 +1,4 @@
+import json
 import math
 import os
 import subprocess
@@ -185,3 +186,31 @@ def test_bench_stops_on_a_dead_slave(tmp_path):
     done = run_bench(tmp_path, path.read_text())
     assert done.returncode != 0
     assert "match:" in done.stderr
+
+
+# lock pair from a parameter file
+
+def write_case(folder, pairs, corner="tt"):
+    (folder / f"model_{corner}.json").write_text(json.dumps(
+        {"run": "make model-cases, model bench at tt with both lock points", "lock_pair": pairs}))
+
+
+def test_lock_pair_known_answer(tmp_path):
+    write_case(tmp_path, {"300e6": [126, 127], "400e6": [70, 71]})
+    pair, source = bench.lock_pair("tt", 400e6, tmp_path)
+    assert pair == (70, 71)
+    assert "model_tt.json" in source and "dither pair" in source
+    assert bench.lock_pair("tt", 300e6, tmp_path)[0] == (126, 127)
+
+
+@pytest.mark.parametrize("pairs", [{"300e6": [126, 127]}, {"400e6": [71, 70]}, {"400e6": [71]},
+                                   {"400e6": [70.0, 71.0]}, {"400e6": [255, 256]}, {"400e6": "70 71"}])
+def test_lock_pair_missing_or_garbled_fails(tmp_path, pairs):
+    write_case(tmp_path, pairs)
+    with pytest.raises(SystemExit):
+        bench.lock_pair("tt", 400e6, tmp_path)
+
+
+def test_lock_pair_without_a_file_fails(tmp_path):
+    with pytest.raises(SystemExit):
+        bench.lock_pair("unmeasured", 400e6, tmp_path)
