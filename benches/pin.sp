@@ -1,4 +1,4 @@
-* wurtap strobe pads to dqs_delayed with every segment at one code
+* wurtap strobe pads to dqs_delayed with every segment at each code of the loop's pair
 
 * includes
 .include $SIGNOFF_HEADER
@@ -12,6 +12,7 @@
 
 * parameters
 .param code = 73
+.param code_high = 74
 .param vdd = 1.8
 .param vddq = 1.1
 .param period = 2.5n
@@ -25,6 +26,7 @@
 .param first = {period / 2 + period / 8}
 .param stop = {first + (periods + 0.5) * period}
 .csparam stop = {stop}
+.csparam code_high = {code_high}
 * code n = 16c + f as the logic's decoder drives it; line B's share of the slices runs down on odd
 * coarse codes
 .param coarse = {floor(code / 16)}
@@ -104,8 +106,9 @@ Xdut ck_t ck_c dqs_t dqs_c vdd vdd clk early dqs_delayed
 + 0 vdd 0 vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd vdd wurtap_top
 Cload dqs_delayed 0 100f
 
-* probes: the pads, the slave's input and output, the pin and the bus
-.save v(dqs_t) v(dqs_c) v(xdut.dqs) v(xdut.slave_out) v(dqs_delayed)
+* probes: the pads, each block's output along the slave path, the pin and the bus
+.save v(dqs_t) v(dqs_c) v(xdut.dqs) v(xdut.xslave.start) v(xdut.xslave.sum) v(xdut.slave_out)
+.save v(xdut.slave_n) v(dqs_delayed) v(xdut.xslave.ra0) v(xdut.xslave.rb0)
 .save v(sel_a0) v(sel_a1) v(sel_a2) v(sel_a3) v(sel_a4) v(sel_a5) v(sel_a6) v(sel_a7) v(sel_a8)
 .save v(sel_b0) v(sel_b1) v(sel_b2) v(sel_b3) v(sel_b4) v(sel_b5) v(sel_b6) v(sel_b7) v(sel_b8)
 .save v(blend0) v(blend1) v(blend2) v(blend3) v(blend4) v(blend5) v(blend6) v(blend7)
@@ -113,8 +116,23 @@ Cload dqs_delayed 0 100f
 
 .control
 set num_threads=1
+
+* the pair's lower code from the operating point
 tran 10p $&stop
-wrdata pin.data v(dqs_t) v(dqs_c) v(xdut.dqs) v(xdut.slave_out) v(dqs_delayed)
+wrdata pin_low.data v(dqs_t) v(dqs_c) v(xdut.dqs) v(xdut.xslave.start) v(xdut.xslave.sum) v(xdut.slave_out) v(xdut.slave_n) v(dqs_delayed) v(xdut.xslave.ra0) v(xdut.xslave.rb0)
+echo "bus at the low code"
+print v(sel_a0)[0] v(sel_a1)[0] v(sel_a2)[0] v(sel_a3)[0] v(sel_a4)[0] v(sel_a5)[0] v(sel_a6)[0]
+print v(sel_a7)[0] v(sel_a8)[0] v(sel_b0)[0] v(sel_b1)[0] v(sel_b2)[0] v(sel_b3)[0] v(sel_b4)[0]
+print v(sel_b5)[0] v(sel_b6)[0] v(sel_b7)[0] v(sel_b8)[0] v(blend0)[0] v(blend1)[0] v(blend2)[0]
+print v(blend3)[0] v(blend4)[0] v(blend5)[0] v(blend6)[0] v(blend7)[0] v(blend8)[0] v(blend9)[0]
+print v(blend10)[0] v(blend11)[0] v(blend12)[0] v(blend13)[0] v(blend14)[0] v(blend15)[0]
+
+* then its higher code, again from the operating point; reset keeps the parsed circuit
+alterparam code = $&code_high
+reset
+tran 10p $&stop
+wrdata pin_high.data v(dqs_t) v(dqs_c) v(xdut.dqs) v(xdut.xslave.start) v(xdut.xslave.sum) v(xdut.slave_out) v(xdut.slave_n) v(dqs_delayed) v(xdut.xslave.ra0) v(xdut.xslave.rb0)
+echo "bus at the high code"
 print v(sel_a0)[0] v(sel_a1)[0] v(sel_a2)[0] v(sel_a3)[0] v(sel_a4)[0] v(sel_a5)[0] v(sel_a6)[0]
 print v(sel_a7)[0] v(sel_a8)[0] v(sel_b0)[0] v(sel_b1)[0] v(sel_b2)[0] v(sel_b3)[0] v(sel_b4)[0]
 print v(sel_b5)[0] v(sel_b6)[0] v(sel_b7)[0] v(sel_b8)[0] v(blend0)[0] v(blend1)[0] v(blend2)[0]
