@@ -18,7 +18,7 @@ CI_STOP_MIN := 120
 CORNERS := tt ss ff
 comma := ,
 
-.PHONY: all netlist layout packages bringup test unit model-tt model-cases loop-tt line-tt characterize reference-load crossings loop-slow-cold selector gate-skew loop-long mismatch-case montecarlo flow ci-budget pad-release pin idle-line input-legs segment-power clean
+.PHONY: all netlist layout packages bringup test unit model-tt model-cases loop-tt line-tt characterize reference-load crossings loop-slow-cold selector gate-skew loop-long mismatch-case montecarlo flow ci-budget pad-release pin idle-line input-legs segment-power supply clean
 all: netlist
 
 netlist: $(NETLISTS)
@@ -215,6 +215,14 @@ input-legs: netlist layout packages
 SEGMENT_POWER_OUT ?= build/segment_power
 segment-power: netlist layout packages
 	signoff sim -j 3 --out $(SEGMENT_POWER_OUT) --corner tt,ss,ff benches/segment_power.toml segment_power
+
+# one slave segment at the loop's lower pair code with its own supply 45 mV either side, its delay
+# sensitivity to supply noise faster than an update, at the three corners and two crossings, 400
+# and 300 MHz (outside CI)
+SUPPLY_OUT ?= build/supply
+supply: netlist layout packages
+	signoff sim -j 3 --out $(SUPPLY_OUT) --corner tt,ss,ff,slow_cold,fast_hot_low --at fclk=400e6,300e6 \
+	  benches/supply.toml supply
 
 clean:
 	rm -rf build

@@ -181,3 +181,48 @@ def test_input_legs_edge_missing_in_its_cycle_fails(tmp_path):
     code, figures = legs(tmp_path, "skipped", first_rise, [90e-12] * 8)
     assert code != 0
     assert "first_leg_coupling_ps" not in figures
+
+
+# supply: one segment's delay at its supply 45 mV either side, the cases set by alterparam
+
+def supply_path(tmp_path, name, rise_delay, fall_delay, cycles=6):
+    """in toggles from a quarter period on; out falls rise_delay after each rising input edge and
+    rises fall_delay after each falling one, both in ps as expressions of the deck's parameter sign."""
+    steps_in, steps_out = [], []
+    for k in range(cycles):
+        rising = PERIOD / 4 + k * PERIOD
+        falling = rising + PERIOD / 2
+        steps_in += [(f"{rising:.6e}", VDD), (f"{falling:.6e}", 0.0)]
+        steps_out += [(f"{{{rising:.6e} + ({rise_delay}) * 1p}}", 0.0), (f"{{{falling:.6e} + ({fall_delay}) * 1p}}", VDD)]
+
+    def source(steps, start):
+        points, level = [f"0 {start}"], start
+        for time, new in steps:
+            points += [f"{time} {level}", f"{{{time.strip('{}')} + 30p}} {new}"]
+            level = new
+        return "PWL(" + " ".join(points) + ")"
+
+    circuit = (f".param sign = 0\nVin in 0 {source(steps_in, 0.0)}\nVout out 0 {source(steps_out, VDD)}\n"
+               f".csparam stop={5.5 * PERIOD}\n.csparam period={PERIOD}\n")
+    return run(tmp_path, name, circuit, control_block("supply.sp"))
+
+
+def test_supply_known_delays_and_sensitivity(tmp_path):
+    from measure import supply
+    code, figures = supply_path(tmp_path, "known", "600 + 10 * sign", "620 - 5 * sign")
+    assert code == 0
+    assert figures["rise_ps_minus"] == pytest.approx(590, abs=0.05)
+    assert figures["rise_ps_nominal"] == pytest.approx(600, abs=0.05)
+    assert figures["rise_ps_plus"] == pytest.approx(610, abs=0.05)
+    assert figures["fall_ps_minus"] == pytest.approx(625, abs=0.05)
+    assert figures["fall_ps_plus"] == pytest.approx(615, abs=0.05)
+    text = "\n".join(f"{name} = {value}" for name, value in figures.items())
+    rise, fall = supply.sensitivity(supply.delays(text), 45)
+    assert rise == pytest.approx(10 / 45, abs=1e-3)
+    assert fall == pytest.approx(-5 / 45, abs=1e-3)
+
+
+def test_supply_missing_edge_fails(tmp_path):
+    code, figures = supply_path(tmp_path, "missing", "600", "620", cycles=4)
+    assert code != 0
+    assert "rise_ps_plus" not in figures
