@@ -81,6 +81,7 @@ module wurtap_logic (
     .override_code         (override_code),
     .early                 (early_sample),
     .bus_busy              (master_busy || slave_busy),
+    .master_busy           (master_busy),
     .slave_busy            (slave_busy),
     .sweep_target          (sweep_target),
     .master_target         (master_target),

@@ -3,13 +3,14 @@
 // After enable we wait 16 clocks at n = 0, search the coarse codes upward for
 // the step where the master delay crosses one period, step back one coarse
 // code and track by one fine code every four clocks on the majority of three
-// samples. Six updates one way clear the lock flag and set lost while tracking
-// goes on, and only a window end or the restart bit starts a new search,
-// during which the slave stays at its last tracked code. Freeze holds the
-// slave at that code and blocks restarts while the master tracks on, and lost
-// rises once the master is more than three codes from the held code. Entering
-// override or characterization clears the lock flag, and leaving either
-// searches again from n = 0.
+// samples, a clock more where the master bus crosses a coarse boundary. Six
+// updates one way clear the lock flag and set lost while tracking goes on,
+// and only a window end or the restart bit starts a new search, during which
+// the slave stays at its last tracked code. Freeze holds the slave at that
+// code and blocks restarts while the master tracks on, and lost rises once
+// the master is more than three codes from the held code. Entering override
+// or characterization clears the lock flag, and leaving either searches again
+// from n = 0.
 module wurtap_loop (
   input  logic       clk,
   input  logic       rst_n,
@@ -24,6 +25,7 @@ module wurtap_loop (
   input  logic [7:0] override_code,
   input  logic       early,
   input  logic       bus_busy,
+  input  logic       master_busy,    // the master decoder still walks to its target
   input  logic       slave_busy,     // the slave decoder still walks to its target
   input  logic [7:0] sweep_target,
   output logic [7:0] master_target,  // next value of the code register
@@ -187,8 +189,12 @@ module wurtap_loop (
         // Search steps and tracking updates. Under freeze the search and
         // restarts stand still, and tracking goes on with the slave held.
         STATE_SEARCH, STATE_TRACK: begin
+          // early reaches us through a flop, so the sample counted in phase 1
+          // comes from an edge launched in the clock after the update. A step
+          // down across a coarse boundary spends that clock in (c, 16), which
+          // delays like (c + 1, 0), so phase 0 waits while the master bus moves.
           if (phase == 2'd0) begin
-            phase_next = 2'd1;
+            if (!master_busy) phase_next = 2'd1;
           end else if (phase == 2'd1) begin
             phase_next      = 2'd2;
             high_count_next = {1'b0, early};
