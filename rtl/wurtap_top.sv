@@ -214,17 +214,17 @@ module wurtap_top #(
   wurtap_sync_bit u_lost_sync (
     .clk (pclk), .rst_n (register_rst_n), .data (lost), .synced (status_lost));
 
-  wurtap_sync_bit u_range_error_sync (
-    .clk (pclk), .rst_n (register_rst_n), .data (range_error), .synced (status_range_error));
-
-  // Status snapshot to pclk, so CODE, STATE and CHAR_RESULT are never read torn
-  logic [35:0] status_word;
+  // Status snapshot to pclk, so CODE, STATE and CHAR_RESULT are never read torn.
+  // RANGE_ERROR travels in it too, since software that sees the flag reads the
+  // parked STATE and CODE next, and a flag on its own synchroniser runs a
+  // round trip ahead of them.
+  logic [36:0] status_word;
 
   // The sweep results change only in a sweep, so they are held behind a gate of their own
-  wurtap_handshake #(.WIDTH(36), .SPLIT(25)) u_status_crossing (
+  wurtap_handshake #(.WIDTH(37), .SPLIT(25)) u_status_crossing (
     .source_clk        (clk),
     .source_rst_n      (loop_rst_n),
-    .source_word       ({state, code, char_done, char_lock_code, char_width, char_transitions}),
+    .source_word       ({range_error, state, code, char_done, char_lock_code, char_width, char_transitions}),
     .source_write      (1'b0),
     .source_busy       (),
     .destination_clk   (pclk),
@@ -233,8 +233,8 @@ module wurtap_top #(
     .destination_valid ()
   );
 
-  assign {status_state, status_code, status_char_done, status_char_lock_code, status_char_width,
-          status_char_transitions} = status_word;
+  assign {status_range_error, status_state, status_code, status_char_done, status_char_lock_code,
+          status_char_width, status_char_transitions} = status_word;
 
   // Heartbeat for the clock monitor, a toggle every four clocks
   logic [1:0] heartbeat_count;
