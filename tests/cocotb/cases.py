@@ -318,6 +318,89 @@ async def case_characterize(dut, case, slave, window_ps=None):
               f"model {lock_low}..{lock_high} and {width_low}..{width_high}")
 
 
+# Q4: votes at a pair across a coarse boundary
+
+PAIR_RIGHT_CHANCE = 0.7
+PAIR_UPDATES = 4000
+
+
+def majority_right(chances):
+    """Chance that a majority of three samples reads right, each right with its own chance."""
+    a, b, c = chances
+    return a * b + a * c + b * c - 2 * a * b * c
+
+
+def pair_votes(codes, lower):
+    """Votes at the lower code of a pair, split by the step that brought the code there.
+
+    From the register code at each update: (right after a step down, votes after a step down,
+    right after a step up, votes after a step up, updates outside the pair, updates).
+    """
+    moves = [(before, after) for before, after in zip(codes, codes[1:]) if after != before]
+    down = up = down_right = up_right = 0
+    for (came_from, code), (_, going) in zip(moves, moves[1:]):
+        if code != lower:
+            continue
+        if came_from > code:
+            down += 1
+            down_right += going > code
+        else:
+            up += 1
+            up_right += going > code
+    outside = sum(after not in (lower, lower + 1) for _, after in moves)
+    return down_right, down, up_right, up, outside, len(moves)
+
+
+async def case_boundary_pair(dut, case, fclk):
+    """The line scaled so that the crossing lies midway between (c, 15) and (c + 1, 0) at tt, and the
+    detector's window opened so that each code of the pair reads right 7 times in 10.
+
+    A step down passes the bus state (c, 16), whose measured delay lies near the upper code's. The
+    vote at the lower code after a step down must be right more often than midway between three
+    settled samples and one sample taken at (c, 16).
+    """
+    params = case.parameters("tt")
+    probe = Loop(params, fclk)
+    target = lock_target(probe)
+    upper = 16 * round(crossing_of(probe, target) / 16)
+    lower = upper - 1
+    if not 16 <= upper <= 240:
+        raise Abort(f"no coarse boundary inside the range near the crossing at {upper}")
+    factor = 2 * target / (probe.master_delay(lower) + probe.master_delay(upper))
+    distance = factor * (probe.master_delay(upper) - probe.master_delay(lower)) / 2
+    window = distance / (PAIR_RIGHT_CHANCE - 0.5)
+    params = dataclasses.replace(params, detector=dataclasses.replace(params.detector, window_ps=window))
+    loop = Loop(params, fclk, seed=case.seed, scale=Profile([(0.0, factor)]))
+
+    between = loop.high_probability(loop.master_delay(0, factor=factor, boundary=upper // 16 - 1))
+    settled = majority_right([PAIR_RIGHT_CHANCE] * 3)
+    unsettled = majority_right([between, PAIR_RIGHT_CHANCE, PAIR_RIGHT_CHANCE])
+    least = (settled + unsettled) / 2
+
+    harness = TopHarness(dut, loop)
+    await harness.start()
+    await acquire(harness)
+    start = len(harness.records)
+    codes = [harness.records[-1]["register_code"]]
+    updates = 0
+    while updates < PAIR_UPDATES:
+        codes.append((await harness.clock())["register_code"])
+        updates += codes[-1] != codes[-2]
+    records = harness.records[start:]
+    case.check(all(record["locked"] and not record["lost"] for record in records),
+               "lock flag dropped or lost set while dithering")
+
+    down_right, down, up_right, up, outside, updates = pair_votes(codes, lower)
+    case.note(f"pair {lower}/{upper} scale {factor:.4f} window {window:.1f} ps, (c, 16) reads right "
+              f"{between:.2f}, at {lower} right after a step down {down_right}/{down} against {settled:.3f} "
+              f"settled and {unsettled:.3f} with (c, 16), after a step up {up_right}/{up}, "
+              f"{outside} of {updates} updates outside the pair")
+    if case.check(down >= PAIR_UPDATES // 4, f"only {down} steps down onto code {lower}"):
+        case.check(down_right / down >= least,
+                   f"vote at {lower} after a step down right {down_right / down:.3f} of the time, "
+                   f"at least {least:.3f} expected")
+
+
 # L3: loss of lock keeps tracking
 
 async def locked_at(dut, case, corner="tt", fclk=300e6):
@@ -760,6 +843,7 @@ CASES = {
     "characterize_master": functools.partial(case_characterize, slave=False),
     "characterize_slave": functools.partial(case_characterize, slave=True),
     "characterize_slave_wide_window": functools.partial(case_characterize, slave=True, window_ps=20.0),
+    **{f"boundary_pair_{mhz}mhz": functools.partial(case_boundary_pair, fclk=mhz * 1e6) for mhz in (300, 400)},
     "loss_of_lock_drift": case_drift,
     "loss_of_lock_supply_step": case_supply_step,
     "slave_held_in_search": case_slave_held,

@@ -144,14 +144,37 @@ module logic_tb;
   localparam int LAUNCHES = 8;
   real rise_time [0:LAUNCHES-1];
   real fall_time [0:LAUNCHES-1];
+  bit  launch_settled [0:LAUNCHES-1];
   int  launch_index = 0;
 
   initial begin
     for (int i = 0; i < LAUNCHES; i++) begin
       rise_time[i] = -1.0e9;
       fall_time[i] = -1.0e9;
+      launch_settled[i] = 0;
     end
   end
+
+  // Launch whose fb edge lies nearest to t, which decides a sample there
+  function automatic int nearest_launch(input real t);
+    int nearest;
+    real distance, best;
+    nearest = 0;
+    best = 1.0e12;
+    for (int i = 0; i < LAUNCHES; i++) begin
+      distance = (t > rise_time[i]) ? t - rise_time[i] : rise_time[i] - t;
+      if (distance < best) begin
+        best = distance;
+        nearest = i;
+      end
+      distance = (t > fall_time[i]) ? t - fall_time[i] : fall_time[i] - t;
+      if (distance < best) begin
+        best = distance;
+        nearest = i;
+      end
+    end
+    return nearest;
+  endfunction
 
   // Probability that the detector reads fb high at time t. Inside the window
   // around an fb edge the probability ramps linearly across the window.
@@ -190,21 +213,29 @@ module logic_tb;
     return level;
   endfunction
 
-  // Detector: sample fb on the rising reference edge, retime on the falling one
+  // Detector: sample fb on the rising reference edge, retime on the falling one.
+  // Each decision carries whether the master bus of the edge it saw was
+  // settled at the code register's value when that edge was launched.
   logic detector_latch = 1'b0;
+  bit   detector_settled = 0, early_settled = 0;
 
   always @(posedge strobe) begin
     real p;
     p = high_probability($realtime);
     detector_latch = (uniform() < p);
+    detector_settled = launch_settled[nearest_launch($realtime)];
     if (line_enable === 1'b1) begin
       rise_time[launch_index] = $realtime + detector_delay();
       fall_time[launch_index] = rise_time[launch_index] + duty * period_ps;
+      launch_settled[launch_index] = settled_bus(int'(code), sel_a, sel_b, blend);
       launch_index = (launch_index + 1) % LAUNCHES;
     end
   end
 
-  always @(negedge strobe) early <= detector_latch;
+  always @(negedge strobe) begin
+    early <= detector_latch;
+    early_settled <= detector_settled;
+  end
 
   // Code where the master delay crosses one period (interpolated)
   function automatic real crossing_code(input real target_ps);
@@ -341,6 +372,30 @@ module logic_tb;
       judgement_up  = dut.u_loop.majority_high;
       judgements++;
     end
+  end
+
+  // Samples that the loop counts, each traced back to the edge it came from.
+  // The loop takes early through one flop, so the sample counted at an edge
+  // is the one that flop took at the edge before. unsettled_samples counts
+  // those whose edge was launched while the master bus was still on its way
+  // to the code register's value.
+  bit sample_settled = 0;
+  int counted_samples = 0;
+  int unsettled_samples = 0;
+  string unsettled_first = "";
+
+  always @(posedge clk) begin
+    if (rst_n === 1'b1 && enable === 1'b1 && override_enable === 1'b0 && characterize === 1'b0
+        && (dut.u_loop.state === STATE_SEARCH || dut.u_loop.state === STATE_TRACK)
+        && dut.u_loop.phase !== 2'd0 && !(dut.u_loop.restart_edge === 1'b1 && freeze === 1'b0)) begin
+      counted_samples++;
+      if (!sample_settled) begin
+        if (unsettled_samples == 0)
+          unsettled_first = $sformatf("at %0t ps, code %0d, phase %0d", $time, code, dut.u_loop.phase);
+        unsettled_samples++;
+      end
+    end
+    sample_settled = early_settled;
   end
 
   task automatic clear_code_range();
@@ -673,6 +728,65 @@ module logic_tb;
       fail("too few master coarse crossings seen");
     if (u_slave_monitor.moves_up < 45 || u_slave_monitor.moves_down < 45)
       fail("too few slave coarse crossings seen");
+  endtask
+
+  // Dither pair across a coarse boundary, lower code (c, 15) and upper code
+  // (c + 1, 0), with the crossing midway between them. After lock the window
+  // opens so that each code of the pair reads right 7 times in 10, and the
+  // loop dithers for PAIR_UPDATES updates. A vote of three settled samples is
+  // then right with 0.784, and 0.616 if one of them comes from the upper
+  // code's delay, which is what the bus state (c, 16) gives. The vote at the
+  // lower code after a step down from the upper one must be right at least
+  // PAIR_RIGHT_MIN of the time, midway between the two.
+  localparam real PAIR_RIGHT_CHANCE = 0.7;
+  localparam real PAIR_RIGHT_MIN    = 0.70;
+  localparam int  PAIR_UPDATES      = 1200;
+
+  task automatic case_boundary_pair(input real period, input int lower);
+    real step_ps, down_fraction, up_fraction;
+    int previous, arrival, updates, outside, down_votes, down_right, up_votes, up_right;
+    set_line(period, 0.5, 0.0, TT_STEP);
+    build_line(period / 4.0 - (segment_delay[lower] + segment_delay[lower + 1]) / 2.0, TT_STEP);
+    lock_and_check(6000.0);
+    if (case_failed) return;
+
+    step_ps = 4.0 * (segment_delay[lower + 1] - segment_delay[lower]);
+    window_ps = step_ps / 2.0 / (PAIR_RIGHT_CHANCE - 0.5);
+    @(negedge clk);
+    previous = int'(code);
+    arrival = 0;
+    updates = 0;
+    outside = 0;
+    down_votes = 0;
+    down_right = 0;
+    up_votes = 0;
+    up_right = 0;
+    while (updates < PAIR_UPDATES) begin
+      @(negedge clk);
+      if (int'(code) == previous) continue;
+      updates++;
+      if (previous == lower && arrival < 0) begin
+        down_votes++;
+        if (int'(code) > previous) down_right++;
+      end else if (previous == lower && arrival > 0) begin
+        up_votes++;
+        if (int'(code) > previous) up_right++;
+      end
+      arrival = (int'(code) > previous) ? 1 : -1;
+      previous = int'(code);
+      if (previous != lower && previous != lower + 1) outside++;
+    end
+    if (locked !== 1'b1 || lost !== 1'b0) fail("lock flag dropped or lost set while dithering");
+
+    down_fraction = real'(down_right) / real'(down_votes > 0 ? down_votes : 1);
+    up_fraction = real'(up_right) / real'(up_votes > 0 ? up_votes : 1);
+    detail = $sformatf("%s pair %0d/%0d window %.1f ps, at %0d right after a step down %0d/%0d (%.3f)",
+                       detail, lower, lower + 1, window_ps, lower, down_right, down_votes, down_fraction);
+    detail = $sformatf("%s, after a step up %0d/%0d (%.3f), %0d of %0d updates outside the pair", detail,
+                       up_right, up_votes, up_fraction, outside, updates);
+    if (down_votes < PAIR_UPDATES / 4) fail($sformatf("only %0d steps down onto code %0d", down_votes, lower));
+    else if (down_fraction < PAIR_RIGHT_MIN)
+      fail($sformatf("vote at %0d after a step down right %.3f of the time", lower, down_fraction));
   endtask
 
   // Follow tracking after a line step until the lock flag is back. The code
@@ -1067,7 +1181,8 @@ module logic_tb;
     "range_above_lock", "short_line", "override_release",
     "characterize_master", "characterize_slave", "bus_order",
     "loss_of_lock", "freeze", "freeze_no_drift", "range_end_high", "range_end_low", "slave_held_search",
-    "override_clears_lock", "characterize_clears_lock", "preset_start"
+    "override_clears_lock", "characterize_clears_lock", "preset_start",
+    "boundary_pair_300mhz", "boundary_pair_400mhz"
   };
 
   initial begin
@@ -1105,6 +1220,8 @@ module logic_tb;
     else if (case_name == "override_clears_lock") case_override_clears_lock();
     else if (case_name == "characterize_clears_lock") case_characterize_clears_lock();
     else if (case_name == "preset_start") case_preset_start();
+    else if (case_name == "boundary_pair_300mhz") case_boundary_pair(3333.333, 47);
+    else if (case_name == "boundary_pair_400mhz") case_boundary_pair(2500.0, 31);
     else begin
       $display("unknown case %s", case_name);
       $finish;
@@ -1115,6 +1232,9 @@ module logic_tb;
                      u_master_monitor.violations, u_slave_monitor.violations));
     if (slave_errors != 0) fail($sformatf("%0d slave bus errors, first: %s", slave_errors, slave_error_first));
     if (select_errors != 0) fail("detector_select_slave high outside characterization");
+    if (unsettled_samples != 0)
+      fail($sformatf("%0d of %0d counted samples saw an unsettled bus, first %s", unsettled_samples,
+                     counted_samples, unsettled_first));
 
     if (case_failed) $display("CASE %s FAIL %s; %s", case_name, failure, detail);
     else $display("CASE %s PASS %s", case_name, detail);

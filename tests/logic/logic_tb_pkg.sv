@@ -47,4 +47,19 @@ package logic_tb_pkg;
     return -1;
   endfunction
 
+  // 1 when the bus is the decoder's resting state for code n, not a state
+  // between two coarse codes on its way there
+  function automatic bit settled_bus(input int n, input logic [8:0] sel_a, input logic [8:0] sel_b,
+                                     input logic [15:0] blend);
+    int coarse, fine, stage_a, stage_b, slices_b;
+    if (n < 0 || n > 255) return 0;
+    coarse   = n / 16;
+    fine     = n % 16;
+    stage_a  = coarse / 2 + coarse % 2;
+    stage_b  = coarse / 2;
+    slices_b = (coarse % 2 == 1) ? 16 - fine : fine;
+    return turnaround_index(sel_a) == stage_a && turnaround_index(sel_b) == stage_b
+           && thermometer_count(blend) == slices_b;
+  endfunction
+
 endpackage
