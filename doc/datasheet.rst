@@ -324,8 +324,9 @@ The register map is ``sw/wurtap_regs.h``, which the RTL's register block matches
 Write RANGE, OVERRIDE and CHAR_CONFIG first, wait for BUSY low, then write CTRL. Control bits cross
 to the loop through two-flop synchronisers (CHARACTERIZE through three, so it never arrives ahead
 of CHAR_SLAVE written with it), the three multi-bit words together through one request and
-acknowledge handshake, and the restart bit as an acknowledged toggle. STATE, CODE and the sweep results return
-as one handshaked snapshot, so they are never read torn. Each clock domain has its own reset
+acknowledge handshake, and the restart bit as an acknowledged toggle. RANGE_ERROR, STATE, CODE and
+the sweep results return as one handshaked snapshot, so they are never read torn, and LOCKED and
+LOST through two-flop synchronisers. Each clock domain has its own reset
 synchroniser.
 
 Operation
@@ -333,14 +334,17 @@ Operation
 
 After both resets are released, software sets RANGE and writes ENABLE. The sequencer enables the
 master line, waits 16 logic clocks for the bias to settle and searches the coarse code upward from
-n = 0, four logic clocks a step. The detector's first sample after a change is dropped and the
-other three give a majority. The search stops at the first step judged low after one judged high,
+n = 0, five logic clocks a step. The detector's first sample after a change is dropped and the
+other three give a majority. A sample counts only once the master bus has held its code for a whole
+logic clock, since `early` reaches the logic through a flop and the bus takes two clocks to cross a
+coarse boundary. The search stops at the first step judged low after one judged high,
 which is where the master delay crosses one period, steps back one coarse code and hands over to
 fine tracking. Since four times the minimum segment delay is below one period at every corner, the
 first such pair can never be at two periods. A pair outside RANGE, or none by the top of the range,
 is a range error.
 
-Tracking moves the code by one fine step every four logic clocks on the majority of three samples.
+Tracking moves the code by one fine step every four logic clocks on the majority of three samples,
+and every five where the step crosses a coarse boundary.
 The lock flag rises after two reversals within four updates. Six updates in one direction clear it
 and set LOST, and tracking goes on from the current code. Only a code at either end of the range,
 or RESTART, starts a new search, and the slave holds its last tracked code while a search runs.

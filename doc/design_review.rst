@@ -483,3 +483,40 @@ Lesser points of the same review, each with its state:
   where they are given.
 - The N2 row above and the datasheet gave different ranges of insertion delay. Both now come from
   the pin run named in the datasheet.
+
+Review of the drawn segment
+---------------------------
+
+The landings that shielded the interpolator's summing node, gated the logic's clocks, gave every
+block its own supply pin and drew the input and output stages (commit 35f0ecb, all five cells of
+the segment extracted in every bench) were read with the netlists, the logic, the benches and the
+README, with pin bench runs at slow and cold and at fast and hot at low supply, and with the
+logic's sample timing traced through the RTL.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 16 6
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Exists
+   * - Q4
+     - After a step down across a coarse boundary one of the three counted samples measures the
+       old code. From (c + 1, 0) the decoder moves to (c, 16) at the update's clock and to
+       (c, 15) one clock later. ``early`` reaches the loop through a flop, so the sample counted
+       in phase 1 comes from an edge launched while the bus held (c, 16), whose delay is that of
+       (c + 1, 0) within the idle line's 0.7 ps. With a detector right 7 times in 10 near the
+       flip, the vote at (c, 15) is then right 0.62 to 0.65 of the time instead of 0.78, which
+       widens the dither wherever the pair straddles a boundary.
+     - moderate
+     - The loop's phase counter holds in phase 0 while the master decoder moves, so every counted
+       sample comes from an edge launched after the bus has held the code register's value for a
+       whole clock. A step across a coarse boundary takes five logic clocks, and lock at 300 MHz
+       takes 0.08 to 0.19 us longer (logic bench lock cases against the model at tt, ss and ff).
+     - Logic bench cases boundary_pair_300mhz and boundary_pair_400mhz, in the Icarus bench and
+       against the model; the Icarus bench traces every counted sample in every case to the bus
+       its edge saw
+     - yes

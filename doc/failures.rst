@@ -1002,3 +1002,49 @@ In ngspice, a `meas ... when ... td=` whose edge is missing from its window does
 measures the first such edge after td, which can lie in the next state, and prints a plausible
 figure. The output and input-legs decks start every crossing at -1, check that each lies within
 its own period, and stop with an error otherwise.
+
+A counted sample from the bus on its way down
+---------------------------------------------
+The loop dropped the first detector sample after an update and took the majority of the next
+three. `early` reaches the loop through one flop, so the sample dropped at the first clock after
+an update came from an edge launched before the update, and the first counted one from an edge
+launched in the clock after it. A step down across a coarse boundary, from (c + 1, 0) to (c, 15),
+spends exactly that clock in the decoder's state (c, 16), whose delay is that of (c + 1, 0) within
+the idle line's shift. One counted sample then measures the old code, and a vote that should go
+back up at (c, 15) goes further down more often.
+
+Two logic bench cases show it on a scratch copy of the RTL of commit 7acb042 (boundary_pair, 1,200
+updates in the Icarus bench, 4,000 against the model at tt). The pair straddles a coarse boundary
+with the crossing midway between its codes, and the detector's window is opened so that each code
+reads right 7 times in 10, which makes a vote of three settled samples right with 0.784 and one
+with a sample from the upper code right with 0.616. The vote at the lower code after a step down:
+
+====================================  ================  ================
+Case                                  Before            After
+====================================  ================  ================
+Icarus bench, 300 MHz, pair 47/48     212/339, 0.625    301/386, 0.780
+Icarus bench, 400 MHz, pair 31/32     226/357, 0.633    296/380, 0.779
+Model at tt, 300 MHz, pair 127/128    715/1113, 0.642   1018/1280, 0.795
+Model at tt, 400 MHz, pair 63/64      773/1154, 0.670   989/1272, 0.778
+====================================  ================  ================
+
+The model's state (c, 16) lies 2.8 ps short of (c + 1, 0) at the master, so it reads right 0.37 of
+the time there and a vote with it 0.647. The dither left the pair on 887 and 847 of 4,000 updates
+before and on 719 and 729 after (model), and on 260 and 244 of 1,200 before and 214 and 220 after
+(Icarus bench). Upward steps pass through (c, 16) too, but it is then the target within the same
+shift. The Icarus bench also traces each counted sample to the edge it came from: on the old RTL
+every case that searches counts samples from an unsettled bus (8 of 161 in lock_300mhz, 128 of
+606 in bus_order), since every search step and the step back before tracking cross a boundary.
+
+Fix: phase 0 holds while the master decoder is still moving, so the dropped sample is the one from
+(c, 16) and the three counted ones come from edges launched after the bus has held the code
+register's value for a whole clock. A step across a coarse boundary takes five clocks instead of
+four, and lock at 300 MHz comes 0.08 to 0.19 us later (lock cases against the model at tt, ss and
+ff: 1.65 to 1.77, 0.95 to 1.03 and 1.38 to 1.57 us).
+
+The bring-up case with a line too short to reach T then failed. Its lock call returned on
+STATUS.RANGE_ERROR and the next read found CODE 240 in the state SEARCH, because the flag crossed
+to pclk on a two-flop synchroniser while STATE and CODE come in the status snapshot, up to a
+handshake round trip later. The read lies three logic clocks after the loop entered the range
+error both before and after the change. It passed before only because the snapshot happened to
+land in between. Fix: RANGE_ERROR travels in the snapshot with STATE and CODE.

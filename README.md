@@ -15,7 +15,7 @@ wurtap is a digital master-slave DLL for the read path of a Wide I/O 2 DRAM PHY 
 
 Each segment is an input stage, two NAND mirror lines A and B of nine stages, line B two inverters (one coarse step u) behind line A, a 16-slice phase interpolator and a one-inverter output stage. The input stage is two clocked inverters on one output. Its first leg takes the segment's input and enable, and its second leg is idle except in the slave, which takes segment 3's output there during a characterization sweep (see "Slave characterization"). The return NAND of each line's stage 0 drives its 16 slices directly, so the fixed path holds five gates. Every gate pairs a plain pfet at 0.15 um with lvt nfets, so rising and falling delay drift alike from ss to ff. Every cell of the segment is drawn in Magic and simulated from its extraction. The code n = 16c + f runs from 0 to 255. The segment inverts, so the master carries a rising and a falling edge through two segments each and locks to the mean of the two delays. Both detector inputs pass a copy of the segment input stage, so the loop sets four segments, input to output, to one period.
 
-The detector fires on the falling edge of the strobe clock, because both of its inputs pass an inverting input stage, so the loop compares the falling edge of fb with the falling clock edge. Its retiming flop hands the decision to `early` on the next falling edge, while the divider runs on the rising edge, so `early` changes about half a strobe period away from the logic clock on either side. The logic searches the coarse code upward from n = 0, steps back one coarse code and tracks by one fine code every four logic clocks. The lock flag rises after two reversals within four updates. Six updates one way clear it and set lost, and tracking goes on from the code it has. During a search the slave holds its last tracked code. Freeze holds the slave's code and blocks restarts while the master tracks on, and lost rises when the master moves more than three codes from the held code.
+The detector fires on the falling edge of the strobe clock, because both of its inputs pass an inverting input stage, so the loop compares the falling edge of fb with the falling clock edge. Its retiming flop hands the decision to `early` on the next falling edge, while the divider runs on the rising edge, so `early` changes about half a strobe period away from the logic clock on either side. The logic searches the coarse code upward from n = 0, steps back one coarse code and tracks by one fine code every four logic clocks. It counts a detector sample only once the master bus has held its code for a whole clock, so a step across a coarse boundary takes five clocks. The lock flag rises after two reversals within four updates. Six updates one way clear it and set lost, and tracking goes on from the code it has. During a search the slave holds its last tracked code. Freeze holds the slave's code and blocks restarts while the master tracks on, and lost rises when the master moves more than three codes from the held code.
 
 ## Results
 
@@ -294,11 +294,11 @@ Per logic clock the model reads the code bus from the RTL, counting the decoder'
 
 tau(n) = d_f(n) + o1f + d_r(n) + o2r + d_f(n) + o3f + d_r(n) + o4r
 
-where d_r and d_f are the segment delay for a rising and a falling input, linear between measured codes. Segment 4's offset also holds the difference between the input stages in front of the detector. The detector reads `early` with a probability that ramps across its window at its offset, at the lock edge (tau near T) and at the other crossing (tau near T(1 - D), D the share of the period for which fb reads early). The slave delay is d(n) plus the slave's own offset on each edge. The logic is always the RTL.
+where d_r and d_f are the segment delay for a rising and a falling input, linear between measured codes. Segment 4's offset also holds the difference between the input stages in front of the detector. The detector reads `early` with a probability that ramps across its window at its offset, at the lock edge (tau near T) and at the other crossing (tau near T(1 - D), D the share of the period for which fb reads early). The slave delay is d(n) plus the slave's own offset on each edge. The bus is read and `early` written on the falling logic clock edge, half a clock after the bus moved. The fb edge behind a real sample is launched in that same clock, two strobe periods and 1.34 ns before the edge where `early` is taken, so each sample carries the delay of the bus state that its edge saw, the state (c, 16) included. The logic is always the RTL.
 
 The logic bench (`tests/cocotb/`) closes the RTL's loops around the same model with each corner's parameters. Those are files under `tests/cases/`, written by the model bench (`make model-cases`, which runs it at each corner with both lock points and copies its `params.json`).
 
-The logic bench holds 43 cases against the model and the 23 cases of the Icarus bench, which drives the loop logic (`wurtap_logic`) with a delay line of its own. `logic.failed_cases` counts both. The model cases drive the logic's top level, `wurtap_top`, through its APB register port, as software would (see "Registers and bring-up"). They are lock at 300 and 400 MHz with each corner's parameters, the T/2 crossing at a coarse code with ±2 % duty error at both ends of the range (R1), a RANGE above the lock code (R2), a line too short to reach T, which must end in a range error with no lock flag, leaving override or characterization near 2T (S1), characterization of the master and of the slave against the model's lock code and transition width, loss of lock by drift and by a nine-code supply step with the slave held during the search (L3), freeze with a ten-code shift, which must raise lost while the slave stays at its held code, and freeze on a static line for 200 logic clocks, which must keep the lock flag up and lost down while the master goes on dithering (N1, case freeze_no_drift in both benches), the lock flag cleared on entering override or characterization (L8), register access, back-to-back override writes with pclk four times and half the logic clock (R10), the strobe clock stopped before and after lock (R11), and the nine cases of the bring-up code. The planted logic fault `tests/faults/lock_survives_override.patch` must make it fail.
+The logic bench holds 45 cases against the model and the 25 cases of the Icarus bench, which drives the loop logic (`wurtap_logic`) with a delay line of its own. `logic.failed_cases` counts both. The model cases drive the logic's top level, `wurtap_top`, through its APB register port, as software would (see "Registers and bring-up"). They are lock at 300 and 400 MHz with each corner's parameters, the T/2 crossing at a coarse code with ±2 % duty error at both ends of the range (R1), a RANGE above the lock code (R2), a line too short to reach T, which must end in a range error with no lock flag, leaving override or characterization near 2T (S1), characterization of the master and of the slave against the model's lock code and transition width, loss of lock by drift and by a nine-code supply step with the slave held during the search (L3), freeze with a ten-code shift, which must raise lost while the slave stays at its held code, and freeze on a static line for 200 logic clocks, which must keep the lock flag up and lost down while the master goes on dithering (N1, case freeze_no_drift in both benches), the lock flag cleared on entering override or characterization (L8), register access, back-to-back override writes with pclk four times and half the logic clock (R10), the strobe clock stopped before and after lock (R11), a dither pair across a coarse boundary at 300 and 400 MHz with the detector's window opened so that each code of the pair reads right 7 times in 10 (Q4, case boundary_pair in both benches), and the nine cases of the bring-up code. In that case the vote at the lower code after a step down must be right more often than midway between a vote of three settled samples (0.784) and one with a sample from the bus state (c, 16). The Icarus bench also traces every sample that the loop counts, in every case, back to the fb edge it came from, and fails the case if that edge was launched while the master bus was not yet at the code register's value. The planted logic fault `tests/faults/lock_survives_override.patch` must make it fail.
 
 The model bench has a planted circuit fault of its own, `tests/faults/line_cut_at_stage3.patch`, which ties the select of stage 3 of both mirror lines high. Every code still gives clean edges, but the line ends at coarse code 7, below a quarter of the 300 MHz period at tt and ff, so the model never raises the lock flag and the row lock_time must fail. A line that misses the period is measured at the end of its range, where the logic's search ends, so the model bench reports the missing lock rather than stopping.
 
@@ -306,7 +306,7 @@ The model bench has a planted circuit fault of its own, `tests/faults/line_cut_a
 
 The logic's top level, `rtl/wurtap_top.sv`, holds the APB register block in the pclk domain, the loop logic in the clk domain and the crossings between them. The register map is the C header `sw/wurtap_regs.h`, and the register block declares one localparam for each of its macros, under the same name, which `tests/test_register_map.py` compares. The registers, their fields and the bring-up sequence are tabled in the datasheet (`doc/datasheet.rst`).
 
-Control levels cross into the loop through two-flop synchronisers. CHARACTERIZE takes three flops, so that it never arrives ahead of CHAR_SLAVE written with it. RANGE, CHAR_CONFIG and OVERRIDE cross together in one 41-bit request and acknowledge handshake, so the override enable travels in the same word as its code (R10), and the restart bit crosses as an acknowledged toggle. Each source keeps sending its register's present value, so back-to-back writes end in the last one and either side takes the present word after its own reset. STATUS.BUSY is high while a write has not yet reached the loop. The lock, loss and range flags return through two-flop synchronisers, and the state, the code and the sweep results as one handshaked snapshot, so they are never read torn. Each domain has its own reset synchroniser. The loop domain toggles a heartbeat every four clocks, and a monitor on pclk sets NO_CLOCK when it sees none for 32 pclk cycles, which covers pclk from half to four times the logic clock. STATUS then reads not locked, however stale the synchronised lock flag. A lock not reached 800 pclk cycles (8 us at 100 MHz) after ENABLE sets TIMEOUT.
+Control levels cross into the loop through two-flop synchronisers. CHARACTERIZE takes three flops, so that it never arrives ahead of CHAR_SLAVE written with it. RANGE, CHAR_CONFIG and OVERRIDE cross together in one 41-bit request and acknowledge handshake, so the override enable travels in the same word as its code (R10), and the restart bit crosses as an acknowledged toggle. Each source keeps sending its register's present value, so back-to-back writes end in the last one and either side takes the present word after its own reset. STATUS.BUSY is high while a write has not yet reached the loop. The lock and loss flags return through two-flop synchronisers, and the range error flag, the state, the code and the sweep results as one handshaked snapshot, so they are never read torn. Software that sees RANGE_ERROR therefore reads the parked state and code at once. Each domain has its own reset synchroniser. The loop domain toggles a heartbeat every four clocks, and a monitor on pclk sets NO_CLOCK when it sees none for 32 pclk cycles, which covers pclk from half to four times the logic clock. STATUS then reads not locked, however stale the synchronised lock flag. A lock not reached 800 pclk cycles (8 us at 100 MHz) after ENABLE sets TIMEOUT.
 
 The C bring-up code (`sw/wurtap_bringup.h`, `sw/wurtap_bringup.c`) reaches the registers only through callbacks that its caller supplies and bounds every wait by a count of reads. `make bringup` builds it with g++ into `build/sw/libwurtap_bringup.so`, and the logic bench rebuilds it at every run, so a missing compiler fails the bench. Nine cases of the logic bench load the library with ctypes and run it through the register port against the model, the C code in a thread of its own and each register access resumed in the simulator: reset, range setting, lock, code readback and a characterization pass over 20 codes either side of lock at tt, ss and ff at 300 and 400 MHz, a slave sweep after a master sweep, a line too short to lock, which the code must report as a range error, and a strobe clock stopped while the loop settles, reported as no clock. In the logic bench run on commit 1487464 every case passed:
 
