@@ -18,7 +18,7 @@ CI_STOP_MIN := 120
 CORNERS := tt ss ff
 comma := ,
 
-.PHONY: all netlist layout packages bringup test unit model-tt model-cases loop-tt line-tt characterize reference-load crossings loop-slow-cold selector gate-skew loop-long mismatch-case montecarlo flow ci-budget pad-release pin idle-line input-legs segment-power clean
+.PHONY: all netlist layout packages bringup test unit model-tt model-cases crossing-cases loop-tt line-tt characterize reference-load crossings loop-slow-cold selector gate-skew loop-long mismatch-case montecarlo flow ci-budget pad-release pin idle-line input-legs segment-power clean
 all: netlist
 
 netlist: $(NETLISTS)
@@ -76,19 +76,35 @@ ci-budget:
 model-tt: netlist layout packages
 	signoff sim -j 2 benches/model_tt.toml model
 
-# the model's parameter files of the logic bench, one per corner, from model bench runs that
-# measure both lock points
-model-cases: netlist layout packages
-	@mkdir -p tests/cases
-	@# signoff sim exits 1 while rows that the model bench does not print yet are pending, so each
-	@# corner's run is judged by its parameter file below
-	-WURTAP_MODEL=both signoff sim -j 3 --out build/model_cases --corner tt,ss,ff --at fclk=300e6 \
-	  signoff/wurtap.toml model
-	for corner in $(CORNERS); do \
-	  params=$$(find build/model_cases -path "*$$corner*" -name params.json | head -n 1); \
-	  test -s "$$params" || { echo "no params.json from the model bench at $$corner"; exit 1; }; \
-	  cp "$$params" tests/cases/model_$$corner.json; \
+# The model's parameter files, one per corner, from model bench runs that measure the blocks at both
+# lock points and lock the model from reset at 300 and 400 MHz, whose dither pairs go into each file.
+# signoff sim exits 1 while rows that the model bench does not print yet are pending, so each run is
+# judged by the case file that the bench writes last; the files are replaced only once every run has
+# left one. model-cases writes the logic bench's three corners, crossing-cases the two crossings
+# where the pin and pad-release benches run.
+CASES_JOBS ?= 3
+CASE_MAKER = make $@ on commit $$(git rev-parse --short HEAD)
+define write_cases
+	rm -rf build/$@
+	-WURTAP_MODEL=both WURTAP_CASE_MAKER="$(CASE_MAKER)" signoff sim -j $(CASES_JOBS) --out build/$@ \
+	  --corner $(subst $(eval) ,$(comma),$(2)) --at fclk=300e6 $(1) model
+	@for corner in $(2); do \
+	  found=$$(find build/$@ -path "*/model/$${corner}_fclk_*" -name case.json | head -n 1); \
+	  test -s "$$found" || { echo "$@: no case file from the model bench at $$corner, see build/$@"; exit 1; }; \
 	done
+	@for corner in $(2); do \
+	  cp $$(find build/$@ -path "*/model/$${corner}_fclk_*" -name case.json | head -n 1) tests/cases/model_$$corner.json; \
+	done
+	@$(PYTHON) -c "import sys; sys.path[:0] = ['benches']; import match; \
+	  [print(f'{corner}, {fclk / 1e6:.0f} MHz: pair', *match.lock_pair(corner, fclk)[0]) \
+	   for corner in sys.argv[1:] for fclk in match.loop.FREQUENCIES]" $(2)
+endef
+
+model-cases: netlist layout packages
+	$(call write_cases,signoff/wurtap.toml,$(CORNERS))
+
+crossing-cases: netlist layout packages
+	$(call write_cases,benches/crossings.toml,slow_cold fast_hot_low)
 
 # the closed loop at typical, 300 and 400 MHz
 loop-tt: netlist layout packages

@@ -57,7 +57,10 @@ def lock_pair(corner, fclk, cases=ROOT / "tests" / "cases"):
     if (len(pair) != 2 or not all(isinstance(n, int) and not isinstance(n, bool) for n in pair)
             or not 0 <= pair[0] < pair[1] < code.CODES):
         sys.exit(f"{path.name}: the lock pair at {key} Hz reads {pair}, not two rising codes of the line")
-    return tuple(pair), f"model's dither pair from reset in tests/cases/{path.name}, written by {data['run']}"
+    run = data.get("run")
+    if not isinstance(run, str) or not run:
+        sys.exit(f"{path.name} does not say what run wrote it")
+    return tuple(pair), f"model's dither pair from reset in tests/cases/{path.name}, {run}"
 
 
 def deck(header, includes, vdd, vddq, period, n, stop, wave):

@@ -1,3 +1,4 @@
+import json
 import sys
 from pathlib import Path
 
@@ -91,3 +92,49 @@ def test_the_analog_decks_hold_no_bridge_and_set_no_xtrtol():
     deck = loop.context_deck("header.spice", ["cells.spice"], 1.8, 1.1, PERIOD, 130, Path("w.data"))
     assert not any(text.startswith("A") for text in deck.splitlines())
     assert not any("xtrtol" in text for text in _control_lines(deck))
+
+
+# dither pair from reset and the case file
+
+def reset_run(before, after):
+    """Model records: codes before the lock flag, then codes with it."""
+    return {"records": [{"locked": 0, "code": n} for n in before] + [{"locked": 1, "code": n} for n in after]}
+
+
+def test_reset_pair_known_answer():
+    # 126 and 127 held eight times against 127 and 128 held six times; the search's codes before the
+    # flag do not count
+    run = reset_run([0, 16, 112, 125, 126, 127, 128, 128], [127, 126, 127, 126, 127, 128, 127, 126])
+    assert loop.reset_pair(run) == (126, 127)
+
+
+@pytest.mark.parametrize("after, pair", [([70, 71, 70, 71, 72, 71], (70, 71)), ([72, 71, 72, 71, 70, 71], (71, 72))])
+def test_reset_pair_takes_the_pair_held_most_in_either_order(after, pair):
+    assert loop.reset_pair(reset_run([0, 16], after)) == pair
+
+
+def test_reset_pair_without_a_lock_flag_is_none():
+    assert loop.reset_pair(reset_run([0, 16, 32, 48, 47, 48], [])) is None
+
+
+def write_params(folder):
+    path = folder / "params.json"
+    path.write_text(json.dumps({"corner": "tt", "run": "model bench", "lock_code": {"300e6": 127, "400e6": 71}}))
+    return path
+
+
+def test_case_file_holds_both_pairs(tmp_path):
+    params = write_params(tmp_path)
+    runs = {"300e6": reset_run([0], [126, 127, 126, 127]), "400e6": reset_run([0], [71, 72, 71, 72, 71])}
+    path = loop.write_case(tmp_path, params, json.loads(params.read_text()), runs)
+    case = json.loads(path.read_text())
+    assert case["lock_pair"] == {"300e6": [126, 127], "400e6": [71, 72]}
+    assert case["lock_code"] == {"300e6": 127, "400e6": 71}
+
+
+def test_case_file_without_a_lock_flag_fails_and_is_not_written(tmp_path):
+    params = write_params(tmp_path)
+    runs = {"300e6": reset_run([0], [126, 127]), "400e6": reset_run([0, 16, 32], [])}
+    with pytest.raises(SystemExit, match="400e6"):
+        loop.write_case(tmp_path, params, json.loads(params.read_text()), runs)
+    assert not (tmp_path / "case.json").exists()

@@ -211,6 +211,12 @@ def test_lock_pair_missing_or_garbled_fails(tmp_path, pairs):
         bench.lock_pair("tt", 400e6, tmp_path)
 
 
+def test_lock_pair_of_a_file_that_names_no_run_fails(tmp_path):
+    (tmp_path / "model_tt.json").write_text(json.dumps({"lock_pair": {"400e6": [70, 71]}}))
+    with pytest.raises(SystemExit, match="what run"):
+        bench.lock_pair("tt", 400e6, tmp_path)
+
+
 def test_lock_pair_without_a_file_fails(tmp_path):
     with pytest.raises(SystemExit):
         bench.lock_pair("unmeasured", 400e6, tmp_path)
