@@ -179,10 +179,10 @@ montecarlo: packages
 flow:
 	signoff sim signoff/wurtap.toml flow --corner tt
 
-# a read burst through the slave path at 400 and 300 MHz, then the strobe pads released and left
-# floating, edges counted at dqs_delayed (outside CI); PAD_RELEASE_CORNERS=slow_cold,fast_hot_low runs
-# the crossings, whose lock code comes from a coarse table of two runs side by side, so give them
-# PAD_RELEASE_JOBS=1
+# a read burst through the slave path at 400 and 300 MHz, at each code of the model's dither pair in
+# turn, then the strobe pads released and left floating, edges counted at dqs_delayed (outside CI);
+# PAD_RELEASE_CORNERS=slow_cold,fast_hot_low runs the crossings, whose case files make crossing-cases
+# writes
 PAD_RELEASE_CORNERS ?= tt,ss,ff
 PAD_RELEASE_JOBS ?= 3
 PAD_RELEASE_OUT ?= build/pad_release
@@ -200,12 +200,11 @@ pad-release: netlist layout packages
 
 # the strobe pads to dqs_delayed at the lock code, the insertion delay beyond the slave segment,
 # differential and single-ended, at the IP's three corners and the two crossings, 400 and 300 MHz
-# (outside CI); the crossings take their lock code from a coarse table of two runs side by side, so
-# they run one point at a time
+# (outside CI); the crossings take their code from the case files that make crossing-cases writes
 PIN_OUT ?= build/pin
 pin: netlist layout packages
 	signoff sim -j 2 --out $(PIN_OUT)/corners --corner tt,ss,ff --at fclk=400e6,300e6 benches/pin.toml pin
-	signoff sim -j 1 --out $(PIN_OUT)/crossings --corner slow_cold,fast_hot_low --at fclk=400e6,300e6 \
+	signoff sim -j 2 --out $(PIN_OUT)/crossings --corner slow_cold,fast_hot_low --at fclk=400e6,300e6 \
 	  benches/pin.toml pin
 	@# every run must have finished its measurement
 	@logs=$$(find $(PIN_OUT)/corners $(PIN_OUT)/crossings -name command.log); \

@@ -11,7 +11,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import loop  # noqa: E402
-from match import lock_code  # noqa: E402
+from match import lock_pair  # noqa: E402
 from measure import code, edges, noise  # noqa: E402
 from measure.detector import value_at  # noqa: E402
 
@@ -370,11 +370,14 @@ def main():
     args.period = 1 / args.fclk
     folder = Path(args.dir)
     includes = [args.cells, str(ROOT / "spice" / "segment.spice")]
-    n = lock_code(args.corner, args.fclk)
+    # the lower code of the pair: one code is enough for an estimate that the row holds with a wide margin
+    pair, source = lock_pair(args.corner, args.fclk)
+    n = pair[0]
     block_of = nodes(n)
     held = ["dqs_t", "dqs_c"] + list(block_of)
     print("noise: every figure below is an estimate (.noise at frozen bias points, kicked edges)")
-    print(f"noise_code = {n}")
+    print(f"code = {n}")
+    print(f"code from the lower code of the {source}")
 
     try:
         # reference edge: where each node switches, and the bias along the way

@@ -47,16 +47,15 @@ PATH = {"xdut.dqs": False, "xdut.xslave.start": True, "xdut.slave_out": True, "d
 # the logic levels of the slave path must start at a rail, a tenth of vdd at most from it
 RESTING = ["xdut.dqs", "xdut.xslave.start", "xdut.slave_out", "xdut.slave_enable", "dqs_delayed"]
 RAIL_MARGIN = 0.1
+LABELS = ("low", "high")
 
 
-def lock_choice(args, folder, includes, period):
-    """(code, where it came from): the model's lock code at this corner where a parameter file
-    holds one, otherwise the code at which the loop bench measures its five-segment deck."""
-    path = ROOT / "tests" / "cases" / f"model_{args.corner}.json"
-    if path.exists():
-        return match.lock_code(args.corner, args.fclk), f"model lock code, {path.relative_to(ROOT)}"
-    coarse = loop.coarse_table(folder, args.header, includes, args.vdd)
-    return loop.estimated_lock(coarse, period), "loop bench's estimate from its coarse step table"
+def lock_choice(args, *_):
+    """(code, where it came from) for a bench that runs one code, which the pin bench does: the lower
+    code of the model's dither pair. It still passes the folder and netlists of the coarse table that
+    once stood in for a missing case file."""
+    pair, source = match.lock_pair(args.corner, args.fclk)
+    return pair[0], f"lower code of the {source}"
 
 
 def timeline(period):
@@ -166,6 +165,19 @@ def measure(wave, vdd, vddq, period):
     }
 
 
+def combined(found):
+    """Figures of the pair's two runs together: every extra edge and receiver toggle counts, and on
+    each edge the first edge's excess at dqs_delayed of larger magnitude, sign kept."""
+    missing = [label for label in LABELS if label not in found]
+    if missing:
+        raise ValueError(f"no run at the {' and '.join(missing)} code")
+    excess = [found[label]["excess"]["dqs_delayed"] for label in LABELS]
+    return {"extra_edges": sum(len(found[label]["extra"]) for label in LABELS),
+            "receiver_toggles": sum(found[label]["receiver_toggles"] for label in LABELS),
+            "first_rise_excess": loop_figures.worse(*(rise for rise, _ in excess)),
+            "first_fall_excess": loop_figures.worse(*(fall for _, fall in excess))}
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
@@ -186,40 +198,54 @@ def main():
     includes = [args.cells, str(ROOT / "spice" / "segment.spice")]
     top = includes + [str(ROOT / "spice" / "master_line.spice"), str(ROOT / "spice" / "wurtap_top.spice")]
 
-    # one run: preamble, burst, postamble, floating pads
-    n, source = lock_choice(args, folder, includes, period)
-    print(f"code = {n}")
-    print(f"code from the {source}")
-    wave = folder / "pad_release.data"
-    wave.unlink(missing_ok=True)
-    loop.simulate(folder, "pad_release", deck(args, top, period, n, wave))
-    try:
-        found = measure(wave, args.vdd, args.vddq, period)
-        pairs = found["pairs"]["dqs_delayed"]
-        steady = burst.steady_delays(pairs, STEADY_FROM)
-        excess = {node: burst.first_edge_excess(found["pairs"][node], STEADY_FROM) for node in PATH}
-    except edges.WaveformError as error:
-        sys.exit(f"pad_release: {error}")
+    # one run at each code of the pair: preamble, burst, postamble, floating pads
+    pair, source = match.lock_pair(args.corner, args.fclk)
+    print(f"code_low = {pair[0]}")
+    print(f"code_high = {pair[1]}")
+    print(f"codes from the {source}")
+    found = {}
+    for n, label in zip(pair, LABELS):
+        name = f"pad_release_{label}"
+        wave = folder / f"{name}.data"
+        wave.unlink(missing_ok=True)
+        loop.simulate(folder, name, deck(args, top, period, n, wave))
+        try:
+            found[label] = measure(wave, args.vdd, args.vddq, period)
+            pairs = found[label]["pairs"]["dqs_delayed"]
+            found[label]["steady"] = burst.steady_delays(pairs, STEADY_FROM)
+            found[label]["excess"] = {node: burst.first_edge_excess(found[label]["pairs"][node], STEADY_FROM)
+                                      for node in PATH}
+        except edges.WaveformError as error:
+            sys.exit(f"pad_release: code {n}: {error}")
 
-    # figures
-    for k, (start, end, rising) in enumerate(pairs):
-        print(f"burst edge {k + 1}, {'rising' if rising else 'falling'}: {(end - start) * 1e12:.2f} ps")
-    for t, rising in found["extra"]:
-        print(f"extra edge at dqs_delayed: {'rising' if rising else 'falling'} at {t * 1e9:.4f} ns")
+    # figures at each code
+    for n, label in zip(pair, LABELS):
+        result = found[label]
+        for k, (start, end, rising) in enumerate(result["pairs"]["dqs_delayed"]):
+            print(f"code {n}, burst edge {k + 1}, {'rising' if rising else 'falling'}: {(end - start) * 1e12:.2f} ps")
+        for t, rising in result["extra"]:
+            print(f"code {n}, extra edge at dqs_delayed: {'rising' if rising else 'falling'} at {t * 1e9:.4f} ns")
+        print(f"extra_edges_{label} = {len(result['extra'])}")
+        print(f"receiver_toggles_{label} = {result['receiver_toggles']}")
+        print(f"receiver_idle_max_{label}_v = {result['receiver_idle_max']:.4g}")
+        print(f"slave_enable_edges_{label} = {result['enable_edges']}")
+        print(f"idle_swing_{label}_mv = {result['idle_swing'] * 1e3:.4g}")
+        print(f"pad_difference_{label}_mv = {result['pad_difference'] * 1e3:.4g}")
+        print(f"steady_rise_{label}_ps = {result['steady'][0] * 1e12:.5g}")
+        print(f"steady_fall_{label}_ps = {result['steady'][1] * 1e12:.5g}")
+        print(f"first_rise_excess_{label}_ps = {result['excess']['dqs_delayed'][0] * 1e12:.4g}")
+        print(f"first_fall_excess_{label}_ps = {result['excess']['dqs_delayed'][1] * 1e12:.4g}")
+        # where the first edge's excess builds up, from dqs_t to each node of the path
+        print(f"code {n}, first-edge excess from dqs_t, rising/falling (ps): " + ", ".join(
+            f"{node} {rise * 1e12:.2f}/{fall * 1e12:.2f}" for node, (rise, fall) in result["excess"].items()))
+
+    # both codes together
     print(f"float_level_v = {args.float_level * args.vddq:.4g}")
-    print(f"extra_edges = {len(found['extra'])}")
-    print(f"receiver_toggles = {found['receiver_toggles']}")
-    print(f"receiver_idle_max_v = {found['receiver_idle_max']:.4g}")
-    print(f"slave_enable_edges = {found['enable_edges']}")
-    print(f"idle_swing_mv = {found['idle_swing'] * 1e3:.4g}")
-    print(f"pad_difference_mv = {found['pad_difference'] * 1e3:.4g}")
-    print(f"steady_rise_ps = {steady[0] * 1e12:.5g}")
-    print(f"steady_fall_ps = {steady[1] * 1e12:.5g}")
-    print(f"first_rise_excess_ps = {excess['dqs_delayed'][0] * 1e12:.4g}")
-    print(f"first_fall_excess_ps = {excess['dqs_delayed'][1] * 1e12:.4g}")
-    # where the first edge's excess builds up, from dqs_t to each node of the path
-    print("first-edge excess from dqs_t, rising/falling (ps): " + ", ".join(
-        f"{node} {rise * 1e12:.2f}/{fall * 1e12:.2f}" for node, (rise, fall) in excess.items()))
+    together = combined(found)
+    print(f"extra_edges = {together['extra_edges']}")
+    print(f"receiver_toggles = {together['receiver_toggles']}")
+    print(f"first_rise_excess_ps = {together['first_rise_excess'] * 1e12:.4g}")
+    print(f"first_fall_excess_ps = {together['first_fall_excess'] * 1e12:.4g}")
     print(f"cpu_min = {loop.CPU.total():.3g}")
 
 

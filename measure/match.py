@@ -9,21 +9,26 @@ SEGMENTS = MASTER + ("slave",)
 EDGES = ("rise", "fall")
 
 
-def edge_delays(times, entry, exit_wave, level, start):
+def edge_delays(times, entry, exit_wave, level, start, end=None):
     """Delay (rise, fall) of the first rising and the first falling input edge that enter after start.
 
     The segment inverts, so each input edge is paired with the first output edge of the other
-    direction after it.
+    direction after it. Where end is given, both edges must have left by then: an edge still in
+    the segment at end is an error, not a reason to take a later one.
     """
     found = []
     for rising in (True, False):
+        name = "rising" if rising else "falling"
         entries = [t for t in edges.crossings(times, entry, level, rising) if t >= start]
         exits = edges.crossings(times, exit_wave, level, not rising)
         pairs = loop_figures.delays(entries, exits)
         if not pairs:
-            raise edges.WaveformError(f"no {'rising' if rising else 'falling'} edge entered after {start:.4g} s "
-                                      "and left before the end of the run")
-        found.append(pairs[0][1])
+            raise edges.WaveformError(f"no {name} edge entered after {start:.4g} s and left before the end of the run")
+        entered, delay = pairs[0]
+        if end is not None and entered + delay > end:
+            raise edges.WaveformError(f"the {name} edge that entered at {entered:.4g} s left at {entered + delay:.4g} s, "
+                                      f"after {end:.4g} s")
+        found.append(delay)
     return tuple(found)
 
 
@@ -57,3 +62,10 @@ def slave_errors(delays):
 def segment_means(delays):
     """Each segment's delay as the mean of its two edges."""
     return {name: sum(pair) / len(pair) for name, pair in checked(delays).items()}
+
+
+def worse_code(errors):
+    """(code, error) of larger magnitude from {code: error}, sign kept, the lower code on a tie."""
+    if not errors:
+        raise ValueError("no code to compare")
+    return max(sorted(errors.items()), key=lambda item: abs(item[1]))

@@ -61,10 +61,11 @@ def printed(path):
 
 
 def read_sample(folder, bench):
-    """Delays {segment: (rise, fall)} in ps of one sample folder, measured again from its waveform.
+    """Delays {segment: (rise, fall)} in ps of one sample folder, measured again from its waveform, as
+    the mean of the two codes of the pair.
 
-    The slave errors of the new measurement must agree with those the bench printed, which ties the
-    waveform to its log.
+    The slave errors of the new measurement must agree with those the bench printed for each code,
+    which ties the waveform to its log.
     """
     wave, log, header = folder / "match.data", folder / "command.log", folder / "header.spice"
     for path in (wave, log, header):
@@ -72,22 +73,27 @@ def read_sample(folder, bench):
             raise MismatchError(f"{folder}: no {path.name}")
     settings = header_values(header)
     figures = printed(log)
-    for name in ("code", "slave_error_rise_ps", "slave_error_fall_ps"):
+    labels = ("low", "high")
+    needed = [f"code_{label}" for label in labels] + [f"slave_error_{label}_{edge}_ps" for label in labels
+                                                      for edge in EDGES]
+    for name in needed:
         if name not in figures:
             raise MismatchError(f"{log}: no {name}, so the sample did not finish")
     try:
-        delays = bench.match.checked(bench.measure(wave, settings["vdd"], 1 / settings["fclk"]))
+        by_code = [bench.match.checked(found) for found in bench.measure(wave, settings["vdd"], 1 / settings["fclk"])]
     except ValueError as error:
         raise MismatchError(f"{folder}: {error}") from None
-    rise, fall = bench.match.slave_errors(delays)
-    for edge, value in (("rise", rise), ("fall", fall)):
-        logged = figures[f"slave_error_{edge}_ps"]
-        if not math.isclose(value * 1e12, logged, rel_tol=1e-3, abs_tol=2e-3):
-            raise MismatchError(f"{folder}: slave error on the {edge} edge is {value * 1e12:.4g} ps from the "
-                                f"waveform but {logged:.4g} ps in the log")
+    for label, delays in zip(labels, by_code):
+        for edge, value in zip(EDGES, bench.match.slave_errors(delays)):
+            logged = figures[f"slave_error_{label}_{edge}_ps"]
+            if not math.isclose(value * 1e12, logged, rel_tol=1e-3, abs_tol=2e-3):
+                raise MismatchError(f"{folder}: slave error at the {label} code on the {edge} edge is "
+                                    f"{value * 1e12:.4g} ps from the waveform but {logged:.4g} ps in the log")
     return {
-        "seed": settings["seed"], "fclk": settings["fclk"], "code": int(figures["code"]),
-        "delay_ps": {name: [pair[0] * 1e12, pair[1] * 1e12] for name, pair in delays.items()},
+        "seed": settings["seed"], "fclk": settings["fclk"],
+        "code": tuple(int(figures[f"code_{label}"]) for label in labels),
+        "delay_ps": {name: [sum(delays[name][edge] for delays in by_code) / len(by_code) * 1e12
+                            for edge in range(len(EDGES))] for name in SEGMENTS},
     }
 
 
@@ -140,7 +146,7 @@ def statistics(samples, corner, run):
         "run": run,
         "corner": corner,
         "fclk": first["fclk"],
-        "code": first["code"],
+        "code": list(first["code"]),
         "order": ORDER,
         "mean_ps": pairs(mean, 4),
         "sigma_ps": pairs(np.sqrt(np.diag(covariance)), 4),
@@ -238,7 +244,7 @@ def main(argv=None):
         return 1
     args.out.write_text(json.dumps(result, indent=1) + "\n")
     sigma = result["sigma_ps"]
-    print(f"model.mismatch: {len(result['samples'])} samples at code {result['code']}, sigma (ps) "
+    print(f"model.mismatch: {len(result['samples'])} samples at codes {result['code']}, sigma (ps) "
           + ", ".join(f"{name} {rise:.2f}/{fall:.2f}" for name, (rise, fall) in sigma.items()))
     return 0
 

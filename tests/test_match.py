@@ -117,17 +117,100 @@ def test_a_nan_sample_fails():
         match.edge_delays(times, entry, exit_wave, VDD / 2, 3.5e-9)
 
 
+def test_an_edge_still_in_the_segment_at_the_end_of_its_window_fails():
+    times = [k * 5e-12 for k in range(2000)]
+    entry = square(times, 1e-9, 1.5e-9, 3e-9)
+    exit_wave = [VDD - v for v in square(times, 1.6e-9, 1.55e-9, 3e-9)]
+    # the rising edge enters at 4 ns and leaves at 4.6 ns, the falling one leaves at 6.15 ns
+    assert match.edge_delays(times, entry, exit_wave, VDD / 2, 3.5e-9, 6.2e-9)[1] == pytest.approx(650e-12, abs=1e-13)
+    with pytest.raises(edges.WaveformError, match="after"):
+        match.edge_delays(times, entry, exit_wave, VDD / 2, 3.5e-9, 6.1e-9)
+    with pytest.raises(edges.WaveformError, match="rising"):
+        match.edge_delays(times, entry, exit_wave, VDD / 2, 3.5e-9, 4.5e-9)
+
+
+@pytest.mark.parametrize("errors, expected", [
+    ({126: 4e-12, 127: -9e-12}, (127, -9e-12)),
+    ({126: -9e-12, 127: 4e-12}, (126, -9e-12)),
+    ({127: 6e-12, 126: -6e-12}, (126, -6e-12)),
+])
+def test_worse_code_in_both_orders(errors, expected):
+    assert match.worse_code(errors) == expected
+
+
+def test_worse_code_of_nothing_fails():
+    with pytest.raises(ValueError):
+        match.worse_code({})
+
+
+# bus of the pair
+
+def pwl_points(line):
+    words = line[line.index("(") + 1:line.rindex(")")].split()
+    return [(float(t), float(v)) for t, v in zip(words[::2], words[1::2])]
+
+
+def test_bus_moves_only_the_bits_that_differ_and_in_the_decoder_order():
+    period = 1 / 300e6
+    # 127 is (7, 15): line A at stage 4, line B at stage 3, one slice on B; 128 is (8, 0): line B
+    # moves to stage 4 only after the last slice has left it
+    nodes, sources = bench.bus((127, 128), period, VDD)
+    moving = {line.split()[0][len("Vbus_"):]: pwl_points(line) for line in sources}
+    assert sorted(moving) == ["blend0", "sel_b3"]
+    assert nodes[bench.loop.BUS.index("sel_b3")] == "bus_sel_b3"
+    assert nodes[bench.loop.BUS.index("sel_a4")] == "vdd" and nodes[bench.loop.BUS.index("sel_a3")] == "0"
+    change = bench.CHANGE_PERIODS * period
+    edge = bench.loop.BRIDGE_EDGE
+    for name, moved in (("blend0", change), ("sel_b3", change + bench.STEP_GAP)):
+        assert moving[name][0] == (0.0, VDD)
+        assert moving[name][-2] == pytest.approx((moved, VDD), abs=1e-15)
+        assert moving[name][-1] == pytest.approx((moved + edge, 0.0), abs=1e-15)
+
+
+def test_bus_within_a_coarse_code_moves_one_slice_at_once():
+    _, sources = bench.bus((126, 127), 1 / 300e6, VDD)
+    assert [line.split()[0] for line in sources] == ["Vbus_blend1"]
+
+
+def test_bus_of_one_code_moves_nothing():
+    nodes, sources = bench.bus((126, 126), 1 / 300e6, VDD)
+    assert sources == [] and set(nodes) == {"vdd", "0"}
+
+
 # the bench, with a stand-in for ngspice that copies a prepared waveform
 
-def chain_waves():
-    """Columns of the bench's probes: strobe clock and strobe, every segment 835 ps on both edges."""
-    times = [k * 10e-12 for k in range(int(bench.STOP_PERIODS * PERIOD / 10e-12))]
-    waves = []
-    for first, count in ((0.5 * PERIOD, 5), (0.625 * PERIOD, 2)):
-        for stage in range(count):
-            wave = square(times, first + stage * 835e-12, PERIOD / 2, PERIOD)
-            waves.append([VDD - v for v in wave] if stage % 2 else wave)
-    return times, waves
+MASTER_DELAYS = {name: (835e-12, 835e-12) for name in ("segment1", "segment2", "segment3", "segment4")}
+
+
+def ramps(times, crossings, start_high):
+    """Levels of a wave with 20 ps ramps that cross mid-supply at the given times, in turn."""
+    values = []
+    for t in times:
+        level, direction = (1.0, -1.0) if start_high else (0.0, 1.0)
+        for crossing in crossings:
+            level += direction * min(1.0, max(0.0, (t - crossing + 10e-12) / 20e-12))
+            direction = -direction
+        values.append(VDD * level)
+    return values
+
+
+def chain_waves(first=None, second=None):
+    """Columns of the bench's probes: strobe clock, three master taps, fb, strobe and the slave's
+    output. Each segment takes its (rise, fall) delay from first for an edge that enters before the
+    bus moves and from second for one that enters after it; by default every segment is 835 ps."""
+    first = first or {**MASTER_DELAYS, "slave": (835e-12, 835e-12)}
+    second = second or first
+    change = bench.CHANGE_PERIODS * PERIOD
+    times = [k * 5e-12 for k in range(int(bench.STOP_PERIODS * PERIOD / 5e-12))]
+    columns = []
+    for origin, chain in ((0.5, ["segment1", "segment2", "segment3", "segment4"]), (0.625, ["slave"])):
+        edges_in = [((origin + k / 2) * PERIOD, k % 2 == 0) for k in range(8)]
+        columns.append(ramps(times, [t for t, _ in edges_in], False))
+        for index, name in enumerate(chain):
+            edges_in = [(t + (first if t < change else second)[name][0 if rising else 1], not rising)
+                        for t, rising in edges_in]
+            columns.append(ramps(times, [t for t, _ in edges_in], index % 2 == 0))
+    return times, columns
 
 
 def write_wave(path, times, waves):
@@ -136,8 +219,14 @@ def write_wave(path, times, waves):
             stream.write(" ".join(f"{t:.6e} {wave[k]:.6e}" for wave in waves) + "\n")
 
 
-def run_bench(tmp_path, text):
-    """Run the bench with a stand-in for ngspice that writes text as the waveform, or none where text is None."""
+def write_case(folder, pairs, corner="tt"):
+    (folder / f"model_{corner}.json").write_text(json.dumps(
+        {"run": "make model-cases, model bench at tt with both lock points", "lock_pair": pairs}))
+
+
+def run_bench(tmp_path, text, pairs=None):
+    """Run the bench with a stand-in for ngspice that writes text as the waveform, or none where text is
+    None, and a case file that holds pairs."""
     stand_in = tmp_path / "bin" / "ngspice"
     stand_in.parent.mkdir()
     if text is None:
@@ -146,24 +235,63 @@ def run_bench(tmp_path, text):
         (tmp_path / "prepared.data").write_text(text)
         stand_in.write_text(f"#!/bin/sh\ncp {tmp_path / 'prepared.data'} match.data\n")
     stand_in.chmod(0o755)
+    cases = tmp_path / "cases"
+    cases.mkdir()
+    write_case(cases, {"300e6": [126, 127]} if pairs is None else pairs)
     environment = dict(os.environ, PATH=f"{stand_in.parent}:{os.environ['PATH']}")
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER", "SIGNOFF_FCLK"):
         environment.pop(name, None)
     return subprocess.run([sys.executable, str(ROOT / "benches" / "match.py"), "--header", "header.spice",
-                           "--cells", "cells.spice", "--dir", str(tmp_path)],
+                           "--cells", "cells.spice", "--dir", str(tmp_path), "--cases", str(cases)],
                           capture_output=True, text=True, env=environment)
 
 
-def test_bench_prints_the_figures(tmp_path):
-    times, waves = chain_waves()
+def figures_of(done):
+    return dict(line.split(" = ") for line in done.stdout.splitlines() if " = " in line)
+
+
+def prepared(tmp_path, first=None, second=None):
+    times, waves = chain_waves(first, second)
     path = tmp_path / "wave.txt"
     write_wave(path, times, waves)
-    done = run_bench(tmp_path, path.read_text())
+    return path.read_text()
+
+
+def test_bench_prints_the_figures(tmp_path):
+    done = run_bench(tmp_path, prepared(tmp_path))
     assert done.returncode == 0, done.stderr
-    figures = dict(line.split(" = ") for line in done.stdout.splitlines())
+    figures = figures_of(done)
+    assert figures["code_low"] == "126" and figures["code_high"] == "127"
     assert float(figures["slave_error_ps"]) == pytest.approx(0, abs=0.1)
-    assert float(figures["segment4_ps"]) == pytest.approx(835, abs=0.1)
-    assert float(figures["slave_ps"]) == pytest.approx(835, abs=0.1)
+    assert float(figures["segment4_high_ps"]) == pytest.approx(835, abs=0.1)
+    assert float(figures["slave_low_ps"]) == pytest.approx(835, abs=0.1)
+    assert "codes from the model's dither pair from reset in" in done.stdout
+
+
+# the slave +10/-5 ps off the master at the first code and -5/+17 ps at the second
+SLAVE_FIRST = {**MASTER_DELAYS, "slave": (845e-12, 830e-12)}
+SLAVE_SECOND = {**MASTER_DELAYS, "slave": (830e-12, 852e-12)}
+
+
+@pytest.mark.parametrize("first, second, worse_code, rise, fall, worst", [
+    (SLAVE_FIRST, SLAVE_SECOND, 127, 10, 17, 17),
+    (SLAVE_SECOND, SLAVE_FIRST, 126, 10, 17, 17),
+])
+def test_bench_reports_each_code_and_the_worse_in_both_orders(tmp_path, first, second, worse_code, rise, fall, worst):
+    done = run_bench(tmp_path, prepared(tmp_path, first, second))
+    assert done.returncode == 0, done.stderr
+    figures = figures_of(done)
+    low, high = (10, -5), (-5, 17)
+    if first is SLAVE_SECOND:
+        low, high = high, low
+    assert float(figures["slave_error_low_rise_ps"]) == pytest.approx(low[0], abs=0.1)
+    assert float(figures["slave_error_low_fall_ps"]) == pytest.approx(low[1], abs=0.1)
+    assert float(figures["slave_error_high_rise_ps"]) == pytest.approx(high[0], abs=0.1)
+    assert float(figures["slave_error_high_fall_ps"]) == pytest.approx(high[1], abs=0.1)
+    assert int(figures["worse_code"]) == worse_code
+    assert float(figures["slave_error_rise_ps"]) == pytest.approx(rise, abs=0.1)
+    assert float(figures["slave_error_fall_ps"]) == pytest.approx(fall, abs=0.1)
+    assert float(figures["slave_error_ps"]) == pytest.approx(worst, abs=0.1)
 
 
 @pytest.mark.parametrize("text", [
@@ -188,12 +316,23 @@ def test_bench_stops_on_a_dead_slave(tmp_path):
     assert "match:" in done.stderr
 
 
+def test_bench_stops_where_the_second_code_has_no_edge_left(tmp_path):
+    # a run cut short after the bus moved: the second code's edges never leave segment 1
+    text = prepared(tmp_path)
+    lines = text.splitlines()
+    cut = "\n".join(lines[:int(len(lines) * 3.3 / bench.STOP_PERIODS)]) + "\n"
+    done = run_bench(tmp_path, cut)
+    assert done.returncode != 0
+    assert "left before the end" in done.stderr
+
+
+def test_bench_stops_without_a_pair(tmp_path):
+    done = run_bench(tmp_path, prepared(tmp_path), pairs={"400e6": [70, 71]})
+    assert done.returncode != 0
+    assert "no lock pair" in done.stderr
+
+
 # lock pair from a parameter file
-
-def write_case(folder, pairs, corner="tt"):
-    (folder / f"model_{corner}.json").write_text(json.dumps(
-        {"run": "make model-cases, model bench at tt with both lock points", "lock_pair": pairs}))
-
 
 def test_lock_pair_known_answer(tmp_path):
     write_case(tmp_path, {"300e6": [126, 127], "400e6": [70, 71]})

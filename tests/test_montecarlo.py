@@ -34,23 +34,35 @@ def wave(times, crossings, start_high):
     return values
 
 
-def chain(first, delays):
-    """Crossing times at each node of a chain of inverting segments, from an input that rises first."""
+def chain(first, delays, later=None, change=math.inf):
+    """Crossing times at each node of a chain of inverting segments, from an input that rises first.
+    An edge that enters a segment after change takes its delay from later."""
+    later = later or delays
     nodes = [first]
-    for index, (rise, fall) in enumerate(delays):
+    for index, (early, late) in enumerate(zip(delays, later)):
         # the input of an odd segment starts low, so its even crossings rise
         rising = [(k % 2 == 0) == (index % 2 == 0) for k in range(len(first))]
-        nodes.append([t + (rise if up else fall) * 1e-12 for t, up in zip(nodes[-1], rising)])
+        nodes.append([t + (early if t < change else late)[0 if up else 1] * 1e-12
+                      for t, up in zip(nodes[-1], rising)])
     return nodes
 
 
-def write_sample(folder, delays=DELAYS, seed=1, logged=None):
-    """A sample folder as signoff leaves it: header, the bench's log and its waveform."""
+def slave_error(delays):
+    return [delays["slave"][edge] - sum(delays[name][edge] for name in mismatch.SEGMENTS[:4]) / 4 for edge in (0, 1)]
+
+
+def write_sample(folder, delays=DELAYS, seed=1, logged=None, second=None):
+    """A sample folder as signoff leaves it: header, the bench's log and its waveform. The second code's
+    delays are those of the first unless given."""
+    second = second or delays
     folder.mkdir(parents=True)
-    strobe = [(k + offset) * PERIOD for k in range(3) for offset in (0.1, 0.6)]
-    master = chain(strobe, [delays[name] for name in mismatch.SEGMENTS[:4]])
-    slave = chain(strobe, [delays["slave"]])
-    times = [k * 5e-12 for k in range(int(2.75 * PERIOD / 5e-12))]
+    bench = mismatch.match_bench()
+    change = bench.CHANGE_PERIODS * PERIOD
+    strobe = [(k + offset) * PERIOD for k in range(5) for offset in (0.1, 0.6)]
+    master = chain(strobe, [delays[name] for name in mismatch.SEGMENTS[:4]],
+                   [second[name] for name in mismatch.SEGMENTS[:4]], change)
+    slave = chain(strobe, [delays["slave"]], [second["slave"]], change)
+    times = [k * 5e-12 for k in range(int(bench.STOP_PERIODS * PERIOD / 5e-12))]
     columns = [wave(times, crossings, index % 2 == 1) for index, crossings in enumerate(master)]
     columns += [wave(times, slave[0], False), wave(times, slave[1], True)]
     with open(folder / "match.data", "w") as stream:
@@ -58,24 +70,35 @@ def write_sample(folder, delays=DELAYS, seed=1, logged=None):
             stream.write(" ".join(f"{t:.9e} {column[k]:.6e}" for column in columns) + "\n")
     (folder / "header.spice").write_text(f"* tt fclk=300000000.0 sample 1\n.option seed={seed} \n.temp 25\n"
                                          ".param vdd=1.8\n.param fclk=300000000.0\n")
-    if logged is None:
-        logged = [delays["slave"][edge] - sum(delays[name][edge] for name in mismatch.SEGMENTS[:4]) / 4
-                  for edge in (0, 1)]
-    (folder / "command.log").write_text(f"code = 131\nslave_error_rise_ps = {logged[0]:.4g}\n"
-                                        f"slave_error_fall_ps = {logged[1]:.4g}\ncpu_min = 0.9\n")
+    logged = logged or slave_error(delays) + slave_error(second)
+    (folder / "command.log").write_text("code_low = 131\ncode_high = 132\n" + "".join(
+        f"slave_error_{label}_{edge}_ps = {logged[2 * index + k]:.4g}\n" for index, label in enumerate(("low", "high"))
+        for k, edge in enumerate(("rise", "fall"))) + "cpu_min = 0.9\n")
 
 
 def test_sample_folder_known_answer(tmp_path):
     write_sample(tmp_path / "tt_fclk_300000000.0_sample_4", seed=4)
     sample = mismatch.read_sample(tmp_path / "tt_fclk_300000000.0_sample_4", mismatch.match_bench())
-    assert sample["seed"] == 4 and sample["code"] == 131
+    assert sample["seed"] == 4 and sample["code"] == (131, 132)
     for name, (rise, fall) in DELAYS.items():
         assert sample["delay_ps"][name] == pytest.approx([rise, fall], abs=0.01)
 
 
-def test_sample_folder_whose_log_disagrees_fails(tmp_path):
-    # the log of a sample with the slave's edges the other way round (10.5 and -17.25 ps)
-    write_sample(tmp_path / "run_sample_1", logged=[-17.25, 10.5])
+def test_sample_folder_takes_the_mean_of_the_two_codes(tmp_path):
+    # the second code is 4 ps longer in segment 2 on the rising edge and 6 ps shorter in the slave on
+    # the falling edge
+    second = {**DELAYS, "segment2": (829.0, 845.0), "slave": (840.0, 820.0)}
+    write_sample(tmp_path / "tt_sample_1", second=second)
+    sample = mismatch.read_sample(tmp_path / "tt_sample_1", mismatch.match_bench())
+    assert sample["delay_ps"]["segment2"] == pytest.approx([827.0, 845.0], abs=0.01)
+    assert sample["delay_ps"]["slave"] == pytest.approx([840.0, 823.0], abs=0.01)
+    assert sample["delay_ps"]["segment1"] == pytest.approx([830.0, 840.0], abs=0.01)
+
+
+@pytest.mark.parametrize("logged", [[-17.25, 10.5, 10.5, -17.25], [10.5, -17.25, -17.25, 10.5]])
+def test_sample_folder_whose_log_disagrees_fails(tmp_path, logged):
+    # the log of a sample with the slave's edges the other way round (10.5 and -17.25 ps) at one code
+    write_sample(tmp_path / "run_sample_1", logged=logged)
     with pytest.raises(mismatch.MismatchError, match="slave error"):
         mismatch.read_sample(tmp_path / "run_sample_1", mismatch.match_bench())
 
@@ -83,8 +106,10 @@ def test_sample_folder_whose_log_disagrees_fails(tmp_path):
 @pytest.mark.parametrize("damage", [
     lambda folder: (folder / "match.data").unlink(),
     lambda folder: (folder / "match.data").write_text("0 1 2\n"),
-    lambda folder: (folder / "command.log").write_text("code = 131\ncpu_min = 0.9\n"),
-    lambda folder: (folder / "command.log").write_text("code = 131\nslave_error_rise_ps = fast\n"),
+    lambda folder: (folder / "command.log").write_text("code_low = 131\ncode_high = 132\ncpu_min = 0.9\n"),
+    lambda folder: (folder / "command.log").write_text("code_low = 131\nslave_error_low_rise_ps = fast\n"),
+    lambda folder: (folder / "command.log").write_text(
+        (folder / "command.log").read_text().replace("slave_error_high_fall_ps", "slave_error_fall_ps")),
     lambda folder: (folder / "header.spice").write_text(".param vdd=1.8\n.param fclk=300000000.0\n"),
 ])
 def test_missing_or_garbled_sample_folder_fails(tmp_path, damage):
@@ -110,7 +135,7 @@ def test_run_with_too_few_or_repeated_samples_fails(tmp_path):
 
 def samples_of(rows):
     """Samples whose delays are 830 ps plus each row's value on every segment and edge."""
-    return {k: {"seed": k, "fclk": 300e6, "code": 131,
+    return {k: {"seed": k, "fclk": 300e6, "code": (131, 132),
                 "delay_ps": {name: [830.0 + row[2 * index], 830.0 + row[2 * index + 1]]
                              for index, name in enumerate(mismatch.SEGMENTS)}}
             for k, row in enumerate(rows, 1)}
