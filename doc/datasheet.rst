@@ -549,10 +549,11 @@ minimum delay leaves 1.65 coarse steps below 625 ps, and the return NAND at 0.75
 Mismatch
 --------
 
-The slave's delay against the mean of the four master segments at the 300 MHz lock code is held
-over 30 mismatch samples of the kit at tt (match bench), and a 1,000-sample behavioural Monte Carlo
-draws segment offsets from the same run (``make montecarlo``, run on commit 36ead5b, model with the
-RTL at tt). Every sample locked and held lock.
+The slave's delay against the mean of the four master segments at both codes of the model's
+300 MHz dither pair is held over 30 mismatch samples of the kit at tt (match bench), and a
+1,000-sample behavioural Monte Carlo draws segment offsets from an earlier match run, at the single
+code 131 of commit 0d96076 (``make montecarlo``, run on commit 36ead5b, model with the RTL at tt).
+Every sample locked and held lock.
 
 .. list-table::
    :header-rows: 1

@@ -1002,3 +1002,21 @@ In ngspice, a `meas ... when ... td=` whose edge is missing from its window does
 measures the first such edge after td, which can lie in the next state, and prints a plausible
 figure. The output and input-legs decks start every crossing at -1, check that each lies within
 its own period, and stop with an error otherwise.
+
+Second code measured on the first edges after the bus change
+------------------------------------------------------------
+The match bench runs both codes of the dither pair in one deck and moves the bus once the first
+code's edges have left their segments. Taking the second code from the first edges to enter each
+segment after the move put segment 2's falling edge up to 0.26 ps and segment 4's rising edge up
+to 0.10 ps off a deck held at the second code from the start (the bench's deck of commit 82fb42e
+run to 5 periods, at 127 to 128 across a coarse boundary and at 126 to 127, tt, 300 MHz, mismatch
+sample 1).
+Those edges enter segments 2 and 4 only 0.13 periods after the move, before an edge of that
+polarity has passed a stage whose select has just moved. The slave error moved by 0.03 ps at
+most, but only because the segments' shifts happened to cancel.
+
+Fix: the second code's edges are taken from a quarter period after the move, so segments 2 and 4
+use their next edges. Every segment then agrees with the held deck within 0.03 ps, except segment
+4's first falling edge across the boundary (+0.18 ps), and the slave error agrees within 0.06 ps
+across the boundary and 0.01 ps within a coarse code. It costs a quarter period more run, since
+segment 4's last edge leaves later.

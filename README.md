@@ -296,7 +296,23 @@ tau(n) = d_f(n) + o1f + d_r(n) + o2r + d_f(n) + o3f + d_r(n) + o4r
 
 where d_r and d_f are the segment delay for a rising and a falling input, linear between measured codes. Segment 4's offset also holds the difference between the input stages in front of the detector. The detector reads `early` with a probability that ramps across its window at its offset, at the lock edge (tau near T) and at the other crossing (tau near T(1 - D), D the share of the period for which fb reads early). The slave delay is d(n) plus the slave's own offset on each edge. The logic is always the RTL.
 
-The logic bench (`tests/cocotb/`) closes the RTL's loops around the same model with each corner's parameters. Those are files under `tests/cases/`, written by the model bench (`make model-cases`, which runs it at each corner with both lock points and copies its `params.json`).
+The logic bench (`tests/cocotb/`) closes the RTL's loops around the same model with each corner's parameters. Those are the case files `tests/cases/model_<corner>.json`, which the match, noise, pin and pad-release benches read too.
+
+### Case files and the lock pair
+
+A case file is written by the model bench run with both lock points. It measures the blocks as the model bench always does, with the five-segment deck at the code where a straight line between coarse codes puts one period at each frequency (`lock_code`, the estimate). It then locks the model from reset at 300 and at 400 MHz and writes the two codes that the model dithers between once its lock flag has risen (`lock_pair`), which are the model bench's `dither codes` at that frequency. `make model-cases` writes the files of tt, ss and ff, and `make crossing-cases` those of slow and cold and of fast and hot at low supply, where the pin and pad-release benches also run. Each target replaces the files only once every run has left one, and fails with the corner's name otherwise. The files are generated, and their `run` field names the target and the commit that wrote them.
+
+The benches take their codes from the pair, never from the estimate, and print them with the file they came from. The match and pad-release benches run both codes, the noise bench and, for now, the pin bench the lower one. A pair across a coarse boundary holds one code in the state (c, 15) and the other in (c + 1, 0), whose lines turn at stages of the other parity, so the two codes can differ in more than one fine step. The estimate is not always one of the pair: at fast and hot at low supply, 300 MHz, it is 139 against the pair 137 and 138. The files on the present circuits:
+
+| Corner | Pair, 300 MHz | Pair, 400 MHz | Estimate, 300 / 400 MHz | Written by |
+|---|---|---|---|---|
+| tt | 126, 127 | 70, 71 | 127 / 71 | `make model-cases` on commit 90c5b63 |
+| ss | 68, 69 | 26, 27 | 69 / 27 | `make model-cases` on commit 90c5b63 |
+| ff | 195, 196 | 121, 122 | 195 / 122 | `make model-cases` on commit 90c5b63 |
+| slow, cold | 78, 79 | 34, 35 | 78 / 34 | `make crossing-cases` on commit 1c36287 |
+| fast, hot, low supply | 137, 138 | 79, 80 | 139 / 79 | `make crossing-cases` on commit 1c36287 |
+
+Commits 90c5b63 and 1c36287 hold the circuits of commit 35f0ecb. Only the pair at fast and hot at low supply, 400 MHz, straddles a coarse boundary, (4, 15) and (5, 0). The model bench runs took 7.1 to 10.4 CPU minutes each, beside other work.
 
 The logic bench holds 43 cases against the model and the 23 cases of the Icarus bench, which drives the loop logic (`wurtap_logic`) with a delay line of its own. `logic.failed_cases` counts both. The model cases drive the logic's top level, `wurtap_top`, through its APB register port, as software would (see "Registers and bring-up"). They are lock at 300 and 400 MHz with each corner's parameters, the T/2 crossing at a coarse code with ±2 % duty error at both ends of the range (R1), a RANGE above the lock code (R2), a line too short to reach T, which must end in a range error with no lock flag, leaving override or characterization near 2T (S1), characterization of the master and of the slave against the model's lock code and transition width, loss of lock by drift and by a nine-code supply step with the slave held during the search (L3), freeze with a ten-code shift, which must raise lost while the slave stays at its held code, and freeze on a static line for 200 logic clocks, which must keep the lock flag up and lost down while the master goes on dithering (N1, case freeze_no_drift in both benches), the lock flag cleared on entering override or characterization (L8), register access, back-to-back override writes with pclk four times and half the logic clock (R10), the strobe clock stopped before and after lock (R11), and the nine cases of the bring-up code. The planted logic fault `tests/faults/lock_survives_override.patch` must make it fail.
 
@@ -308,16 +324,16 @@ The logic's top level, `rtl/wurtap_top.sv`, holds the APB register block in the 
 
 Control levels cross into the loop through two-flop synchronisers. CHARACTERIZE takes three flops, so that it never arrives ahead of CHAR_SLAVE written with it. RANGE, CHAR_CONFIG and OVERRIDE cross together in one 41-bit request and acknowledge handshake, so the override enable travels in the same word as its code (R10), and the restart bit crosses as an acknowledged toggle. Each source keeps sending its register's present value, so back-to-back writes end in the last one and either side takes the present word after its own reset. STATUS.BUSY is high while a write has not yet reached the loop. The lock, loss and range flags return through two-flop synchronisers, and the state, the code and the sweep results as one handshaked snapshot, so they are never read torn. Each domain has its own reset synchroniser. The loop domain toggles a heartbeat every four clocks, and a monitor on pclk sets NO_CLOCK when it sees none for 32 pclk cycles, which covers pclk from half to four times the logic clock. STATUS then reads not locked, however stale the synchronised lock flag. A lock not reached 800 pclk cycles (8 us at 100 MHz) after ENABLE sets TIMEOUT.
 
-The C bring-up code (`sw/wurtap_bringup.h`, `sw/wurtap_bringup.c`) reaches the registers only through callbacks that its caller supplies and bounds every wait by a count of reads. `make bringup` builds it with g++ into `build/sw/libwurtap_bringup.so`, and the logic bench rebuilds it at every run, so a missing compiler fails the bench. Nine cases of the logic bench load the library with ctypes and run it through the register port against the model, the C code in a thread of its own and each register access resumed in the simulator: reset, range setting, lock, code readback and a characterization pass over 20 codes either side of lock at tt, ss and ff at 300 and 400 MHz, a slave sweep after a master sweep, a line too short to lock, which the code must report as a range error, and a strobe clock stopped while the loop settles, reported as no clock. In the logic bench run on commit 1487464 every case passed:
+The C bring-up code (`sw/wurtap_bringup.h`, `sw/wurtap_bringup.c`) reaches the registers only through callbacks that its caller supplies and bounds every wait by a count of reads. `make bringup` builds it with g++ into `build/sw/libwurtap_bringup.so`, and the logic bench rebuilds it at every run, so a missing compiler fails the bench. Nine cases of the logic bench load the library with ctypes and run it through the register port against the model, the C code in a thread of its own and each register access resumed in the simulator: reset, range setting, lock, code readback and a characterization pass over 20 codes either side of lock at tt, ss and ff at 300 and 400 MHz, a slave sweep after a master sweep, a line too short to lock, which the code must report as a range error, and a strobe clock stopped while the loop settles, reported as no clock. In the logic bench run (`signoff sim signoff/wurtap.toml logic`) on commit 9d31406, with the case files tabled under "Case files and the lock pair", every case passed in 1.14 CPU minutes, and the bring-up cases dithered on the case files' pairs:
 
 | Corner, MHz | Lock (logic clocks) | CODE | Model's dither pair | Sweep lock code, width, transitions |
 |---|---|---|---|---|
-| tt, 300 | 87 | 131 | 131, 132 | 132, 2, 1 |
-| tt, 400 | 96 | 74 | 73, 74 | 74, 2, 1 |
-| ss, 300 | 99 | 74 | 74, 75 | 75, 2, 1 |
-| ss, 400 | 108 | 31 | 31, 32 | 32, 2, 1 |
-| ff, 300 | 111 | 197 | 197, 198 | 198, 2, 1 |
-| ff, 400 | 116 | 124 | 123, 124 | 124, 2, 1 |
+| tt, 300 | 128 | 127 | 126, 127 | 127, 2, 1 |
+| tt, 400 | 84 | 70 | 70, 71 | 71, 2, 1 |
+| ss, 300 | 75 | 68 | 68, 69 | 69, 2, 1 |
+| ss, 400 | 88 | 26 | 26, 27 | 27, 2, 1 |
+| ff, 300 | 107 | 196 | 195, 196 | 196, 2, 1 |
+| ff, 400 | 108 | 121 | 121, 122 | 122, 2, 1 |
 
 ## The logic through the flow
 
@@ -345,7 +361,7 @@ The picture is made by `doc/flow_layout.py` from the flow's GDS.
 
 ## Monte Carlo
 
-`make montecarlo` (outside CI) runs the logic in Icarus under cocotb around the z-domain model at tt, 1,000 samples of segment mismatch at 300 MHz and again at 400 MHz, each from reset to lock and on through 80 logic clocks of dither. Each sample adds an offset to the rising and falling delay of every master segment and of the slave, on top of the model's nominal parameters (`tests/cases/model_tt.json`). The offsets are drawn from a Gaussian with the covariance of the match bench's 30 mismatch samples at tt, 300 MHz, code 131 (`tests/cases/mismatch_tt.json`, written by `make mismatch-case` from the match bench on commit 0d96076), which keeps the negative correlation between a segment's two edges. The same offsets serve at 400 MHz, where the mismatch was not measured, and mismatch of the detector, its input stages and the divider is not in the match run, so it is not drawn. Seeds are fixed: sample k draws from its own generator seeded by (1, k). The run on commit 36ead5b took 0.93 CPU minutes.
+`make montecarlo` (outside CI) runs the logic in Icarus under cocotb around the z-domain model at tt, 1,000 samples of segment mismatch at 300 MHz and again at 400 MHz, each from reset to lock and on through 80 logic clocks of dither. Each sample adds an offset to the rising and falling delay of every master segment and of the slave, on top of the model's nominal parameters (`tests/cases/model_tt.json`). The offsets are drawn from a Gaussian with the covariance of the match bench's 30 mismatch samples at tt, 300 MHz, code 131 (`tests/cases/mismatch_tt.json`, written by `make mismatch-case` from the match bench on commit 0d96076, when the bench ran one code; the target now takes each segment's delay as the mean of the pair's two codes), which keeps the negative correlation between a segment's two edges. The same offsets serve at 400 MHz, where the mismatch was not measured, and mismatch of the detector, its input stages and the divider is not in the match run, so it is not drawn. Seeds are fixed: sample k draws from its own generator seeded by (1, k). The run on commit 36ead5b took 0.93 CPU minutes.
 
 | Figure (model) | 300 MHz | 400 MHz |
 |---|---|---|
@@ -381,7 +397,7 @@ The master's sweep flipped at 62, where the loop itself dithers at tt, 400 MHz (
 
 ## Long runs
 
-`make loop-long` (outside CI) runs the loop bench with its transistor run lengthened to 70 logic clocks, so that after the preset three codes below the model's pair the transistors make seventeen updates and the logic's own lock flag can rise on them. A point is locked when the two-run checks hold and the lock flag rose on transistors and stayed up with lost never set. The quarter-cycle and master errors are taken over the pair that the transistors held most often after their first reversal. Runs on commit 1c77fa2, whose circuits and loop logic are those of the CI run named above, and whose five-segment deck still ran five periods (schematic, with the extracted interpolator):
+`make loop-long` (outside CI) runs the loop bench with its transistor run lengthened to 70 logic clocks, so that after the preset three codes below the model's pair the transistors make seventeen updates and the logic's own lock flag can rise on them. A point is locked when the two-run checks hold and the lock flag rose on transistors and stayed up with lost never set. The quarter-cycle and master errors are taken over the pair that the transistors held most often after their first reversal. The runs below are on commit 1c77fa2, whose circuits are much older than those of the CI run named under "Results": the line, the input and output stages were still schematic and only the interpolator was drawn, and the five-segment deck still ran five periods (schematic, with the extracted interpolator). Their pairs are that commit's, not the present ones, which are tabled under "Case files and the lock pair". `make loop-long` has not been run on the present circuits.
 
 | Corner, MHz | Start code | Pair held | Lock flag on transistors | Lost | Quarter-cycle error, rising (ps) | falling (ps) | Master error (ps) | Power (mW) | Model against transistors (%) | Locked | CPU of the transistor run (min) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -392,13 +408,13 @@ The master's sweep flipped at 62, where the loop itself dithers at tt, 400 MHz (
 | ff, 400 | 120 | 123, 124 | 1 | 0 | 4.558 | -1.68 | -0.06184 | 6.172 | 2.351 | 1 | 54.9 |
 | ff, 300 | 194 | 197, 198 | 1 | 0 | 7.959 | -0.7401 | 8.926 | 5.887 | 2.585 | 1 | 71.5 |
 
-At every point the transistors stepped up three codes, reversed at the model's own pair and then dithered on it for the rest of the run, and the lock flag rose and held. The quarter-cycle errors agree with the CI run's five-update runs within 0.05 ps. The tt and ss points ran at nice 10 beside other work, ss at 400 MHz beside the CI run, and the ff points after it.
+At every point the transistors stepped up three codes, reversed at the model's own pair and then dithered on it for the rest of the run, and the lock flag rose and held. The quarter-cycle errors agree with the five-update runs of the CI run on those circuits within 0.05 ps. The tt and ss points ran at nice 10 beside other work, ss at 400 MHz beside the CI run, and the ff points after it.
 
 ## Idle strobe
 
 Between reads the strobe pads float. The PHY raises read_enable while the strobe is driven low in the preamble and drops it while the strobe is low after the postamble, so the slave's input stage is closed whenever the pads are not driven, and whatever the strobe receiver does then cannot reach dqs_delayed.
 
-`make pad-release` (outside CI) checks this on transistors at tt, ss and ff, at 400 and 300 MHz, and `PAD_RELEASE_CORNERS=slow_cold,fast_hot_low` runs the crossings. The analog top level holds every segment at the model's lock code (`tests/cases/model_<corner>.json`, and at the crossings the loop bench's estimate from its coarse table), with the master running. The bench's strobe driver has 40 Ω and 75 ps edges, and its output stage turns off over 75 ps. The strobe is low for three periods, and read_enable rises one period before the first edge. Eight periods of strobe follow, read_enable drops half a period after the last falling edge, and the driver lets go half a period later. The pads then float for 24 periods. Each released pad is drawn to vddq/2 through 2 kΩ, so the pads reach one level within a few nanoseconds, and 3 mV rms of seeded noise sits in the return of each pad's 0.5 pF. The bench pairs each of the 16 pad edges with the dqs_delayed edge it makes, counts every other dqs_delayed edge, counts the receiver's edges after the release, and compares the first rising and falling edge with the mean of the later ones. It runs without device bypass (Design failures, "Operating point at ff with device bypass"). Runs on commit 7275a32 (schematic, with every cell of the segments and every input and output stage from its extraction):
+`make pad-release` (outside CI) checks this on transistors at tt, ss and ff, at 400 and 300 MHz, and `PAD_RELEASE_CORNERS=slow_cold,fast_hot_low` runs the crossings. The analog top level holds every segment at one code of the model's dither pair (`tests/cases/model_<corner>.json`, see "Case files and the lock pair"), with the master running, and the bench runs once at each code of the pair. It prints each code's figures and, for the row, the extra edges of both runs together and the first edge's excess of larger magnitude. The bench's strobe driver has 40 Ω and 75 ps edges, and its output stage turns off over 75 ps. The strobe is low for three periods, and read_enable rises one period before the first edge. Eight periods of strobe follow, read_enable drops half a period after the last falling edge, and the driver lets go half a period later. The pads then float for 24 periods. Each released pad is drawn to vddq/2 through 2 kΩ, so the pads reach one level within a few nanoseconds, and 3 mV rms of seeded noise sits in the return of each pad's 0.5 pF. The bench pairs each of the 16 pad edges with the dqs_delayed edge it makes, counts every other dqs_delayed edge, counts the receiver's edges after the release, and compares the first rising and falling edge with the mean of the later ones. It runs without device bypass (Design failures, "Operating point at ff with device bypass"). The table below comes from runs on commit 7275a32, whose circuits are the present ones, made before the bench ran the pair: one run a point, at the estimated lock code of that time (schematic, with every cell of the segments and every input and output stage from its extraction). Each of those codes is one code of the present pair except at fast and hot at low supply, 300 MHz, where 139 lies outside the pair 137 and 138.
 
 | Corner, MHz | Code | Extra edges at dqs_delayed | Receiver edges after release | First rise less steady (ps) | First fall less steady (ps) | Steady delay, rise / fall (ps) | CPU (min) |
 |---|---|---|---|---|---|---|---|
@@ -434,7 +450,7 @@ The slave's input stage now holds none of it. The rest of the slave segment hold
 
 ## The strobe at the pin
 
-The loop sets the slave segment's own delay to a quarter period, but beyond it the strobe also passes its receiver, the input stage behind the slave and the output buffer, which the master does not replicate. The pin bench (`benches/pin.py` with the deck `benches/pin.sp`) drives the strobe pads through 40 ohm and 0.5 pF with 75 ps edges, holds all five segments at the model's lock code, and measures four strobe periods. It prints the insertion delay (pads to dqs_delayed less the slave segment's own delay) for each edge, and `pin_split_ps`, the delay from the pads to dqs_delayed of a rising dqs_t less that of a falling one, which the row pin_split holds within 20 ps, since both edges of dqs_delayed capture data. The IP's configuration runs it at tt, ss and ff at both frequencies. `make pin` runs it at the three corners and the two crossings, and adds the same path driven single-ended against vddq/2, as a DQ pad would drive it. Its run on commit 7c68525 (schematic, with the drawn interpolator, mirror stages and offset from their extraction):
+The loop sets the slave segment's own delay to a quarter period, but beyond it the strobe also passes its receiver, the input stage behind the slave and the output buffer, which the master does not replicate. The pin bench (`benches/pin.py` with the deck `benches/pin.sp`) drives the strobe pads through 40 ohm and 0.5 pF with 75 ps edges, holds all five segments at the lower code of the model's dither pair, and measures four strobe periods. It prints the insertion delay (pads to dqs_delayed less the slave segment's own delay) for each edge, and `pin_split_ps`, the delay from the pads to dqs_delayed of a rising dqs_t less that of a falling one, which the row pin_split holds within 20 ps, since both edges of dqs_delayed capture data. The IP's configuration runs it at tt, ss and ff at both frequencies. `make pin` runs it at the three corners and the two crossings, and adds the same path driven single-ended against vddq/2, as a DQ pad would drive it. Its run on commit 7c68525 (schematic, with the drawn interpolator, mirror stages and offset from their extraction):
 
 | Figure (ps) | tt | ss | ff | slow, cold | fast, hot, low supply |
 |---|---|---|---|---|---|
@@ -446,13 +462,23 @@ At slow and cold the insertion splits by 30 ps and the slave segment by -17.5 ps
 
 ## Mismatch
 
-The match bench holds the analog top level with every segment at the model's 300 MHz lock code at tt (`tests/cases/model_tt.json`) and measures each segment's delay, input to output, on the first rising and falling input edges after 1.5 periods. `slave_error_ps` is the slave's delay less the mean of the four master segments on the same input edge, the edge of larger error. signoff runs it once for each of 30 mismatch samples with fixed seeds, drawn by the kit's own mismatch parameters (`MC_MM_SWITCH`), and every sample must lie within 25 ps either way. In the CI run named under "Results" the worst sample gave +10.5 ps (sample 1, falling edge). Over the 30 samples the rising-edge error had a mean of +2.68 ps and a sigma of 4.07 ps, and the falling-edge error a mean of +3.49 ps and a sigma of 3.60 ps. The bench runs at tt only, as its row asks. At ss and ff the loop bench's five-segment deck gives the same comparison without mismatch, at each lock code: the slave less the mean of the master segments is +1.5 and +1.6 ps for a rising strobe edge and +2.8 and +2.9 ps for a falling one at ss (300 and 400 MHz), and +1.0 and +0.9 ps rising and +2.5 ps falling at ff, against +1.3 and +2.8 ps at tt (CI run of dba4f17, on the schematic line). So the falling edge carries a systematic +2.5 to +2.9 ps at every corner. Each sample took 0.84 to 1.15 CPU minutes, 30.0 in all.
+The match bench holds the analog top level with every segment at the codes of the model's 300 MHz dither pair at tt (`tests/cases/model_tt.json`), one after the other in one deck, and measures each segment's delay, input to output, on the first rising and falling input edges after 1.5 periods at the lower code. Once those edges have left their segments, at 2.7 periods, the bus steps to the higher code as the decoder would, a coarse change in its two steps, and the first rising and falling edges to enter each segment from 2.95 periods on are measured at that code. Taken sooner, an edge that enters soon after the move can be 0.26 ps off (Design failures, "Second code measured on the first edges after the bus change"). `slave_error_ps` is the slave's delay less the mean of the four master segments on the same input edge, the edge and the code of larger error (`worse_code`), and the bench prints each code's figures too. signoff runs it once for each of 30 mismatch samples with fixed seeds, drawn by the kit's own mismatch parameters (`MC_MM_SWITCH`), and every sample must lie within 25 ps either way. On commit 9d31406 (`signoff sim -j 2 signoff/wurtap.toml match --corner tt`, the circuits of the CI run named under "Results", schematic with every cell of the segments from its extraction) the worst sample gave +10.52 ps (sample 1, code 127, falling edge), where the CI run, at code 127 alone, gave +10.5 ps:
+
+| Slave less master mean over 30 samples (ps) | code 126 | code 127 |
+|---|---|---|
+| Rising edge, mean and sigma | +2.68, 3.94 | +2.69, 4.08 |
+| Falling edge, mean and sigma | +3.57, 3.36 | +3.50, 3.60 |
+| Worst, either edge | +10.18 | +10.52 |
+
+Code 127 was the worse in 23 samples and 126 in 7, and within a sample the two codes differ by at most 0.82 ps. The figures at 127, measured after the bus move, agree with the CI run's at 127 held from the start (rising +2.68 and 4.07, falling +3.49 and 3.60). The pair lies within coarse code 7, so its two codes differ by one slice. The bench runs at tt only, as its row asks. At ss and ff the loop bench's five-segment deck gives the same comparison without mismatch, at each lock code: the slave less the mean of the master segments is +1.5 and +1.6 ps for a rising strobe edge and +2.8 and +2.9 ps for a falling one at ss (300 and 400 MHz), and +1.0 and +0.9 ps rising and +2.5 ps falling at ff, against +1.3 and +2.8 ps at tt (CI run of dba4f17, on the schematic line). So the falling edge carries a systematic +2.5 to +2.9 ps at every corner.
+
+The second code lengthens the deck from 2.75 to 4.25 periods. Run side by side on the same machine, one sample took 74.7 CPU seconds in the single-code deck of the CI run and 111.2 in the deck of both codes, 49 % more, so the 30 samples that took 30.0 CPU minutes in the CI run named under "Results" should take about 45 there. In the run above, beside other work, each sample took 1.40 to 2.43 CPU minutes, 55.3 in all. The planted fault `slave_select_reversed` reruns the same 30 samples, so CI's faults grow by as much again. The shortest deck that measures both codes, with no edge skipped after the bus move, would still run to 4 periods, 2 to 3 CPU minutes less for the 30 samples.
 
 The planted fault `tests/faults/slave_select_reversed.patch` wires the slave's line A select bus most significant bit first, the order in which xschem lists a bus on a symbol. Line A of the slave then turns at stage 0 at every code, and slave_match must fail. In the CI run named under "Results" it gave -443.3 to -455.0 ps over the 30 samples at the lock code 126.
 
 ## Random jitter
 
-The noise bench estimates the random jitter that the slave path adds, from the strobe pads through the receiver, the slave segment at its lock code, the input stage behind it and the output buffer into 100 fF, with the loads of the top level. The estimate combines two simulations for each switching node of the path. `.noise` at the node's bias points gives the white noise current that the devices inject into it, with every switching node held at its voltage from a transient at 10, 50 and 90 % of the node's edge. Charge kicks of 0.5 fC, one on each of about fifty strobe edges of one transient, give how far the output edge moves per coulomb injected at the node's mid-swing crossing. The variance of the output edge is the sum over nodes of the two-sided noise density times the squared sensitivity, integrated over the node's edge. Flicker noise is added from a second `.noise` point at 1 MHz, which gives each node's flicker corner f_c. An edge samples a node's noise over its own width t_edge, so flicker adds about 2·t_edge·f_c·ln(f_high/f_low) of that node's white variance, with f_high = 1/t_edge and f_low = 1 kHz, which stands for a millisecond of reads. At ss it adds 2.1 % (300 MHz) and 1.6 % (400 MHz) to the variance, most of it at the receiver's output, whose corner is about 60 MHz. The sensitivity is taken as flat across each node's edge, which reads about 20 % high against kicks at three points of the edge (0.33 against 0.27 ps at ss, 300 MHz, in a one-off run on the circuits before the selector). Every figure is an estimate.
+The noise bench estimates the random jitter that the slave path adds, from the strobe pads through the receiver, the slave segment at the lower code of the model's dither pair (`tests/cases/model_ss.json` in CI, which the bench prints), the input stage behind it and the output buffer into 100 fF, with the loads of the top level. The estimate combines two simulations for each switching node of the path. `.noise` at the node's bias points gives the white noise current that the devices inject into it, with every switching node held at its voltage from a transient at 10, 50 and 90 % of the node's edge. Charge kicks of 0.5 fC, one on each of about fifty strobe edges of one transient, give how far the output edge moves per coulomb injected at the node's mid-swing crossing. The variance of the output edge is the sum over nodes of the two-sided noise density times the squared sensitivity, integrated over the node's edge. Flicker noise is added from a second `.noise` point at 1 MHz, which gives each node's flicker corner f_c. An edge samples a node's noise over its own width t_edge, so flicker adds about 2·t_edge·f_c·ln(f_high/f_low) of that node's white variance, with f_high = 1/t_edge and f_low = 1 kHz, which stands for a millisecond of reads. At ss it adds 2.1 % (300 MHz) and 1.6 % (400 MHz) to the variance, most of it at the receiver's output, whose corner is about 60 MHz. The sensitivity is taken as flat across each node's edge, which reads about 20 % high against kicks at three points of the edge (0.33 against 0.27 ps at ss, 300 MHz, in a one-off run on the circuits before the selector). Every figure is an estimate.
 
 | Corner, MHz (code) | rj, white, worse edge (ps rms) | receiver | input stage | lines | interpolator | output stage | output buffer | kick linearity (%) | CPU (min) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -463,7 +489,7 @@ The noise bench estimates the random jitter that the slave path adds, from the s
 | ff, 300 (197) | 0.330 | 27.9 | 3.7 | 55.6 | 0.0 | 1.7 | 11.1 | 381 | 2.72 |
 | ff, 400 (124) | 0.264 | 29.8 | 3.2 | 47.8 | 0.2 | 1.5 | 17.6 | 81.4 | 2.09 |
 
-The rj column is the white part alone, the block columns are shares of that variance in percent, and the falling strobe edge is the worse one at every point. With flicker the ss figures that the row judged were 0.304 and 0.298 ps (CI run of dba4f17, whose white figures are those of the table), and 0.300 and 0.276 ps in the CI run named under "Results", with every cell of the segment drawn. The ss rows of the table come from the run of dba4f17, and the tt and ff rows from `signoff sim` of the noise bench on commit d5c6ef4, whose slave path is the same. Kick linearity is how far a doubled kick departs from twice the shift, at three nodes. At ss it is 7 and 12 %, but at ff it reaches 81 and 381 %, so the ff rows are not a usable estimate until the kicks there are sized again, and the tt rows (14 and 23 %) are rough. The row judges ss only, where the estimate holds with a wide margin against 2 ps.
+The rj column is the white part alone, the block columns are shares of that variance in percent, and the falling strobe edge is the worse one at every point. With flicker the ss figures that the row judged were 0.304 and 0.298 ps (CI run of dba4f17, whose white figures are those of the table), and 0.300 and 0.276 ps in the CI run named under "Results", with every cell of the segment drawn. The ss rows of the table come from the run of dba4f17, and the tt and ff rows from `signoff sim` of the noise bench on commit d5c6ef4, whose slave path is the same. Their codes are the lock codes of those older runs. The bench now takes the lower code of the present pair, 68 at 300 MHz and 26 at 400 MHz at ss. Kick linearity is how far a doubled kick departs from twice the shift, at three nodes. At ss it is 7 and 12 %, but at ff it reaches 81 and 381 %, so the ff rows are not a usable estimate until the kicks there are sized again, and the tt rows (14 and 23 %) are rough. The row judges ss only, where the estimate holds with a wide margin against 2 ps.
 
 ![Random jitter of the slave path by block at ss](doc/jitter_by_source.png)
 
@@ -479,7 +505,7 @@ The plot is made by `doc/jitter_plot.py` from the ss run folders of the CI run o
 | `make bringup` | the C bring-up library, `build/sw/libwurtap_bringup.so` |
 | `make flow` | the logic through the stock OpenROAD flow (the bench `flow`) |
 
-Longer runs are make targets run by hand and recorded here: `make loop-tt` (the loop bench at tt, both frequencies), `make crossings` (the model, line and detector benches at the crossings of the specification's ranges, held to its rows, above), `make loop-slow-cold` (the loop bench on transistors at slow and cold, 400 MHz, above), `make gate-skew` (rising and falling delay of each gate of a segment at five corners, under "Rise and fall"), `make model-cases` (the logic bench's parameter files), `make reference-load` (the loop bench at tt, 400 MHz on a copy with 20 fF added to the detector's reference input), `make layout` (the drawn cells and their LVS references), `make idle-line` (one segment held at (4, 16) and then at (5, 0), so only the idle line moves, under "The drawn interpolator"), `make input-legs` (one input stage leg carrying the edge while the other leg's input toggles, under "The drawn input and output stages"), `make segment-power` (one segment's power by cell at 400 MHz, code 73, tabled in the datasheet under "Power"), `make selector` (the slave in segment 4's place, above) `make characterize` (the logic's characterization sweeps of the master and of the slave on the transistor loop, eight codes around lock, above), `make montecarlo` and `make mismatch-case` (the Monte Carlo and its mismatch file, above), `make pad-release` (the idle-strobe bench, below), `make pin` (the strobe path's insertion delay, differential and single-ended, at the three corners and two crossings, tabled in the datasheet under "Insertion delay") and `make loop-long` (the seventeen-update transistor runs, below).
+Longer runs are make targets run by hand and recorded here: `make loop-tt` (the loop bench at tt, both frequencies), `make crossings` (the model, line and detector benches at the crossings of the specification's ranges, held to its rows, above), `make loop-slow-cold` (the loop bench on transistors at slow and cold, 400 MHz, above), `make gate-skew` (rising and falling delay of each gate of a segment at five corners, under "Rise and fall"), `make model-cases` and `make crossing-cases` (the case files of the three corners and of the two crossings, under "Case files and the lock pair"), `make reference-load` (the loop bench at tt, 400 MHz on a copy with 20 fF added to the detector's reference input), `make layout` (the drawn cells and their LVS references), `make idle-line` (one segment held at (4, 16) and then at (5, 0), so only the idle line moves, under "The drawn interpolator"), `make input-legs` (one input stage leg carrying the edge while the other leg's input toggles, under "The drawn input and output stages"), `make segment-power` (one segment's power by cell at 400 MHz, code 73, tabled in the datasheet under "Power"), `make selector` (the slave in segment 4's place, above) `make characterize` (the logic's characterization sweeps of the master and of the slave on the transistor loop, eight codes around lock, above), `make montecarlo` and `make mismatch-case` (the Monte Carlo and its mismatch file, above), `make pad-release` (the idle-strobe bench, below), `make pin` (the strobe path's insertion delay, differential and single-ended, at the three corners and two crossings, tabled in the datasheet under "Insertion delay") and `make loop-long` (the seventeen-update transistor runs, below).
 
 ## Simulation time
 
