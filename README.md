@@ -429,6 +429,17 @@ Between reads the strobe pads float. The PHY raises read_enable while the strobe
 | fast, hot, low supply, 400 | 79 | 0 | 1 | +4.06 | +0.08 | 1032.3 / 1037.2 | 10.2 |
 | fast, hot, low supply, 300 | 139 | 0 | 1 | +3.73 | +0.14 | 1245.8 / 1248.9 | 13.4 |
 
+The bench at both codes of the pair has run at two points, on commit 6424caa (`signoff sim benches/pad_release.toml pad_release`, the same circuits, schematic with every cell of the segments and every input and output stage from its extraction): slow and cold at 400 MHz, where the first edge is latest, and fast and hot at low supply at 300 MHz, where the old code lies outside the pair. The other points have not been run at the pair.
+
+| Corner, MHz | Code | Extra edges at dqs_delayed | Receiver edges after release | First rise less steady (ps) | First fall less steady (ps) | Steady delay, rise / fall (ps) |
+|---|---|---|---|---|---|---|
+| slow, cold, 400 | 34 | 0 | 0 | +16.09 | -0.03 | 1206.1 / 1191.9 |
+| slow, cold, 400 | 35 | 0 | 0 | +15.96 | -0.03 | 1210.7 / 1196.2 |
+| fast, hot, low supply, 300 | 137 | 0 | 1 | +3.70 | +0.14 | 1239.2 / 1241.5 |
+| fast, hot, low supply, 300 | 138 | 0 | 1 | +3.66 | +0.18 | 1242.6 / 1245.2 |
+
+At slow and cold, code 34 gives the figures of the older run at the same code to 0.01 ps, and the pair's two codes differ by 0.13 ps in the first edge's excess. The runs took 26.9 and 34.6 CPU minutes for both codes, beside other work.
+
 The steady delay runs from the dqs_t pad to dqs_delayed. Runs with the pads floating to 0 V and to vddq instead (tt, 400 MHz, and fast and hot at low supply, 400 MHz, to 0 V) also gave no extra edge. No edge reached dqs_delayed outside the burst anywhere. At fast and hot with low supply the strobe receiver's output rose and stayed high once the pads came within 20 mV of each other at vddq/2, and the gate held it back (Design failures, "Strobe receiver resting high at fast and hot"). It stays in `signoff/pending` until the receiver's offset is centred again.
 
 The first rising edge of every burst leaves dqs_delayed 3.7 to 7.4 ps late at the three corners and at fast and hot at low supply, and 16.1 to 17.2 ps late at slow and cold, while the first falling edge is on time within 0.15 ps. On commit 4aa3e20, before the input stage's pass partners and the drawn stages, it was 5.3 to 9.4 ps and 18.7 to 19.0 ps. It comes from series stacks whose inner node drifts during a long idle, and the run starts from the operating point, the longest idle there is. The bench takes each first edge at the receiver's output, the slave's start node, the slave's output and dqs_delayed, which splits it by block:
@@ -489,7 +500,7 @@ The noise bench estimates the random jitter that the slave path adds, from the s
 | ff, 300 (197) | 0.330 | 27.9 | 3.7 | 55.6 | 0.0 | 1.7 | 11.1 | 381 | 2.72 |
 | ff, 400 (124) | 0.264 | 29.8 | 3.2 | 47.8 | 0.2 | 1.5 | 17.6 | 81.4 | 2.09 |
 
-The rj column is the white part alone, the block columns are shares of that variance in percent, and the falling strobe edge is the worse one at every point. With flicker the ss figures that the row judged were 0.304 and 0.298 ps (CI run of dba4f17, whose white figures are those of the table), and 0.300 and 0.276 ps in the CI run named under "Results", with every cell of the segment drawn. The ss rows of the table come from the run of dba4f17, and the tt and ff rows from `signoff sim` of the noise bench on commit d5c6ef4, whose slave path is the same. Their codes are the lock codes of those older runs. The bench now takes the lower code of the present pair, 68 at 300 MHz and 26 at 400 MHz at ss. Kick linearity is how far a doubled kick departs from twice the shift, at three nodes. At ss it is 7 and 12 %, but at ff it reaches 81 and 381 %, so the ff rows are not a usable estimate until the kicks there are sized again, and the tt rows (14 and 23 %) are rough. The row judges ss only, where the estimate holds with a wide margin against 2 ps.
+The rj column is the white part alone, the block columns are shares of that variance in percent, and the falling strobe edge is the worse one at every point. With flicker the ss figures that the row judged were 0.304 and 0.298 ps (CI run of dba4f17, whose white figures are those of the table), and 0.300 and 0.276 ps in the CI run named under "Results", with every cell of the segment drawn. The ss rows of the table come from the run of dba4f17, and the tt and ff rows from `signoff sim` of the noise bench on commit d5c6ef4, whose slave path is the same. Their codes are the lock codes of those older runs. The bench now takes the lower code of the present pair, 68 at 300 MHz and 26 at 400 MHz at ss. At ss, 300 MHz and code 68 it gave 0.303 ps with flicker (0.300 ps white) in 2.47 CPU minutes (`signoff sim` on commit 6424caa). Kick linearity is how far a doubled kick departs from twice the shift, at three nodes. At ss it is 7 and 12 %, but at ff it reaches 81 and 381 %, so the ff rows are not a usable estimate until the kicks there are sized again, and the tt rows (14 and 23 %) are rough. The row judges ss only, where the estimate holds with a wide margin against 2 ps.
 
 ![Random jitter of the slave path by block at ss](doc/jitter_by_source.png)
 
