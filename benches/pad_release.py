@@ -50,14 +50,6 @@ RAIL_MARGIN = 0.1
 LABELS = ("low", "high")
 
 
-def lock_choice(args, *_):
-    """(code, where it came from) for a bench that runs one code, which the pin bench does: the lower
-    code of the model's dither pair. It still passes the folder and netlists of the coarse table that
-    once stood in for a missing case file."""
-    pair, source = match.lock_pair(args.corner, args.fclk)
-    return pair[0], f"lower code of the {source}"
-
-
 def timeline(period):
     first = FIRST_EDGE_PERIODS * period
     last_fall = first + (BURST_PERIODS - 0.5) * period

@@ -1,5 +1,4 @@
 import sys
-from argparse import Namespace
 from pathlib import Path
 
 import pytest
@@ -37,16 +36,3 @@ def test_the_larger_excess_wins_in_both_orders(low, high):
 def test_a_missing_code_fails(found):
     with pytest.raises(ValueError, match="no run"):
         pad_release.combined(found)
-
-
-def test_one_code_for_the_pin_bench_is_the_lower_of_the_pair(tmp_path, monkeypatch):
-    (tmp_path / "model_tt.json").write_text('{"run": "make model-cases", "lock_pair": {"400e6": [70, 71]}}')
-    original = pad_release.match.lock_pair
-    monkeypatch.setattr(pad_release.match, "lock_pair", lambda corner, fclk: original(corner, fclk, tmp_path))
-    n, source = pad_release.lock_choice(Namespace(corner="tt", fclk=400e6), tmp_path, ["cells.spice"], 2.5e-9)
-    assert n == 70
-    assert source.startswith("lower code of the model's dither pair from reset")
-    with pytest.raises(SystemExit):
-        pad_release.lock_choice(Namespace(corner="tt", fclk=300e6))
-    with pytest.raises(SystemExit):
-        pad_release.lock_choice(Namespace(corner="slow_cold", fclk=400e6))
