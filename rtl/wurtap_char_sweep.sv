@@ -1,10 +1,10 @@
 // Characterization sweep with the loop opened at the code input.
 //
 // While active, the sweep steps its code from first_code to last_code, up or
-// down, and counts `early` over `samples` samples at each code after dropping
-// the first sample that follows the change. A code is judged high when more
-// than half of its samples are high. The results describe the judged sequence
-// in sweep order and hold until the next sweep starts.
+// down, and counts `early` over `samples` samples at each code, from the
+// second sample after the swept bus has reached the code. A code is judged
+// high when more than half of its samples are high. The results describe the
+// judged sequence in sweep order and hold until the next sweep starts.
 module wurtap_char_sweep (
   input  logic       clk,
   input  logic       rst_n,
@@ -118,10 +118,14 @@ module wurtap_char_sweep (
             end
           end
 
-          // Drop one sample, then count
+          // Drop one sample, then count. early reaches us through a flop, so
+          // the first sample counted after a step comes from an edge launched
+          // in the clock after it. A step down across a coarse boundary spends
+          // that clock in (c, 16), which delays like (c + 1, 0), so the drop
+          // waits until the swept bus stands at the code.
           SWEEP_COUNT: begin
             if (sample_index == 8'd0) begin
-              sample_index <= 8'd1;
+              if (!bus_busy) sample_index <= 8'd1;
             end else if (!last_sample) begin
               high_count   <= high_total[7:0];
               sample_index <= sample_index + 8'd1;

@@ -318,6 +318,70 @@ async def case_characterize(dut, case, slave, window_ps=None):
               f"model {lock_low}..{lock_high} and {width_low}..{width_high}")
 
 
+# A sweep's counted samples across a coarse boundary
+
+SWEEP_BOUNDARY = 16
+SWEEP_REACH = 8
+
+
+async def case_sweep_down(dut, case, slave):
+    """A sweep down across the coarse boundary 16(c + 1) with one sample a code, at tt, 300 MHz.
+
+    The line is scaled so that the T(1 - D) crossing, where early goes from high to low as the delay
+    falls, lies midway between (c, 15) and (c + 1, 0), so every code reads one way for sure and the
+    lock code is the boundary less one. The bus state (c, 16) lies near the upper code and reads
+    high, so a sample taken from it gives one code less. A slave sweep holds the master at the
+    boundary code by an override first.
+    """
+    params = case.parameters("tt")
+    probe = Loop(params, 300e6)
+    target = probe.period_ps * (1 - probe.duty) + probe.detector.offset_fall_ps
+    held = SWEEP_BOUNDARY if slave else None
+    below = SWEEP_BOUNDARY // 16 - 1
+
+    def swept(n, factor=1.0, boundary=None):
+        if slave:
+            return probe.master_delay(held, n, factor=factor, slave_boundary=boundary)
+        return probe.master_delay(n, factor=factor, boundary=boundary)
+
+    factor = 2 * target / (swept(SWEEP_BOUNDARY - 1) + swept(SWEEP_BOUNDARY))
+    loop = case.loop("tt", 300e6, scale=Profile([(0.0, factor)]))
+    first, last = SWEEP_BOUNDARY + SWEEP_REACH, SWEEP_BOUNDARY - SWEEP_REACH
+    chances = [loop.high_probability(swept(n, factor)) for n in range(first, last - 1, -1)]
+    expected = figures.sweep_expectation(chances, 0, 1)
+    between = loop.high_probability(swept(0, factor, boundary=below))
+    if expected != ((SWEEP_REACH + 1, SWEEP_REACH + 1), (2, 2)) or between != 1.0:
+        raise Abort(f"the scaled line reads {chances} and (c, 16) {between:.2f}, so the case shows nothing")
+
+    harness = TopHarness(dut, loop)
+    await harness.start()
+    await acquire(harness)
+    if slave:
+        await harness.control(override_code=held, override_enable=1)
+        await harness.run(40)
+    await harness.control(char_first=first, char_last=last, char_samples=1, char_slave=int(slave), characterize=1)
+    if slave:
+        await harness.run(2 * CROSSING_CLOCKS)
+        await harness.control(override_enable=0)
+    finished = await sweep(harness, (first - last + 1) * 5 + 200)
+    if finished is None:
+        raise Abort("the sweep did not finish")
+    result = finished[0]
+    entry = next(index for index, record in enumerate(harness.records) if record["state"] == CHARACTERIZE)
+    sweep_records = harness.records[entry + 2:]
+    if slave:
+        case.check(all(record["code"] == held and record["select_slave"] for record in sweep_records),
+                   "master moved or detector_select_slave low in a slave sweep")
+
+    lock_code, width, transitions = result["lock_code"], result["width"], result["transitions"]
+    case.check(lock_code == SWEEP_BOUNDARY - 1, "char_lock_code")
+    case.check(width == 2, "char_width")
+    case.check(transitions == 1, "char_transitions")
+    case.note(f"scale {factor:.4f}, {'master held at ' + str(held) + ', ' if slave else ''}sweep {first} down to "
+              f"{last}, lock_code {lock_code} width {width} transitions {transitions}, expected "
+              f"{SWEEP_BOUNDARY - 1}, 2, 1")
+
+
 # Q4: votes at a pair across a coarse boundary
 
 PAIR_RIGHT_CHANCE = 0.7
@@ -844,6 +908,8 @@ CASES = {
     "characterize_slave": functools.partial(case_characterize, slave=True),
     "characterize_slave_wide_window": functools.partial(case_characterize, slave=True, window_ps=20.0),
     **{f"boundary_pair_{mhz}mhz": functools.partial(case_boundary_pair, fclk=mhz * 1e6) for mhz in (300, 400)},
+    "sweep_down_master": functools.partial(case_sweep_down, slave=False),
+    "sweep_down_slave": functools.partial(case_sweep_down, slave=True),
     "loss_of_lock_drift": case_drift,
     "loss_of_lock_supply_step": case_supply_step,
     "slave_held_in_search": case_slave_held,

@@ -12,6 +12,7 @@ module logic_tb;
 
   localparam logic [2:0] STATE_IDLE = 3'd0, STATE_SETTLE = 3'd1, STATE_SEARCH = 3'd2, STATE_TRACK = 3'd3,
                          STATE_RANGE_ERROR = 3'd4, STATE_CHARACTERIZE = 3'd6;
+  localparam logic [1:0] SWEEP_COUNT = 2'd2;
 
   localparam real DIVIDER_DELAY_PS = 150.0;
   localparam real CASE_LIMIT_PS    = 200.0e6;
@@ -215,7 +216,8 @@ module logic_tb;
 
   // Detector: sample fb on the rising reference edge, retime on the falling one.
   // Each decision carries whether the master bus of the edge it saw was
-  // settled at the code register's value when that edge was launched.
+  // settled at the code register's value when that edge was launched, and in
+  // a slave sweep also the slave bus at the sweep's code.
   logic detector_latch = 1'b0;
   bit   detector_settled = 0, early_settled = 0;
 
@@ -227,7 +229,9 @@ module logic_tb;
     if (line_enable === 1'b1) begin
       rise_time[launch_index] = $realtime + detector_delay();
       fall_time[launch_index] = rise_time[launch_index] + duty * period_ps;
-      launch_settled[launch_index] = settled_bus(int'(code), sel_a, sel_b, blend);
+      launch_settled[launch_index] = settled_bus(int'(code), sel_a, sel_b, blend)
+          && (detector_select_slave !== 1'b1
+              || settled_bus(int'(dut.u_char_sweep.code), slave_sel_a, slave_sel_b, slave_blend));
       launch_index = (launch_index + 1) % LAUNCHES;
     end
   end
@@ -384,6 +388,12 @@ module logic_tb;
   int unsettled_samples = 0;
   string unsettled_first = "";
 
+  // The sweep's counted samples, traced in the same way against the buses
+  // that the sweep drives
+  int sweep_samples = 0;
+  int sweep_unsettled = 0;
+  string sweep_unsettled_first = "";
+
   always @(posedge clk) begin
     if (rst_n === 1'b1 && enable === 1'b1 && override_enable === 1'b0 && characterize === 1'b0
         && (dut.u_loop.state === STATE_SEARCH || dut.u_loop.state === STATE_TRACK)
@@ -393,6 +403,17 @@ module logic_tb;
         if (unsettled_samples == 0)
           unsettled_first = $sformatf("at %0t ps, code %0d, phase %0d", $time, code, dut.u_loop.phase);
         unsettled_samples++;
+      end
+    end
+    if (rst_n === 1'b1 && dut.u_char_sweep.active === 1'b1 && dut.u_char_sweep.state === SWEEP_COUNT
+        && dut.u_char_sweep.sample_index !== 8'd0) begin
+      sweep_samples++;
+      if (!sample_settled) begin
+        if (sweep_unsettled == 0)
+          sweep_unsettled_first = $sformatf("at %0t ps, sweep code %0d, sample %0d, slave select %b", $time,
+                                            dut.u_char_sweep.code, dut.u_char_sweep.sample_index,
+                                            detector_select_slave);
+        sweep_unsettled++;
       end
     end
     sample_settled = early_settled;
@@ -789,6 +810,92 @@ module logic_tb;
       fail($sformatf("vote at %0d after a step down right %.3f of the time", lower, down_fraction));
   endtask
 
+  // Sweep down across the coarse boundary SWEEP_BOUNDARY = 16(c + 1), one
+  // sample a code. The line puts the T(1 - D) crossing, where early goes from
+  // high to low as the delay falls, midway between (c, 15) and (c + 1, 0), and
+  // the window is narrowed so that every code reads one way for sure. The
+  // lock code is then SWEEP_BOUNDARY - 1 with a width of 2. A sample taken
+  // while the bus held (c, 16) reads like (c + 1, 0) and gives one code less.
+  // A slave sweep holds the master at SWEEP_BOUNDARY by an override first.
+  localparam int  SWEEP_BOUNDARY = 48;
+  localparam int  SWEEP_REACH    = 8;
+  localparam real SWEEP_WINDOW   = 1.0;
+
+  function automatic real swept_delay(input bit slave_sweep, input int n);
+    return slave_sweep ? 3.0 * delay_of(SWEEP_BOUNDARY) + delay_of(n) : 4.0 * delay_of(n);
+  endfunction
+
+  task automatic case_sweep_down(input bit slave_sweep);
+    real target_ps, middle_ps, start;
+    int first, last, held_code;
+    bit ok;
+    set_line(3333.333, 0.5, 0.0, TT_STEP);
+    target_ps = period_ps * (1.0 - duty);
+    middle_ps = (swept_delay(slave_sweep, SWEEP_BOUNDARY - 1) + swept_delay(slave_sweep, SWEEP_BOUNDARY)) / 2.0;
+    build_line((target_ps - middle_ps) / 4.0, TT_STEP);
+    lock_and_check(6000.0);
+    if (case_failed) return;
+
+    window_ps = SWEEP_WINDOW;
+    first = SWEEP_BOUNDARY + SWEEP_REACH;
+    last = SWEEP_BOUNDARY - SWEEP_REACH;
+    for (int n = last; n <= first; n++) begin
+      real p;
+      p = static_probability(swept_delay(slave_sweep, n));
+      if (p != ((n >= SWEEP_BOUNDARY) ? 1.0 : 0.0)) begin
+        fail($sformatf("bench line reads %.2f at code %0d", p, n));
+        return;
+      end
+    end
+
+    if (slave_sweep) begin
+      @(negedge clk);
+      override_code = SWEEP_BOUNDARY;
+      override_enable = 1'b1;
+      wait_clocks(40);
+      if (bus_code(sel_a, sel_b, blend) != SWEEP_BOUNDARY) fail("override did not place the master");
+    end
+    @(negedge clk);
+    char_first = first;
+    char_last = last;
+    char_samples = 8'd1;
+    char_slave = slave_sweep;
+    characterize = 1'b1;
+    if (slave_sweep) begin
+      wait_clocks(2);
+      override_enable = 1'b0;
+    end
+    wait_clocks(2);
+    held_code = bus_code(sel_a, sel_b, blend);
+    start = $realtime;
+    ok = 0;
+    while (($realtime - start) < 20.0e6) begin
+      @(negedge clk);
+      if (slave_sweep && bus_code(sel_a, sel_b, blend) != SWEEP_BOUNDARY) fail("master bus moved in a slave sweep");
+      if (detector_select_slave !== slave_sweep) fail("detector_select_slave wrong for the sweep");
+      if (char_done === 1'b1) begin
+        ok = 1;
+        break;
+      end
+    end
+    if (!ok) begin
+      fail("char_done never rose");
+      return;
+    end
+    if (slave_sweep) detail = $sformatf("%s master held at %0d,", detail, held_code);
+    detail = $sformatf("%s sweep %0d down to %0d lock_code=%0d width=%0d transitions=%0d expected %0d, 2, 1",
+                       detail, first, last, char_lock_code, char_width, char_transitions, SWEEP_BOUNDARY - 1);
+    if (char_lock_code != SWEEP_BOUNDARY - 1) fail("char_lock_code");
+    if (char_width != 2) fail("char_width");
+    if (char_transitions != 1) fail("char_transitions");
+
+    @(negedge clk);
+    characterize = 1'b0;
+    window_ps = 12.0;
+    wait_clocks(2);
+    check_restart_and_lock(8000.0);
+  endtask
+
   // Follow tracking after a line step until the lock flag is back. The code
   // must move by one on every update and never otherwise. The loop must stay
   // in tracking, or with to_window_end, it may leave it on the update that
@@ -1182,7 +1289,7 @@ module logic_tb;
     "characterize_master", "characterize_slave", "bus_order",
     "loss_of_lock", "freeze", "freeze_no_drift", "range_end_high", "range_end_low", "slave_held_search",
     "override_clears_lock", "characterize_clears_lock", "preset_start",
-    "boundary_pair_300mhz", "boundary_pair_400mhz"
+    "boundary_pair_300mhz", "boundary_pair_400mhz", "sweep_down_master", "sweep_down_slave"
   };
 
   initial begin
@@ -1222,6 +1329,8 @@ module logic_tb;
     else if (case_name == "preset_start") case_preset_start();
     else if (case_name == "boundary_pair_300mhz") case_boundary_pair(3333.333, 47);
     else if (case_name == "boundary_pair_400mhz") case_boundary_pair(2500.0, 31);
+    else if (case_name == "sweep_down_master") case_sweep_down(1'b0);
+    else if (case_name == "sweep_down_slave") case_sweep_down(1'b1);
     else begin
       $display("unknown case %s", case_name);
       $finish;
@@ -1235,6 +1344,9 @@ module logic_tb;
     if (unsettled_samples != 0)
       fail($sformatf("%0d of %0d counted samples saw an unsettled bus, first %s", unsettled_samples,
                      counted_samples, unsettled_first));
+    if (sweep_unsettled != 0)
+      fail($sformatf("%0d of %0d counted sweep samples saw an unsettled bus, first %s", sweep_unsettled,
+                     sweep_samples, sweep_unsettled_first));
 
     if (case_failed) $display("CASE %s FAIL %s; %s", case_name, failure, detail);
     else $display("CASE %s PASS %s", case_name, detail);
