@@ -4,6 +4,7 @@ RTL_SOURCES         := $(sort $(wildcard rtl/*.sv))
 COSIM_SOURCES       := $(sort $(wildcard benches/verilog/*.sv))
 LOGIC_BENCH_SOURCES := tests/logic/logic_tb_pkg.sv tests/logic/bus_monitor.sv tests/logic/logic_tb.sv
 PRESET_SOURCE       := benches/verilog/wurtap_preset.sv
+COSIM_SOURCE        := benches/verilog/cosim_logic.sv
 IVERILOG            ?= iverilog
 VVP                 ?= vvp
 PYTHON              ?= python3
@@ -18,7 +19,7 @@ PRESET_CODE ?= -1
 logic-test: build/logic/logic_tb.vvp
 	@$(PYTHON) tests/logic/run_logic_test.py --vvp $(VVP) $<
 
-build/logic/logic_tb.vvp: $(LOGIC_BENCH_SOURCES) $(PRESET_SOURCE) $(RTL_SOURCES)
+build/logic/logic_tb.vvp: $(LOGIC_BENCH_SOURCES) $(PRESET_SOURCE) $(COSIM_SOURCE) $(RTL_SOURCES)
 	@mkdir -p $(@D)
 	@$(IVERILOG) -g2012 -s logic_tb -o $@ $^
 

@@ -28,14 +28,16 @@ START_CLOCKS = 48
 # without a lock flag, the dither is read over the last twenty updates
 NO_LOCK_CLOCKS = 80
 # transistor run: it stops one logic clock after its first reversal, and at the latest one update
-# after the model's reversal, so a pair one code above the model's can still show, with a margin
-# for the divider's start phase
+# (five clocks where it crosses a coarse boundary) after the model's reversal, so a pair one code
+# above the model's can still show, with a margin for the divider's start phase
 MARGIN_CLOCKS = 2.5
-# long transistor run (make loop-long, outside CI): the first update lands on the fifth logic clock
-# after the preset and sixteen more follow, one every four clocks, with one clock more to read the
-# last code
-LONG_UPDATES = 16
-LONG_CLOCKS = 5 + 4 * LONG_UPDATES + 1
+# long transistor run (make loop-long, outside CI): seventeen updates from the preset, counted by
+# the logic, which stops the run one clock after the last. A step across a coarse boundary takes
+# five logic clocks and the others four, so the clock count is only the bound of the run: the first
+# update on the fifth clock after the preset, sixteen more at five clocks each, and one clock to read
+# the last code.
+LONG_UPDATES = 17
+LONG_CLOCKS = 5 + 5 * (LONG_UPDATES - 1) + 1
 # five-segment deck: the edges entering each segment between 1.5 and 2.5 periods are measured,
 # after the first edge through every segment, which runs slower. The last of them leaves segment 4
 # by 2.75 periods, and fb's low share needs one whole period after 1.5, so the run stops at 3.25.
@@ -436,6 +438,18 @@ Cload dqs_delayed 0 100f
 {control(stop, wave, probes, until, extra="v(window_full)" if until else "", mixed=True)}"""
 
 
+def sweep_clocks(first, last, samples):
+    """Logic clocks of a sweep that starts with its buses placed: two into the sweep, then each
+    code's dropped sample and samples, one more for each step across a coarse boundary, and a margin
+    for the divider's start phase."""
+    if not (0 <= first <= 255 and 0 <= last <= 255 and 1 <= samples <= 255):
+        raise ValueError(f"no sweep from {first} to {last} with {samples} samples")
+    step = 1 if last >= first else -1
+    codes = range(first, last + step, step)
+    crossings = sum(1 for a, b in zip(codes, codes[1:]) if a // 16 != b // 16)
+    return 2 + len(codes) * (samples + 1) + crossings + 4
+
+
 def characterize(folder, args, includes, period, lock, slave):
     """The logic's characterization sweep on the transistor loop, opened at the code input.
 
@@ -446,9 +460,7 @@ def characterize(folder, args, includes, period, lock, slave):
     last = first + SWEEP_CODES - 1
     compile_logic(folder, "cosim_logic", lock if slave else first, CHARACTERIZE=1, CHAR_FIRST=first,
                   CHAR_LAST=last, CHAR_SAMPLES=SWEEP_SAMPLES, CHAR_SLAVE=int(slave))
-    # two clocks into the sweep, the first code's dropped sample and samples, then each further
-    # code's, and a margin for the divider's start phase
-    clocks = 2 + SWEEP_CODES * (SWEEP_SAMPLES + 1) + 4
+    clocks = sweep_clocks(first, last, SWEEP_SAMPLES)
     stop = RESET_RELEASE + 4 * clocks * period
     wave = folder / "characterize.data"
     simulate(folder, "characterize", transistor_deck(args.header, includes, args.vdd, args.vddq, period, stop, wave))
@@ -498,15 +510,14 @@ def closed_loop(folder, args, includes, params, result, period, long=False):
     print(f"settling_locked = {settling_locked}")
     reversal_clock = moves[reversal[0]][0]
 
-    # transistor run until the model's reversal, and a margin
-    compile_logic(folder, "cosim_logic", start)
+    # transistor run until its first reversal, or in a long run its last update, within a bound
+    compile_logic(folder, "cosim_logic", start, **({"UPDATES": LONG_UPDATES} if long else {}))
     top = includes + [str(ROOT / "spice" / "master_line.spice"), str(ROOT / "spice" / "wurtap_top.spice")]
-    clocks = LONG_CLOCKS if long else reversal_clock + 1 + 4 + MARGIN_CLOCKS
+    clocks = LONG_CLOCKS if long else reversal_clock + 1 + 5 + MARGIN_CLOCKS
     stop = RESET_RELEASE + 4 * clocks * period
     wave = folder / "transistor.data"
-    until = "" if long else f"v(window_full) > {args.vdd / 2}"
     simulate(folder, "transistor", transistor_deck(args.header, top, args.vdd, args.vddq, period, stop, wave,
-                                                   until=until))
+                                                   until=f"v(window_full) > {args.vdd / 2}"))
     print(f"transistor_cpu_min = {CPU.minutes('transistor'):.3g}")
     times, signal = loop_figures.read(wave, args.vdd, loop_figures.COLUMNS + BLOCKS)
     change_times, codes = loop_figures.trajectory(times, signal, args.vdd, period, start)
@@ -529,6 +540,8 @@ def closed_loop(folder, args, includes, params, result, period, long=False):
         print(f"transistor_lock_flag = {flag}")
         print(f"transistor_lost = {lost}")
         print(f"updates_on_transistors = {len(codes) - 1}")
+        if len(codes) - 1 < LONG_UPDATES:
+            sys.exit(f"loop: {len(codes) - 1} updates in the long transistor run, {LONG_UPDATES} wanted")
 
     # slave delay at each code the transistors held
     windows = loop_figures.code_windows(change_times, codes, period, times[-1])

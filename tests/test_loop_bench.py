@@ -91,3 +91,29 @@ def test_the_analog_decks_hold_no_bridge_and_set_no_xtrtol():
     deck = loop.context_deck("header.spice", ["cells.spice"], 1.8, 1.1, PERIOD, 130, Path("w.data"))
     assert not any(text.startswith("A") for text in deck.splitlines())
     assert not any("xtrtol" in text for text in _control_lines(deck))
+
+
+# logic clocks of a sweep and of the long run
+
+def test_a_sweep_takes_a_clock_more_for_each_coarse_boundary_it_crosses():
+    # eight codes, three samples each: 2 + 8 * 4 + 4 = 38, and 63 to 64 crosses a boundary
+    assert loop.sweep_clocks(54, 61, 3) == 38
+    assert loop.sweep_clocks(58, 65, 3) == 39
+    assert loop.sweep_clocks(65, 58, 3) == 39
+    assert loop.sweep_clocks(8, 40, 1) == 2 + 33 * 2 + 2 + 4
+
+
+def test_a_one_code_sweep_crosses_nothing():
+    assert loop.sweep_clocks(16, 16, 3) == 2 + 4 + 4
+
+
+def test_the_long_run_bound_holds_its_updates_at_five_clocks_each():
+    # first update on the fifth clock, then every step across a coarse boundary
+    assert loop.LONG_UPDATES == 17
+    assert loop.LONG_CLOCKS == 86
+
+
+@pytest.mark.parametrize("first, last, samples", [(-1, 7, 3), (250, 257, 3), (58, 65, 0)])
+def test_a_sweep_outside_the_codes_or_without_samples_is_refused(first, last, samples):
+    with pytest.raises(ValueError):
+        loop.sweep_clocks(first, last, samples)

@@ -6,7 +6,8 @@ module cosim_logic #(
   parameter int CHAR_FIRST   = 0,
   parameter int CHAR_LAST    = 255,
   parameter int CHAR_SAMPLES = 15,
-  parameter int CHAR_SLAVE   = 0    // 1 sweeps the slave, the master held at PRESET_CODE
+  parameter int CHAR_SLAVE   = 0,   // 1 sweeps the slave, the master held at PRESET_CODE
+  parameter int UPDATES      = 0    // window_full after this many tracking updates, 0 for the first reversal
 ) (
   input  logic [2:0]  in_vec,
   output logic [17:0] out_vec_high,    // out_vec[81:64]
@@ -41,7 +42,9 @@ module cosim_logic #(
   //
   // window_full rises one clock after the code first turns back, where a
   // transistor run from a preset has what it measures, so the deck stops
-  // there.
+  // there. With UPDATES set it rises one clock after that many updates
+  // instead, which the long run counts because a step across a coarse
+  // boundary takes a clock more than the others.
 
   logic clk, rst_n, early;
 
@@ -105,17 +108,26 @@ module cosim_logic #(
   always @(posedge char_done)
     $display("char_result lock_code=%0d width=%0d transitions=%0d", char_lock_code, char_width, char_transitions);
 
-  // First reversal of the code, one code a step
+  // First reversal of the code, one code a step, or the count of updates.
+  // Updates are counted only from one tracking clock to the next, so the
+  // preset's own jump from n = 0 is never one.
   logic [7:0] last_code = 8'd0;
+  logic [2:0] last_state = 3'd0;
   logic       moved = 1'b0, moved_up = 1'b0, window_full = 1'b0;
+  int         updates = 0;
 
   always @(posedge clk) begin
     if (code == last_code + 8'd1 || code + 8'd1 == last_code) begin
-      if (moved && (code > last_code) != moved_up) window_full <= 1'b1;
+      if (UPDATES == 0 && moved && (code > last_code) != moved_up) window_full <= 1'b1;
       moved    <= 1'b1;
       moved_up <= (code > last_code);
     end
-    last_code <= code;
+    if (code != last_code && state == 3'd3 && last_state == 3'd3) begin
+      if (UPDATES > 0 && updates + 1 >= UPDATES) window_full <= 1'b1;
+      updates <= updates + 1;
+    end
+    last_code  <= code;
+    last_state <= state;
   end
 
   assign out_vec = {window_full, range_error, lost, locked, code, detector_select_slave,

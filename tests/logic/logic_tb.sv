@@ -107,6 +107,26 @@ module logic_tb;
     .char_transitions      (preset_char_transitions)
   );
 
+  // d_cosim wrapper of the long transistor run, which stops one clock after
+  // LONG_TEST_UPDATES updates from the preset. Its reset stays low except in
+  // the long_run_updates case.
+  localparam int LONG_TEST_CODE    = 14;
+  localparam int LONG_TEST_UPDATES = 17;
+
+  logic        long_rst_n = 1'b0;
+  logic [17:0] long_out_high;
+  logic [31:0] long_out_middle, long_out_low;
+  logic [81:0] long_out;
+
+  cosim_logic #(.PRESET_CODE(LONG_TEST_CODE), .UPDATES(LONG_TEST_UPDATES)) u_long (
+    .in_vec         ({1'b1, long_rst_n, clk}),
+    .out_vec_high   (long_out_high),
+    .out_vec_middle (long_out_middle),
+    .out_vec_low    (long_out_low)
+  );
+
+  assign long_out = {long_out_high, long_out_middle, long_out_low};
+
   // Reproducible random numbers (xorshift32)
   int unsigned random_state = 32'h1234_5678;
 
@@ -1278,6 +1298,42 @@ module logic_tb;
     detail = $sformatf("preset %0d, edges 1 to 12 checked", PRESET_TEST_CODE);
   endtask
 
+  // Long run's stop, counted in rising clk edges from rst_n as in
+  // preset_start. early stays high, so the code climbs one a update from
+  // LONG_TEST_CODE and crosses the coarse boundary at 16 on its second. The
+  // first update lands on edge 5 and each later one 4 edges on, or 5 after a
+  // step across a coarse boundary. window_full must rise at the edge after the
+  // last of LONG_TEST_UPDATES updates, and not before.
+  task automatic case_long_run_updates();
+    int updates, expected_edge, previous, window_edge, last_update_edge;
+    @(negedge clk);
+    long_rst_n = 1'b1;
+    updates = 0;
+    previous = LONG_TEST_CODE;
+    expected_edge = 5;
+    window_edge = -1;
+    last_update_edge = -1;
+    for (int edge_index = 1; edge_index <= 120 && window_edge < 0; edge_index++) begin
+      @(posedge clk);
+      #1;
+      if (long_out[81] === 1'b1) window_edge = edge_index;
+      if (edge_index >= 2 && int'(long_out[77:70]) != previous) begin
+        updates++;
+        if (int'(long_out[77:70]) != previous + 1)
+          fail($sformatf("code %0d after %0d at edge %0d", long_out[77:70], previous, edge_index));
+        if (edge_index != expected_edge)
+          fail($sformatf("update %0d at edge %0d, expected %0d", updates, edge_index, expected_edge));
+        expected_edge = edge_index + ((previous + 1) % 16 == 0 ? 5 : 4);
+        previous = int'(long_out[77:70]);
+        last_update_edge = edge_index;
+      end
+    end
+    detail = $sformatf("%0d updates, the last at edge %0d, window_full at edge %0d", updates, last_update_edge,
+                       window_edge);
+    if (updates != LONG_TEST_UPDATES) fail($sformatf("%0d updates before window_full", updates));
+    if (window_edge != last_update_edge + 1) fail("window_full not one clock after the last update");
+  endtask
+
   //--------------------------------------------------------------------------
 
   string case_names [$] = '{
@@ -1289,7 +1345,8 @@ module logic_tb;
     "characterize_master", "characterize_slave", "bus_order",
     "loss_of_lock", "freeze", "freeze_no_drift", "range_end_high", "range_end_low", "slave_held_search",
     "override_clears_lock", "characterize_clears_lock", "preset_start",
-    "boundary_pair_300mhz", "boundary_pair_400mhz", "sweep_down_master", "sweep_down_slave"
+    "boundary_pair_300mhz", "boundary_pair_400mhz", "sweep_down_master", "sweep_down_slave",
+    "long_run_updates"
   };
 
   initial begin
@@ -1331,6 +1388,7 @@ module logic_tb;
     else if (case_name == "boundary_pair_400mhz") case_boundary_pair(2500.0, 31);
     else if (case_name == "sweep_down_master") case_sweep_down(1'b0);
     else if (case_name == "sweep_down_slave") case_sweep_down(1'b1);
+    else if (case_name == "long_run_updates") case_long_run_updates();
     else begin
       $display("unknown case %s", case_name);
       $finish;
