@@ -364,7 +364,10 @@ TIMEOUT.
 
 In characterization mode the logic opens the loop at the code input and sweeps all five segments
 from FIRST to LAST, counting early at each code, and reports the first code judged low after one
-judged high, the width of that transition and the number of transitions. With CHAR_SLAVE set, the
+judged high, the width of that transition and the number of transitions. At each code it drops
+the first sample after the swept bus has reached the code and counts SAMPLES more, so every
+counted sample comes from an edge launched after the bus has held the code for a whole logic clock.
+A step across a coarse boundary therefore takes one clock more than the others. With CHAR_SLAVE set, the
 slave takes segment 3's output and stands in segment 4's place in front of the detector while the
 master holds its code, so the sweep places the slave against the master without probing any block.
 
@@ -593,6 +596,9 @@ The loop bench's transistor run, lengthened to seventeen updates (``make loop-lo
 1c77fa2, transistors with the extracted interpolator), locked at tt, ss and ff at 300 and 400 MHz:
 from three codes below the model's pair the transistors stepped up to it, reversed, dithered on it
 for the rest of the run, and the logic's lock flag rose on them and held with no loss of lock.
+Those runs lasted 70 logic clocks, before the loop waited for a settled bus, when every update took
+four. The run now counts its seventeen updates and stops one clock after the last, since a step
+across a coarse boundary takes five clocks (at ss, 400 MHz the pair 31, 32 straddles one).
 
 .. list-table::
    :header-rows: 1

@@ -516,7 +516,10 @@ logic's sample timing traced through the RTL.
        sample comes from an edge launched after the bus has held the code register's value for a
        whole clock. A step across a coarse boundary takes five logic clocks, and lock at 300 MHz
        takes 0.08 to 0.19 us longer (logic bench lock cases against the model at tt, ss and ff).
-     - Logic bench cases boundary_pair_300mhz and boundary_pair_400mhz, in the Icarus bench and
-       against the model; the Icarus bench traces every counted sample in every case to the bus
-       its edge saw
+       The characterization sweep had the same fault and its dropped sample now waits in the same
+       way, and the long transistor run counts its updates rather than clocks.
+     - Logic bench cases boundary_pair_300mhz and boundary_pair_400mhz, sweep_down_master and
+       sweep_down_slave, in the Icarus bench and against the model; the Icarus bench traces every
+       counted sample of the loop and of a sweep in every case to the bus its edge saw, and its
+       case long_run_updates checks the long run's stop
      - yes

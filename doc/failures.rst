@@ -1048,3 +1048,41 @@ to pclk on a two-flop synchroniser while STATE and CODE come in the status snaps
 handshake round trip later. The read lies three logic clocks after the loop entered the range
 error both before and after the change. It passed before only because the snapshot happened to
 land in between. Fix: RANGE_ERROR travels in the snapshot with STATE and CODE.
+
+A swept code judged from the bus on its way down
+------------------------------------------------
+The characterization sweep had the same fault as the loop before its settled-bus rule. After the
+last sample at a code it steps the code register and drops the next sample, whatever the decoders
+are doing. `early` reaches the sweep through one flop, so the first counted sample at the new code
+comes from an edge launched in the clock after the step. A step down across a coarse boundary, from
+(c + 1, 0) to (c, 15), spends exactly that clock in the state (c, 16), which delays like (c + 1, 0).
+With one sample a code that sample is the code's whole judgement, and with more it is one vote.
+
+Two logic bench cases show it on a scratch copy of commit a5801c3 with the new benches
+(sweep_down_master and sweep_down_slave). Each sweeps down across a coarse boundary with one sample
+a code. The line puts the T(1 - D) crossing, where `early` falls from high to low as the delay
+falls, midway between (c, 15) and (c + 1, 0), and the window is narrow enough that every code
+reads one way for sure, so the sweep must report the lower code as its lock code with a width of
+2. The slave's sweep holds the master at the boundary code by an override first.
+
+====================================  =====================  =====================
+Case                                  Lock code before       Lock code after
+====================================  =====================  =====================
+Icarus bench, master, 56 down to 40   46 (47 expected)       47
+Icarus bench, slave, 56 down to 40    46 (47 expected)       47
+Model at tt, 300 MHz, master          14 (15 expected)       15
+Model at tt, 300 MHz, slave           14 (15 expected)       15
+====================================  =====================  =====================
+
+Width and transitions came out right (2 and 1) in every case, since (c, 15) judged high only moves
+the step down by one code. The Icarus bench now traces every counted sweep sample to the buses
+that the sweep drives, the slave's included in a slave sweep. On the old RTL it found 1 of 17
+samples from an unsettled bus in each of the two cases above, and also 2 of 1,271 in
+characterize_master, 3 of 2,583 in characterize_slave and 60 of 1,024 in bus_order. Those cases
+sweep up, where (c, 16) is the target within the idle line's shift, so their results did not move.
+
+Fix: the dropped sample waits while either decoder still moves, as the loop's phase 0 does, so
+every counted sample comes from an edge launched after the swept bus has held its code for a whole
+clock. A step across a coarse boundary takes one logic clock more in a sweep too. Every unsettled
+count is 0 after the change, and each bring-up case that sweeps makes two register accesses more
+(1,107 against 1,105 at tt, 300 MHz).

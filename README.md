@@ -298,7 +298,7 @@ where d_r and d_f are the segment delay for a rising and a falling input, linear
 
 The logic bench (`tests/cocotb/`) closes the RTL's loops around the same model with each corner's parameters. Those are files under `tests/cases/`, written by the model bench (`make model-cases`, which runs it at each corner with both lock points and copies its `params.json`).
 
-The logic bench holds 45 cases against the model and the 25 cases of the Icarus bench, which drives the loop logic (`wurtap_logic`) with a delay line of its own. `logic.failed_cases` counts both. The model cases drive the logic's top level, `wurtap_top`, through its APB register port, as software would (see "Registers and bring-up"). They are lock at 300 and 400 MHz with each corner's parameters, the T/2 crossing at a coarse code with ±2 % duty error at both ends of the range (R1), a RANGE above the lock code (R2), a line too short to reach T, which must end in a range error with no lock flag, leaving override or characterization near 2T (S1), characterization of the master and of the slave against the model's lock code and transition width, loss of lock by drift and by a nine-code supply step with the slave held during the search (L3), freeze with a ten-code shift, which must raise lost while the slave stays at its held code, and freeze on a static line for 200 logic clocks, which must keep the lock flag up and lost down while the master goes on dithering (N1, case freeze_no_drift in both benches), the lock flag cleared on entering override or characterization (L8), register access, back-to-back override writes with pclk four times and half the logic clock (R10), the strobe clock stopped before and after lock (R11), a dither pair across a coarse boundary at 300 and 400 MHz with the detector's window opened so that each code of the pair reads right 7 times in 10 (Q4, case boundary_pair in both benches), and the nine cases of the bring-up code. In that case the vote at the lower code after a step down must be right more often than midway between a vote of three settled samples (0.784) and one with a sample from the bus state (c, 16). The Icarus bench also traces every sample that the loop counts, in every case, back to the fb edge it came from, and fails the case if that edge was launched while the master bus was not yet at the code register's value. The planted logic fault `tests/faults/lock_survives_override.patch` must make it fail.
+The logic bench holds 47 cases against the model and the 28 cases of the Icarus bench, which drives the loop logic (`wurtap_logic`) with a delay line of its own. `logic.failed_cases` counts both. The model cases drive the logic's top level, `wurtap_top`, through its APB register port, as software would (see "Registers and bring-up"). They are lock at 300 and 400 MHz with each corner's parameters, the T/2 crossing at a coarse code with ±2 % duty error at both ends of the range (R1), a RANGE above the lock code (R2), a line too short to reach T, which must end in a range error with no lock flag, leaving override or characterization near 2T (S1), characterization of the master and of the slave against the model's lock code and transition width, loss of lock by drift and by a nine-code supply step with the slave held during the search (L3), freeze with a ten-code shift, which must raise lost while the slave stays at its held code, and freeze on a static line for 200 logic clocks, which must keep the lock flag up and lost down while the master goes on dithering (N1, case freeze_no_drift in both benches), the lock flag cleared on entering override or characterization (L8), register access, back-to-back override writes with pclk four times and half the logic clock (R10), the strobe clock stopped before and after lock (R11), a dither pair across a coarse boundary at 300 and 400 MHz with the detector's window opened so that each code of the pair reads right 7 times in 10 (Q4, case boundary_pair in both benches), sweeps of the master and of the slave down across a coarse boundary with one sample a code (cases sweep_down_master and sweep_down_slave in both benches, under "Slave characterization"), and the nine cases of the bring-up code. In that case the vote at the lower code after a step down must be right more often than midway between a vote of three settled samples (0.784) and one with a sample from the bus state (c, 16). The Icarus bench also traces every sample that the loop or a sweep counts, in every case, back to the fb edge it came from, and fails the case if that edge was launched while the master bus was not yet at the code register's value, or in a slave sweep the slave bus not yet at the sweep's code. Its case long_run_updates checks the stop of the long transistor run (under "Long runs"): from a preset at code 14 the code climbs across the coarse boundary at 16, and `window_full` must rise one clock after the seventeenth update. The planted logic fault `tests/faults/lock_survives_override.patch` must make it fail.
 
 The model bench has a planted circuit fault of its own, `tests/faults/line_cut_at_stage3.patch`, which ties the select of stage 3 of both mirror lines high. Every code still gives clean edges, but the line ends at coarse code 7, below a quarter of the 300 MHz period at tt and ff, so the model never raises the lock flag and the row lock_time must fail. A line that misses the period is measured at the end of its range, where the logic's search ends, so the model bench reports the missing lock rather than stopping.
 
@@ -364,13 +364,15 @@ Every sample locked and held lock. The sigmas rest on 30 samples, so they are un
 
 ## Slave characterization
 
+A sweep steps its code one at a time from FIRST to LAST and counts `early` at each code from the second sample after the swept bus has reached it, as the loop does. Every counted sample then comes from an edge launched after the bus had held the code for a whole logic clock, and a step across a coarse boundary takes one clock more than the others. Until commit 58bcd6f the sweep dropped one sample after each step whatever the decoders were doing, so after a step down across a coarse boundary its first counted sample came from the state (c, 16), which delays like (c + 1, 0), and with one sample a code a sweep down across the T(1 - D) crossing reported its lock code one code low (Design failures, "A swept code judged from the bus on its way down"). The logic bench cases sweep_down_master and sweep_down_slave hold it.
+
 In a characterization sweep of the slave the logic raises `detector_select_slave`. The slave's input stage then takes segment 3's output on its second leg, and fb's copy of the input stage in front of the detector takes the slave's output on its own second leg, so the slave stands in segment 4's place and the detector flips at the code where three master segments and the slave together make one period. The select also overrides the read enable at the slave, so its two legs never drive at once.
 
 In normal operation the selector must not move the slave against the master, nor one detector input against the other. Every input stage in the top level is the same two-leg cell, each leg's enable devices next to the output, so an idle leg's input moves the delay by 0.005 ps. Every segment output drives one second leg: segment 3 the slave's, the slave fb's copy, and segments 1, 2 and 4 a dummy each.
 
 `make selector` (outside CI) holds all five segments at one code at tt, 400 MHz with the select high and reads `early` at the detector's sampling edges for eight codes around the predicted flip. The prediction comes from the same top level with the select low: the delays of segments 1 to 3 and of the slave at one code, each measured in place, moved along the step table, plus the difference between the detector's two input stages. In its run (on the circuits of commit 60d3e12, which differ from the ones above only by the read-enable override at the slave), `early` read high at codes 58 to 61 and low at 62 to 65, three samples each, so the detector flipped at code 62, the code predicted (crossing at 61.11). The run took 24.8 CPU minutes.
 
-`make characterize` runs the logic's characterization sweep on the transistor loop at tt, 400 MHz, once for the master and once for the slave, three samples a code. The master's sweep covers eight codes from four below the lock code that the step table gives. The slave's covers eight codes from eight below it, since the master is held at that code, which can lie up to one code past the master's own flip, and each code of the held master moves the slave's flip by about four. The sweep starts with the code buses already placed at its first code, so the run holds 38 logic clocks. Both sweeps ran on the circuits of commit 3d4ba3d, before the segment was resized for rise and fall, and have not been run on the present circuits. The master's sweep is from `make characterize` on that commit, and the slave's from the target's slave command alone on commit c7fe8ff, whose circuits are the same:
+`make characterize` runs the logic's characterization sweep on the transistor loop at tt, 400 MHz, once for the master and once for the slave, three samples a code. The master's sweep covers eight codes from four below the lock code that the step table gives. The slave's covers eight codes from eight below it, since the master is held at that code, which can lie up to one code past the master's own flip, and each code of the held master moves the slave's flip by about four. The sweep starts with the code buses already placed at its first code, so the run holds 38 logic clocks and one more for each coarse boundary that the sweep crosses (39 for the master's sweep of the table, which steps from 63 to 64). Both sweeps ran on the circuits of commit 3d4ba3d, before the segment was resized for rise and fall, and have not been run on the present circuits. They also ran with the sweep logic from before commit 58bcd6f. Their results still stand for it, because the slave's sweep crosses no coarse boundary and the master's crosses it upward after its lock code and width were settled at 62, so no result rests on a sample from (c, 16). The master's sweep is from `make characterize` on that commit, and the slave's from the target's slave command alone on commit c7fe8ff, whose circuits are the same:
 
 | Sweep | Codes | Master held at | Lock code found | Width (codes) | Transitions | CPU (min) |
 |---|---|---|---|---|---|---|
@@ -381,7 +383,7 @@ The master's sweep flipped at 62, where the loop itself dithers at tt, 400 MHz (
 
 ## Long runs
 
-`make loop-long` (outside CI) runs the loop bench with its transistor run lengthened to 70 logic clocks, so that after the preset three codes below the model's pair the transistors make seventeen updates and the logic's own lock flag can rise on them. A point is locked when the two-run checks hold and the lock flag rose on transistors and stayed up with lost never set. The quarter-cycle and master errors are taken over the pair that the transistors held most often after their first reversal. Runs on commit 1c77fa2, whose circuits and loop logic are those of the CI run named above, and whose five-segment deck still ran five periods (schematic, with the extracted interpolator):
+`make loop-long` (outside CI) runs the loop bench with its transistor run lengthened to seventeen updates after the preset three codes below the model's pair, so that the logic's own lock flag can rise on them. The logic counts the updates and stops the run one logic clock after the last (`window_full` of `cosim_logic` with UPDATES set). An update takes four clocks, or five where the master crosses a coarse boundary, so the run lasts 70 to 86 clocks, and 86 is only its bound. A point is locked when the two-run checks hold and the lock flag rose on transistors and stayed up with lost never set. The quarter-cycle and master errors are taken over the pair that the transistors held most often after their first reversal. Runs on commit 1c77fa2, whose circuits and loop logic are those of the CI run named above, and whose five-segment deck still ran five periods (schematic, with the extracted interpolator). They ran 70 logic clocks, before the loop's settled-bus rule, when every update took four. At ss, 400 MHz the pair 31, 32 straddles the coarse boundary at 32, where every step now takes five clocks, so a run of 70 clocks would no longer hold seventeen updates there:
 
 | Corner, MHz | Start code | Pair held | Lock flag on transistors | Lost | Quarter-cycle error, rising (ps) | falling (ps) | Master error (ps) | Power (mW) | Model against transistors (%) | Locked | CPU of the transistor run (min) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
