@@ -1086,3 +1086,11 @@ every counted sample comes from an edge launched after the swept bus has held it
 clock. A step across a coarse boundary takes one logic clock more in a sweep too. Every unsettled
 count is 0 after the change, and each bring-up case that sweeps makes two register accesses more
 (1,107 against 1,105 at tt, 300 MHz).
+
+The one gate costs more in the flow than its size suggests, since ABC maps the whole logic afresh.
+Synthesis alone gave 2,458 cells against 2,417, and the routed logic (flow bench, commit d656244)
+draws 1.373 mW against 1.357 mW, with 0.012 ns of setup slack at the slow corner against 0.284 ns
+in the flow bench's last run before the change. The worst path now runs from CHAR_CONFIG's sample
+count through the sweep's next code and the loop into the slave decoder's selects. Writing the
+drop as a load of `!bus_busy` into sample_index, which is the same logic, synthesized to 2,423
+cells, but it has not been through the flow.
