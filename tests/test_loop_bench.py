@@ -138,3 +138,29 @@ def test_case_file_without_a_lock_flag_fails_and_is_not_written(tmp_path):
     with pytest.raises(SystemExit, match="400e6"):
         loop.write_case(tmp_path, params, json.loads(params.read_text()), runs)
     assert not (tmp_path / "case.json").exists()
+
+
+# logic clocks of a sweep and of the long run
+
+def test_a_sweep_takes_a_clock_more_for_each_coarse_boundary_it_crosses():
+    # eight codes, three samples each: 2 + 8 * 4 + 4 = 38, and 63 to 64 crosses a boundary
+    assert loop.sweep_clocks(54, 61, 3) == 38
+    assert loop.sweep_clocks(58, 65, 3) == 39
+    assert loop.sweep_clocks(65, 58, 3) == 39
+    assert loop.sweep_clocks(8, 40, 1) == 2 + 33 * 2 + 2 + 4
+
+
+def test_a_one_code_sweep_crosses_nothing():
+    assert loop.sweep_clocks(16, 16, 3) == 2 + 4 + 4
+
+
+def test_the_long_run_bound_holds_its_updates_at_five_clocks_each():
+    # first update on the fifth clock, then every step across a coarse boundary
+    assert loop.LONG_UPDATES == 17
+    assert loop.LONG_CLOCKS == 86
+
+
+@pytest.mark.parametrize("first, last, samples", [(-1, 7, 3), (250, 257, 3), (58, 65, 0)])
+def test_a_sweep_outside_the_codes_or_without_samples_is_refused(first, last, samples):
+    with pytest.raises(ValueError):
+        loop.sweep_clocks(first, last, samples)

@@ -314,7 +314,7 @@ The benches take their codes from the pair, never from the estimate, and print t
 
 Commits 90c5b63 and 1c36287 hold the circuits of commit 35f0ecb. Only the pair at fast and hot at low supply, 400 MHz, straddles a coarse boundary, (4, 15) and (5, 0). The model bench runs took 7.1 to 10.4 CPU minutes each, beside other work.
 
-The logic bench holds 45 cases against the model and the 25 cases of the Icarus bench, which drives the loop logic (`wurtap_logic`) with a delay line of its own. `logic.failed_cases` counts both. The model cases drive the logic's top level, `wurtap_top`, through its APB register port, as software would (see "Registers and bring-up"). They are lock at 300 and 400 MHz with each corner's parameters, the T/2 crossing at a coarse code with ±2 % duty error at both ends of the range (R1), a RANGE above the lock code (R2), a line too short to reach T, which must end in a range error with no lock flag, leaving override or characterization near 2T (S1), characterization of the master and of the slave against the model's lock code and transition width, loss of lock by drift and by a nine-code supply step with the slave held during the search (L3), freeze with a ten-code shift, which must raise lost while the slave stays at its held code, and freeze on a static line for 200 logic clocks, which must keep the lock flag up and lost down while the master goes on dithering (N1, case freeze_no_drift in both benches), the lock flag cleared on entering override or characterization (L8), register access, back-to-back override writes with pclk four times and half the logic clock (R10), the strobe clock stopped before and after lock (R11), a dither pair across a coarse boundary at 300 and 400 MHz with the detector's window opened so that each code of the pair reads right 7 times in 10 (Q4, case boundary_pair in both benches), and the nine cases of the bring-up code. In that case the vote at the lower code after a step down must be right more often than midway between a vote of three settled samples (0.784) and one with a sample from the bus state (c, 16). The Icarus bench also traces every sample that the loop counts, in every case, back to the fb edge it came from, and fails the case if that edge was launched while the master bus was not yet at the code register's value. The planted logic fault `tests/faults/lock_survives_override.patch` must make it fail.
+The logic bench holds 47 cases against the model and the 28 cases of the Icarus bench, which drives the loop logic (`wurtap_logic`) with a delay line of its own. `logic.failed_cases` counts both. The model cases drive the logic's top level, `wurtap_top`, through its APB register port, as software would (see "Registers and bring-up"). They are lock at 300 and 400 MHz with each corner's parameters, the T/2 crossing at a coarse code with ±2 % duty error at both ends of the range (R1), a RANGE above the lock code (R2), a line too short to reach T, which must end in a range error with no lock flag, leaving override or characterization near 2T (S1), characterization of the master and of the slave against the model's lock code and transition width, loss of lock by drift and by a nine-code supply step with the slave held during the search (L3), freeze with a ten-code shift, which must raise lost while the slave stays at its held code, and freeze on a static line for 200 logic clocks, which must keep the lock flag up and lost down while the master goes on dithering (N1, case freeze_no_drift in both benches), the lock flag cleared on entering override or characterization (L8), register access, back-to-back override writes with pclk four times and half the logic clock (R10), the strobe clock stopped before and after lock (R11), a dither pair across a coarse boundary at 300 and 400 MHz with the detector's window opened so that each code of the pair reads right 7 times in 10 (Q4, case boundary_pair in both benches), sweeps of the master and of the slave down across a coarse boundary with one sample a code (cases sweep_down_master and sweep_down_slave in both benches, under "Slave characterization"), and the nine cases of the bring-up code. In that case the vote at the lower code after a step down must be right more often than midway between a vote of three settled samples (0.784) and one with a sample from the bus state (c, 16). The Icarus bench also traces every sample that the loop or a sweep counts, in every case, back to the fb edge it came from, and fails the case if that edge was launched while the master bus was not yet at the code register's value, or in a slave sweep the slave bus not yet at the sweep's code. Its case long_run_updates checks the stop of the long transistor run (under "Long runs"): from a preset at code 14 the code climbs across the coarse boundary at 16, and `window_full` must rise one clock after the seventeenth update. The planted logic fault `tests/faults/lock_survives_override.patch` must make it fail.
 
 The model bench has a planted circuit fault of its own, `tests/faults/line_cut_at_stage3.patch`, which ties the select of stage 3 of both mirror lines high. Every code still gives clean edges, but the line ends at coarse code 7, below a quarter of the 300 MHz period at tt and ff, so the model never raises the lock flag and the row lock_time must fail. A line that misses the period is measured at the end of its range, where the logic's search ends, so the model bench reports the missing lock rather than stopping.
 
@@ -324,16 +324,18 @@ The logic's top level, `rtl/wurtap_top.sv`, holds the APB register block in the 
 
 Control levels cross into the loop through two-flop synchronisers. CHARACTERIZE takes three flops, so that it never arrives ahead of CHAR_SLAVE written with it. RANGE, CHAR_CONFIG and OVERRIDE cross together in one 41-bit request and acknowledge handshake, so the override enable travels in the same word as its code (R10), and the restart bit crosses as an acknowledged toggle. Each source keeps sending its register's present value, so back-to-back writes end in the last one and either side takes the present word after its own reset. STATUS.BUSY is high while a write has not yet reached the loop. The lock and loss flags return through two-flop synchronisers, and the range error flag, the state, the code and the sweep results as one handshaked snapshot, so they are never read torn. Software that sees RANGE_ERROR therefore reads the parked state and code at once. Each domain has its own reset synchroniser. The loop domain toggles a heartbeat every four clocks, and a monitor on pclk sets NO_CLOCK when it sees none for 32 pclk cycles, which covers pclk from half to four times the logic clock. STATUS then reads not locked, however stale the synchronised lock flag. A lock not reached 800 pclk cycles (8 us at 100 MHz) after ENABLE sets TIMEOUT.
 
-The C bring-up code (`sw/wurtap_bringup.h`, `sw/wurtap_bringup.c`) reaches the registers only through callbacks that its caller supplies and bounds every wait by a count of reads. `make bringup` builds it with g++ into `build/sw/libwurtap_bringup.so`, and the logic bench rebuilds it at every run, so a missing compiler fails the bench. Nine cases of the logic bench load the library with ctypes and run it through the register port against the model, the C code in a thread of its own and each register access resumed in the simulator: reset, range setting, lock, code readback and a characterization pass over 20 codes either side of lock at tt, ss and ff at 300 and 400 MHz, a slave sweep after a master sweep, a line too short to lock, which the code must report as a range error, and a strobe clock stopped while the loop settles, reported as no clock. In the logic bench run (`signoff sim signoff/wurtap.toml logic`) on commit 9d31406, with the case files tabled under "Case files and the lock pair", every case passed in 1.14 CPU minutes, and the bring-up cases dithered on the case files' pairs:
+The C bring-up code (`sw/wurtap_bringup.h`, `sw/wurtap_bringup.c`) reaches the registers only through callbacks that its caller supplies and bounds every wait by a count of reads. `make bringup` builds it with g++ into `build/sw/libwurtap_bringup.so`, and the logic bench rebuilds it at every run, so a missing compiler fails the bench. Nine cases of the logic bench load the library with ctypes and run it through the register port against the model, the C code in a thread of its own and each register access resumed in the simulator: reset, range setting, lock, code readback and a characterization pass over 20 codes either side of lock at tt, ss and ff at 300 and 400 MHz, a slave sweep after a master sweep, a line too short to lock, which the code must report as a range error, and a strobe clock stopped while the loop settles, reported as no clock. In the logic bench run (`signoff sim signoff/wurtap.toml logic`) on commit d656244, with the case files tabled under "Case files and the lock pair", every case passed, and the bring-up cases dithered on the case files' pairs:
 
 | Corner, MHz | Lock (logic clocks) | CODE | Model's dither pair | Sweep lock code, width, transitions |
 |---|---|---|---|---|
-| tt, 300 | 128 | 127 | 126, 127 | 127, 2, 1 |
-| tt, 400 | 84 | 70 | 70, 71 | 71, 2, 1 |
-| ss, 300 | 75 | 68 | 68, 69 | 69, 2, 1 |
-| ss, 400 | 88 | 26 | 26, 27 | 27, 2, 1 |
-| ff, 300 | 107 | 196 | 195, 196 | 196, 2, 1 |
-| ff, 400 | 108 | 121 | 121, 122 | 122, 2, 1 |
+| tt, 300 | 137 | 127 | 126, 127 | 127, 2, 1 |
+| tt, 400 | 90 | 70 | 70, 71 | 71, 2, 1 |
+| ss, 300 | 81 | 68 | 68, 69 | 69, 2, 1 |
+| ss, 400 | 92 | 27 | 26, 27 | 27, 2, 1 |
+| ff, 300 | 122 | 196 | 195, 196 | 196, 2, 1 |
+| ff, 400 | 118 | 121 | 121, 122 | 122, 2, 1 |
+
+The same run without the sweep's settled-bus rule (commit a5801c3) gave the same figures, and each case made two register accesses fewer (1,105 against 1,107 at tt, 300 MHz).
 
 ## The logic through the flow
 
@@ -380,13 +382,15 @@ Every sample locked and held lock. The sigmas rest on 30 samples, so they are un
 
 ## Slave characterization
 
+A sweep steps its code one at a time from FIRST to LAST and counts `early` at each code from the second sample after the swept bus has reached it, as the loop does. Every counted sample then comes from an edge launched after the bus had held the code for a whole logic clock, and a step across a coarse boundary takes one clock more than the others. Until commit 58bcd6f the sweep dropped one sample after each step whatever the decoders were doing, so after a step down across a coarse boundary its first counted sample came from the state (c, 16), which delays like (c + 1, 0), and with one sample a code a sweep down across the T(1 - D) crossing reported its lock code one code low (Design failures, "A swept code judged from the bus on its way down"). The logic bench cases sweep_down_master and sweep_down_slave hold it.
+
 In a characterization sweep of the slave the logic raises `detector_select_slave`. The slave's input stage then takes segment 3's output on its second leg, and fb's copy of the input stage in front of the detector takes the slave's output on its own second leg, so the slave stands in segment 4's place and the detector flips at the code where three master segments and the slave together make one period. The select also overrides the read enable at the slave, so its two legs never drive at once.
 
 In normal operation the selector must not move the slave against the master, nor one detector input against the other. Every input stage in the top level is the same two-leg cell, each leg's enable devices next to the output, so an idle leg's input moves the delay by 0.005 ps. Every segment output drives one second leg: segment 3 the slave's, the slave fb's copy, and segments 1, 2 and 4 a dummy each.
 
 `make selector` (outside CI) holds all five segments at one code at tt, 400 MHz with the select high and reads `early` at the detector's sampling edges for eight codes around the predicted flip. The prediction comes from the same top level with the select low: the delays of segments 1 to 3 and of the slave at one code, each measured in place, moved along the step table, plus the difference between the detector's two input stages. In its run (on the circuits of commit 60d3e12, which differ from the ones above only by the read-enable override at the slave), `early` read high at codes 58 to 61 and low at 62 to 65, three samples each, so the detector flipped at code 62, the code predicted (crossing at 61.11). The run took 24.8 CPU minutes.
 
-`make characterize` runs the logic's characterization sweep on the transistor loop at tt, 400 MHz, once for the master and once for the slave, three samples a code. The master's sweep covers eight codes from four below the lock code that the step table gives. The slave's covers eight codes from eight below it, since the master is held at that code, which can lie up to one code past the master's own flip, and each code of the held master moves the slave's flip by about four. The sweep starts with the code buses already placed at its first code, so the run holds 38 logic clocks. Both sweeps ran on the circuits of commit 3d4ba3d, before the segment was resized for rise and fall, and have not been run on the present circuits. The master's sweep is from `make characterize` on that commit, and the slave's from the target's slave command alone on commit c7fe8ff, whose circuits are the same:
+`make characterize` runs the logic's characterization sweep on the transistor loop at tt, 400 MHz, once for the master and once for the slave, three samples a code. The master's sweep covers eight codes from four below the lock code that the step table gives. The slave's covers eight codes from eight below it, since the master is held at that code, which can lie up to one code past the master's own flip, and each code of the held master moves the slave's flip by about four. The sweep starts with the code buses already placed at its first code, so the run holds 38 logic clocks and one more for each coarse boundary that the sweep crosses (39 for the master's sweep of the table, which steps from 63 to 64). Both sweeps ran on the circuits of commit 3d4ba3d, before the segment was resized for rise and fall, and have not been run on the present circuits. They also ran with the sweep logic from before commit 58bcd6f. Their results still stand for it, because the slave's sweep crosses no coarse boundary and the master's crosses it upward after its lock code and width were settled at 62, so no result rests on a sample from (c, 16). The master's sweep is from `make characterize` on that commit, and the slave's from the target's slave command alone on commit c7fe8ff, whose circuits are the same:
 
 | Sweep | Codes | Master held at | Lock code found | Width (codes) | Transitions | CPU (min) |
 |---|---|---|---|---|---|---|
@@ -397,7 +401,7 @@ The master's sweep flipped at 62, where the loop itself dithers at tt, 400 MHz (
 
 ## Long runs
 
-`make loop-long` (outside CI) runs the loop bench with its transistor run lengthened to 70 logic clocks, so that after the preset three codes below the model's pair the transistors make seventeen updates and the logic's own lock flag can rise on them. A point is locked when the two-run checks hold and the lock flag rose on transistors and stayed up with lost never set. The quarter-cycle and master errors are taken over the pair that the transistors held most often after their first reversal. The runs below are on commit 1c77fa2, whose circuits are much older than those of the CI run named under "Results": the line, the input and output stages were still schematic and only the interpolator was drawn, and the five-segment deck still ran five periods (schematic, with the extracted interpolator). Their pairs are that commit's, not the present ones, which are tabled under "Case files and the lock pair". `make loop-long` has not been run on the present circuits.
+`make loop-long` (outside CI) runs the loop bench with its transistor run lengthened to seventeen updates after the preset three codes below the model's pair, so that the logic's own lock flag can rise on them. The logic counts the updates and stops the run one logic clock after the last (`window_full` of `cosim_logic` with UPDATES set). An update takes four clocks, or five where the master crosses a coarse boundary, so the run lasts 70 to 86 clocks, and 86 is only its bound. A point is locked when the two-run checks hold and the lock flag rose on transistors and stayed up with lost never set. The quarter-cycle and master errors are taken over the pair that the transistors held most often after their first reversal. The runs below are on commit 1c77fa2, whose circuits are much older than those of the CI run named under "Results": the line, the input and output stages were still schematic and only the interpolator was drawn, and the five-segment deck still ran five periods (schematic, with the extracted interpolator). They ran 70 logic clocks, before the loop's settled-bus rule, when every update took four. Their pairs are that commit's, not the present ones, which are tabled under "Case files and the lock pair". `make loop-long` has not been run on the present circuits.
 
 | Corner, MHz | Start code | Pair held | Lock flag on transistors | Lost | Quarter-cycle error, rising (ps) | falling (ps) | Master error (ps) | Power (mW) | Model against transistors (%) | Locked | CPU of the transistor run (min) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
