@@ -324,7 +324,7 @@ The logic's top level, `rtl/wurtap_top.sv`, holds the APB register block in the 
 
 Control levels cross into the loop through two-flop synchronisers. CHARACTERIZE takes three flops, so that it never arrives ahead of CHAR_SLAVE written with it. RANGE, CHAR_CONFIG and OVERRIDE cross together in one 41-bit request and acknowledge handshake, so the override enable travels in the same word as its code (R10), and the restart bit crosses as an acknowledged toggle. Each source keeps sending its register's present value, so back-to-back writes end in the last one and either side takes the present word after its own reset. STATUS.BUSY is high while a write has not yet reached the loop. The lock and loss flags return through two-flop synchronisers, and the range error flag, the state, the code and the sweep results as one handshaked snapshot, so they are never read torn. Software that sees RANGE_ERROR therefore reads the parked state and code at once. Each domain has its own reset synchroniser. The loop domain toggles a heartbeat every four clocks, and a monitor on pclk sets NO_CLOCK when it sees none for 32 pclk cycles, which covers pclk from half to four times the logic clock. STATUS then reads not locked, however stale the synchronised lock flag. A lock not reached 800 pclk cycles (8 us at 100 MHz) after ENABLE sets TIMEOUT.
 
-The C bring-up code (`sw/wurtap_bringup.h`, `sw/wurtap_bringup.c`) reaches the registers only through callbacks that its caller supplies and bounds every wait by a count of reads. `make bringup` builds it with g++ into `build/sw/libwurtap_bringup.so`, and the logic bench rebuilds it at every run, so a missing compiler fails the bench. Nine cases of the logic bench load the library with ctypes and run it through the register port against the model, the C code in a thread of its own and each register access resumed in the simulator: reset, range setting, lock, code readback and a characterization pass over 20 codes either side of lock at tt, ss and ff at 300 and 400 MHz, a slave sweep after a master sweep, a line too short to lock, which the code must report as a range error, and a strobe clock stopped while the loop settles, reported as no clock. In the logic bench run (`signoff sim signoff/wurtap.toml logic`) on commit d656244, with the case files tabled under "Case files and the lock pair", every case passed, and the bring-up cases dithered on the case files' pairs:
+The C bring-up code (`sw/wurtap_bringup.h`, `sw/wurtap_bringup.c`) reaches the registers only through callbacks that its caller supplies and bounds every wait by a count of reads. `make bringup` builds it with g++ into `build/sw/libwurtap_bringup.so`, and the logic bench rebuilds it at every run, so a missing compiler fails the bench. Nine cases of the logic bench load the library with ctypes and run it through the register port against the model, the C code in a thread of its own and each register access resumed in the simulator: reset, range setting, lock, code readback and a characterization pass over 20 codes either side of lock at tt, ss and ff at 300 and 400 MHz, a slave sweep after a master sweep, a line too short to lock, which the code must report as a range error, and a strobe clock stopped while the loop settles, reported as no clock. In the logic bench run (`signoff sim signoff/wurtap.toml logic`) on commit d656244, and again on 610a83e with the same figures, with the case files tabled under "Case files and the lock pair", every case passed, and the bring-up cases dithered on the case files' pairs:
 
 | Corner, MHz | Lock (logic clocks) | CODE | Model's dither pair | Sweep lock code, width, transitions |
 |---|---|---|---|---|
