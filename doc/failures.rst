@@ -1113,5 +1113,5 @@ count through the sweep's next code and the loop into the slave decoder's select
 drop as a load of `!bus_busy` into sample_index, which is the same logic, synthesized to 2,423
 cells. Through the flow (flow bench on commit 610a83e with that one line changed) it gave 0.134 ns
 of setup slack, 0.047 ns of hold slack and 1.392 mW, but two route DRC violations, so it was not
-taken. The slack of 0.012 ns is met, and the flow is run with a fixed seed on a fixed number of
-threads, so it repeats; the path above is the first place to look if a later change loses it.
+taken. The slack of 0.012 ns is met with little to spare, and the path above is the first place to
+look if a later change loses it.
