@@ -324,8 +324,9 @@ The register map is ``sw/wurtap_regs.h``, which the RTL's register block matches
 Write RANGE, OVERRIDE and CHAR_CONFIG first, wait for BUSY low, then write CTRL. Control bits cross
 to the loop through two-flop synchronisers (CHARACTERIZE through three, so it never arrives ahead
 of CHAR_SLAVE written with it), the three multi-bit words together through one request and
-acknowledge handshake, and the restart bit as an acknowledged toggle. STATE, CODE and the sweep results return
-as one handshaked snapshot, so they are never read torn. Each clock domain has its own reset
+acknowledge handshake, and the restart bit as an acknowledged toggle. RANGE_ERROR, STATE, CODE and
+the sweep results return as one handshaked snapshot, so they are never read torn, and LOCKED and
+LOST through two-flop synchronisers. Each clock domain has its own reset
 synchroniser.
 
 Operation
@@ -333,14 +334,17 @@ Operation
 
 After both resets are released, software sets RANGE and writes ENABLE. The sequencer enables the
 master line, waits 16 logic clocks for the bias to settle and searches the coarse code upward from
-n = 0, four logic clocks a step. The detector's first sample after a change is dropped and the
-other three give a majority. The search stops at the first step judged low after one judged high,
+n = 0, five logic clocks a step. The detector's first sample after a change is dropped and the
+other three give a majority. A sample counts only once the master bus has held its code for a whole
+logic clock, since `early` reaches the logic through a flop and the bus takes two clocks to cross a
+coarse boundary. The search stops at the first step judged low after one judged high,
 which is where the master delay crosses one period, steps back one coarse code and hands over to
 fine tracking. Since four times the minimum segment delay is below one period at every corner, the
 first such pair can never be at two periods. A pair outside RANGE, or none by the top of the range,
 is a range error.
 
-Tracking moves the code by one fine step every four logic clocks on the majority of three samples.
+Tracking moves the code by one fine step every four logic clocks on the majority of three samples,
+and every five where the step crosses a coarse boundary.
 The lock flag rises after two reversals within four updates. Six updates in one direction clear it
 and set LOST, and tracking goes on from the current code. Only a code at either end of the range,
 or RESTART, starts a new search, and the slave holds its last tracked code while a search runs.
@@ -360,7 +364,10 @@ TIMEOUT.
 
 In characterization mode the logic opens the loop at the code input and sweeps all five segments
 from FIRST to LAST, counting early at each code, and reports the first code judged low after one
-judged high, the width of that transition and the number of transitions. With CHAR_SLAVE set, the
+judged high, the width of that transition and the number of transitions. At each code it drops
+the first sample after the swept bus has reached the code and counts SAMPLES more, so every
+counted sample comes from an edge launched after the bus has held the code for a whole logic clock.
+A step across a coarse boundary therefore takes one clock more than the others. With CHAR_SLAVE set, the
 slave takes segment 3's output and stands in segment 4's place in front of the detector while the
 master holds its code, so the sweep places the slave against the master without probing any block.
 
@@ -549,10 +556,11 @@ minimum delay leaves 1.65 coarse steps below 625 ps, and the return NAND at 0.75
 Mismatch
 --------
 
-The slave's delay against the mean of the four master segments at the 300 MHz lock code is held
-over 30 mismatch samples of the kit at tt (match bench), and a 1,000-sample behavioural Monte Carlo
-draws segment offsets from the same run (``make montecarlo``, run on commit 36ead5b, model with the
-RTL at tt). Every sample locked and held lock.
+The slave's delay against the mean of the four master segments at both codes of the model's
+300 MHz dither pair is held over 30 mismatch samples of the kit at tt (match bench), and a
+1,000-sample behavioural Monte Carlo draws segment offsets from an earlier match run, at the single
+code 131 of commit 0d96076 (``make montecarlo``, run on commit 36ead5b, model with the RTL at tt).
+Every sample locked and held lock.
 
 .. list-table::
    :header-rows: 1
@@ -589,6 +597,9 @@ The loop bench's transistor run, lengthened to seventeen updates (``make loop-lo
 1c77fa2, transistors with the extracted interpolator), locked at tt, ss and ff at 300 and 400 MHz:
 from three codes below the model's pair the transistors stepped up to it, reversed, dithered on it
 for the rest of the run, and the logic's lock flag rose on them and held with no loss of lock.
+Those runs lasted 70 logic clocks, before the loop waited for a settled bus, when every update took
+four. The run now counts its seventeen updates and stops one clock after the last, since a step
+across a coarse boundary takes five clocks (at ss, 400 MHz the pair 31, 32 straddles one).
 
 .. list-table::
    :header-rows: 1

@@ -1047,3 +1047,116 @@ towards 0 V, det falls 0.27 to 0.49 ns after in_c passes the threshold, about 0.
 reaches 0.51 V. The receiver then made no edge after the release at any corner tried, with the
 pads drawn to 0 V, to vddq/2 and to vddq. The same deck gave these figures, with the release, the
 leak and the noise of the pad-release bench.
+
+A counted sample from the bus on its way down
+---------------------------------------------
+The loop dropped the first detector sample after an update and took the majority of the next
+three. `early` reaches the loop through one flop, so the sample dropped at the first clock after
+an update came from an edge launched before the update, and the first counted one from an edge
+launched in the clock after it. A step down across a coarse boundary, from (c + 1, 0) to (c, 15),
+spends exactly that clock in the decoder's state (c, 16), whose delay is that of (c + 1, 0) within
+the idle line's shift. One counted sample then measures the old code, and a vote that should go
+back up at (c, 15) goes further down more often.
+
+Two logic bench cases show it on a scratch copy of the RTL of commit 7acb042 (boundary_pair, 1,200
+updates in the Icarus bench, 4,000 against the model at tt). The pair straddles a coarse boundary
+with the crossing midway between its codes, and the detector's window is opened so that each code
+reads right 7 times in 10, which makes a vote of three settled samples right with 0.784 and one
+with a sample from the upper code right with 0.616. The vote at the lower code after a step down:
+
+====================================  ================  ================
+Case                                  Before            After
+====================================  ================  ================
+Icarus bench, 300 MHz, pair 47/48     212/339, 0.625    301/386, 0.780
+Icarus bench, 400 MHz, pair 31/32     226/357, 0.633    296/380, 0.779
+Model at tt, 300 MHz, pair 127/128    715/1113, 0.642   1018/1280, 0.795
+Model at tt, 400 MHz, pair 63/64      773/1154, 0.670   989/1272, 0.778
+====================================  ================  ================
+
+The model's state (c, 16) lies 2.8 ps short of (c + 1, 0) at the master, so it reads right 0.37 of
+the time there and a vote with it 0.647. The dither left the pair on 887 and 847 of 4,000 updates
+before and on 719 and 729 after (model), and on 260 and 244 of 1,200 before and 214 and 220 after
+(Icarus bench). Upward steps pass through (c, 16) too, but it is then the target within the same
+shift. The Icarus bench also traces each counted sample to the edge it came from: on the old RTL
+every case that searches counts samples from an unsettled bus (8 of 161 in lock_300mhz, 128 of
+606 in bus_order), since every search step and the step back before tracking cross a boundary.
+
+Fix: phase 0 holds while the master decoder is still moving, so the dropped sample is the one from
+(c, 16) and the three counted ones come from edges launched after the bus has held the code
+register's value for a whole clock. A step across a coarse boundary takes five clocks instead of
+four, and lock at 300 MHz comes 0.08 to 0.19 us later (lock cases against the model at tt, ss and
+ff: 1.65 to 1.77, 0.95 to 1.03 and 1.38 to 1.57 us).
+
+The bring-up case with a line too short to reach T then failed. Its lock call returned on
+STATUS.RANGE_ERROR and the next read found CODE 240 in the state SEARCH, because the flag crossed
+to pclk on a two-flop synchroniser while STATE and CODE come in the status snapshot, up to a
+handshake round trip later. The read lies three logic clocks after the loop entered the range
+error both before and after the change. It passed before only because the snapshot happened to
+land in between. Fix: RANGE_ERROR travels in the snapshot with STATE and CODE.
+
+Second code measured on the first edges after the bus change
+------------------------------------------------------------
+The match bench runs both codes of the dither pair in one deck and moves the bus once the first
+code's edges have left their segments. Taking the second code from the first edges to enter each
+segment after the move put segment 2's falling edge up to 0.26 ps and segment 4's rising edge up
+to 0.10 ps off a deck held at the second code from the start (the bench's deck of commit 82fb42e
+run to 5 periods, at 127 to 128 across a coarse boundary and at 126 to 127, tt, 300 MHz, mismatch
+sample 1).
+Those edges enter segments 2 and 4 only 0.13 periods after the move, before an edge of that
+polarity has passed a stage whose select has just moved. The slave error moved by 0.03 ps at
+most, but only because the segments' shifts happened to cancel.
+
+Fix: the second code's edges are taken from a quarter period after the move, so segments 2 and 4
+use their next edges. Every segment then agrees with the held deck within 0.03 ps, except segment
+4's first falling edge across the boundary (+0.18 ps), and the slave error agrees within 0.06 ps
+across the boundary and 0.01 ps within a coarse code. It costs a quarter period more run, since
+segment 4's last edge leaves later.
+
+A swept code judged from the bus on its way down
+------------------------------------------------
+The characterization sweep had the same fault as the loop before its settled-bus rule. After the
+last sample at a code it steps the code register and drops the next sample, whatever the decoders
+are doing. `early` reaches the sweep through one flop, so the first counted sample at the new code
+comes from an edge launched in the clock after the step. A step down across a coarse boundary, from
+(c + 1, 0) to (c, 15), spends exactly that clock in the state (c, 16), which delays like (c + 1, 0).
+With one sample a code that sample is the code's whole judgement, and with more it is one vote.
+
+Two logic bench cases show it on a scratch copy of commit a5801c3 with the new benches
+(sweep_down_master and sweep_down_slave). Each sweeps down across a coarse boundary with one sample
+a code. The line puts the T(1 - D) crossing, where `early` falls from high to low as the delay
+falls, midway between (c, 15) and (c + 1, 0), and the window is narrow enough that every code
+reads one way for sure, so the sweep must report the lower code as its lock code with a width of
+2. The slave's sweep holds the master at the boundary code by an override first.
+
+====================================  =====================  =====================
+Case                                  Lock code before       Lock code after
+====================================  =====================  =====================
+Icarus bench, master, 56 down to 40   46 (47 expected)       47
+Icarus bench, slave, 56 down to 40    46 (47 expected)       47
+Model at tt, 300 MHz, master          14 (15 expected)       15
+Model at tt, 300 MHz, slave           14 (15 expected)       15
+====================================  =====================  =====================
+
+Width and transitions came out right (2 and 1) in every case, since (c, 15) judged high only moves
+the step down by one code. The Icarus bench now traces every counted sweep sample to the buses
+that the sweep drives, the slave's included in a slave sweep. On the old RTL it found 1 of 17
+samples from an unsettled bus in each of the two cases above, and also 2 of 1,271 in
+characterize_master, 3 of 2,583 in characterize_slave and 60 of 1,024 in bus_order. Those cases
+sweep up, where (c, 16) is the target within the idle line's shift, so their results did not move.
+
+Fix: the dropped sample waits while either decoder still moves, as the loop's phase 0 does, so
+every counted sample comes from an edge launched after the swept bus has held its code for a whole
+clock. A step across a coarse boundary takes one logic clock more in a sweep too. Every unsettled
+count is 0 after the change, and each bring-up case that sweeps makes two register accesses more
+(1,107 against 1,105 at tt, 300 MHz).
+
+The one gate costs more in the flow than its size suggests, since ABC maps the whole logic afresh.
+Synthesis alone gave 2,458 cells against 2,417, and the routed logic (flow bench, commit d656244)
+draws 1.373 mW against 1.357 mW, with 0.012 ns of setup slack at the slow corner against 0.284 ns
+in the flow bench's last run before the change. The worst path now runs from CHAR_CONFIG's sample
+count through the sweep's next code and the loop into the slave decoder's selects. Writing the
+drop as a load of `!bus_busy` into sample_index, which is the same logic, synthesized to 2,423
+cells. Through the flow (flow bench on commit 610a83e with that one line changed) it gave 0.134 ns
+of setup slack, 0.047 ns of hold slack and 1.392 mW, but two route DRC violations, so it was not
+taken. The slack of 0.012 ns is met with little to spare, and the path above is the first place to
+look if a later change loses it.

@@ -12,6 +12,7 @@ module logic_tb;
 
   localparam logic [2:0] STATE_IDLE = 3'd0, STATE_SETTLE = 3'd1, STATE_SEARCH = 3'd2, STATE_TRACK = 3'd3,
                          STATE_RANGE_ERROR = 3'd4, STATE_CHARACTERIZE = 3'd6;
+  localparam logic [1:0] SWEEP_COUNT = 2'd2;
 
   localparam real DIVIDER_DELAY_PS = 150.0;
   localparam real CASE_LIMIT_PS    = 200.0e6;
@@ -106,6 +107,26 @@ module logic_tb;
     .char_transitions      (preset_char_transitions)
   );
 
+  // d_cosim wrapper of the long transistor run, which stops one clock after
+  // LONG_TEST_UPDATES updates from the preset. Its reset stays low except in
+  // the long_run_updates case.
+  localparam int LONG_TEST_CODE    = 14;
+  localparam int LONG_TEST_UPDATES = 17;
+
+  logic        long_rst_n = 1'b0;
+  logic [17:0] long_out_high;
+  logic [31:0] long_out_middle, long_out_low;
+  logic [81:0] long_out;
+
+  cosim_logic #(.PRESET_CODE(LONG_TEST_CODE), .UPDATES(LONG_TEST_UPDATES)) u_long (
+    .in_vec         ({1'b1, long_rst_n, clk}),
+    .out_vec_high   (long_out_high),
+    .out_vec_middle (long_out_middle),
+    .out_vec_low    (long_out_low)
+  );
+
+  assign long_out = {long_out_high, long_out_middle, long_out_low};
+
   // Reproducible random numbers (xorshift32)
   int unsigned random_state = 32'h1234_5678;
 
@@ -144,14 +165,37 @@ module logic_tb;
   localparam int LAUNCHES = 8;
   real rise_time [0:LAUNCHES-1];
   real fall_time [0:LAUNCHES-1];
+  bit  launch_settled [0:LAUNCHES-1];
   int  launch_index = 0;
 
   initial begin
     for (int i = 0; i < LAUNCHES; i++) begin
       rise_time[i] = -1.0e9;
       fall_time[i] = -1.0e9;
+      launch_settled[i] = 0;
     end
   end
+
+  // Launch whose fb edge lies nearest to t, which decides a sample there
+  function automatic int nearest_launch(input real t);
+    int nearest;
+    real distance, best;
+    nearest = 0;
+    best = 1.0e12;
+    for (int i = 0; i < LAUNCHES; i++) begin
+      distance = (t > rise_time[i]) ? t - rise_time[i] : rise_time[i] - t;
+      if (distance < best) begin
+        best = distance;
+        nearest = i;
+      end
+      distance = (t > fall_time[i]) ? t - fall_time[i] : fall_time[i] - t;
+      if (distance < best) begin
+        best = distance;
+        nearest = i;
+      end
+    end
+    return nearest;
+  endfunction
 
   // Probability that the detector reads fb high at time t. Inside the window
   // around an fb edge the probability ramps linearly across the window.
@@ -190,21 +234,32 @@ module logic_tb;
     return level;
   endfunction
 
-  // Detector: sample fb on the rising reference edge, retime on the falling one
+  // Detector: sample fb on the rising reference edge, retime on the falling one.
+  // Each decision carries whether the master bus of the edge it saw was
+  // settled at the code register's value when that edge was launched, and in
+  // a slave sweep also the slave bus at the sweep's code.
   logic detector_latch = 1'b0;
+  bit   detector_settled = 0, early_settled = 0;
 
   always @(posedge strobe) begin
     real p;
     p = high_probability($realtime);
     detector_latch = (uniform() < p);
+    detector_settled = launch_settled[nearest_launch($realtime)];
     if (line_enable === 1'b1) begin
       rise_time[launch_index] = $realtime + detector_delay();
       fall_time[launch_index] = rise_time[launch_index] + duty * period_ps;
+      launch_settled[launch_index] = settled_bus(int'(code), sel_a, sel_b, blend)
+          && (detector_select_slave !== 1'b1
+              || settled_bus(int'(dut.u_char_sweep.code), slave_sel_a, slave_sel_b, slave_blend));
       launch_index = (launch_index + 1) % LAUNCHES;
     end
   end
 
-  always @(negedge strobe) early <= detector_latch;
+  always @(negedge strobe) begin
+    early <= detector_latch;
+    early_settled <= detector_settled;
+  end
 
   // Code where the master delay crosses one period (interpolated)
   function automatic real crossing_code(input real target_ps);
@@ -341,6 +396,47 @@ module logic_tb;
       judgement_up  = dut.u_loop.majority_high;
       judgements++;
     end
+  end
+
+  // Samples that the loop counts, each traced back to the edge it came from.
+  // The loop takes early through one flop, so the sample counted at an edge
+  // is the one that flop took at the edge before. unsettled_samples counts
+  // those whose edge was launched while the master bus was still on its way
+  // to the code register's value.
+  bit sample_settled = 0;
+  int counted_samples = 0;
+  int unsettled_samples = 0;
+  string unsettled_first = "";
+
+  // The sweep's counted samples, traced in the same way against the buses
+  // that the sweep drives
+  int sweep_samples = 0;
+  int sweep_unsettled = 0;
+  string sweep_unsettled_first = "";
+
+  always @(posedge clk) begin
+    if (rst_n === 1'b1 && enable === 1'b1 && override_enable === 1'b0 && characterize === 1'b0
+        && (dut.u_loop.state === STATE_SEARCH || dut.u_loop.state === STATE_TRACK)
+        && dut.u_loop.phase !== 2'd0 && !(dut.u_loop.restart_edge === 1'b1 && freeze === 1'b0)) begin
+      counted_samples++;
+      if (!sample_settled) begin
+        if (unsettled_samples == 0)
+          unsettled_first = $sformatf("at %0t ps, code %0d, phase %0d", $time, code, dut.u_loop.phase);
+        unsettled_samples++;
+      end
+    end
+    if (rst_n === 1'b1 && dut.u_char_sweep.active === 1'b1 && dut.u_char_sweep.state === SWEEP_COUNT
+        && dut.u_char_sweep.sample_index !== 8'd0) begin
+      sweep_samples++;
+      if (!sample_settled) begin
+        if (sweep_unsettled == 0)
+          sweep_unsettled_first = $sformatf("at %0t ps, sweep code %0d, sample %0d, slave select %b", $time,
+                                            dut.u_char_sweep.code, dut.u_char_sweep.sample_index,
+                                            detector_select_slave);
+        sweep_unsettled++;
+      end
+    end
+    sample_settled = early_settled;
   end
 
   task automatic clear_code_range();
@@ -673,6 +769,151 @@ module logic_tb;
       fail("too few master coarse crossings seen");
     if (u_slave_monitor.moves_up < 45 || u_slave_monitor.moves_down < 45)
       fail("too few slave coarse crossings seen");
+  endtask
+
+  // Dither pair across a coarse boundary, lower code (c, 15) and upper code
+  // (c + 1, 0), with the crossing midway between them. After lock the window
+  // opens so that each code of the pair reads right 7 times in 10, and the
+  // loop dithers for PAIR_UPDATES updates. A vote of three settled samples is
+  // then right with 0.784, and 0.616 if one of them comes from the upper
+  // code's delay, which is what the bus state (c, 16) gives. The vote at the
+  // lower code after a step down from the upper one must be right at least
+  // PAIR_RIGHT_MIN of the time, midway between the two.
+  localparam real PAIR_RIGHT_CHANCE = 0.7;
+  localparam real PAIR_RIGHT_MIN    = 0.70;
+  localparam int  PAIR_UPDATES      = 1200;
+
+  task automatic case_boundary_pair(input real period, input int lower);
+    real step_ps, down_fraction, up_fraction;
+    int previous, arrival, updates, outside, down_votes, down_right, up_votes, up_right;
+    set_line(period, 0.5, 0.0, TT_STEP);
+    build_line(period / 4.0 - (segment_delay[lower] + segment_delay[lower + 1]) / 2.0, TT_STEP);
+    lock_and_check(6000.0);
+    if (case_failed) return;
+
+    step_ps = 4.0 * (segment_delay[lower + 1] - segment_delay[lower]);
+    window_ps = step_ps / 2.0 / (PAIR_RIGHT_CHANCE - 0.5);
+    @(negedge clk);
+    previous = int'(code);
+    arrival = 0;
+    updates = 0;
+    outside = 0;
+    down_votes = 0;
+    down_right = 0;
+    up_votes = 0;
+    up_right = 0;
+    while (updates < PAIR_UPDATES) begin
+      @(negedge clk);
+      if (int'(code) == previous) continue;
+      updates++;
+      if (previous == lower && arrival < 0) begin
+        down_votes++;
+        if (int'(code) > previous) down_right++;
+      end else if (previous == lower && arrival > 0) begin
+        up_votes++;
+        if (int'(code) > previous) up_right++;
+      end
+      arrival = (int'(code) > previous) ? 1 : -1;
+      previous = int'(code);
+      if (previous != lower && previous != lower + 1) outside++;
+    end
+    if (locked !== 1'b1 || lost !== 1'b0) fail("lock flag dropped or lost set while dithering");
+
+    down_fraction = real'(down_right) / real'(down_votes > 0 ? down_votes : 1);
+    up_fraction = real'(up_right) / real'(up_votes > 0 ? up_votes : 1);
+    detail = $sformatf("%s pair %0d/%0d window %.1f ps, at %0d right after a step down %0d/%0d (%.3f)",
+                       detail, lower, lower + 1, window_ps, lower, down_right, down_votes, down_fraction);
+    detail = $sformatf("%s, after a step up %0d/%0d (%.3f), %0d of %0d updates outside the pair", detail,
+                       up_right, up_votes, up_fraction, outside, updates);
+    if (down_votes < PAIR_UPDATES / 4) fail($sformatf("only %0d steps down onto code %0d", down_votes, lower));
+    else if (down_fraction < PAIR_RIGHT_MIN)
+      fail($sformatf("vote at %0d after a step down right %.3f of the time", lower, down_fraction));
+  endtask
+
+  // Sweep down across the coarse boundary SWEEP_BOUNDARY = 16(c + 1), one
+  // sample a code. The line puts the T(1 - D) crossing, where early goes from
+  // high to low as the delay falls, midway between (c, 15) and (c + 1, 0), and
+  // the window is narrowed so that every code reads one way for sure. The
+  // lock code is then SWEEP_BOUNDARY - 1 with a width of 2. A sample taken
+  // while the bus held (c, 16) reads like (c + 1, 0) and gives one code less.
+  // A slave sweep holds the master at SWEEP_BOUNDARY by an override first.
+  localparam int  SWEEP_BOUNDARY = 48;
+  localparam int  SWEEP_REACH    = 8;
+  localparam real SWEEP_WINDOW   = 1.0;
+
+  function automatic real swept_delay(input bit slave_sweep, input int n);
+    return slave_sweep ? 3.0 * delay_of(SWEEP_BOUNDARY) + delay_of(n) : 4.0 * delay_of(n);
+  endfunction
+
+  task automatic case_sweep_down(input bit slave_sweep);
+    real target_ps, middle_ps, start;
+    int first, last, held_code;
+    bit ok;
+    set_line(3333.333, 0.5, 0.0, TT_STEP);
+    target_ps = period_ps * (1.0 - duty);
+    middle_ps = (swept_delay(slave_sweep, SWEEP_BOUNDARY - 1) + swept_delay(slave_sweep, SWEEP_BOUNDARY)) / 2.0;
+    build_line((target_ps - middle_ps) / 4.0, TT_STEP);
+    lock_and_check(6000.0);
+    if (case_failed) return;
+
+    window_ps = SWEEP_WINDOW;
+    first = SWEEP_BOUNDARY + SWEEP_REACH;
+    last = SWEEP_BOUNDARY - SWEEP_REACH;
+    for (int n = last; n <= first; n++) begin
+      real p;
+      p = static_probability(swept_delay(slave_sweep, n));
+      if (p != ((n >= SWEEP_BOUNDARY) ? 1.0 : 0.0)) begin
+        fail($sformatf("bench line reads %.2f at code %0d", p, n));
+        return;
+      end
+    end
+
+    if (slave_sweep) begin
+      @(negedge clk);
+      override_code = SWEEP_BOUNDARY;
+      override_enable = 1'b1;
+      wait_clocks(40);
+      if (bus_code(sel_a, sel_b, blend) != SWEEP_BOUNDARY) fail("override did not place the master");
+    end
+    @(negedge clk);
+    char_first = first;
+    char_last = last;
+    char_samples = 8'd1;
+    char_slave = slave_sweep;
+    characterize = 1'b1;
+    if (slave_sweep) begin
+      wait_clocks(2);
+      override_enable = 1'b0;
+    end
+    wait_clocks(2);
+    held_code = bus_code(sel_a, sel_b, blend);
+    start = $realtime;
+    ok = 0;
+    while (($realtime - start) < 20.0e6) begin
+      @(negedge clk);
+      if (slave_sweep && bus_code(sel_a, sel_b, blend) != SWEEP_BOUNDARY) fail("master bus moved in a slave sweep");
+      if (detector_select_slave !== slave_sweep) fail("detector_select_slave wrong for the sweep");
+      if (char_done === 1'b1) begin
+        ok = 1;
+        break;
+      end
+    end
+    if (!ok) begin
+      fail("char_done never rose");
+      return;
+    end
+    if (slave_sweep) detail = $sformatf("%s master held at %0d,", detail, held_code);
+    detail = $sformatf("%s sweep %0d down to %0d lock_code=%0d width=%0d transitions=%0d expected %0d, 2, 1",
+                       detail, first, last, char_lock_code, char_width, char_transitions, SWEEP_BOUNDARY - 1);
+    if (char_lock_code != SWEEP_BOUNDARY - 1) fail("char_lock_code");
+    if (char_width != 2) fail("char_width");
+    if (char_transitions != 1) fail("char_transitions");
+
+    @(negedge clk);
+    characterize = 1'b0;
+    window_ps = 12.0;
+    wait_clocks(2);
+    check_restart_and_lock(8000.0);
   endtask
 
   // Follow tracking after a line step until the lock flag is back. The code
@@ -1057,6 +1298,42 @@ module logic_tb;
     detail = $sformatf("preset %0d, edges 1 to 12 checked", PRESET_TEST_CODE);
   endtask
 
+  // Long run's stop, counted in rising clk edges from rst_n as in
+  // preset_start. early stays high, so the code climbs one a update from
+  // LONG_TEST_CODE and crosses the coarse boundary at 16 on its second. The
+  // first update lands on edge 5 and each later one 4 edges on, or 5 after a
+  // step across a coarse boundary. window_full must rise at the edge after the
+  // last of LONG_TEST_UPDATES updates, and not before.
+  task automatic case_long_run_updates();
+    int updates, expected_edge, previous, window_edge, last_update_edge;
+    @(negedge clk);
+    long_rst_n = 1'b1;
+    updates = 0;
+    previous = LONG_TEST_CODE;
+    expected_edge = 5;
+    window_edge = -1;
+    last_update_edge = -1;
+    for (int edge_index = 1; edge_index <= 120 && window_edge < 0; edge_index++) begin
+      @(posedge clk);
+      #1;
+      if (long_out[81] === 1'b1) window_edge = edge_index;
+      if (edge_index >= 2 && int'(long_out[77:70]) != previous) begin
+        updates++;
+        if (int'(long_out[77:70]) != previous + 1)
+          fail($sformatf("code %0d after %0d at edge %0d", long_out[77:70], previous, edge_index));
+        if (edge_index != expected_edge)
+          fail($sformatf("update %0d at edge %0d, expected %0d", updates, edge_index, expected_edge));
+        expected_edge = edge_index + ((previous + 1) % 16 == 0 ? 5 : 4);
+        previous = int'(long_out[77:70]);
+        last_update_edge = edge_index;
+      end
+    end
+    detail = $sformatf("%0d updates, the last at edge %0d, window_full at edge %0d", updates, last_update_edge,
+                       window_edge);
+    if (updates != LONG_TEST_UPDATES) fail($sformatf("%0d updates before window_full", updates));
+    if (window_edge != last_update_edge + 1) fail("window_full not one clock after the last update");
+  endtask
+
   //--------------------------------------------------------------------------
 
   string case_names [$] = '{
@@ -1067,7 +1344,9 @@ module logic_tb;
     "range_above_lock", "short_line", "override_release",
     "characterize_master", "characterize_slave", "bus_order",
     "loss_of_lock", "freeze", "freeze_no_drift", "range_end_high", "range_end_low", "slave_held_search",
-    "override_clears_lock", "characterize_clears_lock", "preset_start"
+    "override_clears_lock", "characterize_clears_lock", "preset_start",
+    "boundary_pair_300mhz", "boundary_pair_400mhz", "sweep_down_master", "sweep_down_slave",
+    "long_run_updates"
   };
 
   initial begin
@@ -1105,6 +1384,11 @@ module logic_tb;
     else if (case_name == "override_clears_lock") case_override_clears_lock();
     else if (case_name == "characterize_clears_lock") case_characterize_clears_lock();
     else if (case_name == "preset_start") case_preset_start();
+    else if (case_name == "boundary_pair_300mhz") case_boundary_pair(3333.333, 47);
+    else if (case_name == "boundary_pair_400mhz") case_boundary_pair(2500.0, 31);
+    else if (case_name == "sweep_down_master") case_sweep_down(1'b0);
+    else if (case_name == "sweep_down_slave") case_sweep_down(1'b1);
+    else if (case_name == "long_run_updates") case_long_run_updates();
     else begin
       $display("unknown case %s", case_name);
       $finish;
@@ -1115,6 +1399,12 @@ module logic_tb;
                      u_master_monitor.violations, u_slave_monitor.violations));
     if (slave_errors != 0) fail($sformatf("%0d slave bus errors, first: %s", slave_errors, slave_error_first));
     if (select_errors != 0) fail("detector_select_slave high outside characterization");
+    if (unsettled_samples != 0)
+      fail($sformatf("%0d of %0d counted samples saw an unsettled bus, first %s", unsettled_samples,
+                     counted_samples, unsettled_first));
+    if (sweep_unsettled != 0)
+      fail($sformatf("%0d of %0d counted sweep samples saw an unsettled bus, first %s", sweep_unsettled,
+                     sweep_samples, sweep_unsettled_first));
 
     if (case_failed) $display("CASE %s FAIL %s; %s", case_name, failure, detail);
     else $display("CASE %s PASS %s", case_name, detail);
