@@ -92,7 +92,7 @@ C {devices/lab_pin.sym} 820 210 0 1 {name=l80 lab=pullup}
 C {devices/lab_pin.sym} 780 240 0 0 {name=l81 lab=in_c}
 C {devices/lab_pin.sym} 820 270 0 1 {name=l82 lab=detb}
 C {devices/lab_pin.sym} 820 240 0 1 {name=l83 lab=vdd}
-T {short, det falls within 0.3 ns of both pads passing the threshold,} 890 230 0 0 0.2 0.2 {}
+T {short, det falls within 0.5 ns of both pads passing the threshold,} 890 230 0 0 0.2 0.2 {}
 T {ahead of amp rising when the pads are released towards 0 V} 890 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 800 400 0 0 {name=Msquelch_cn L=0.15 W=0.42 nf=1 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 820 370 0 1 {name=l84 lab=detb}
