@@ -480,7 +480,22 @@ The pad-release bench on commit a3a4f9f, run at tt and at both crossings (schema
 | fast, hot, low supply, 400 | 79 | 0 | 0 | +0.00 | +2.01 / +0.08 | 1031.9 / 1037.3 | 11.5 |
 | fast, hot, low supply, 300 | 139 | 0 | 0 | +0.00 | +2.10 / +0.14 | 1245.1 / 1249.0 | 16.4 |
 
-The rest of the first edge lies in the slave segment and behind it, as before. A receiver deck with the pin bench's pads, the slave segment and the strobe receiver's loads from the top level (not committed) gave the receiver's first rising edge within +0.23 ps of the steady one at tt, ss, ff and both crossings at both frequencies, the worst at ss, 400 MHz, where bias still settles within the half period, and its first falling edge within 0.01 ps. The same deck found, with the release, leak and noise of the pad-release bench, no receiver edge after the release with the pads drawn to 0 V (every corner and crossing, 400 MHz, and slow and cold and fast and hot at low supply at 300 MHz), to vddq/2 (tt, ss, ff, both crossings) or to vddq (tt and both crossings, 400 MHz).
+The rest of the first edge lies in the slave segment and behind it, as before. The pin bench, which runs both codes of the model's pair and splits the first edge by block, gave on commit a377050 (the circuits of a3a4f9f; `signoff/wurtap.toml` at the corners and `benches/pin.toml` at the crossings, schematic with every cell of the segments and every input and output stage from its extraction):
+
+| Corner, MHz | Codes | Receiver's share of the first rise (ps) | Receiver's share of the first fall (ps) | first_edge_ps at the pin | pin_split_ps over every edge | CPU (min) |
+|---|---|---|---|---|---|---|
+| tt, 400 | 70, 71 | +0.02 | +0.00 | +5.99 | +4.14 | 4.25 |
+| tt, 300 | 126, 127 | +0.00 | +0.00 | +6.21 | +3.83 | 3.11 |
+| ss, 400 | 26, 27 | +0.23 | -0.00 | +6.27 | +7.17 | 3.91 |
+| ss, 300 | 68, 69 | +0.07 | +0.00 | +7.48 | +4.91 | 4.15 |
+| ff, 400 | 121, 122 | +0.00 | +0.00 | +3.93 | +6.54 | 5.23 |
+| ff, 300 | 195, 196 | -0.00 | +0.00 | +4.27 | +5.94 | 6.43 |
+| slow, cold, 400 | 34, 35 | +0.00 | +0.00 | +8.19 | +10.81 | 6.47 |
+| slow, cold, 300 | 78, 79 | -0.00 | +0.00 | +9.77 | +14.19 | 7.87 |
+| fast, hot, low supply, 400 | 79, 80 | +0.00 | +0.00 | +2.31 | -5.92 | 6.43 |
+| fast, hot, low supply, 300 | 137, 138 | -0.00 | -0.00 | +2.22 | -3.94 | 7.37 |
+
+The receiver's share is the worse of the two codes. first_edge still misses its ±5 ps at tt, ss and slow and cold on the lines, the interpolator and the stage behind the slave, which the receiver does not reach. With the first edge counted, the whole path's split stays within ±15 ps at every point, where the first rising edge made it +30 to +34 ps at slow and cold before. A receiver deck with the pin bench's pads, the slave segment and the strobe receiver's loads from the top level (not committed) gave the receiver's first rising edge within +0.23 ps of the steady one at tt, ss, ff and both crossings at both frequencies, the worst at ss, 400 MHz, where bias still settles within the half period, and its first falling edge within 0.01 ps. The same deck found, with the release, leak and noise of the pad-release bench, no receiver edge after the release with the pads drawn to 0 V (every corner and crossing, 400 MHz, and slow and cold and fast and hot at low supply at 300 MHz), to vddq/2 (tt, ss, ff, both crossings) or to vddq (tt and both crossings, 400 MHz).
 
 In the same deck the receiver's rising delay shortens by 0.4 ps at fast and hot at low supply, 3.4 to 4.2 ps at tt, ss and ff and 10.3 ps at slow and cold, where the pfets are weakest, and its falling delay moves by less than 1.2 ps, so the whole path's rise-fall split moves down by about 4 ps at tt, ss and ff and by 11 to 12 ps at slow and cold. The other benches that the receiver reaches, before (commit 7acb042) and after (commit a3a4f9f), each through `signoff sim` (schematic, with the segment cells from their extraction):
 
