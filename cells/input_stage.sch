@@ -17,10 +17,10 @@ T {where the slave takes segment 3's output on alt and fb's copy takes the slave
 T {Each leg's enable devices sit at out, so an off leg cuts its data device and inner node off from out and its} 0 -550 0 0 0.2 0.2 {}
 T {input may toggle without moving the other leg's delay. In an AOI22 tried first, the off leg's input} 0 -530 0 0 0.2 0.2 {}
 T {moved the rising output by 15 ps at tt with 10 fF on out.} 0 -510 0 0 0.2 0.2 {}
-T {A small pfet beside each leg's enable nfet takes y1 (y2) up to out's level, so with the strobe idle low} 800 -560 0 0 0.2 0.2 {}
-T {y1 does not drift and the first edge matches the steady one. An nfet beside the enable pfet for x1 dragged} 800 -540 0 0 0.2 0.2 {}
-T {x1 to ground behind every falling edge, which slowed the next gate and moved the segment's rise less fall} 800 -520 0 0 0.2 0.2 {}
-T {by 7 ps at tt. Data devices at out instead moved the other leg's delay by up to 21 ps with its input toggling.} 800 -500 0 0 0.2 0.2 {}
+T {The enable devices sit at out, and a leg's inner nodes are never left to float. In the on leg MNT1 ties x1 to y1,} 800 -560 0 0 0.2 0.2 {}
+T {which MN1 takes to ground, and MPT1 takes y1 up to out's level, so with the input still high or low neither node} 800 -540 0 0 0.2 0.2 {}
+T {drifts and the first edge of a burst has the steady delay. In the off leg MPH1 holds x1 at vdd. Tying x1 to} 800 -520 0 0 0.2 0.2 {}
+T {ground through the input instead sped the fall and slowed the rise, 12 to 26 ps of segment rise less fall.} 800 -500 0 0 0.2 0.2 {}
 T {enable inverters} 0 -470 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 -400 0 0 {name=MPE1 L=0.15 W=0.42 nf=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -430 0 1 {name=l1 lab=vdd}
@@ -99,28 +99,34 @@ T {equal to MN1} 890 250 0 0 0.2 0.2 {}
 T {rest high with both legs off} 1600 -170 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1600 -100 0 0 {name=MPR1 L=0.15 W=0.42 nf=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1620 -130 0 1 {name=l49 lab=vdd}
-C {devices/lab_pin.sym} 1580 -100 0 0 {name=l50 lab=alt_enable}
-C {devices/lab_pin.sym} 1620 -70 0 1 {name=l51 lab=r1}
+C {devices/lab_pin.sym} 1580 -100 0 0 {name=l50 lab=rest_n}
+C {devices/lab_pin.sym} 1620 -70 0 1 {name=l51 lab=out}
 C {devices/lab_pin.sym} 1620 -100 0 1 {name=l52 lab=vdd}
-T {minimum, only holds a static level} 1690 -110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 20 0 0 {name=MPR2 L=0.15 W=0.42 nf=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1620 -10 0 1 {name=l53 lab=r1}
-C {devices/lab_pin.sym} 1580 20 0 0 {name=l54 lab=enable}
-C {devices/lab_pin.sym} 1620 50 0 1 {name=l55 lab=out}
-C {devices/lab_pin.sym} 1620 20 0 1 {name=l56 lab=vdd}
-T {minimum} 1690 10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 140 0 0 {name=MPR3 L=0.15 W=0.42 nf=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1620 110 0 1 {name=l57 lab=vdd}
-C {devices/lab_pin.sym} 1580 140 0 0 {name=l58 lab=enable}
-C {devices/lab_pin.sym} 1620 170 0 1 {name=l59 lab=r2}
-C {devices/lab_pin.sym} 1620 140 0 1 {name=l60 lab=vdd}
-T {mirror of MPR1 and MPR2, so out carries} 1690 130 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1600 260 0 0 {name=MPR4 L=0.15 W=0.42 nf=1 model=pfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1620 230 0 1 {name=l61 lab=r2}
-C {devices/lab_pin.sym} 1580 260 0 0 {name=l62 lab=alt_enable}
-C {devices/lab_pin.sym} 1620 290 0 1 {name=l63 lab=out}
-C {devices/lab_pin.sym} 1620 260 0 1 {name=l64 lab=vdd}
-T {the same drains whichever leg is on} 1690 250 0 0 0.2 0.2 {}
+T {minimum, holds a static level; one drain on out whichever leg is on, and no inner node} 1690 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 -100 0 0 {name=MPR2 L=0.15 W=0.42 nf=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 -130 0 1 {name=l53 lab=vdd}
+C {devices/lab_pin.sym} 1980 -100 0 0 {name=l54 lab=enable_n}
+C {devices/lab_pin.sym} 2020 -70 0 1 {name=l55 lab=rest_n}
+C {devices/lab_pin.sym} 2020 -100 0 1 {name=l56 lab=vdd}
+T {NAND of the enable inverses, minimum, static} 2090 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 20 0 0 {name=MPR3 L=0.15 W=0.42 nf=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 2020 -10 0 1 {name=l57 lab=vdd}
+C {devices/lab_pin.sym} 1980 20 0 0 {name=l58 lab=alt_enable_n}
+C {devices/lab_pin.sym} 2020 50 0 1 {name=l59 lab=rest_n}
+C {devices/lab_pin.sym} 2020 20 0 1 {name=l60 lab=vdd}
+T {minimum} 2090 10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 140 0 0 {name=MNR1 L=0.15 W=0.42 nf=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2020 110 0 1 {name=l61 lab=rest_n}
+C {devices/lab_pin.sym} 1980 140 0 0 {name=l62 lab=enable_n}
+C {devices/lab_pin.sym} 2020 170 0 1 {name=l63 lab=rest_m}
+C {devices/lab_pin.sym} 2020 140 0 1 {name=l64 lab=vss}
+T {minimum} 2090 130 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 2000 260 0 0 {name=MNR2 L=0.15 W=0.42 nf=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 2020 230 0 1 {name=l65 lab=rest_m}
+C {devices/lab_pin.sym} 1980 260 0 0 {name=l66 lab=alt_enable_n}
+C {devices/lab_pin.sym} 2020 290 0 1 {name=l67 lab=vss}
+C {devices/lab_pin.sym} 2020 260 0 1 {name=l68 lab=vss}
+T {minimum} 2090 250 0 0 0.2 0.2 {}
 T {partners of the enable nfets} 400 80 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 400 140 0 0 {name=MPT1 L=0.15 W=0.42 nf=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 110 0 1 {name=l69 lab=y1}
@@ -134,3 +140,28 @@ C {devices/lab_pin.sym} 1180 140 0 0 {name=l78 lab=alt_enable_n}
 C {devices/lab_pin.sym} 1220 170 0 1 {name=l79 lab=out}
 C {devices/lab_pin.sym} 1220 140 0 1 {name=l80 lab=vdd}
 T {equal to MPT1} 1290 130 0 0 0.2 0.2 {}
+T {ties and holders of x1 and x2} 400 -170 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 260 0 0 {name=MNT1 L=0.22 W=0.42 nf=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 420 230 0 1 {name=l81 lab=x1}
+C {devices/lab_pin.sym} 380 260 0 0 {name=l82 lab=enable}
+C {devices/lab_pin.sym} 420 290 0 1 {name=l83 lab=y1}
+C {devices/lab_pin.sym} 420 260 0 1 {name=l84 lab=vss}
+T {0.22 um long: at 0.15 it lifted the segment's rise less fall by 1 to 1.5 ps, at 0.3 it lowered it by 1.4 ps at slow and cold} 490 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 260 0 0 {name=MNT2 L=0.22 W=0.42 nf=1 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1220 230 0 1 {name=l85 lab=x2}
+C {devices/lab_pin.sym} 1180 260 0 0 {name=l86 lab=alt_enable}
+C {devices/lab_pin.sym} 1220 290 0 1 {name=l87 lab=y2}
+C {devices/lab_pin.sym} 1220 260 0 1 {name=l88 lab=vss}
+T {equal to MNT1} 1290 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -100 0 0 {name=MPH1 L=0.22 W=0.42 nf=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 420 -130 0 1 {name=l89 lab=vdd}
+C {devices/lab_pin.sym} 380 -100 0 0 {name=l90 lab=enable}
+C {devices/lab_pin.sym} 420 -70 0 1 {name=l91 lab=x1}
+C {devices/lab_pin.sym} 420 -100 0 1 {name=l92 lab=vdd}
+T {minimum, holds a static level; as long as MNT1, whose gate column it shares} 490 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -100 0 0 {name=MPH2 L=0.22 W=0.42 nf=1 model=pfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1220 -130 0 1 {name=l93 lab=vdd}
+C {devices/lab_pin.sym} 1180 -100 0 0 {name=l94 lab=alt_enable}
+C {devices/lab_pin.sym} 1220 -70 0 1 {name=l95 lab=x2}
+C {devices/lab_pin.sym} 1220 -100 0 1 {name=l96 lab=vdd}
+T {equal to MPH1} 1290 -110 0 0 0.2 0.2 {}

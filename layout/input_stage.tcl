@@ -7,12 +7,15 @@ set data_n 1.89
 set enable_p 6.9
 set enable_n 2.1
 set small 0.42
+set tie_length 0.22
+set short_length $gate
 
 # One tier: n rows below a channel of six metal1 tracks, p rows above. The legs share one island,
-# with out in its middle gap, so the two legs' enable devices share one drain of each type. The pfet
-# partners of the enable nfets sit in a small island of their own, and the rest pull-up and the
-# enable inverters to the right. y1 and y2 reach the partners on metal2 over the rows, so no inner
-# node runs beside the channel's tracks.
+# with out in its middle gap, so the two legs' enable devices share one drain of each type. To the
+# right sit the tie and holder of x1 on one gate column, the pfet partners of the enable nfets, the
+# tie and holder of x2, the rest pull-up with its NAND, and the enable inverters. y1 and y2 run on
+# metal2 over the n row and x1 and x2 over the p row, so no inner node runs beside the channel's
+# tracks.
 
 # along x
 set wide_gap 0.54       ;# a strap into the channel passes a gate contact there at li spacing
@@ -46,11 +49,17 @@ foreach net {en aen en_n in alt out} k {0 1 2 3 4 5} {
     set track($net) [expr {$n_edge + $track_inset + $k * $track_pitch}]
 }
 set track(aen_n) $track(in)
+set track(rest) $track(alt)
 
 # metal2 runs of y1 and y2 over the legs' n row
 set cross(y1) [expr {$n_edge - 1.0}]
 set cross(y2) [expr {$n_edge - 1.6}]
 set partner_middle [expr {$p_edge + $small / 2}]
+set tie_middle [expr {$n_edge - $small / 2}]
+
+# metal2 runs of x1 and x2 over the legs' p row
+set cross(x1) [expr {$p_edge + 1.0}]
+set cross(x2) [expr {$p_edge + 1.6}]
 
 # drawing helpers
 proc rect {layer x1 y1 x2 y2} {
@@ -138,6 +147,12 @@ proc across {x net} {
     global p_edge n_edge track
     vertical_li $x [expr {$n_edge - 0.30}] [expr {$p_edge + 0.30}]
     li_to_metal1 $x $track($net)
+}
+
+# a diffusion node strapped across the channel from its n row to its p row, with no track
+proc bridge {x} {
+    global p_edge n_edge
+    vertical_li $x [expr {$n_edge - 0.30}] [expr {$p_edge + 0.30}]
 }
 
 # poly contact on a gate column in the channel
@@ -233,8 +248,22 @@ across $g2 out
 lassign $gates in_gate en_gate aen_gate alt_gate
 set legs_right [expr {$g4 + $rail_gap / 2}]
 
-# pfet partners, p only: y1 | enable_n | out | alt_enable_n | y2
+# tie and holder of x1: x1 | enable | vdd over x1 | enable | y1, one gate column as long as the tie
 set x [expr {$legs_right + $island_gap}]
+set gate $tie_length
+lassign [island $x [list $wide_gap $rail_gap] [list [list $small $small en en]]] centres gates
+set gate $short_length
+lassign $centres h0 h1
+contact p $h0 $small
+contact n $h0 $small
+bridge $h0
+contact p $h1 $small
+contact n $h1 $small
+to_rail p $h1 $small
+set hold_right [expr {$h1 + $rail_gap / 2}]
+
+# pfet partners, p only: y1 | enable_n | out | alt_enable_n | y2
+set x [expr {$hold_right + $island_gap}]
 set gaps [list $inner_gap $wide_gap $inner_gap]
 set devices [list [list $small 0 en_n -] [list $small 0 aen_n -]]
 lassign [island $x $gaps $devices] centres gates
@@ -243,8 +272,34 @@ foreach c $centres { contact p $c $small }
 to_track p $k1 out
 set pass_right [expr {$k2 + $inner_gap / 2}]
 
-# y1 and y2 from the legs' n row up to the partners
-foreach net {y1 y2} from [list $g1 $g3] to [list $k0 $k2] {
+# tie and holder of x2: vdd | alt_enable | x2 over y2 | alt_enable | x2
+set x [expr {$pass_right + $island_gap}]
+set gate $tie_length
+lassign [island $x [list $rail_gap $wide_gap] [list [list $small $small aen aen]]] centres gates
+set gate $short_length
+lassign $centres t0 t1
+contact p $t0 $small
+contact n $t0 $small
+to_rail p $t0 $small
+contact p $t1 $small
+contact n $t1 $small
+bridge $t1
+set tie_right [expr {$t1 + $wide_gap / 2}]
+
+# y1 and y2 from the legs' n row to the partners and the ties, and x1 and x2 from the legs' p row to
+# the holders; the y runs pass under the channel's tracks on metal2, the x runs over the p row
+foreach net {y1 y2} from [list $g1 $g3] to [list $k0 $k2] tie [list $h1 $t0] {
+    li_to_metal1 $from $cross($net)
+    metal1_to_metal2 $from $cross($net)
+    li_to_metal1 $to $partner_middle
+    metal1_to_metal2 $to $partner_middle
+    li_to_metal1 $tie $tie_middle
+    metal1_to_metal2 $tie $tie_middle
+    metal2 $from $cross($net) [expr {max($to, $tie)}] $cross($net)
+    metal2 $to $cross($net) $to $partner_middle
+    metal2 $tie $cross($net) $tie $tie_middle
+}
+foreach net {x1 x2} from [list $g1 $g3] to [list $h0 $t1] {
     li_to_metal1 $from $cross($net)
     metal1_to_metal2 $from $cross($net)
     li_to_metal1 $to $partner_middle
@@ -253,17 +308,31 @@ foreach net {y1 y2} from [list $g1 $g3] to [list $k0 $k2] {
     metal2 $to $cross($net) $to $partner_middle
 }
 
-# rest pull-up, p only: vdd | alt_enable | r1 | enable | out | alt_enable | r2 | enable | vdd
-set x [expr {$pass_right + $island_gap}]
-set gaps [list $rail_gap $bare_gap $wide_gap $bare_gap $rail_gap]
-set devices [list [list $small 0 aen -] [list $small 0 en -] [list $small 0 aen -] [list $small 0 en -]]
+# rest pull-up and the NAND that drives it, p: out | rest_n | vdd | enable_n | rest_n | alt_enable_n
+# | vdd, n under the last two gates: rest_n | enable_n | rest_m | alt_enable_n | vss. The NAND's n
+# rest_n reaches the pull-up's gate contact straight up its own column.
+set x [expr {$tie_right + $island_gap}]
+set gaps [list $wide_gap $rail_gap $wide_gap $rail_gap]
+set devices [list [list $small 0 rest -] [list $small 0 en_n -] [list $small 0 aen_n -]]
 lassign [island $x $gaps $devices] centres gates
-lassign $centres q0 q1 q2 q3 q4
-foreach c [list $q0 $q2 $q4] { contact p $c $small }
-to_rail p $q0 $small
-to_rail p $q4 $small
-to_track p $q2 out
-set rest_right [expr {$q4 + $rail_gap / 2}]
+lassign $centres q0 q1 q2 q3
+lassign $gates rest_gate
+foreach c $centres { contact p $c $small }
+to_track p $q0 out
+to_rail p $q1 $small
+to_track p $q2 rest
+to_rail p $q3 $small
+set nand_gap [expr {2 * $rail_gap + $gate}]
+set x [expr {$rest_gate - $nand_gap / 2}]
+set gaps [list $nand_gap $wide_gap $rail_gap]
+set devices [list [list 0 $small - en_n] [list 0 $small - aen_n]]
+lassign [island $x $gaps $devices] centres gates
+lassign $centres m0 m1 m2
+contact n $m0 $small
+to_track n $m0 rest
+contact n $m2 $small
+to_rail n $m2 $small
+set rest_right [expr {$q3 + $rail_gap / 2}]
 
 # enable inverters on one island: enable_n | enable | vdd, vss | alt_enable | alt_enable_n
 set x [expr {$rest_right + $island_gap}]
@@ -287,7 +356,8 @@ track in 0 $in_gate
 track alt 0 $alt_gate
 track en $en_gate $cell_right
 track aen $aen_gate $cell_right
-track out $g2 $q2 $out_width
+track out $g2 $q0 $out_width
+track rest $rest_gate $q2
 track en_n $en_gate $e0
 track aen_n $aen_gate $e2
 
@@ -326,7 +396,7 @@ track_pin in in 0 0.14 1
 track_pin enable en $edge $cell_right 2
 track_pin alt alt 0 0.14 3
 track_pin alt_enable aen $edge $cell_right 4
-track_pin out out [expr {$q2 - 0.13}] [expr {$q2 + 0.13}] 5
+track_pin out out [expr {$q0 - 0.13}] [expr {$q0 + 0.13}] 5
 pin vdd metal1 0 [expr {$vdd_middle - $rail_width / 2}] 0.5 [expr {$vdd_middle + $rail_width / 2}] 6
 pin vss metal1 0 [expr {$vss_middle - $rail_width / 2}] 0.5 [expr {$vss_middle + $rail_width / 2}] 7
 
