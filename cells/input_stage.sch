@@ -141,25 +141,25 @@ C {devices/lab_pin.sym} 1220 170 0 1 {name=l79 lab=out}
 C {devices/lab_pin.sym} 1220 140 0 1 {name=l80 lab=vdd}
 T {equal to MPT1} 1290 130 0 0 0.2 0.2 {}
 T {ties and holders of x1 and x2} 400 -170 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 260 0 0 {name=MNT1 L=0.22 W=0.42 nf=1 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 260 0 0 {name=MNT1 L=0.15 W=0.42 nf=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 420 230 0 1 {name=l81 lab=x1}
 C {devices/lab_pin.sym} 380 260 0 0 {name=l82 lab=enable}
 C {devices/lab_pin.sym} 420 290 0 1 {name=l83 lab=y1}
 C {devices/lab_pin.sym} 420 260 0 1 {name=l84 lab=vss}
-T {0.22 um long: at 0.15 it lifted the segment's rise less fall by 1 to 1.5 ps, at 0.3 it lowered it by 1.4 ps at slow and cold} 490 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 260 0 0 {name=MNT2 L=0.22 W=0.42 nf=1 model=nfet_01v8_lvt spiceprefix=X}
+T {minimum; at 0.22 um long it lowered the segment's rise less fall by 1.0 to 1.7 ps, most at slow and cold} 490 250 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 260 0 0 {name=MNT2 L=0.15 W=0.42 nf=1 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1220 230 0 1 {name=l85 lab=x2}
 C {devices/lab_pin.sym} 1180 260 0 0 {name=l86 lab=alt_enable}
 C {devices/lab_pin.sym} 1220 290 0 1 {name=l87 lab=y2}
 C {devices/lab_pin.sym} 1220 260 0 1 {name=l88 lab=vss}
 T {equal to MNT1} 1290 250 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 -100 0 0 {name=MPH1 L=0.22 W=0.42 nf=1 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 -100 0 0 {name=MPH1 L=0.15 W=0.42 nf=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 420 -130 0 1 {name=l89 lab=vdd}
 C {devices/lab_pin.sym} 380 -100 0 0 {name=l90 lab=enable}
 C {devices/lab_pin.sym} 420 -70 0 1 {name=l91 lab=x1}
 C {devices/lab_pin.sym} 420 -100 0 1 {name=l92 lab=vdd}
-T {minimum, holds a static level; as long as MNT1, whose gate column it shares} 490 -110 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 -100 0 0 {name=MPH2 L=0.22 W=0.42 nf=1 model=pfet_01v8 spiceprefix=X}
+T {minimum, holds a static level; shares MNT1's gate column} 490 -110 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 -100 0 0 {name=MPH2 L=0.15 W=0.42 nf=1 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1220 -130 0 1 {name=l93 lab=vdd}
 C {devices/lab_pin.sym} 1180 -100 0 0 {name=l94 lab=alt_enable}
 C {devices/lab_pin.sym} 1220 -70 0 1 {name=l95 lab=x2}

@@ -7,15 +7,15 @@ set data_n 1.89
 set enable_p 6.9
 set enable_n 2.1
 set small 0.42
-set tie_length 0.22
+set tie_length 0.15
 set short_length $gate
 
 # One tier: n rows below a channel of six metal1 tracks, p rows above. The legs share one island,
-# with out in its middle gap, so the two legs' enable devices share one drain of each type. To the
-# right sit the tie and holder of x1 on one gate column, the pfet partners of the enable nfets, the
-# tie and holder of x2, the rest pull-up with its NAND, and the enable inverters. y1 and y2 run on
-# metal2 over the n row and x1 and x2 over the p row, so no inner node runs beside the channel's
-# tracks.
+# with out in its middle gap, so the two legs' enable devices share one drain of each type. The tie
+# and holder of each leg's x node sit on one gate column on that leg's own side, so x1 and x2 run
+# alike and neither passes out. The pfet partners of the enable nfets, the rest pull-up with its
+# NAND and the enable inverters follow to the right. y1 and y2 run on metal2 over the n row and x1
+# and x2 over the p row, so no inner node runs beside the channel's tracks.
 
 # along x
 set wide_gap 0.54       ;# a strap into the channel passes a gate contact there at li spacing
@@ -43,9 +43,11 @@ set p_edge [expr {$n_edge + 2 * $track_inset + 5 * $track_pitch}]
 set vdd_tap_bottom [expr {$p_edge + $enable_p + $tap_gap}]
 set cell_top [expr {$vdd_tap_bottom + $tap_height + $well_past_tap}]
 
-# tracks from the n row up: enable, alt_enable, enable_n, in and alt_enable_n, alt, out; out runs
-# next to the p rows, beside alt over only the legs' width
-foreach net {en aen en_n in alt out} k {0 1 2 3 4 5} {
+# tracks from the n row up: enable, alt_enable, alt, in and alt_enable_n, enable_n, out. out runs
+# next to the p rows with the static enable_n between it and both inputs, since an off leg's input
+# toggles beside it through every read. An enable's track lies at least two below its inverse's,
+# so the split poly columns of the enable devices keep their contacts apart.
+foreach net {en aen alt in en_n out} k {0 1 2 3 4 5} {
     set track($net) [expr {$n_edge + $track_inset + $k * $track_pitch}]
 }
 set track(aen_n) $track(in)
@@ -59,7 +61,7 @@ set tie_middle [expr {$n_edge - $small / 2}]
 
 # metal2 runs of x1 and x2 over the legs' p row
 set cross(x1) [expr {$p_edge + 1.0}]
-set cross(x2) [expr {$p_edge + 1.6}]
+set cross(x2) [expr {$p_edge + 1.0}]
 
 # drawing helpers
 proc rect {layer x1 y1 x2 y2} {
@@ -224,9 +226,25 @@ cd build/layout
 file delete -force input_stage.mag
 load input_stage -force
 
+# tie and holder of x1, left of the legs: vdd | enable | x1 over y1 | enable | x1, one gate column as
+# long as the tie, so x1 reaches them without passing out
+set x $edge_gap
+set gate $tie_length
+lassign [island $x [list $rail_gap $wide_gap] [list [list $small $small en en]]] centres gates
+set gate $short_length
+lassign $centres h0 h1
+lassign $gates hold_gate
+contact p $h0 $small
+contact n $h0 $small
+to_rail p $h0 $small
+contact p $h1 $small
+contact n $h1 $small
+bridge $h1
+set hold_right [expr {$h1 + $wide_gap / 2}]
+
 # the two legs: vdd | in | x1 | enable_n | out | alt_enable_n | x2 | alt | vdd over
 # vss | in | y1 | enable | out | alt_enable | y2 | alt | vss
-set x $edge_gap
+set x [expr {$hold_right + $island_gap}]
 set gaps [list $rail_gap $step_gap $wide_gap $step_gap $rail_gap]
 set devices [list [list $data_p $data_n in in] [list $enable_p $enable_n en_n en] \
     [list $enable_p $enable_n aen_n aen] [list $data_p $data_n alt alt]]
@@ -248,22 +266,22 @@ across $g2 out
 lassign $gates in_gate en_gate aen_gate alt_gate
 set legs_right [expr {$g4 + $rail_gap / 2}]
 
-# tie and holder of x1: x1 | enable | vdd over x1 | enable | y1, one gate column as long as the tie
+# tie and holder of x2, right of the legs: x2 | alt_enable | vdd over x2 | alt_enable | y2
 set x [expr {$legs_right + $island_gap}]
 set gate $tie_length
-lassign [island $x [list $wide_gap $rail_gap] [list [list $small $small en en]]] centres gates
+lassign [island $x [list $wide_gap $rail_gap] [list [list $small $small aen aen]]] centres gates
 set gate $short_length
-lassign $centres h0 h1
-contact p $h0 $small
-contact n $h0 $small
-bridge $h0
-contact p $h1 $small
-contact n $h1 $small
-to_rail p $h1 $small
-set hold_right [expr {$h1 + $rail_gap / 2}]
+lassign $centres t0 t1
+contact p $t0 $small
+contact n $t0 $small
+bridge $t0
+contact p $t1 $small
+contact n $t1 $small
+to_rail p $t1 $small
+set tie_right [expr {$t1 + $rail_gap / 2}]
 
 # pfet partners, p only: y1 | enable_n | out | alt_enable_n | y2
-set x [expr {$hold_right + $island_gap}]
+set x [expr {$tie_right + $island_gap}]
 set gaps [list $inner_gap $wide_gap $inner_gap]
 set devices [list [list $small 0 en_n -] [list $small 0 aen_n -]]
 lassign [island $x $gaps $devices] centres gates
@@ -272,34 +290,26 @@ foreach c $centres { contact p $c $small }
 to_track p $k1 out
 set pass_right [expr {$k2 + $inner_gap / 2}]
 
-# tie and holder of x2: vdd | alt_enable | x2 over y2 | alt_enable | x2
-set x [expr {$pass_right + $island_gap}]
-set gate $tie_length
-lassign [island $x [list $rail_gap $wide_gap] [list [list $small $small aen aen]]] centres gates
-set gate $short_length
-lassign $centres t0 t1
-contact p $t0 $small
-contact n $t0 $small
-to_rail p $t0 $small
-contact p $t1 $small
-contact n $t1 $small
-bridge $t1
-set tie_right [expr {$t1 + $wide_gap / 2}]
-
-# y1 and y2 from the legs' n row to the partners and the ties, and x1 and x2 from the legs' p row to
-# the holders; the y runs pass under the channel's tracks on metal2, the x runs over the p row
-foreach net {y1 y2} from [list $g1 $g3] to [list $k0 $k2] tie [list $h1 $t0] {
+# y1 and y2 from the legs' n row to the ties and the partners on metal2 over the n row. y1 passes
+# x2's tie, so y2 rises from its own run to that tie on metal1.
+foreach net {y1 y2} from [list $g1 $g3] to [list $k0 $k2] {
     li_to_metal1 $from $cross($net)
     metal1_to_metal2 $from $cross($net)
     li_to_metal1 $to $partner_middle
     metal1_to_metal2 $to $partner_middle
-    li_to_metal1 $tie $tie_middle
-    metal1_to_metal2 $tie $tie_middle
-    metal2 $from $cross($net) [expr {max($to, $tie)}] $cross($net)
     metal2 $to $cross($net) $to $partner_middle
-    metal2 $tie $cross($net) $tie $tie_middle
 }
-foreach net {x1 x2} from [list $g1 $g3] to [list $h0 $t1] {
+metal2 $h0 $cross(y1) $k0 $cross(y1)
+metal2 $g3 $cross(y2) $k2 $cross(y2)
+li_to_metal1 $h0 $tie_middle
+metal1_to_metal2 $h0 $tie_middle
+metal2 $h0 $cross(y1) $h0 $tie_middle
+li_to_metal1 $t1 $tie_middle
+rect m1 [expr {$t1 - 0.13}] $cross(y2) [expr {$t1 + 0.13}] $tie_middle
+metal1_to_metal2 $t1 $cross(y2)
+
+# x1 and x2 from the legs' p row out to their holders on metal2 over the p row
+foreach net {x1 x2} from [list $g1 $g3] to [list $h1 $t0] {
     li_to_metal1 $from $cross($net)
     metal1_to_metal2 $from $cross($net)
     li_to_metal1 $to $partner_middle
@@ -311,7 +321,7 @@ foreach net {x1 x2} from [list $g1 $g3] to [list $h0 $t1] {
 # rest pull-up and the NAND that drives it, p: out | rest_n | vdd | enable_n | rest_n | alt_enable_n
 # | vdd, n under the last two gates: rest_n | enable_n | rest_m | alt_enable_n | vss. The NAND's n
 # rest_n reaches the pull-up's gate contact straight up its own column.
-set x [expr {$tie_right + $island_gap}]
+set x [expr {$pass_right + $island_gap}]
 set gaps [list $wide_gap $rail_gap $wide_gap $rail_gap]
 set devices [list [list $small 0 rest -] [list $small 0 en_n -] [list $small 0 aen_n -]]
 lassign [island $x $gaps $devices] centres gates
@@ -354,7 +364,7 @@ set cell_right [expr {$e2 + $wide_gap / 2 + $edge_gap}]
 # the rest pull-up, its last drain, to keep its wiring short
 track in 0 $in_gate
 track alt 0 $alt_gate
-track en $en_gate $cell_right
+track en $hold_gate $cell_right
 track aen $aen_gate $cell_right
 track out $g2 $q0 $out_width
 track rest $rest_gate $q2
