@@ -731,7 +731,7 @@ The drawn phase interpolator, 38.36 by 14.31 um.
 
 .. image:: input_stage_layout.png
 
-The drawn input stage, 10.48 by 14.18 um.
+The drawn input stage, 13.05 by 14.18 um.
 
 .. image:: output_stage_layout.png
 

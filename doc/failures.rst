@@ -1048,3 +1048,81 @@ to pclk on a two-flop synchroniser while STATE and CODE come in the status snaps
 handshake round trip later. The read lies three logic clocks after the loop entered the range
 error both before and after the change. It passed before only because the snapshot happened to
 land in between. Fix: RANGE_ERROR travels in the snapshot with STATE and CODE.
+
+The drifting node behind the slave
+----------------------------------
+The input stage behind the slave has its enable tied high, and its input, the slave's output,
+idles high while the strobe idles. x1, between the off data pfet MP1 and the on enable pfet MP2,
+then follows out down only until MP2 stops conducting, and goes on sinking through MP2's
+subthreshold current. In steady state it starts each rising output from 0.39 to 0.88 V, and from
+the operating point from 0.34 to 0.46 V, so the first rising edge of a burst charges it further
+and leaves late. The rest pull-up's node r2, between an off and an on pfet on out, did the same on
+a smaller scale. A scratch deck of the stage and the output buffer, driven by an output stage and
+loaded as in the top level, split the first rising edge at dqs_delayed as below (ps, first less
+steady, 400 MHz). The output buffer driven by an inverter alone showed no first-edge shift at
+all, so it only carries the slower edge of its input.
+
+=========================  =====  =====  =====  ==========  =====================
+Part                       tt     ss     ff     Slow, cold  Fast, hot, low supply
+=========================  =====  =====  =====  ==========  =====================
+Stage behind the slave     +2.34  +2.99  +1.45  +4.36       +0.57
+Output buffer              +0.17  +0.21  +0.11  +0.25       +0.05
+=========================  =====  =====  =====  ==========  =====================
+
+Every variant that takes x1 to a rail on every cycle gives the first edge the steady delay, but
+the stage then charges x1 from the rail on every rising output, and how x1 is discharged moves
+the segment's rise less fall. The input stage is the same cell in every segment, so each variant
+was judged by the gate bench (segment rise less fall at code 0, against tt +4.0, ss +4.2, ff +7.4,
+slow and cold -10.4 and fast and hot at low supply +11.2 ps), with the extracted cell of commit
+7acb042 and the added devices at estimated junction areas:
+
+==============================================  =====  =====  =====  ==========  =====================
+Change in the segment's rise less fall (ps)     tt     ss     ff     Slow, cold  Fast, hot, low supply
+==============================================  =====  =====  =====  ==========  =====================
+nfet from x1 to ground, gated by the input      -18.6  -26.2  -12.1  -19.6       -19.3
+nfet from x1 to y1, gated by the input          -5.8   -7.8   -3.0   -7.2        -5.1
+nfet from x1 to out, gated by enable            +6.7   +5.9   +7.1   +9.1        +6.8
+tie from x1 to y1 gated by enable, L = 0.15     +1.3   -1.1   +3.3   +3.0        +1.5
+tie, L = 0.5                                    -2.0   -4.2   0.0    -2.0        -1.4
+tie and holder, L = 0.22, drawn                 -1.1   -2.9   +1.1   -1.5        -0.1
+tie and holder, L = 0.15, drawn                 +0.3   -1.8   +2.1   +0.2        +1.0
+==============================================  =====  =====  =====  ==========  =====================
+
+The first speeds the falling output through MP2 and the new device while the rising one charges
+x1 from ground. The nfet beside MP2 is the partner tried before, whose x1 loads the tail of out's
+falling edge. The tie figures are taken with one rest chain removed, which alone moved the segment
+by -0.3 to -0.7 ps. Shorting x1 to y1 outright turns each leg into an inverter and a transmission
+gate: the rising output got 18 ps faster at tt, and an off leg's toggling input moved the on leg's
+delay by 1.1 to 1.8 ps against 0.2 to 0.5 (input legs deck), since the off leg's inner node now
+swings rail to rail. For r2, an nfet partner beside each rest chain's out-side pfet slowed the
+rising output by 3.1 ps at tt and 4.4 ps at slow and cold. Dropping the second rest chain instead
+left the two legs 1.0 to 2.0 ps apart on the falling output, against 0.3 to 0.5 ps, which would
+bias a slave sweep. With x1 and r2 mended, the off leg's x2 in fb's copy still moved the slave's
+output by 0.1 ps: the input's rise kicks it to 1.98 V while floating, and it sits at 1.70 V at the
+operating point.
+
+The first drawing put the tie and holder of x2 beyond the pfet partners, so x2 and y2 ran twice
+as far as x1 and y1, and alt ran on the track beside out and over x1's strap. The input legs deck
+then found the two legs 1.2 to 1.8 ps apart on the rising output (0.6 to 0.9 before) and an off
+leg's toggling input moving the on leg by 0.53 to 0.83 ps (0.39 to 0.50 before). Most of that came
+through alt's 0.18 fF to out, which the stage had before too: with x1 now swinging rail to rail,
+removing that one capacitance in a copy of the extracted cell dropped the coupling to 0.28 to
+0.31 ps.
+
+Fix: in each leg a 0.42 um lvt nfet of minimum length ties x1 to y1 while the leg is on, so x1 goes
+to ground with y1 whenever the input is high, and to vdd with MP1 when it is low, and a 0.42 um
+pfet holds x1 at vdd while the leg is off. Tie and holder share one gate column on their own leg's
+side of the cell, so x1 and x2 run alike and neither passes out, and enable_n, a static level, now
+runs between out and both inputs. The rest pull-up is one pfet driven by a NAND of the two enable
+inverses, so no rest node follows out and out carries one rest drain whichever leg is on. The
+tie's length sets the balance: at 0.22 um the drawn cell lowered the segment's rise less fall by
+1.0 to 1.7 ps against the minimum length, most at slow and cold, where the segment leans negative.
+The scratch figures come from `signoff sim` of the gate bench, the input legs deck and a scratch
+deck at the corner named, on the extracted cell of commit 7acb042 with added devices. The drawn
+rows come from the extracted cell of commit 33f01dc, the 0.22 um row from a scratch copy of its
+script with that length, and the first drawing's figures from commit 324d9a4.
+
+The gate bench's operating point failed twice on these scratch cells (slow and cold and fast and
+hot at low supply, code 12, "timestep too small" at a mirror stage's body node, with device
+bypass), and converged on the same deck without bypass. The drawn cell has passed every deck run
+since, but every bench with bypass keeps that hazard.

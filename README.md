@@ -247,7 +247,7 @@ The drawn line's mean coarse step is 58.85, 79.61 and 45.07 ps at tt, ss and ff 
 
 The input stage and the output stage are drawn too (`layout/input_stage.tcl`, `layout/output_stage.tcl`), so every cell of all five segments, the input stages in front of the detector and behind the slave, and the gates built from these two cells in the top level are simulated from their extraction in every bench of the IP. Still schematic are the receivers, the detector, the divider and the output buffer, and the wires between the cells of a segment stay as the estimates in `spice/segment.spice`.
 
-The input stage is 10.48 by 14.18 um in one tier. Both legs share one diffusion island, so the two enable pfets and the two enable nfets each share one drain on out. The rest pull-up, the enable inverters and the pass partners sit in small islands of their own. Each leg keeps its enable devices at out and its data devices at the rails, and each enable nfet has a 0.42 um plain pfet in parallel, gated by the inverted enable. With the gate open and the input low, the node between the enable nfet and the off data nfet then follows out to vdd instead of stopping a threshold short and drifting while the strobe is idle, so the first edge of a burst has the steady delay. Moving the data devices next to out, as was done in the mirror stage's turnaround NAND, would have put an off leg's data device on out, and an off leg's input toggles through every read in the slave and in fb's copy in front of the detector. A pass partner beside the enable pfets too unbalanced the segment's rise and fall (Design failures, "Data devices at the input stage's output"). The input legs deck (`make input-legs`) drives one leg while the other leg's input runs at 9/8 of its period, and prints how far the on leg's delay moves over the phase between them.
+The input stage is 13.05 by 14.18 um in one tier. Both legs share one diffusion island, so the two enable pfets and the two enable nfets each share one drain on out. Each leg keeps its enable devices at out and its data devices at the rails, so an off leg cuts its data devices off from out and its input may toggle through every read, as it does in the slave and in fb's copy in front of the detector. No inner node of a leg is left to float in either state. In the on leg a 0.42 um lvt nfet ties x1, between the two pfets, to y1, between the two nfets, and a 0.42 um plain pfet beside the enable nfet takes y1 up to out's level. With the input still high, x1 then sits at ground with y1 rather than a threshold above out, and with it still low both sit at vdd, so the first edge of a burst has the steady delay whichever level the input idles at. In the off leg a 0.42 um pfet holds x1 at vdd. The rest pull-up, which holds out high with both legs off, is a single pfet driven by a NAND of the two enable inverses, so it hangs one drain on out whichever leg is on and no node of it follows out. The tie and holder of each leg share one gate column on that leg's own side of the legs' island, and enable_n, a static level, runs on the track between out and both inputs. Taking x1 to a rail moves the segment's rise less fall, and how it is discharged sets by how much, so the tie's length was chosen on the segment's balance (Design failures, "The drifting node behind the slave", and before it "Data devices at the input stage's output"). The input legs deck (`make input-legs`) drives one leg while the other leg's input runs at 9/8 of its period, and prints how far the on leg's delay moves over the phase between them.
 
 The output stage is one inverter, 1.80 by 12.36 um, with two fingers of each device on one shared drain, so out has one contact strap and in one poly bar. The shared drain halves out's junction area against the schematic's single finger, which lifted the segment's rise less fall, so the lvt nfet is 6.56 um instead of 6.13 (Design failures, "The drawn output stage unbalanced rise and fall").
 
