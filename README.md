@@ -263,7 +263,7 @@ Each cell is signed off alone by its own configuration on its extraction. The fi
 | Slowest falling transition (ps) | 25.71 | 32.36 | 21.69 | | output |
 | CPU, first_edge / output (min) | 0.99 / 0.08 | 0.78 / 0.08 | 1.06 / 0.09 | | |
 
-On the schematic before the pass partner, the first-edge bench gave +1.05, +1.73 and +0.49 ps on the falling output with the gate open at tt, ss and ff. The output stage's slowest edge is always the rising one, at 8 slices on b, and the three codes differ by at most 0.5 ps. Extraction gives 0.88 fF of wiring on the input stage's in and 2.66 fF on its out, and 0.96 fF on the output stage's in and 1.71 fF on its out. The input legs deck on the drawn cell gives 0.50, 0.49 and 0.39 ps of spread on the first leg and 0.17, 0.28 and 0.21 ps on the second at tt, ss and ff, with the two legs within 0.89 ps of each other (`make input-legs` on commit 7275a32's circuits, with the deck's crossings at mid-supply).
+On the schematic before the pass partner, the first-edge bench gave +1.05, +1.73 and +0.49 ps on the falling output with the gate open at tt, ss and ff. The output stage's slowest edge is always the rising one, at 8 slices on b, and the three codes differ by at most 0.5 ps. Extraction gives 0.88 fF of wiring on the input stage's in and 2.66 fF on its out, and 0.96 fF on the output stage's in and 1.71 fF on its out. The input legs deck on the drawn cell with its ties and holders gives 0.44, 0.50 and 0.30 ps of spread on the first leg and 0.27, 0.32 and 0.19 ps on the second at tt, ss and ff, with the two legs within 1.22 ps of each other on the rising output and 0.29 ps on the falling one (`make input-legs` on commit d69bd76's circuits, extracted). Before the ties it gave 0.50, 0.49 and 0.39 ps and 0.17, 0.28 and 0.21 ps, with the legs within 0.89 ps (commit 7275a32).
 
 ![The drawn input stage](doc/input_stage_layout.png) ![The drawn output stage](doc/output_stage_layout.png)
 
