@@ -302,7 +302,7 @@ The logic bench (`tests/cocotb/`) closes the RTL's loops around the same model w
 
 A case file is written by the model bench run with both lock points. It measures the blocks as the model bench always does, with the five-segment deck at the code where a straight line between coarse codes puts one period at each frequency (`lock_code`, the estimate). It then locks the model from reset at 300 and at 400 MHz and writes the two codes that the model dithers between once its lock flag has risen (`lock_pair`), which are the model bench's `dither codes` at that frequency. `make model-cases` writes the files of tt, ss and ff, and `make crossing-cases` those of slow and cold and of fast and hot at low supply, where the pin and pad-release benches also run. Each target replaces the files only once every run has left one, and fails with the corner's name otherwise. The files are generated, and their `run` field names the target and the commit that wrote them.
 
-The benches take their codes from the pair, never from the estimate, and print them with the file they came from. The match and pad-release benches run both codes, the noise bench and, for now, the pin bench the lower one. A pair across a coarse boundary holds one code in the state (c, 15) and the other in (c + 1, 0), whose lines turn at stages of the other parity, so the two codes can differ in more than one fine step. The estimate is not always one of the pair: at fast and hot at low supply, 300 MHz, it is 139 against the pair 137 and 138. The files on the present circuits:
+The benches take their codes from the pair, never from the estimate, and print them with the file they came from. The pin, match and pad-release benches run both codes, and the noise and supply benches the lower one. A pair across a coarse boundary holds one code in the state (c, 15) and the other in (c + 1, 0), whose lines turn at stages of the other parity, so the two codes can differ in more than one fine step. The estimate is not always one of the pair: at fast and hot at low supply, 300 MHz, it is 139 against the pair 137 and 138. The files:
 
 | Corner | Pair, 300 MHz | Pair, 400 MHz | Estimate, 300 / 400 MHz | Written by |
 |---|---|---|---|---|
