@@ -12,8 +12,8 @@ JOBS ?= $(shell $(PYTHON) -c "import os; memory = os.sysconf('SC_PAGE_SIZE') * o
 # CPU minutes of the test target, rows and planted faults, and its wall minutes times its cores
 # over that CPU, both from the last CI run on eight cores (README, CI). A machine whose jobs would
 # take longer than CI's stop is turned away at once by ci-budget.
-CI_CPU_MIN := 327
-CI_PACKING := 1.22
+CI_CPU_MIN := 487
+CI_PACKING := 1.35
 CI_STOP_MIN := 120
 CORNERS := tt ss ff
 comma := ,
