@@ -1238,3 +1238,36 @@ The gate bench's operating point failed twice on these scratch cells (slow and c
 hot at low supply, code 12, "timestep too small" at a mirror stage's body node, with device
 bypass), and converged on the same deck without bypass. The drawn cell has passed every deck run
 since, but every bench with bypass keeps that hazard.
+
+Interpolator slices that meet the first edge late
+-------------------------------------------------
+Each interpolator slice is a stack of four devices, data pfet and enable pfet in series to the
+summing node and enable nfet and data nfet below it. While the strobe idles, the inner node
+between the data and enable devices of every slice drifts on their leakage, so the first edge of a
+burst meets the slices further from their steady state than a later one. Scratch decks of the pin
+bench's path, run from the operating point on the circuits before the receiver's bias hold and the
+input stage's ties, split the first edge at the slave's start node and at its output, and the
+slave segment (lines and interpolator together, output less start) made the first
+edge +3.35 ps late at tt, 400 MHz, +4.21 ps at ss, 300 MHz, +5.15 ps at slow and cold, 300 MHz,
++1.23 ps at fast and hot at low supply, 400 MHz and +2.46 ps at ff, 300 MHz.
+
+Tried: each slice as an inverter (0.9 um data pfet, 0.45 um lvt data nfet) into its own node,
+followed by a transmission gate (the present 1.55 um enable pfet at nf=2 and 0.6 um lvt enable
+nfet) to the summing node. The inverter's output is driven to a rail in both states, so no node of
+the slice is left to float, and the same scratch decks gave the segment's share as -0.07, -0.08,
+-0.12 and +0.07 ps at the first four points above. The line bench on that schematic interpolator,
+with the other cells from their extraction (``signoff sim`` on a scratch configuration, tt and ss),
+gave a largest non-linearity of 0.519 mean fine steps at tt (rising edge, code 192, a coarse
+boundary), where the row allows at most 0.5, against 0.186 for the present slices in the CI run of
+7275a32, and 0.425 at
+ss. Why the step at that coarse boundary grew was not traced. A drawing of the variant passed the
+interpolator's own configuration, whose fine bench does not cross a coarse boundary, but the
+variant was not taken, so the interpolator's share of the first edge stands as above.
+
+Open: the first edge meets its ±5 ps at tt, ss and ff with the receiver's bias hold and the input
+stage's ties (pin bench, CI run named in the README). At slow and cold, 300 MHz, it is +5.37 ps,
+of which the interpolator holds +3.21 to +3.36 ps and the lines +1.92 to +2.06 ps, and at 400 MHz
++3.80 ps, of which the interpolator holds +3.33 ps (``make pin`` at the crossings on commit
+10f58ea, schematic with every cell of the segments and every input and output stage from its
+extraction). Sizing the inverter and gate of the slices for the non-linearity row at
+every corner has not been tried.
