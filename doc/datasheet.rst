@@ -637,15 +637,22 @@ Idle strobe
 -----------
 
 After a read burst the PHY drops read_enable while the strobe is low, and the pads float. The
-pad-release bench (``make pad-release``, transistors, commit 4aa3e20) drives eight strobe periods
-through 40 ohm, releases the driver and lets the pads float for 24 periods with 3 mV rms of seeded
-noise on them. At tt, ss and ff and at slow and cold and fast and hot at low supply, at 400 and
+pad-release bench (``make pad-release``, transistors) drives eight strobe periods through 40 ohm,
+releases the driver and lets the pads float for 24 periods with 3 mV rms of seeded noise on them.
+On commit 4aa3e20, at tt, ss and ff and at slow and cold and fast and hot at low supply, at 400 and
 300 MHz, no edge reached dqs_delayed outside the burst. The strobe receiver's squelch holds its
 output low whenever both pads sit below about 0.8 V, so floating pads, at 0 V or at vddq/2, make no
-edge at the receiver either (pad-release bench on commit a3a4f9f at tt and at both crossings).
-read_enable should still be raised only while the strobe is driven. The first rising edge of a burst leaves
-dqs_delayed 5 to 9 ps late at tt, ss and ff and 19 ps late at slow and cold, after a long idle,
-while the first falling edge and every later edge are on time.
+edge at the receiver either (pad-release bench on commit a3a4f9f at tt and at both crossings, whose
+receiver is the present one; the input stage there is the one before its ties). The bench has not
+been run on the present circuits. read_enable should still be raised only while the strobe is
+driven.
+
+The first edge of a burst after a long idle reaches dqs_delayed within +1.6 to +4.7 ps of the
+later edges of its kind at tt, ss and ff and at fast and hot at low supply, at both frequencies and
+both codes of the pair, and within +5.4 ps at slow and cold (pin bench from the operating point,
+the CI run of commit 74741a2 and ``make pin`` on commit 10f58ea). The first rising edge carries it;
+the first falling edge is within 0.07 ps. Most of it lies in the slave's lines and interpolator.
+Each first edge is counted in the pin's rise-fall split and in the read timing budget below.
 
 Insertion delay
 ---------------
@@ -653,18 +660,17 @@ Insertion delay
 The loop sets the slave segment's own delay to a quarter period. The receiver in front of it and
 the input stage and output buffer behind it add an insertion delay that no loop corrects, so the
 capture flops see the strobe a quarter period plus that delay after the pads. The PHY's DQ path
-must match it, edge for edge. The pin bench (``make pin``) drives the strobe pads through 40 ohm
-and 0.5 pF with 75 ps edges, holds all five segments at the lock code and measures four strobe
-periods. The insertion delay is the delay from the pad crossing to dqs_delayed less the slave
-segment's own delay, taken as the mean of each kind of edge from the second on. Both edges of
-dqs_delayed capture data, so the whole path's rise-fall split, from the pads to dqs_delayed, is
-held to within 20 ps (pin_split, judged at tt, ss and ff in CI and at the crossings by ``make
-pin``). The figures below come from ``make pin`` on the circuits of commit cbbaee8, run before the
-top level's block supplies became pins, when they joined vdd through 0 V sources (schematic, with
-the drawn interpolator, mirror stages and offset from their extraction). The pin bench at tt,
-400 MHz on commit cbbaee8 itself gives the same split to 0.01 ps. With the input and output stages drawn (CI run of
-commit 7275a32) the pin bench at tt, ss and ff gives the mean insertion delay within 0.15 ps of
-the CI run of cbbaee8; the crossings were not rerun.
+must match it, edge for edge. The pin bench drives the strobe pads through 40 ohm and 0.5 pF with
+75 ps edges, holds all five segments at each code of the model's dither pair in turn and measures
+four strobe periods from the operating point. The insertion delay is the delay from the pad
+crossing to dqs_delayed less the slave segment's own delay, taken as the mean of each kind of edge
+from the second on. Both edges of dqs_delayed capture data, so the whole path's rise-fall split,
+from the pads to dqs_delayed, is held within 20 ps over every edge, the first of a burst included
+(pin_split), and the first edge of each kind within 5 ps of the later ones (first_edge; see Idle
+strobe). The figures below are at 400 MHz and the lower code of the pair: tt, ss and ff from the
+CI run of commit 74741a2, the crossings from ``make pin``'s crossing step on commit 10f58ea, the
+same circuits (schematic, with every cell of the segments and every input and output stage from
+its extraction).
 
 .. list-table::
    :header-rows: 1
@@ -674,49 +680,242 @@ the CI run of cbbaee8; the crossings were not rerun.
      - Insertion, falling dqs_t (ps)
      - Mean (ps)
      - Insertion, rise less fall (ps)
-     - Pads to dqs_delayed, rise less fall (ps)
+     - Pads to dqs_delayed, rise less fall, steady edges (ps)
    * - tt
-     - 433.3
-     - 432.8
-     - 433.0
-     - +0.5
-     - +1.5
+     - 432.1
+     - 436.4
+     - 434.2
+     - -4.4
+     - -2.9
    * - ss
-     - 554.3
-     - 554.6
-     - 554.4
-     - -0.3
-     - +5.0
+     - 555.6
+     - 559.7
+     - 557.6
+     - -4.0
+     - -1.5
    * - ff
-     - 335.4
-     - 334.5
-     - 334.9
-     - +0.9
-     - +5.9
+     - 332.3
+     - 337.0
+     - 334.7
+     - -4.7
+     - +3.1
    * - ss, 1.71 V, -40 C
-     - 581.8
-     - 551.3
-     - 566.6
-     - +30.5
-     - +11.5
+     - 579.4
+     - 559.5
+     - 569.5
+     - +19.9
+     - +2.7
    * - ff, 1.71 V, 105 C
-     - 399.5
-     - 413.6
-     - 406.6
-     - -14.1
-     - -4.9
+     - 400.1
+     - 415.5
+     - 407.8
+     - -15.4
+     - -7.3
 
-The figures are at 400 MHz. At 300 MHz each insertion delay lies within 1.5 ps of them, and the
-whole path's split within 3.3 ps (+13.6 ps at slow and cold). At slow and cold the insertion
-splits by 30 ps, and the slave's own rise-fall difference cancels part of it, so the whole path
-splits by +11.5 ps there. The output buffer's nfets are sized for that corner (Design failures,
-"Strobe split at slow and cold").
+At 300 MHz each insertion delay lies within 2.2 ps of these, and the steady split within 3.1 ps.
+At slow and cold the insertion splits by +19.9 ps, and the slave's own rise-fall difference cancels
+most of it. The output buffer's nfets are sized for that corner (Design failures, "Strobe split at
+slow and cold"). With the first edge of a burst counted, the whole path's split lies within
+9.3 ps at every corner and crossing.
 
 A DQ receiver cannot simply be a copy of the strobe receiver. Driven single-ended against
-vddq/2, as a DQ pad would drive it, the same path is 56 to 622 ps slower than the differential
-strobe path at tt, ss, ff and slow and cold (the same run), and at fast and hot with low supply its
-output does not follow the pad at all (1 and 2 output edges for 8 driven, at 400 and 300 MHz). A DQ receiver
-matched to the strobe receiver is planned as a block of its own.
+vddq/2, as a DQ pad would drive it, the same path at the two crossings is 99 to 634 ps slower on
+rising and 210 to 286 ps slower on falling edges than the differential strobe path (the same
+``make pin`` run), though it now follows the pads there. A DQ receiver matched to the strobe
+receiver is planned as a block of its own.
+
+Read timing budget
+------------------
+
+The capture flops see dqs_delayed a quarter period after the strobe plus the insertion delay,
+which the PHY's DQ path matches (Insertion delay). What the DLL leaves beyond that is the slave's
+error against the quarter period, and the table adds its parts up at each corner and crossing and
+both frequencies. Every part is taken at its worst in size, so the sum is a worst case, not a
+statistical one.
+
+- Quarter-cycle error: the mean of the slave's delay over the loop's dither pair less T/4, worse
+  edge. At tt, ss and ff from the closed loop on transistors (loop bench, CI run of commit
+  74741a2), at slow and cold, 400 MHz from the same bench on transistors (``make loop-slow-cold``
+  on commit 74741a2), and at the other crossing points from the model with the RTL (model bench,
+  ``make crossings`` on commit 74741a2), since the transistor loop does not run there.
+- Dither: half the slave's delay step between the two codes of the pair, worse edge, since the
+  quarter-cycle error is the pair's mean (pin bench, both codes, transistors).
+- First edge: the first edge of a burst less the later edges of its kind, pads to dqs_delayed,
+  larger in size (pin bench; the corners from the CI run, the crossings from ``make pin`` on
+  commit 10f58ea).
+- Mismatch: the larger of two figures, both at tt and applied at every point, since no mismatch
+  run exists at the other corners. The match bench (CI run, 30 samples of the kit's mismatch
+  parameters at both codes of the 300 MHz pair) gives the largest departure of a sample's slave
+  error against the master segments, at either code and edge, from the mean of the samples at that
+  code and edge: 9.39 ps. It covers every device
+  of the five segments, but the loop does not run in it, so the master's own mismatch moves no
+  code. The behavioural Monte Carlo (``make montecarlo`` on commit 36ead5b, older circuits, 1,000
+  samples each frequency) gives its worst quarter-cycle error less its mean, 13.62 ps at 300 MHz
+  and 10.34 ps at 400 MHz. It closes the loop over segment offsets drawn from an earlier match
+  run, but draws no mismatch of the detector, its input stages or the divider.
+- Random jitter: 7.03 times the rms estimate of the slave path, the peak of a Gaussian at a bit
+  error ratio of 10^-12. The estimate is the noise bench's at ss (CI run, 0.3001 ps at 300 MHz and
+  0.268 ps at 400 MHz, with flicker), used at every point, since at tt the estimate is rough and
+  at ff not usable (its charge kicks depart from linear by 14 to 23 % at tt and 81 to 381 % at
+  ff), and at the crossings it has not been run. It is an
+  estimate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, MHz
+     - Quarter-cycle error (ps)
+     - Dither, half the pair's step (ps)
+     - First edge (ps)
+     - Mismatch (ps)
+     - Random jitter, 7.03 sigma (ps, estimate)
+     - Worst-case sum (ps)
+   * - tt, 400
+     - +4.78 (transistors)
+     - 2.01
+     - +3.55
+     - 10.34
+     - 1.88
+     - 22.6
+   * - tt, 300
+     - +7.24 (transistors)
+     - 1.76
+     - +3.85
+     - 13.62
+     - 2.11
+     - 28.6
+   * - ss, 400
+     - +8.76 (transistors)
+     - 2.65
+     - +3.21
+     - 10.34
+     - 1.88
+     - 26.9
+   * - ss, 300
+     - +8.41 (transistors)
+     - 2.62
+     - +4.64
+     - 13.62
+     - 2.11
+     - 31.4
+   * - ff, 400
+     - +7.77 (transistors)
+     - 1.49
+     - +2.42
+     - 10.34
+     - 1.88
+     - 23.9
+   * - ff, 300
+     - +6.13 (transistors)
+     - 1.55
+     - +2.97
+     - 13.62
+     - 2.11
+     - 26.4
+   * - slow, cold, 400
+     - +18.21 (transistors)
+     - 2.19
+     - +3.80
+     - 10.34
+     - 1.88
+     - 36.4
+   * - slow, cold, 300
+     - +16.03 (model)
+     - 2.44
+     - +5.37
+     - 13.62
+     - 2.11
+     - 39.6
+   * - fast, hot, low supply, 400
+     - +9.77 (model)
+     - 1.80
+     - +1.64
+     - 10.34
+     - 1.88
+     - 25.4
+   * - fast, hot, low supply, 300
+     - +7.89 (model)
+     - 1.82
+     - +1.79
+     - 13.62
+     - 2.11
+     - 27.2
+
+The sum runs from 22.6 ps at tt, 400 MHz to 39.6 ps at slow and cold, 300 MHz, where the model's quarter-cycle error of +16.0 ps and the first edge of +5.4 ps take the most; at tt, ss and ff it stays within 31.4 ps. The mismatch figure is the Monte Carlo's at both frequencies, the larger of the two. No row of the specification holds the sum: the quarter-cycle row
+holds the steady error alone within ±25 ps, first_edge the first edge within ±5 ps, and
+slave_match the mismatch within ±25 ps.
+
+The loop follows the supply only at its update rate, so supply noise faster than an update moves
+the slave's delay untracked. ``make supply`` holds one segment at the lower code of the pair,
+driven and loaded as in the line bench, moves only the segment's own supply 45 mV either side of
+the corner's while its driver, bus and load stay, and takes the slope of its delay, input to
+output, from the two sides (transistors, commit 10f58ea, 0.40 to 0.70 CPU minutes a point). The
+receiver, the stage behind the slave and the output buffer are not in it, so it gives the slave
+segment's part alone:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, MHz
+     - Code
+     - Rising dqs_t (ps/mV)
+     - Falling dqs_t (ps/mV)
+     - CPU (min)
+   * - tt, 400
+     - 69
+     - -0.437
+     - -0.536
+     - 0.48
+   * - tt, 300
+     - 126
+     - -0.618
+     - -0.714
+     - 0.62
+   * - ss, 400
+     - 26
+     - -0.413
+     - -0.573
+     - 0.43
+   * - ss, 300
+     - 68
+     - -0.634
+     - -0.789
+     - 0.67
+   * - ff, 400
+     - 121
+     - -0.397
+     - -0.457
+     - 0.55
+   * - ff, 300
+     - 194
+     - -0.554
+     - -0.621
+     - 0.70
+   * - slow, cold, 400
+     - 33
+     - -0.601
+     - -0.845
+     - 0.55
+   * - slow, cold, 300
+     - 77
+     - -0.892
+     - -1.046
+     - 0.54
+   * - fast, hot, low supply, 400
+     - 79
+     - -0.398
+     - -0.459
+     - 0.40
+   * - fast, hot, low supply, 300
+     - 137
+     - -0.550
+     - -0.631
+     - 0.46
+
+The delay shortens as the supply rises at every point. At the worst, slow and cold at 300 MHz on
+the falling edge, 10 mV of supply noise within an update moves the slave by about 10.5 ps, so the budget above
+holds only with the slave's supply held within a few millivolts over an update interval, or with
+that noise added to it.
 
 Plots
 -----

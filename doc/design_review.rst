@@ -503,6 +503,57 @@ logic's sample timing traced through the RTL.
      - Fix
      - Covered by
      - Exists
+   * - Q1
+     - The first strobe edge of a burst misses the pin's rise-fall row at slow and cold, and no row
+       sees it. From the operating point with the strobe idle, the first rising edge reached
+       dqs_delayed 16.2 ps (400 MHz) and 17.3 ps (300 MHz) later than the later rising edges, so
+       the path's rise less fall was +30.2 and +33.9 ps against ±20. The pin bench dropped each
+       kind's first edge. At tt, ss and ff the first rising edge was 4 to 7.4 ps late.
+     - serious
+     - pin_split counts every edge, the first of a burst included, and the locked row first_edge
+       holds the first rising and falling edge within ±5 ps of the later ones at both
+       frequencies. The pin bench splits the first edge by block. The receiver's bias node is held
+       down while in_t idles low and its squelch follows both pads (0.00 to 0.23 ps left). The
+       input stage ties x1 to y1 in its on leg and holds x1 in its off leg, and its rest pull-up
+       is one pfet, so the stage behind the slave, whose input idles high, holds no drifting node
+       (-0.15 to +0.37 ps left). What remains lies in the slave's lines and interpolator, whose
+       slices keep a four-device stack: a slice of an inverter and a transmission gate removed it
+       in scratch decks but broke the non-linearity row at tt, so it was not taken (Design
+       failures, "Interpolator slices that meet the first edge late"). In the CI run of 74741a2
+       first_edge lies at +2.42 to +4.64 ps and pin_split within 5.6 ps at tt, ss and ff.
+     - Pin bench rows first_edge and pin_split at tt, ss and ff, 300 and 400 MHz, both codes of the
+       pair, in CI; ``make pin`` at slow and cold and at fast and hot at low supply
+     - yes; first_edge misses at slow and cold, 300 MHz, by 0.37 ps (``make pin`` on 10f58ea,
+       +5.37 ps), which no row holds
+   * - Q2
+     - CI cannot reach its 30-minute aim and grows with every drawn cell: 50 minutes on eight
+       cores for 283.3 CPU minutes of rows and 43.0 of faults in the CI run of 7275a32.
+     - serious
+     - Not made in this revision. The pair in every bench added to it: the CI run of f8dae14 took
+       82 minutes for 406.4 CPU minutes of rows and 80.4 of faults, and the CI run of 74741a2
+       82 minutes for 406.8 and 78.9. The work that repeats is known: the slave-select fault's
+       30 match samples, the coarse table measured by both the model and loop benches at every
+       point, and transistor runs past their last needed edge.
+     - ``.ci/run`` prints the CPU of rows and faults; the Makefile's budget turns away a machine
+       that cannot finish within CI's stop
+     - not yet: no ceiling on the CPU, and CI is above its aim
+   * - Q3
+     - The pin, match and pad-release benches ran at one code from a straight-line estimate
+       between coarse codes, which happened to be one code of the model's pair, and the other
+       code was never simulated. The README's pair tables showed older circuits.
+     - moderate
+     - ``make model-cases`` and ``make crossing-cases`` write the model's dither pair from reset
+       at 300 and 400 MHz into each corner's and crossing's case file (``lock_pair``). The pin and
+       match benches run both codes of the pair in one deck and report the worse, the pad-release
+       bench runs once at each code, and the noise and supply benches take the lower code. Each
+       bench prints its codes and the file and target they came from. The README sets the case
+       files' pairs beside the model pair that the loop bench printed in the CI run it names.
+       The case files were written again once the receiver and input stage changed, and the
+       pairs at tt, 400 MHz, ff, 300 MHz and slow and cold at both frequencies moved down by one
+       code.
+     - Pin, match and pad-release benches at the pair; unit tests of the case file's pair;
+       README table of the case files' pairs against the loop bench's model pair
+     - yes
    * - Q4
      - After a step down across a coarse boundary one of the three counted samples measures the
        old code. From (c + 1, 0) the decoder moves to (c, 16) at the update's clock and to

@@ -19,64 +19,66 @@ The detector fires on the falling edge of the strobe clock, because both of its 
 
 ## Results
 
-Figures come from one CI run, `.ci/run` on a clean clone of commit 7275a32 with an empty HOME on eight cores (see CI below). It ended in SIGNOFF PASS for each of the five drawn cells (interpolator, mirror stage, line offset, input stage and output stage) and SIGNOFF OPEN for the IP: every built row met, the goal ip_power_mw met at 6.42 mW, all three planted faults caught, and only the rows listed in `signoff/pending` open. Every bench simulates the five drawn cells of the segment from their extraction in all five segments, and the input and output stages wherever else they stand. The receivers, detector, divider and output buffer are still schematic, and the wires between the cells of a segment are the estimates in `spice/segment.spice`. The last column names the bench and says whether the figure comes from the z-domain model or from a simulation in ngspice 45 (signoff calls these runs schematic, since not every cell has a layout). Corners are tt (1.8 V, 25 C), ss (1.71 V, 105 C, high R and C) and ff (1.89 V, -40 C, low R and C). The detector window is the last step of the skew search, an upper bound, since no undecided sample was found. Figures of earlier circuits and runs are kept in [Design history](doc/history.rst).
+Figures come from one CI run, `.ci/run` on a clean clone of commit 74741a2 with an empty HOME on eight cores (see CI below). It ended in SIGNOFF PASS for each of the five drawn cells (interpolator, mirror stage, line offset, input stage and output stage) and SIGNOFF OPEN for the IP: every built row met, the goal ip_power_mw met at 6.39 mW, all three planted faults caught, and only the rows listed in `signoff/pending` open. Every bench simulates the five drawn cells of the segment from their extraction in all five segments, and the input and output stages wherever else they stand. The receivers, detector, divider and output buffer are still schematic, and the wires between the cells of a segment are the estimates in `spice/segment.spice`. The last column names the bench and says whether the figure comes from the z-domain model or from a simulation in ngspice 45 (signoff calls these runs schematic, since not every cell has a layout). Corners are tt (1.8 V, 25 C), ss (1.71 V, 105 C, high R and C) and ff (1.89 V, -40 C, low R and C). The detector window is the last step of the skew search, an upper bound, since no undecided sample was found. Figures of earlier circuits and runs are kept in [Design history](doc/history.rst).
 
 | Figure | tt | ss | ff | Limit | Bench |
 |---|---|---|---|---|---|
-| Minimum segment delay (ps) | 364.4 | 488.9 | 279.2 |  | line bench, schematic |
-| Maximum segment delay (ps) | 1301 | 1757 | 997.4 |  | line bench, schematic |
-| Mean coarse step (ps) | 58.8 | 79.57 | 45.06 |  | line bench, schematic |
-| Coarse steps spare below 625 ps | 4.433 | 1.711 | 7.674 | at least 1 | line bench, schematic |
-| Coarse steps spare above 833.3 ps | 7.962 | 11.61 | 3.641 | at least 1 | line bench, schematic |
+| Minimum segment delay (ps) | 366.5 | 491.4 | 281.1 |  | line bench, schematic |
+| Maximum segment delay (ps) | 1303 | 1761 | 997.2 |  | line bench, schematic |
+| Mean coarse step (ps) | 58.78 | 79.69 | 44.93 |  | line bench, schematic |
+| Coarse steps spare below 625 ps | 4.397 | 1.676 | 7.654 | at least 1 | line bench, schematic |
+| Coarse steps spare above 833.3 ps | 7.997 | 11.65 | 3.648 | at least 1 | line bench, schematic |
 | Fine codes whose step does not lengthen the delay | 0 | 0 | 0 | 0 | line bench, schematic |
-| Largest fine step (ps) | 4.219 | 5.622 | 3.445 |  | line bench, schematic |
-| Largest DNL over the 256 codes, worse edge (steps) | 0.186 | 0.13 | 0.2459 | at most 0.5 | line bench, schematic |
-| Largest rise-fall difference (ps) | 7.514 | 8.92 | 10.78 | at most 16 (stretch) | line bench, schematic |
-| Detector offset, lock edge (ps) | 0.1083 | 0.1555 | 0.05327 | -2 to 2 (stretch) | detector bench, schematic |
-| Detector window, lock edge (ps) | 0.06157 | 0.06007 | 0.05397 | at most 1 (stretch) | detector bench, schematic |
-| Detector offset, T/2 crossing (ps) | -23.72 | -23.47 | -25.54 |  | detector bench, schematic |
-| early less clk, last change before clk (ps) | -1356 | -1375 | -1346 |  | detector bench, schematic |
-| early less clk, first change after clk (ps) | 1126 | 1083 | 1144 |  | detector bench, schematic |
-| Retiming flop hold margin (ps) | 119.4 | 171.7 | 87.49 |  | detector bench, schematic |
-| Lock time from reset, 300 MHz (us) | 1.633 | 0.94 | 1.367 | at most 4 | model bench, model |
-| Dither at the slave, peak to peak, 300 MHz (ps) | 3.555 | 5.281 | 2.983 | at most 25 at ss | model bench, model |
-| Model quarter-cycle error, worse edge, 300 MHz (ps) | 3.979 | 4.823 | 6.693 |  | model bench, model |
-| fb's input stage less the reference's, 300 MHz (ps) | -5.624 | -6.026 | -4.597 |  | model bench, schematic |
+| Largest fine step (ps) | 4.14 | 5.7 | 3.423 |  | line bench, schematic |
+| Largest DNL over the 256 codes, worse edge (steps) | 0.1848 | 0.1415 | 0.2402 | at most 0.5 | line bench, schematic |
+| Largest rise-fall difference (ps) | 7.467 | 7.301 | 12.35 | at most 16 (stretch) | line bench, schematic |
+| Detector offset, lock edge (ps) | 0.0735 | 0.1292 | 0.0512 | -2 to 2 (stretch) | detector bench, schematic |
+| Detector window, lock edge (ps) | 0.0645 | 0.06518 | 0.06189 | at most 1 (stretch) | detector bench, schematic |
+| Detector offset, T/2 crossing (ps) | -25.82 | -26.02 | -26.93 |  | detector bench, schematic |
+| early less clk, last change before clk (ps) | -1349 | -1366 | -1340 |  | detector bench, schematic |
+| early less clk, first change after clk (ps) | 1133 | 1091 | 1150 |  | detector bench, schematic |
+| Retiming flop hold margin (ps) | 119.4 | 171.7 | 87.48 |  | detector bench, schematic |
+| Lock time from reset, 300 MHz (us) | 1.753 | 1.02 | 1.553 | at most 4 | model bench, model |
+| Dither at the slave, peak to peak, 300 MHz (ps) | 3.47 | 5.209 | 2.931 | at most 25 at ss | model bench, model |
+| Model quarter-cycle error, worse edge, 300 MHz (ps) | 7.137 | 8.446 | 6.373 |  | model bench, model |
+| fb's input stage less the reference's, 300 MHz (ps) | -6.056 | -6.663 | -4.267 |  | model bench, schematic |
 | Lock, 300 MHz | 1 | 1 | 1 | 1 | loop bench, model and schematic |
-| Quarter-cycle error, worse edge, 300 MHz (ps) | 4.194 | 4.86 | 6.626 | -25 to 25 | loop bench, schematic |
-| Quarter-cycle error, rising edge, 300 MHz (ps) | 4.194 | 4.86 | 6.626 |  | loop bench, schematic |
-| Quarter-cycle error, falling edge, 300 MHz (ps) | 3.383 | 3.778 | 2.436 |  | loop bench, schematic |
-| Model against transistors, 300 MHz (% of initial error) | 3.713 | 1.664 | 7.416 | at most 20 | loop bench, model and schematic |
-| Master error at the dither pair, 300 MHz (ps) | 1.248 | 1.604 | 6.911 |  | loop bench, schematic |
-| Supply power of the analog blocks, 300 MHz (mW) | 4.406 | 3.443 | 5.995 | at most 8 at 400 MHz, tt | loop bench, schematic |
-| Pads to dqs_delayed, rise less fall, 300 MHz (ps) | 1.753 | 0.9392 | 6.13 | -20 to 20 | pin bench, schematic |
-| Insertion delay, mean of both edges, 300 MHz (ps) | 433.06 | 554.55 | 334.79 |  | pin bench, schematic |
+| Quarter-cycle error, worse edge, 300 MHz (ps) | 7.24 | 8.413 | 6.128 | -25 to 25 | loop bench, schematic |
+| Quarter-cycle error, rising edge, 300 MHz (ps) | 7.24 | 7.65 | 6.128 |  | loop bench, schematic |
+| Quarter-cycle error, falling edge, 300 MHz (ps) | 5.177 | 8.413 | -0.4798 |  | loop bench, schematic |
+| Model against transistors, 300 MHz (% of initial error) | 4.436 | 2.269 | 5.379 | at most 20 | loop bench, model and schematic |
+| Master error at the dither pair, 300 MHz (ps) | 8.989 | 14.69 | -1.296 |  | loop bench, schematic |
+| Supply power of the analog blocks, 300 MHz (mW) | 4.443 | 3.483 | 6.051 | at most 8 at 400 MHz, tt | loop bench, schematic |
+| First edge of a burst less the later ones, worse code, 300 MHz (ps) | 3.849 | 4.641 | 2.974 | -5 to 5 | pin bench, schematic |
+| Pads to dqs_delayed, rise less fall, every edge, worse code, 300 MHz (ps) | -2.803 | -4.932 | 4.866 | -20 to 20 | pin bench, schematic |
+| Insertion delay, mean of both edges, 300 MHz (ps) | 434.23 | 557.65 | 334.69 |  | pin bench, schematic |
 | Lock, 400 MHz | 1 | 1 | 1 | 1 | loop bench, model and schematic |
-| Quarter-cycle error, worse edge, 400 MHz (ps) | 6.136 | 5.883 | 5.223 | -25 to 25 | loop bench, schematic |
-| Quarter-cycle error, rising edge, 400 MHz (ps) | 6.136 | 5.883 | 5.223 |  | loop bench, schematic |
-| Quarter-cycle error, falling edge, 400 MHz (ps) | 5.031 | 1.072 | -0.06671 |  | loop bench, schematic |
-| Model against transistors, 400 MHz (% of initial error) | 1.14 | 1.839 | 4.305 | at most 20 | loop bench, model and schematic |
-| Master error at the dither pair, 400 MHz (ps) | 8.623 | -1.344 | -0.3153 |  | loop bench, schematic |
-| Supply power of the analog blocks, 400 MHz (mW) | 4.962 | 3.768 | 6.38 | at most 8 at 400 MHz, tt | loop bench, schematic |
-| Pads to dqs_delayed, rise less fall, 400 MHz (ps) | 2.278 | 4.395 | 6.774 | -20 to 20 | pin bench, schematic |
-| Insertion delay, mean of both edges, 400 MHz (ps) | 433.02 | 554.44 | 334.71 |  | pin bench, schematic |
+| Quarter-cycle error, worse edge, 400 MHz (ps) | 4.778 | 8.758 | 7.767 | -25 to 25 | loop bench, schematic |
+| Quarter-cycle error, rising edge, 400 MHz (ps) | 4.778 | 8.758 | 7.767 |  | loop bench, schematic |
+| Quarter-cycle error, falling edge, 400 MHz (ps) | 3.147 | 6.057 | -0.004398 |  | loop bench, schematic |
+| Model against transistors, 400 MHz (% of initial error) | 0.6039 | 3.202 | 5.234 | at most 20 | loop bench, model and schematic |
+| Master error at the dither pair, 400 MHz (ps) | -0.01288 | 12.52 | 3.187 |  | loop bench, schematic |
+| Supply power of the analog blocks, 400 MHz (mW) | 5.015 | 3.826 | 6.442 | at most 8 at 400 MHz, tt | loop bench, schematic |
+| First edge of a burst less the later ones, worse code, 400 MHz (ps) | 3.546 | 3.215 | 2.415 | -5 to 5 | pin bench, schematic |
+| Pads to dqs_delayed, rise less fall, every edge, worse code, 400 MHz (ps) | -2.867 | 1.744 | 5.553 | -20 to 20 | pin bench, schematic |
+| Insertion delay, mean of both edges, 400 MHz (ps) | 434.23 | 557.65 | 334.79 |  | pin bench, schematic |
 
-"Lock" is 1 when the model raised and held the lock flag and the transistors' first three updates moved toward lock and reversed at a pair no more than one code from the model's. At every point the transistors reversed at the model's own pair. The quarter-cycle error is the mean of the slave delay at the transistors' dither pair, each code weighted equally, less T/4. Its worst, +6.63 ps at ff, 300 MHz, meets the stretch goal of 12 ps at every corner; at slow and cold the model gives +17.2 ps (see "Corner crossings"). The model follows the transistors within 7.4 % of the initial error at every point, the worst at ff, 300 MHz. The master error is taken at the dither pair in the same way, and lies between -1.3 and +8.6 ps. The detector flips where fb is 4.6 to 6.0 ps late, because fb's input stage in front of the detector is that much faster than the reference's (the model carries it in segment 4's offset). Since the loop dithers across the flip, the pair's mean can sit up to half a master code from it, about 7 to 10 ps, where a master code is one fine step in each of the four segments.
+"Lock" is 1 when the model raised and held the lock flag and the transistors' first three updates moved toward lock and reversed at a pair no more than one code from the model's. At every point the transistors reversed at the model's own pair, which is the pair of the case files (see "Case files and the lock pair"). The quarter-cycle error is the mean of the slave delay at the transistors' dither pair, each code weighted equally, less T/4. Its worst, +8.76 ps at ss, 400 MHz, meets the stretch goal of 12 ps at every corner; at slow and cold the model gives +16.0 and +18.2 ps at 300 and 400 MHz (see "Read timing budget" in the datasheet). The model follows the transistors within 5.3 % of the initial error at every point, the worst at ff, 400 MHz. The master error is taken at the dither pair in the same way, and lies between -0.01 and +14.7 ps. The detector flips where fb is 4.3 to 6.7 ps late, because fb's input stage in front of the detector is that much faster than the reference's (the model carries it in segment 4's offset). Since the loop dithers across the flip, the pair's mean can sit up to half a master code from it, about 7 to 10 ps, where a master code is one fine step in each of the four segments. first_edge and pin_split count the first edge of a burst at both codes of the pair (see "The strobe at the pin").
 
 | Figure | Value | Limit | Bench |
 |---|---|---|---|
-| Slave less master mean, worst of 30 mismatch samples, tt, 300 MHz (ps) | +10.5 (sample 1) | -25 to 25 | match bench, schematic |
-| Slave less master mean over the 30 samples (ps) | -6.52 to +10.5 | | match bench, schematic |
-| Random jitter of the slave path, ss, 300 MHz (ps rms, estimate) | 0.3 | at most 2 (1 stretch) | noise bench, schematic |
-| Random jitter of the slave path, ss, 400 MHz (ps rms, estimate) | 0.276 | at most 2 (1 stretch) | noise bench, schematic |
+| Slave less master mean, worst of 30 mismatch samples and both codes, tt, 300 MHz (ps) | +12.29 (sample 6, code 127) | -25 to 25 | match bench, schematic |
+| Slave less master mean over the 30 samples (ps) | -5.68 to +12.29 | | match bench, schematic |
+| Random jitter of the slave path, ss, 300 MHz (ps rms, estimate) | 0.3001 | at most 2 (1 stretch) | noise bench, schematic |
+| Random jitter of the slave path, ss, 400 MHz (ps rms, estimate) | 0.268 | at most 2 (1 stretch) | noise bench, schematic |
 | Route violations of the logic | 0 | 0 | flow bench, routed logic |
-| Setup slack of the logic, worst of slow and fast, 5 % derate (ns) | 0.105 | at least 0 | flow bench, routed logic |
-| Hold slack of the logic, worst of slow and fast, 5 % derate (ns) | 0.0855 | at least 0 | flow bench, routed logic |
-| Power of the logic, tt, 100 MHz (mW) | 1.457 | at most 1.5 | flow bench, routed logic |
-| Power of the IP, analog at 400 MHz and logic, tt (mW) | 6.419 | at most 8 | loop and flow benches |
+| Setup slack of the logic, worst of slow and fast, 5 % derate (ns) | 0.0115 | at least 0 | flow bench, routed logic |
+| Hold slack of the logic, worst of slow and fast, 5 % derate (ns) | 0.0622 | at least 0 | flow bench, routed logic |
+| Power of the logic, tt, 100 MHz (mW) | 1.373 | at most 1.5 | flow bench, routed logic |
+| Power of the IP, analog at 400 MHz and logic, tt (mW) | 6.388 | at most 8 | loop and flow benches |
 | Failed cases of the logic bench, unknown outputs after reset | 0, 0 | 0, 0 | logic bench, RTL |
 
-The match bench and the noise bench are described below, under "Mismatch" and "Random jitter". The datasheet's power table gives each block's share of the analog power from the same run: 0.792 mW for each of the five segments, 0.190 mW for each receiver, 0.189 mW for the detector and 0.194 mW for the output buffer at tt, 400 MHz.
+The match bench and the noise bench are described below, under "Mismatch" and "Random jitter". The datasheet's power table gives each block's share of the analog power from the same run: 0.798 mW for each of the five segments, 0.192 and 0.191 mW for the clock and strobe receivers, 0.189 mW for the detector and 0.194 mW for the output buffer at tt, 400 MHz.
 
 ![Step tables at tt, ss and ff](doc/step_table.png)
 
@@ -121,45 +123,45 @@ The drawn mirror stage moved the segment at slow and cold down by about 4 ps, to
 
 ## Corner crossings
 
-Before the corners count as closed, `make crossings` runs the model, line and detector benches at the crossings that the specification's ranges allow: slow and cold (ss, 1.71 V, -40 C, high R and C), fast and hot at low supply (ff, 1.71 V, 105 C, low R and C), and passives against transistors (ss devices with low R and C at 1.71 V and 105 C, ff devices with high R and C at 1.89 V and -40 C). The strobe pads run at vddq = 1.045 V where the supply is 1.71 V. Together the three benches hold every block, and the configuration `benches/crossings.toml` simulates the drawn cells from their extraction, as the IP's does. It holds each figure to the specification's limit, at both frequencies for the model, and `make crossings` fails on a missed row that `signoff/pending` does not list. Its run on commit 7275a32, the circuits of the CI run named under "Results", met every row (schematic, with every cell of the segments and every input and output stage from its extraction):
+Before the corners count as closed, `make crossings` runs the model, line and detector benches at the crossings that the specification's ranges allow: slow and cold (ss, 1.71 V, -40 C, high R and C), fast and hot at low supply (ff, 1.71 V, 105 C, low R and C), and passives against transistors (ss devices with low R and C at 1.71 V and 105 C, ff devices with high R and C at 1.89 V and -40 C). The strobe pads run at vddq = 1.045 V where the supply is 1.71 V. Together the three benches hold every block, and the configuration `benches/crossings.toml` simulates the drawn cells from their extraction, as the IP's does. It holds each figure to the specification's limit, at both frequencies for the model, and `make crossings` fails on a missed row that `signoff/pending` does not list. Its run on commit 74741a2, the circuits of the CI run named under "Results" (`make crossings` with `JOBS=3`, beside two other runs, 27 minutes), met every row (schematic, with every cell of the segments and every input and output stage from its extraction):
 
 | Figure | slow, cold | fast, hot, low supply | ss, low R and C | ff, high R and C | Limit |
 |---|---|---|---|---|---|
-| Coarse steps spare below 625 ps | 2.129 | 4.947 | 1.711 | 7.674 | at least 1 |
-| Coarse steps spare above 833.3 ps | 11.02 | 7.233 | 11.61 | 3.641 | at least 1 |
+| Coarse steps spare below 625 ps | 2.063 | 4.94 | 1.676 | 7.654 | at least 1 |
+| Coarse steps spare above 833.3 ps | 11.08 | 7.235 | 11.65 | 3.648 | at least 1 |
 | Fine codes whose step does not lengthen the delay | 0 | 0 | 0 | 0 | 0 |
-| Largest DNL over the 256 codes, worse edge (steps) | 0.2283 | 0.2405 | 0.13 | 0.2459 | at most 0.5 |
-| Largest rise-fall difference (ps) | 12.64 | 12.55 | 8.92 | 10.78 | at most 16 |
-| Minimum segment delay (ps) | 466.2 | 350.8 | 488.9 | 279.2 |  |
-| Mean coarse step (ps) | 74.59 | 55.43 | 79.57 | 45.06 |  |
-| Detector offset, lock edge (ps) | 0.09738 | 0.1561 | 0.1555 | 0.05327 | -2 to 2 (stretch) |
-| Detector window, lock edge (ps) | 0.06257 | 0.06288 | 0.06007 | 0.05397 | at most 1 (stretch) |
-| early less clk, last change before clk (ps) | -1404 | -1348 | -1375 | -1346 |  |
-| early less clk, first change after clk (ps) | 1085 | 1136 | 1083 | 1144 |  |
-| Retiming flop hold margin (ps) | 141.7 | 120.1 | 171.7 | 87.49 |  |
-| Lock time from reset, 300 MHz (us) | 1.473 | 1.42 | 0.94 | 1.367 | at most 4 |
-| Lock time from reset, 400 MHz (us) | 0.545 | 1.145 | 0.825 | 1.025 | at most 4 |
-| Dither at the slave, 300 MHz (ps) | 4.84 | 3.734 | 5.281 | 2.983 | at most 25 |
-| Dither at the slave, 400 MHz (ps) | 4.513 | 3.455 | 5.257 | 3.02 | at most 25 |
-| Model quarter-cycle error, worse edge, 300 MHz (ps) | 15.87 | 7.14 | 4.823 | 6.693 | -25 to 25 |
-| Model quarter-cycle error, worse edge, 400 MHz (ps) | 17.21 | 9.327 | 5.851 | 5.37 | -25 to 25 |
+| Largest DNL over the 256 codes, worse edge (steps) | 0.2195 | 0.248 | 0.1415 | 0.2402 | at most 0.5 |
+| Largest rise-fall difference (ps) | 12.43 | 13.38 | 7.301 | 12.35 | at most 16 |
+| Minimum segment delay (ps) | 471.1 | 351.5 | 491.4 | 281.1 |  |
+| Mean coarse step (ps) | 74.6 | 55.37 | 79.69 | 44.93 |  |
+| Detector offset, lock edge (ps) | 0.06201 | 0.169 | 0.1292 | 0.0512 | -2 to 2 (stretch) |
+| Detector window, lock edge (ps) | 0.05884 | 0.06201 | 0.06518 | 0.06189 | at most 1 (stretch) |
+| early less clk, last change before clk (ps) | -1386 | -1346 | -1366 | -1340 |  |
+| early less clk, first change after clk (ps) | 1103 | 1138 | 1091 | 1150 |  |
+| Retiming flop hold margin (ps) | 141.7 | 120 | 171.7 | 87.48 |  |
+| Lock time from reset, 300 MHz (us) | 1.5 | 1.553 | 1.02 | 1.553 | at most 4 |
+| Lock time from reset, 400 MHz (us) | 0.545 | 1.225 | 0.855 | 1.115 | at most 4 |
+| Dither at the slave, 300 MHz (ps) | 4.866 | 3.731 | 5.209 | 2.931 | at most 25 |
+| Dither at the slave, 400 MHz (ps) | 4.287 | 3.463 | 5.478 | 2.986 | at most 25 |
+| Model quarter-cycle error, worse edge, 300 MHz (ps) | 16.03 | 7.895 | 8.446 | 6.373 | -25 to 25 |
+| Model quarter-cycle error, worse edge, 400 MHz (ps) | 18.23 | 9.767 | 8.681 | 7.836 | -25 to 25 |
 
-The blocks hold no resistor or capacitor of the kit (the estimated wire loads are plain capacitors), and the extracted cells carry capacitance only, so the two crossings of passives against transistors give the ss and ff figures. The line bench runs took 10.2 to 10.8 CPU minutes each and the model bench runs 4.3 to 5.1. A first run on the drawn line, before the output stage was widened, found the rise-fall difference at slow and cold at 17.19 ps (Design failures, "Rise and fall apart at slow and cold on the drawn line"). With the drawn input and output stages the largest rise-fall difference fell from 13.0 and 14.4 ps to 12.6 and 12.6 ps at slow and cold and at fast and hot at low supply (the previous run was on commit 5627123), and the segment's DNL is at most 0.25 steps at every crossing. The model's quarter-cycle error at slow and cold rose from +15.2 to +17.2 ps at 400 MHz, the largest of the table, inside the limit of 25 ps and above the stretch goal of 12 ps.
+The blocks hold no resistor or capacitor of the kit (the estimated wire loads are plain capacitors), and the extracted cells carry capacitance only, so the two crossings of passives against transistors give the ss and ff figures. The line bench runs took 12.2 to 13.4 CPU minutes each, the model bench runs 5.8 to 6.8 and the detector bench runs 1.7 to 1.8. A first run on the drawn line, before the output stage was widened, found the rise-fall difference at slow and cold at 17.19 ps (Design failures, "Rise and fall apart at slow and cold on the drawn line"). Against the run on commit 7275a32, before the receiver's bias hold and the input stage's ties, the largest rise-fall difference moved from 12.64 and 12.55 ps to 12.43 and 13.38 ps at slow and cold and at fast and hot at low supply, the spare steps below 625 ps from 2.129 to 2.063 at slow and cold, and the model's quarter-cycle error at slow and cold from +15.87 and +17.21 ps to +16.03 and +18.23 ps at 300 and 400 MHz, the largest of the table, inside the limit of 25 ps and above the stretch goal of 12 ps. The model's pairs from reset at both frequencies are those of the case files at all four crossings (see "Case files and the lock pair").
 
-`make loop-slow-cold` runs the loop bench on transistors at slow and cold, 400 MHz. Its run on commit c851e1d, with the first drawn interpolator and the mirror stage's load inverter and so not rerun on the present circuits (schematic, with the drawn interpolator, mirror stages and offset from their extraction), locked: the transistors stepped 29, 30, 31, 32, 33 and back to 32, reversing at the model's own pair (32 and 33).
+`make loop-slow-cold` runs the loop bench on transistors at slow and cold, 400 MHz. Its run on commit 74741a2, the circuits of the CI run named under "Results" (schematic, with every cell of the segments and every input and output stage from its extraction, beside the crossings run and the characterization sweeps), locked: the transistors stepped 30, 31, 32, 33, 34 and back to 33, reversing at the model's own pair (33 and 34), which is the case file's. The run on commit c851e1d, with the first drawn interpolator, is kept beside it.
 
-| Figure | slow, cold, 400 MHz |
-|---|---|
-| Lock | 1 |
-| Quarter-cycle error, rising edge (ps) | -3.644 |
-| Quarter-cycle error, falling edge (ps) | 13.83 |
-| Model against transistors (% of initial error) | 2.88 |
-| Master error at the dither pair (ps) | 4.058 |
-| fb's input stage less the reference's (ps) | -7.899 |
-| Supply power of the analog blocks (mW) | 3.618 |
-| CPU (min), of which the transistor run | 23.7, 18.4 |
+| Figure | slow, cold, 400 MHz, 74741a2 | c851e1d |
+|---|---|---|
+| Lock | 1 | 1 |
+| Quarter-cycle error, rising edge (ps) | +1.293 | -3.644 |
+| Quarter-cycle error, falling edge (ps) | +18.21 | +13.83 |
+| Model against transistors (% of initial error) | 2.686 | 2.88 |
+| Master error at the dither pair (ps) | +15.45 | +4.058 |
+| fb's input stage less the reference's (ps) | -9.717 | -7.899 |
+| Supply power of the analog blocks (mW) | 3.71 | 3.618 |
+| CPU (min), of which the transistor run | 28.6, 23.3 | 23.7, 18.4 |
 
-The falling edge's +13.8 ps is the worst quarter-cycle error of any point run on transistors. It lies within the specification's 25 ps but above the stretch goal of 12 ps, which the schematic mirror stage met there with +11.2 ps (commit 7c0c8ff). The slave's edges sit 17.5 ps apart at slow and cold, and each carries half of that.
+The falling edge's +18.2 ps is the worst quarter-cycle error of any point run on transistors, and the model gave +18.23 ps for it (above). It lies within the specification's 25 ps but above the stretch goal of 12 ps. The slave's two edges sit 16.9 ps apart there and each carries about half of it, and the master error of +15.5 ps at the same pair says the loop itself holds the master late. It was +13.8 ps on commit c851e1d, and the circuits between differ by the drawn line, input and output stages, the receiver's bias hold and the input stage's ties; which change moved it was not traced. The datasheet's read timing budget adds it up with the other parts.
 
 ## The drawn interpolator
 
@@ -304,15 +306,15 @@ A case file is written by the model bench run with both lock points. It measures
 
 The benches take their codes from the pair, never from the estimate, and print them with the file they came from. The pin, match and pad-release benches run both codes, and the noise and supply benches the lower one. A pair across a coarse boundary holds one code in the state (c, 15) and the other in (c + 1, 0), whose lines turn at stages of the other parity, so the two codes can differ in more than one fine step. The estimate is not always one of the pair: at fast and hot at low supply, 300 MHz, it is 139 against the pair 137 and 138. The files:
 
-| Corner | Pair, 300 MHz | Pair, 400 MHz | Estimate, 300 / 400 MHz | Written by |
-|---|---|---|---|---|
-| tt | 126, 127 | 70, 71 | 127 / 71 | `make model-cases` on commit 90c5b63 |
-| ss | 68, 69 | 26, 27 | 69 / 27 | `make model-cases` on commit 90c5b63 |
-| ff | 195, 196 | 121, 122 | 195 / 122 | `make model-cases` on commit 90c5b63 |
-| slow, cold | 78, 79 | 34, 35 | 78 / 34 | `make crossing-cases` on commit 1c36287 |
-| fast, hot, low supply | 137, 138 | 79, 80 | 139 / 79 | `make crossing-cases` on commit 1c36287 |
+| Corner | Pair, 300 MHz | Pair, 400 MHz | Estimate, 300 / 400 MHz | Written by | Loop bench's model pair, 300 / 400 MHz |
+|---|---|---|---|---|---|
+| tt | 126, 127 | 69, 70 | 127 / 70 | `make model-cases` on commit e6149fa | 126, 127 / 69, 70 |
+| ss | 68, 69 | 26, 27 | 68 / 27 | `make model-cases` on commit e6149fa | 68, 69 / 26, 27 |
+| ff | 194, 195 | 121, 122 | 195 / 122 | `make model-cases` on commit e6149fa | 194, 195 / 121, 122 |
+| slow, cold | 77, 78 | 33, 34 | 77 / 33 | `make crossing-cases` on commit e6149fa | not run in CI |
+| fast, hot, low supply | 137, 138 | 79, 80 | 139 / 79 | `make crossing-cases` on commit e6149fa | not run in CI |
 
-Commits 90c5b63 and 1c36287 hold the circuits of commit 35f0ecb. Only the pair at fast and hot at low supply, 400 MHz, straddles a coarse boundary, (4, 15) and (5, 0). The model bench runs took 7.1 to 10.4 CPU minutes each, beside other work.
+Commit e6149fa holds the present circuits, with the strobe receiver's bias hold and the input stage's ties. The last column is the pair that the loop bench's model run printed in the CI run named under "Results" (`model pair`), from the blocks that run measured, so a case file whose pair differs from it is stale. In that run each file's pair equals the loop bench's at all six points, and the transistors reversed at it too. On the circuits of commit 35f0ecb the files held the same pairs except 70, 71 at tt, 400 MHz, 195, 196 at ff, 300 MHz, 78, 79 and 34, 35 at slow and cold, all one code higher. Only the pair at fast and hot at low supply, 400 MHz, straddles a coarse boundary, (4, 15) and (5, 0). The model bench runs took about 9.4 to 9.6 CPU minutes each, three or two at a time. Run the two targets one after the other on a machine with less than about 30 GB: each model bench runs its two five-segment decks side by side at 2.3 GB each, and with both targets at once on 23 GB the kernel killed one deck at ff (its log empty), so that target failed with the corner's name and was run again alone. The model bench of `make crossings` on the same circuits held the same pairs at both crossings (see "Corner crossings").
 
 The logic bench holds 47 cases against the model and the 28 cases of the Icarus bench, which drives the loop logic (`wurtap_logic`) with a delay line of its own. `logic.failed_cases` counts both. The model cases drive the logic's top level, `wurtap_top`, through its APB register port, as software would (see "Registers and bring-up"). They are lock at 300 and 400 MHz with each corner's parameters, the T/2 crossing at a coarse code with ±2 % duty error at both ends of the range (R1), a RANGE above the lock code (R2), a line too short to reach T, which must end in a range error with no lock flag, leaving override or characterization near 2T (S1), characterization of the master and of the slave against the model's lock code and transition width, loss of lock by drift and by a nine-code supply step with the slave held during the search (L3), freeze with a ten-code shift, which must raise lost while the slave stays at its held code, and freeze on a static line for 200 logic clocks, which must keep the lock flag up and lost down while the master goes on dithering (N1, case freeze_no_drift in both benches), the lock flag cleared on entering override or characterization (L8), register access, back-to-back override writes with pclk four times and half the logic clock (R10), the strobe clock stopped before and after lock (R11), a dither pair across a coarse boundary at 300 and 400 MHz with the detector's window opened so that each code of the pair reads right 7 times in 10 (Q4, case boundary_pair in both benches), sweeps of the master and of the slave down across a coarse boundary with one sample a code (cases sweep_down_master and sweep_down_slave in both benches, under "Slave characterization"), and the nine cases of the bring-up code. In that case the vote at the lower code after a step down must be right more often than midway between a vote of three settled samples (0.784) and one with a sample from the bus state (c, 16). The Icarus bench also traces every sample that the loop or a sweep counts, in every case, back to the fb edge it came from, and fails the case if that edge was launched while the master bus was not yet at the code register's value, or in a slave sweep the slave bus not yet at the sweep's code. Its case long_run_updates checks the stop of the long transistor run (under "Long runs"): from a preset at code 14 the code climbs across the coarse boundary at 16, and `window_full` must rise one clock after the seventeenth update. The planted logic fault `tests/faults/lock_survives_override.patch` must make it fail.
 
@@ -324,18 +326,18 @@ The logic's top level, `rtl/wurtap_top.sv`, holds the APB register block in the 
 
 Control levels cross into the loop through two-flop synchronisers. CHARACTERIZE takes three flops, so that it never arrives ahead of CHAR_SLAVE written with it. RANGE, CHAR_CONFIG and OVERRIDE cross together in one 41-bit request and acknowledge handshake, so the override enable travels in the same word as its code (R10), and the restart bit crosses as an acknowledged toggle. Each source keeps sending its register's present value, so back-to-back writes end in the last one and either side takes the present word after its own reset. STATUS.BUSY is high while a write has not yet reached the loop. The lock and loss flags return through two-flop synchronisers, and the range error flag, the state, the code and the sweep results as one handshaked snapshot, so they are never read torn. Software that sees RANGE_ERROR therefore reads the parked state and code at once. Each domain has its own reset synchroniser. The loop domain toggles a heartbeat every four clocks, and a monitor on pclk sets NO_CLOCK when it sees none for 32 pclk cycles, which covers pclk from half to four times the logic clock. STATUS then reads not locked, however stale the synchronised lock flag. A lock not reached 800 pclk cycles (8 us at 100 MHz) after ENABLE sets TIMEOUT.
 
-The C bring-up code (`sw/wurtap_bringup.h`, `sw/wurtap_bringup.c`) reaches the registers only through callbacks that its caller supplies and bounds every wait by a count of reads. `make bringup` builds it with g++ into `build/sw/libwurtap_bringup.so`, and the logic bench rebuilds it at every run, so a missing compiler fails the bench. Nine cases of the logic bench load the library with ctypes and run it through the register port against the model, the C code in a thread of its own and each register access resumed in the simulator: reset, range setting, lock, code readback and a characterization pass over 20 codes either side of lock at tt, ss and ff at 300 and 400 MHz, a slave sweep after a master sweep, a line too short to lock, which the code must report as a range error, and a strobe clock stopped while the loop settles, reported as no clock. In the logic bench run (`signoff sim signoff/wurtap.toml logic`) on commit d656244, and again on 610a83e with the same figures, with the case files tabled under "Case files and the lock pair", every case passed, and the bring-up cases dithered on the case files' pairs:
+The C bring-up code (`sw/wurtap_bringup.h`, `sw/wurtap_bringup.c`) reaches the registers only through callbacks that its caller supplies and bounds every wait by a count of reads. `make bringup` builds it with g++ into `build/sw/libwurtap_bringup.so`, and the logic bench rebuilds it at every run, so a missing compiler fails the bench. Nine cases of the logic bench load the library with ctypes and run it through the register port against the model, the C code in a thread of its own and each register access resumed in the simulator: reset, range setting, lock, code readback and a characterization pass over 20 codes either side of lock at tt, ss and ff at 300 and 400 MHz, a slave sweep after a master sweep, a line too short to lock, which the code must report as a range error, and a strobe clock stopped while the loop settles, reported as no clock. In the logic bench run of the CI run named under "Results", with the case files tabled under "Case files and the lock pair", every case passed, and the bring-up cases dithered on the case files' pairs:
 
 | Corner, MHz | Lock (logic clocks) | CODE | Model's dither pair | Sweep lock code, width, transitions |
 |---|---|---|---|---|
 | tt, 300 | 137 | 127 | 126, 127 | 127, 2, 1 |
-| tt, 400 | 90 | 70 | 70, 71 | 71, 2, 1 |
+| tt, 400 | 86 | 70 | 69, 70 | 70, 2, 1 |
 | ss, 300 | 81 | 68 | 68, 69 | 69, 2, 1 |
 | ss, 400 | 92 | 27 | 26, 27 | 27, 2, 1 |
-| ff, 300 | 122 | 196 | 195, 196 | 196, 2, 1 |
+| ff, 300 | 122 | 194 | 194, 195 | 195, 2, 1 |
 | ff, 400 | 118 | 121 | 121, 122 | 122, 2, 1 |
 
-The same run without the sweep's settled-bus rule (commit a5801c3) gave the same figures, and each case made two register accesses fewer (1,105 against 1,107 at tt, 300 MHz).
+On the case files of commit 90c5b63 (logic bench on commits d656244 and 610a83e) the rows at tt, 400 MHz and ff, 300 MHz differed, with those files' pairs (70, 71 and 195, 196), and the others were the same. A run without the sweep's settled-bus rule (commit a5801c3) gave the same figures, and each case made two register accesses fewer (1,105 against 1,107 at tt, 300 MHz).
 
 ## The logic through the flow
 
@@ -343,19 +345,19 @@ The bench `flow` (`benches/flow.py`, also `make flow`) takes the logic's top lev
 
 Most of the logic's flops hold something that changes only now and then, so their clocks stop while it holds. The register words, the read data and both ends of every handshake word load only on a write or once a handshake round trip (Design failures, "Logic power over the IP's budget"). The code decoders stand still between moves, the sequencer's state between updates, the sweep block outside a sweep and the clock monitor's flags once the loop has locked, and the held word of a handshake is clocked only when a launch brings a new value. Twelve gates of the kit's integrated clock-gating cell do this. A register with a load enable keeps it behind its gate. The decoders and the sequencer load their next state on every clock, and their gates are shut only on clocks at which that next state equals the present one, so the logic is the same with or without the gates. A simulation check in each of them stops the run when a stopped clock would have changed a flop, and every case of the logic bench runs with it. Enables of their own would have put a multiplexer at the end of the loop's longest paths and cost 0.3 ns of setup slack at the slow corner (Design failures, "Setup lost to load enables behind new clock gates"). The range, override and sweep words, which crossed in three handshakes in lockstep, share one.
 
-In the CI run named under "Results" the routed logic had no route or antenna violation, 0.105 ns of setup slack (slow) and 0.086 ns of hold slack (fast), 2,888 cells in 29,402 um² on a 40,006 um² core, and drew 1.457 mW at 100 MHz against the budget of 1.5 mW (2.60 mW with the tool's default activity), where the CI run of c851e1d gave 2.67 mW. The flow bench prints it by group and by clock domain. A cell belongs to a clock's domain when that clock reaches one of its inputs through the clock network, and the combinational cells that no clock reaches are unclocked:
+In the CI run named under "Results" the routed logic had no route or antenna violation, 0.0115 ns of setup slack (slow) and 0.062 ns of hold slack (fast), 2,853 cells in 29,792 um² on a 41,109 um² core, and drew 1.373 mW at 100 MHz against the budget of 1.5 mW (3.33 mW with the tool's default activity). The setup slack was 0.105 ns in the CI run of 7275a32, before the loop and the characterization sweep waited for a settled bus. The sweep's gate made ABC map the logic afresh, and the worst path now runs from CHAR_CONFIG's sample count through the sweep's next code and the loop into the slave decoder's selects, so 0.0115 ns is met with little to spare (Design failures, "A swept code judged from the bus on its way down"). The flow bench prints the power by group and by clock domain. A cell belongs to a clock's domain when that clock reaches one of its inputs through the clock network, and the combinational cells that no clock reaches are unclocked:
 
-| Logic power at tt, 100 MHz (mW) | c851e1d | cbbaee8 |
-|---|---|---|
-| Flops | 1.32 | 0.493 |
-| Clock tree and clock gates | 1.08 | 0.703 |
-| Combinational | 0.27 | 0.261 |
-| clk domain | 1.800 | 0.767 |
-| pclk domain | 0.617 | 0.429 |
-| Unclocked | 0.268 | 0.261 |
-| Total | 2.67 | 1.457 |
+| Logic power at tt, 100 MHz (mW) | c851e1d | cbbaee8 | 74741a2 |
+|---|---|---|---|
+| Flops | 1.32 | 0.493 | 0.490 |
+| Clock tree and clock gates | 1.08 | 0.703 | 0.615 |
+| Combinational | 0.27 | 0.261 | 0.269 |
+| clk domain | 1.800 | 0.767 | 0.754 |
+| pclk domain | 0.617 | 0.429 | 0.351 |
+| Unclocked | 0.268 | 0.261 | 0.269 |
+| Total | 2.67 | 1.457 | 1.373 |
 
-The c851e1d domain figures come from the present report script run on that CI run's routed results. The setup slack fell from 0.298 ns, and the cause was not traced. The run took 6.4 minutes and 15.5 CPU minutes on four cores.
+The c851e1d domain figures come from the present report script run on that CI run's routed results. The flow bench took 15 minutes and 44.9 CPU minutes in the CI run of 74741a2, beside the other benches.
 
 ![The routed logic](doc/flow_layout.png)
 
@@ -418,7 +420,7 @@ At every point the transistors stepped up three codes, reversed at the model's o
 
 Between reads the strobe pads float. The PHY raises read_enable while the strobe is driven low in the preamble and drops it while the strobe is low after the postamble, so the slave's input stage is closed whenever the pads are not driven, and whatever the strobe receiver does then cannot reach dqs_delayed.
 
-`make pad-release` (outside CI) checks this on transistors at tt, ss and ff, at 400 and 300 MHz, and `PAD_RELEASE_CORNERS=slow_cold,fast_hot_low` runs the crossings. The analog top level holds every segment at one code of the model's dither pair (`tests/cases/model_<corner>.json`, see "Case files and the lock pair"), with the master running, and the bench runs once at each code of the pair. It prints each code's figures and, for the row, the extra edges of both runs together and the first edge's excess of larger magnitude. The bench's strobe driver has 40 Ω and 75 ps edges, and its output stage turns off over 75 ps. The strobe is low for three periods, and read_enable rises one period before the first edge. Eight periods of strobe follow, read_enable drops half a period after the last falling edge, and the driver lets go half a period later. The pads then float for 24 periods. Each released pad is drawn to vddq/2 through 2 kΩ, so the pads reach one level within a few nanoseconds, and 3 mV rms of seeded noise sits in the return of each pad's 0.5 pF. The bench pairs each of the 16 pad edges with the dqs_delayed edge it makes, counts every other dqs_delayed edge, counts the receiver's edges after the release, and compares the first rising and falling edge with the mean of the later ones. It runs without device bypass (Design failures, "Operating point at ff with device bypass"). The table below comes from runs on commit 7275a32, whose circuits are the present ones, made before the bench ran the pair: one run a point, at the estimated lock code of that time (schematic, with every cell of the segments and every input and output stage from its extraction). Each of those codes is one code of the present pair except at fast and hot at low supply, 300 MHz, where 139 lies outside the pair 137 and 138.
+`make pad-release` (outside CI) checks this on transistors at tt, ss and ff, at 400 and 300 MHz, and `PAD_RELEASE_CORNERS=slow_cold,fast_hot_low` runs the crossings. The analog top level holds every segment at one code of the model's dither pair (`tests/cases/model_<corner>.json`, see "Case files and the lock pair"), with the master running, and the bench runs once at each code of the pair. It prints each code's figures and, for the row, the extra edges of both runs together and the first edge's excess of larger magnitude. The bench's strobe driver has 40 Ω and 75 ps edges, and its output stage turns off over 75 ps. The strobe is low for three periods, and read_enable rises one period before the first edge. Eight periods of strobe follow, read_enable drops half a period after the last falling edge, and the driver lets go half a period later. The pads then float for 24 periods. Each released pad is drawn to vddq/2 through 2 kΩ, so the pads reach one level within a few nanoseconds, and 3 mV rms of seeded noise sits in the return of each pad's 0.5 pF. The bench pairs each of the 16 pad edges with the dqs_delayed edge it makes, counts every other dqs_delayed edge, counts the receiver's edges after the release, and compares the first rising and falling edge with the mean of the later ones. It runs without device bypass (Design failures, "Operating point at ff with device bypass"). The table below comes from runs on commit 7275a32, before the strobe receiver's bias hold and the input stage's ties and before the bench ran the pair: one run a point, at the estimated lock code of that time (schematic, with every cell of the segments and every input and output stage from its extraction). Each of those codes was one code of that time's pair except at fast and hot at low supply, 300 MHz, where 139 lay outside the pair 137 and 138.
 
 | Corner, MHz | Code | Extra edges at dqs_delayed | Receiver edges after release | First rise less steady (ps) | First fall less steady (ps) | Steady delay, rise / fall (ps) | CPU (min) |
 |---|---|---|---|---|---|---|---|
@@ -446,7 +448,7 @@ At slow and cold, code 34 gives the figures of the older run at the same code to
 
 The steady delay runs from the dqs_t pad to dqs_delayed. Runs with the pads floating to 0 V and to vddq instead (tt, 400 MHz, and fast and hot at low supply, 400 MHz, to 0 V) also gave no extra edge. No edge reached dqs_delayed outside the burst anywhere. At fast and hot with low supply the strobe receiver's output rose and stayed high once the pads came within 20 mV of each other at vddq/2, and the gate held it back (Design failures, "Strobe receiver resting high at fast and hot"). The receiver's squelch now covers that case (below, under "The strobe receiver at rest").
 
-The first rising edge of every burst leaves dqs_delayed 3.7 to 7.4 ps late at the three corners and at fast and hot at low supply, and 16.1 to 17.2 ps late at slow and cold, while the first falling edge is on time within 0.15 ps. On commit 4aa3e20, before the input stage's pass partners and the drawn stages, it was 5.3 to 9.4 ps and 18.7 to 19.0 ps. It comes from series stacks whose inner node drifts during a long idle, and the run starts from the operating point, the longest idle there is. The bench takes each first edge at the receiver's output, the slave's start node, the slave's output and dqs_delayed, which splits it by block:
+In those runs on commit 7275a32, before the receiver's bias hold and the input stage's ties, the first rising edge of every burst left dqs_delayed 3.7 to 7.4 ps late at the three corners and at fast and hot at low supply, and 16.1 to 17.2 ps late at slow and cold, while the first falling edge was on time within 0.15 ps. On commit 4aa3e20, before the input stage's pass partners and the drawn stages, it was 5.3 to 9.4 ps and 18.7 to 19.0 ps. It comes from series stacks whose inner node drifts during a long idle, and the run starts from the operating point, the longest idle there is. The bench takes each first edge at the receiver's output, the slave's start node, the slave's output and dqs_delayed, which splits it by block:
 
 | Corner, MHz | Receiver | Slave's input stage | Rest of the slave segment | Stage behind the slave and output buffer | At dqs_delayed |
 |---|---|---|---|---|---|
@@ -461,7 +463,7 @@ The first rising edge of every burst leaves dqs_delayed 3.7 to 7.4 ps late at th
 | fast, hot, low supply, 400 | +2.06 | +0.02 | +1.20 | +0.78 | +4.06 |
 | fast, hot, low supply, 300 | +1.60 | +0.00 | +1.61 | +0.52 | +3.73 |
 
-The slave's input stage now holds none of it. The rest of the slave segment holds 1.2 to 5.0 ps. Its lines and interpolator were not probed apart, and the interpolator's slices keep their enable devices next to the summing node without partners. The input stage behind the slave and the output buffer were not probed apart either, and that input stage's input idles high, where its x1 node still drifts (Design failures, "Data devices at the input stage's output"). At slow and cold the receiver itself added 7.6 to 8.2 ps, and with its bias hold and squelch on both pads it adds at most 0.02 ps anywhere (below). The loop's quarter-cycle figures are steady-state figures and do not hold it, so first_beat stays in `signoff/pending` with these figures.
+On commit 7275a32 the slave's input stage held none of it and the rest of the slave segment 1.2 to 5.0 ps. At slow and cold the receiver added 7.6 to 8.2 ps, and with its bias hold and squelch on both pads it adds at most 0.23 ps anywhere (below). The input stage behind the slave, whose input idles high, held its x1 node adrift (Design failures, "The drifting node behind the slave") until its ties. The pin bench now splits the first edge on the present circuits block by block, and the row first_edge holds it (see "The strobe at the pin"). The pad-release bench has not been run on the present circuits: its table above and the one below come from commits 7275a32 and a3a4f9f, whose receiver is the present one in the second.
 
 ### The strobe receiver at rest
 
@@ -523,15 +525,33 @@ The pin figures come from `signoff/wurtap.toml` at the corners and `benches/pin.
 
 ## The strobe at the pin
 
-The loop sets the slave segment's own delay to a quarter period, but beyond it the strobe also passes its receiver, the input stage behind the slave and the output buffer, which the master does not replicate. The pin bench (`benches/pin.py` with the deck `benches/pin.sp`) drives the strobe pads through 40 ohm and 0.5 pF with 75 ps edges, holds all five segments at the lower code of the model's dither pair, and measures four strobe periods. It prints the insertion delay (pads to dqs_delayed less the slave segment's own delay) for each edge, and `pin_split_ps`, the delay from the pads to dqs_delayed of a rising dqs_t less that of a falling one, which the row pin_split holds within 20 ps, since both edges of dqs_delayed capture data. The IP's configuration runs it at tt, ss and ff at both frequencies. `make pin` runs it at the three corners and the two crossings, and adds the same path driven single-ended against vddq/2, as a DQ pad would drive it. Its run on commit 7c68525 (schematic, with the drawn interpolator, mirror stages and offset from their extraction):
+The loop sets the slave segment's own delay to a quarter period, but beyond it the strobe also passes its receiver, the input stage behind the slave and the output buffer, which the master does not replicate. The pin bench (`benches/pin.py` with the deck `benches/pin.sp`) drives the strobe pads through 40 ohm and 0.5 pF with 75 ps edges and holds all five segments at one code of the model's dither pair (`tests/cases/model_<corner>.json`). One deck runs both codes of the pair: the lower first, then the higher through `alterparam` and `reset`, which keep the parsed circuit. Each run starts from its own operating point with the strobe idle, the longest idle there is, and measures four strobe periods, and the deck prints the bus levels it held after each run, which the bench checks against the code. It prints each code's figures with the suffix `_low` or `_high` and, for the rows, the worse of the two:
 
-| Figure (ps) | tt | ss | ff | slow, cold | fast, hot, low supply |
-|---|---|---|---|---|---|
-| Insertion, rising / falling dqs_t, 400 MHz | 433.4 / 432.7 | 554.4 / 554.7 | 335.6 / 334.2 | 582.0 / 551.5 | 399.6 / 413.7 |
-| Pads to dqs_delayed, rise less fall, 400 MHz | +0.6 | +3.0 | +5.4 | +13.0 | -6.2 |
-| Pads to dqs_delayed, rise less fall, 300 MHz | +0.7 | -0.4 | +4.8 | +13.0 | -3.8 |
+- the insertion delay, pads to dqs_delayed less the slave segment's own delay, of each edge;
+- `first_edge_ps`, the first rising or first falling edge of the burst less the mean of the later edges of its kind, pads to dqs_delayed, the larger in size with its sign, which the row first_edge holds within ±5 ps at both frequencies;
+- `pin_split_ps`, the delay from the pads to dqs_delayed of a rising dqs_t less that of a falling one, the worst over the first and the steady edges, which the row pin_split holds within 20 ps, since both edges of dqs_delayed capture data and the first edge of a burst captures the first beat;
+- the first edge's excess split by block, from the receiver's output, the slave's start node, its two lines' first stages, its summing node, its output, the stage behind it and the output buffer's middle node. Each block's share is the excess at its output less that at its input; for the lines the excess is the mean of both lines' first stages, weighted by the share of slices on line B.
 
-At slow and cold the insertion splits by 30 ps and the slave segment by -17.5 ps. Before the output buffer's nfets were widened the whole path split by +20.3 ps there (Design failures, "Strobe split at slow and cold"). Driven single-ended, the path is 56 to 622 ps slower, and at fast and hot with low supply it does not follow the pads at all, so a DQ receiver matched to the strobe receiver is a block of its own. A pin run takes 1.4 to 3.1 CPU minutes without the single-ended run and 3 to 5.7 with it.
+The IP's configuration runs the pin bench at tt, ss and ff at both frequencies. `make pin` runs it at the three corners and the two crossings, and adds the same path driven single-ended against vddq/2, as a DQ pad would drive it. The corners below come from the CI run named under "Results", and the crossings from `make pin`'s crossing step on commit 10f58ea (`signoff sim -j 4 --out build/pin/crossings --corner slow_cold,fast_hot_low --at fclk=400e6,300e6 benches/pin.toml pin`, the same circuits and case files). Both are schematic, with every cell of the segments and every input and output stage from its extraction. The shares are those of the first rising edge at the code whose first edge is later, since every first falling edge lies within 0.07 ps of the steady ones.
+
+| Corner, MHz | Codes | Receiver | Slave's input stage | Lines | Interpolator | Output stage | Stage behind the slave | Output buffer | first_edge_ps | pin_split_ps | Slave's delay, higher less lower code (ps) | CPU (min) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt, 400 | 69, 70 | +0.02 | +0.08 | +1.84 | +1.55 | +0.11 | -0.06 | +0.02 | +3.55 | -2.87 | 4.01 | 3.29 |
+| tt, 300 | 126, 127 | +0.00 | +0.07 | +2.12 | +1.55 | +0.02 | +0.08 | -0.00 | +3.85 | -2.80 | 3.52 | 4.13 |
+| ss, 400 | 26, 27 | +0.23 | +0.11 | +0.93 | +2.02 | -0.03 | -0.02 | -0.02 | +3.21 | +1.74 | 5.31 | 3.13 |
+| ss, 300 | 68, 69 | +0.07 | +0.10 | +2.47 | +2.00 | +0.03 | -0.07 | +0.04 | +4.64 | -4.93 | 5.25 | 3.96 |
+| ff, 400 | 121, 122 | -0.00 | +0.07 | +1.05 | +1.07 | -0.09 | +0.30 | +0.02 | +2.42 | +5.55 | 2.98 | 4.27 |
+| ff, 300 | 194, 195 | -0.00 | +0.07 | +1.78 | +0.80 | -0.10 | +0.37 | +0.07 | +2.97 | +4.87 | 3.10 | 5.08 |
+| slow, cold, 400 | 33, 34 | +0.00 | +0.11 | +0.38 | +3.32 | -0.01 | +0.08 | -0.09 | +3.80 | +6.58 | 4.38 | 6.2 |
+| slow, cold, 300 | 77, 78 | -0.00 | +0.11 | +2.06 | +3.21 | +0.02 | +0.12 | -0.14 | +5.37 | +9.30 | 4.88 | 7.57 |
+| fast, hot, low supply, 400 | 79, 80 | +0.00 | +0.15 | +1.10 | +0.45 | -0.01 | -0.05 | -0.01 | +1.64 | -7.40 | 3.59 | 6.74 |
+| fast, hot, low supply, 300 | 137, 138 | -0.00 | +0.14 | +1.28 | +0.34 | +0.09 | +0.01 | -0.08 | +1.79 | -5.29 | 3.65 | 7.81 |
+
+first_edge meets its ±5 ps at tt, ss and ff at both frequencies, and at fast and hot at low supply. At slow and cold, 300 MHz, which no row holds, it is +5.37 ps, 0.37 ps over. What remains of the first edge lies in the slave's lines and interpolator, whose slices keep their four-device stacks; the receiver, both input stages and the output buffer hold at most 0.37 ps of it at any point. A slice of an inverter and a transmission gate took the segment's share to within 0.12 ps in scratch decks, but missed the non-linearity row at tt (Design failures, "Interpolator slices that meet the first edge late"). pin_split, with every edge counted, lies within 9.3 ps at every point. The CPU is both codes, with the single-ended runs at the crossings.
+
+On commit a377050, with the present receiver but the input stage before its ties, first_edge was +3.93 to +7.48 ps at the corners and +9.77 ps at slow and cold (table under "The strobe receiver at rest"). In the CI run the six pin runs at both codes took 23.9 CPU minutes against 12.2 for one code and the steady edges in the CI run of 7275a32, 11.7 more.
+
+The pin figures at one code on older circuits (commit 7c68525, before the drawn input and output stages and the receiver's changes) split the insertion at slow and cold by 30 ps and the slave segment by -17.5 ps, and before the output buffer's nfets were widened the whole path split by +20.3 ps there (Design failures, "Strobe split at slow and cold"). Driven single-ended against vddq/2, as a DQ pad would drive it, the path at the crossings (the `make pin` run above; the corners' step of `make pin` was not run on these circuits) is slower than the differential one by 99 to 634 ps on rising and 210 to 286 ps on falling edges, and it follows the pads at both crossings (8 output edges for 8 driven), so a DQ receiver matched to the strobe receiver is still a block of its own.
 
 ## Mismatch
 
@@ -578,60 +598,62 @@ The plot is made by `doc/jitter_plot.py` from the ss run folders of the CI run o
 | `make bringup` | the C bring-up library, `build/sw/libwurtap_bringup.so` |
 | `make flow` | the logic through the stock OpenROAD flow (the bench `flow`) |
 
-Longer runs are make targets run by hand and recorded here: `make loop-tt` (the loop bench at tt, both frequencies), `make crossings` (the model, line and detector benches at the crossings of the specification's ranges, held to its rows, above), `make loop-slow-cold` (the loop bench on transistors at slow and cold, 400 MHz, above), `make gate-skew` (rising and falling delay of each gate of a segment at five corners, under "Rise and fall"), `make model-cases` and `make crossing-cases` (the case files of the three corners and of the two crossings, under "Case files and the lock pair"), `make reference-load` (the loop bench at tt, 400 MHz on a copy with 20 fF added to the detector's reference input), `make layout` (the drawn cells and their LVS references), `make idle-line` (one segment held at (4, 16) and then at (5, 0), so only the idle line moves, under "The drawn interpolator"), `make input-legs` (one input stage leg carrying the edge while the other leg's input toggles, under "The drawn input and output stages"), `make segment-power` (one segment's power by cell at 400 MHz, code 73, tabled in the datasheet under "Power"), `make selector` (the slave in segment 4's place, above) `make characterize` (the logic's characterization sweeps of the master and of the slave on the transistor loop, eight codes around lock, above), `make montecarlo` and `make mismatch-case` (the Monte Carlo and its mismatch file, above), `make pad-release` (the idle-strobe bench, below), `make pin` (the strobe path's insertion delay, differential and single-ended, at the three corners and two crossings, tabled in the datasheet under "Insertion delay") and `make loop-long` (the seventeen-update transistor runs, below).
+Longer runs are make targets run by hand and recorded here: `make loop-tt` (the loop bench at tt, both frequencies), `make crossings` (the model, line and detector benches at the crossings of the specification's ranges, held to its rows, above), `make loop-slow-cold` (the loop bench on transistors at slow and cold, 400 MHz, above), `make gate-skew` (rising and falling delay of each gate of a segment at five corners, under "Rise and fall"), `make model-cases` and `make crossing-cases` (the case files of the three corners and of the two crossings, under "Case files and the lock pair"), `make reference-load` (the loop bench at tt, 400 MHz on a copy with 20 fF added to the detector's reference input), `make layout` (the drawn cells and their LVS references), `make idle-line` (one segment held at (4, 16) and then at (5, 0), so only the idle line moves, under "The drawn interpolator"), `make input-legs` (one input stage leg carrying the edge while the other leg's input toggles, under "The drawn input and output stages"), `make segment-power` (one segment's power by cell at 400 MHz, code 73, tabled in the datasheet under "Power"), `make selector` (the slave in segment 4's place, above) `make characterize` (the logic's characterization sweeps of the master and of the slave on the transistor loop, eight codes around lock, above), `make montecarlo` and `make mismatch-case` (the Monte Carlo and its mismatch file, above), `make pad-release` (the idle-strobe bench, below), `make pin` (the strobe path at both codes of the pair, its first edge, rise-fall split and insertion delay, differential and single-ended, at the three corners and two crossings, under "The strobe at the pin" and in the datasheet under "Insertion delay"), `make supply` (one segment's delay against its own supply at the lower code of the pair, at the three corners and two crossings, in the datasheet under "Read timing budget") and `make loop-long` (the seventeen-update transistor runs, below).
 
 ## Simulation time
 
-Every bench prints `cpu_min`, the CPU minutes of its simulations and model runs, and the loop and model benches also print the CPU of each part of their measurement. The figures below come from the CI run named above, in which the benches shared the machine's eight cores with each other.
+Every bench prints `cpu_min`, the CPU minutes of its simulations and model runs, and the loop and model benches also print the CPU of each part of their measurement. The figures below come from the CI run named above, in which the benches shared the machine's eight cores with each other, nine jobs at a time.
 
 | Bench run | tt | ss | ff |
 |---|---|---|---|
-| line | 9.59 | 9.25 | 9.43 |
-| detector | 1.57 | 1.52 | 1.62 |
-| model, 300 MHz | 5.39 | 5.03 | 5.75 |
-| model, 400 MHz | not run in CI | 4.88 | not run in CI |
-| loop, 300 MHz | 30.3 | 29.5 | 31.1 |
-| of which the transistor run, 300 MHz | 24.7 | 23.9 | 25.0 |
-| loop, 400 MHz | 23.9 | 23.2 | 24.9 |
-| of which the transistor run, 400 MHz | 18.5 | 17.8 | 19.0 |
-| pin, 300 MHz | 1.99 | 1.95 | 2.74 |
-| pin, 400 MHz | 1.60 | 1.63 | 2.26 |
-| match, each of 30 samples (tt, 300 MHz only) | 0.84 to 1.15, 30.0 in all | | |
-| noise, 300 MHz | | 2.16 | |
-| noise, 400 MHz | | 1.56 | |
-| first_edge (input stage) | 0.99 | 0.78 | 1.06 |
-| output (output stage) | 0.08 | 0.08 | 0.09 |
-| fine (interpolator) | 0.24 | 0.23 | 0.25 |
-| mirror / offset | 0.41 / 0.53 | 0.41 / 0.52 | 0.42 / 0.54 |
-| logic (no corner) | 1.08 | | |
-| flow (no corner) | 12.7 | | |
+| line | 12.5 | 12 | 12.5 |
+| detector | 2.06 | 1.89 | 2.15 |
+| model, 300 MHz | 7.24 | 7.31 | 7.49 |
+| model, 400 MHz | not run in CI | 6.71 | not run in CI |
+| loop, 300 MHz | 35.9 | 35.7 | 38.8 |
+| of which the transistor run, 300 MHz | 29 | 29 | 31.6 |
+| loop, 400 MHz | 28.2 | 27.8 | 29.5 |
+| of which the transistor run, 400 MHz | 21.6 | 21.2 | 22.5 |
+| pin, both codes, 300 MHz | 4.13 | 3.96 | 5.08 |
+| pin, both codes, 400 MHz | 3.29 | 3.13 | 4.27 |
+| match, each of 30 samples, both codes (tt, 300 MHz only) | 1.61 to 1.99, 53.8 in all | | |
+| noise, 300 MHz | | 2.92 | |
+| noise, 400 MHz | | 2.01 | |
+| first_edge (input stage) | 1.34 | 1.45 | 1.48 |
+| output (output stage) | 0.10 | 0.10 | 0.12 |
+| fine (interpolator) | 0.27 | 0.27 | 0.30 |
+| mirror / offset | 0.56 / 0.98 | 0.55 / 0.74 | 0.58 / 0.87 |
+| logic (no corner) | 1.87 | | |
+| flow (no corner) | 44.9 | | |
 
-The measuring part of a loop or model bench run takes 4.9 to 6.1 CPU minutes: the coarse table (two decks side by side, which also pass through every state (c, 16)), the fine codes, the five-segment deck and the detector search. Most figures are 15 to 30 % below those of the CI run of cbbaee8 on circuits that differ only by the drawn input and output stages, so most of that difference lies in the machine's load, not the circuits. The model replaces a transistor run of the same span at about 2,400 to 3,300 times less CPU (`model_speedup`, loop bench). Every closed-loop deck holds the logic's XSPICE bridges, for which ngspice lowers the truncation error tolerance trtol from 7 to 1 unless told otherwise; the deck sets it back to 7, the tolerance of every other deck, which saves a third of its CPU (Design failures, "CI over its hour"). The transistor run at ff, 300 MHz is the longest. Its lock code, 194 (coarse code 12), turns the lines two mirror stages further out than at tt (126, coarse code 7) and four further than at ss (68, coarse code 4), so more gates switch in each cycle.
+The measuring part of a loop or model bench run takes 6.5 to 7.5 CPU minutes: the coarse table (two decks side by side, which also pass through every state (c, 16)), the fine codes, the five-segment deck and the detector search. Most figures are 20 to 30 % above those of the CI run of 7275a32. The pin and match benches run two codes where they ran one. The loop's transistor runs grew by 17 to 26 % on circuits that differ by the receiver's bias hold and the input stage's ties, and the cause was not traced. The model replaces a transistor run of the same span at about 2,600 to 3,800 times less CPU (`model_speedup`, loop bench). Every closed-loop deck holds the logic's XSPICE bridges, for which ngspice lowers the truncation error tolerance trtol from 7 to 1 unless told otherwise; the deck sets it back to 7, the tolerance of every other deck, which saves a third of its CPU (Design failures, "CI over its hour"). The transistor run at ff, 300 MHz is the longest. Its lock code, 194 (coarse code 12), turns the lines two mirror stages further out than at tt (126, coarse code 7) and four further than at ss (68, coarse code 4), so more gates switch in each cycle.
 
-Runs outside CI: the seventeen-update transistor runs of `make loop-long` take 52 to 72 CPU minutes each (above), `make pad-release` 9.4 to 13.5 a point, `make input-legs` 0.1 a corner, `make pin` 3.1 to 5.4 a point with its single-ended runs, `make idle-line` 0.3 and `make segment-power` 0.6 a corner, the Monte Carlo 0.93 for its 2,000 runs and the flow 15.4 on four cores.
+Runs outside CI: the seventeen-update transistor runs of `make loop-long` take 52 to 72 CPU minutes each (above), `make pad-release` 9.4 to 13.5 a point, `make input-legs` 0.1 a corner, `make pin` 6.2 to 7.8 a point at the crossings with both codes and its single-ended runs, `make supply` 0.40 to 0.70 a point, `make idle-line` 0.3 and `make segment-power` 0.6 a corner, the Monte Carlo 0.93 for its 2,000 runs and the flow 15.4 on four cores.
 
 ## CI
 
 `.ci/run` installs make, builds the netlists from the schematics and runs `make test`, which installs the Python packages of `requirements.txt`, then prints `signoff/pending`. `make test` draws the five cells of the segment and signs each off alone before the IP, which takes a few minutes. The test target runs one sign-off job for each core and one more, and no more than one for each 2.5 GB of memory, which a transistor run of the loop holds. signoff starts the three line benches ahead of the sixth loop point, so on eight cores the ninth job lets all six loop points start at once.
 
-`.ci/run` first runs `make ci-budget`, which takes the CPU minutes of the last eight-core CI run and the share of the wall time that they packed into (`CI_CPU_MIN` and `CI_PACKING`, kept in the Makefile beside the job count), scales them to the cores and memory that this machine gives, and stops at once with that reason where the run would pass CI's stop at 120 minutes. Two cores would need about 200 minutes, so a two-core machine is turned away in the first seconds rather than at the stop. After the test target `.ci/run` prints the cores, the wall minutes, and the CPU minutes of the rows and of the planted faults, summed from each bench run's own `cpu_min` (`measure/cpu.py`, which fails on a bench run that prints none).
+`.ci/run` first runs `make ci-budget`, which takes the CPU minutes of the last eight-core CI run and the share of the wall time that they packed into (`CI_CPU_MIN` and `CI_PACKING`, kept in the Makefile beside the job count), scales them to the cores and memory that this machine gives, and stops at once with that reason where the run would pass CI's stop at 120 minutes. Two cores would need about 330 minutes and five about 130, so a machine with fewer than six cores is turned away in the first seconds rather than at the stop. After the test target `.ci/run` prints the cores, the wall minutes, and the CPU minutes of the rows and of the planted faults, summed from each bench run's own `cpu_min` (`measure/cpu.py`, which fails on a bench run that prints none).
 
-The CI run behind the figures above, a clean clone of commit 7275a32 with an empty HOME on eight cores and nothing else running, exited 0 after 50 minutes with SIGNOFF PASS for all five drawn cells, SIGNOFF OPEN for the IP, every failed item listed in `signoff/pending`, and all three planted faults caught.
+The CI run behind the figures above, a clean clone of commit 74741a2 with an empty HOME on eight cores and nothing else running, exited 0 after 82 minutes with SIGNOFF PASS for all five drawn cells, SIGNOFF OPEN for the IP, every failed item listed in `signoff/pending`, and all three planted faults caught. The Makefile's `CI_CPU_MIN` (487) and `CI_PACKING` (1.35) come from the run of f8dae14 before it, whose figures it repeats within 1 %, so `make ci-budget` turns away any machine with fewer than six cores.
 
 | CI run | Cores | Wall (min) | CPU of rows (min) | CPU of faults (min) |
 |---|---|---|---|---|
+| 74741a2 | 8 | 82 | 406.8 | 78.9 |
+| f8dae14 | 8 | 82 | 406.4 | 80.4 |
 | 7275a32 | 8 | 50 | 283.3 | 43.0 |
 | cbbaee8 | 8 | 60 | 335.5 | 56.7 |
 | c851e1d | 8 | 52 | 298.8 | 45.7 |
 | dba4f17 | 8 | 39 | 217.8 | 36.6 |
 
-The rows of 7275a32 cost 163 CPU minutes in the loop bench (129 of them in its six transistor runs), 28 in the line bench, 21 in the model bench, 30 in the 30 samples of the match bench, 12 in the six pin runs, 13 in the flow, 5 in the detector bench, 4 in the noise bench, 1 in the logic bench and 7 in the five cells' own benches, and the faults 43 minutes. The first-edge and output benches of the two newly drawn cells add 3.1 CPU minutes. The CPU fell by 17 % against the run of cbbaee8 on circuits that differ by little more than the two drawn stages, so most of the change lies in the machine's load. CI stays within CI's stop at 120 minutes, but above the 30 minutes that the specification aims at.
+The run of f8dae14 failed, since the row first_edge, then still listed as pending, was met. The rows of 74741a2 cost 196 CPU minutes in the loop bench (155 of them in its six transistor runs), 37 in the line bench, 29 in the model bench, 54 in the 30 samples of the match bench at both codes, 24 in the six pin runs at both codes, 45 in the flow, 6 in the detector bench, 5 in the noise bench, 2 in the logic bench and 10 in the five cells' own benches, and the faults 79 minutes, 56 of them in the slave-select fault's 30 match samples. Against the run of 7275a32 the match bench and its fault add 50 CPU minutes for the pair's second code, the pin bench 12, and the flow 32, whose cause was not traced; the loop's transistor runs grew by 26 minutes (see "Simulation time"). CI stays within CI's stop at 120 minutes on eight cores, but far above the 30 minutes that the specification aims at.
 
 A larger time step is no way to save CPU (Design failures, "CI over its hour"), and the rest of the CPU is kept for these reasons. The line bench holds each code for two periods because the edges in flight across each bus change need them for the monotonic and skew rows. The loop and model benches measure the same coarse table at both frequencies of a corner, but benches share no results. The slave-select fault's 30 samples belong to the row that it must fail, since no shorter bench reads the slave's code wiring.
 
 ## Tools
 
-The project needs ngspice 45 with d_cosim and Icarus Verilog 13, xschem 3.4 with the SKY130 kit under `$PDK_ROOT`, Python 3.11 with pytest, numpy, matplotlib, cocotb 2.1 and the klayout module (for the layout plots), Magic and netgen for the drawn interpolator, OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD and Yosys (read_slang) for the logic's flow, g++ for the bring-up code, and `signoff`, the sign-off command installed on the machine. In the CI run named under "Results" the interpolator, the mirror stage and the line offset ended in SIGNOFF PASS, and the input and output stages and the IP in SIGNOFF OPEN, on the rows that `signoff/pending` lists: the cells and modes of later work and two open items of the project's own, the strobe receiver's rest level at fast and hot and the late first beat of a burst.
+The project needs ngspice 45 with d_cosim and Icarus Verilog 13, xschem 3.4 with the SKY130 kit under `$PDK_ROOT`, Python 3.11 with pytest, numpy, matplotlib, cocotb 2.1 and the klayout module (for the layout plots), Magic and netgen for the drawn cells, OpenROAD-flow-scripts under `$FLOW_HOME` with OpenROAD and Yosys (read_slang) for the logic's flow, g++ for the bring-up code, and `signoff`, the sign-off command installed on the machine. In the CI run named under "Results" each of the five drawn cells ended in SIGNOFF PASS by its own configuration: the interpolator (6 items passed, with its planted fault caught), the mirror stage, the line offset, the input stage and the output stage (5 items each), all on their extraction. The IP ended in SIGNOFF OPEN, with all three planted faults caught and the goal ip_power_mw met at 6.39 mW, on the rows that `signoff/pending` lists: the rows of later work (reads while the codes move, drift tracking and the four lanes).
 
 ## Layout of the repository
 
@@ -643,7 +665,7 @@ The project needs ngspice 45 with d_cosim and Icarus Verilog 13, xschem 3.4 with
 | `rtl/` | the logic in SystemVerilog: loop logic, register block, crossings, clock monitor and clock gates |
 | `sw/` | the register map as a C header, and the C bring-up code |
 | `flow/` | the OpenROAD flow's configuration, constraints, scripts and activity bench |
-| `benches/` | line, detector, model, loop, match, noise, flow, selector, gate and pad-release benches, the cells' own benches (fine steps, mirror, offset, first edge, output), the crossings configuration, and the d_cosim wrappers of the logic |
+| `benches/` | line, detector, model, loop, match, noise, flow, selector, gate, pin, supply and pad-release benches, the cells' own benches (fine steps, mirror, offset, first edge, output), the crossings configuration, and the d_cosim wrappers of the logic |
 | `measure/` | measurement code used by the benches |
 | `model/` | the z-domain loop model and its cocotb harness |
 | `tests/` | tests of the measurement code and the model, the Icarus and cocotb logic benches, parameter files in `cases/`, planted faults in `faults/` |
