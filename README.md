@@ -392,14 +392,16 @@ In normal operation the selector must not move the slave against the master, nor
 
 `make selector` (outside CI) holds all five segments at one code at tt, 400 MHz with the select high and reads `early` at the detector's sampling edges for eight codes around the predicted flip. The prediction comes from the same top level with the select low: the delays of segments 1 to 3 and of the slave at one code, each measured in place, moved along the step table, plus the difference between the detector's two input stages. In its run (on the circuits of commit 60d3e12, which differ from the ones above only by the read-enable override at the slave), `early` read high at codes 58 to 61 and low at 62 to 65, three samples each, so the detector flipped at code 62, the code predicted (crossing at 61.11). The run took 24.8 CPU minutes.
 
-`make characterize` runs the logic's characterization sweep on the transistor loop at tt, 400 MHz, once for the master and once for the slave, three samples a code. The master's sweep covers eight codes from four below the lock code that the step table gives. The slave's covers eight codes from eight below it, since the master is held at that code, which can lie up to one code past the master's own flip, and each code of the held master moves the slave's flip by about four. The sweep starts with the code buses already placed at its first code, so the run holds 38 logic clocks and one more for each coarse boundary that the sweep crosses (39 for the master's sweep of the table, which steps from 63 to 64). Both sweeps ran on the circuits of commit 3d4ba3d, before the segment was resized for rise and fall, and have not been run on the present circuits. They also ran with the sweep logic from before commit 58bcd6f. Their results still stand for it, because the slave's sweep crosses no coarse boundary and the master's crosses it upward after its lock code and width were settled at 62, so no result rests on a sample from (c, 16). The master's sweep is from `make characterize` on that commit, and the slave's from the target's slave command alone on commit c7fe8ff, whose circuits are the same:
+`make characterize` runs the logic's characterization sweep on the transistor loop at tt, 400 MHz, once for the master and once for the slave, three samples a code. The master's sweep covers eight codes from four below the lock code that the step table gives. The slave's covers eight codes from eight below it, since the master is held at that code, which can lie up to one code past the master's own flip, and each code of the held master moves the slave's flip by about four. The sweep starts with the code buses already placed at its first code, so the run holds 38 logic clocks and one more for each coarse boundary that the sweep crosses (39 for the slave's sweep of the table below on the present circuits, which steps from 63 to 64). Both sweeps ran again on commit 74741a2, the circuits of the CI run named under "Results", with the sweep's settled-bus rule (`make characterize`, the two sweeps side by side, beside the crossings run and the transistor loop at slow and cold, 44 minutes). The older runs, on the circuits of commit 3d4ba3d before the segment was resized for rise and fall and with the sweep logic from before commit 58bcd6f, are kept beside them:
 
 | Sweep | Codes | Master held at | Lock code found | Width (codes) | Transitions | CPU (min) |
 |---|---|---|---|---|---|---|
-| master | 58 to 65 | swept | 62 | 2 | 1 | 49.7 |
-| slave | 54 to 61 | 62 | 58 | 2 | 1 | 23.4 |
+| master, 74741a2 | 67 to 74 | swept | 70 | 2 | 1 | 39.4 |
+| slave, 74741a2 | 63 to 70 | 71 | 67 | 2 | 1 | 40.4 |
+| master, 3d4ba3d | 58 to 65 | swept | 62 | 2 | 1 | 49.7 |
+| slave, c7fe8ff (circuits of 3d4ba3d) | 54 to 61 | 62 | 58 | 2 | 1 | 23.4 |
 
-The master's sweep flipped at 62, where the loop itself dithers at tt, 400 MHz (61 and 62 in the model). The slave's flipped at 58, the code at which a one-off static run with the master at 62 had read early high at 57 and low at 58. The master's sweep ran beside the CI run and the slave's beside three to five other simulations, which is most of the difference in their CPU.
+The master's sweep flips at 70, the upper code of the loop's own pair at tt, 400 MHz (69 and 70 in the model, the case file and the CI run's transistor loop). The slave's sweep holds the master at 71, the lock code that the step table gives, one code above its flip, and flips four codes below it at 67, as the older sweeps flipped four codes below a master held at its own flip. On the older circuits the master's sweep flipped at 62, where the loop then dithered (61 and 62 in the model), and the slave's at 58, the code at which a one-off static run with the master at 62 had read early high at 57 and low at 58.
 
 ## Long runs
 
@@ -628,7 +630,7 @@ Every bench prints `cpu_min`, the CPU minutes of its simulations and model runs,
 
 The measuring part of a loop or model bench run takes 6.5 to 7.5 CPU minutes: the coarse table (two decks side by side, which also pass through every state (c, 16)), the fine codes, the five-segment deck and the detector search. Most figures are 20 to 30 % above those of the CI run of 7275a32. The pin and match benches run two codes where they ran one. The loop's transistor runs grew by 17 to 26 % on circuits that differ by the receiver's bias hold and the input stage's ties, and the cause was not traced. The model replaces a transistor run of the same span at about 2,600 to 3,800 times less CPU (`model_speedup`, loop bench). Every closed-loop deck holds the logic's XSPICE bridges, for which ngspice lowers the truncation error tolerance trtol from 7 to 1 unless told otherwise; the deck sets it back to 7, the tolerance of every other deck, which saves a third of its CPU (Design failures, "CI over its hour"). The transistor run at ff, 300 MHz is the longest. Its lock code, 194 (coarse code 12), turns the lines two mirror stages further out than at tt (126, coarse code 7) and four further than at ss (68, coarse code 4), so more gates switch in each cycle.
 
-Runs outside CI: the seventeen-update transistor runs of `make loop-long` take 52 to 72 CPU minutes each (above), `make pad-release` 9.4 to 13.5 a point, `make input-legs` 0.1 a corner, `make pin` 6.2 to 7.8 a point at the crossings with both codes and its single-ended runs, `make supply` 0.40 to 0.70 a point, `make idle-line` 0.3 and `make segment-power` 0.6 a corner, the Monte Carlo 0.93 for its 2,000 runs and the flow 15.4 on four cores.
+Runs outside CI: the seventeen-update transistor runs of `make loop-long` take 52 to 72 CPU minutes each (above), `make pad-release` 9.4 to 13.5 a point, `make input-legs` 0.1 a corner, `make pin` 6.2 to 7.8 a point at the crossings with both codes and its single-ended runs, `make supply` 0.40 to 0.70 a point, `make loop-slow-cold` 28.6, `make characterize` 39.4 and 40.4 for its two sweeps, `make crossings` 12.2 to 13.4 a line bench run, 5.8 to 6.8 a model bench run and 1.7 to 1.8 a detector bench run, `make idle-line` 0.3 and `make segment-power` 0.6 a corner, the Monte Carlo 0.93 for its 2,000 runs and the flow 15.4 on four cores.
 
 ## CI
 
