@@ -980,7 +980,7 @@ detector carries the slave's output, through every read.
 
 A pass partner on both inner nodes was tried next: an lvt nfet beside each enable pfet and a
 plain pfet beside each enable nfet, 0.42 um each. The first edge matched within 0.03 ps, but the
-nfet partner pulls x1 from about |Vtp| to ground behind every falling output, and the stage
+nfet partner pulls x1 from about a pfet threshold (in size) to ground behind every falling output, and the stage
 charges it again on the next rising one. The segment's rise less fall at code 0 went from +4.0
 to +11.1 ps at tt (gate bench), and the line bench gave 15.8 ps at ss and 19.4 ps at fast and hot
 at low supply.
