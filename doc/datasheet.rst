@@ -637,20 +637,21 @@ Idle strobe
 -----------
 
 After a read burst the PHY drops read_enable while the strobe is low, and the pads float. The
-pad-release bench (``make pad-release``, transistors) drives eight strobe periods through 40 ohm,
-releases the driver and lets the pads float for 24 periods with 3 mV rms of seeded noise on them.
-On commit 4aa3e20, at tt, ss and ff and at slow and cold and fast and hot at low supply, at 400 and
-300 MHz, no edge reached dqs_delayed outside the burst. The strobe receiver's squelch holds its
-output low whenever both pads sit below about 0.8 V, so floating pads, at 0 V or at vddq/2, make no
-edge at the receiver either (pad-release bench on commit a3a4f9f at tt and at both crossings, whose
-receiver is the present one; the input stage there is the one before its ties). The bench has not
-been run on the present circuits. read_enable should still be raised only while the strobe is
-driven.
+pad-release bench (``make pad-release``, transistors, commit 64f7f08, the circuits of the CI run of
+74741a2) drives eight strobe periods through 40 ohm, releases the driver and lets the pads float
+for 24 periods toward vddq/2 with 3 mV rms of seeded noise on them, at both codes of the loop's
+pair. At tt, ss and ff and at slow and cold and fast and hot at low supply, at 400 and 300 MHz, no
+edge reached dqs_delayed outside the burst and the strobe receiver made no edge after the
+release. Its squelch holds its output low whenever both pads sit below about 0.8 V, so floating
+pads at 0 V make no edge at the receiver either (pad-release bench on commit a3a4f9f at tt and at
+both crossings, whose receiver is the present one). read_enable should still be raised only while
+the strobe is driven.
 
 The first edge of a burst after a long idle reaches dqs_delayed within +1.6 to +4.7 ps of the
 later edges of its kind at tt, ss and ff and at fast and hot at low supply, at both frequencies and
 both codes of the pair, and within +5.4 ps at slow and cold (pin bench from the operating point,
-the CI run of commit 74741a2 and ``make pin`` on commit 10f58ea). The first rising edge carries it;
+the CI run of commit 74741a2 and ``make pin`` on commit 10f58ea). The pad-release bench, whose
+burst opens read_enable one period ahead with the master running, gives the first rising edge +1.50 to +5.25 ps late and the first falling edge within +0.16 ps, within 0.14 ps of the pin bench. The first rising edge carries it;
 the first falling edge is within 0.07 ps. Most of it lies in the slave's lines and interpolator.
 Each first edge is counted in the pin's rise-fall split and in the read timing budget below.
 

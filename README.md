@@ -422,35 +422,26 @@ At every point the transistors stepped up three codes, reversed at the model's o
 
 Between reads the strobe pads float. The PHY raises read_enable while the strobe is driven low in the preamble and drops it while the strobe is low after the postamble, so the slave's input stage is closed whenever the pads are not driven, and whatever the strobe receiver does then cannot reach dqs_delayed.
 
-`make pad-release` (outside CI) checks this on transistors at tt, ss and ff, at 400 and 300 MHz, and `PAD_RELEASE_CORNERS=slow_cold,fast_hot_low` runs the crossings. The analog top level holds every segment at one code of the model's dither pair (`tests/cases/model_<corner>.json`, see "Case files and the lock pair"), with the master running, and the bench runs once at each code of the pair. It prints each code's figures and, for the row, the extra edges of both runs together and the first edge's excess of larger magnitude. The bench's strobe driver has 40 Ω and 75 ps edges, and its output stage turns off over 75 ps. The strobe is low for three periods, and read_enable rises one period before the first edge. Eight periods of strobe follow, read_enable drops half a period after the last falling edge, and the driver lets go half a period later. The pads then float for 24 periods. Each released pad is drawn to vddq/2 through 2 kΩ, so the pads reach one level within a few nanoseconds, and 3 mV rms of seeded noise sits in the return of each pad's 0.5 pF. The bench pairs each of the 16 pad edges with the dqs_delayed edge it makes, counts every other dqs_delayed edge, counts the receiver's edges after the release, and compares the first rising and falling edge with the mean of the later ones. It runs without device bypass (Design failures, "Operating point at ff with device bypass"). The table below comes from runs on commit 7275a32, before the strobe receiver's bias hold and the input stage's ties and before the bench ran the pair: one run a point, at the estimated lock code of that time (schematic, with every cell of the segments and every input and output stage from its extraction). Each of those codes was one code of that time's pair except at fast and hot at low supply, 300 MHz, where 139 lay outside the pair 137 and 138.
+`make pad-release` (outside CI) checks this on transistors at tt, ss and ff, at 400 and 300 MHz, and `PAD_RELEASE_CORNERS=slow_cold,fast_hot_low` runs the crossings. The analog top level holds every segment at one code of the model's dither pair (`tests/cases/model_<corner>.json`, see "Case files and the lock pair"), with the master running, and the bench runs once at each code of the pair. It prints each code's figures and, for the row, the extra edges of both runs together and the first edge's excess of larger magnitude. The bench's strobe driver has 40 Ω and 75 ps edges, and its output stage turns off over 75 ps. The strobe is low for three periods, and read_enable rises one period before the first edge. Eight periods of strobe follow, read_enable drops half a period after the last falling edge, and the driver lets go half a period later. The pads then float for 24 periods. Each released pad is drawn to vddq/2 through 2 kΩ, so the pads reach one level within a few nanoseconds, and 3 mV rms of seeded noise sits in the return of each pad's 0.5 pF. The bench pairs each of the 16 pad edges with the dqs_delayed edge it makes, counts every other dqs_delayed edge, counts the receiver's edges after the release, and compares the first rising and falling edge with the mean of the later ones. It runs without device bypass (Design failures, "Operating point at ff with device bypass"). The table below comes from `make pad-release` and its crossings on commit 64f7f08, whose circuits are those of the CI run named under "Results" (schematic, with every cell of the segments and every input and output stage from its extraction), both codes of the pair in each run, five and three runs at a time. The first edges' excess is the larger of the two codes, and the steady delay that of the lower code.
 
-| Corner, MHz | Code | Extra edges at dqs_delayed | Receiver edges after release | First rise less steady (ps) | First fall less steady (ps) | Steady delay, rise / fall (ps) | CPU (min) |
+| Corner, MHz | Codes | Extra edges at dqs_delayed | Receiver edges after release | First rise less steady (ps) | First fall less steady (ps) | Steady delay, rise / fall (ps) | CPU (min) |
 |---|---|---|---|---|---|---|---|
-| tt, 400 | 71 | 0 | 0 | +6.04 | +0.07 | 1066.5 / 1064.3 | 9.91 |
-| tt, 300 | 127 | 0 | 0 | +6.45 | +0.14 | 1272.6 / 1270.8 | 12.6 |
-| ss, 400 | 27 | 0 | 0 | +6.16 | +0.08 | 1187.7 / 1183.2 | 9.36 |
-| ss, 300 | 69 | 0 | 0 | +7.40 | +0.14 | 1395.1 / 1394.1 | 12 |
-| ff, 400 | 122 | 0 | 0 | +4.16 | +0.09 | 967.0 / 960.3 | 10.6 |
-| ff, 300 | 195 | 0 | 0 | +4.42 | +0.13 | 1174.1 / 1168.0 | 13.5 |
-| slow, cold, 400 | 34 | 0 | 0 | +16.09 | -0.03 | 1206.1 / 1191.9 | 10.5 |
-| slow, cold, 300 | 78 | 0 | 0 | +17.15 | +0.02 | 1417.5 / 1400.6 | 12.9 |
-| fast, hot, low supply, 400 | 79 | 0 | 1 | +4.06 | +0.08 | 1032.3 / 1037.2 | 10.2 |
-| fast, hot, low supply, 300 | 139 | 0 | 1 | +3.73 | +0.14 | 1245.8 / 1248.9 | 13.4 |
+| tt, 400 | 69, 70 | 0 | 0 | +3.47 | +0.07 | 1059.9 / 1062.4 | 28.8 |
+| tt, 300 | 126, 127 | 0 | 0 | +3.78 | +0.15 | 1270.8 / 1272.9 | 37.4 |
+| ss, 400 | 26, 27 | 0 | 0 | +3.11 | +0.08 | 1186.9 / 1188.0 | 27.3 |
+| ss, 300 | 68, 69 | 0 | 0 | +4.54 | +0.14 | 1394.2 / 1398.4 | 36.3 |
+| ff, 400 | 121, 122 | 0 | 0 | +2.32 | +0.09 | 963.8 / 960.3 | 30.8 |
+| ff, 300 | 194, 195 | 0 | 0 | +2.88 | +0.13 | 1170.2 / 1168.4 | 37 |
+| slow, cold, 400 | 33, 34 | 0 | 0 | +3.67 | +0.07 | 1203.7 / 1200.4 | 28 |
+| slow, cold, 300 | 77, 78 | 0 | 0 | +5.25 | +0.07 | 1412.7 / 1408.2 | 36.3 |
+| fast, hot, low supply, 400 | 79, 80 | 0 | 0 | +1.50 | +0.08 | 1033.2 / 1040.2 | 28.7 |
+| fast, hot, low supply, 300 | 137, 138 | 0 | 0 | +1.67 | +0.16 | 1239.7 / 1244.2 | 34.2 |
 
-The bench at both codes of the pair has run at two points, on commit 6424caa (`signoff sim benches/pad_release.toml pad_release`, the same circuits, schematic with every cell of the segments and every input and output stage from its extraction): slow and cold at 400 MHz, where the first edge is latest, and fast and hot at low supply at 300 MHz, where the old code lies outside the pair. The other points have not been run at the pair.
+No edge reached dqs_delayed outside the burst and the receiver made no edge after the release at any point. The first edges agree with the pin bench's (see "The strobe at the pin") within 0.14 ps, the pad-release bench lower at every point, though the two benches drive different bursts: here read_enable opens one period before the first edge and the master runs. On commit 7275a32, before the receiver's bias hold and the input stage's ties, one run a point at the estimated lock code of that time, the same bench gave no extra edge either, one receiver edge after the release at fast and hot at low supply, and first rising edges of +3.7 to +7.4 ps at the three corners and at fast and hot at low supply and +16.1 to +17.2 ps at slow and cold.
 
-| Corner, MHz | Code | Extra edges at dqs_delayed | Receiver edges after release | First rise less steady (ps) | First fall less steady (ps) | Steady delay, rise / fall (ps) |
-|---|---|---|---|---|---|---|
-| slow, cold, 400 | 34 | 0 | 0 | +16.09 | -0.03 | 1206.1 / 1191.9 |
-| slow, cold, 400 | 35 | 0 | 0 | +15.96 | -0.03 | 1210.7 / 1196.2 |
-| fast, hot, low supply, 300 | 137 | 0 | 1 | +3.70 | +0.14 | 1239.2 / 1241.5 |
-| fast, hot, low supply, 300 | 138 | 0 | 1 | +3.66 | +0.18 | 1242.6 / 1245.2 |
+The steady delay runs from the dqs_t pad to dqs_delayed. On older circuits, before the receiver's squelch on both pads, runs with the pads floating to 0 V and to vddq instead (tt, 400 MHz, and fast and hot at low supply, 400 MHz, to 0 V) also gave no extra edge. No edge reached dqs_delayed outside the burst anywhere. At fast and hot with low supply the strobe receiver's output rose and stayed high once the pads came within 20 mV of each other at vddq/2, and the gate held it back (Design failures, "Strobe receiver resting high at fast and hot"). The receiver's squelch now covers that case (below, under "The strobe receiver at rest").
 
-At slow and cold, code 34 gives the figures of the older run at the same code to 0.01 ps, and the pair's two codes differ by 0.13 ps in the first edge's excess. The runs took 26.9 and 34.6 CPU minutes for both codes, beside other work.
-
-The steady delay runs from the dqs_t pad to dqs_delayed. Runs with the pads floating to 0 V and to vddq instead (tt, 400 MHz, and fast and hot at low supply, 400 MHz, to 0 V) also gave no extra edge. No edge reached dqs_delayed outside the burst anywhere. At fast and hot with low supply the strobe receiver's output rose and stayed high once the pads came within 20 mV of each other at vddq/2, and the gate held it back (Design failures, "Strobe receiver resting high at fast and hot"). The receiver's squelch now covers that case (below, under "The strobe receiver at rest").
-
-In those runs on commit 7275a32, before the receiver's bias hold and the input stage's ties, the first rising edge of every burst left dqs_delayed 3.7 to 7.4 ps late at the three corners and at fast and hot at low supply, and 16.1 to 17.2 ps late at slow and cold, while the first falling edge was on time within 0.15 ps. On commit 4aa3e20, before the input stage's pass partners and the drawn stages, it was 5.3 to 9.4 ps and 18.7 to 19.0 ps. It comes from series stacks whose inner node drifts during a long idle, and the run starts from the operating point, the longest idle there is. The bench takes each first edge at the receiver's output, the slave's start node, the slave's output and dqs_delayed, which splits it by block:
+On commit 7275a32 the first rising edge's lateness came from series stacks whose inner node drifts during a long idle, and the run starts from the operating point, the longest idle there is. On commit 4aa3e20, before the input stage's pass partners and the drawn stages, it was 5.3 to 9.4 ps and 18.7 to 19.0 ps. The bench takes each first edge at the receiver's output, the slave's start node, the slave's output and dqs_delayed, which split it by block on commit 7275a32:
 
 | Corner, MHz | Receiver | Slave's input stage | Rest of the slave segment | Stage behind the slave and output buffer | At dqs_delayed |
 |---|---|---|---|---|---|
@@ -465,7 +456,7 @@ In those runs on commit 7275a32, before the receiver's bias hold and the input s
 | fast, hot, low supply, 400 | +2.06 | +0.02 | +1.20 | +0.78 | +4.06 |
 | fast, hot, low supply, 300 | +1.60 | +0.00 | +1.61 | +0.52 | +3.73 |
 
-On commit 7275a32 the slave's input stage held none of it and the rest of the slave segment 1.2 to 5.0 ps. At slow and cold the receiver added 7.6 to 8.2 ps, and with its bias hold and squelch on both pads it adds at most 0.23 ps anywhere (below). The input stage behind the slave, whose input idles high, held its x1 node adrift (Design failures, "The drifting node behind the slave") until its ties. The pin bench now splits the first edge on the present circuits block by block, and the row first_edge holds it (see "The strobe at the pin"). The pad-release bench has not been run on the present circuits: its table above and the one below come from commits 7275a32 and a3a4f9f, whose receiver is the present one in the second.
+On commit 7275a32 the slave's input stage held none of it and the rest of the slave segment 1.2 to 5.0 ps. At slow and cold the receiver added 7.6 to 8.2 ps, and with its bias hold and squelch on both pads it adds at most 0.23 ps anywhere (below). The input stage behind the slave, whose input idles high, held its x1 node adrift (Design failures, "The drifting node behind the slave") until its ties. The pin bench now splits the first edge on the present circuits block by block, and the row first_edge holds it (see "The strobe at the pin").
 
 ### The strobe receiver at rest
 
@@ -630,7 +621,7 @@ Every bench prints `cpu_min`, the CPU minutes of its simulations and model runs,
 
 The measuring part of a loop or model bench run takes 6.5 to 7.5 CPU minutes: the coarse table (two decks side by side, which also pass through every state (c, 16)), the fine codes, the five-segment deck and the detector search. Most figures are 20 to 30 % above those of the CI run of 7275a32. The pin and match benches run two codes where they ran one. The loop's transistor runs grew by 17 to 26 % on circuits that differ by the receiver's bias hold and the input stage's ties, and the cause was not traced. The model replaces a transistor run of the same span at about 2,600 to 3,800 times less CPU (`model_speedup`, loop bench). Every closed-loop deck holds the logic's XSPICE bridges, for which ngspice lowers the truncation error tolerance trtol from 7 to 1 unless told otherwise; the deck sets it back to 7, the tolerance of every other deck, which saves a third of its CPU (Design failures, "CI over its hour"). The transistor run at ff, 300 MHz is the longest. Its lock code, 194 (coarse code 12), turns the lines two mirror stages further out than at tt (126, coarse code 7) and four further than at ss (68, coarse code 4), so more gates switch in each cycle.
 
-Runs outside CI: the seventeen-update transistor runs of `make loop-long` take 52 to 72 CPU minutes each (above), `make pad-release` 9.4 to 13.5 a point, `make input-legs` 0.1 a corner, `make pin` 6.2 to 7.8 a point at the crossings with both codes and its single-ended runs, `make supply` 0.40 to 0.70 a point, `make loop-slow-cold` 28.6, `make characterize` 39.4 and 40.4 for its two sweeps, `make crossings` 12.2 to 13.4 a line bench run, 5.8 to 6.8 a model bench run and 1.7 to 1.8 a detector bench run, `make idle-line` 0.3 and `make segment-power` 0.6 a corner, the Monte Carlo 0.93 for its 2,000 runs and the flow 15.4 on four cores.
+Runs outside CI: the seventeen-update transistor runs of `make loop-long` take 52 to 72 CPU minutes each (above), `make pad-release` 27.3 to 37.4 a point with both codes of the pair, `make input-legs` 0.1 a corner, `make pin` 6.2 to 7.8 a point at the crossings with both codes and its single-ended runs, `make supply` 0.40 to 0.70 a point, `make loop-slow-cold` 28.6, `make characterize` 39.4 and 40.4 for its two sweeps, `make crossings` 12.2 to 13.4 a line bench run, 5.8 to 6.8 a model bench run and 1.7 to 1.8 a detector bench run, `make idle-line` 0.3 and `make segment-power` 0.6 a corner, the Monte Carlo 0.93 for its 2,000 runs and the flow 15.4 on four cores.
 
 ## CI
 
