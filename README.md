@@ -619,7 +619,7 @@ Every bench prints `cpu_min`, the CPU minutes of its simulations and model runs,
 | logic (no corner) | 1.87 | | |
 | flow (no corner) | 44.9 | | |
 
-The measuring part of a loop or model bench run takes 6.5 to 7.5 CPU minutes: the coarse table (two decks side by side, which also pass through every state (c, 16)), the fine codes, the five-segment deck and the detector search. Most figures are 20 to 30 % above those of the CI run of 7275a32. The pin and match benches run two codes where they ran one. The loop's transistor runs grew by 17 to 26 % on circuits that differ by the receiver's bias hold and the input stage's ties, and the cause was not traced. The model replaces a transistor run of the same span at about 2,600 to 3,800 times less CPU (`model_speedup`, loop bench). Every closed-loop deck holds the logic's XSPICE bridges, for which ngspice lowers the truncation error tolerance trtol from 7 to 1 unless told otherwise; the deck sets it back to 7, the tolerance of every other deck, which saves a third of its CPU (Design failures, "CI over its hour"). The transistor run at ff, 300 MHz is the longest. Its lock code, 194 (coarse code 12), turns the lines two mirror stages further out than at tt (126, coarse code 7) and four further than at ss (68, coarse code 4), so more gates switch in each cycle.
+The measuring part of a loop or model bench run takes 6.5 to 7.5 CPU minutes: the coarse table (two decks side by side, which also pass through every state (c, 16)), the fine codes, the five-segment deck and the detector search. Most figures are 18 to 35 % above those of the CI run of 7275a32. The pin and match benches run two codes where they ran one. The loop's transistor runs grew by 17 to 26 % on circuits that differ by the receiver's bias hold and the input stage's ties, and the cause was not traced. The model replaces a transistor run of the same span at about 2,600 to 3,800 times less CPU (`model_speedup`, loop bench). Every closed-loop deck holds the logic's XSPICE bridges, for which ngspice lowers the truncation error tolerance trtol from 7 to 1 unless told otherwise; the deck sets it back to 7, the tolerance of every other deck, which saves a third of its CPU (Design failures, "CI over its hour"). The transistor run at ff, 300 MHz is the longest. Its lock code, 194 (coarse code 12), turns the lines two mirror stages further out than at tt (126, coarse code 7) and four further than at ss (68, coarse code 4), so more gates switch in each cycle.
 
 Runs outside CI: the seventeen-update transistor runs of `make loop-long` take 52 to 72 CPU minutes each (above), `make pad-release` 27.3 to 37.4 a point with both codes of the pair, `make input-legs` 0.1 a corner, `make pin` 6.2 to 7.8 a point at the crossings with both codes and its single-ended runs, `make supply` 0.40 to 0.70 a point, `make loop-slow-cold` 28.6, `make characterize` 39.4 and 40.4 for its two sweeps, `make crossings` 12.2 to 13.4 a line bench run, 5.8 to 6.8 a model bench run and 1.7 to 1.8 a detector bench run, `make idle-line` 0.3 and `make segment-power` 0.6 a corner, the Monte Carlo 0.93 for its 2,000 runs and the flow 15.4 on four cores.
 
