@@ -980,8 +980,8 @@ detector carries the slave's output, through every read.
 
 A pass partner on both inner nodes was tried next: an lvt nfet beside each enable pfet and a
 plain pfet beside each enable nfet, 0.42 um each. The first edge matched within 0.03 ps, but the
-nfet partner pulls x1 from about a pfet threshold (in size) to ground behind every falling output, and the stage
-charges it again on the next rising one. The segment's rise less fall at code 0 went from +4.0
+nfet partner pulls x1 from about a pfet threshold (in size) to ground behind every falling
+output, and the stage charges it again on the next rising one. The segment's rise less fall at code 0 went from +4.0
 to +11.1 ps at tt (gate bench), and the line bench gave 15.8 ps at ss and 19.4 ps at fast and hot
 at low supply.
 
@@ -1259,9 +1259,9 @@ the slice is left to float, and the same scratch decks gave the segment's share 
 with the other cells from their extraction (``signoff sim`` on a scratch configuration, tt and ss),
 gave a largest non-linearity of 0.519 mean fine steps at tt (rising edge, code 192, a coarse
 boundary), where the row allows at most 0.5, against 0.186 for the present slices in the CI run of
-7275a32, and 0.425 at
-ss. Why the step at that coarse boundary grew was not traced. A drawing of the variant passed the
-interpolator's own configuration, whose fine bench does not cross a coarse boundary, but the
+7275a32, and 0.425 at ss. Why the step at that coarse boundary grew was not traced. A drawing of
+the variant passed the interpolator's own configuration, whose fine bench steps the blend within
+one coarse code and moves only the idle line, not the whole segment across a coarse boundary. The
 variant was not taken, so the interpolator's share of the first edge stands as above.
 
 Open: the first edge meets its ±5 ps at tt, ss and ff with the receiver's bias hold and the input
